@@ -1,0 +1,77 @@
+# ---------------------------------------------------------------------------
+# Makefile  laceye build, benches and tests
+# ---------------------------------------------------------------------------
+
+PYTHON  := build/venv/bin/python
+CORNER  ?= tt_0p70v_25c
+CONFIG  := signoff/lane.toml
+SIM     := signoff sim $(CONFIG)
+
+export MPLCONFIGDIR := $(CURDIR)/build/mpl
+
+.PHONY: all venv lock channel plots lane test pytest signoff pending \
+        lane-codes trim-case bench-% clean
+
+all: lane
+
+# ---------------------------------------------------------------------------
+# Set-up
+# ---------------------------------------------------------------------------
+
+venv: build/venv/.done
+
+build/venv/.done:
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	touch $@
+
+# The locked limits are copied, never edited.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# ---------------------------------------------------------------------------
+# Generated views
+# ---------------------------------------------------------------------------
+
+channel: venv
+	$(PYTHON) channel/gen_channel.py --out circuits/pkg_channel.sp
+
+plots: venv
+	$(PYTHON) channel/gen_channel.py --plot doc/plots/channel_loss.png
+
+# ---------------------------------------------------------------------------
+# Lane and block benches, one corner each
+# ---------------------------------------------------------------------------
+
+lane: venv
+	LACEYE_EYE_PNG=$(CURDIR)/doc/plots/eye_tt.png $(SIM) lane --corner tt_0p70v_25c
+
+bench-%: venv
+	$(SIM) $* --corner $(CORNER)
+
+# Trim codes of the nominal slicers at tt, written into tests/cases/.
+trim-case: venv
+	$(PYTHON) benches/slicer.py --write-case tests/cases/trim_tt.txt
+
+# Deskew and monitor codes swept on the lane at tt, written into tests/cases/.
+lane-codes: venv
+	$(PYTHON) benches/lane_codes.py --out tests/cases/lane_codes_tt.txt
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: pytest signoff pending
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
