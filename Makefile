@@ -9,7 +9,7 @@ SIM     := signoff sim $(CONFIG)
 
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: all venv lock channel plots lane test pytest signoff pending \
+.PHONY: all venv lock channel mon_dac plots lane test pytest signoff pending \
         lane-codes trim-case bench-% clean
 
 all: lane
@@ -34,7 +34,10 @@ lock:
 # ---------------------------------------------------------------------------
 
 channel: venv
-	$(PYTHON) channel/gen_channel.py --out circuits/pkg_channel.sp
+	$(PYTHON) channel/gen_channel.py --output circuits/pkg_channel.sp
+
+mon_dac:
+	python3 circuits/generate/mon_dac.py circuits/mon_dac.sp
 
 plots: venv
 	$(PYTHON) channel/gen_channel.py --plot doc/plots/channel_loss.png
@@ -51,11 +54,11 @@ bench-%: venv
 
 # Trim codes of the nominal slicers at tt, written into tests/cases/.
 trim-case: venv
-	$(PYTHON) benches/slicer.py --write-case tests/cases/trim_tt.txt
+	$(PYTHON) benches/slicer.py --write-case
 
-# Deskew and monitor codes swept on the lane at tt, written into tests/cases/.
+# Deskew codes swept on the transistor lane at tt, written into tests/cases/.
 lane-codes: venv
-	$(PYTHON) benches/lane_codes.py --out tests/cases/lane_codes_tt.txt
+	LACEYE_SWEEP=0:64:8 $(SIM) lane --corner tt_0p70v_25c
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -9,6 +9,8 @@ def bits_to_points(bits, period, low, high, edge, start=0.0):
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0:
         raise ValueError("bits must be a non-empty 1-D sequence")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be 0 or 1")
     if edge <= 0 or edge >= period:
         raise ValueError("edge must lie between 0 and the bit period")
     full = edge / 0.8
@@ -34,6 +36,8 @@ def points_to_source(name, plus, minus, points, series=None):
 
 def clock_points(period, low, high, edge, delay, stop):
     """A 50% clock whose first rising edge is centred on `delay`."""
+    if not 0 < edge < period / 2:
+        raise ValueError("edge must lie between 0 and half the clock period")
     full = edge / 0.8
     points = [(0.0, low)]
     time = delay

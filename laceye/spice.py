@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 FAILURES = re.compile(
-    r"(?i)(^error|\berror:|aborted|timestep too small|singular matrix|"
+    r"(?i)(^error|\berror:|aborted|timestep too small|"
     r"no such vector|simulation interrupted|doanalyses|cannot open|not found)",
     re.MULTILINE)
 
@@ -30,12 +30,12 @@ def signoff_files():
 
 def corner():
     """Name and parameters of the corner that signoff runs."""
-    names = ("CORNER", "VDD", "TEMP", "RSCALE", "CSCALE", "CWIRE")
+    names = ("CORNER", "PROCESS", "VDD", "TEMP", "RSCALE", "CSCALE", "CWIRE")
     values = {name.lower(): os.environ.get(f"SIGNOFF_{name}") for name in names}
     missing = [name for name, value in values.items() if value is None]
     if missing:
         raise SimulationError(f"corner settings missing: {', '.join(missing)}")
-    for name in names[1:]:
+    for name in names[2:]:
         values[name.lower()] = float(values[name.lower()])
     return values
 

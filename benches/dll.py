@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# dll.py  DLL lock from reset and from the maximum-delay end
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from laceye import dll, spice  # noqa: E402
+
+RESET_STOP = 7.0e-9
+MAX_STOP   = 5.5e-9
+
+
+def main():
+    header, netlist = spice.signoff_files()
+    corner = spice.corner()
+    folder = spice.workdir("dll")
+
+    # from reset, vctrl preset to the minimum-delay end
+    reset = dll.run_dll(header, netlist, folder, corner["vdd"], stop=RESET_STOP, name="dll_reset")
+    for name in ("lock_delay_ps", "phase_step_min_ps", "phase_step_max_ps", "vctrl_v",
+                 "vctrl_ripple_mv", "lock_time_ns", "duty_pct", "duty_n_pct"):
+        print(f"{name} = {reset[name]:.4f}")
+    for index, delay in enumerate(reset["phases_ps"]):
+        print(f"ph{index}_ps = {delay:.3f}")
+
+    # from the maximum-delay end, reset released long ago
+    high = dll.run_dll(header, netlist, folder, corner["vdd"], stop=MAX_STOP, start_ic=0.0,
+                       name="dll_maxstart")
+    print(f"lock_delay_maxstart_ps = {high['lock_delay_ps']:.4f}")
+    print(f"lock_time_maxstart_ns = {high['lock_time_ns']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OSError, ValueError) as error:
+        print(f"dll: {error}", file=sys.stderr)
+        sys.exit(1)

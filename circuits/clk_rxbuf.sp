@@ -1,0 +1,53 @@
+* ---------------------------------------------------------------------------
+* clk_rxbuf.sp  clock lane receive buffer, pseudo-differential
+* ---------------------------------------------------------------------------
+
+.subckt clk_rxbuf in ckp ckn vdd vss
+
+* trip-point replica
+Nvmn       vm      vm      vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: same ratio as the first inverter
+Nvmp       vm      vm      vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: same ratio as the first inverter
+
+* ac coupling
+Ccouple    in      gin     {20f*cscale} ; large against the gate, passes 4 GHz with little droop
+Rbias      gin     vm      {50e3*rscale} ; 1 ns with the coupling cap, settles within a few ns
+Rtilt      gin     vdd     {3e6*rscale} ; 6 mV above the trip point, trims the duty cycle of the chain to 50 % and rails it at dc
+
+* gain chain
+Ng1n       a       gin     vss     vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: first gain stage
+Ng1p       a       gin     vdd     vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: 2x the nmos, trip point near mid-rail
+Ng2n       b       a       vss     vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: same ratio, same trip point
+Ng2p       b       a       vdd     vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: same ratio, same trip point
+Ng3n       c       b       vss     vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: taper to the split
+Ng3p       c       b       vdd     vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: taper to the split
+
+* true path
+Ntp1n      d       c       vss     vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: matches the pass gate path delay
+Ntp1p      d       c       vdd     vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: matches the pass gate path delay
+Ntp2n      ckp     d       vss     vss  nmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: drives the first stage and a repeater
+Ntp2p      ckp     d       vdd     vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07 ; 12 fins: drives the first stage and a repeater
+
+* complement path
+Npgn       e       vdd     c       vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: always on, stands in for an inverter delay
+Npgp       e       vss     c       vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: always on, stands in for an inverter delay
+Ncp2n      ckn     e       vss     vss  nmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: drives the first stage and the detector
+Ncp2p      ckn     e       vdd     vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07 ; 12 fins: drives the first stage and the detector
+
+* output crossing keepers
+Nxkpn      ckp     ckn     vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: pulls the crossings together
+Nxkpp      ckp     ckn     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: pulls the crossings together
+Nxknn      ckn     ckp     vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: pulls the crossings together
+Nxknp      ckn     ckp     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: pulls the crossings together
+
+* wire load
+Cw_in       in      vss {cwire}
+Cw_ckp      ckp     vss {cwire}
+Cw_ckn      ckn     vss {cwire}
+Cw_vm       vm      vss {cwire}
+Cw_gin      gin     vss {cwire}
+Cw_a        a       vss {cwire}
+Cw_b        b       vss {cwire}
+Cw_c        c       vss {cwire}
+Cw_d        d       vss {cwire}
+Cw_e        e       vss {cwire}
+.ends

@@ -1,0 +1,211 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst  design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+===========================
+Design failures of laceye
+===========================
+
+Each entry is a failure seen in a simulation or test of this project, its cause
+and the fix that was made. Figures are schematic unless marked otherwise.
+
+1 Channel and package
+=====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A .tran of the three coupled lines took about 22 s for 12.5 ns.
+     - The first ladder had 50 sections and three dielectric branches
+       (2,773 elements).
+     - 40 sections and two dielectric branches (1,977 elements, about 15 s).
+   * - The pulse check against the inverse FFT of S21 failed by 5 ps.
+     - Peak times were compared on the 5 ps grid of the FFT.
+     - The spectrum is padded to a 0.625 ps grid and the half-peak edge
+       time is compared instead.
+
+2 Receiver front end and monitor DAC
+====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - rx_amp bandwidth fell to 8.7 GHz at ss_0p665v_125c.
+     - The mon_inmux gates and the monitor load on the amplifier output.
+     - Amplifier grown from 12/16 to 15/20 fins with the feedback resistor
+       lowered to 2.7 kohm, and the mux gates cut from 3/4 to 2/3 fins.
+   * - The first rx_refgen replica drew 0.9 to 1.2 mA.
+     - Its termination was scaled by only 4.
+     - The replica is scaled by 5 in width with its resistors raised by 5.
+   * - The mon_dac operating point failed at ff_0p735v_m40c (code 79,
+       timestep too small).
+     - Unselected tree nodes float at lvt leakage at -40 °C.
+     - The tree switches are slvt, which costs about 0.16 mV of step at
+       125 °C.
+   * - The mean monitor reference moved with code by up to 3.6 mV at slow.
+     - Monitor slicer kickback into the high-impedance tree.
+     - 20 fF on the DAC output, so a full-scale code jump takes about 20 ns
+       to settle at slow.
+
+3 Slicers
+=========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The small trim capacitors acted on the inactive side.
+     - One floating sign node was shared by the whole trim bank.
+     - Every bit has its own PMOS switch gated by the sign, returning to its
+       trim line.
+   * - Trim steps were not binary (about 9 mV at code 31 to 32).
+     - The 0.15 fF wire load on each switch node is larger than the least
+       significant capacitor.
+     - Capacitors sized for a binary effective load, then adjusted bit by bit.
+   * - The operating point was singular.
+     - Trim switch nodes were left floating.
+     - 1 Gohm from each switch node to vss.
+   * - Repeated alter and tran in one session reached a false DC solution
+       (7.4 V on trim6b).
+     - The operating point iteration wandered between trim searches.
+     - The slicer bench uses ``.option rshunt=1e10 noopiter`` and checks the
+       supply current at every decision.
+   * - Bisection points near the threshold at slow were still resolving
+       when read.
+     - Metastable decisions at sub-millivolt inputs.
+     - Only the sign counts, and a run fails only if the latch never
+       evaluates.
+
+4 Receive clock and DLL
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The clk_rxbuf operating point did not converge.
+     - The AC-coupled chain sat exactly at its trip point.
+     - A 10 Mohm tilt resistor puts the input 2 mV below the trip point.
+   * - The DLL locked 10 ps short of half a period.
+     - Charge sharing in a 6 uA pump.
+     - Pump raised to about 20 uA with stacked mirrors (8 ps left).
+   * - A further 6 ps lock offset remained.
+     - The detector's flops timed the slow feedback edge late.
+     - Mid-rail input buffers with matched loads on both detector inputs, and
+       a 1.2 fF skew capacitor on the reference buffer.
+   * - Lock took 30 ns or more.
+     - Pump current small against the loop capacitor.
+     - Ratio raised; lock takes 9.3 ns at tt.
+   * - The eight phases were spaced 11.3 to 42.2 ps apart at tt (R1).
+     - The first stage was driven by the sharp clk_rxbuf edges while the
+       others saw slow starved edges.
+     - Two dummy dll_stage cells under the same vctrl drive the line (one
+       left a 5 ps crossing skew), a trailing dummy loads the last stage, and
+       the detector reference is the second dummy's complementary output.
+   * - The lock was 128.7 ps.
+     - A ckp duty cycle of 50.9 % turned into lock error.
+     - The clk_rxbuf tilt resistor now pulls to vdd through 3 Mohm.
+   * - A 14 to 16 ps detector offset with the new reference pairing.
+     - The 1.2 fF skew capacitor and a 2-fin up switch in the pump.
+     - Skew capacitor near zero and a 5-fin up switch.
+   * - Minimum stage delay at ss rose to 27.9 ps and the maximum line delay
+       passed one period.
+     - The real 6n/12p repeater load on every phase.
+     - Stage upsized (foot 6, head 12 fins) with a 12 kohm floor resistor.
+   * - The start from the maximum-delay end was not settled at 4.5 ns at ss.
+     - Slow lock at the slow corner.
+     - The run is 5.5 ns.
+   * - The ``.ic`` on the pump nets was ignored.
+     - A port net takes the parent's name.
+     - up and dn are set on the level's nets.
+   * - A deskew of a third of a stage lost swing and stuck at code 52 or
+       above.
+     - Too much delay added in one stage at 4 GHz.
+     - Half-size replica stages.
+
+5 Transmitter
+=============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The transmitter operating point failed with dynamic C2MOS flops.
+     - A floating slave node drove the tri-state enabled at t = 0.
+     - Static flops.
+   * - The operating point still failed at ff with keeper-type C2MOS flops.
+     - Weakly held nodes.
+     - Pass-gate flops in which every node is always driven.
+   * - A lumped MOS load on ckw gave a singular matrix.
+     - Gate-only devices with no DC path.
+     - The 15 other lanes on ckw are a capacitor.
+   * - One bit error at tt in the transmitter bench.
+     - With a 3 kohm feedback resistor in tx_load, ser swung only 0.26 to
+       0.48 V.
+     - The feedback resistor is 12 kohm.
+
+6 Deserialisers and distribution
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - All deskew delays in one deck took 12 minutes for 1.8 ns.
+     - PWL breakpoints of many delays cut the time step.
+     - One deck per delay with a 4 ps maximum step.
+   * - The operating point failed at ff with "timestep too small".
+     - TSPC and tri-state stack nodes have no DC path under the OSDI models.
+     - The benches start with uic.
+   * - 4:8 hold was 43 ps at a 40 ps deskew delay.
+     - The w outputs changed too early for the 4:8 flops.
+     - Two inverters on the w outputs.
+   * - mon_phsel paths spread by 2.48 ps at ss.
+     - Complement pairs at the first mux level.
+     - Complement pairing at the last level (1.00 ps).
+   * - clk_dist duty was 58 to 61 % with a 33 ps slew at ss.
+     - Repeaters of 3/6 and 8/16 fins against 50 um of M6.
+     - Repeaters of 6/12 and 20/40 fins.
+
+7 Lane
+======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane deck's operating point failed (gmin and source stepping),
+       also with rshunt.
+     - Dynamic nodes of the TSPC flops and tri-state stacks have no DC path,
+       and the five deskew lines and the DLL together defeat stepping.
+     - The lane starts from zero with the supplies ramped over 100 ps
+       (uic). The DLL control, the detector state and the slicer reference
+       are set by .ic from the DLL run and a refgen operating point at the
+       same corner.
+   * - The lane ran at about 7 CPU seconds per UI with a 1 ps step.
+     - About 1,900 BSIM-CMG devices, and the step held at 1 ps.
+     - A 2 ps step: clock edges move by less than 1 ps against the 1 ps run
+       (4 ps with a 4 ps step), and KLU.

@@ -1,0 +1,121 @@
+# ---------------------------------------------------------------------------
+# tx_stimulus.py  transmitter bench sources: phases, reset and data words
+# ---------------------------------------------------------------------------
+from typing import NamedTuple
+
+import numpy as np
+
+from laceye.pwl import bits_to_points, points_to_source
+
+UI = 62.5e-12
+PERIOD = 4 * UI
+WORD = 8 * UI
+CLOCK_EDGE = 15e-12
+DATA_EDGE = 20e-12
+CLOCK_SOURCE_OHM = 150.0
+DATA_SOURCE_OHM = 1000.0
+MAX_RUN = 1e-6
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+
+# clk_div2 samples rstb on the ck0 edge at start + 3 periods and raises ckw on
+# the next one. The half-word selects are not yet valid in that first word
+# cycle, so bit 0 is sent in the cycle after it.
+RESET_RELEASE = 2.5 * PERIOD
+FIRST_WORD_CYCLE = 4 * PERIOD
+
+# Each half word changes midway between the edges that sample it: d0..d3 are
+# read from 2 UI before to 1 UI after a word cycle opens, d4..d7 from 2 to 5 UI.
+HALF_WORD_CHANGE = (3.5 * UI, 7.5 * UI)
+
+# Delay from the serialiser window to the bit centre at the driver input
+# (tx_load output) and at the pad into the split termination, schematic.
+DRIVER_INPUT_DELAY = {"tt": 19e-12, "ss": 24e-12, "ff": 16e-12}
+PAD_DELAY = {"tt": 59e-12, "ss": 73e-12, "ff": 49e-12}
+
+# One lane loads ckw with the pass gate of its half-word select flop and the
+# inverter behind it (2+2 fins of diffusion and 3 fins of gate, about 0.35 fF),
+# plus its own wire.
+CKW_LANE_GATE = 0.35e-15
+
+
+class TxStimulus(NamedTuple):
+    text: str
+    bit0_time: float
+    pad_bit0_time: float
+    word_cycle: float
+
+
+def clock_phase(name, node, offset, start, stop, vdd):
+    """Quarter-rate phase rising at start + offset, continued back to t = 0."""
+    full = CLOCK_EDGE / 0.8
+    first = start + offset
+    while first - PERIOD / 2 > full:
+        first -= PERIOD / 2
+    level_before = vdd if round((start + offset - first) / (PERIOD / 2)) % 2 else 0.0
+    points = [(0.0, level_before)]
+    level = level_before
+    time = first
+    while time < stop:
+        points.append((time - full / 2, level))
+        level = vdd - level
+        points.append((time + full / 2, level))
+        time += PERIOD / 2
+    return points_to_source(name, node, "vss", points, series=CLOCK_SOURCE_OHM)
+
+
+def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt"):
+    """Sources for one transmitter lane.
+
+    start is the first ck0 rising edge and stop the end of the run. Bit j of
+    `bits` is centred at bit0_time + j*UI at the driver input and at
+    pad_bit0_time + j*UI at the pad (process "tt", "ss" or "ff"). word_cycle
+    is the ck0 edge on which ckw first rises.
+    """
+    bits = np.asarray(bits, dtype=np.uint8).ravel()
+    if bits.size == 0:
+        raise ValueError("no bits to send")
+    if start < 2 * CLOCK_EDGE or stop <= start:
+        raise ValueError("start must leave room for a clock edge and stop must follow it")
+    if stop - start > MAX_RUN:
+        raise ValueError("runs longer than 1 us are not supported")
+    if vdd <= 0:
+        raise ValueError("vdd must be positive")
+    if process not in PAD_DELAY:
+        raise ValueError(f"unknown process {process!r}")
+
+    lines = ["* quarter-rate phases"]
+    for index, name in enumerate(PHASES):
+        lines.append(clock_phase(name, name, index * UI, start, stop, vdd))
+
+    lines.append("* word clock reset")
+    release = start + RESET_RELEASE
+    full = DATA_EDGE / 0.8
+    reset = [(0.0, 0.0), (release - full / 2, 0.0), (release + full / 2, vdd)]
+    lines.append(points_to_source(f"{prefix}rstb", f"{prefix}rstb", "vss", reset, series=DATA_SOURCE_OHM))
+
+    # word 0 is also held through the dummy cycle
+    words = int(np.ceil(bits.size / 8))
+    padded = np.zeros(words * 8, dtype=np.uint8)
+    padded[: bits.size] = bits
+    words_by_bit = padded.reshape(words, 8)
+    opening = start + FIRST_WORD_CYCLE
+
+    lines.append("* data words")
+    for position in range(8):
+        change = opening + HALF_WORD_CHANGE[position // 4]
+        points = bits_to_points(words_by_bit[:, position], WORD, 0.0, vdd, DATA_EDGE, start=change)
+        node = f"{prefix}d{position}"
+        lines.append(points_to_source(node, node, "vss", points, series=DATA_SOURCE_OHM))
+
+    window = opening + WORD + UI / 2
+    return TxStimulus(
+        "\n".join(lines) + "\n",
+        window + DRIVER_INPUT_DELAY[process],
+        window + PAD_DELAY[process],
+        opening,
+    )
+
+
+def ckw_lane_load(node="ckw", lanes=15):
+    """Gate and wire load of `lanes` more lanes on the divider output."""
+    return f"C{node}lanes {node} vss {{{lanes}*({CKW_LANE_GATE:.3g}+cwire)}}\n"

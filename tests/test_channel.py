@@ -1,0 +1,236 @@
+# ---------------------------------------------------------------------------
+# test_channel.py  pkg_channel loss, pulse and generator checks
+# ---------------------------------------------------------------------------
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT      = pathlib.Path(__file__).resolve().parent.parent
+NETLIST   = ROOT / "circuits" / "pkg_channel.sp"
+GENERATOR = ROOT / "channel" / "gen_channel.py"
+
+PORT_OHM    = 50.0
+LOSS_DB     = -5.0
+LOSS_TOL_DB = 0.3
+
+# trapezoid pulse, 62.5 ps between half-amplitude points, 16 ps 10-90 edges
+PULSE_DELAY = 50e-12
+PULSE_EDGE  = 20e-12
+PULSE_WIDTH = 62.5e-12
+
+# frequency grid of the inverse FFT, a 40 ns period
+AC_STEP = 25e6
+AC_STOP = 100e9
+
+# agreement of .tran and the inverse FFT of .ac
+PEAK_TOL      = 0.03
+RMS_TOL       = 0.02
+EDGE_TIME_TOL = 3e-12
+COMPARE_STOP  = 1.2e-9
+
+
+# ---------------------------------------------------------------------------
+# ngspice runs
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not on PATH, so the channel cannot be checked")
+    return path
+
+
+def run_deck(ngspice, work, name, body, vectors):
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("set num_threads=1\n")
+    deck = [f"* pkg_channel {name}", f".include {NETLIST}", *body,
+            ".control", "set wr_singlescale", "run", f"wrdata {name}.txt {' '.join(vectors)}",
+            ".endc", ".end"]
+    (work / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(work)),
+                            timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-2000:]
+    assert not re.search(r"error|abort|too small", log, re.IGNORECASE), log[-2000:]
+    return np.loadtxt(work / f"{name}.txt")
+
+
+def victim_bench(source):
+    """Victim driven through 50 ohm, every other port in 50 ohm."""
+    return [
+        f"Vs src 0 {source}",
+        f"Rs src v_in {PORT_OHM:g}",
+        *(f"R{port} {port} 0 {PORT_OHM:g}" for port in ("v_out", "a_in", "a_out", "b_in", "b_out")),
+        "Vdd vdd 0 0.7",
+        "Xch a_in a_out v_in v_out b_in b_out vdd 0 pkg_channel",
+    ]
+
+
+@pytest.fixture(scope="module")
+def responses(ngspice, tmp_path_factory):
+    work = tmp_path_factory.mktemp("channel")
+    points = int(round(AC_STOP / AC_STEP)) + 1
+    ac = run_deck(ngspice, work, "ac", victim_bench("dc 0 ac 1") + [f".ac lin {points} 0 {AC_STOP:g}"],
+                  ["v(v_out)"])
+    pulse = (f"PULSE(0 1 {PULSE_DELAY:g} {PULSE_EDGE:g} {PULSE_EDGE:g} "
+             f"{PULSE_WIDTH - PULSE_EDGE:g} 1)")
+    tran = run_deck(ngspice, work, "tran", victim_bench(pulse) + [f".tran 1p {COMPARE_STOP:g} 0 1p"],
+                    ["v(v_out)"])
+    return ac[:, 0], ac[:, 1] + 1j * ac[:, 2], tran[:, 0], tran[:, 1]
+
+
+# ---------------------------------------------------------------------------
+# Pulse comparison
+# ---------------------------------------------------------------------------
+def pulse_spectrum(freq):
+    """Fourier transform of the 1 V trapezoid, in V s."""
+    centre = PULSE_DELAY + PULSE_EDGE + (PULSE_WIDTH - PULSE_EDGE) / 2
+    return PULSE_WIDTH * np.sinc(freq * PULSE_WIDTH) * np.sinc(freq * PULSE_EDGE) \
+        * np.exp(-2j * np.pi * freq * centre)
+
+
+def fft_pulse(freq, transfer):
+    step = freq[1] - freq[0]
+    assert freq[0] == 0 and np.allclose(np.diff(freq), step, rtol=1e-6)
+
+    # zero-padded past 100 GHz for 0.625 ps samples, where both the channel and
+    # the pulse spectrum are near zero
+    samples = 16 * (len(freq) - 1)
+    values = np.fft.irfft(transfer * pulse_spectrum(freq), n=samples) * samples * step
+    return np.arange(samples) / (samples * step), values
+
+
+def rising_crossing(time, values):
+    """Time at which the rising edge first reaches half the peak."""
+    level = np.max(values) / 2
+    index = int(np.argmax(values >= level))
+    return np.interp(level, values[index - 1:index + 1], time[index - 1:index + 1])
+
+
+def compare(reference_time, reference, time, values):
+    """Relative peak error, RMS error over the reference peak, and edge-time error."""
+    inside = reference_time <= COMPARE_STOP
+    reference_time, reference = reference_time[inside], reference[inside]
+    resampled = np.interp(reference_time, time, values)
+    peak = np.max(np.abs(reference))
+    return (abs(np.max(resampled) - np.max(reference)) / peak,
+            np.sqrt(np.mean((resampled - reference) ** 2)) / peak,
+            abs(rising_crossing(reference_time, resampled) - rising_crossing(reference_time, reference)))
+
+
+def agrees(errors):
+    peak, rms, timing = errors
+    return peak <= PEAK_TOL and rms <= RMS_TOL and timing <= EDGE_TIME_TOL
+
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+def test_victim_loss_at_8ghz(responses):
+    freq, transfer, _, _ = responses
+    index = int(np.argmin(np.abs(freq - 8e9)))
+    assert abs(freq[index] - 8e9) < 1.0
+    loss = 20 * np.log10(abs(2 * transfer[index]))
+    assert abs(loss - LOSS_DB) <= LOSS_TOL_DB, f"S21 at 8 GHz is {loss:.2f} dB"
+
+
+def test_dc_gain_and_passivity(responses):
+    freq, transfer, _, _ = responses
+    # 3 ohm of line between two 50 ohm ports
+    assert 20 * np.log10(abs(2 * transfer[0])) == pytest.approx(20 * np.log10(100 / 103), abs=0.02)
+    assert np.all(np.abs(2 * transfer) <= 1.0 + 1e-9)
+
+
+def test_pulse_matches_fft_of_s21(responses):
+    freq, transfer, time, values = responses
+    reference_time, reference = fft_pulse(freq, transfer)
+    errors = compare(reference_time, reference, time, values)
+    assert agrees(errors), "peak %.4f, rms %.4f of peak, edge time %.2f ps" % (
+        errors[0], errors[1], errors[2] * 1e12)
+
+    # the rising edge arrives after about 134 ps of flight
+    arrival = rising_crossing(reference_time, reference) - (PULSE_DELAY + PULSE_EDGE / 2)
+    assert 125e-12 < arrival < 145e-12, f"edge delay {arrival * 1e12:.1f} ps"
+
+
+def test_compare_rejects_gain_and_delay_errors(responses):
+    freq, transfer, time, values = responses
+    reference_time, reference = fft_pulse(freq, transfer)
+    assert not agrees(compare(reference_time, reference, time, 2 * values))
+    assert not agrees(compare(reference_time, reference, time, 0.5 * values))
+    assert not agrees(compare(reference_time, reference, time + 10e-12, values))
+    assert not agrees(compare(reference_time, reference, time - 10e-12, values))
+
+
+def test_netlist_is_current(tmp_path):
+    fresh = tmp_path / "pkg_channel.sp"
+    subprocess.run([sys.executable, str(GENERATOR), "--output", str(fresh)], check=True, timeout=60)
+    committed, generated = NETLIST.read_text().splitlines(), fresh.read_text().splitlines()
+    assert "generated by channel/gen_channel.py" in "\n".join(committed[:5]).lower()
+    assert len(committed) == len(generated)
+    numbers = re.compile(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(f|p|n|u|m|k|meg)?$")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+
+    def value(word):
+        match = numbers.match(word)
+        return float(match.group(1)) * scale[match.group(2)]
+
+    for old, new in zip(committed, generated):
+        if old.startswith("*") or not old.strip():
+            continue
+        old_words, new_words = old.split(), new.split()
+        assert old_words[:-1] == new_words[:-1]
+        if numbers.match(old_words[-1]):
+            assert value(old_words[-1]) == pytest.approx(value(new_words[-1]), rel=1e-3)
+        else:
+            assert old_words[-1] == new_words[-1]
+
+
+def test_coupling_only_between_neighbours():
+    body = [line.split() for line in NETLIST.read_text().splitlines()
+            if line.strip() and not line.startswith(("*", "."))]
+    couplings = [words for words in body if words[0].upper().startswith("K")]
+    sections = sum(1 for words in body if re.fullmatch(r"Lv\d+", words[0]))
+    assert sections >= 40
+    assert len(couplings) == 2 * sections
+    for name, first, second, k in couplings:
+        index = first[2:]
+        assert (first, second) in ((f"La{index}", f"Lv{index}"), (f"Lv{index}", f"Lb{index}"))
+        assert float(k) == pytest.approx(0.10)
+
+    scale = {"f": 1e-15}
+    capacitance = {words[0]: float(words[3][:-1]) * scale[words[3][-1]] for words in body
+                   if words[0].startswith("C") and words[3].endswith("f")}
+    for index in (0, sections // 2, sections):
+        victim = capacitance[f"Cv{index}"] + capacitance[f"Cav{index}"] + capacitance[f"Cvb{index}"]
+        outer = capacitance[f"Ca{index}"] + capacitance[f"Cav{index}"]
+        assert capacitance[f"Cav{index}"] / victim == pytest.approx(0.05, rel=1e-3)
+        assert capacitance[f"Cvb{index}"] / victim == pytest.approx(0.05, rel=1e-3)
+        assert outer == pytest.approx(victim, rel=1e-3)
+    assert not any(re.fullmatch(r"Cab\d+", name) for name in capacitance)
+
+
+def test_netlist_avoids_line_models_and_eq():
+    body = [line.split() for line in NETLIST.read_text().splitlines()
+            if line.strip() and not line.startswith(("*", "."))]
+    assert {words[0][0].upper() for words in body} <= {"R", "L", "C", "K"}
+    nets = {net.lower() for words in body if words[0][0].upper() != "K" for net in words[1:3]}
+    assert "eq" not in nets
+
+
+@pytest.mark.parametrize("argument", [["--sections", "forty"], ["--sections", "12"], ["--sections"],
+                                      ["--sectoins", "40"]])
+def test_generator_refuses_garbled_argument(tmp_path, argument):
+    target = tmp_path / "pkg_channel.sp"
+    result = subprocess.run([sys.executable, str(GENERATOR), "--output", str(target), *argument],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert not target.exists()
