@@ -47,7 +47,8 @@ plots: venv
 # ---------------------------------------------------------------------------
 
 lane: venv
-	LACEYE_EYE_PNG=$(CURDIR)/doc/plots/eye_tt.png $(SIM) lane --corner tt_0p70v_25c
+	$(SIM) lane --corner tt_0p70v_25c
+	cp build/signoff/lane.sim.lane/spec/lane/tt_0p70v_25c/eye.png doc/plots/eye_tt.png
 
 bench-%: venv
 	$(SIM) $* --corner $(CORNER)

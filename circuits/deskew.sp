@@ -66,9 +66,9 @@ Nencp      enc     nandc   vdd     vdd  pmos_lvt l=20n nfin=2  asej=2.380e-15 ad
 
 * switched loads
 * Each load is a pmos gate behind an nmos switch, held at vdd by a pmos keeper
-* while off, so no node floats at the operating point. Every weight is split
+* while off, so no node floats at the operating point. Bit 2 and up are split
 * over an odd and an even stage, so rising and falling edges see equal loads.
-Nswb0      d2      code0   xb0     vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: bit 0: switch, keeper and wire alone make one step switch
+Nswb0      d2      code0   xb0     vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: bit 0 switch, which with its keeper and wire makes the whole step
 Nkpb0      xb0     code0   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
 Nswb1      d2      code1   xb1     vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: bit 1 switch
 Nkpb1      xb1     code1   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper

@@ -13,24 +13,25 @@ Nmirn1     nbias   nbias   rm3     vss  nmos_lvt  l=20n nfin=4  asej=4.760e-15 a
 Nmirn2     rm3     nbias   vss     vss  nmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: stacked like the sink
 
 * up source
-Nupinvn    upb     up      vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: switch driver
-Nupinvp    upb     up      vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: switch driver
-Nsrcp1     psrc    iref    ps2     vdd  pmos_lvt  l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 ; 8 fins: pump current twice the reference
-Nsrcp2     ps2     iref    vdd     vdd  pmos_lvt  l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 ; 8 fins: stack doubles the output resistance, keeps up and down matched
-Nupsw      vctrl   upb     psrc    vdd  pmos_lvt  l=20n nfin=5  asej=5.950e-15 adej=5.950e-15 psej=3.580e-07 pdej=3.580e-07 ; 5 fins: the weaker pmos needs 2.5x the nmos switch, so the pump nets zero at lock
+Nupinvn    upb     up      vss     vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: drives the 20-fin switch
+Nupinvp    upb     up      vdd     vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: drives the 20-fin switch
+Nsrcp1     psrc    iref    ps2     vdd  pmos_lvt  l=20n nfin=32 asej=3.808e-14 adej=3.808e-14 psej=1.816e-06 pdej=1.816e-06 ; 32 fins: pump current eight times the reference, for the vctrl load of 80 deskew lines
+Nsrcp2     ps2     iref    vdd     vdd  pmos_lvt  l=20n nfin=32 asej=3.808e-14 adej=3.808e-14 psej=1.816e-06 pdej=1.816e-06 ; 32 fins: stack doubles the output resistance, keeps up and down matched
+Nupsw      vctrl   upb     psrc    vdd  pmos_lvt  l=20n nfin=20 asej=2.380e-14 adej=2.380e-14 psej=1.168e-06 pdej=1.168e-06 ; 20 fins: the weaker pmos needs 2.5x the nmos switch, so the pump nets zero at lock
 
 * down sink
-Nsnkn1     nsnk    nbias   ns2     vss  nmos_lvt  l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 ; 8 fins: matches the source
-Nsnkn2     ns2     nbias   vss     vss  nmos_lvt  l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 ; 8 fins: stack doubles the output resistance
+Nsnkn1     nsnk    nbias   ns2     vss  nmos_lvt  l=20n nfin=32 asej=3.808e-14 adej=3.808e-14 psej=1.816e-06 pdej=1.816e-06 ; 32 fins: matches the source
+Nsnkn2     ns2     nbias   vss     vss  nmos_lvt  l=20n nfin=32 asej=3.808e-14 adej=3.808e-14 psej=1.816e-06 pdej=1.816e-06 ; 32 fins: stack doubles the output resistance
 Ndninvn    dnb     dn      vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: same driver as the up side
 Ndninvp    dnb     dn      vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: same driver as the up side
-Ndnbufn    dnd     dnb     vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: restores the polarity
-Ndnbufp    dnd     dnb     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: restores the polarity
-Ndnsw      vctrl   dnd     nsnk    vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: small switch to keep charge injection low
+Ndnbufn    dnd     dnb     vss     vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: drives the 8-fin switch
+Ndnbufp    dnd     dnb     vdd     vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: drives the 8-fin switch
+Ndnsw      vctrl   dnd     nsnk    vss  nmos_lvt  l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 ; 8 fins: scaled with the sink
 
 * preset and loop filter
-Npreset    vctrl   rstb    vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: pulls vctrl to the minimum-delay end in reset
-Cloop      vctrl   vss     {40f*cscale} ; loop gain from 0.2 (slow) to about 1 (fast) per cycle at lock
+Npreset    vctrl   rstb    vdd     vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: pulls vctrl and the lanes' deskew load to the minimum-delay end in reset
+Cloop      vctrl   vss     {160f*cscale} ; with the pump, loop gain 0.2 (slow) to 1 (fast) per cycle on the bench;
+* the 80 deskew lines of 16 lanes add about 230 fF of gate load in the lane
 
 * wire load
 Cw_up       up      vss {cwire}

@@ -30,13 +30,13 @@ the missing part stands in signoff/pending.
      - misses the eight phases
      - Lock the line to half a period against ckn (31.25 ps a stage).
      - ``make bench-dll`` (benches/dll.py): eight phases and their spacing.
-       At tt, ss and ff the line locks at 124.5, 123.4 and 125.5 ps with steps of 29.0 to 34.1 ps (schematic, dll bench). Covered.
+       At tt, ss and ff the line locks at 124.5, 124.4 and 125.7 ps with steps of 28.9 to 33.6 ps (schematic, dll bench). Covered.
    * - R2
      - Gating until both inputs have an edge pairs the first reference edge
        with the first feedback edge, which reads late forever and rails vctrl.
      - blocks the lane
      - dll_pd ignores the first reference edge after reset.
-     - benches/dll.py from reset and from the maximum-delay end. The start from vctrl = 0 locks at 124.7, 123.8 and 125.5 ps at tt, ss and ff (schematic, dll bench). Covered.
+     - benches/dll.py from reset and from the maximum-delay end. The start from vctrl = 0 locks at 124.6, 124.4 and 125.7 ps at tt, ss and ff (schematic, dll bench). Covered.
    * - R3
      - A 53 % duty cycle from clk_rxbuf spreads the even phases by 11 ps,
        which one shared deskew code cannot remove.
@@ -50,7 +50,7 @@ the missing part stands in signoff/pending.
      - Deskew stages are dll_stage replicas under the DLL's vctrl with
        switched MOS-gate loads.
      - ``make bench-deskew CORNER=...`` at slow and fast, and
-       ``make bench-deser``. The 4:8 retiming holds 50 ps over 28 to 167 ps of deskew delay at ss (schematic, deser bench with ideal deskewed phases). The deskew itself is being resized for range, so its rows are open.
+       ``make bench-deser``. The deskew (four starved inverters under vctrl) spans 63 to 158 ps at ss and 43 to 142 ps at ff with steps of 3.3 and 5.0 ps and no reversal (deskew bench). The 4:8 retiming holds 50 ps over 28 to 167 ps of deskew delay at ss (deser bench, ideal deskewed phases). The monitor capture over every phase and code pair is not run yet.
    * - R5
      - Midway centring between failing edges lands on the crossing when the
        sweep cuts the eye or holds two eyes.
@@ -105,13 +105,13 @@ the missing part stands in signoff/pending.
        9 mV from the idle level that trim nulls.
      - degrades margin
      - Pull-up and pull-down within 3 % at every corner.
-     - ``make bench-tx_driver``. At tt, ss and ff the line locks at 124.5, 123.4 and 125.5 ps with steps of 29.0 to 34.1 ps (schematic, dll bench). Covered.3
+     - ``make bench-tx_driver``. At tt, ss and ff the line locks at 124.5, 124.4 and 125.7 ps with steps of 28.9 to 33.6 ps (schematic, dll bench). Covered.3
    * - R14
      - The clock lane's own crosstalk is in no budget (about ±7 ps).
      - degrades margin
      - Budget of 7 ps peak, taken into the model.
      - The lane deck prints clock_edge_spread_ps with aggressors switching.
-       At tt, ss and ff the line locks at 124.5, 123.4 and 125.5 ps with steps of 29.0 to 34.1 ps (schematic, dll bench). Covered.4
+       At tt, ss and ff the line locks at 124.5, 124.4 and 125.7 ps with steps of 28.9 to 33.6 ps (schematic, dll bench). Covered.4
 
 2 Second review
 ===============
@@ -152,7 +152,9 @@ stands.
      - One clk_div2 for all lanes on each side (ck0 to ckw, ph0 to ckw_rx),
        with its reset release retimed on its input clock. tx_ser8to4 takes
        ckw as an input.
-     - Built. The lane deck runs the common dividers. RESULT_S3
+     - Built. The lane deck runs both common dividers, and the transmitter
+       bench checks the words against the ckw phase after the reset
+       release. Fixed.
    * - S4
      - Identical PRBS generators leaving reset together make neighbours
        switch with the victim, so training centres on late edges.

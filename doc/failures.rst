@@ -87,8 +87,8 @@ and the fix that was made. Figures are schematic unless marked otherwise.
      - Only the sign counts, and a run fails only if the latch never
        evaluates.
 
-4 Receive clock and DLL
-=======================
+4 Receive clock, DLL and deskew
+===============================
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +136,35 @@ and the fix that was made. Figures are schematic unless marked otherwise.
        above.
      - Too much delay added in one stage at 4 GHz.
      - Half-size replica stages.
+   * - The deskew range was 38 ps at tt against about 100 ps.
+     - One loaded replica stage adds at most 30 to 40 ps before its swing
+       collapses at 4 GHz.
+     - Four starved inverters under vctrl with switched loads split over
+       odd and even nodes.
+   * - The deskew code-0 delay was too long.
+     - Gate-capacitor loads with switched source and drain add about as much
+       capacitance off as on.
+     - Each load capacitor sits behind a series switch.
+   * - The deskew operating point failed.
+     - Capacitor nodes floated with their switch off.
+     - A 1-fin PMOS keeper on every load.
+   * - The deskew reversed at codes 60 to 62 at ss.
+     - The last stages lost swing at high codes.
+     - Drivers raised from 2n/4p to 3n/6p fins, 6-fin unary switches.
+   * - The deskew bench showed false steps above 125 ps of delay.
+     - A code change landed on an edge still in flight.
+     - Codes change 1.1 periods before each measured edge.
+   * - The DLL in the lane settled at another vctrl than on its bench and
+       took 20 ns or more.
+     - The 80 deskew lines put about 230 fF of gate load on vctrl, and the
+       reference node carried less load than the feedback node.
+     - Pump current and loop capacitor scaled by four, every stage output
+       carries the other route's load, and the lane bench locks the clock
+       lane itself from reset before the lane run.
+   * - The DLL was reset for the first 0.85 ns of the lane run and kicked
+       vctrl to 0.57 V.
+     - The DLL and the RX word-clock divider shared one reset.
+     - The DLL has its own reset (rstb_dll).
 
 5 Transmitter
 =============

@@ -33,9 +33,10 @@ WORD_SAMPLE_DELAY = 20e-12
 SUPPLY_RAMP     = 100e-12
 TIME_STEP       = 2e-12
 VCTRL_NODES     = ("vctrl", "xlane.xclk.vc1", "xlane.xclk.vc2", "xlane.xclk.vc3", "xlane.vctrl_lane")
+CLOCK_VCTRL_NODES = ("vctrl", "xclk.vc1", "xclk.vc2", "xclk.vc3", "vctrl_lane")
 RESET_OHM       = 1000.0
 DLL_RELEASE     = 0.5e-9
-CLOCK_LOCK_STOP = 10e-9
+CLOCK_LOCK_STOP = 12e-9
 CLOCK_LOCK_WINDOW = 1e-9
 IREF_AMPS       = 20e-6
 IREF_OHM        = 100e3
@@ -189,6 +190,8 @@ def clock_deck(header, netlist, corner, folder, stop=CLOCK_LOCK_STOP):
         "Xchc agg_ca_in agg_ca_out pad_ctx pad_crx agg_cb_in agg_cb_out vddc vss pkg_channel",
         *[f"C{net} {net} vss {{cwire}}" for net in ("pad_ctx", "pad_crx", "vctrl_lane")],
         "",
+        "* reset state: vctrl preset to the minimum-delay end",
+        ".ic " + " ".join(f"v({node})={vdd:g}" for node in CLOCK_VCTRL_NODES),
         ".options klu",
         f".tran {TIME_STEP:.4g} {stop:.6e} uic",
         ".control",

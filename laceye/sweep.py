@@ -50,9 +50,14 @@ def run_codes(header, netlist, corner, codes, deskews, vctrl, ref, folder, jobs)
         deck, plan = lane.build_deck(header, netlist, corner, trial, vctrl, ref, where)
         try:
             spice.run(deck, where)
-            return code, lane.figures(where, plan)["bit_errors"]
-        except (spice.SimulationError, measure.MeasureError):
+            figures = lane.figures(where, plan)
+        except (spice.SimulationError, measure.MeasureError) as error:
+            (where / "summary.txt").write_text(f"failed: {error}\n")
             return code, None
+        (where / "summary.txt").write_text(
+            "".join(f"{name} = {figures[name]}\n" for name in
+                    ("bits_checked", "bit_errors", "latency_bits", "eye_height_mv", "eye_width_ui")))
+        return code, figures["bit_errors"]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(pool.map(one, deskews))

@@ -8,7 +8,7 @@
 * Eight repeated 50 um segments of M6 (11.86 ohm/um, 0.176 fF/um from the flow
 * platform's layer RC), each two pi sections, cover the 400 um to the far lane.
 * Every tap but the last carries one more lane's load, so the lane at the end
-* sees the other lanes on its way. That load stands for a deskew input (4n/8p
+* sees the other lanes on its way. That load stands for a deskew input (3n/6p
 * fins), a mon_phsel input and wire, at about 0.05 fF a gate fin. Cother is the
 * first repeater (6n/12p) of the route that runs the other way.
 
@@ -175,8 +175,8 @@ Xroute6 n2   ph6    vdd vss phase_route
 Xroute7 n3   ph7    vdd vss phase_route
 Xroutew  ckwd ckw_rx vdd vss phase_route
 
-* vctrl over 400 um of M6 to the far lane; 26 fF stands for the 15 other lanes'
-* five deskew lines (7 gate fins each)
+* vctrl over 400 um of M6 to the far lane; 218 fF stands for the 15 other
+* lanes' five deskew lines (58 gate fins each, about 0.05 fF a fin)
 Rv1     vctrl vc1        {1186*rscale}
 Cv1     vc1   vss        {17.6f*cscale}
 Rv2     vc1   vc2        {1186*rscale}
@@ -185,7 +185,7 @@ Rv3     vc2   vc3        {1186*rscale}
 Cv3     vc3   vss        {17.6f*cscale}
 Rv4     vc3   vctrl_lane {1186*rscale}
 Cv4     vctrl_lane vss   {8.8f*cscale}
-Cvl     vctrl_lane vss   26f
+Cvl     vctrl_lane vss   218f
 
 * level nets
 Ccamp   camp   vss {cwire}
