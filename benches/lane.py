@@ -17,7 +17,10 @@ SWEEP_CWIRE = 0.15e-15
 
 
 def sweep_codes(header, netlist, corner, vctrl, ref, folder, plan):
-    """Deskew sweep in two passes, coarse then around the passing run's ends."""
+    """Deskew sweep in two passes, coarse then halfway steps at the passing run's ends.
+
+    A run already finished in the sweep folder of this bench run is reused.
+    """
     if corner["corner"] != SWEEP_CORNER:
         raise ValueError(f"the lane codes are swept at {SWEEP_CORNER} only")
     start, stop, step = (int(part) for part in plan.split(":"))
@@ -28,10 +31,8 @@ def sweep_codes(header, netlist, corner, vctrl, ref, folder, plan):
     results = sweep.run_codes(header, netlist, corner, codes, range(start, stop, step),
                               vctrl, ref, folder / "sweep", jobs)
     _, run = sweep.passing_centre(results)
-    finer = set()
-    for edge in (run[0], run[-1]):
-        finer.update(code for code in range(edge - step + 2, edge + step - 1, 2)
-                     if 0 <= code < sweep.CODES and code not in results)
+    finer = {code for code in (run[0] - step // 2, run[-1] + step // 2)
+             if 0 <= code < sweep.CODES and code not in results}
     results.update(sweep.run_codes(header, netlist, corner, codes, sorted(finer),
                                    vctrl, ref, folder / "sweep", jobs))
     centre, run = sweep.passing_centre(results)

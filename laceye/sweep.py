@@ -46,6 +46,9 @@ def run_codes(header, netlist, corner, codes, deskews, vctrl, ref, folder, jobs)
     def one(code):
         where = Path(folder) / f"deskew_{code:02d}"
         where.mkdir(parents=True, exist_ok=True)
+        done = earlier_result(where / "summary.txt")
+        if done is not False:
+            return code, done
         trial = dataclasses.replace(codes, deskew=code, mon_deskew=code)
         deck, plan = lane.build_deck(header, netlist, corner, trial, vctrl, ref, where)
         try:
@@ -61,6 +64,20 @@ def run_codes(header, netlist, corner, codes, deskews, vctrl, ref, folder, jobs)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(pool.map(one, deskews))
+
+
+def earlier_result(path):
+    """Bit errors of a finished run in this sweep folder, None for a failed one, False for none."""
+    if not Path(path).is_file():
+        return False
+    text = Path(path).read_text()
+    if text.startswith("failed:"):
+        return None
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if name == "bit_errors":
+            return int(value)
+    return False
 
 
 def write_case(path, codes, corner, results, centre):

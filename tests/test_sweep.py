@@ -110,3 +110,15 @@ def test_lane_codes_refuse_a_missing_or_garbled_line(tmp_path, bad):
 def test_lane_codes_refuse_a_missing_file(tmp_path):
     with pytest.raises(ValueError):
         read_codes(tmp_path / "none.txt")
+
+
+def test_earlier_result_reads_a_finished_run(tmp_path):
+    from laceye.sweep import earlier_result
+    path = tmp_path / "summary.txt"
+    assert earlier_result(path) is False
+    path.write_text("bits_checked = 150\nbit_errors = 3\n")
+    assert earlier_result(path) == 3
+    path.write_text("failed: no alignment\n")
+    assert earlier_result(path) is None
+    path.write_text("bits_checked = 150\n")
+    assert earlier_result(path) is False
