@@ -41,6 +41,7 @@ mon_dac:
 
 plots: venv
 	$(PYTHON) channel/gen_channel.py --plot doc/plots/channel_loss.png
+	$(PYTHON) laceye/plots.py tests/cases/lane_codes_tt.txt doc/plots/deskew_sweep_tt.png
 
 # ---------------------------------------------------------------------------
 # Lane and block benches, one corner each

@@ -59,7 +59,70 @@ The corners are those of signoff/lane.limits.toml.
 3 Lane
 ======
 
-LANE_SECTION
+One data lane and the clock lane run as transistors over two coupled package
+channels, each with both neighbours driven by PRBS7 sources of other seeds
+through 50 ohm. The lane bench first locks the clock lane and its DLL from
+reset for 12 ns, then starts the lane with vctrl at the value found, sends
+PRBS7 words at 2 GHz and compares the RX deserialiser's words on ckw_rx with
+the bits sent, after 24 settling bits. The codes are those of
+tests/cases/lane_codes_tt.txt (trim code +1 on every slicer, deskew code 7).
+The table gives the lane bench of ``signoff run signoff/lane.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Bits compared
+     - 147
+     - 149
+     - 148
+   * - Bit errors
+     - 0
+     - 20
+     - 0
+   * - Eye height at the slicer input (mV)
+     - 427.8
+     - 199.4
+     - 534.5
+   * - Eye width at the slicer input (UI)
+     - 0.763
+     - 0.628
+     - 0.813
+   * - Energy (pJ/bit)
+     - 0.336
+     - 0.264
+     - 0.439
+   * - Lane power (mW)
+     - 4.93
+     - 3.85
+     - 6.49
+   * - Clock lane and DLL power (mW, all of it)
+     - 6.91
+     - 5.92
+     - 8.42
+   * - Received clock edge spread (ps peak to peak)
+     - 4.18
+     - 8.47
+     - 2.78
+   * - DLL line delay after the lock run (ps)
+     - 124.5
+     - 130.7
+     - 126.1
+   * - Phase step at the far lane, min and max (ps)
+     - 29.5, 35.8
+     - 21.0, 34.8
+     - 29.9, 33.7
+
+Energy is the lane's supply energy over the compared bits plus one sixteenth
+of the clock lane's and the DLL's, divided by the bits. At ss the 12 ns lock
+run ends 5.7 ps off, and the lane uses the codes swept at tt, which gives the
+20 errors. With every wire load doubled at ss the lock run ends 22 ps off and
+the lane finds no alignment, so the stretch rows have no figure.
+
+.. image:: plots/eye_tt.png
 
 4 Blocks
 ========

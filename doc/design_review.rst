@@ -213,3 +213,12 @@ plan had found.
      - Not fixed. A segmented driver with an impedance code would be needed;
        pull-up and pull-down still match within 3 % (R13).
      - tx_driver bench at every corner. Listed in signoff/pending.
+   * - D4
+     - After 400 um of repeated distribution the eight phases at the far
+       lane are 29.5 to 35.8 ps apart at tt, against 28.9 to 33.6 ps at the
+       DLL, so one sampling phase is about 4.5 ps from its place.
+     - degrades margin
+     - Not fixed. The complementary stage outputs arrive early after the
+       repeaters; matched loads on both outputs of every stage, or a duty
+       and phase correction in the route, are the candidates.
+     - Lane bench lock run at every corner. Listed in signoff/pending.

@@ -73,3 +73,48 @@ def plot_bits(sent, received, path, title):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
+
+
+def plot_sweep(results, chosen, path, title):
+    """Bit errors against deskew code from a lane sweep, the chosen code marked."""
+    codes = sorted(results)
+    failed = [code for code in codes if results[code] is None]
+    errors = [results[code] if results[code] is not None else 0 for code in codes]
+    figure, axes = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
+    axes.bar(codes, errors, width=1.6, color=ZERO_COLOUR)
+    axes.plot(codes, errors, "o", color=ONE_COLOUR, markersize=3, label="code run")
+    for code in failed:
+        axes.axvspan(code - 0.8, code + 0.8, color="grey", alpha=0.3)
+    axes.axvline(chosen, color=MARK_COLOUR, linestyle="--")
+    axes.text(chosen + 0.8, max(errors + [1]) * 0.9, f"code {chosen}", color=MARK_COLOUR)
+    axes.set_xlim(-1, 64)
+    axes.set_xlabel("deskew code")
+    axes.set_ylabel("bit errors")
+    axes.legend(loc="upper right")
+    axes.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def read_sweep(path):
+    """Sweep results and chosen code from a lane code case file."""
+    results, chosen = {}, None
+    for line in open(path):
+        if line.startswith("# sweep, deskew code and bit errors:"):
+            for pair in line.split(":", 1)[1].split():
+                code, errors = pair.split(":")
+                results[int(code)] = None if errors == "x" else int(errors)
+        elif line.split("=")[0].strip() == "deskew":
+            chosen = int(line.split("=")[1])
+    if not results or chosen is None:
+        raise ValueError(f"{path} holds no sweep")
+    return results, chosen
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) != 3:
+        sys.exit("usage: plots.py CASE_FILE PNG")
+    sweep, code = read_sweep(sys.argv[1])
+    plot_sweep(sweep, code, sys.argv[2], "Deskew sweep of the transistor lane, tt_0p70v_25c")

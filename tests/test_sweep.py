@@ -122,3 +122,15 @@ def test_earlier_result_reads_a_finished_run(tmp_path):
     assert earlier_result(path) is None
     path.write_text("bits_checked = 150\n")
     assert earlier_result(path) is False
+
+
+def test_sweep_read_back_from_the_case_file(tmp_path):
+    from laceye.plots import read_sweep
+    path = tmp_path / "codes.txt"
+    path.write_text("# sweep, deskew code and bit errors: 0:0 8:3 16:x\n" + CODES)
+    results, chosen = read_sweep(path)
+    assert results == {0: 0, 8: 3, 16: None}
+    assert chosen == 30
+    path.write_text(CODES)
+    with pytest.raises(ValueError):
+        read_sweep(path)

@@ -28,7 +28,49 @@ subcircuit in circuits/; the levels that join them are in circuits/levels/.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table gives every row of the specification with its figure. Every figure is
+schematic (transistor-level ngspice on the ASAP7 predictive models, no layout)
+and comes from `signoff run signoff/lane.toml` on this tree, unless the row says
+otherwise. The lane run compares 147 to 149 PRBS7 bits after 24 settling bits
+with both neighbours switching, on the codes in tests/cases/lane_codes_tt.txt at
+every corner. A short run proves no low error rate. Rows not met are marked
+unmet; signoff/pending gives each reason.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| prbs_errors_tt (lane) | 0 bits | 0 of 147 | | | met |
+| prbs_bits_tt (lane) | ≥ 127 bits | 147 | | | met |
+| prbs_errors (lane) | 0 bits, every corner | 0 | 20 of 149 | 0 | unmet at ss |
+| prbs_bits (lane) | ≥ 127 bits, every corner | 147 | 149 | 148 | met |
+| eye_height (lane, slicer input) | ≥ 60 mV at ss | 427.8 | 199.4 | 534.5 | met |
+| eye_width (lane, slicer input) | ≥ 0.40 UI at ss | 0.763 | 0.628 | 0.813 | met |
+| energy (lane, DLL and clock lane over 16) | ≤ 1.2 pJ/bit at tt | 0.336 | 0.264 | 0.439 | met |
+| slicer_offset_trimmed (30 seeds) | ≤ 12 mV | 2.88 | 2.88 | 3.63 | met |
+| slicer_offset_raw (30 seeds) | printed | 41.75 | 42.25 | 41.25 | stretch |
+| deskew_step | ≤ 4 ps at ss | | 3.36 | 5.03 | met |
+| deskew_range | ≥ 70 ps at ff | | 94.8 | 98.8 | met |
+| deskew_monotonic | 0 reversals at ss and ff | | 0 | 0 | met |
+| dac_span_below, dac_span_above, dac_step, dac_monotonic | ±180 mV, ≤ 4 mV, 0 | | | | unmet: dac bench not built |
+| model_eye_agreement | ≤ 20 % | | | | unmet: model not built |
+| training_time (model) | ≤ 40 µs | | | | unmet: model not built |
+| margin_1e12 (model, stretch) | ≥ 0.25 UI | | | | not built |
+| eye_width_wire2x, eye_height_wire2x (stretch) | ≥ 0.35 UI at ss | | no value | | not measured: the ss lane with doubled wire loads finds no PRBS alignment |
+| logic_failures, logic_unknown_outputs | 0 | | | | unmet: logic not built |
+| flow slack and violations | ≥ 0 ns, 0 | | | | unmet: logic not built |
+
+The lane at ss runs on the codes swept at tt, and its clock-lane lock run of
+12 ns ends 5.7 ps short of lock, so its phases drift during the run. The lane
+rows at ss and ff close with the codes that the logic trains on the model.
+
+![Eye at the data slicer input, tt](doc/plots/eye_tt.png)
+
+The eye above is the tt lane run of `signoff run` (127 bits folded at the data
+slicer input, ref minus amplifier output). The deskew code of the lane was
+chosen by `make lane-codes`, which runs the transistor lane at tt over the
+deskew codes and takes the centre of the widest error-free run.
+
+![Deskew sweep at tt](doc/plots/deskew_sweep_tt.png)
+
 
 ## 3 Use
 
@@ -54,7 +96,15 @@ in one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, which lists every unmet row and every part
 not built yet.
 
-## 4 Documents
+## 4 Continuous integration
+
+`.ci/run` builds the Python environment under build/ and calls `make test`.
+On a fresh clone of this tree on 8 cores it took CI_WALL (CI_NOTE). The
+lane benches at the three corners and the slow corner with doubled wire loads
+run in parallel, each locking its clock lane from reset (12 ns) and then
+simulating the lane for about 13.3 ns at about 4 CPU seconds a UI.
+
+## 5 Documents
 
 | File | Contents |
 |---|---|
