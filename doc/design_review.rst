@@ -222,3 +222,13 @@ plan had found.
        repeaters; matched loads on both outputs of every stage, or a duty
        and phase correction in the route, are the candidates.
      - Lane bench lock run at every corner. Listed in signoff/pending.
+   * - D5
+     - A deskew line of pseudo-differential dll_stage replicas needed about
+       twice the devices and a longer code-0 delay than the retiming window
+       allows, and one loaded stage adds at most 30 to 40 ps at 4 GHz.
+     - blocks the lane
+     - Four single-ended starved inverters under the DLL's vctrl, each one
+       side of dll_stage, with loads split over odd and even nodes to hold
+       the duty cycle. The step still follows the locked stage delay.
+     - deskew bench at ss and ff (step 3.4 ps at ss, range 98.8 ps at ff,
+       no reversal). Covered.
