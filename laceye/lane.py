@@ -164,6 +164,13 @@ def _neighbours(keys, stop, first_edge, vdd):
     return lines
 
 
+def _transient(stop, data, vectors):
+    """Deck tail: a transient from zero with ramped supplies, written with wrdata."""
+    return [".options klu", f".tran {TIME_STEP:.4g} {stop:.6e} uic", ".control",
+            "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} {vectors}",
+            ".endc", ".end"]
+
+
 def _step(name, release, vdd):
     full = 20e-12 / 0.8
     points = [(0.0, 0.0), (release - full / 2, 0.0), (release + full / 2, vdd)]
@@ -192,16 +199,8 @@ def clock_deck(header, netlist, corner, folder, stop=CLOCK_LOCK_STOP):
         "",
         "* reset state: vctrl preset to the minimum-delay end",
         ".ic " + " ".join(f"v({node})={vdd:g}" for node in CLOCK_VCTRL_NODES),
-        ".options klu",
-        f".tran {TIME_STEP:.4g} {stop:.6e} uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata clock.dat v(xclk.d0p) v(xclk.p4) v(vctrl) "
-        + " ".join(f"v(ph{k})" for k in range(8)),
-        ".endc",
-        ".end",
+        *_transient(stop, "clock.dat", "v(xclk.d0p) v(xclk.p4) v(vctrl) "
+                    + " ".join(f"v(ph{k})" for k in range(8))),
     ]
     deck = Path(folder) / "clock.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -275,17 +274,9 @@ def build_deck(header, netlist, corner, codes, vctrl, ref, folder):
     lines += [
         *dll.lane_start_ic("xlane.xclk.", vctrl, vdd, vctrl_nodes=VCTRL_NODES),
         f".ic v(xlane.xrx.ref)={ref:.6g}",
-        ".options klu",
-        f".tran {TIME_STEP:.4g} {stop:.6e} uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata lane.dat v(xlane.xrx.amp) v(xlane.xrx.ref) v(ckw_rx) "
-        + " ".join(f"v(rd{k})" for k in range(8))
-        + " v(xlane.xclk.ckp) i(vlane) i(vclock) v(vctrl)",
-        ".endc",
-        ".end",
+        *_transient(stop, "lane.dat", "v(xlane.xrx.amp) v(xlane.xrx.ref) v(ckw_rx) "
+                    + " ".join(f"v(rd{k})" for k in range(8))
+                    + " v(xlane.xclk.ckp) i(vlane) i(vclock) v(vctrl)"),
     ]
     deck = Path(folder) / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
