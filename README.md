@@ -101,7 +101,9 @@ not built yet.
 `.ci/run` builds the Python environment under build/ and calls `make test`.
 On a fresh clone of this tree on 8 cores, with an empty HOME, it took 16 min 51 s
 (1,011 s) and ended SIGNOFF OPEN, with 241 pytest cases passed. An earlier clean
-run of the same benches took 20 min 45 s. The
+run of the same benches took 20 min 45 s. Seven tests of laceye/spice.py were
+added after that run; `pytest tests` passes with all 248 in the work tree, but
+.ci/run was not run again. The
 lane benches at the three corners and the slow corner with doubled wire loads
 run in parallel, each locking its clock lane from reset (12 ns) and then
 simulating the lane for about 13.3 ns at about 4 CPU seconds a UI.
