@@ -1,0 +1,247 @@
+# ---------------------------------------------------------------------------
+# test_training.py  register decoding and rules of the training driver
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from laceye import training
+
+
+# ---------------------------------------------------------------------------
+# Encodings
+# ---------------------------------------------------------------------------
+
+def test_signed_trim_known_codes():
+    assert training.signed_trim(0x40) == 0
+    assert training.signed_trim(0x00) == 0
+    assert training.signed_trim(0x45) == 5
+    assert training.signed_trim(0x05) == -5
+    assert training.signed_trim(127) == 63
+    assert training.signed_trim(63) == -63
+
+
+def test_signed_rtrim_known_codes():
+    assert training.signed_rtrim(0x20) == 0
+    assert training.signed_rtrim(0x23) == 3
+    assert training.signed_rtrim(0x03) == -3
+    assert training.signed_rtrim(63) == 31
+
+
+@pytest.mark.parametrize("code", [-1, 128, 1000])
+def test_signed_trim_rejects_garbled_code(code):
+    with pytest.raises(ValueError):
+        training.signed_trim(code)
+
+
+def test_signed_rtrim_rejects_seven_bits():
+    with pytest.raises(ValueError):
+        training.signed_rtrim(64)
+
+
+def lane_words(**fields):
+    status = (fields.get("trained", 0) | fields.get("failed", 0) << 1 | fields.get("cause", 0) << 4
+              | fields.get("state", 0) << 16 | fields.get("fail_state", 0) << 24)
+    trims = sum(code << (8 * k) for k, code in enumerate(fields.get("trim", [64] * 4)))
+    monitor = fields.get("trim_mon", 64) | fields.get("trim_mon_pad", 64) << 8 | fields.get("rtrim", 32) << 16
+    deskew = fields.get("deskew", 0) | fields.get("bitslip", 0) << 8 | fields.get("word_delay", 0) << 16
+    levels = (fields.get("idle", 64) | (fields.get("ones", 0) & 0xFF) << 8
+              | (fields.get("zeros", 0) & 0xFF) << 16 | (fields.get("alt", 0) & 0xFF) << 24)
+    eye = fields.get("height", 0) | fields.get("width", 0) << 8 | fields.get("centre", 64) << 16
+    errors = fields.get("errors", 0) | fields.get("locked", 0) << 31
+    flips = sum(code << (8 * k) for k, code in enumerate(fields.get("flips", [0] * 2)))
+    return [status, trims, monitor, deskew, levels, eye, errors, flips]
+
+
+def test_decode_lane_known_words():
+    words = lane_words(trained=1, state=14, trim=[0x45, 0x05, 64, 127], trim_mon=0x4A,
+                       trim_mon_pad=0x03, rtrim=0x22, deskew=44, bitslip=8, word_delay=1,
+                       idle=65, ones=49, zeros=-48, alt=21, height=61, width=28, centre=63,
+                       errors=7, locked=1, flips=[30, 35])
+    lane = training.decode_lane(words)
+    assert lane["status"] == "trained"
+    assert lane["cause"] == "none"
+    assert lane["state"] == "mission"
+    assert lane["trim"] == [0x45, 0x05, 64, 127]
+    assert (lane["trim_mon"], lane["trim_mon_pad"], lane["rtrim"]) == (0x4A, 0x03, 0x22)
+    assert (lane["deskew"], lane["bitslip"], lane["word_delay"]) == (44, 8, 1)
+    assert lane["levels"] == {"idle_code": 65, "idle": 0, "ones": 49, "zeros": -48, "alt": 21}
+    assert (lane["eye_height_codes"], lane["eye_width_codes"], lane["eye_centre_code"]) == (61, 28, 63)
+    assert lane["errors"] == 7 and lane["checker_locked"]
+    assert lane["flips"] == [30, 35]
+
+
+def test_decode_lane_failed_cause_and_state():
+    lane = training.decode_lane(lane_words(failed=1, cause=1, state=15, fail_state=3))
+    assert lane["status"] == "failed"
+    assert lane["cause"] == "trim"
+    assert lane["fail_state"] == "data_trim"
+
+
+def test_decode_lane_rejects_short_or_wide_words():
+    with pytest.raises(ValueError):
+        training.decode_lane(lane_words()[:7])
+    words = lane_words()
+    words[2] = 1 << 32
+    with pytest.raises(ValueError):
+        training.decode_lane(words)
+
+
+def test_decode_codes_two_lanes():
+    def pack(trim, trim_mon, rtrim, deskew, mon_deskew, mon_phase, dac, oe, mon_sel):
+        value = sum(code << (7 * k) for k, code in enumerate(trim))
+        shift = 28
+        for field, width in ((trim_mon, 7), (rtrim, 6), (deskew, 6), (mon_deskew, 6),
+                             (mon_phase, 3), (dac, 7), (oe, 1), (mon_sel, 1)):
+            value |= field << shift
+            shift += width
+        return value
+
+    lane0 = pack([1, 2, 3, 127], 70, 33, 44, 25, 1, 100, 1, 0)
+    lane1 = pack([64, 64, 64, 64], 64, 32, 32, 32, 7, 3, 0, 1)
+    codes = training.decode_codes(lane0 | lane1 << training.CODE_BITS, 2)
+    assert codes[0] == {"trim": [1, 2, 3, 127], "trim_mon": 70, "rtrim": 33, "deskew": 44,
+                        "mon_deskew": 25, "mon_phase": 1, "dac": 100, "oe": 1, "mon_sel": 0}
+    assert codes[1]["mon_phase"] == 7 and codes[1]["dac"] == 3 and codes[1]["mon_sel"] == 1
+
+
+def test_decode_codes_rejects_wide_vector():
+    with pytest.raises(ValueError):
+        training.decode_codes(1 << (16 * training.CODE_BITS), 16)
+
+
+# ---------------------------------------------------------------------------
+# Training time
+# ---------------------------------------------------------------------------
+
+def test_training_time_from_cycles():
+    assert training.training_us(4700, False, 25000) == pytest.approx(9.4)
+
+
+def test_failed_lane_reports_the_time_out():
+    assert training.training_us(1200, True, 25000) == pytest.approx(50.0)
+
+
+def test_training_time_rejects_garbled_counts():
+    with pytest.raises(ValueError):
+        training.training_us(-1, False, 25000)
+    with pytest.raises(ValueError):
+        training.training_us(100, False, 0)
+
+
+# ---------------------------------------------------------------------------
+# Settings from the parameter file
+# ---------------------------------------------------------------------------
+
+def test_half_ui_from_deskew_table():
+    assert training.half_ui_codes(40 + 1.6 * np.arange(64), 62.5) == 20
+    assert training.half_ui_codes(40 + 3.2 * np.arange(64), 62.5) == 10
+
+
+def test_half_ui_rejects_garbled_table():
+    with pytest.raises(ValueError):
+        training.half_ui_codes(40 + 1.6 * np.arange(63), 62.5)
+    with pytest.raises(ValueError):
+        training.half_ui_codes(140 - 1.6 * np.arange(64), 62.5)
+    table = 40 + 1.6 * np.arange(64)
+    table[5] = np.nan
+    with pytest.raises(ValueError):
+        training.half_ui_codes(table, 62.5)
+
+
+def test_monitor_copy_picks_the_far_edge():
+    # Decisions at 31.25 p ps: m0 captures at 0, m1 at 125 ps
+    table = training.monitor_copy_table(31.25 * np.arange(8), 0.0, np.zeros(64), 0.0)
+    bits = [table >> (4 * phase) & 0xF for phase in range(8)]
+    assert bits[0] == 0xF
+    assert bits[1] == 0xF
+    assert bits[3] == 0x0
+    assert bits[4] == 0x0
+    assert bits[7] == 0xF
+
+
+def test_monitor_copy_follows_the_deskew_code():
+    # Deskew bins 0..3 move the decision by 0, 40, 80 and 120 ps from ph0
+    delay = np.repeat([0.0, 40.0, 80.0, 120.0], 16)
+    table = training.monitor_copy_table(31.25 * np.arange(8), 0.0, delay, 0.0)
+    assert table & 0xF == 0b0011
+
+
+def test_monitor_copy_rejects_short_tables():
+    with pytest.raises(ValueError):
+        training.monitor_copy_table(np.zeros(7), 0.0, np.zeros(64), 0.0)
+    with pytest.raises(ValueError):
+        training.monitor_copy_table(np.zeros(8), 0.0, np.zeros(63), 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Centring and eye rules
+# ---------------------------------------------------------------------------
+
+def sweep(*runs):
+    passing = []
+    for good, length in runs:
+        passing += [good] * length
+    assert len(passing) == 64
+    return passing
+
+
+def test_centre_of_complete_eye():
+    assert training.deskew_centre(sweep((False, 10), (True, 31), (False, 23)), 21) == 25
+
+
+def test_pass_fail_pass_moves_half_ui_from_the_gap():
+    assert training.deskew_centre(sweep((True, 14), (False, 22), (True, 28)), 21) == 3
+
+
+def test_gap_near_the_start_moves_later():
+    assert training.deskew_centre(sweep((False, 13), (True, 51)), 21) == 27
+
+
+def test_earliest_complete_eye_is_kept():
+    passing = sweep((True, 11), (False, 20), (True, 25), (False, 8))
+    assert training.deskew_centre(passing, 21) == 43
+    passing = sweep((False, 5), (True, 10), (False, 10), (True, 30), (False, 9))
+    assert training.deskew_centre(passing, 21) == 9
+
+
+def test_short_passing_run_counts_as_failing():
+    # Codes 50..52 pass by chance inside the crossing
+    passing = sweep((True, 33), (False, 17), (True, 3), (False, 1), (True, 10))
+    assert training.deskew_centre(passing, 28) == 15
+    passing = sweep((False, 4), (True, 2), (False, 10), (True, 30), (False, 18))
+    assert training.deskew_centre(passing, 21) == 30
+
+
+def test_only_short_runs_pass_nothing():
+    passing = sweep((False, 20), (True, 3), (False, 41))
+    assert training.deskew_centre(passing, 21) is None
+
+
+def test_no_passing_code_and_garbled_sweep():
+    assert training.deskew_centre([False] * 64, 21) is None
+    with pytest.raises(ValueError):
+        training.deskew_centre([True] * 63, 21)
+
+
+def test_flat_region_of_a_count_curve():
+    counts = [127] * 40 + [70, 66] + [63] * 49 + [60, 40] + [0] * 35
+    assert len(counts) == 128
+    assert training.flat_region(counts, 63) == (42, 90, 49)
+
+
+def test_flat_region_counts_from_both_sides():
+    counts = [63] * 128
+    counts[10] = 64
+    counts[100] = 62
+    assert training.flat_region(counts, 63) == (11, 99, 89)
+    counts = [63] * 128
+    counts[100] = 64
+    counts[10] = 62
+    assert training.flat_region(counts, 63) == (11, 99, 89)
+
+
+def test_flat_region_closed_eye():
+    counts = [100] * 60 + [64] * 10 + [20] * 58
+    assert training.flat_region(counts, 63)[2] == 0
+    with pytest.raises(ValueError):
+        training.flat_region(counts, 63, centre=200)
