@@ -22,7 +22,7 @@ venv: build/venv/.done
 
 build/venv/.done:
 	python3 -m venv build/venv
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check 'numpy>=2' scipy pytest matplotlib 'cocotb>=2.1'
 	touch $@
 
 # The locked limits are copied, never edited.
@@ -47,15 +47,20 @@ plots: venv
 # Lane and block benches, one corner each
 # ---------------------------------------------------------------------------
 
-# signoff sim exits non-zero while a row is unmet, so the run is judged by the
-# eye plot that only a finished lane run writes.
-LANE_DIR := build/signoff/lane.sim.lane/spec/lane/tt_0p70v_25c
+# The typical lane alone. --at holds cwire at the corner's own value, which
+# folds the doubled-wire point of the eye_*_wire2x rows into the plain run.
+# signoff sim prints the figures and each row's verdict, and exits non-zero on
+# a failed run or an unmet row; the eye is kept whenever the run drew one.
+LANE_AT  := cwire=0.15e-15
+LANE_DIR := build/signoff/lane.sim.lane/spec/lane/tt_0p70v_25c_cwire_1.5e-16
 
 lane: venv
-	rm -f $(LANE_DIR)/eye.png
-	-$(SIM) lane --corner tt_0p70v_25c
-	test -f $(LANE_DIR)/eye.png
-	cp $(LANE_DIR)/eye.png doc/plots/eye_tt.png
+	@$(SIM) lane --corner tt_0p70v_25c --at $(LANE_AT); status=$$?; \
+	if [ -f $(LANE_DIR)/eye.png ]; then \
+	  cp $(LANE_DIR)/eye.png doc/plots/eye_tt.png; \
+	  echo "eye: doc/plots/eye_tt.png, every figure: $(LANE_DIR)/command.log"; \
+	fi; \
+	exit $$status
 
 bench-%: venv
 	$(SIM) $* --corner $(CORNER)
@@ -65,9 +70,11 @@ trim-case: venv
 	$(PYTHON) benches/slicer.py --write-case
 
 # Deskew codes swept on the transistor lane at tt, written into tests/cases/.
+# The sweep prints no lane rows, so signoff sim ends non-zero and is judged by
+# the case file that only a finished sweep writes.
 lane-codes: venv
 	touch build/lane_codes.start
-	-LACEYE_SWEEP=0:64:8 $(SIM) lane --corner tt_0p70v_25c
+	-LACEYE_SWEEP=0:64:8 $(SIM) lane --corner tt_0p70v_25c --at $(LANE_AT)
 	test tests/cases/lane_codes_tt.txt -nt build/lane_codes.start
 
 # ---------------------------------------------------------------------------

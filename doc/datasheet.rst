@@ -177,8 +177,13 @@ The output impedance misses 50 ohm ±15 % at ss and ff (design review D3).
 circuits/pkg_channel.sp is written by channel/gen_channel.py: three coupled
 20 mm microstrips as 40 RLGC sections with skin-effect and dielectric
 branches, 10 % mutual inductance and 5 % mutual capacitance to each
-neighbour. The victim's \|S21\| is -5.00 dB at 8 GHz between 50 ohm ports,
-its delay 134 ps, its impedance 50.3 ohm at 8 GHz (tests/test_channel.py).
+neighbour. The victim's \|S21\| is -5.00 dB at 8 GHz between 50 ohm ports
+and its phase delay 134 ps (tests/test_channel.py checks the loss and the
+pulse). Its characteristic impedance is 58.0 ohm at 1 GHz, 50.3 ohm at 8 GHz
+and 48.9 ohm at 20 GHz. These three come from the RLGC values of the line, as
+``channel/gen_channel.py --report`` prints them, and are not simulated. The
+low-frequency rise is the internal inductance of the skin branches (design
+review L9).
 
 .. image:: plots/channel_loss.png
 
