@@ -24,8 +24,8 @@ Cw0_0b w0_0    0 {2.202f*cscale}
 Cw0_1a w0_0    0 {2.202f*cscale}
 Rw0_1  w0_0    tap1    {296.55*rscale}
 Cw0_1b tap1    0 {2.202f*cscale}
-Nln0        lane1      tap1       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
-Nlp0        lane1      tap1       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
+Nln0        lane1      tap1       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
+Nlp0        lane1      tap1       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
 Cl0 lane1 0 {cwire}
 
 * tap1 to tap2
@@ -36,8 +36,8 @@ Cw1_0b w1_0    0 {2.202f*cscale}
 Cw1_1a w1_0    0 {2.202f*cscale}
 Rw1_1  w1_0    tap2    {296.55*rscale}
 Cw1_1b tap2    0 {2.202f*cscale}
-Nln1        lane2      tap2       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
-Nlp1        lane2      tap2       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
+Nln1        lane2      tap2       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
+Nlp1        lane2      tap2       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
 Cl1 lane2 0 {cwire}
 
 * tap2 to tap3
@@ -48,8 +48,8 @@ Cw2_0b w2_0    0 {2.202f*cscale}
 Cw2_1a w2_0    0 {2.202f*cscale}
 Rw2_1  w2_0    tap3    {296.55*rscale}
 Cw2_1b tap3    0 {2.202f*cscale}
-Nln2        lane3      tap3       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
-Nlp2        lane3      tap3       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
+Nln2        lane3      tap3       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
+Nlp2        lane3      tap3       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
 Cl2 lane3 0 {cwire}
 
 * tap3 to tap4
@@ -60,8 +60,8 @@ Cw3_0b w3_0    0 {2.202f*cscale}
 Cw3_1a w3_0    0 {2.202f*cscale}
 Rw3_1  w3_0    tap4    {296.55*rscale}
 Cw3_1b tap4    0 {2.202f*cscale}
-Nln3        lane4      tap4       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
-Nlp3        lane4      tap4       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
+Nln3        lane4      tap4       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
+Nlp3        lane4      tap4       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
 Cl3 lane4 0 {cwire}
 
 * tap4 to tap5
@@ -72,8 +72,8 @@ Cw4_0b w4_0    0 {2.202f*cscale}
 Cw4_1a w4_0    0 {2.202f*cscale}
 Rw4_1  w4_0    tap5    {296.55*rscale}
 Cw4_1b tap5    0 {2.202f*cscale}
-Nln4        lane5      tap5       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
-Nlp4        lane5      tap5       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
+Nln4        lane5      tap5       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
+Nlp4        lane5      tap5       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
 Cl4 lane5 0 {cwire}
 
 * tap5 to tap6
@@ -84,8 +84,8 @@ Cw5_0b w5_0    0 {2.202f*cscale}
 Cw5_1a w5_0    0 {2.202f*cscale}
 Rw5_1  w5_0    tap6    {296.55*rscale}
 Cw5_1b tap6    0 {2.202f*cscale}
-Nln5        lane6      tap6       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
-Nlp5        lane6      tap6       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
+Nln5        lane6      tap6       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
+Nlp5        lane6      tap6       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
 Cl5 lane6 0 {cwire}
 
 * tap6 to tap7
@@ -96,8 +96,8 @@ Cw6_0b w6_0    0 {2.202f*cscale}
 Cw6_1a w6_0    0 {2.202f*cscale}
 Rw6_1  w6_0    tap7    {296.55*rscale}
 Cw6_1b tap7    0 {2.202f*cscale}
-Nln6        lane7      tap7       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
-Nlp6        lane7      tap7       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
+Nln6        lane7      tap7       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
+Nlp6        lane7      tap7       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
 Cl6 lane7 0 {cwire}
 
 * tap7 to tap8
@@ -108,8 +108,8 @@ Cw7_0b w7_0    0 {2.202f*cscale}
 Cw7_1a w7_0    0 {2.202f*cscale}
 Rw7_1  w7_0    tap8    {296.55*rscale}
 Cw7_1b tap8    0 {2.202f*cscale}
-Nln7        lane8      tap8       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
-Nlp7        lane8      tap8       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane stand-in: 4-fin deskew input
+Nln7        lane8      tap8       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
+Nlp7        lane8      tap8       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; lane load: 8 fins against the 9 of a deskew input
 Cl7 lane8 0 {cwire}
 
 * ---------------------------------------------------------------------------

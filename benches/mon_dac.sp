@@ -22,10 +22,10 @@ Vc6 code6 0 0
 Xdac code0 code1 code2 code3 code4 code5 code6 out vddd 0 mon_dac
 
 * ---------------------------------------------------------------------------
-* Monitor slicer input stand-in
+* Monitor slicer input load
 * ---------------------------------------------------------------------------
-* Until mon_slicer exists, its input is one 8-fin nmos_lvt and one 8-fin
-* pmos_lvt gate.
+* One 8-fin nmos_lvt and one 8-fin pmos_lvt gate, a little below the two
+* 10-fin input gates that mon_slicer puts on the DAC output.
 Nmn 0   out 0   0   nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-7 pdej=5.2e-7
 Nmp vdd out vdd vdd pmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-7 pdej=5.2e-7
 Cw_out out 0 {cwire}

@@ -31,36 +31,36 @@ Rph7 src7 ph7 100
 * Every phase drives all eight muxes, so each sees the same load.
 Vlow  low 0 0
 Xmux0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 low low low out0 vdd 0 mon_phsel
-Nln0        load0      out0       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
-Nlp0        load0      out0       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
+Nln0        load0      out0       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
+Nlp0        load0      out0       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
 Cl0 load0 0 {cwire}
 Xmux1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd low low out1 vdd 0 mon_phsel
-Nln1        load1      out1       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
-Nlp1        load1      out1       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
+Nln1        load1      out1       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
+Nlp1        load1      out1       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
 Cl1 load1 0 {cwire}
 Xmux2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 low vdd low out2 vdd 0 mon_phsel
-Nln2        load2      out2       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
-Nlp2        load2      out2       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
+Nln2        load2      out2       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
+Nlp2        load2      out2       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
 Cl2 load2 0 {cwire}
 Xmux3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vdd low out3 vdd 0 mon_phsel
-Nln3        load3      out3       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
-Nlp3        load3      out3       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
+Nln3        load3      out3       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
+Nlp3        load3      out3       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
 Cl3 load3 0 {cwire}
 Xmux4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 low low vdd out4 vdd 0 mon_phsel
-Nln4        load4      out4       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
-Nlp4        load4      out4       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
+Nln4        load4      out4       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
+Nlp4        load4      out4       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
 Cl4 load4 0 {cwire}
 Xmux5 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd low vdd out5 vdd 0 mon_phsel
-Nln5        load5      out5       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
-Nlp5        load5      out5       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
+Nln5        load5      out5       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
+Nlp5        load5      out5       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
 Cl5 load5 0 {cwire}
 Xmux6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 low vdd vdd out6 vdd 0 mon_phsel
-Nln6        load6      out6       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
-Nlp6        load6      out6       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
+Nln6        load6      out6       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
+Nlp6        load6      out6       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
 Cl6 load6 0 {cwire}
 Xmux7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vdd vdd out7 vdd 0 mon_phsel
-Nln7        load7      out7       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
-Nlp7        load7      out7       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input stand-in
+Nln7        load7      out7       0          0    nmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
+Nlp7        load7      out7       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; deskew input load
 Cl7 load7 0 {cwire}
 
 * ---------------------------------------------------------------------------

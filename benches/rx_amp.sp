@@ -13,8 +13,8 @@ Vref vddr 0 {vdd}
 * ---------------------------------------------------------------------------
 * Line, termination and pad
 * ---------------------------------------------------------------------------
-* The 50 ohm source at vdd/2 stands in for the line. The split termination
-* and pad load copy rx_term and pad_esd.
+* The line is a 50 ohm source at vdd/2. The split termination and pad load
+* copy rx_term and pad_esd.
 Vline line 0 {vdd/2} ac 1
 Rline line pad 50
 Rtup  pad  vdd {100*rscale}
@@ -26,15 +26,15 @@ Cpad  pad  0   {120f*cscale}
 * ---------------------------------------------------------------------------
 Xamp out_pad out vdda 0 rx_amp
 Vpin pad out_pad 0
-Xref ref vddr 0 rx_refgen
+Xref 0 0 0 0 0 0 ref vddr 0 rx_refgen
 Xmux out pad 0 mon vdd 0 mon_inmux
 
 * ---------------------------------------------------------------------------
-* Slicer input stand-ins
+* Slicer input loads
 * ---------------------------------------------------------------------------
-* Until rx_slicer and mon_slicer exist, each data slicer input is the gate
-* of an 8-fin nmos_lvt and the monitor input one 8-fin nmos_lvt and one
-* 8-fin pmos_lvt gate.
+* Each data slicer input is an 8-fin nmos_lvt gate and the monitor input one
+* 8-fin nmos_lvt and one 8-fin pmos_lvt gate, a little below the 10-fin input
+* gates of rx_slicer and mon_slicer.
 Nld0 0 out 0 0 nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-7 pdej=5.2e-7
 Nld1 0 out 0 0 nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-7 pdej=5.2e-7
 Nld2 0 out 0 0 nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-7 pdej=5.2e-7

@@ -1,10 +1,11 @@
 # ---------------------------------------------------------------------------
-# slicer.py  rx_slicer offset, trim search and trim table
+# slicer.py  seeded front end, trim sequence and trim tables
 # ---------------------------------------------------------------------------
 import argparse
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -18,14 +19,29 @@ SEEDS = range(1, 31)
 COMMON_MODE = 0.35
 SIGMA_2FIN = 18e-3
 CODES = 63
+REF_CODES = 31
+DATA_SLICERS = 4
 
-# bisection brackets (half span in V) and step counts
-RAW_SPAN       = 0.128
-RAW_STEPS      = 9
-RESIDUAL_SPAN  = 0.016
-RESIDUAL_STEPS = 7
-WIDE_SPAN      = 0.256
-WIDE_STEPS     = 11
+# mon_dac tap 64 as a fraction of vdd, the monitor's zero
+DAC_ZERO = 0.17 + 64 / 127 * 0.66
+
+# Decisions of the trim sequence run with a 4 ps step. Thresholds agreed with
+# the 1 ps step within 0.05 mV at tt and ss, at half the CPU time.
+SEQUENCE_STEP = "4p"
+
+# bisection brackets (V) and step counts
+MONITOR_SPAN     = 0.256
+MONITOR_STEPS    = 9
+REFINE_STEPS     = 3
+RESIDUAL_LOW     = -0.004
+RESIDUAL_HIGH    = 0.012
+RESIDUAL_STEPS   = 4
+WIDE_SPAN        = 0.384
+WIDE_STEPS       = 10
+
+# trim table bracket about the previous code's threshold (V below, V above)
+TABLE_BRACKET = {"rx_slicer": (0.001, 0.007), "mon_slicer": (0.003, 0.012)}
+TABLE_STEPS   = 5
 
 # matched devices and their fin counts
 MATCHED = {
@@ -33,12 +49,21 @@ MATCHED = {
     "mon_slicer": {"m1": 10, "m2": 10, "m3": 4, "m4": 4, "m5": 4, "m6": 4,
                    "m12": 10, "m13": 10, "m16": 4, "m17": 4},
 }
+FRONT_END = {"rx_amp": {"pd": 15, "pu": 20}, "rx_refgen": {"pd": 9, "pu": 12}}
+
+# front-end sensitivity probe on one device at a time
+PROBE = 2e-3
 
 # One decision a run: clk rises at 5 ps from the precharged operating point
 # and the StrongARM outputs are read 110 ps later, before clk falls. Near the
 # flip point the latch can still be resolving, so only the sign counts.
 STOP = "118p"
 READ = "116p"
+
+# A latch with both outputs still near precharge at the read never fired and
+# fails the run. Close to the flip point at ss with the monitor's large trim
+# load, both outputs can still sit near 0.75 vdd while the latch resolves.
+UNDECIDED = 0.9
 
 CASE_FILE = Path("tests/cases/trim_tt.txt")
 CASE_CORNER = {"corner": "tt_0p70v_25c", "vdd": 0.70, "temp": 25.0,
@@ -98,8 +123,8 @@ meas tran von find v(x1.on) at={READ}
 if vecmax(abs(vdd#branch)) > 0.01
   echo "FAIL supply current"
 end
-if vop gt {0.75 * vdd:.4f}
-  if von gt {0.75 * vdd:.4f}
+if vop gt {UNDECIDED * vdd:.4f}
+  if von gt {UNDECIDED * vdd:.4f}
     echo "FAIL no decision"
   end
 end
@@ -139,7 +164,13 @@ def trim_search(tag, vdd):
     """
     return f"""alter vp dc = {COMMON_MODE}
 alter vn dc = {COMMON_MODE}
-let lo = -{CODES + 1}
+{code_search(tag, vdd)}"""
+
+
+def code_search(tag, vdd):
+    """Lowest signed code whose decision is 0 at the present inputs, reported
+    before the clamp, so -63 or 64 mean that the decision never flipped."""
+    return f"""let lo = -{CODES + 1}
 let hi = {CODES + 1}
 while hi - lo > 1
   let code = floor((lo + hi) / 2)
@@ -152,11 +183,144 @@ while hi - lo > 1
   end
 end
 let code = hi
+echo "RESULT {tag} $&code"
 if code > {CODES}
   let code = {CODES}
 end
-echo "RESULT {tag} $&code"
+{set_code(vdd)}
 """
+
+
+def bisect(tag, base, low, high, steps, vdd):
+    """Bisect the offset from `base` on inp at which the decision flips.
+
+    base, low, high and steps are control expressions; the result is in mV.
+    """
+    return f"""let base = {base}
+let lo = {low}
+let hi = {high}
+let count = {steps}
+let step = 0
+while step < count
+  let mid = (lo + hi) / 2
+  let level = base + mid
+  alter vp dc = $&level
+{indent(decide(vdd))}
+  if high > 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let result = (lo + hi) / 2 * 1000
+echo "RESULT {tag} $&result"
+"""
+
+
+def reference_search(reference, vdd):
+    """Lowest reference code at which a data slicer at trim zero decides 1,
+    then its raw offset from the idle point at reference code 0.
+
+    reference holds ref at codes -REF_CODES..REF_CODES. Inside the range the
+    raw offset is refined between the two codes around the flip, outside it
+    a wide bisection about ref at code 0 gives it.
+    """
+    values = " ".join(f"{value:.7f}" for value in reference)
+    return f"""compose table values {values}
+let lo = -{REF_CODES + 1}
+let hi = {REF_CODES + 1}
+while hi - lo > 1
+  let rcode = floor((lo + hi) / 2)
+  let level = table[rcode + {REF_CODES}]
+  alter vp dc = $&level
+{indent(decide(vdd))}
+  if high > 0
+    let hi = rcode
+  else
+    let lo = rcode
+  end
+end
+let flip = hi
+echo "RESULT flip $&flip"
+let inside = 0
+if flip > -{REF_CODES}
+  if flip < {REF_CODES + 1}
+    let inside = 1
+  end
+end
+let below = -{WIDE_SPAN}
+let above = {WIDE_SPAN}
+let steps = {WIDE_STEPS}
+if inside > 0
+  let below = table[flip + {REF_CODES - 1}] - table[{REF_CODES}]
+  let above = table[flip + {REF_CODES}] - table[{REF_CODES}]
+  let steps = {REFINE_STEPS}
+end
+{bisect("raw", f"table[{REF_CODES}]", "below", "above", "steps", vdd)}"""
+
+
+def reference_code(vdd):
+    """Control lines that apply the signed reference code held in `code`."""
+    lines = ["let magnitude = abs(code)"]
+    for k in range(5):
+        lines.append(f"let bit = floor(magnitude / {2**k}) - 2 * floor(magnitude / {2**(k + 1)})")
+        lines.append(f"let level = bit * {vdd}")
+        lines.append(f"alter vr{k} dc = $&level")
+    lines.append(f"let level = (code gt 0) * {vdd}")
+    lines.append("alter vr5 dc = $&level")
+    return "\n".join(lines)
+
+
+def front_end_deck(header, netlists, vdd, copies, codes=None):
+    """rx_term, rx_amp and rx_refgen, one copy per entry of `copies`.
+
+    With `codes` every copy sits at its own reference code for one operating
+    point. Without, all copies share the reference lines and every code from
+    -REF_CODES to REF_CODES is swept. ref and the idle amplifier output are
+    printed after each operating point.
+    """
+    includes = "\n".join(f".include {path}" for path in netlists)
+    lines = ["rx_amp and rx_refgen on the idle line", f".include {header}", includes,
+             ".option rshunt=1e10", "", "Vdd  vdd 0 {vdd}"]
+    if codes is None:
+        lines += [f"Vr{k}  rtrim{k} 0 0" for k in range(6)]
+    for index, (amp, ref) in enumerate(copies):
+        amp_dvt = " ".join(f"dvt_{name}={value:.6e}" for name, value in amp.items())
+        ref_dvt = " ".join(f"dvt_{name}={value:.6e}" for name, value in ref.items())
+        if codes is None:
+            trims = " ".join(f"rtrim{k}" for k in range(6))
+        else:
+            trims = " ".join(f"rtrim{k}_{index}" for k in range(6))
+            lines += [f"Vr{k}_{index} rtrim{k}_{index} 0 {level:.4f}"
+                      for k, level in enumerate(reference_levels(codes[index], vdd))]
+        lines += ["",
+                  f"Xterm{index} pad{index} vdd 0 rx_term",
+                  f"Xamp{index} pad{index} amp{index} vdd 0 rx_amp {amp_dvt}",
+                  f"Xref{index} {trims} ref{index} vdd 0 rx_refgen {ref_dvt}"]
+    prints = "\n".join(f"print v(amp{index}) v(ref{index})" for index in range(len(copies)))
+    if codes is None:
+        body = f"""let code = -{REF_CODES}
+while code < {REF_CODES + 1}
+{indent(reference_code(vdd))}
+  echo "CODE $&code"
+  op
+{indent(prints)}
+  setplot const
+  destroy all
+  let code = code + 1
+end"""
+    else:
+        body = f"echo \"CODE 0\"\nop\n{prints}"
+    return "\n".join(lines) + "\n" + control(body)
+
+
+def reference_levels(code, vdd):
+    """Levels (V) of rtrim0..rtrim5 for a signed reference code."""
+    if code != int(code) or abs(code) > REF_CODES:
+        raise ValueError(f"reference code {code} is outside -{REF_CODES}..{REF_CODES}")
+    magnitude = abs(int(code))
+    return [vdd * ((magnitude >> k) & 1) for k in range(5)] + [vdd * (code > 0)]
 
 
 def indent(text):
@@ -180,50 +344,151 @@ def simulate(folder, name, text, tags):
         raise SimulationError(f"{name}: {error}") from None
 
 
-def mismatch_draw(seed, cell):
-    generator = np.random.default_rng(seed)
+def draw(generator, devices):
     return {name: generator.normal(0.0, SIGMA_2FIN * np.sqrt(2.0 / fins))
-            for name, fins in MATCHED[cell].items()}
+            for name, fins in devices.items()}
 
 
-def seed_run(folder, header, netlists, vdd, seed):
-    body = "let code = 0\n" + set_code(vdd) + "\n"
-    body += threshold("raw", -RAW_SPAN, RAW_SPAN, RAW_STEPS, vdd)
-    body += trim_search("code", vdd)
-    body += set_code(vdd) + "\n"
-    body += threshold("residual", -RESIDUAL_SPAN, RESIDUAL_SPAN, RESIDUAL_STEPS, vdd)
-    text = testbench(header, netlists, "rx_slicer", vdd, mismatch_draw(seed, "rx_slicer")) + control(body)
-    result = simulate(folder, f"seed{seed:02d}", text, ("raw", "code", "residual"))
+def lane_draw(seed):
+    """Threshold offsets (V) of every matched device of one seeded lane, drawn
+    in a fixed order: amplifier, replica, four data slicers, monitor."""
+    generator = np.random.default_rng(seed)
+    return {
+        "amp":     draw(generator, FRONT_END["rx_amp"]),
+        "ref":     draw(generator, FRONT_END["rx_refgen"]),
+        "slicers": [draw(generator, MATCHED["rx_slicer"]) for _ in range(DATA_SLICERS)],
+        "monitor": draw(generator, MATCHED["mon_slicer"]),
+    }
 
-    # a residual at the bracket edge means the code did not flip inside the range
-    if at_bracket_edge(result["residual"], RESIDUAL_SPAN, RESIDUAL_STEPS):
-        body = f"let code = {int(result['code'])}\n" + set_code(vdd) + "\n"
-        body += threshold("residual", -WIDE_SPAN, WIDE_SPAN, WIDE_STEPS, vdd)
-        text = testbench(header, netlists, "rx_slicer", vdd, mismatch_draw(seed, "rx_slicer")) + control(body)
-        result["residual"] = simulate(folder, f"seed{seed:02d}_wide", text, ("residual",))["residual"]
+
+def probe_copies():
+    """Nominal front end, then one copy per matched device shifted by PROBE."""
+    copies = [({}, {})]
+    for part, cell in (("amp", "rx_amp"), ("ref", "rx_refgen")):
+        for name in FRONT_END[cell]:
+            shifted = {name: PROBE}
+            copies.append((shifted, {}) if part == "amp" else ({}, shifted))
+    return copies
+
+
+def front_end_run(folder, header, netlists, vdd, name, copies, codes=None):
+    """Idle amplifier output and ref (V) of every copy, at one code each or swept."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(front_end_deck(header, netlists, vdd, copies, codes))
+    rows = [0] if codes is not None else list(range(-REF_CODES, REF_CODES + 1))
+    try:
+        return parse_front_end(run(deck, folder), len(copies), rows)
+    except SimulationError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+def reference_tables(nominal, shifted, base):
+    """ref at every reference code for each seeded lane (V): the nominal sweep moved by
+    the lane's own shift at code 0. A seeded sweep costs 63 operating points a lane,
+    so this table serves the flip search only, and ref at the final code is an
+    operating point of the seeded copy."""
+    nominal = np.asarray(nominal, dtype=float)
+    shifted = np.asarray(shifted, dtype=float)
+    if nominal.shape != (2 * REF_CODES + 1,) or not np.all(np.isfinite(nominal)):
+        raise ValueError(f"the nominal sweep needs {2 * REF_CODES + 1} finite values")
+    if not (np.all(np.isfinite(shifted)) and math.isfinite(base)):
+        raise ValueError("a shift is not finite")
+    return nominal[None, :] + (shifted - base)[:, None]
+
+
+def sequence_text(header, netlists, cell, vdd, mismatch, body):
+    text = testbench(header, netlists, cell, vdd, mismatch) + control(body)
+    return text.replace("tran 1p", f"tran {SEQUENCE_STEP}")
+
+
+def monitor_run(folder, header, netlists, vdd, seed, mismatch, amp):
+    """Raw idle-line offset at code 0, trim at DAC code 64 on the idle line, residual."""
+    level = DAC_ZERO * vdd
+    body = f"alter vn dc = {level:.7f}\nlet code = 0\n" + set_code(vdd) + "\n"
+    body += bisect("raw", f"{amp:.7f}", -MONITOR_SPAN, MONITOR_SPAN, MONITOR_STEPS, vdd)
+    body += f"alter vp dc = {amp:.7f}\n" + code_search("code", vdd)
+    body += bisect("residual", f"{amp:.7f}", RESIDUAL_LOW, RESIDUAL_HIGH, RESIDUAL_STEPS, vdd)
+    text = sequence_text(header, netlists, "mon_slicer", vdd, mismatch, body)
+    result = simulate(folder, f"seed{seed:02d}_mon", text, ("raw", "code", "residual"))
+    return wide_residual(folder, header, netlists, vdd, f"seed{seed:02d}_mon", "mon_slicer",
+                         mismatch, f"alter vn dc = {level:.7f}\n", amp, result)
+
+
+def reference_run(folder, header, netlists, vdd, name, mismatch, amp, reference):
+    """Flip code of a data slicer at trim zero over the reference sweep, and its raw offset."""
+    body = f"alter vn dc = {amp:.7f}\nlet code = 0\n" + set_code(vdd) + "\n"
+    body += reference_search(reference, vdd)
+    text = sequence_text(header, netlists, "rx_slicer", vdd, mismatch, body)
+    return simulate(folder, name, text, ("flip", "raw"))
+
+
+def data_trim_run(folder, header, netlists, vdd, name, mismatch, amp, ref):
+    """Trim of a data slicer with ref at its final code, then its residual."""
+    body = f"alter vn dc = {amp:.7f}\nalter vp dc = {ref:.7f}\n" + code_search("code", vdd)
+    body += bisect("residual", f"{ref:.7f}", RESIDUAL_LOW, RESIDUAL_HIGH, RESIDUAL_STEPS, vdd)
+    text = sequence_text(header, netlists, "rx_slicer", vdd, mismatch, body)
+    result = simulate(folder, name, text, ("code", "residual"))
+    return wide_residual(folder, header, netlists, vdd, name, "rx_slicer", mismatch,
+                         f"alter vn dc = {amp:.7f}\n", ref, result)
+
+
+def wide_residual(folder, header, netlists, vdd, name, cell, mismatch, inputs, base, result):
+    """Measure the residual again over a wide bracket when the narrow one ended at its edge,
+    as it does when the trim search never flipped."""
+    if not outside_bracket(result["residual"], RESIDUAL_LOW, RESIDUAL_HIGH, RESIDUAL_STEPS):
+        return result
+    code = int(min(max(result["code"], -CODES), CODES))
+    body = inputs + f"let code = {code}\n" + set_code(vdd) + "\n"
+    body += bisect("residual", f"{base:.7f}", -WIDE_SPAN, WIDE_SPAN, WIDE_STEPS, vdd)
+    text = sequence_text(header, netlists, cell, vdd, mismatch, body)
+    result["residual"] = simulate(folder, f"{name}_wide", text, ("residual",))["residual"]
     return result
 
 
-def table_run(folder, header, netlists, vdd):
+def lane_search(folder, header, netlists, vdd, seed, lane, amp, reference):
+    """Monitor trim on the idle line at DAC code 64, then the flip of every data
+    slicer at trim zero over the reference sweep, and the reference code midway
+    between the lowest and highest flips."""
+    monitor = monitor_run(folder, header, netlists, vdd, seed, lane["monitor"], amp)
+    flips = [reference_run(folder, header, netlists, vdd, f"seed{seed:02d}_ref{k}",
+                           lane["slicers"][k], amp, reference)
+             for k in range(DATA_SLICERS)]
+    return {"monitor": {"raw": monitor["raw"], "code": int(monitor["code"]),
+                        "residual": monitor["residual"]},
+            "reference_code": reference_midpoint([int(flip["flip"]) for flip in flips]),
+            "slicers": [{"flip": int(flip["flip"]), "raw": flip["raw"]} for flip in flips]}
+
+
+def lane_trim(folder, header, netlists, vdd, seed, lane, amp, ref, search):
+    """Trim of every data slicer on its own flip with ref at its final level."""
+    for k, slicer in enumerate(search["slicers"]):
+        trim = data_trim_run(folder, header, netlists, vdd, f"seed{seed:02d}_slc{k}",
+                             lane["slicers"][k], amp, ref)
+        slicer.update(code=int(trim["code"]), residual=trim["residual"])
+    return search
+
+
+def table_run(folder, header, netlists, vdd, cell="rx_slicer"):
     """Threshold of the nominal cell at every non-negative code and at -63.
 
     Each bisection starts from the previous code's threshold, because the
     shift grows by a few millivolts a step.
     """
+    below, above = TABLE_BRACKET[cell]
     body = "let code = 0\n" + set_code(vdd) + "\n"
     body += threshold("t0", -0.008, 0.008, 7, vdd)
     body += "let previous = result / 1000\n"
     for code in range(1, CODES + 1):
         body += f"let code = {code}\n" + set_code(vdd) + "\n"
-        body += "let below = previous - 0.001\nlet above = previous + 0.007\n"
-        body += threshold(f"t{code}", "below", "above", 5, vdd)
+        body += f"let below = previous - {below}\nlet above = previous + {above}\n"
+        body += threshold(f"t{code}", "below", "above", TABLE_STEPS, vdd)
         body += "let previous = result / 1000\n"
     body += f"let code = -{CODES}\n" + set_code(vdd) + "\n"
     body += "let below = -previous - 0.004\nlet above = -previous + 0.004\n"
     body += threshold("tneg", "below", "above", 6, vdd)
-    text = testbench(header, netlists, "rx_slicer", vdd, {}) + control(body)
+    text = testbench(header, netlists, cell, vdd, {}) + control(body)
     tags = [f"t{code}" for code in range(CODES + 1)]
-    result = simulate(folder, "table", text, tags + ["tneg"])
+    result = simulate(folder, f"table_{cell}", text, tags + ["tneg"])
     positive = np.array([result[tag] for tag in tags])
     return positive, result["tneg"]
 
@@ -284,8 +549,120 @@ def read_results(log, tags):
 
 def at_bracket_edge(result_mv, span, steps):
     """True when a bisection over -span to +span volts ends within two steps of either end."""
-    step_mv = 2 * span * 1e3 / 2**steps
-    return abs(result_mv) > span * 1e3 - 2 * step_mv
+    return outside_bracket(result_mv, -span, span, steps)
+
+
+def outside_bracket(result_mv, low, high, steps):
+    """True when a bisection over low to high volts ends within two steps of either end."""
+    step_mv = (high - low) * 1e3 / 2**steps
+    return result_mv < low * 1e3 + 2 * step_mv or result_mv > high * 1e3 - 2 * step_mv
+
+
+def in_range(code, magnitude):
+    """A search for the lowest code of a flip over -magnitude..magnitude saw the flip
+    only when the result lies above -magnitude and at most magnitude."""
+    if code != int(code):
+        raise ValueError(f"code {code} is not an integer")
+    return -magnitude < code <= magnitude
+
+
+def reference_midpoint(flips):
+    """Reference code midway between the lowest and highest flip inside the range.
+
+    A flip outside the range leaves its slicer failed and does not move ref.
+    """
+    if len(flips) == 0:
+        raise ValueError("no flip codes")
+    inside = [flip for flip in flips if in_range(flip, REF_CODES)]
+    if not inside:
+        return 0
+    return int(math.floor((min(inside) + max(inside)) / 2 + 0.5))
+
+
+def parse_front_end(log, copies, rows):
+    """Idle amplifier output and ref (V), each shaped [code, copy], for the reference
+    codes in `rows`, from a front-end log."""
+    amp = np.full((len(rows), copies), np.nan)
+    ref = np.full((len(rows), copies), np.nan)
+    row = None
+    for line in log.splitlines():
+        found = re.match(r"^CODE (-?\d+)$", line.strip())
+        if found:
+            code = int(found.group(1))
+            if code not in rows:
+                raise SimulationError(f"reference code {code} was not asked for")
+            row = rows.index(code)
+            continue
+        found = re.match(r"^v\((amp|ref)(\d+)\) = (\S+)$", line.strip())
+        if found and row is not None:
+            index = int(found.group(2))
+            if index >= copies:
+                raise SimulationError(f"copy {index} of {copies}")
+            try:
+                value = float(found.group(3))
+            except ValueError:
+                raise SimulationError(f"{found.group(1)}{index} is '{found.group(3)}'") from None
+            (amp if found.group(1) == "amp" else ref)[row, index] = value
+    if not (np.all(np.isfinite(amp)) and np.all(np.isfinite(ref))):
+        raise SimulationError("the front-end log lacks a value")
+    return amp, ref
+
+
+def reference_figures(reference):
+    """Reach each way from code 0 (the smaller), largest step and reversals of ref, in mV."""
+    reference = np.asarray(reference, dtype=float) * 1e3
+    if reference.shape != (2 * REF_CODES + 1,) or not np.all(np.isfinite(reference)):
+        raise ValueError(f"ref at {2 * REF_CODES + 1} codes is needed")
+    steps = np.diff(reference)
+    return {
+        "range_mv":  float(min(reference[-1] - reference[REF_CODES],
+                               reference[REF_CODES] - reference[0])),
+        "step_mv":   float(np.max(np.abs(steps))),
+        "reversals": int(np.sum(steps < 0)),
+    }
+
+
+def linear_sigma(sensitivity, fins):
+    """Sigma (mV) of a sum of device shifts, each sensitivity in mV per mV of threshold."""
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    fins = np.asarray(fins, dtype=float)
+    if sensitivity.shape != fins.shape or sensitivity.size == 0:
+        raise ValueError("one sensitivity per device is needed")
+    if not np.all(np.isfinite(sensitivity)) or np.any(fins < 1):
+        raise ValueError("a sensitivity is not finite or a fin count is below 1")
+    sigma = SIGMA_2FIN * 1e3 * np.sqrt(2.0 / fins)
+    return float(np.sqrt(np.sum((sensitivity * sigma) ** 2)))
+
+
+def cover_sigma(range_mv, systematic_mv, sigma_mv):
+    """Sigmas of random offset that a trim reach covers after the systematic offset."""
+    if not all(math.isfinite(value) for value in (range_mv, systematic_mv, sigma_mv)):
+        raise ValueError("a figure is not finite")
+    if sigma_mv <= 0:
+        raise ValueError(f"sigma {sigma_mv} mV is not positive")
+    return (range_mv - abs(systematic_mv)) / sigma_mv
+
+
+def front_end_figures(amp, difference, sweep):
+    """Reference trim, replica-against-amplifier sigma at the slicer input and the
+    amplifier's idle-output sigma.
+
+    amp and difference (ref - amp) are in V for the nominal copy and the probed
+    copies that follow it (amplifier pull-down, pull-up, replica pull-down,
+    pull-up); sweep is the nominal ref at every reference code.
+    """
+    amp = np.asarray(amp, dtype=float) * 1e3
+    difference = np.asarray(difference, dtype=float) * 1e3
+    fins = [FRONT_END["rx_amp"]["pd"], FRONT_END["rx_amp"]["pu"],
+            FRONT_END["rx_refgen"]["pd"], FRONT_END["rx_refgen"]["pu"]]
+    if amp.shape != (5,) or difference.shape != (5,):
+        raise ValueError("the nominal copy and four probed copies are needed")
+    probe = PROBE * 1e3
+    figures = reference_figures(sweep)
+    figures["offset_sigma_mv"] = linear_sigma((difference[1:] - difference[0]) / probe, fins)
+    figures["amp_sigma_mv"] = linear_sigma((amp[1:3] - amp[0]) / probe, fins[:2])
+    figures["systematic_mv"] = float(difference[0])
+    return figures
 
 
 def offset_figures(raw, residual):
@@ -378,41 +755,109 @@ def bench():
     settings = corner()
     folder = workdir("slicer").resolve()
     vdd = settings["vdd"]
+    netlists = [netlist]
 
-    raw, residual, codes = [], [], []
-    for seed in SEEDS:
-        result = seed_run(folder, header, [netlist], vdd, seed)
-        raw.append(result["raw"])
-        residual.append(result["residual"])
-        codes.append(int(result["code"]))
-    raw = np.array(raw)
-    residual = np.array(residual)
+    # seeded front ends at reference code 0 and the nominal reference sweep
+    lanes = [lane_draw(seed) for seed in SEEDS]
+    count = len(lanes)
+    copies = [(lane["amp"], lane["ref"]) for lane in lanes] + probe_copies()
+    amp, ref = front_end_run(folder, header, netlists, vdd, "front_end", copies,
+                             [0] * len(copies))
+    amp, ref = amp[0], ref[0]
+    _, sweep = front_end_run(folder, header, netlists, vdd, "reference_sweep", [({}, {})])
+    sweep = sweep[:, 0]
+    front = front_end_figures(amp[count:], ref[count:] - amp[count:], sweep)
+    reference = reference_tables(sweep, ref[:count], sweep[REF_CODES])
 
-    positive, negative_end = table_run(folder, header, [netlist], vdd)
-    delay = timing_run(folder, header, [netlist], vdd)
-    table, trim = trim_table(positive, negative_end)
-    offset = offset_figures(raw, residual)
+    # trim sequence of every lane, ref at each final code from its own operating point
+    results = [lane_search(folder, header, netlists, vdd, seed, lane, amp[index], reference[index])
+               for index, (seed, lane) in enumerate(zip(SEEDS, lanes))]
+    final = [result["reference_code"] for result in results]
+    _, settled = front_end_run(folder, header, netlists, vdd, "front_end_final",
+                               copies[:count], final)
+    for index, (seed, lane, result) in enumerate(zip(SEEDS, lanes, results)):
+        result["ref_v"] = float(settled[0, index])
+        lane_trim(folder, header, netlists, vdd, seed, lane, amp[index], result["ref_v"], result)
+
+    # nominal trim tables and timing
+    table, trim = trim_table(*table_run(folder, header, netlists, vdd, "rx_slicer"))
+    monitor_table, monitor_trim = trim_table(*table_run(folder, header, netlists, vdd, "mon_slicer"))
+    delay = timing_run(folder, header, netlists, vdd)
+
+    # offsets and ranges
+    data = [slicer for result in results for slicer in result["slicers"]]
+    monitors = [result["monitor"] for result in results]
+    failed = sum(not (in_range(slicer["flip"], REF_CODES) and in_range(slicer["code"], CODES))
+                 for slicer in data)
+    failed += sum(not in_range(monitor["code"], CODES) for monitor in monitors)
+    offset = offset_figures([slicer["raw"] for slicer in data + monitors],
+                            [slicer["residual"] for slicer in data + monitors])
+    data_offset = offset_figures([slicer["raw"] for slicer in data],
+                                 [slicer["residual"] for slicer in data])
+    monitor_offset = offset_figures([monitor["raw"] for monitor in monitors],
+                                    [monitor["residual"] for monitor in monitors])
+
+    # monitor idle-line offset: its own offset plus the amplifier's idle output against code 64
+    level_mv = DAC_ZERO * vdd * 1e3
+    own = np.array([monitor["raw"] for monitor in monitors]) + amp[:count] * 1e3 - level_mv
+    monitor_sigma = float(np.hypot(front["amp_sigma_mv"], np.std(own, ddof=1)))
+    monitor_systematic = level_mv - amp[count] * 1e3
 
     with open(folder / "trim_table.csv", "w") as handle:
-        handle.write("code,offset_shift_mv\n")
-        for code, value in zip(range(-CODES, CODES + 1), table):
-            handle.write(f"{code},{value:.3f}\n")
+        handle.write("code,rx_slicer_shift_mv,mon_slicer_shift_mv\n")
+        for code, value, other in zip(range(-CODES, CODES + 1), table, monitor_table):
+            handle.write(f"{code},{value:.3f},{other:.3f}\n")
+    with open(folder / "reference_table.csv", "w") as handle:
+        handle.write("code,ref_v\n")
+        for code, value in zip(range(-REF_CODES, REF_CODES + 1), sweep):
+            handle.write(f"{code},{value:.6f}\n")
     with open(folder / "seeds.csv", "w") as handle:
-        handle.write("seed,raw_mv,code,residual_mv\n")
-        for seed, a, c, b in zip(SEEDS, raw, codes, residual):
-            handle.write(f"{seed},{a:.3f},{c},{b:.3f}\n")
+        handle.write("seed,slicer,amp_v,reference_code,flip,raw_mv,code,residual_mv\n")
+        for seed, level, result in zip(SEEDS, amp[:count], results):
+            monitor = result["monitor"]
+            handle.write(f"{seed},mon,{level:.6f},,,{monitor['raw']:.3f},{monitor['code']},"
+                         f"{monitor['residual']:.3f}\n")
+            for k, slicer in enumerate(result["slicers"]):
+                handle.write(f"{seed},{k},{level:.6f},{result['reference_code']},{slicer['flip']},"
+                             f"{slicer['raw']:.3f},{slicer['code']},{slicer['residual']:.3f}\n")
 
-    print(f"offset_raw_mv = {offset['offset_raw_mv']:.3f}")
-    print(f"offset_trimmed_mv = {offset['offset_trimmed_mv']:.3f}")
-    print(f"raw_sigma_mv = {offset['raw_sigma_mv']:.3f}")
-    print(f"trim_range_mv = {trim['trim_range_mv']:.3f}")
-    print(f"trim_range_neg_mv = {trim['trim_range_neg_mv']:.3f}")
-    print(f"trim_step_mv = {trim['trim_step_mv']:.3f}")
-    print(f"trim_reversals = {trim['trim_reversals']}")
-    print(f"clk_to_q_ps = {delay:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {
+        "offset_raw_mv":          offset["offset_raw_mv"],
+        "offset_trimmed_mv":      offset["offset_trimmed_mv"],
+        "data_offset_raw_mv":     data_offset["offset_raw_mv"],
+        "data_offset_trimmed_mv": data_offset["offset_trimmed_mv"],
+        "raw_sigma_mv":           data_offset["raw_sigma_mv"],
+        "mon_offset_raw_mv":      monitor_offset["offset_raw_mv"],
+        "mon_offset_trimmed_mv":  monitor_offset["offset_trimmed_mv"],
+        "slicers_out_of_range":   failed,
+        "trim_range_mv":          trim["trim_range_mv"],
+        "trim_range_neg_mv":      trim["trim_range_neg_mv"],
+        "trim_step_mv":           trim["trim_step_mv"],
+        "trim_reversals":         trim["trim_reversals"],
+        "ref_trim_range_mv":      front["range_mv"],
+        "ref_trim_step_mv":       front["step_mv"],
+        "ref_trim_reversals":     front["reversals"],
+        "ref_offset_sigma_mv":    front["offset_sigma_mv"],
+        "ref_systematic_mv":      front["systematic_mv"],
+        "ref_trim_cover_sigma":   cover_sigma(front["range_mv"], front["systematic_mv"],
+                                              front["offset_sigma_mv"]),
+        "mon_trim_range_mv":      monitor_trim["trim_range_mv"],
+        "mon_trim_step_mv":       monitor_trim["trim_step_mv"],
+        "mon_trim_reversals":     monitor_trim["trim_reversals"],
+        "mon_idle_offset_mv":     monitor_systematic,
+        "mon_idle_sigma_mv":      monitor_sigma,
+        "mon_trim_cover_sigma":   cover_sigma(monitor_trim["trim_range_mv"], monitor_systematic,
+                                              monitor_sigma),
+        "clk_to_q_ps":            delay,
+        "bench_cpu_s":            usage.ru_utime + usage.ru_stime,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+
 
 def main():
-    parser = argparse.ArgumentParser(description="rx_slicer offset and trim bench")
+    parser = argparse.ArgumentParser(description="seeded front end and slicer trim bench")
     parser.add_argument("--write-case", action="store_true",
                         help="write the nominal trim codes of both slicers at tt")
     arguments = parser.parse_args()

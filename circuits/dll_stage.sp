@@ -17,14 +17,14 @@ Rfloorp    vdd     vp      {12e3*rscale} ; matched to the foot floor
 * drivers
 Ndrvnp     outp    inn     vn      vss  nmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 delvtrand={dvt_np} ; 4 fins: stronger than the keeper, so the foot sets the edge
 Ndrvpp     outp    inn     vp      vdd  pmos_lvt  l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 delvtrand={dvt_pp} ; 8 fins: 2x the nmos for the weaker pmos
-Ndrvnn     outn    inp     vn      vss  nmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 delvtrand={dvt_nn} ; 3 fins: matched to the other side
-Ndrvpn     outn    inp     vp      vdd  pmos_lvt  l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 delvtrand={dvt_pn} ; 6 fins: matched to the other side
+Ndrvnn     outn    inp     vn      vss  nmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 delvtrand={dvt_nn} ; 4 fins: matched to the other side
+Ndrvpn     outn    inp     vp      vdd  pmos_lvt  l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 delvtrand={dvt_pn} ; 8 fins: matched to the other side
 
 * cross-coupled keepers
 Nkeepnp    outp    outn    vn      vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: half the driver, holds the two outputs together
 Nkeeppp    outp    outn    vp      vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: half the driver
-Nkeepnn    outn    outp    vn      vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 1 fin: matched to the other side
-Nkeeppn    outn    outp    vp      vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 2 fins: matched to the other side
+Nkeepnn    outn    outp    vn      vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: matched to the other side
+Nkeeppn    outn    outp    vp      vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: matched to the other side
 
 * wire load
 Cw_inp      inp     vss {cwire}

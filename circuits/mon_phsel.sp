@@ -19,56 +19,56 @@ Ns2p        selb2      sel2       vdd        vdd  pmos_lvt l=20n nfin=1  asej=1.
 * ---------------------------------------------------------------------------
 Na0_1       a0_u       ph0        vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Na0_2       l1_0       sel0       a0_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na0_3       l1_0       selb0      a0_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na0_4       a0_d       ph0        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Na0_3       l1_0       selb0      a0_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Na0_4       a0_d       ph0        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Na1_1       a1_u       ph1        vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Na1_2       l1_0       selb0      a1_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na1_3       l1_0       sel0       a1_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na1_4       a1_d       ph1        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Na1_3       l1_0       sel0       a1_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Na1_4       a1_d       ph1        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Na2_1       a2_u       ph2        vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Na2_2       l1_1       sel0       a2_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na2_3       l1_1       selb0      a2_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na2_4       a2_d       ph2        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Na2_3       l1_1       selb0      a2_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Na2_4       a2_d       ph2        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Na3_1       a3_u       ph3        vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Na3_2       l1_1       selb0      a3_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na3_3       l1_1       sel0       a3_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na3_4       a3_d       ph3        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Na3_3       l1_1       sel0       a3_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Na3_4       a3_d       ph3        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Na4_1       a4_u       ph4        vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Na4_2       l1_2       sel0       a4_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na4_3       l1_2       selb0      a4_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na4_4       a4_d       ph4        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Na4_3       l1_2       selb0      a4_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Na4_4       a4_d       ph4        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Na5_1       a5_u       ph5        vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Na5_2       l1_2       selb0      a5_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na5_3       l1_2       sel0       a5_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na5_4       a5_d       ph5        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Na5_3       l1_2       sel0       a5_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Na5_4       a5_d       ph5        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Na6_1       a6_u       ph6        vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Na6_2       l1_3       sel0       a6_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na6_3       l1_3       selb0      a6_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na6_4       a6_d       ph6        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Na6_3       l1_3       selb0      a6_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Na6_4       a6_d       ph6        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Na7_1       a7_u       ph7        vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Na7_2       l1_3       selb0      a7_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na7_3       l1_3       sel0       a7_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Na7_4       a7_d       ph7        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Na7_3       l1_3       sel0       a7_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Na7_4       a7_d       ph7        vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 
 * ---------------------------------------------------------------------------
 * Second level, sel1
 * ---------------------------------------------------------------------------
 Nb0_1       b0_u       l1_0       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Nb0_2       l2_0       sel1       b0_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nb0_3       l2_0       selb1      b0_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nb0_4       b0_d       l1_0       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Nb0_3       l2_0       selb1      b0_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Nb0_4       b0_d       l1_0       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Nb1_1       b1_u       l1_1       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Nb1_2       l2_0       selb1      b1_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nb1_3       l2_0       sel1       b1_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nb1_4       b1_d       l1_1       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Nb1_3       l2_0       sel1       b1_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Nb1_4       b1_d       l1_1       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Nb2_1       b2_u       l1_2       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Nb2_2       l2_1       sel1       b2_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nb2_3       l2_1       selb1      b2_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nb2_4       b2_d       l1_2       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Nb2_3       l2_1       selb1      b2_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Nb2_4       b2_d       l1_2       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Nb3_1       b3_u       l1_3       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Nb3_2       l2_1       selb1      b3_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nb3_3       l2_1       sel1       b3_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nb3_4       b3_d       l1_3       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Nb3_3       l2_1       sel1       b3_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Nb3_4       b3_d       l1_3       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 
 * ---------------------------------------------------------------------------
 * Third level, sel2
@@ -77,12 +77,12 @@ Nb3_4       b3_d       l1_3       vss        vss  nmos_lvt l=20n nfin=2  asej=2.
 * switches opposite to the selected one at the same moment on every path.
 Nc0_1       c0_u       l2_0       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Nc0_2       l3         sel2       c0_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nc0_3       l3         selb2      c0_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nc0_4       c0_d       l2_0       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Nc0_3       l3         selb2      c0_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Nc0_4       c0_d       l2_0       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 Nc1_1       c1_u       l2_1       vdd        vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
 Nc1_2       l3         selb2      c1_u       vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nc1_3       l3         sel2       c1_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
-Nc1_4       c1_d       l2_1       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 4 fins over 2: stacked pull-up of a tristate inverter
+Nc1_3       l3         sel2       c1_d       vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
+Nc1_4       c1_d       l2_1       vss        vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins over 2: stacked pull-down of a tristate inverter
 
 * ---------------------------------------------------------------------------
 * Output

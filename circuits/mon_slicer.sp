@@ -53,37 +53,41 @@ Nl8   sqb    q      vss    vss  nmos_lvt  l=20n nfin=2  asej=2.38e-15 adej=2.38e
 * ---------------------------------------------------------------------------
 * trim6 high puts the switched capacitors on xp and raises the threshold.
 * Each capacitor returns through its PMOS switch to its own trim line, so
-* the trim lines must be driven from low impedance.
-Nt1   trim6b trim6  vss    vss  nmos_lvt  l=20n nfin=1  asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07                            ; 1 fin: drives switch gates only
-Nt2   trim6b trim6  vdd    vdd  pmos_lvt  l=20n nfin=2  asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07                            ; 2 fins: drives switch gates only
-Ntp0  tp0    trim6b trim0  vdd  pmos_lvt  l=20n nfin=1  asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07                            ; 1 fin: smallest switch
-Ntn0  tn0    trim6  trim0  vdd  pmos_lvt  l=20n nfin=1  asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07                            ; 1 fin: smallest switch
-Ntp1  tp1    trim6b trim1  vdd  pmos_lvt  l=20n nfin=1  asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07                            ; 1 fin: smallest switch
-Ntn1  tn1    trim6  trim1  vdd  pmos_lvt  l=20n nfin=1  asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07                            ; 1 fin: smallest switch
-Ntp2  tp2    trim6b trim2  vdd  pmos_lvt  l=20n nfin=1  asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07                            ; 1 fin: about 4 ps with its capacitor
-Ntn2  tn2    trim6  trim2  vdd  pmos_lvt  l=20n nfin=1  asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07                            ; 1 fin: about 4 ps with its capacitor
-Ntp3  tp3    trim6b trim3  vdd  pmos_lvt  l=20n nfin=2  asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07                            ; 2 fins: about 4 ps with its capacitor
-Ntn3  tn3    trim6  trim3  vdd  pmos_lvt  l=20n nfin=2  asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07                            ; 2 fins: about 4 ps with its capacitor
-Ntp4  tp4    trim6b trim4  vdd  pmos_lvt  l=20n nfin=4  asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07                            ; 4 fins: about 4 ps with its capacitor
-Ntn4  tn4    trim6  trim4  vdd  pmos_lvt  l=20n nfin=4  asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07                            ; 4 fins: about 4 ps with its capacitor
-Ntp5  tp5    trim6b trim5  vdd  pmos_lvt  l=20n nfin=8  asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pdej=5.2e-07                              ; 8 fins: about 4 ps with its capacitor
-Ntn5  tn5    trim6  trim5  vdd  pmos_lvt  l=20n nfin=8  asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pdej=5.2e-07                              ; 8 fins: about 4 ps with its capacitor
+* the trim lines must be driven from low impedance. The switch gates couple
+* the kick of xp and xn into trim6 and trim6b, so the trim6b inverter is
+* sized like a line driver; with 1 and 2 fins the decision at 0.15 V
+* turned at tt and ff.
+Nt1   trim6b trim6  vss    vss  nmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07                            ; 10 fins: holds trim6b against the overlap of 80 switch fins
+Nt2   trim6b trim6  vdd    vdd  pmos_lvt  l=20n nfin=20 asej=2.380e-14 adej=2.380e-14 psej=1.168e-06 pdej=1.168e-06                            ; 20 fins: holds trim6b against the overlap of 80 switch fins
+Ntp0  tp0    trim6b trim0  vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07                          ; 2 fins: about 4 ps with its capacitor
+Ntn0  tn0    trim6  trim0  vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07                          ; 2 fins: about 4 ps with its capacitor
+Ntp1  tp1    trim6b trim1  vdd  pmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07                          ; 3 fins: about 4 ps with its capacitor
+Ntn1  tn1    trim6  trim1  vdd  pmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07                          ; 3 fins: about 4 ps with its capacitor
+Ntp2  tp2    trim6b trim2  vdd  pmos_lvt  l=20n nfin=5  asej=5.950e-15 adej=5.950e-15 psej=3.580e-07 pdej=3.580e-07                          ; 5 fins: about 4 ps with its capacitor
+Ntn2  tn2    trim6  trim2  vdd  pmos_lvt  l=20n nfin=5  asej=5.950e-15 adej=5.950e-15 psej=3.580e-07 pdej=3.580e-07                          ; 5 fins: about 4 ps with its capacitor
+Ntp3  tp3    trim6b trim3  vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07                          ; 10 fins: about 4 ps with its capacitor
+Ntn3  tn3    trim6  trim3  vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07                          ; 10 fins: about 4 ps with its capacitor
+Ntp4  tp4    trim6b trim4  vdd  pmos_lvt  l=20n nfin=20 asej=2.380e-14 adej=2.380e-14 psej=1.168e-06 pdej=1.168e-06                          ; 20 fins: about 4 ps with its capacitor
+Ntn4  tn4    trim6  trim4  vdd  pmos_lvt  l=20n nfin=20 asej=2.380e-14 adej=2.380e-14 psej=1.168e-06 pdej=1.168e-06                          ; 20 fins: about 4 ps with its capacitor
+Ntp5  tp5    trim6b trim5  vdd  pmos_lvt  l=20n nfin=40 asej=4.760e-14 adej=4.760e-14 psej=2.248e-06 pdej=2.248e-06                          ; 40 fins: about 4 ps with its capacitor
+Ntn5  tn5    trim6  trim5  vdd  pmos_lvt  l=20n nfin=40 asej=4.760e-14 adej=4.760e-14 psej=2.248e-06 pdej=2.248e-06                          ; 40 fins: about 4 ps with its capacitor
 
-* An open switch leaves its capacitor in series with the node load, about
-* 0.2 fF, so the values are set for binary steps of the effective load and
-* then adjusted bit by bit on the trim table.
-Ctp0   xp     tp0   {0.2646f*cscale}
-Ctn0   xn     tn0   {0.2646f*cscale}
-Ctp1   xp     tp1   {0.492f*cscale}
-Ctn1   xn     tn1   {0.492f*cscale}
-Ctp2   xp     tp2   {1.066f*cscale}
-Ctn2   xn     tn2   {1.066f*cscale}
-Ctp3   xp     tp3   {1.65f*cscale}
-Ctn3   xn     tn3   {1.65f*cscale}
-Ctp4   xp     tp4   {3.018f*cscale}
-Ctn4   xn     tn4   {3.018f*cscale}
-Ctp5   xp     tp5   {5.883f*cscale}
-Ctn5   xn     tn5   {5.883f*cscale}
+* Binary capacitors, 52 fF in all, so the reach covers the amplifier's idle
+* offset against DAC code 64 as well as the slicer's own. The switches scale
+* with them, because a switch that cannot charge its capacitor within the
+* decision compresses the table and breaks the binary weights.
+Ctp0   xp     tp0   {0.825f*cscale}
+Ctn0   xn     tn0   {0.825f*cscale}
+Ctp1   xp     tp1   {1.65f*cscale}
+Ctn1   xn     tn1   {1.65f*cscale}
+Ctp2   xp     tp2   {3.3f*cscale}
+Ctn2   xn     tn2   {3.3f*cscale}
+Ctp3   xp     tp3   {6.6f*cscale}
+Ctn3   xn     tn3   {6.6f*cscale}
+Ctp4   xp     tp4   {13.2f*cscale}
+Ctn4   xn     tn4   {13.2f*cscale}
+Ctp5   xp     tp5   {26.4f*cscale}
+Ctn5   xn     tn5   {26.4f*cscale}
 
 * bleeders, so every open switch node has a DC path
 Rtp0   tp0    vss   {1e9*rscale}

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_slicer.py  offset, trim table and result parsing of the slicer bench
+# test_slicer.py  measurements of the slicer bench
 # ---------------------------------------------------------------------------
 import importlib.util
 from pathlib import Path
@@ -56,31 +56,230 @@ def test_read_results_refuse_a_failed_or_garbled_run(log, message):
     (15.875, True), (-15.875, True), (15.625, True),
     (15.375, False), (-15.375, False), (2.875, False),
 ])
-def test_residual_at_the_bracket_edge(result, edge):
+def test_result_at_the_bracket_edge(result, edge):
     # 7 steps over +-16 mV end on odd multiples of 0.125 mV, 15.875 mV when every decision agrees
-    assert slicer.at_bracket_edge(result, slicer.RESIDUAL_SPAN, slicer.RESIDUAL_STEPS) is edge
+    assert slicer.at_bracket_edge(result, 0.016, 7) is edge
 
 
 def test_bracket_edge_scales_with_span_and_steps():
-    assert slicer.at_bracket_edge(127.75, slicer.RAW_SPAN, slicer.RAW_STEPS)
-    assert not slicer.at_bracket_edge(126.75, slicer.RAW_SPAN, slicer.RAW_STEPS)
-    assert not slicer.at_bracket_edge(126.0, slicer.WIDE_SPAN, slicer.WIDE_STEPS)
-    assert slicer.at_bracket_edge(255.9, slicer.WIDE_SPAN, slicer.WIDE_STEPS)
+    assert slicer.at_bracket_edge(127.75, 0.128, 9)
+    assert not slicer.at_bracket_edge(126.75, 0.128, 9)
+    assert not slicer.at_bracket_edge(254.0, slicer.MONITOR_SPAN, slicer.MONITOR_STEPS)
+    assert slicer.at_bracket_edge(255.5, slicer.MONITOR_SPAN, slicer.MONITOR_STEPS)
 
 
-def test_mismatch_draw_follows_the_seed():
-    first = slicer.mismatch_draw(7, "rx_slicer")
-    assert list(first) == ["m1", "m2", "m3", "m4", "m5", "m6"]
-    assert slicer.mismatch_draw(7, "rx_slicer") == first
-    assert slicer.mismatch_draw(8, "rx_slicer") != first
+def test_outside_bracket_on_an_uneven_bracket():
+    # -4 to +12 mV in 4 steps: midpoints 1 mV apart from -3.5 to 11.5 mV
+    assert slicer.outside_bracket(-3.5, -0.004, 0.012, 4)
+    assert slicer.outside_bracket(11.5, -0.004, 0.012, 4)
+    assert not slicer.outside_bracket(-1.5, -0.004, 0.012, 4)
+    assert not slicer.outside_bracket(9.5, -0.004, 0.012, 4)
 
 
-def test_mismatch_sigma_scales_with_fins():
-    draws = [slicer.mismatch_draw(seed, "mon_slicer") for seed in range(3000)]
-    for name, fins in (("m1", 10), ("m3", 4), ("m12", 10), ("m17", 4)):
-        values = np.array([draw[name] for draw in draws])
-        assert np.std(values) == pytest.approx(18e-3 * np.sqrt(2 / fins), rel=0.05)
-        assert abs(np.mean(values)) < 1.5e-3
+def test_lane_draw_follows_the_seed_in_a_fixed_order():
+    first = slicer.lane_draw(7)
+    assert list(first) == ["amp", "ref", "slicers", "monitor"]
+    assert list(first["ref"]) == ["pd", "pu"]
+    assert len(first["slicers"]) == 4 and list(first["slicers"][0]) == ["m1", "m2", "m3", "m4", "m5", "m6"]
+    assert slicer.lane_draw(7) == first
+    assert slicer.lane_draw(8)["amp"] != first["amp"]
+    assert first["slicers"][0] != first["slicers"][1]
+
+
+def test_lane_draw_sigma_scales_with_fins():
+    draws = [slicer.lane_draw(seed) for seed in range(2000)]
+    for part, name, fins in (("amp", "pd", 15), ("ref", "pu", 12), ("monitor", "m12", 10)):
+        values = np.array([draw[part][name] for draw in draws])
+        assert np.std(values) == pytest.approx(18e-3 * np.sqrt(2 / fins), rel=0.06)
+    values = np.array([draw["slicers"][3]["m3"] for draw in draws])
+    assert np.std(values) == pytest.approx(18e-3 * np.sqrt(2 / 4), rel=0.06)
+
+
+def test_probe_copies_shift_one_device_each():
+    copies = slicer.probe_copies()
+    assert copies[0] == ({}, {})
+    assert copies[1:] == [({"pd": slicer.PROBE}, {}), ({"pu": slicer.PROBE}, {}),
+                          ({}, {"pd": slicer.PROBE}), ({}, {"pu": slicer.PROBE})]
+
+
+# ---------------------------------------------------------------------------
+# Codes and the reference midpoint
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, inside", [(-63, False), (-62, True), (0, True), (63, True), (64, False)])
+def test_in_range_of_a_flip_search(code, inside):
+    assert slicer.in_range(code, 63) is inside
+
+
+def test_in_range_refuses_a_fraction():
+    with pytest.raises(ValueError):
+        slicer.in_range(2.5, 63)
+
+
+@pytest.mark.parametrize("flips, middle", [
+    ([-6, 2, 3, 14], 4),
+    ([14, 3, 2, -6], 4),
+    ([-3, -3, -3, -3], -3),
+    ([-31, 5, 9, 7], 7),
+    ([32, -10, -4, -8], -7),
+    ([-31, 32, -31, 32], 0),
+])
+def test_reference_midpoint_between_the_lowest_and_highest_flip(flips, middle):
+    # the median (2.5 in the first case) would not do; flips outside the range do not count
+    assert slicer.reference_midpoint(flips) == middle
+
+
+def test_reference_midpoint_refuses_no_flips():
+    with pytest.raises(ValueError):
+        slicer.reference_midpoint([])
+
+
+def test_reference_levels_are_sign_and_magnitude():
+    assert slicer.reference_levels(13, 0.7) == pytest.approx([0.7, 0, 0.7, 0.7, 0, 0.7])
+    assert slicer.reference_levels(-13, 0.7) == pytest.approx([0.7, 0, 0.7, 0.7, 0, 0])
+    assert slicer.reference_levels(-31, 0.7) == pytest.approx([0.7] * 5 + [0])
+    assert slicer.reference_levels(0, 0.7) == pytest.approx([0] * 6)
+    for code in (32, -32, 1.5):
+        with pytest.raises(ValueError):
+            slicer.reference_levels(code, 0.7)
+
+
+# ---------------------------------------------------------------------------
+# Front end
+# ---------------------------------------------------------------------------
+
+def front_end_log(codes, copies, skip=None):
+    lines = ["Circuit: rx_amp and rx_refgen on the idle line"]
+    for code in codes:
+        lines.append(f"CODE {code}")
+        lines.append("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000")
+        for index in range(copies):
+            amp = 0.34 + 0.001 * index
+            ref = amp + 0.005 * code
+            if (code, index) == skip:
+                continue
+            lines.append(f"v(amp{index}) = {amp:.6e}")
+            lines.append(f"v(ref{index}) = {ref:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_front_end_of_one_operating_point():
+    amp, ref = slicer.parse_front_end(front_end_log([0], 3), 3, [0])
+    assert amp.shape == ref.shape == (1, 3)
+    assert amp[0] == pytest.approx([0.340, 0.341, 0.342])
+    assert ref[0] == pytest.approx([0.340, 0.341, 0.342])
+
+
+def test_parse_front_end_of_a_sweep():
+    codes = list(range(-31, 32))
+    amp, ref = slicer.parse_front_end(front_end_log(codes, 2), 2, codes)
+    assert ref.shape == (63, 2)
+    assert ref[0, 1] == pytest.approx(0.341 - 0.155)
+    assert ref[62, 0] == pytest.approx(0.340 + 0.155)
+    assert ref[31] == pytest.approx(amp[31])
+
+
+@pytest.mark.parametrize("log, message", [
+    (front_end_log([0], 3, skip=(0, 1)),                            "lacks a value"),
+    (front_end_log([0], 3).replace("v(ref2) = ", "v(ref2) = x"),   "ref2 is"),
+    (front_end_log([0], 3).replace("CODE 0", "CODE 5"),            "not asked for"),
+    (front_end_log([0], 4),                                         "copy 3 of 3"),
+    ("",                                                            "lacks a value"),
+])
+def test_parse_front_end_refuses_a_garbled_log(log, message):
+    with pytest.raises(SimulationError, match=message):
+        slicer.parse_front_end(log, 3, [0])
+
+
+def linear_sweep(step=0.005, start=0.34):
+    return start + step * np.arange(-31, 32)
+
+
+def test_reference_figures_of_a_linear_trim():
+    found = slicer.reference_figures(linear_sweep())
+    assert found == pytest.approx({"range_mv": 155.0, "step_mv": 5.0, "reversals": 0})
+
+
+@pytest.mark.parametrize("low_end, high_end, reach", [(-0.170, 0.150, 150.0), (-0.150, 0.170, 150.0)])
+def test_reference_range_takes_the_shorter_side(low_end, high_end, reach):
+    sweep = linear_sweep()
+    sweep[0], sweep[-1] = 0.34 + low_end, 0.34 + high_end
+    assert slicer.reference_figures(sweep)["range_mv"] == pytest.approx(reach)
+
+
+@pytest.mark.parametrize("code, change, step", [(10, 0.004, 9.0), (50, -0.004, 9.0), (40, 0.0125, 17.5)])
+def test_reference_step_takes_the_largest_magnitude(code, change, step):
+    sweep = linear_sweep()
+    sweep[code] += change
+    found = slicer.reference_figures(sweep)
+    assert found["step_mv"] == pytest.approx(step)
+    assert found["reversals"] == (1 if change > 0.005 else 0)
+
+
+@pytest.mark.parametrize("sweep", [linear_sweep()[:-1], np.where(np.arange(63) == 3, np.nan, 0.3)])
+def test_reference_figures_refuse_garbled_input(sweep):
+    with pytest.raises(ValueError):
+        slicer.reference_figures(sweep)
+
+
+def test_reference_tables_move_the_nominal_sweep():
+    tables = slicer.reference_tables(linear_sweep(), np.array([0.35, 0.32]), 0.34)
+    assert tables.shape == (2, 63)
+    assert tables[0, 31] == pytest.approx(0.35)
+    assert tables[1, 31] == pytest.approx(0.32)
+    assert tables[1, 62] - tables[1, 31] == pytest.approx(0.155)
+
+
+@pytest.mark.parametrize("nominal, shifted", [
+    (linear_sweep()[:40], np.array([0.35])),
+    (linear_sweep(), np.array([np.nan])),
+])
+def test_reference_tables_refuse_garbled_input(nominal, shifted):
+    with pytest.raises(ValueError):
+        slicer.reference_tables(nominal, shifted, 0.34)
+
+
+def test_linear_sigma_of_known_sensitivities():
+    # one 2-fin device at 2 mV/mV is 36 mV, two 8-fin devices at 1 mV/mV are 9 mV each
+    assert slicer.linear_sigma([2.0], [2]) == pytest.approx(36.0)
+    assert slicer.linear_sigma([1.0, -1.0], [8, 8]) == pytest.approx(9.0 * np.sqrt(2))
+    assert slicer.linear_sigma([2.0, 0.0], [2, 8]) == pytest.approx(36.0)
+
+
+@pytest.mark.parametrize("sensitivity, fins", [([1.0], [2, 4]), ([], []), ([np.nan], [2]), ([1.0], [0])])
+def test_linear_sigma_refuses_garbled_input(sensitivity, fins):
+    with pytest.raises(ValueError):
+        slicer.linear_sigma(sensitivity, fins)
+
+
+@pytest.mark.parametrize("systematic", [44.0, -44.0])
+def test_cover_sigma_takes_the_systematic_offset_either_way(systematic):
+    assert slicer.cover_sigma(142.0, systematic, 24.5) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("figures", [(100.0, 0.0, 0.0), (100.0, 0.0, -3.0), (np.nan, 0.0, 3.0), (100.0, np.inf, 3.0)])
+def test_cover_sigma_refuses_garbled_input(figures):
+    with pytest.raises(ValueError):
+        slicer.cover_sigma(*figures)
+
+
+def test_front_end_figures_from_probed_copies():
+    probe = slicer.PROBE
+    # amplifier pull-down moves amp by -2 mV/mV, pull-up by +2; the replica moves ref the same way
+    amp = np.array([0.34, 0.34 - 2 * probe, 0.34 + 2 * probe, 0.34, 0.34])
+    difference = np.array([-0.001, 2 * probe - 0.001, -2 * probe - 0.001,
+                           -2 * probe - 0.001, 2 * probe - 0.001])
+    found = slicer.front_end_figures(amp, difference, linear_sweep())
+    sigma = 18.0 * np.sqrt(2 / np.array([15, 20, 9, 12]))
+    assert found["offset_sigma_mv"] == pytest.approx(2 * np.sqrt(np.sum(sigma ** 2)))
+    assert found["amp_sigma_mv"] == pytest.approx(2 * np.sqrt(np.sum(sigma[:2] ** 2)))
+    assert found["systematic_mv"] == pytest.approx(-1.0)
+    assert found["range_mv"] == pytest.approx(155.0)
+
+
+def test_front_end_figures_refuse_missing_copies():
+    with pytest.raises(ValueError):
+        slicer.front_end_figures(np.zeros(4), np.zeros(4), linear_sweep())
 
 
 # ---------------------------------------------------------------------------

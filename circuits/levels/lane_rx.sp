@@ -8,6 +8,7 @@
 + trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6
 + trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim3_6
 + trimm_0 trimm_1 trimm_2 trimm_3 trimm_4 trimm_5 trimm_6
++ rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5
 + dsk0 dsk1 dsk2 dsk3 dsk4 dsk5
 + mdsk0 mdsk1 mdsk2 mdsk3 mdsk4 mdsk5
 + psel0 psel1 psel2 dac0 dac1 dac2 dac3 dac4 dac5 dac6 msel
@@ -17,7 +18,7 @@
 Xterm   pad vdd vss rx_term
 Xpad    pad vdd vss pad_esd
 Xamp    pad amp vdd vss rx_amp
-Xref    ref vdd vss rx_refgen
+Xref    rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 ref vdd vss rx_refgen
 
 * deskewed data phases
 Xdsk0   ph0 vctrl dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dk0 vdd vss deskew
