@@ -238,3 +238,101 @@ and the fix that was made. Figures are schematic unless marked otherwise.
      - About 1,900 BSIM-CMG devices, and the step held at 1 ps.
      - A 2 ps step: clock edges move by less than 1 ps against the 1 ps run
        (4 ps with a 4 ps step), and KLU.
+
+8 Logic
+=======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Slicer 0 was trimmed 6 mV off on the model.
+     - ref jumps by up to half its range to the midpoint of the reference
+       sweep and settles with a 10 ns time constant, longer than the
+       settling count.
+     - A longer settling count (REF_SETTLE, 64 core cycles) before the first
+       data-slicer measurement after the jump.
+   * - One nominal lane ended with 422 PRBS errors, and one R5 case missed.
+     - A deskew code on the edge of a crossing passed by chance and was taken
+       as a complete eye.
+     - An interior passing run shorter than a quarter UI counts as failing,
+       in lane_train and in the bench's reference rule.
+   * - The monitor scan read an eye of about 200 mV against the model's
+       300 mV.
+     - The monitor clock passes the phase mux, so at equal codes it does not
+       sample where the data slicers do, and the height was read off the
+       eye's centre.
+     - The width is scanned first and the height is read at its middle.
+   * - The first synthesis gave 92,000 cells.
+     - Four data-slicer searches in parallel, a stored flip code per slicer
+       and a wide read shifter in the register block.
+     - Data slicers trimmed one after another, the lowest and highest flips
+       tracked during the sweep, and the read mux simplified (79,572 cells).
+
+9 Model
+=======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - One step of 16 lanes took 1.3 ms.
+     - The pulse taps were summed lane by lane.
+     - One matrix product a step (0.4 to 0.55 ms).
+   * - A skew test of 40 UI read as 9 bits.
+     - PRBS7 repeats every 127 bits, so the skew aliased.
+     - The skew tests of the model run on PRBS31.
+   * - A triangular test pulse showed 1.4 mV of ISI that it does not have.
+     - Its corners fell between the 1 ps samples.
+     - The test pulse is sampled on a 0.5 ps grid.
+
+10 Reference and monitor trim
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The rx_refgen operating point failed from a cold start at
+       ff_0p735v_m40c (every node NaN).
+     - Stack nodes of the trim logic had no DC path.
+     - 1 Gohm bleeders on those nodes.
+   * - The reference step from code 0 to +1 was 15 mV at ff against about
+       6 mV elsewhere.
+     - NAND and NOR gates drove the trim legs, and their on-resistance
+       depended on the sign input.
+     - Output inverters sized with the legs they drive.
+   * - With a 2/5-scale replica the reference reach at ff was about 170 mV
+       against 4 sigma of 174 mV under the 8 mV step limit.
+     - The replica's own mismatch grows as it shrinks.
+     - A 3/5-scale replica (9/12 fins), about 1 mW more a lane.
+   * - The monitor trim table at four times the capacitance had 24 reversals
+       at ff.
+     - The small switches could not charge their capacitors within the
+       decision.
+     - Exactly binary capacitors (0.825 fF x 2^k) with switches scaled with
+       them (2 to 40 fins).
+   * - With 80 switch fins the monitor decided wrongly at 0.15 V at tt and
+       ff.
+     - The 1/2-fin trim6b inverter could not hold its node against the
+       switches' gate overlap.
+     - A 10/20-fin trim6b inverter.
+   * - A seeded reference sweep in the slicer bench took about 10 s an
+       operating point.
+     - An operating point of the seeded front end at every code.
+     - The flip search runs on the nominal sweep shifted by each seed's own
+       code-0 offset, with an exact operating point at the final code.
+   * - The slicer bench failed decisions as undecided at ss near the flip.
+     - With the monitor's larger trim load both outputs still sat near
+       0.75 vdd at the read.
+     - A run is failed as undecided only when both outputs are above
+       0.9 vdd.

@@ -1,0 +1,421 @@
+# ---------------------------------------------------------------------------
+# lock.py  locked DLL control voltage by secant and short lock run
+# ---------------------------------------------------------------------------
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from laceye import dll, measure, spice, waves
+from laceye.pwl import points_to_source
+from laceye.tx_stimulus import PERIOD, UI, transmitter_sources
+
+ROOT   = Path(__file__).resolve().parent.parent
+LEVELS = ROOT / "circuits" / "levels"
+
+HALF      = PERIOD / 2
+TOLERANCE = 3e-12
+
+# open-loop line runs
+OPEN_FIRST     = 0.1e-9
+OPEN_STOP      = 1.15e-9
+OPEN_SKIP      = 1
+OPEN_STEP      = 2e-12
+SECANT_START   = (0.38, 0.44)
+
+# first guesses near the locked vctrl of each process corner
+STARTS = {"tt": (0.39, 0.41), "ss": (0.51, 0.53), "ff": (0.35, 0.37)}
+SECANT_CLOSE   = 0.3e-12
+SECANT_RUNS    = 7
+
+# closed-loop run of the clock lane
+CLOSED_STOP    = 2.0e-9
+CLOSED_WINDOW  = 1.0e-9
+CLOSED_STEP    = 2e-12
+SPREAD_FROM    = 0.75e-9
+CODE_OHM       = 1000.0
+IREF_AMPS      = 20e-6
+IREF_OHM       = 100e3
+RX_RESET_AFTER = 3 * PERIOD
+
+# ph0..ph7 at the far lane, and the nets of the DLL inside the clock lane
+FAR_PHASES   = tuple(f"ph{k}" for k in range(8))
+VCTRL_NODES  = ("vctrl", "xclk.vc1", "xclk.vc2", "xclk.vc3", "vctrl_lane")
+CLOSED_NODES = ("xclk.d0p", "xclk.p4", "xclk.ckp", "vctrl") + FAR_PHASES
+
+# Detector state at the operating point. There ckp is low (clk_rxbuf rails
+# its output at dc), so the reference d0n is high and the feedback p4 low,
+# which never happens in lock. The state is the one a cleared reference edge
+# leaves: up flop spent, down flop armed, enable set. The armed state of the
+# lane deck would assert up at once and kick vctrl by about 0.2 V, and a
+# detector still waiting for its enable edge pairs that edge with a
+# coincident feedback edge and kicks it by 16 mV.
+AT_DC = {"en": 1, "enb": 0, "me": 1, "ye": 0, "mu": 0, "yu": 1, "up": 0,
+         "md": 1, "yd": 1, "dn": 0, "clrb": 1, "clr": 0}
+
+
+class LockError(dll.LockError):
+    """A lock search or lock run that ends outside the window."""
+
+
+# ---------------------------------------------------------------------------
+# Secant
+# ---------------------------------------------------------------------------
+
+def secant(delay_of, target, starts=SECANT_START, close=SECANT_CLOSE, runs=SECANT_RUNS,
+           low=0.0, high=None):
+    """Control voltage at which delay_of(v) meets target, by secant with a kept bracket.
+
+    delay_of may take a list of voltages and return their delays, so the two
+    starting runs can go in parallel. Every evaluated point is returned with
+    the answer. A step that would leave [low, high] or the bracket, once one
+    is known, falls back to the bracket's regula falsi point.
+    """
+    points = list(zip(starts, _evaluate(delay_of, list(starts))))
+    for _ in range(runs - len(starts)):
+        best = min(points, key=lambda point: abs(point[1] - target))
+        if abs(best[1] - target) <= close:
+            return best[0], points
+        (v0, d0), (v1, d1) = points[-2], points[-1]
+        if d1 == d0:
+            raise LockError(f"line delay {d1 * 1e12:.2f} ps does not move between "
+                            f"{v0:.4f} and {v1:.4f} V")
+        guess = v1 - (d1 - target) * (v1 - v0) / (d1 - d0)
+
+        # keep inside the known bracket, if there is one
+        below = [p for p in points if p[1] < target]
+        above = [p for p in points if p[1] > target]
+        if below and above:
+            near_below = min(below, key=lambda p: target - p[1])
+            near_above = min(above, key=lambda p: p[1] - target)
+            left, right = sorted((near_below[0], near_above[0]))
+            if not left < guess < right:
+                (va, da), (vb, db) = near_below, near_above
+                guess = va + (target - da) * (vb - va) / (db - da)
+        if high is not None:
+            guess = min(guess, high)
+        guess = max(guess, low)
+        points.append((guess, _evaluate(delay_of, [guess])[0]))
+    best = min(points, key=lambda point: abs(point[1] - target))
+    if abs(best[1] - target) <= close:
+        return best[0], points
+    raise LockError(f"no control voltage within {close * 1e12:.1f} ps of "
+                    f"{target * 1e12:.1f} ps after {len(points)} runs "
+                    f"(closest {best[1] * 1e12:.2f} ps at {best[0]:.4f} V)")
+
+
+def _evaluate(delay_of, voltages):
+    delays = delay_of(voltages)
+    if len(delays) != len(voltages):
+        raise LockError("the delay runs returned the wrong count")
+    for voltage, delay in zip(voltages, delays):
+        if not np.isfinite(delay):
+            raise LockError(f"no line delay at {voltage:.4f} V")
+    return [float(delay) for delay in delays]
+
+
+# ---------------------------------------------------------------------------
+# Open-loop line deck
+# ---------------------------------------------------------------------------
+
+# clk_rxbuf and the line of the clock lane at a fixed vctrl, each node loaded
+# as in circuits/levels/clock_lane.sp: routes start with Cother and a
+# clk_dist repeater driving its first wire section, the detector is held in
+# reset and the pump is left out, so vctrl comes from the bench.
+OPEN_LINE = "\n".join(line for line in dll.LINE.splitlines() if not line.startswith("Xcp"))
+
+
+def route_start(node):
+    return (f"Cother_{node} {node} vss 0.9f\n"
+            f"Xrep_{node} {node} rep_{node} vdd vss clk_dist\n"
+            f"Cwire_{node} rep_{node} vss {{8.8f*cscale + 0.8f}}")
+
+
+def inverter_load(tag, node, nfin_n, nfin_p):
+    lines = []
+    for kind, rail, nfin in (("n", "vss", nfin_n), ("p", "vdd", nfin_p)):
+        area, perimeter = 1.19e-15 * nfin, 0.54e-7 * nfin + 0.88e-7
+        lines.append(f"Nld_{tag}{kind} ld_{tag} {node} {rail} {rail} {kind}mos_lvt l=20n "
+                     f"nfin={nfin} asej={area:.4g} adej={area:.4g} "
+                     f"psej={perimeter:.4g} pdej={perimeter:.4g}")
+    lines.append(f"Cld_{tag} ld_{tag} vss {{cwire}}")
+    return "\n".join(lines)
+
+
+def open_deck(header, netlist, vdd, vctrl, data):
+    clock = points_to_source("amp", "amp", "0",
+                             dll.amp_clock_points(vdd, OPEN_STOP, first=OPEN_FIRST),
+                             series=dll.SOURCE_OHM)
+    routes = "\n".join(route_start(node) for node in dll.PHASE_NODES)
+    others = "\n".join(f"Cother_{node} {node} vss 0.9f" for node in ("d0n", "n4", "dap", "dan"))
+    loads = "\n".join([inverter_load("d0n", "d0n", 6, 12), inverter_load("n4", "n4", 6, 12),
+                       inverter_load("dap", "dap", 6, 12), inverter_load("dan", "dan", 6, 12),
+                       inverter_load("d0pb", "d0p", 2, 3), inverter_load("n4b", "n4", 2, 3)])
+    wires = "\n".join(f"Cw_{node} {node} vss {{cwire}}" for node in
+                      ("amp", "ckp", "ckn", "dap", "dan", "d0p", "d0n", "p1", "p2", "p3", "p4",
+                       "n1", "n2", "n3", "n4", "d5p", "d5n", "up", "dn"))
+    return f"""* open-loop line at vctrl {vctrl:.4f} V
+.include {header}
+.include {netlist}
+
+Vdd   vdd   0 {vdd}
+Vss   vss   0 0
+Vctrl vctrl 0 {vctrl:.6f}
+Vrst  rstb  0 0
+{clock}
+
+* clock lane amp output load, buffer and line
+Xbuf amp ckp ckn vdd vss clk_rxbuf
+{OPEN_LINE}
+
+* route inputs, detector buffers and divider input
+{routes}
+{others}
+{loads}
+{wires}
+
+* The keepers make the line bistable at dc, so gmin stepping never converges;
+* source stepping alone finds the operating point in a tenth of the time.
+.options klu gminsteps=0 noopiter rshunt=1e10
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran {OPEN_STEP:.3e} {OPEN_STOP:.4e}
+wrdata {data} v(d0p) v(p4)
+.endc
+.end
+"""
+
+
+def open_delay(time, columns, vdd, skip=OPEN_SKIP):
+    """Mean d0p to p4 rising delay, dropping the first `skip` delays."""
+    for name in ("d0p", "p4"):
+        if name not in columns:
+            raise LockError(f"no waveform for {name}")
+    reference = dll.rising(time, columns["d0p"], vdd / 2)
+    feedback = dll.rising(time, columns["p4"], vdd / 2)
+    _, delays = dll.delays_after(reference, feedback)
+    delays = delays[skip:]
+    if delays.size < 2:
+        raise LockError(f"{delays.size} line delays after the start, at least 2 needed")
+    if np.ptp(delays) > 2e-12:
+        raise LockError(f"line delays spread over {np.ptp(delays) * 1e12:.1f} ps, "
+                        "the line has not settled")
+    return float(np.mean(delays))
+
+
+def open_runs(header, netlist, vdd, folder, voltages, jobs=2):
+    """Line delay at each control voltage, at most `jobs` runs at once."""
+    folder = Path(folder).resolve()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    start = len(list(folder.glob("open_*.sp")))
+
+    def one(item):
+        index, vctrl = item
+        name = f"open_{start + index:02d}"
+        deck = folder / f"{name}.sp"
+        deck.write_text(open_deck(header, netlist, vdd, vctrl, f"{name}.dat"))
+        spice.run(deck, folder)
+        time, columns = read_closed(folder / f"{name}.dat")
+        return open_delay(time, columns, vdd)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, enumerate(voltages)))
+
+
+# ---------------------------------------------------------------------------
+# Closed-loop clock lane deck
+# ---------------------------------------------------------------------------
+
+def _step_source(name, release, vdd):
+    full = 20e-12 / 0.8
+    points = [(0.0, 0.0), (release - full / 2, 0.0), (release + full / 2, vdd)]
+    return points_to_source(name, name, "vss", points, series=CODE_OHM)
+
+
+def amp_idle(header, netlist, vdd, folder):
+    """Clock lane amp output on the idle pad, the mean of its output once the clock runs."""
+    deck = Path(folder) / "amp_idle.sp"
+    deck.write_text("\n".join([
+        "* clock lane amp on the idle pad",
+        f".include {header}", f".include {netlist}",
+        f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0",
+        "Xterm pad vdd vss rx_term", "Xpad pad vdd vss pad_esd",
+        "Xamp pad camp vdd vss rx_amp", "Xbuf camp ckp ckn vdd vss clk_rxbuf",
+        ".control", "op", 'echo "RESULT camp $&v(camp)"', ".endc", ".end", ""]))
+    text = spice.run(deck, folder)
+    for line in text.splitlines():
+        if line.startswith("RESULT camp "):
+            return float(line.split()[2])
+    raise LockError("the idle amp run printed no output level")
+
+
+def start_ic(vctrl, vdd, camp, prefix="xclk.", vctrl_nodes=VCTRL_NODES):
+    """.ic lines: vctrl and its copies at vctrl, the detector in its dc state, and the
+    clk_rxbuf coupling capacitor charged for a running clock.
+
+    clk_rxbuf is ac coupled with a 1 ns time constant. From a plain operating
+    point (ck0 low, amp output high) the running clock would shift its input by
+    about 0.15 V and distort the duty cycle for several ns, so the amp output
+    is held at its running mean while the operating point is found.
+    """
+    if not 0.0 <= vctrl <= vdd:
+        raise LockError(f"vctrl {vctrl} V lies outside 0 to {vdd} V")
+    values = [f"v({node})={vctrl:.6g}" for node in vctrl_nodes]
+    values.append(f"v({prefix}camp)={camp:.6g}")
+    values += [f"v({prefix}{'' if net in ('up', 'dn') else 'xpd.'}{net})={vdd * level:.6g}"
+               for net, level in AT_DC.items()]
+    return [".ic " + " ".join(values[index:index + 4]) for index in range(0, len(values), 4)]
+
+
+def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=CLOSED_STOP):
+    """Clock lane under the full vctrl load, started at vctrl with both aggressors switching.
+
+    The run starts from the operating point, with ck0 low, so the channel, the
+    clk_rxbuf coupling and the line begin settled.
+    """
+    # imported here because laceye/lane.py imports this module
+    from laceye import lane
+
+    vdd = corner["vdd"]
+    first_ck0 = lane.FIRST_CK0
+    tx = transmitter_sources(np.zeros(8, dtype=np.uint8), first_ck0,
+                             first_ck0 + stop + PERIOD, vdd, process=corner["process"])
+    lines = [f"* clock lane lock check {corner['corner']}",
+             f".include {header}", f".include {netlist}", f".include {LEVELS / 'clock_lane.sp'}",
+             "",
+             "* supplies",
+             f"Vclock vddc 0 {vdd:g}",
+             f"Vbench vdd  0 {vdd:g}",
+             "Vss    vss  0 0",
+             "",
+             tx.text,
+             "* neighbours"]
+    # neighbours switch from the start, on the bit grid of the lane deck
+    first_edge = tx.pad_bit0_time - UI / 2
+    first_edge -= np.floor((first_edge - UI) / UI) * UI
+    bits = int(np.ceil(stop / UI)) + 4
+    for key in ("ca", "cb"):
+        lines.append(lane.aggressor(f"agg_{key}", f"agg_{key}_in", lane.AGGRESSOR_SEEDS[key],
+                                    bits, first_edge, vdd))
+        lines.append(f"Xagg_{key}_near agg_{key}_in vdd vss pad_esd")
+        lines.append(f"Xagg_{key}_far  agg_{key}_out vdd vss pad_esd")
+        lines.append(f"Xagg_{key}_term agg_{key}_out vdd vss rx_term")
+    lines += [
+        "",
+        "* DLL out of reset, RX word clock reset, reference current",
+        f"Vrstb_dll rstb_src vss {vdd:g}",
+        f"Rrstb_dll rstb_src rstb_dll {CODE_OHM:g}",
+        _step_source("rstb_rx", first_ck0 + RX_RESET_AFTER, vdd),
+        f"Iref iref vss {IREF_AMPS:g}",
+        f"Riref iref vss {IREF_OHM:g}",
+        "",
+        "Xclk ck0 rstb ckw vddc pad_ctx pad_crx iref rstb_dll rstb_rx",
+        "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl vctrl_lane ckw_rx vddc vss clock_lane",
+        "Xchc agg_ca_in agg_ca_out pad_ctx pad_crx agg_cb_in agg_cb_out vddc vss pkg_channel",
+        *[f"C{net} {net} vss {{cwire}}" for net in ("pad_ctx", "pad_crx", "vctrl_lane")],
+        "* the far lane's own deskew and mon_phsel inputs, as phase_route loads each tap",
+        *[f"Cl_{net} {net} vss {{0.8f + cwire}}" for net in FAR_PHASES],
+        "",
+        *start_ic(vctrl, vdd, camp),
+        "* source stepping alone, and a 10 Gohm shunt on every node for ff",
+        ".options klu gminsteps=0 noopiter rshunt=1e10",
+        f".tran {CLOSED_STEP:.4g} {stop:.6e}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata closed.dat " + " ".join(f"v({node})" for node in CLOSED_NODES),
+        ".endc", ".end", ""]
+    deck = Path(folder) / "closed.sp"
+    deck.write_text("\n".join(lines))
+    return deck, first_ck0
+
+
+def closed_figures(time, columns, vdd, first_ck0, window=CLOSED_WINDOW, spread_from=SPREAD_FROM):
+    """Lock delay, far-lane phases against the ck0 source edges, edge spread and vctrl ripple.
+
+    A run whose ckp does not start low began from another detector state.
+    A line delay that ends outside 125 +- 3 ps raises LockError.
+    """
+    missing = [name for name in CLOSED_NODES if name not in columns]
+    if missing:
+        raise LockError(f"no waveform for {', '.join(missing)}")
+    level = vdd / 2
+    start = time[-1] - window
+    if columns["xclk.ckp"][0] > level:
+        raise LockError("ckp starts high, so the detector start state does not hold")
+
+    # line delay inside the DLL
+    reference = dll.rising(time, columns["xclk.d0p"], level)
+    feedback = dll.rising(time, columns["xclk.p4"], level)
+    when, line = dll.delays_after(reference, feedback)
+    line = line[when > start]
+    if line.size < 2:
+        raise LockError(f"{line.size} line delays in the last {window * 1e9:.2f} ns")
+    last = float(line[-1])
+    delay = float(np.mean(line))
+    if abs(delay - HALF) > TOLERANCE:
+        raise LockError(f"line delay {delay * 1e12:.2f} ps at the end, not within "
+                        f"{TOLERANCE * 1e12:.0f} ps of {HALF * 1e12:.0f} ps")
+
+    # far-lane phases, circular mean against the ck0 grid
+    phases = []
+    for name in FAR_PHASES:
+        edges = dll.rising(time, columns[name], level)
+        edges = edges[edges > start]
+        if edges.size == 0:
+            raise LockError(f"no edge at {name} in the last {window * 1e9:.2f} ns")
+        angle = 2 * np.pi * (edges - first_ck0) / PERIOD
+        mean = np.angle(np.mean(np.exp(1j * angle)))
+        phases.append((mean / (2 * np.pi) * PERIOD) % PERIOD)
+    phases = np.array(phases)
+    steps = np.diff(np.append(phases, phases[0] + PERIOD)) % PERIOD
+
+    tail = time > start
+    spread = measure.edge_spread_ps(time, columns["xclk.ckp"], level, PERIOD, spread_from)
+    return {
+        "lock_delay_ps":     delay * 1e12,
+        "lock_delay_end_ps": last * 1e12,
+        "vctrl_v":           float(np.mean(columns["vctrl"][tail])),
+        "vctrl_ripple_mv":   float(np.ptp(columns["vctrl"][tail])) * 1e3,
+        "phase_ps":          [float(p) * 1e12 for p in phases],
+        "phase_step_ps":     [float(s) * 1e12 for s in steps],
+        "phase_step_min_ps": float(steps.min()) * 1e12,
+        "phase_step_max_ps": float(steps.max()) * 1e12,
+        "edge_spread_ps":    spread,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Lock
+# ---------------------------------------------------------------------------
+
+def run(header, netlist, corner, folder, jobs=2):
+    """Locked vctrl of the clock lane at this corner, with its lock figures."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    vdd = corner["vdd"]
+
+    def delays(voltages):
+        return open_runs(header, netlist, vdd, folder, voltages, jobs)
+
+    starts = STARTS.get(corner.get("process"), SECANT_START)
+    vctrl, points = secant(delays, HALF, starts=starts, low=0.0, high=vdd)
+
+    camp = amp_idle(header, netlist, vdd, folder)
+    deck, first_ck0 = closed_deck(header, netlist, corner, vctrl, camp, folder)
+    spice.run(deck, folder)
+    time, columns = read_closed(folder / "closed.dat")
+    result = closed_figures(time, columns, vdd, first_ck0)
+    result["open_loop_vctrl_v"] = vctrl
+    result["camp_v"] = camp
+    result["secant"] = [(float(v), float(d) * 1e12) for v, d in points]
+    return result
+
+
+def read_closed(path):
+    """Waveforms of a line or lock run keyed by node; a missing or garbled file fails."""
+    try:
+        return dll.read_waves(path)
+    except (OSError, waves.WaveformError) as error:
+        raise LockError(f"{Path(path).name}: {error}") from None

@@ -1,0 +1,198 @@
+# ---------------------------------------------------------------------------
+# test_lock.py  secant, lock window and lock figures on synthetic runs
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from laceye import lock
+
+PS     = 1e-12
+VDD    = 0.7
+FIRST  = 100 * PS
+PERIOD = lock.PERIOD
+STOP   = 2.5e-9
+TIME   = np.arange(0, STOP + PS / 2, PS)
+RAMP   = 20 * PS
+
+
+# ---------------------------------------------------------------------------
+# Secant
+# ---------------------------------------------------------------------------
+
+def evaluator(curve, calls):
+    def delays(voltages):
+        calls.extend(voltages)
+        return [curve(v) for v in voltages]
+    return delays
+
+
+def test_secant_meets_a_linear_curve_in_one_step():
+    calls = []
+    curve = lambda v: 250e-12 - 320e-12 * v
+    vctrl, points = lock.secant(evaluator(curve, calls), 125e-12)
+    assert vctrl == pytest.approx(125 / 320, abs=1e-6)
+    assert len(calls) == 3
+    assert points[-1][1] == pytest.approx(125e-12, abs=1e-15)
+
+
+def test_secant_meets_a_quadratic_curve():
+    calls = []
+    curve = lambda v: (300 - 600 * v + 300 * v * v) * 1e-12
+    vctrl, _ = lock.secant(evaluator(curve, calls), 125e-12)
+    assert curve(vctrl) == pytest.approx(125e-12, abs=lock.SECANT_CLOSE)
+    assert vctrl == pytest.approx(1 - np.sqrt(125 / 300), abs=2e-3)
+    assert len(calls) <= lock.SECANT_RUNS
+
+
+def test_secant_refuses_a_flat_curve():
+    with pytest.raises(lock.LockError, match="does not move"):
+        lock.secant(evaluator(lambda v: 100e-12, []), 125e-12)
+
+
+def test_secant_stops_after_its_run_count():
+    # a curve that only reaches the target outside the clamp never converges
+    with pytest.raises(lock.LockError, match="no control voltage|does not move"):
+        lock.secant(evaluator(lambda v: 200e-12 - 10e-12 * v, []), 125e-12, high=0.7)
+
+
+def test_secant_refuses_a_missing_delay():
+    with pytest.raises(lock.LockError, match="no line delay"):
+        lock.secant(lambda voltages: [float("nan")] * len(voltages), 125e-12)
+
+
+# ---------------------------------------------------------------------------
+# Waveforms
+# ---------------------------------------------------------------------------
+
+def square(rises, high_time, stop=STOP):
+    times, values = [0.0], [0.0]
+    for rise in rises:
+        fall = rise + high_time
+        times += [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    times.append(stop + PERIOD)
+    values.append(0.0)
+    return np.interp(TIME, times, values)
+
+
+def closed_run(line_ps=125.0, phases_ps=(10, 41, 72, 104, 135, 166, 197, 229), vctrl=0.388,
+               ckp_start_high=False):
+    reference = 50 * PS + np.arange(12) * PERIOD
+    found = {"xclk.d0p": square(reference, PERIOD / 2),
+             "xclk.p4": square(reference + line_ps * PS, PERIOD / 2),
+             "xclk.ckp": square(reference - 30 * PS, PERIOD / 2),
+             "vctrl": np.full(TIME.size, vctrl)}
+    if ckp_start_high:
+        found["xclk.ckp"][:10] = VDD
+    ck0 = FIRST + np.arange(12) * PERIOD
+    for k, phase in enumerate(phases_ps):
+        found[f"ph{k}"] = square(ck0 + phase * PS, PERIOD / 2)
+    return found
+
+
+def test_closed_figures_of_a_locked_run():
+    result = lock.closed_figures(TIME, closed_run(), VDD, FIRST)
+    assert result["lock_delay_ps"] == pytest.approx(125, abs=0.01)
+    assert result["phase_ps"] == pytest.approx([10, 41, 72, 104, 135, 166, 197, 229], abs=0.01)
+    assert result["phase_step_ps"] == pytest.approx([31, 31, 32, 31, 31, 31, 32, 31], abs=0.01)
+    assert result["vctrl_v"] == pytest.approx(0.388)
+    assert result["edge_spread_ps"] == pytest.approx(0, abs=0.01)
+
+
+def test_closed_figures_phases_wrap_at_the_period():
+    phases = (200, 231, 12, 43, 75, 106, 137, 168)
+    result = lock.closed_figures(TIME, closed_run(phases_ps=phases), VDD, FIRST)
+    assert result["phase_ps"] == pytest.approx(phases, abs=0.01)
+    assert result["phase_step_min_ps"] == pytest.approx(31, abs=0.01)
+    assert result["phase_step_max_ps"] == pytest.approx(32, abs=0.01)
+
+
+def test_closed_figures_phases_follow_the_time_base():
+    # a later ck0 grid moves every phase earlier by the same amount
+    result = lock.closed_figures(TIME, closed_run(), VDD, FIRST + 7 * PS)
+    assert result["phase_ps"][0] == pytest.approx(3, abs=0.01)
+    assert result["phase_ps"][7] == pytest.approx(222, abs=0.01)
+
+
+@pytest.mark.parametrize("line_ps", [128.5, 121.5])
+def test_closed_figures_refuse_a_line_off_lock(line_ps):
+    with pytest.raises(lock.LockError, match="not within"):
+        lock.closed_figures(TIME, closed_run(line_ps=line_ps), VDD, FIRST)
+
+
+def test_closed_figures_pass_a_line_inside_the_window():
+    result = lock.closed_figures(TIME, closed_run(line_ps=127.5), VDD, FIRST)
+    assert result["lock_delay_ps"] == pytest.approx(127.5, abs=0.01)
+
+
+def test_closed_figures_refuse_another_start_state():
+    with pytest.raises(lock.LockError, match="ckp starts high"):
+        lock.closed_figures(TIME, closed_run(ckp_start_high=True), VDD, FIRST)
+
+
+def test_closed_figures_refuse_a_missing_phase():
+    found = closed_run()
+    del found["ph3"]
+    with pytest.raises(lock.LockError, match="ph3"):
+        lock.closed_figures(TIME, found, VDD, FIRST)
+
+
+def test_closed_figures_refuse_a_stopped_phase():
+    found = closed_run()
+    found["ph5"] = np.zeros(TIME.size)
+    with pytest.raises(lock.LockError, match="ph5"):
+        lock.closed_figures(TIME, found, VDD, FIRST)
+
+
+def test_open_delay_of_a_settled_line():
+    reference = 100 * PS + np.arange(4) * PERIOD
+    columns = {"d0p": square(reference, PERIOD / 2), "p4": square(reference + 131 * PS, PERIOD / 2)}
+    assert lock.open_delay(TIME, columns, VDD) == pytest.approx(131 * PS, abs=0.01 * PS)
+
+
+def test_open_delay_refuses_a_moving_line():
+    reference = 100 * PS + np.arange(6) * PERIOD
+    feedback = reference + np.array([120, 121, 125, 129, 133, 137]) * PS
+    columns = {"d0p": square(reference, PERIOD / 2), "p4": square(feedback, PERIOD / 2)}
+    with pytest.raises(lock.LockError, match="not settled"):
+        lock.open_delay(TIME, columns, VDD)
+
+
+def test_open_delay_refuses_a_missing_node():
+    with pytest.raises(lock.LockError, match="p4"):
+        lock.open_delay(TIME, {"d0p": np.zeros(TIME.size)}, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Start state and files
+# ---------------------------------------------------------------------------
+
+def test_start_ic_sets_vctrl_camp_and_the_detector():
+    text = " ".join(lock.start_ic(0.39, VDD, 0.34))
+    assert "v(xclk.vc2)=0.39" in text and "v(vctrl_lane)=0.39" in text
+    assert "v(xclk.camp)=0.34" in text
+    assert "v(xclk.xpd.mu)=0 " in text + " " and "v(xclk.xpd.md)=0.7" in text
+    assert "v(xclk.up)=0" in text and "v(xclk.dn)=0" in text
+
+
+def test_start_ic_refuses_vctrl_outside_the_supply():
+    with pytest.raises(lock.LockError):
+        lock.start_ic(0.8, VDD, 0.34)
+
+
+def test_read_closed_refuses_a_missing_file(tmp_path):
+    with pytest.raises(lock.LockError, match="closed.dat"):
+        lock.read_closed(tmp_path / "closed.dat")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(vctrl)\n 0.0 0.3\n 1e-12 nan\n",
+    " time v(vctrl) v(ph0)\n 0.0 0.3 0.1\n 1e-12 0.3\n",
+    "Error: no such vector v(ph0)\n",
+])
+def test_read_closed_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "closed.dat"
+    path.write_text(text)
+    with pytest.raises(lock.LockError):
+        lock.read_closed(path)
