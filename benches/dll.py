@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from laceye import dll, spice  # noqa: E402
 
-RESET_STOP = 7.0e-9
+RESET_STOP = 12.0e-9
 MAX_STOP   = 5.5e-9
 
 

@@ -25,13 +25,13 @@ Ng3p       c       b       vdd     vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 a
 Ntp1n      d       c       vss     vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: matches the pass gate path delay
 Ntp1p      d       c       vdd     vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: matches the pass gate path delay
 Ntp2n      ckp     d       vss     vss  nmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: drives the first stage and a repeater
-Ntp2p      ckp     d       vdd     vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07 ; 12 fins: drives the first stage and a repeater
+Ntp2p      ckp     d       vdd     vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07 ; 10 fins: drives the first stage and a repeater
 
 * complement path
-Npgn       e       vdd     c       vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: always on, stands in for an inverter delay
-Npgp       e       vss     c       vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: always on, stands in for an inverter delay
+Npgn       e       vdd     c       vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: always on, matches the delay of the inverter beside it
+Npgp       e       vss     c       vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: always on, matches the delay of the inverter beside it
 Ncp2n      ckn     e       vss     vss  nmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: drives the first stage and the detector
-Ncp2p      ckn     e       vdd     vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07 ; 12 fins: drives the first stage and the detector
+Ncp2p      ckn     e       vdd     vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07 ; 10 fins: drives the first stage and the detector
 
 * output crossing keepers
 Nxkpn      ckp     ckn     vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: pulls the crossings together
