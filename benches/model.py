@@ -56,7 +56,7 @@ def main():
     for index, lane in enumerate(result["lanes"]):
         print(f"lane{index:02d}_trained = {int(lane['status'] == 'trained')}")
         if lane["status"] != "trained":
-            print(f"lane{index:02d}_cause = {lane['cause']}", file=sys.stderr)
+            print(f"model: lane {index} failed, cause {lane['cause']}", file=sys.stderr)
     print(f"lanes_failed = {len(failed)}")
     print(f"training_us = {result['training_us']:.4f}")
 

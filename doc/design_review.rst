@@ -57,19 +57,29 @@ the missing part stands in signoff/pending.
      - blocks the lane
      - Centre of a passing run with failing codes on both sides, else the
        failing run moved by half a UI.
-     - Logic bench cases on the model. Not built yet.
+     - Logic bench (benches/logic.py, the model's hand-set lane): cases R5
+       pass-fail-pass, fail-pass-fail and an eye cut at the low and at the
+       high end of the deskew range. Each lane is centred within one code of
+       the rule's answer. Covered.
    * - R6
      - PRBS7 gives no word mark, so bit-slip cannot align words.
      - blocks the lane as a data path
      - Framing word 0x0000FFFF before PRBS7.
-     - Logic bench case with lanes skewed by 1 to 3 UI. Not built yet.
+     - Logic bench case R6: lanes 1 to 3 UI apart take bit-slips 9 to 12
+       against 8 and deliver aligned data on all 16 lanes. After H4 the
+       framing word is sent after the deskew sweep, at the final code.
+       Covered.
    * - R7
      - Level reads of runs of 16 at the amplifier output fall beyond the DAC
        reach and the amplifier clips.
      - misses the level reads
      - Levels are read at the pad through mon_inmux.
-     - Model and logic bench level reads, and a transistor level read.
-       Not built yet (mon_inmux is built and in the lane).
+     - Logic bench case on the model's hand-set lane: levels of runs of 16
+       read at the pad as +48 and -49 codes against ±48.6 expected on all 16
+       lanes. The model bench reads them on every seeded lane at every corner
+       as part of training but holds no figure to them, and the level read
+       on transistors at typical is not built (signoff/pending,
+       review_r7).
    * - R8
      - An NMOS-input StrongARM cannot decide near 0.15 V at slow within its
        125 ps half period.
@@ -92,26 +102,32 @@ the missing part stands in signoff/pending.
        1.6 times because the amplifier limits.
      - risk to model agreement
      - The model applies the amplifier's static transfer curve.
-     - model_eye_agreement at every corner. Not built yet.
+     - The model applies rx_amp's static curve after its linear response
+       (laceye/model/amplifier.py), held by model_eye_agreement in the lane
+       bench at every corner. @@R11
    * - R12
      - The planted trim capacitor fault could not move training_time, and CI
        was over its aim.
      - fault uncaught
      - training_us prints the time-out for a failed lane, and CI is budgeted.
-     - The fault entry in CI and the CI time in the README. The fault is not
-       built yet; the CI time is recorded.
+     - The trim_unit fault (tests/faults/trim_unit.patch) makes seeded
+       lanes fail trim, and the model bench then prints the time-out of
+       50 us for training_us at every corner. @@R12
    * - R13
      - Pull-up and pull-down impedances of 55 and 45 ohm move the data mean
        9 mV from the idle level that trim nulls.
      - degrades margin
      - Pull-up and pull-down within 3 % at every corner.
-     - ``make bench-tx_driver``. At tt, ss and ff the line locks at 124.5, 124.4 and 125.7 ps with steps of 28.9 to 33.6 ps (schematic, dll bench). Covered.3
+     - tx_driver bench, row tx_driver_imbalance (at most 3 %) in
+       signoff/lane.toml: 0.33, 2.04 and 1.76 % at tt, ss and ff
+       (schematic). Covered.
    * - R14
      - The clock lane's own crosstalk is in no budget (about ±7 ps).
      - degrades margin
      - Budget of 7 ps peak, taken into the model.
-     - The lane deck prints clock_edge_spread_ps with aggressors switching.
-       At tt, ss and ff the line locks at 124.5, 124.4 and 125.7 ps with steps of 28.9 to 33.6 ps (schematic, dll bench). Covered.4
+     - The lane bench prints clock_edge_spread_ps with both aggressors
+       switching, held by the row clock_edge_spread (at most 7 ps) in
+       signoff/lane.toml at every corner. @@R14
 
 2 Second review
 ===============
@@ -136,15 +152,18 @@ stands.
      - blocks the lane as a data path
      - Framing runs again at the final deskew code, and the lane is marked
        trained only when the framing word is received there.
-     - Logic bench case. Not built yet, listed in signoff/pending.
+     - Logic bench case H4: lanes whose reset deskew code samples a
+       crossing train, because framing runs only at the final code and the
+       lane is marked trained only when the framing word is received there.
+       Covered.
    * - S2
      - A framing word that repeats every 32 UI aligns lanes only modulo one
        word, so lanes can deliver data from different core cycles.
      - blocks the lane as a data path
      - A single marker word on all lanes in one core cycle after framing, and
        early lanes delayed by one word.
-     - Logic bench case with skew across the word boundary. Not built yet,
-       listed in signoff/pending.
+     - Logic bench case S2: ten lanes take a word delay of 1 and six of 0,
+       and all 16 deliver data from the same core cycle. Covered.
    * - S3
      - Sixteen per-lane TX word-clock dividers can leave reset in opposite
        phases.
@@ -161,8 +180,9 @@ stands.
      - degrades margin
      - Adjacent lanes use different seeds or separated offsets during deskew
        and margin scans.
-     - Logic bench check. Not built yet, listed in signoff/pending. The lane
-       deck already drives its neighbours with other seeds.
+     - Logic bench case S4: the patterns of all 30 adjacent pairs differ
+       during the deskew sweep and the margin scans. The lane deck drives its
+       neighbours with other seeds. Covered.
    * - S5
      - Mismatch between the four sampling phases is neither budgeted nor
        simulated, and one shared deskew code cannot correct it.
@@ -201,10 +221,13 @@ plan had found.
        scale replica. The data slicer trim (±98 mV at tt) must absorb it as
        well as the slicer's own offset.
      - degrades margin, can fail trim
-     - Not fixed yet. A full-size replica halves it for 2.45 mW, or the
-       replica gets its own trim.
-     - Not covered: a mismatch run of amplifier, replica and slicer
-       together. Listed in signoff/pending.
+     - Fixed with L1: a 3/5-scale replica with its own reference trim,
+       trained before the data slicers.
+     - Slicer bench (benches/slicer.py), 30 seeds over rx_amp, rx_refgen and
+       the five slicers together: ref against the idle amplifier output
+       has 32.7, 25.8 and 38.0 mV sigma at the slicer at tt, ss and ff, and
+       the reference trim covers 4.88, 4.09 and 4.84 sigma (schematic).
+       Covered.
    * - D3
      - The SST driver cannot hold 50 ohm ±15 % over corners, because the
        ideal resistors alone spread ±20 % and the transistors move the same
@@ -232,3 +255,175 @@ plan had found.
        the duty cycle. The step still follows the locked stage delay.
      - deskew bench at ss and ff (step 3.4 ps at ss, range 98.8 ps at ff,
        no reversal). Covered.
+
+4 Review of the first lane
+==========================
+
+The first lane, with every block as transistors and closed at the typical
+corner, was read again as a design review: netlists, benches, the lane deck
+and its figures. The table gives each finding and what now covers it. Figures
+marked as estimates are hand calculations from the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - The fifth-scale replica in rx_refgen against rx_amp gives about
+       54 mV sigma of ref against the idle amplifier output at the slicer at
+       typical (estimate), so roughly one lane in eight would fail its data
+       slicer trim. The slicer bench seeded only rx_slicer.
+     - fails lanes
+     - rx_refgen has its own reference trim (rtrim, sign and five magnitude
+       bits) and decoupling to both rails. The reference is trimmed before
+       the data slicers, midway between the lowest and highest slicer flips.
+     - Slicer bench at every corner, 30 seeds over rx_amp, rx_refgen and all
+       five slicers, trimmed in the logic's order: worst residual 5.5, 6.5
+       and 4.5 mV at tt, ss and ff, raw 86.5, 55.2 and 131.5 mV, no slicer
+       out of range; reference trim step 5.8, 4.2 and 7.4 mV at the slicer
+       (rows ref_trim_step, ref_trim_cover, slicer_out_of_range). The model
+       lanes are seeded the same way (laceye/model/mismatch.py). Covered.
+   * - L2
+     - The monitor, trimmed on the idle line against DAC code 64, must also
+       absorb the amplifier's idle output against vdd/2, about ±65 mV at fast
+       (estimate), so about 3 % of lanes would fail its trim.
+     - fails lanes
+     - The monitor trim range covers 4 sigma of its whole idle-line offset at
+       the weakest corner.
+     - Slicer bench rows mon_trim_cover: the monitor's trim reaches 173.6,
+       207.7 and 153.9 mV against an idle-line offset of 10.1 ± 22.0,
+       -24.2 ± 18.6 and 43.8 ± 25.4 mV at tt, ss and ff, 7.4, 9.8 and 4.34
+       sigma (schematic). The dac bench's seeded run of amplifier and
+       monitor is not built yet (signoff/pending, dac_bench). Covered by the
+       slicer bench.
+   * - L3
+     - The TX word clock reaches the other 15 lanes as a lumped capacitor, so
+       a far lane misses the half-word select of tx_ser8to4.
+     - blocks far lanes
+     - The TX phases and ckw are distributed to every lane on matched
+       repeated routes, and the lane deck's data lane is the far lane.
+     - Not built yet. Listed in signoff/pending (review_l3).
+   * - L4
+     - The error-free deskew window at typical was 0.2 to 0.43 UI against a
+       0.763 UI folded eye, because the four deskewed data clocks were up to
+       ±3.7 ps from their places, the received clock carried 4.2 ps of
+       crosstalk jitter and the slicer has an aperture.
+     - misses margin at slow
+     - Data phases within ±1.5 ps at the deskew outputs, less clock jitter at
+       the receiver, and the aperture measured and held.
+     - Partly. The lane bench prints each data slicer's errors and the spacing
+       of the four deskewed data clocks at every corner (@@L4fig). The
+       spacing fix, the clock jitter cut and the aperture are not built yet
+       (signoff/pending, review_l4).
+   * - L5
+     - TX and RX share one ideal supply, so a TX/RX supply skew and supply
+       noise through ref were never seen.
+     - degrades margin
+     - TX and RX supplies of their own in the lane deck, with crossed-corner
+       runs.
+     - Not built yet. Listed in signoff/pending (review_l5).
+   * - L6
+     - The clock path carries no mismatch, and the far-lane phase steps at
+       slow were 21.0 to 34.8 ps.
+     - degrades margin
+     - delvtrand on every matched device of the clock path, and a fixed-seed
+       run of it held to 31.25 ± 3 ps at the far lane.
+     - Not built yet. Listed in signoff/pending (review_s5, review_d4).
+   * - L7
+     - The lane bench locked the clock lane for 12 ns and carried on 5.7 ps
+       off lock at slow.
+     - blocks the slow lane
+     - The locked vctrl comes from open-loop runs of the delay line and a
+       secant, and a closed-loop run under the full vctrl load confirms it.
+       A lock outside 125 ± 3 ps fails the bench.
+     - laceye/lock.py in the lane and model benches: a lock outside
+       125 ± 3 ps fails the bench. The lane bench prints the lock figures
+       (@@L7fig). Covered.
+   * - L8
+     - The covers of R13 and R14 named DLL figures, R14 was called covered
+       while pending, several device comments disagreed with their sizes and
+       two benches kept a stale stand-in comment.
+     - misleads a reader
+     - Covers and comments corrected.
+     - Read against this table and the device lines: the R13 and R14 covers
+       now name their own benches, R14 is listed as pending where it
+       misses, and the comments of dll_stage, clk_rxbuf, mon_phsel, dll_cp
+       and the bench decks were corrected to the sizes. Covered.
+   * - L9
+     - The channel's delay of 6.7 ps/mm is a stripline's, and the skin
+       branches raise the impedance to about 90 ohm below 0.3 GHz.
+     - model fidelity
+     - A microstrip's delay of about 5.3 ps/mm and an impedance near 50 ohm
+       from 0.1 to 16 GHz.
+     - Not built yet. Listed in signoff/pending (review_l9).
+
+5 Review of the revised plan
+============================
+
+The plan as revised after the first lane was read once more. The table gives
+each finding and its cover. Figures are hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - H1
+     - A DLL lock from reset in every bench that needs vctrl costs about
+       13 CPU minutes a run, about 100 CPU minutes over the CI budget.
+     - misses the CI aim
+     - The lane and model benches find the locked vctrl by a secant over
+       open-loop runs and confirm it in a short closed-loop run. The lock
+       from reset stays in the DLL bench.
+     - laceye/lock.py: secant over open-loop runs and a 2 ns closed-loop
+       check, about 60 CPU s a corner instead of 13 CPU minutes. The lane
+       and model benches print the lock figures, and the CI time is in the
+       README. Covered.
+   * - H2
+     - A reference trim set where the mean decision flips lands on the median
+       slicer, so an outlying slicer leaves its range (1.6 % of lanes at
+       fast in a Monte Carlo of offsets).
+     - fails lanes
+     - ref midway between the lowest and highest flips, in steps of 8 mV or
+       less.
+     - Logic bench case H2 (offsets spread as -40, -35, -30 and +75 mV
+       scaled to the hand-set trim range): ref midway, every slicer trimmed
+       within 1.5 mV. The model bench trains 16 seeded lanes at every corner
+       and the slicer bench trims 30 seeded lanes the same way. Covered.
+   * - H3
+     - The monitor trimmed on the amplifier output is off by the amplifier's
+       idle offset on the pad, which can clip a level read.
+     - misses the level reads
+     - The monitor is trimmed again on the idle pad before the level reads.
+     - Logic bench level reads with the monitor trimmed again on the idle pad
+       (trim_mon_pad register). The transistor level read at typical is not
+       built yet (signoff/pending, review_r7).
+   * - H4
+     - Framing before deskew can time out a good lane whose untrained code
+       samples a crossing, because both transitions of 0x0000FFFF fall on
+       one slicer.
+     - fails lanes
+     - Deskew first with the self-synchronising PRBS7 checker, framing at the
+       final code. This changes the order given for R6 and closes S1.
+     - Logic bench case H4: ten lanes whose reset code samples a crossing
+       all train. Covered.
+   * - H5
+     - A model that applies codes at once hides a logic that counts too
+       early.
+     - degrades margin, uncaught
+     - The model applies each code after the measured latency and ref
+       settling, and the logic discards a settling count of decisions after
+       every write.
+     - The model applies each code after latency.decision_cycles and ref
+       after its measured time constant (tests/test_model_link.py). Logic
+       bench case H5: with both latencies raised by 8 core cycles every
+       slicer still trims within 1.9 mV. Covered.

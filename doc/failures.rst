@@ -336,3 +336,83 @@ and the fix that was made. Figures are schematic unless marked otherwise.
        0.75 vdd at the read.
      - A run is failed as undecided only when both outputs are above
        0.9 vdd.
+
+11 Block runs and lock
+======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The closed-loop lock run kicked vctrl by +0.19 V at tt.
+     - It started from zero with ramped supplies while the detector was
+       armed.
+     - The run starts from the operating point with DC supplies.
+   * - up was asserted at t = 0 of the lock run.
+     - At the operating point d0n is high and p4 low, so an armed detector
+       sees a late feedback edge.
+     - The detector starts in the state that a cleared reference edge
+       leaves.
+   * - The first clock cycles had a 160 ps high time and kicked vctrl by 16
+       to 24 mV.
+     - clk_rxbuf's AC coupling (20 fF, 50 kohm) started away from its
+       operating point.
+     - The amplifier output is held at its idle level while the operating
+       point is found.
+   * - The lock ended at 128.8 ps (still drifting) at ss and 119.5 ps at ff.
+     - The first charge pump's up and down currents did not match at the
+       locked vctrl.
+     - A replica-biased pump in dll_cp (section 4).
+   * - The zero level of the transmitter run moved by 15 mV across the
+       windows.
+     - The operating point picked an arbitrary flop state, and the channel's
+       slow tail carried it.
+     - The serialiser outputs start at zeros by .ic.
+   * - Operating points failed at ff with source stepping alone, and the
+       reference settling run aborted with trapezoidal integration.
+     - Stiff nodes at -40 °C.
+     - rshunt with KLU and one retry with gmin stepping; gear integration
+       for the settling run.
+   * - The trim tables grew by the bisection bracket at ss.
+     - Monitor steps of 8.25 mV exceeded the 7.5 mV the first bracket could
+       read.
+     - An end-bucket check that widens the bracket, and a 16 mV bracket for
+       the monitor.
+   * - The received clock's edge spread read 0.25 ps.
+     - The aggressors started switching only at 1.56 ns of a 2 ns run.
+     - The aggressors switch from t = 0 on the lane deck's bit grid.
+   * - The DAC operating points took 186 s.
+     - The monitor slicer load was solved at every code.
+     - The load, which draws no DC current, is left out of that run.
+
+12 Clock lane lock at slow
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The closed-loop clock lane at ss_0p665v_125c drifted from 125.2 to
+       128.8 ps in 2.3 ns and never held lock (the first lane's 12 ns run
+       ended at 130.7 ps). The DLL bench, with lighter loads, locked at
+       0.357 V and never showed it.
+     - At the clock lane's locked vctrl of 0.516 V the pump's up source has
+       only 0.15 V of headroom and sourced 79 uA against the fixed sink's
+       127 uA, so every 45 to 50 ps reset overlap of the detector left net
+       down charge.
+     - The sink gate comes from an error amplifier that holds a quarter-size
+       replica of both pump paths at vctrl, so the down current follows the
+       up current. 200 fF holds the up source's gate against switching
+       kicks. The clock lane now holds 124.0, 125.1 and 123.9 ps at tt, ss
+       and ff (2.5 ns closed-loop runs).
+   * - The DLL bench from reset at ss ended at 107.5 ps after 7 ns.
+     - The matched pump pulls vctrl from its preset more slowly than the
+       mismatched one did, and lock from reset at ss takes 9.1 ns.
+     - The bench runs 12 ns from reset. The 200 ns lock wait of the logic
+       still covers three times the slowest lock.
