@@ -10,7 +10,7 @@ SIM     := signoff sim $(CONFIG)
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
 .PHONY: all venv lock channel mon_dac plots lane test pytest signoff pending \
-        lane-codes trim-case bench-% clean
+        lane-codes trim-case bench-% clean logic synth-logic
 
 all: lane
 
@@ -64,6 +64,20 @@ lane: venv
 
 bench-%: venv
 	$(SIM) $* --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Logic
+# ---------------------------------------------------------------------------
+
+# cocotb cases and the reset test of phy_top on the model's hand-set lane
+logic: venv
+	$(PYTHON) benches/logic.py
+
+# Generic cell count of phy_top after Yosys synthesis (read_slang is built in).
+synth-logic:
+	mkdir -p build/logic/synth
+	cd build/logic/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang ../../../rtl/*.sv --top phy_top; synth -top phy_top; tee -o stat.txt stat"
+	grep -i "cells" build/logic/synth/stat.txt | head -1
 
 # Trim codes of the nominal slicers at tt, written into tests/cases/.
 trim-case: venv
