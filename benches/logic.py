@@ -20,6 +20,7 @@ from laceye.model import nominal                # noqa: E402
 
 FOLDER = ROOT / "build" / "logic" / "bench"
 FAST_DESKEW_STEP_PS = 1.1
+LEAD_PHSEL_PS = 90.0
 
 
 def expected_cases():
@@ -29,7 +30,8 @@ def expected_cases():
             + ["trim range: slicer beyond range flags lane 5 failed (trim)"]
             + list(test_logic.FAST_CASES) + list(test_logic.SKEW_CASES)
             + ["H2: outlying slicer trims with ref midway",
-               "H5: latency raised by 8 cycles still trims right"])
+               "H5: latency raised by 8 cycles still trims right",
+               "scan: monitor lead of 1.44 UI, height at the scanned phase"])
 
 
 def main():
@@ -46,6 +48,7 @@ def main():
     params = nominal.write(FOLDER / "nominal.json")
     fast_delay = nominal.DESKEW_BASE_PS + FAST_DESKEW_STEP_PS * np.arange(64)
     fast = nominal.write(FOLDER / "nominal_fast.json", **{"deskew.delay_ps": fast_delay.tolist()})
+    lead = nominal.write(FOLDER / "nominal_lead.json", **{"dll.mon_phsel_delay_ps": LEAD_PHSEL_PS})
 
     run = str(time.time_ns())
     runner = training.build(FOLDER)
@@ -55,7 +58,8 @@ def main():
                           {"LACEYE_LOGIC_RESULTS": str(results),
                            "LACEYE_LOGIC_RUN": run,
                            "LACEYE_LOGIC_PARAMS": str(params),
-                           "LACEYE_LOGIC_PARAMS_FAST": str(fast)})
+                           "LACEYE_LOGIC_PARAMS_FAST": str(fast),
+                           "LACEYE_LOGIC_PARAMS_LEAD": str(lead)})
     except Exception as error:
         crashed = error
 

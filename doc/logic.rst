@@ -142,8 +142,9 @@ the lane's STATUS register.
        trim is kept for the level reads.
    * - 8
      - levels
-     - Binary search of the DAC code at which the monitor flips on the pad:
-       idle line, then 0x0000FFFF, 0xFFFF0000, 0x00FFFF00 and 0xFF0000FF
+     - Binary search of the DAC code at which the monitor flips on the pad,
+       with the monitor at the scan start position (section 3.3): idle
+       line, then 0x0000FFFF, 0xFFFF0000, 0x00FFFF00 and 0xFF0000FF
        (ones is the highest and zeros the lowest of the four, so one read
        falls at least 8 bits into a run), then 0xAAAAAAAA and 0x55555555
        (alt is the higher). Levels are stored as code differences from the
@@ -178,22 +179,57 @@ SCAN_SAMPLES = 127 cycles is exactly the count of zeros in the sequence (63),
 because the amplifier inverts. Outside the eye it moves away from 63, and the
 count falls as the code rises.
 
+The monitor clock passes mon_phsel, so at the data slicers' phase and deskew
+code the monitor samples later than data slicer 0 by the mon_phsel delay plus
+the difference of the two slicers' sample delays. This lead is 65 ps at the
+typical corner but 90 ps at the slow corner, where it puts the monitor 0.43 UI
+from the bit centre. SCAN_SHIFT (signed deskew codes) moves the monitor back
+onto a bit centre. training.py sets it from the parameter file to the lead
+modulo one UI, taken the nearer way, so it stays within half a UI.
+
+A monitor position stands for phase(mon_phase) + deskew(mon_deskew), and one
+phase step (31.25 ps) equals HALF_UI deskew codes. The scan starts at the data
+deskew code plus SCAN_SHIFT. The table gives the phase that carries it, so
+that HALF_UI codes remain each way where the deskew range allows. The start
+position is fixed when the lane is trained, and the level reads use it too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data code plus SCAN_SHIFT (p)
+     - mon_phase
+     - mon_deskew
+   * - p < 0
+     - 6
+     - p + 2 HALF_UI
+   * - 0 <= p < HALF_UI
+     - 7
+     - p + HALF_UI
+   * - HALF_UI <= p <= 63 - HALF_UI
+     - 0
+     - p
+   * - 63 - HALF_UI < p <= 63
+     - 1
+     - p - HALF_UI
+   * - p > 63
+     - 2
+     - p - 2 HALF_UI
+
+mon_deskew is clamped to 0..63. The rule is mirrored by scan_start() in
+laceye/training.py.
+
 The eye width is the run of monitor positions where the count stays at
 EYE_TARGET (63) at both DAC 64 less EYE_FLOOR/2 and DAC 64 plus EYE_FLOOR/2
 (8 codes by default), found by binary searches up and down from the start
-position. A monitor position stands for phase(mon_phase) + deskew(mon_deskew),
-and one phase step (31.25 ps) equals HALF_UI deskew codes. The scan starts at
-mon_phase 0 and the data deskew code, or at mon_phase 7 (1) and HALF_UI codes
-more (less) where the data code lies within HALF_UI of an end, so it reaches
-HALF_UI codes each way. The width is given in deskew codes, at most
-2 HALF_UI + 1.
+position. The width is given in deskew codes, at most 2 HALF_UI + 1.
 
-The eye height is then read at the middle of the open positions, because the
-monitor clock passes mon_phsel and need not sample where the data slicers do.
-It is the run of codes around code 64 with a count of 63, found by two binary
-searches for the first code above with fewer ones and the lowest code with no
-more. The eye centre is the middle of that run. A count other than 63 at the
-start position gives a height and width of zero.
+The eye height is then read at the middle of the open positions. It is the
+run of codes around code 64 with a count of 63, found by two binary searches
+for the first code above with fewer ones and the lowest code with no more.
+The eye centre is the middle of that run. A count other than 63 at the start
+position gives a height and width of zero. A height of 128 codes means that
+the eye reaches both ends of the DAC, so it is a lower bound (the DAC spans
+485 mV at the fast corner, where the model's eye is 540 mV).
 
 The monitor copy (m0 or m1) is taken from bit {mon_phase, mon_deskew[5:4]}
 of MON_COPY (1 selects m1). training.py fills it from the parameter file:
@@ -257,7 +293,8 @@ low). The global registers are given below, with their reset values.
      - SCAN
      - 0x003F0815
      - [5:0] HALF_UI in deskew codes (21), [15:8] EYE_FLOOR in DAC codes
-       (8), [23:16] EYE_TARGET (63)
+       (8), [23:16] EYE_TARGET (63), [30:24] SCAN_SHIFT in deskew codes,
+       two's complement (0)
    * - 0x01C
      - MON_COPY
      - 0
@@ -389,7 +426,9 @@ later) and moves one 32-bit word a lane a core cycle between cocotb and the
 (laceye/model/link.py), which applies every code after its measured latency.
 All cases run on the hand-set nominal lane of laceye/model/nominal.py, not on
 a corner's parameters. The R5 cases with a complete failing run use the same
-lane with a 1.1 ps deskew step (70 ps of range, as at the fast corner).
+lane with a 1.1 ps deskew step (70 ps of range, as at the fast corner). The
+scan case uses the nominal lane with a 90 ps mon_phsel delay, which puts the
+monitor 1.44 UI behind data slicer 0 (1.43 UI at the slow corner).
 The bench prints one line a case, failures = N and unknown_outputs = N, and
 exits non-zero when it could not run.
 
@@ -443,6 +482,10 @@ The cases are listed below with what each checks.
        ref midway and residuals within 4 mV
    * - H5
      - with 8 more cycles of latency every trim is still within 4 mV
+   * - scan: monitor lead
+     - with the monitor 1.44 UI behind data slicer 0, 4 lanes end the margin
+       scan within 0.2 UI of the model's best phase, with a height within 10 %
+       of the model's eye at the scanned phase
 
 The reference deskew maps of the R5 and H4 cases come from a sweep of a fresh
 model in Python at the trained trims, and the expected code from the rule in
@@ -450,13 +493,13 @@ laceye/training.py.
 
 A run of benches/logic.py on this tree gave failures = 0 and
 unknown_outputs = 0, with every case above passing, training_us of 11.3 on
-the 16 nominal lanes, and 350 CPU seconds for the whole bench. One training of
+the 16 nominal lanes, and 465 CPU seconds for the whole bench. One training of
 16 lanes with the margin scan through laceye/training.py takes about 85 CPU
 seconds, most of it in the RTL simulation.
 
 The planted fault tests/faults/trim_step.patch inverts the step of the flip
 search. On a copy of the tree with the patch applied the bench gave
-failures = 19 in 58 CPU seconds. Every lane fails trim, and only the reset
+failures = 20 in 76 CPU seconds. Every lane fails trim, and only the reset
 case passes.
 
 7 Synthesis
@@ -470,9 +513,9 @@ built-in read_slang, generic gates, no liberty).
    mkdir -p build/logic/synth && cd build/logic/synth && TMPDIR=/tmp yosys \
      -l synth.log -p "read_slang ../../../rtl/*.sv --top phy_top; synth -top phy_top; tee -o stat.txt stat"
 
-The result is 79,572 generic cells, of which 11,316 are flip-flops. Separate
-runs of the modules give about 2,900 cells for lane_train, 1,300 for the
-gearboxes, generator and checker of one lane, and 10,000 for phy_regs, most
+The result is 82,845 generic cells, of which 11,355 are flip-flops. Separate
+runs of the modules give about 3,200 cells for lane_train, 1,300 for the
+gearboxes, generator and checker of one lane, and 10,300 for phy_regs, most
 of it the read mux of the 16 lanes' words. This is about three times the
 25,000 cells that the plan allowed, and the lane sequencer is where a cut
 must come from (for instance by sharing its search arithmetic between lanes,

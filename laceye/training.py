@@ -215,12 +215,37 @@ def monitor_copy_table(phase_ps, phsel_delay_ps, delay_ps, clk_to_q_ps):
     return table
 
 
+def scan_shift_codes(phsel_delay_ps, mon_sample_delay_ps, data_sample_delay_ps, delay_ps, ui_ps):
+    """Signed deskew codes that put the monitor on the data slicers' instant, modulo one UI.
+
+    At equal phase and deskew code the monitor samples later than data
+    slicer 0 by mon_phsel plus the difference of the two sample delays. The
+    shift takes the nearer way back to a bit centre, so it stays within
+    half a UI.
+    """
+    values = [phsel_delay_ps, mon_sample_delay_ps, data_sample_delay_ps, ui_ps]
+    if not all(np.isfinite(float(value)) for value in values) or ui_ps <= 0:
+        raise ValueError("delays and the UI must be finite, the UI positive")
+    delay_ps = np.asarray(delay_ps, dtype=float)
+    if delay_ps.size != 64 or not np.all(np.isfinite(delay_ps)):
+        raise ValueError("the deskew table needs 64 finite delays")
+    step = (delay_ps[-1] - delay_ps[0]) / 63.0
+    if step <= 0:
+        raise ValueError("the deskew table must rise")
+    lead = float(np.mod(phsel_delay_ps + mon_sample_delay_ps - data_sample_delay_ps, ui_ps))
+    shift_ps = -lead if lead <= 0.5 * ui_ps else ui_ps - lead
+    return int(max(-63, min(63, round(shift_ps / step))))
+
+
 def settings_from_parameters(parameters):
     """Register settings that depend on the corner's parameter file."""
     half_ui = half_ui_codes(parameters.deskew.delay_ps, parameters.ui_ps)
     copy = monitor_copy_table(parameters.dll.phase_ps, parameters.dll.mon_phsel_delay_ps,
                               parameters.deskew.delay_ps, parameters.mon_slicer.clk_to_q_ps)
-    return {"half_ui": half_ui, "mon_copy": copy}
+    shift = scan_shift_codes(parameters.dll.mon_phsel_delay_ps, parameters.mon_slicer.sample_delay_ps,
+                             parameters.rx_slicer.sample_delay_ps, parameters.deskew.delay_ps,
+                             parameters.ui_ps)
+    return {"half_ui": half_ui, "mon_copy": copy, "scan_shift": shift}
 
 
 # ---------------------------------------------------------------------------
@@ -270,6 +295,29 @@ def deskew_centre(passing, half_ui):
     if centre + half_ui <= 63:
         return centre + half_ui
     return 63
+
+
+def scan_start(deskew, shift, half_ui):
+    """(mon_phase, mon_deskew) at which the level reads and the eye scan start.
+
+    The data deskew code moved by shift is carried over whole phase steps of
+    half_ui codes so that half_ui codes remain each way where it can.
+    """
+    deskew, shift, half_ui = int(deskew), int(shift), int(half_ui)
+    if not 0 <= deskew < 64 or not -64 <= shift < 64 or not 1 <= half_ui < 64:
+        raise ValueError("deskew 0..63, shift -64..63 and half_ui 1..63")
+    position = deskew + shift
+    if position < 0:
+        phase, position = 6, position + 2 * half_ui
+    elif position < half_ui:
+        phase, position = 7, position + half_ui
+    elif position > 63:
+        phase, position = 2, position - 2 * half_ui
+    elif position + half_ui > 63:
+        phase, position = 1, position - half_ui
+    else:
+        phase = 0
+    return phase, min(63, max(0, position))
 
 
 def flat_region(counts, target, centre=64):
@@ -424,7 +472,7 @@ class Bench:
         await self.write(COUNTS, fields["trim_samples"] | fields["scan_samples"] << 8
                          | fields["deskew_cycles"] << 16 | fields["frame_cycles"] << 24)
         await self.write(SCAN, fields["half_ui"] | fields["eye_floor"] << 8
-                         | fields["eye_target"] << 16)
+                         | fields["eye_target"] << 16 | (fields["scan_shift"] & 0x7F) << 24)
         await self.write(MON_COPY, fields["mon_copy"])
         await self.write(TIMEOUT_0, fields["timeout_trim"] | fields["timeout_deskew"] << 16)
         await self.write(TIMEOUT_1, fields["timeout_frame"] | fields["timeout_align"] << 16)
@@ -475,6 +523,7 @@ DEFAULTS = {
     "half_ui":        21,
     "eye_floor":      8,
     "eye_target":     63,
+    "scan_shift":     0,
     "mon_copy":       0,
     "timeout_trim":   4000,
     "timeout_deskew": 4000,

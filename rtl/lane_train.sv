@@ -20,6 +20,7 @@ module lane_train (
   input  logic [5:0]  half_ui,
   input  logic [7:0]  eye_floor,
   input  logic [7:0]  eye_target,
+  input  logic [6:0]  scan_shift,
   input  logic [31:0] mon_copy,
   input  logic [15:0] timeout_trim,
   input  logic [15:0] timeout_deskew,
@@ -381,6 +382,42 @@ module lane_train (
 
   assign open_below = next_lo[5:0] - 6'd1;
 
+  // Scan start. The data deskew code is moved by SCAN_SHIFT so that the
+  // monitor, which runs through mon_phsel, samples where the data slicers
+  // do. The position is then carried over to a phase step (HALF_UI codes)
+  // that leaves HALF_UI codes each way for the width. scan_at is offset by
+  // 64 to stay unsigned.
+  logic [7:0] scan_at;
+  logic [7:0] scan_from;
+  logic [2:0] scan_from_phase;
+  logic [5:0] scan_from_deskew;
+
+  always @(*) begin
+    scan_at = {2'd0, deskew_result} + {scan_shift[6], scan_shift} + 8'd64;
+    if (scan_at < 8'd64) begin
+      scan_from_phase = 3'd6;
+      scan_from       = scan_at + {1'b0, half_ui, 1'b0};
+    end else if (scan_at < 8'd64 + {2'd0, half_ui}) begin
+      scan_from_phase = 3'd7;
+      scan_from       = scan_at + {2'd0, half_ui};
+    end else if (scan_at > 8'd127) begin
+      scan_from_phase = 3'd2;
+      scan_from       = scan_at - {1'b0, half_ui, 1'b0};
+    end else if (scan_at + {2'd0, half_ui} > 8'd127) begin
+      scan_from_phase = 3'd1;
+      scan_from       = scan_at - {2'd0, half_ui};
+    end else begin
+      scan_from_phase = 3'd0;
+      scan_from       = scan_at;
+    end
+    if (scan_from < 8'd64)
+      scan_from_deskew = 6'd0;
+    else if (scan_from > 8'd127)
+      scan_from_deskew = 6'd63;
+    else
+      scan_from_deskew = scan_from[5:0];
+  end
+
   // Width test codes about the monitor's zero
   logic [7:0] floor_half;
   logic [7:0] test_low;
@@ -672,6 +709,8 @@ module lane_train (
             if (align_ok) begin
               delay_result <= align_delay;
               trained      <= 1'b1;
+              base_phase   <= scan_from_phase;
+              base_deskew  <= scan_from_deskew;
               if (skip_margin)
                 margin_end(C_NONE);
               else begin
@@ -726,19 +765,9 @@ module lane_train (
                 margin_failed <= 1'b1;
                 margin_cause  <= C_LEVEL;
               end
-              if (step == 3'd6) begin
+              if (step == 3'd6)
                 state <= S_EYE_CENTER;
-                if (deskew_result < half_ui) begin
-                  base_phase  <= 3'd7;
-                  base_deskew <= deskew_result + half_ui;
-                end else if ({1'b0, deskew_result} + {1'b0, half_ui} > 7'd63) begin
-                  base_phase  <= 3'd1;
-                  base_deskew <= deskew_result - half_ui;
-                end else begin
-                  base_phase  <= 3'd0;
-                  base_deskew <= deskew_result;
-                end
-              end else begin
+              else begin
                 step <= step + 3'd1;
                 search_init(8'd0, 8'd128);
               end
@@ -877,11 +906,13 @@ module lane_train (
         mon_sel_next  = 1'b1;
       end
       S_LEVEL: begin
-        trim_mon_next = trim_mon_pad;
-        mon_sel_next  = 1'b1;
-        dac_next      = (search_mid > 8'd127) ? 7'd127 : search_mid[6:0];
-        oe_next       = step != 3'd0;
-        pattern_next  = P_RUN + {1'b0, step} - 4'd1;
+        trim_mon_next   = trim_mon_pad;
+        mon_sel_next    = 1'b1;
+        mon_phase_next  = base_phase;
+        mon_deskew_next = base_deskew;
+        dac_next        = (search_mid > 8'd127) ? 7'd127 : search_mid[6:0];
+        oe_next         = step != 3'd0;
+        pattern_next    = P_RUN + {1'b0, step} - 4'd1;
         if (step == 3'd0)
           pattern_next = P_IDLE;
       end

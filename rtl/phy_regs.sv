@@ -32,6 +32,7 @@ module phy_regs (
   output logic [5:0]    half_ui,
   output logic [7:0]    eye_floor,
   output logic [7:0]    eye_target,
+  output logic [6:0]    scan_shift,
   output logic [31:0]   mon_copy,
   output logic [15:0]   timeout_trim,
   output logic [15:0]   timeout_deskew,
@@ -99,6 +100,7 @@ module phy_regs (
       half_ui        <= 6'd21;
       eye_floor      <= 8'd8;
       eye_target     <= 8'd63;
+      scan_shift     <= 7'd0;
       mon_copy       <= 32'h0000_0000;
       timeout_trim   <= 16'd4000;
       timeout_deskew <= 16'd4000;
@@ -133,6 +135,7 @@ module phy_regs (
             half_ui    <= pwdata[5:0];
             eye_floor  <= pwdata[15:8];
             eye_target <= pwdata[23:16];
+            scan_shift <= pwdata[30:24];
           end
           A_MON_COPY: mon_copy <= pwdata;
           A_TIMEOUT_0: begin
@@ -193,7 +196,7 @@ module phy_regs (
         A_LOCK_WAIT:    read_word = {16'd0, lock_wait};
         A_SETTLE:       read_word = {16'd0, ref_settle, settle};
         A_COUNTS:       read_word = {frame_cycles, deskew_cycles, scan_samples, trim_samples};
-        A_SCAN:         read_word = {8'd0, eye_target, eye_floor, 2'd0, half_ui};
+        A_SCAN:         read_word = {1'b0, scan_shift, eye_target, eye_floor, 2'd0, half_ui};
         A_MON_COPY:     read_word = mon_copy;
         A_TIMEOUT_0:    read_word = {timeout_deskew, timeout_trim};
         A_TIMEOUT_1:    read_word = {timeout_align, timeout_frame};

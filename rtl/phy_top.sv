@@ -143,6 +143,7 @@ module phy_top (
   logic [5:0]    half_ui;
   logic [7:0]    eye_floor;
   logic [7:0]    eye_target;
+  logic [6:0]    scan_shift;
   logic [31:0]   mon_copy;
   logic [15:0]   timeout_trim;
   logic [15:0]   timeout_deskew;
@@ -181,6 +182,7 @@ module phy_top (
     .half_ui        (half_ui),
     .eye_floor      (eye_floor),
     .eye_target     (eye_target),
+    .scan_shift     (scan_shift),
     .mon_copy       (mon_copy),
     .timeout_trim   (timeout_trim),
     .timeout_deskew (timeout_deskew),
@@ -489,6 +491,7 @@ module phy_top (
       .half_ui        (half_ui),
       .eye_floor      (eye_floor),
       .eye_target     (eye_target),
+      .scan_shift     (scan_shift),
       .mon_copy       (mon_copy),
       .timeout_trim   (timeout_trim),
       .timeout_deskew (timeout_deskew),

@@ -380,3 +380,51 @@ def test_saturated_scales_with_the_bracket():
     thresholds = np.array([0.0, 7.25, 14.5])
     assert ch.saturated(thresholds, 1, 1)
     assert not ch.saturated(thresholds, 1, 4)
+
+
+# ---------------------------------------------------------------------------
+# Transition response
+# ---------------------------------------------------------------------------
+
+def _edge_case(edge_height):
+    """A linear step m, a transition bump e, and the pulse and step they give."""
+    n = 8
+    time = np.arange(6 * n)
+    step = 0.3 * np.clip((time - 2 * n) / n, 0, 1)
+    edge = edge_height * np.exp(-0.5 * ((time - 3 * n) / 3.0) ** 2)
+    edge[-2 * n:] = 0.0
+    linear = step - np.r_[np.zeros(n), step[:-n]]
+    victim = linear + edge + np.r_[np.zeros(n), edge[:-n]]
+    rise = np.r_[step + edge, np.full(n, 0.3)]
+    return n, victim, rise, edge
+
+
+@pytest.mark.parametrize("height", [0.04, -0.06])
+def test_edge_response_recovers_a_known_transition_term(height):
+    n, victim, rise, edge = _edge_case(height)
+    assert ch.edge_response(victim, rise, n) == pytest.approx(edge, abs=1e-12)
+
+
+def test_edge_response_of_a_linear_transmitter_is_zero():
+    n, victim, rise, _ = _edge_case(0.0)
+    assert np.max(np.abs(ch.edge_response(victim, rise, n))) < 1e-12
+
+
+def test_edge_response_refuses_a_short_step():
+    n, victim, rise, _ = _edge_case(0.04)
+    with pytest.raises(ch.CharacteriseError, match="one UI past"):
+        ch.edge_response(victim, rise[:victim.size], n)
+
+
+def test_pulse_figures_give_the_transition_term_of_a_narrow_pulse():
+    # The synthetic pulse is far narrower than the step into the ones run
+    # gives for one UI, so the transition term must be negative at the pulse
+    # and the linear pulse must sum to the swing over any phase.
+    found = ch.pulse_figures(*pad_wave(), TX, 0.345)
+    victim, edge = np.array(found["victim"]), np.array(found["edge"])
+    n = ch.SAMPLES_PER_UI
+    assert edge.size == victim.size
+    assert edge.min() < -0.01
+    linear = victim - edge - np.r_[np.zeros(n), edge[:-n]]
+    sums = linear.reshape(-1, n).sum(axis=0)
+    assert sums == pytest.approx(np.full(n, 0.50 - 0.18), abs=3e-3)

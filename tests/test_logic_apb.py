@@ -30,6 +30,8 @@ def _cocotb_cases():
         reads["settle"] = await bench.read(training.SETTLE)
         await bench.write(training.MON_COPY, 0xA5C3_0F96)
         reads["mon_copy"] = await bench.read(training.MON_COPY)
+        await bench.write(training.SCAN, 0xED3F_0816)
+        reads["scan_written"] = await bench.read(training.SCAN)
         Path(os.environ[RESULT_ENV]).write_text(json.dumps(reads))
 
     return apb_registers
@@ -53,6 +55,8 @@ def test_apb_reads_known_registers(tmp_path):
     assert reads["status"] == 0
     assert reads["settle"] == 0x12A
     assert reads["mon_copy"] == 0xA5C3_0F96
+    # SCAN_SHIFT -19 in [30:24], bit 31 unused
+    assert reads["scan_written"] == 0x6D3F_0816
     assert reads["lane_3"][0] == 0
     assert reads["lane_3"][1] == 0x4040_4040
     assert reads["lane_3"][2] == 0x0020_4040

@@ -153,3 +153,81 @@ def test_aperture_averages_a_triangle_about_its_peak():
     assert averaged.victim_at(200.0) == pytest.approx(0.35 * (1 - 10.0 / (4 * UI)), rel=2e-3)
     assert averaged.victim_at(170.0) == pytest.approx(triangle.victim_at(170.0), rel=1e-3)
     assert triangle.averaged(0.2) is triangle
+
+
+# ---------------------------------------------------------------------------
+# Transition response
+# ---------------------------------------------------------------------------
+
+def _edge_channel(height=0.04):
+    """Linear ramp step of 0.3 V over one UI of 8 ps plus a transition bump."""
+    ui = 8.0
+    time = np.arange(64.0)
+    step = 0.3 * np.clip((time - 16) / ui, 0, 1)
+    edge = height * np.exp(-0.5 * ((time - 24) / 3.0) ** 2)
+    edge[-16:] = 0.0
+    linear = step - np.interp(time - ui, time, step, left=0.0)
+    victim = linear + edge + np.interp(time - ui, time, edge, left=0.0)
+    chan = Channel(1.0, 0.0, victim, np.zeros(time.size), 0.2, 0.5, 0.35, ui, edge)
+    return chan, step, edge
+
+
+def _by_edges(step, edge, bits, t, ui=8.0):
+    """Pad from rising step + edge and falling step - edge at every transition."""
+    time = np.arange(step.size, dtype=float)
+    v = 0.2
+    before = 0
+    for n, bit in enumerate(bits):
+        change = int(bit) - before
+        offset = t - n * ui
+        v += change * np.interp(offset, time, step, left=0.0, right=step[-1])
+        v += abs(change) * np.interp(offset, time, edge, left=0.0, right=0.0)
+        before = int(bit)
+    return v
+
+
+def test_transitions_mark_changes_of_driven_bits():
+    bits = np.array([1, 1, 0, 1, 0, 0])
+    assert Channel.transitions(bits).tolist() == [1, 0, 1, 1, 1, 0]
+    assert Channel.transitions(bits, previous=1).tolist() == [0, 0, 1, 1, 1, 0]
+    assert Channel.transitions(bits, periodic=True).tolist() == [1, 0, 1, 1, 1, 0]
+    assert Channel.transitions(np.array([0, 1, 1, 0]), periodic=True).tolist() == [0, 1, 0, 1]
+    driven = np.array([True, True, False, True, True, True])
+    assert Channel.transitions(bits, driven).tolist() == [1, 0, 0, 0, 1, 0]
+
+
+@pytest.mark.parametrize("height", [0.04, -0.05])
+def test_lone_one_gives_the_measured_pulse(height):
+    chan, _, _ = _edge_channel(height)
+    bits = np.zeros(12)
+    bits[3] = 1
+    t = 3 * 8.0 + np.arange(0.0, 40.0, 2.5)
+    assert chan.pad(t, bits) == pytest.approx(0.2 + chan.victim_at(t - 24.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("height", [0.04, -0.05])
+def test_long_runs_settle_on_the_levels_at_every_phase(height):
+    chan, _, _ = _edge_channel(height)
+    t = 20 * 8.0 + np.arange(0.0, 8.0, 0.5)
+    assert chan.pad(t, np.ones(24)) == pytest.approx(np.full(t.size, 0.5), abs=1e-9)
+    assert chan.pad(t, np.zeros(24)) == pytest.approx(np.full(t.size, 0.2), abs=1e-9)
+
+
+def test_any_pattern_matches_the_rising_and_falling_steps():
+    chan, step, edge = _edge_channel(0.04)
+    bits = np.array([0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1])
+    t = np.arange(40.0, 135.0, 1.5)
+    expected = np.array([_by_edges(step, edge, bits, value) for value in t])
+    assert chan.pad(t, bits) == pytest.approx(expected, abs=1e-9)
+
+
+def test_filtering_keeps_the_transition_term():
+    chan, _, _ = _edge_channel(0.04)
+    smooth = chan.filtered(np.full(4, 0.25))
+    assert smooth.edge.sum() == pytest.approx(chan.edge.sum(), rel=1e-12)
+    assert smooth.linear.sum() == pytest.approx(chan.linear.sum(), rel=1e-9)
+
+
+def test_edge_needs_the_pulse_grid():
+    with pytest.raises(ValueError, match="grid"):
+        Channel(1.0, 0.0, np.zeros(10), np.zeros(10), 0.2, 0.5, 0.35, 8.0, np.zeros(9))

@@ -306,3 +306,48 @@ def test_clock_edge_spread_is_shared_and_jitter_is_not():
     assert not np.array_equal(received["jitter"][0], received["jitter"][1])
     quiet = _run(_quiet(lanes=2), tx, codes)[0][:, 200:]
     assert not np.array_equal(received["spread"][0], quiet[0])
+
+
+# ---------------------------------------------------------------------------
+# Transition response
+# ---------------------------------------------------------------------------
+
+def test_transitions_enter_the_history_across_words():
+    model = _quiet(lanes=2)
+    model.set_codes(0, {"oe": 1})
+    first = np.array([0x80000000, 0], dtype=np.uint32)        # last bit of lane 0 high
+    second = np.array([0x00000002, 0], dtype=np.uint32)       # bit 1 high
+    model.step(first)
+    model.step(second)
+    changes = model.history[:, 2, -32:]
+    expected = np.zeros(32)
+    expected[[0, 1, 2]] = 1.0                                  # 1 -> 0, 0 -> 1, 1 -> 0
+    assert np.array_equal(changes[0], expected)
+    assert np.array_equal(changes[1], np.zeros(32))            # idle lane has none
+
+
+def _monitor_flip(edge_scale, pattern):
+    """Lowest DAC code that the pad at the monitor instant stays below, on a repeated word."""
+    # a transition response whose copies at every UI sum to zero, as a settled
+    # run of the transmitter leaves it
+    base = nominal.parameters(**QUIET)
+    victim = np.asarray(base.pulse.victim)
+    step = int(round(base.ui_ps / base.pulse.dt_ps))
+    edge = list(edge_scale * (victim - np.concatenate([np.zeros(step), victim[:-step]])))
+    model = _quiet(lanes=1, **{"pulse.edge": edge})
+    word = np.full((1,), pattern, dtype=np.uint32)
+    model.set_codes(0, {"oe": 1, "mon_phase": 2, "mon_sel": 1})
+    for code in range(128):
+        model.set_codes(0, {"dac": code})
+        decisions = [model.step(word)[1][0] for _ in range(6)]
+        if decisions[-1] == 0:
+            return code
+    return 128
+
+
+def test_transition_term_moves_levels_of_a_toggling_pattern_only():
+    # a steady run of ones ends on one_v whatever the transition response
+    assert _monitor_flip(0.0, 0xFFFFFFFF) == _monitor_flip(0.3, 0xFFFFFFFF)
+    # 1100 reads higher or lower with the sign of the transition response
+    plain = _monitor_flip(0.0, 0x33333333)
+    assert _monitor_flip(-0.3, 0x33333333) > plain > _monitor_flip(0.3, 0x33333333)

@@ -173,6 +173,56 @@ def test_monitor_copy_rejects_short_tables():
         training.monitor_copy_table(np.zeros(8), 0.0, np.zeros(63), 0.0)
 
 
+def test_scan_shift_moves_back_to_the_bit_centre():
+    # 1 ps a code; the monitor leads by 20 + 10 - 5 = 25 ps
+    delay = np.arange(64.0)
+    assert training.scan_shift_codes(20.0, 10.0, 5.0, delay, 62.5) == -25
+    assert training.scan_shift_codes(20.0, 5.0, 10.0, delay, 62.5) == -15
+    assert training.scan_shift_codes(19.0, 10.0, 5.0, 2.0 * delay, 62.5) == -12
+
+
+def test_scan_shift_takes_the_nearer_way():
+    delay = np.arange(64.0)
+    assert training.scan_shift_codes(46.5, 10.0, 5.0, delay, 62.5) == 11
+    assert training.scan_shift_codes(81.5, 10.0, 5.0, delay, 62.5) == -24
+    assert training.scan_shift_codes(-5.0, 10.0, 5.0, delay, 62.5) == 0
+
+
+def test_scan_shift_rejects_garbled_inputs():
+    with pytest.raises(ValueError):
+        training.scan_shift_codes(np.nan, 10.0, 5.0, np.arange(64.0), 62.5)
+    with pytest.raises(ValueError):
+        training.scan_shift_codes(20.0, 10.0, 5.0, np.arange(63.0), 62.5)
+    with pytest.raises(ValueError):
+        training.scan_shift_codes(20.0, 10.0, 5.0, -np.arange(64.0), 62.5)
+
+
+def test_settings_carry_the_scan_shift(tmp_path):
+    from laceye.model import nominal, params
+
+    parameters = params.load(nominal.write(tmp_path / "nominal.json"))
+    settings = training.settings_from_parameters(parameters)
+    lead = (nominal.PHSEL_DELAY_PS + parameters.mon_slicer.sample_delay_ps
+            - parameters.rx_slicer.sample_delay_ps)
+    step = (parameters.deskew.delay_ps[-1] - parameters.deskew.delay_ps[0]) / 63
+    assert abs(settings["scan_shift"] + lead / step) <= 0.5
+
+
+def test_scan_start_keeps_half_a_ui_each_way():
+    assert training.scan_start(34, -19, 22) == (7, 37)
+    assert training.scan_start(34, 0, 22) == (0, 34)
+    assert training.scan_start(50, 0, 22) == (1, 28)
+    assert training.scan_start(10, -19, 22) == (6, 35)
+    assert training.scan_start(60, 11, 22) == (2, 27)
+
+
+def test_scan_start_rejects_garbled_codes():
+    with pytest.raises(ValueError):
+        training.scan_start(64, 0, 22)
+    with pytest.raises(ValueError):
+        training.scan_start(30, 0, 0)
+
+
 # ---------------------------------------------------------------------------
 # Centring and eye rules
 # ---------------------------------------------------------------------------

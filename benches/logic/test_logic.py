@@ -15,9 +15,12 @@ from laceye.model import link, margin
 RESULTS = Path(os.environ.get("LACEYE_LOGIC_RESULTS", "logic_results.jsonl"))
 PARAMS = os.environ.get("LACEYE_LOGIC_PARAMS", "")
 PARAMS_FAST = os.environ.get("LACEYE_LOGIC_PARAMS_FAST", "")
+PARAMS_LEAD = os.environ.get("LACEYE_LOGIC_PARAMS_LEAD", "")
 RUN = os.environ.get("LACEYE_LOGIC_RUN", "")
 
 RESIDUAL_MV = 4.0
+SCAN_HEIGHT = 0.1
+SCAN_PHASE_UI = 0.2
 LEVEL_CODES = 3
 REFERENCE_SETTLE = 6
 REFERENCE_CYCLES = 10
@@ -482,6 +485,37 @@ async def long_latency(dut):
         record(case, trained and worst <= RESIDUAL_MV,
                f"latency {model.decision_cycles}/{model.monitor_cycles} cycles, settle "
                f"{fields['settle']}, trained {trained}, worst residual {worst:.2f} mV")
+        bench.stop = True
+    except Exception as error:
+        fail_all([case], error)
+        raise
+
+
+# ---------------------------------------------------------------------------
+# Monitor far from the data phase (slow corner's mon_phsel lead)
+# ---------------------------------------------------------------------------
+
+@cocotb.test()
+async def monitor_lead(dut):
+    case = "scan: monitor lead of 1.44 UI, height at the scanned phase"
+    try:
+        bench, parameters, model, fields, result = await train(
+            dut, PARAMS_LEAD, 4, mismatch=False, skip_margin=False)
+        step_mv = 1e3 * (parameters.dac.level_v[65] - parameters.dac.level_v[64])
+        good = []
+        details = []
+        for index, lane in enumerate(result["lanes"]):
+            instant = float(model.clocking.monitor_instant(lane["mon_phase"], lane["mon_deskew"]))
+            eye = margin.eye(model, index, instant)
+            offset_ui = abs(margin.fold(instant, eye["best_phase_ps"], parameters.ui_ps)
+                            - eye["best_phase_ps"]) / parameters.ui_ps
+            height_mv = lane["eye_height_codes"] * step_mv
+            good.append(lane["margin_done"] and not lane["margin_failed"]
+                        and offset_ui <= SCAN_PHASE_UI
+                        and abs(height_mv - eye["height_at_mv"]) <= SCAN_HEIGHT * eye["height_at_mv"])
+            details.append(f"lane {index}: {height_mv:.0f} mV at {offset_ui:.2f} UI from the best "
+                           f"phase, model {float(eye['height_at_mv']):.0f} mV")
+        record(case, all(good), f"shift {fields['scan_shift']} codes; " + "; ".join(details))
         bench.stop = True
     except Exception as error:
         fail_all([case], error)
