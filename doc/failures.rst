@@ -270,7 +270,17 @@ and the fix that was made. Figures are schematic unless marked otherwise.
      - Four data-slicer searches in parallel, a stored flip code per slicer
        and a wide read shifter in the register block.
      - Data slicers trimmed one after another, the lowest and highest flips
-       tracked during the sweep, and the read mux simplified (79,572 cells).
+       tracked during the sweep, and the read mux simplified (79,572 cells,
+       82,845 after the scan-start shift below).
+   * - The margin scan read an eye height of 0 codes at ss_0p665v_125c, and
+       the level reads were about half the pad levels.
+     - The monitor clock passes mon_phsel, so at the data slicers' phase and
+       deskew code it samples later than data slicer 0: 1.04 UI at tt, which
+       lands on a bit centre by chance, but 1.43 UI at ss, on the crossing.
+     - SCAN_SHIFT (SCAN[30:24]), set from the parameter file as the lag
+       modulo one UI, moves the scan start when the lane is trained, and
+       the level reads use that position too. The bench case "scan: monitor
+       lead of 1.44 UI" fails on the old RTL.
 
 9 Model
 =======
@@ -291,6 +301,19 @@ and the fix that was made. Figures are schematic unless marked otherwise.
    * - A triangular test pulse showed 1.4 mV of ISI that it does not have.
      - Its corners fell between the 1 ps samples.
      - The test pulse is sampled on a 0.5 ps grid.
+   * - The model's eye was 37 % above the transistor lane at ss_0p665v_125c
+       (270.2 against 197.5 mV).
+     - The transmitter through the channel is not linear at the slow corner.
+       A lone 1 reaches 186 mV at the pad, while the step into a run of ones
+       reaches 209 mV after one UI and 297 mV later, so single-bit pulses
+       summed over a run missed the long-run levels by 30 to 90 mV, and the
+       amplifier's curve carried that into the eye. The amplifier model, its
+       slicer load and ref agreed with the transistor waveforms within
+       3.5 %.
+     - The parameter file carries a transition response (pulse.edge), which
+       the block runs take from the lone 1 and the step of the same
+       transmitter run. The model adds it at every bit change, in its own
+       eye and in the stepped lanes.
 
 10 Reference and monitor trim
 =============================
