@@ -21,7 +21,7 @@ FIRST    = 0.3e-9
 WARMUP   = 2
 HOLD     = 2
 LEAD     = 1.1
-DLL_STOP = 7e-9
+DLL_STOP = 12e-9
 
 # one StrongARM clock (10-fin tail, four 2-fin precharge gates) and one rx_deser1to4 inverter
 SLICER_LOAD = """Ntail tail out vss vss nmos_lvt l=20n nfin=10 asej=1.19e-14 adej=1.19e-14 psej=6.28e-7 pdej=6.28e-7
@@ -108,9 +108,9 @@ def code_delays(time, v_in, v_out, vdd):
         near = rise_in[np.abs(rise_in - measured_edge(code)) < PERIOD / 4]
         if near.size != 1:
             raise spice.SimulationError(f"no input edge for code {code}")
-        after = rise_out[rise_out > near[0]]
+        after = rise_out[(rise_out > near[0]) & (rise_out < near[0] + PERIOD)]
         if after.size == 0:
-            raise spice.SimulationError(f"no output edge for code {code}")
+            raise spice.SimulationError(f"no output edge within a period for code {code}")
         before = fall_out[fall_out < after[0]]
         if before.size == 0:
             raise spice.SimulationError(f"no falling output edge before code {code}")
@@ -121,6 +121,11 @@ def code_delays(time, v_in, v_out, vdd):
 
 def figures(delays, lows):
     """Largest step, range, the count of steps that reduce the delay, and the low time."""
+    if len(delays) < 2 or len(lows) != len(delays):
+        raise ValueError(f"{len(delays)} delays and {len(lows)} low times, "
+                         "two or more of each and as many of one as of the other")
+    if not np.all(np.isfinite(delays)) or not np.all(np.isfinite(lows)):
+        raise ValueError("a delay or low time is not finite")
     steps = np.diff(delays)
     return {
         "low_min_ps": min(lows) * 1e12,

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laceye import dll, measure, spice, waves
+from laceye import lock, measure, spice, waves
 from laceye.prbs import prbs7
 from laceye.pwl import bits_to_points, points_to_source
 from laceye.tx_stimulus import UI, PERIOD, ckw_lane_load, transmitter_sources
@@ -18,39 +18,87 @@ LEVELS = ROOT / "circuits" / "levels"
 # Run plan
 # ---------------------------------------------------------------------------
 
-VICTIM_SEED     = 0x01
-AGGRESSOR_SEEDS = {"da": 0x25, "db": 0x5A, "ca": 0x33, "cb": 0x4C}
-AGGRESSOR_OHM   = 50.0
-AGGRESSOR_EDGE  = 20e-12
-CODE_OHM        = 1000.0
-FIRST_CK0       = 100e-12
-SETTLE_BITS     = 24
-COMPARED_BITS   = 135
-MARGIN_BITS     = 8
-EYE_BITS        = 127
-RX_LATENCY      = 1.2e-9
+VICTIM_SEED       = 0x01
+AGGRESSOR_SEEDS   = {"da": 0x25, "db": 0x5A, "ca": 0x33, "cb": 0x4C}
+AGGRESSOR_OHM     = 50.0
+AGGRESSOR_EDGE    = 20e-12
+CODE_OHM          = 1000.0
+FIRST_CK0         = 100e-12
+SETTLE_BITS       = 24
+COMPARED_BITS     = 135
+MARGIN_BITS       = 8
+EYE_BITS          = 127
+RX_LATENCY        = 1.2e-9
 WORD_SAMPLE_DELAY = 20e-12
-SUPPLY_RAMP     = 100e-12
-TIME_STEP       = 2e-12
-VCTRL_NODES     = ("vctrl", "xlane.xclk.vc1", "xlane.xclk.vc2", "xlane.xclk.vc3", "xlane.vctrl_lane")
-CLOCK_VCTRL_NODES = ("vctrl", "xclk.vc1", "xclk.vc2", "xclk.vc3", "vctrl_lane")
-RESET_OHM       = 1000.0
-DLL_RELEASE     = 0.5e-9
-CLOCK_LOCK_STOP = 12e-9
-CLOCK_LOCK_WINDOW = 1e-9
-IREF_AMPS       = 20e-6
-IREF_OHM        = 100e3
+SLICER_SAMPLE_DELAY = PERIOD / 2
+SLICER_LAGS       = 12
+TIME_STEP         = 2e-12
+RESET_OHM         = 1000.0
+DLL_RELEASE       = 15e-12
+IREF_AMPS         = 20e-6
+IREF_OHM          = 100e3
+LANES             = 16
+SLICERS           = 4
+
+# sign-magnitude code widths, the top bit the sign
+TRIM_BITS  = 7
+RTRIM_BITS = 6
+
+# ---------------------------------------------------------------------------
+# Probed vectors
+# ---------------------------------------------------------------------------
+
+AMP            = "v(xlane.xrx.amp)"
+REF            = "v(xlane.xrx.ref)"
+WORD_CLOCK     = "v(ckw_rx)"
+WORD_BITS      = tuple(f"v(rd{k})" for k in range(8))
+SLICER_CLOCKS  = tuple(f"v(xlane.xrx.dk{k})" for k in range(SLICERS))
+SLICER_OUTPUTS = tuple(f"v(xlane.xrx.q{k})" for k in range(SLICERS))
+PHASES         = tuple(f"v(xlane.ph{k})" for k in range(8))
+LINE_IN        = "v(xlane.xclk.d0p)"
+LINE_OUT       = "v(xlane.xclk.p4)"
+RECEIVED_CLOCK = "v(xlane.xclk.ckp)"
+VCTRL          = "v(vctrl)"
+LANE_CURRENT   = "i(vlane)"
+CLOCK_CURRENT  = "i(vclock)"
+LANE_VECTORS   = (AMP, REF, WORD_CLOCK, *WORD_BITS, *SLICER_CLOCKS, *SLICER_OUTPUTS, *PHASES,
+                  LINE_IN, LINE_OUT, RECEIVED_CLOCK, VCTRL, LANE_CURRENT, CLOCK_CURRENT)
 
 
 @dataclass
 class Codes:
     trim: tuple          # data slicers 0..3 and the monitor, 7-bit codes, bit 6 the sign
+    rtrim: int           # reference trim, 6-bit code, bit 5 the sign
     deskew: int
     mon_deskew: int
     mon_phase: int
     dac: int
     mon_select: int
     source: str = ""
+
+
+CODE_NAMES  = ("trim0", "trim1", "trim2", "trim3", "trim_mon", "rtrim",
+               "deskew", "mon_deskew", "mon_phase", "dac", "mon_select")
+CODE_LIMITS = {"trim0": 127, "trim1": 127, "trim2": 127, "trim3": 127, "trim_mon": 127,
+               "rtrim": 63, "deskew": 63, "mon_deskew": 63, "mon_phase": 7, "dac": 127,
+               "mon_select": 1}
+
+
+def make_codes(values, source=""):
+    """Codes from a mapping of code names to register values, each checked for its width."""
+    missing = [name for name in CODE_NAMES if name not in values]
+    if missing:
+        raise ValueError(f"{source or 'codes'}: missing {', '.join(missing)}")
+    for name in CODE_NAMES:
+        value = values[name]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ValueError(f"{source or 'codes'}: {name} = {value!r} is not a whole number")
+        if not 0 <= value <= CODE_LIMITS[name]:
+            raise ValueError(f"{source or 'codes'}: {name} = {value} is outside 0..{CODE_LIMITS[name]}")
+    return Codes(trim=tuple(int(values[name]) for name in CODE_NAMES[:5]),
+                 rtrim=int(values["rtrim"]), deskew=int(values["deskew"]),
+                 mon_deskew=int(values["mon_deskew"]), mon_phase=int(values["mon_phase"]),
+                 dac=int(values["dac"]), mon_select=int(values["mon_select"]), source=source)
 
 
 def read_codes(path):
@@ -70,52 +118,54 @@ def read_codes(path):
             values[name] = int(value, 0)
         except ValueError:
             raise ValueError(f"{path}:{number}: {value!r} is not a whole number") from None
-    needed = ["trim0", "trim1", "trim2", "trim3", "trim_mon",
-              "deskew", "mon_deskew", "mon_phase", "dac", "mon_select"]
-    missing = [name for name in needed if name not in values]
-    if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}")
-    limits = {"deskew": 63, "mon_deskew": 63, "mon_phase": 7, "dac": 127, "mon_select": 1}
-    limits.update({name: 127 for name in needed[:5]})
-    for name, top in limits.items():
-        if not 0 <= values[name] <= top:
-            raise ValueError(f"{path}: {name} = {values[name]} is outside 0..{top}")
-    return Codes(trim=tuple(values[name] for name in needed[:5]),
-                 deskew=values["deskew"], mon_deskew=values["mon_deskew"],
-                 mon_phase=values["mon_phase"], dac=values["dac"],
-                 mon_select=values["mon_select"], source=str(path))
+    return make_codes(values, str(path))
 
 
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
 
-def reference_level(header, netlist, folder, vdd):
-    """Operating point of rx_refgen, the start value of the slicer reference."""
+def reference_start(header, netlist, folder, vdd, rtrim):
+    """Node voltages of rx_refgen at its trim code, named as in the lane deck.
+
+    ref settles on its decoupling over several ns, so the lane deck starts
+    the reference and its replica at their operating point.
+    """
+    nets = [f"rtrim{bit}" for bit in range(RTRIM_BITS)]
+    sources = [f"Vr{bit} rtrim{bit} 0 {vdd * ((rtrim >> bit) & 1):g}" for bit in range(RTRIM_BITS)]
     deck = Path(folder) / "refgen.sp"
     deck.write_text("\n".join([
         "* refgen operating point",
         f".include {header}",
         f".include {netlist}",
         f"Vdd vdd 0 {vdd:g}",
-        "Xref ref vdd 0 rx_refgen",
+        *sources,
+        f"Xref {' '.join(nets)} ref vdd 0 rx_refgen",
         ".control",
         "op",
-        'echo "ref_v = $&v(ref)"',
+        "print all",
         ".endc",
         ".end", ""]))
-    text = spice.run(deck, folder)
-    for line in text.splitlines():
-        if line.startswith("ref_v = "):
-            return float(line.split("=")[1])
-    raise spice.SimulationError("refgen operating point printed no ref_v")
+    found = {}
+    for line in spice.run(deck, folder).splitlines():
+        name, equals, value = (part.strip() for part in line.partition(" = "))
+        if not equals or "#" in name:
+            continue
+        if name == "ref":
+            found["xlane.xrx.ref"] = float(value)
+        elif name.startswith("xref."):
+            found["xlane.xrx." + name] = float(value)
+    if "xlane.xrx.ref" not in found:
+        raise spice.SimulationError("the refgen operating point printed no ref")
+    return found
 
 
 def code_nets(codes):
-    """Lane code nets with their levels, least significant bit first."""
+    """Lane code nets with their levels, least significant bit first, in the lane's port order."""
     nets = {}
     for slicer, code in zip(("0", "1", "2", "3", "m"), codes.trim):
-        nets.update({f"trim{slicer}_{bit}": (code >> bit) & 1 for bit in range(7)})
+        nets.update({f"trim{slicer}_{bit}": (code >> bit) & 1 for bit in range(TRIM_BITS)})
+    nets.update({f"rtrim{bit}": (codes.rtrim >> bit) & 1 for bit in range(RTRIM_BITS)})
     nets.update({f"dsk{bit}": (codes.deskew >> bit) & 1 for bit in range(6)})
     nets.update({f"mdsk{bit}": (codes.mon_deskew >> bit) & 1 for bit in range(6)})
     nets.update({f"psel{bit}": (codes.mon_phase >> bit) & 1 for bit in range(3)})
@@ -132,7 +182,7 @@ def aggressor(name, node, seed, count, first_edge, vdd):
 
 
 def _supplies_and_transmit(corner, sent, header, netlist, levels, title):
-    """Deck head: models, cells, levels, ramped supplies and transmitter sources."""
+    """Deck head: models, cells, levels, supplies and transmitter sources."""
     vdd = corner["vdd"]
     first_stop = FIRST_CK0 + 20 * PERIOD + sent.size * UI
     tx = transmitter_sources(sent, FIRST_CK0, first_stop, vdd, process=corner["process"])
@@ -141,9 +191,9 @@ def _supplies_and_transmit(corner, sent, header, netlist, levels, title):
     lines += [
         "",
         "* supplies: lane, clock lane and DLL, bench",
-        f"Vlane  vddl 0 PWL(0 0 {SUPPLY_RAMP:.4g} {vdd:g})",
-        f"Vclock vddc 0 PWL(0 0 {SUPPLY_RAMP:.4g} {vdd:g})",
-        f"Vbench vdd  0 PWL(0 0 {SUPPLY_RAMP:.4g} {vdd:g})",
+        f"Vlane  vddl 0 {vdd:g}",
+        f"Vclock vddc 0 {vdd:g}",
+        f"Vbench vdd  0 {vdd:g}",
         "Vss    vss  0 0",
         "",
         tx.text,
@@ -165,10 +215,60 @@ def _neighbours(keys, stop, first_edge, vdd):
 
 
 def _transient(stop, data, vectors):
-    """Deck tail: a transient from zero with ramped supplies, written with wrdata."""
+    """Deck tail: a transient from the .ic values, written with wrdata."""
     return [".options klu", f".tran {TIME_STEP:.4g} {stop:.6e} uic", ".control",
             "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} {vectors}",
             ".endc", ".end"]
+
+
+# clock lane nets of lock.closed_deck and their names in the lane deck
+CLOCK_NET_NAMES = {"pad_ctx": "xlane.pad_ctx", "pad_crx": "xlane.pad_crx",
+                   "vctrl_lane": "xlane.vctrl_lane", "vctrl": "vctrl", "ckw_rx": "ckw_rx",
+                   **{f"ph{k}": f"xlane.ph{k}" for k in range(8)},
+                   **{f"agg_{key}_{end}": f"agg_{key}_{end}" for key in ("ca", "cb")
+                      for end in ("in", "out")}}
+CLOCK_PREFIXES = {"xclk.": "xlane.xclk.", "xchc.": "xlane.xchc."}
+
+
+def clock_start(header, netlist, corner, vctrl, camp, folder):
+    """Node voltages of the clock lane at its locked operating point, named as in the lane deck.
+
+    The whole lane has no operating point that ngspice can find, while the
+    clock lane alone has one. The lane deck starts the clock lane there, at
+    the locked vctrl, and lets the data lane settle from zero during the
+    settling bits. Supplies and code lines are held from the start too,
+    because a step from zero couples into vctrl through the deskew lines and
+    into ref through its decoupling.
+    """
+    deck, _ = lock.closed_deck(header, netlist, corner, vctrl, camp, folder)
+    text = deck.read_text()
+    if "\n.tran" not in text:
+        raise spice.SimulationError(f"{deck.name} holds no transient to replace")
+
+    # a transient's operating point holds the .ic nodes, which a plain op would not
+    op_deck = Path(folder) / "clock_op.sp"
+    op_deck.write_text(text[:text.index("\n.tran") + 1] + "\n".join(
+        [f".tran {TIME_STEP:.4g} {TIME_STEP:.4g}", ".control", "set wr_singlescale",
+         "set wr_vecnames", "run", "wrdata clock_op.dat all", ".endc", ".end", ""]))
+    spice.run(op_deck, folder)
+    rows = (Path(folder) / "clock_op.dat").read_text().splitlines()
+    if len(rows) < 2 or len(rows[0].split()) != len(rows[1].split()):
+        raise spice.SimulationError("the clock lane operating point wrote no table")
+    found = {}
+    for name, value in zip(rows[0].split(), rows[1].split()):
+        if "#" in name:
+            continue
+        if name in CLOCK_NET_NAMES:
+            found[CLOCK_NET_NAMES[name]] = float(value)
+        for prefix, renamed in CLOCK_PREFIXES.items():
+            if name.startswith(prefix):
+                found[renamed + name[len(prefix):]] = float(value)
+    needed = ("vctrl", "xlane.vctrl_lane", "xlane.xclk.d0p", "xlane.xclk.camp",
+              *[f"xlane.ph{k}" for k in range(8)])
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise spice.SimulationError(f"the clock lane operating point gave no {', '.join(missing)}")
+    return found
 
 
 def _step(name, release, vdd):
@@ -177,73 +277,13 @@ def _step(name, release, vdd):
     return points_to_source(name, name, "vss", points, series=RESET_OHM)
 
 
-def clock_deck(header, netlist, corner, folder, stop=CLOCK_LOCK_STOP):
-    """Clock lane alone, its DLL from reset, for the locked control voltage."""
-    vdd = corner["vdd"]
-    sent = prbs7(int(stop / UI), VICTIM_SEED)
-    lines, tx = _supplies_and_transmit(corner, sent, header, netlist, ("clock_lane",),
-                                       "clock lane lock")
-    lines += _neighbours(("ca", "cb"), stop, tx.pad_bit0_time - UI / 2, vdd)
-    lines += [
-        "",
-        "* DLL and RX word clock resets, reference current",
-        _step("rstb_dll", DLL_RELEASE, vdd),
-        _step("rstb_rx", FIRST_CK0 + 3 * PERIOD, vdd),
-        f"Iref iref vss {IREF_AMPS:g}",
-        f"Riref iref vss {IREF_OHM:g}",
-        "",
-        "Xclk ck0 rstb ckw vddc pad_ctx pad_crx iref rstb_dll rstb_rx",
-        "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl vctrl_lane ckw_rx vddc vss clock_lane",
-        "Xchc agg_ca_in agg_ca_out pad_ctx pad_crx agg_cb_in agg_cb_out vddc vss pkg_channel",
-        *[f"C{net} {net} vss {{cwire}}" for net in ("pad_ctx", "pad_crx", "vctrl_lane")],
-        "",
-        "* reset state: vctrl preset to the minimum-delay end",
-        ".ic " + " ".join(f"v({node})={vdd:g}" for node in CLOCK_VCTRL_NODES),
-        *_transient(stop, "clock.dat", "v(xclk.d0p) v(xclk.p4) v(vctrl) "
-                    + " ".join(f"v(ph{k})" for k in range(8))),
-    ]
-    deck = Path(folder) / "clock.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+def build_deck(header, netlist, corner, codes, start, folder):
+    """Write the lane deck; returns the deck path and the run plan.
 
-
-def clock_figures(folder, vdd, window=CLOCK_LOCK_WINDOW):
-    """Locked control voltage, line delay (ph0 to ph4 in the DLL) and the phases at the far lane."""
-    names = ["v(xclk.d0p)", "v(xclk.p4)", "v(vctrl)", *[f"v(ph{k})" for k in range(8)]]
-    time, data = waves.read_wrdata(Path(folder) / "clock.dat", names)
-    t_start = time[-1] - window
-    tail = time >= t_start
-    vctrl = float(np.mean(data["v(vctrl)"][tail]))
-    reference = measure.crossings(time, data["v(xclk.d0p)"], vdd / 2, "rise")
-    feedback = measure.crossings(time, data["v(xclk.p4)"], vdd / 2, "rise")
-    line = _delays(reference[reference > t_start - PERIOD], feedback[feedback > t_start])
-    edges = [measure.crossings(time, data[f"v(ph{k})"], vdd / 2, "rise") for k in range(8)]
-    zero = edges[0][edges[0] > t_start]
-    phases = np.array([np.mean(_delays(zero, edge[edge > zero[0]])) for edge in edges])
-    phases[0] = 0.0
-    steps = np.diff(np.append(phases, PERIOD))
-    return {
-        "vctrl_v": vctrl,
-        "lock_delay_ps": float(np.mean(line) * 1e12),
-        "phase_step_min_ps": float(steps.min() * 1e12),
-        "phase_step_max_ps": float(steps.max() * 1e12),
-        "vctrl_ripple_mv": float(np.ptp(data["v(vctrl)"][tail]) * 1e3),
-    }
-
-
-def _delays(reference, edges):
-    """Delay of each edge from the latest reference edge before it."""
-    if reference.size == 0 or edges.size == 0:
-        raise measure.MeasureError("no edges to measure a delay between")
-    slot = np.searchsorted(reference, edges) - 1
-    keep = slot >= 0
-    if not np.any(keep):
-        raise measure.MeasureError("no edge follows a reference edge")
-    return edges[keep] - reference[slot[keep]]
-
-
-def build_deck(header, netlist, corner, codes, vctrl, ref, folder):
-    """Write the lane deck; returns the deck path and the run plan."""
+    start holds the clock lane's node voltages at its locked operating point
+    (clock_start) and the reference's (reference_start), so that the DLL
+    begins locked and ref begins settled on its decoupling.
+    """
     vdd = corner["vdd"]
     sent_count = SETTLE_BITS + COMPARED_BITS + MARGIN_BITS
     sent = prbs7(sent_count, VICTIM_SEED)
@@ -255,10 +295,14 @@ def build_deck(header, netlist, corner, codes, vctrl, ref, folder):
     lines += ["", "* codes, resets and reference current"]
     nets = code_nets(codes)
     nets["oe"] = 1
-    nets["rstb_dll"] = 1
     for net, level in nets.items():
         lines.append(f"Vc_{net} c_{net} vss {vdd * level:g}")
         lines.append(f"Rc_{net} c_{net} {net} {CODE_OHM:g}")
+
+    # A short reset clears the detector, which then skips its first reference
+    # edge as it does after any reset. vctrl barely moves in that time, while a
+    # detector started armed from .ic values pumps vctrl far off lock.
+    lines.append(_step("rstb_dll", DLL_RELEASE, vdd))
     lines.append(_step("rstb_rx", FIRST_CK0 + 3 * PERIOD, vdd))
     lines.append(f"Iref iref vss {IREF_AMPS:g}")
     lines.append(f"Riref iref vss {IREF_OHM:g}")
@@ -266,17 +310,20 @@ def build_deck(header, netlist, corner, codes, vctrl, ref, folder):
     order = ["d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "ck0", "ck90", "ck180", "ck270",
              "ckw", "rstb", "oe", "agg_da_in", "agg_da_out", "agg_db_in", "agg_db_out",
              "agg_ca_in", "agg_ca_out", "agg_cb_in", "agg_cb_out", "iref", "rstb_dll", "rstb_rx",
-             *[name for name in nets if name not in ("oe", "rstb_dll")],
+             *[name for name in nets if name != "oe"],
              "rd0", "rd1", "rd2", "rd3", "rd4", "rd5", "rd6", "rd7", "m0", "m1",
              "ckw_rx", "vctrl", "vddl", "vddc", "vss"]
     lines += ["", "* lane", "Xlane " + _wrap(" ".join(order)) + " lane", ""]
 
+    # Under uic a capacitor takes its start voltage from the .ic values, so the
+    # supplies and code lines are held too, or they would step from zero.
+    held = {**start["clock"], **start["reference"],
+            **{supply: vdd for supply in ("vddl", "vddc", "vdd")},
+            **{f"{prefix}{net}": vdd * level for net, level in nets.items() for prefix in ("c_", "")}}
+    values = [f"v({node})={value:.6g}" for node, value in held.items()]
     lines += [
-        *dll.lane_start_ic("xlane.xclk.", vctrl, vdd, vctrl_nodes=VCTRL_NODES),
-        f".ic v(xlane.xrx.ref)={ref:.6g}",
-        *_transient(stop, "lane.dat", "v(xlane.xrx.amp) v(xlane.xrx.ref) v(ckw_rx) "
-                    + " ".join(f"v(rd{k})" for k in range(8))
-                    + " v(xlane.xclk.ckp) i(vlane) i(vclock) v(vctrl)"),
+        *[".ic " + " ".join(values[index:index + 4]) for index in range(0, len(values), 4)],
+        *_transient(stop, "lane.dat", _wrap(" ".join(LANE_VECTORS))),
     ]
     deck = Path(folder) / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -299,31 +346,73 @@ def _wrap(text, width=90):
 # Figures
 # ---------------------------------------------------------------------------
 
-def figures(folder, plan, lanes=16, sample_offset=None):
-    """Bits compared, errors, eye, energy and clock edge spread of one lane run."""
-    names = ["v(xlane.xrx.amp)", "v(xlane.xrx.ref)", "v(ckw_rx)",
-             *[f"v(rd{k})" for k in range(8)], "v(xlane.xclk.ckp)",
-             "i(vlane)", "i(vclock)", "v(vctrl)"]
-    time, data = waves.read_wrdata(Path(folder) / "lane.dat", names)
+def figures(folder, plan, lanes=LANES):
+    """Every figure of one lane run, from the deck's wrdata file."""
+    time, data = waves.read_wrdata(Path(folder) / "lane.dat", LANE_VECTORS)
+    return run_figures(time, data, plan, lanes)
+
+
+def run_figures(time, data, plan, lanes=LANES):
+    """Bits compared, errors, slicers, eye, energy and clocks of one lane run."""
     vdd = plan["vdd"]
-    sent = plan["sent"]
-    if sample_offset is None:
-        sample_offset = WORD_SAMPLE_DELAY
+    sent = np.asarray(plan["sent"])
+    t_start = plan["pad_bit0"] + SETTLE_BITS * UI
+    t_stop = t_start + COMPARED_BITS * UI
+    compared = (SETTLE_BITS, SETTLE_BITS + COMPARED_BITS)
+    if sent.size < compared[1]:
+        raise measure.MeasureError(f"the plan sends {sent.size} bits, fewer than "
+                                   f"{compared[1]} settling and compared bits")
 
     # words on the RX word clock
-    settle_time = plan["pad_bit0"] + SETTLE_BITS * UI + RX_LATENCY / 2
-    edges = measure.crossings(time, data["v(ckw_rx)"], vdd / 2, "rise")
-    edges = edges[(edges > settle_time) & (edges + sample_offset < time[-1])]
-    words = [data[f"v(rd{k})"] for k in range(8)]
-    received = measure.sample_bits(time, words, edges, sample_offset, vdd / 2)
-    checked, errors, latency = measure.align_prbs(received, sent, 0)
+    settle_time = t_start + RX_LATENCY / 2
+    edges = measure.crossings(time, data[WORD_CLOCK], vdd / 2, "rise")
+    edges = edges[(edges > settle_time) & (edges + WORD_SAMPLE_DELAY < time[-1])]
+    received = measure.sample_bits(time, [data[name] for name in WORD_BITS], edges,
+                                   WORD_SAMPLE_DELAY, vdd / 2)
+    words = measure.compare_prbs(received, sent, compared)
 
-    # eye at the data slicer input
+    try:
+        slicers = slicer_figures(time, data, plan, words, compared, t_start)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{error}, with {words['bit_errors']} errors in "
+                                   f"{words['bits_checked']} word bits") from None
+    eye = lane_eye(time, data, plan)
+
+    # energy over the compared bits at the pad
+    lane_power = -vdd * data[LANE_CURRENT]
+    clock_power = -vdd * data[CLOCK_CURRENT]
+    energy = measure.energy_pj_per_bit(time, lane_power, clock_power, t_start, t_stop,
+                                       COMPARED_BITS, lanes)
+    lane_mw = measure.mean_power(time, lane_power, t_start, t_stop) * 1e3
+    clock_mw = measure.mean_power(time, clock_power, t_start, t_stop) * 1e3
+
+    result = {
+        "bits_checked": words["bits_checked"],
+        "bit_errors": words["bit_errors"],
+        "latency_bits": words["latency"],
+        "eye_height_mv": eye["eye_height_mv"],
+        "eye_width_ui": eye["eye_width_ui"],
+        "energy_pj_per_bit": energy,
+        "lane_power_mw": float(lane_mw),
+        "clock_power_mw": float(clock_mw),
+        "clock_edge_spread_ps": measure.edge_spread_ps(time, data[RECEIVED_CLOCK], vdd / 2,
+                                                       PERIOD, t_start),
+        "vctrl_end_v": float(data[VCTRL][-1]),
+        "eye": eye,
+    }
+    result.update(slicers)
+    result.update(clock_figures(time, data, vdd, t_start, t_stop))
+    result.update(deskewed_spacing(time, data, vdd, t_start, t_stop))
+    return result
+
+
+def lane_eye(time, data, plan):
+    """Eye of ref - amp over the eye bits, at the bit delay that opens it most."""
     result = None
     for delay in range(0, 8):
         try:
-            trial = measure.eye(time, data["v(xlane.xrx.amp)"], data["v(xlane.xrx.ref)"], sent,
-                                UI, plan["pad_bit0"] - UI / 2 + delay * UI,
+            trial = measure.eye(time, data[AMP], data[REF], plan["sent"], UI,
+                                plan["pad_bit0"] - UI / 2 + delay * UI,
                                 (SETTLE_BITS, SETTLE_BITS + EYE_BITS))
         except measure.MeasureError:
             continue
@@ -331,30 +420,125 @@ def figures(folder, plan, lanes=16, sample_offset=None):
             result = trial
     if result is None:
         raise measure.MeasureError("no eye could be folded at the data slicer input")
+    return result
 
-    # energy over the compared bits at the pad
-    t_start = plan["pad_bit0"] + SETTLE_BITS * UI
-    t_stop = t_start + COMPARED_BITS * UI
-    lane_power = -vdd * data["i(vlane)"]
-    clock_power = -vdd * data["i(vclock)"]
-    energy = measure.energy_pj_per_bit(time, lane_power, clock_power, t_start, t_stop,
-                                       COMPARED_BITS, lanes)
 
+# ---------------------------------------------------------------------------
+# Data slicers
+# ---------------------------------------------------------------------------
+
+def slicer_figures(time, data, plan, words, compared, t_first):
+    """Errors of each data slicer at its own output, and a check of the word order.
+
+    Word bit i must come from slicer i mod 4. Each slicer's decisions are
+    placed in the sent stream by themselves; slicer_map_errors counts the
+    compared word bits that no decision of slicer (i mod 4) explains.
+    """
+    vdd = plan["vdd"]
+    sent = np.asarray(plan["sent"])
+    decided = {}
+    result = {}
+    for slicer in range(SLICERS):
+        clock = measure.crossings(time, data[SLICER_CLOCKS[slicer]], vdd / 2, "rise")
+        clock = clock[(clock > t_first) & (clock + SLICER_SAMPLE_DELAY < time[-1])]
+        if clock.size < 2:
+            raise measure.MeasureError(f"slicer {slicer} has fewer than two clock edges")
+        slots = np.round((clock - clock[0]) / PERIOD)
+        if np.any(np.diff(slots) != 1):
+            raise measure.MeasureError(f"slicer {slicer} clock edges are missing or doubled")
+        bits = measure.sample_bits(time, [data[SLICER_OUTPUTS[slicer]]], clock,
+                                   SLICER_SAMPLE_DELAY, vdd / 2)
+        nearest = int(np.floor((clock[0] - plan["pad_bit0"]) / UI + 0.5))
+        found = measure.place_decimated(bits, sent, SLICERS,
+                                        range(nearest - SLICER_LAGS, nearest + 1), compared)
+        decided[slicer] = found
+        result[f"slicer{slicer}_errors"] = found["bit_errors"]
+        result[f"slicer{slicer}_bits"] = found["bits_checked"]
+
+    # word bit j holds sent bit j - latency, checked where all four slicers decide
+    first = max(found["first"] for found in decided.values())
+    last = min(found["first"] + SLICERS * (found["decisions"].size - 1) for found in decided.values())
+    unexplained = 0
+    latency = words["latency"]
+    for index in words["compared"]:
+        bit = index - latency
+        if not first <= bit <= last:
+            continue
+        slicer = decided[index % SLICERS]
+        position = bit - slicer["first"]
+        if position % SLICERS or slicer["decisions"][position // SLICERS] != words["received"][index]:
+            unexplained += 1
+    result["slicer_map_errors"] = unexplained
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Clocks
+# ---------------------------------------------------------------------------
+
+def clock_figures(time, data, vdd, t_start, t_stop):
+    """Line delay (ph0 to ph4 in the DLL), far-lane phase steps and vctrl over a window."""
+    line = _delays(_edges(time, data[LINE_IN], vdd, t_start - PERIOD, t_stop),
+                   _edges(time, data[LINE_OUT], vdd, t_start, t_stop))
+    phases = phase_delays(time, [data[name] for name in PHASES], vdd, t_start, t_stop)
+    steps = np.diff(np.append(phases, PERIOD))
     inside = (time >= t_start) & (time <= t_stop)
-    lane_mw = np.trapezoid(lane_power[inside], time[inside]) / (t_stop - t_start) * 1e3
-    clock_mw = np.trapezoid(clock_power[inside], time[inside]) / (t_stop - t_start) * 1e3
-
-    spread = measure.edge_spread_ps(time, data["v(xlane.xclk.ckp)"], vdd / 2, PERIOD, t_start)
-    return {
-        "bits_checked": checked,
-        "bit_errors": errors,
-        "latency_bits": latency,
-        "eye_height_mv": result["eye_height_mv"],
-        "eye_width_ui": result["eye_width_ui"],
-        "energy_pj_per_bit": energy,
-        "lane_power_mw": float(lane_mw),
-        "clock_power_mw": float(clock_mw),
-        "clock_edge_spread_ps": spread,
-        "vctrl_end_v": float(data["v(vctrl)"][-1]),
-        "eye": result,
+    result = {
+        "lane_lock_delay_ps": float(np.mean(line) * 1e12),
+        "lane_lock_spread_ps": float(np.ptp(line) * 1e12),
+        "phase_step_min_ps": float(steps.min() * 1e12),
+        "phase_step_max_ps": float(steps.max() * 1e12),
+        "vctrl_v": float(np.mean(data[VCTRL][inside])),
+        "vctrl_ripple_mv": float(np.ptp(data[VCTRL][inside]) * 1e3),
     }
+    result.update({f"phase_step{k}_ps": float(step * 1e12) for k, step in enumerate(steps)})
+    return result
+
+
+def deskewed_spacing(time, data, vdd, t_start, t_stop):
+    """Spacing of the four deskewed data clocks dk0..dk3, dk3 to the next dk0 last."""
+    delays = phase_delays(time, [data[name] for name in SLICER_CLOCKS], vdd, t_start, t_stop)
+    spacing = np.diff(np.append(delays, PERIOD))
+    result = {f"dk_spacing{k}_ps": float(value * 1e12) for k, value in enumerate(spacing)}
+    result["dk_spacing_min_ps"] = float(spacing.min() * 1e12)
+    result["dk_spacing_max_ps"] = float(spacing.max() * 1e12)
+    return result
+
+
+def phase_delays(time, clocks, vdd, t_start, t_stop):
+    """Mean delay of each clock's rising edges from the latest rising edge of the first, 0 first.
+
+    Every clock must rise once between each pair of edges of the first, so a
+    stopped or doubled clock fails.
+    """
+    zero = _edges(time, clocks[0], vdd, t_start, t_stop)
+    if zero.size < 2:
+        raise measure.MeasureError("the first clock rises fewer than twice in the window")
+    delays = [0.0]
+    for index, clock in enumerate(clocks[1:], 1):
+        edges = measure.crossings(time, clock, vdd / 2, "rise")
+        edges = edges[(edges > zero[0]) & (edges <= zero[-1])]
+        if edges.size != zero.size - 1:
+            raise measure.MeasureError(f"clock {index} rises {edges.size} times in "
+                                       f"{zero.size - 1} periods of the first")
+        delays.append(float(np.mean(_delays(zero, edges))))
+    return np.array(delays)
+
+
+def _edges(time, v, vdd, t_start, t_stop):
+    edges = measure.crossings(time, v, vdd / 2, "rise")
+    edges = edges[(edges > t_start) & (edges <= t_stop)]
+    if edges.size == 0:
+        raise measure.MeasureError(f"no rising edge between {t_start:.4e} and {t_stop:.4e} s")
+    return edges
+
+
+def _delays(reference, edges):
+    """Delay of each edge from the latest reference edge before it."""
+    if reference.size == 0 or edges.size == 0:
+        raise measure.MeasureError("no edges to measure a delay between")
+    slot = np.searchsorted(reference, edges) - 1
+    keep = slot >= 0
+    if not np.any(keep):
+        raise measure.MeasureError("no edge follows a reference edge")
+    return edges[keep] - reference[slot[keep]]

@@ -112,6 +112,74 @@ def align_prbs(received, sent, settle, window=ALIGN_WINDOW):
                          "(received bits before the first sent bit must lie within settle)")
 
 
+def compare_prbs(received, sent, compared, window=ALIGN_WINDOW):
+    """Place the received stream in the sent stream and count errors on the compared sent bits.
+
+    compared is the range (first, stop) of sent indices that count, so
+    settling bits stay out whatever the latency. Returns the counts, the
+    latency, the received indices compared and those in error.
+    """
+    first, stop = _index_range(compared, np.asarray(sent).size)
+    _, _, latency = align_prbs(received, sent, 0, window)
+    received = _bits(received, "received")
+    sent = _bits(sent, "sent")
+
+    index = np.arange(max(0, first + latency), min(received.size, stop + latency))
+    wrong = index[received[index] != sent[index - latency]]
+    return {
+        "bits_checked": int(index.size),
+        "bit_errors": int(wrong.size),
+        "latency": int(latency),
+        "compared": index,
+        "errors": wrong,
+        "received": received,
+    }
+
+
+def place_decimated(decisions, sent, step, firsts, compared):
+    """Place a stream that decides every step-th sent bit, trying each first sent index.
+
+    decisions[n] stands for sent[first + step * n]; the first index with the
+    fewest wrong decisions is kept, and more than a quarter wrong is refused.
+    Errors are counted on the sent indices inside compared.
+    """
+    decisions = _bits(decisions, "decided")
+    sent = _bits(sent, "sent")
+    first_counted, stop_counted = _index_range(compared, sent.size)
+    if int(step) != step or step < 1:
+        raise MeasureError(f"step must be a whole number of bits, not {step!r}")
+    firsts = list(firsts)
+    if not firsts:
+        raise MeasureError("no first index to try")
+
+    best = None
+    for first in firsts:
+        position = first + step * np.arange(decisions.size)
+        inside = (position >= 0) & (position < sent.size)
+        if np.count_nonzero(inside) < ALIGN_WINDOW // step:
+            continue
+        wrong = np.count_nonzero(decisions[inside] != sent[position[inside]])
+        score = wrong / np.count_nonzero(inside)
+        if best is None or score < best[0]:
+            best = (score, first, wrong, np.count_nonzero(inside))
+    if best is None:
+        raise AlignmentError("too few decisions fall inside the sent bits")
+    score, first, wrong, count = best
+    if wrong * 4 > count:
+        raise AlignmentError(f"no placement: the best has {wrong} of {count} decisions wrong")
+
+    position = first + step * np.arange(decisions.size)
+    counted = (position >= first_counted) & (position < stop_counted)
+    errors = counted & (decisions != sent[np.clip(position, 0, sent.size - 1)])
+    return {
+        "first": int(first),
+        "decisions": decisions,
+        "bits_checked": int(np.count_nonzero(counted)),
+        "bit_errors": int(np.count_nonzero(errors)),
+        "errors": position[errors],
+    }
+
+
 def _best_shift(received, sent, settle, span, shifts):
     head = received[settle:settle + span]
     wrong = np.array([np.count_nonzero(head != sent[settle - s:settle - s + span])
@@ -242,6 +310,14 @@ def energy_pj_per_bit(time, lane_power, clock_power, t_start, t_stop, bits, lane
             raise MeasureError(f"mean {name} power is negative "
                                "(power must be v x i, positive into the circuit)")
     return (lane_energy + clock_energy / lanes) / bits * 1e12
+
+
+def mean_power(time, power, t_start, t_stop):
+    """Mean of power over a window inside the waveform."""
+    time, power = _trace(time, power)
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasureError(f"window {t_start:.4e} to {t_stop:.4e} s is not inside the waveform")
+    return _integral(time, power, t_start, t_stop) / (t_stop - t_start)
 
 
 def _integral(time, power, t_start, t_stop):

@@ -41,7 +41,7 @@ def passing_centre(results):
     return (best[0] + best[-1]) // 2, best
 
 
-def run_codes(header, netlist, corner, codes, deskews, vctrl, ref, folder, jobs):
+def run_codes(header, netlist, corner, codes, deskews, start, folder, jobs):
     """Bit errors of the lane at each deskew code, runs in parallel folders."""
     def one(code):
         where = Path(folder) / f"deskew_{code:02d}"
@@ -50,7 +50,7 @@ def run_codes(header, netlist, corner, codes, deskews, vctrl, ref, folder, jobs)
         if done is not False:
             return code, done
         trial = dataclasses.replace(codes, deskew=code, mon_deskew=code)
-        deck, plan = lane.build_deck(header, netlist, corner, trial, vctrl, ref, where)
+        deck, plan = lane.build_deck(header, netlist, corner, trial, start, where)
         try:
             spice.run(deck, where)
             figures = lane.figures(where, plan)
@@ -92,6 +92,7 @@ def write_case(path, codes, corner, results, centre):
     for name, code in zip(("trim0", "trim1", "trim2", "trim3", "trim_mon"), codes.trim):
         lines.append(f"{name:<10} = {code}")
     lines += [
+        f"{'rtrim':<10} = {codes.rtrim}",
         f"{'deskew':<10} = {centre}",
         f"{'mon_deskew':<10} = {centre}",
         f"{'mon_phase':<10} = {codes.mon_phase}",

@@ -349,6 +349,91 @@ def test_align_refuses_garbled_input(received, sent, settle):
 
 
 # ---------------------------------------------------------------------------
+# Errors on the compared sent bits
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("latency, checked", [(-8, 135), (-30, 129), (-100, 59)])
+def test_compare_counts_the_compared_sent_bits_alone(latency, checked):
+    sent = prbs7(167, seed=1)
+    received = delayed(sent, latency, 180)
+    result = measure.compare_prbs(received, sent, (24, 159))
+    assert (result["bits_checked"], result["bit_errors"], result["latency"]) == (checked, 0, latency)
+    assert (result["compared"] - latency).min() == max(24, -latency)
+    assert (result["compared"] - latency).max() == 158
+
+
+def test_compare_skips_errors_in_settling_and_margin_bits():
+    sent = prbs7(167, seed=1)
+    received = delayed(sent, -8, 180)
+    for bit in (20, 23, 24, 100, 158, 159, 165):
+        received[bit - 8] ^= 1
+    result = measure.compare_prbs(received, sent, (24, 159))
+    assert result["bit_errors"] == 3
+    assert (result["errors"] + 8).tolist() == [24, 100, 158]
+
+
+@pytest.mark.parametrize("compared", [(24, 200), (30, 30), (-1, 20)])
+def test_compare_refuses_a_window_outside_the_sent_bits(compared):
+    sent = prbs7(167, seed=1)
+    with pytest.raises(measure.MeasureError):
+        measure.compare_prbs(delayed(sent, -8, 180), sent, compared)
+
+
+def test_compare_refuses_a_stream_with_no_match():
+    sent = prbs7(167, seed=1)
+    received = np.random.default_rng(8).integers(0, 2, 180)
+    with pytest.raises(measure.AlignmentError):
+        measure.compare_prbs(received, sent, (24, 159))
+
+
+# ---------------------------------------------------------------------------
+# One slicer's decisions in the sent stream
+# ---------------------------------------------------------------------------
+
+SLICED = prbs7(167, seed=1)
+
+
+@pytest.mark.parametrize("first", [22, 25, 27])
+def test_decimated_stream_placed_at_its_first_bit(first):
+    decisions = SLICED[first::4]
+    result = measure.place_decimated(decisions, SLICED, 4, range(16, 30), (24, 159))
+    assert result["first"] == first
+    assert result["bit_errors"] == 0
+    assert result["bits_checked"] == len(range(first + 4 * ((24 - first + 3) // 4 if first < 24 else 0),
+                                               159, 4))
+
+
+@pytest.mark.parametrize("order", [range(16, 30), range(29, 15, -1)])
+def test_decimated_stream_counts_errors_in_the_compared_bits(order):
+    decisions = SLICED[25::4].copy()
+    for bit in (21, 45, 97, 161):
+        decisions[(bit - 25) // 4] ^= 1
+    result = measure.place_decimated(decisions, SLICED, 4, order, (24, 159))
+    assert result["first"] == 25
+    assert result["bit_errors"] == 2
+    assert result["errors"].tolist() == [45, 97]
+
+
+def test_decimated_stream_with_a_third_wrong_is_refused():
+    decisions = SLICED[25::4].copy()
+    decisions[::3] ^= 1
+    with pytest.raises(measure.AlignmentError):
+        measure.place_decimated(decisions, SLICED, 4, range(16, 30), (24, 159))
+
+
+@pytest.mark.parametrize("decisions, step, firsts", [
+    (SLICED[25::4] * 2, 4, range(16, 30)),
+    (SLICED[25::4], 0, range(16, 30)),
+    (SLICED[25::4], 4, []),
+    (SLICED[25:40:4], 4, range(16, 30)),
+    (SLICED[25::4], 4, range(400, 410)),
+])
+def test_decimated_stream_refuses_garbled_input(decisions, step, firsts):
+    with pytest.raises(measure.MeasureError):
+        measure.place_decimated(decisions, SLICED, step, firsts, (24, 159))
+
+
+# ---------------------------------------------------------------------------
 # Eye
 # ---------------------------------------------------------------------------
 
@@ -531,6 +616,16 @@ def test_energy_shares_the_clock_lane_over_the_lanes():
     clock_power = np.full(time.size, 2e-3)
     assert measure.energy_pj_per_bit(time, lane_power, clock_power, 0, 4e-9, 64, lanes=4) == \
         pytest.approx(2e-3 * 4e-9 / 4 / 64 * 1e12)
+
+
+def test_mean_power_over_a_window_between_samples():
+    time = np.arange(0, 10.01e-9, 0.3e-9)
+    power = 5e-3 + 0.5e-3 * time / 1e-9
+    assert measure.mean_power(time, power, 2e-9, 8e-9) == pytest.approx(7.5e-3, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, power, 8e-9, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, power[:-1], 2e-9, 8e-9)
 
 
 @pytest.mark.parametrize("start, stop, bits, lane_sign, clock_sign", [

@@ -78,6 +78,7 @@ trim1 = 65
 trim2 = 66
 trim3 = 65
 trim_mon = 1
+rtrim = 33
 deskew = 30
 mon_deskew = 31
 mon_phase = 0
@@ -91,11 +92,13 @@ def test_lane_codes_read(tmp_path):
     path.write_text("# sweep\n" + CODES)
     codes = read_codes(path)
     assert codes.trim == (65, 65, 66, 65, 1)
-    assert (codes.deskew, codes.mon_deskew, codes.dac) == (30, 31, 64)
+    assert (codes.rtrim, codes.deskew, codes.mon_deskew, codes.dac) == (33, 30, 31, 64)
 
 
 @pytest.mark.parametrize("bad", [
     CODES.replace("deskew = 30\n", ""),
+    CODES.replace("rtrim = 33\n", ""),
+    CODES.replace("rtrim = 33", "rtrim = 64"),
     CODES.replace("deskew = 30", "deskew = 64"),
     CODES.replace("dac = 64", "dac = sixty"),
     CODES.replace("mon_phase = 0", "mon_phase 0"),
@@ -134,3 +137,15 @@ def test_sweep_read_back_from_the_case_file(tmp_path):
     path.write_text(CODES)
     with pytest.raises(ValueError):
         read_sweep(path)
+
+
+def test_written_case_reads_back_with_its_reference_trim(tmp_path):
+    from laceye.lane import Codes
+    from laceye.sweep import write_case
+    codes = Codes(trim=(65, 66, 1, 65, 2), rtrim=35, deskew=0, mon_deskew=0,
+                  mon_phase=0, dac=64, mon_select=0)
+    path = tmp_path / "codes.txt"
+    write_case(path, codes, "tt_0p70v_25c", {0: 0, 8: 3, 16: None}, 4)
+    back = read_codes(path)
+    assert back.trim == (65, 66, 1, 65, 2)
+    assert (back.rtrim, back.deskew, back.mon_deskew) == (35, 4, 4)
