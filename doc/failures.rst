@@ -301,19 +301,22 @@ and the fix that was made. Figures are schematic unless marked otherwise.
    * - A triangular test pulse showed 1.4 mV of ISI that it does not have.
      - Its corners fell between the 1 ps samples.
      - The test pulse is sampled on a 0.5 ps grid.
-   * - The model's eye was 37 % above the transistor lane at ss_0p665v_125c
-       (270.2 against 197.5 mV).
+   * - The model's eye is about 40 % above the transistor lane at
+       ss_0p665v_125c (270.2 mV in the model's own eye against 197.5 mV).
      - The transmitter through the channel is not linear at the slow corner.
        A lone 1 reaches 186 mV at the pad, while the step into a run of ones
        reaches 209 mV after one UI and 297 mV later, so single-bit pulses
-       summed over a run missed the long-run levels by 30 to 90 mV, and the
-       amplifier's curve carried that into the eye. The amplifier model, its
+       summed over a run miss the long-run levels by 30 to 90 mV, and the
+       amplifier's curve carries that into the eye. The amplifier model, its
        slicer load and ref agreed with the transistor waveforms within
        3.5 %.
-     - The parameter file carries a transition response (pulse.edge), which
-       the block runs take from the lone 1 and the step of the same
-       transmitter run. The model adds it at every bit change, in its own
-       eye and in the stepped lanes.
+     - Not fixed. A transition response added at every bit change (taken
+       from the lone 1 and the step of the same transmitter run) brought
+       the model's eye within 1 % of the transistor lane at ss, but it put
+       the PRBS mean at the amplifier output 46 mV from the idle level,
+       against 17 mV in the transistor lane, so three of 16 seeded lanes
+       failed their deskew sweep. It was withdrawn, and model_eye_agreement
+       at ss stands in signoff/pending.
 
 10 Reference and monitor trim
 =============================

@@ -44,7 +44,7 @@ PULSE_BIT        = 8
 AGGRESSOR_BIT    = 28
 WINDOW_BITS      = 20
 ONES_FIRST       = 48
-ONES_LAST        = 69
+ONES_LAST        = 60
 TAIL_LIMIT       = 0.03
 TX_STEP          = 2e-12
 
@@ -394,43 +394,21 @@ def tx_deck(header, netlist, corner):
     return "\n".join(lines), tx, stop
 
 
-def edge_response(victim, rise, samples_per_ui):
-    """Transition response e of a transmitter with the single-1 response victim
-    and the step response rise (0 to a long run of ones, both less the zero level).
-
-    With the linear pulse h = victim - e(t) - e(t - UI), the pad of any bit
-    stream is the sum of h per bit and e per transition, which gives victim
-    for a lone 1 and rise for a step, so e(t) = (victim(t + UI) - rise(t + UI)
-    + rise(t)) / 2. rise must run one UI longer than victim; e is zero for
-    the last UI, where victim(t + UI) is not known.
-    """
-    victim = np.asarray(victim, dtype=float)
-    rise = np.asarray(rise, dtype=float)
-    if rise.size < victim.size + samples_per_ui:
-        raise CharacteriseError("the step response must run one UI past the pulse")
-    count = victim.size - samples_per_ui
-    edge = np.zeros(victim.size)
-    edge[:count] = 0.5 * (victim[samples_per_ui:] - rise[samples_per_ui:victim.size] + rise[:count])
-    return edge
-
-
 def pulse_figures(time, pad, tx, idle):
-    """Zero, one and idle levels and the victim, edge and aggressor responses on one grid.
+    """Zero, one and idle levels and the victim and aggressor responses on one grid.
 
-    The responses start at their bit's launch time (t0 = 0) and run WINDOW_BITS
-    UI. The pulse and the edge response must have decayed to TAIL_LIMIT of the
-    pulse peak at the end, and the level before each bit must agree with the
-    zero level.
+    Both responses start at their bit's launch time (t0 = 0) and run WINDOW_BITS
+    UI. The pulse must have decayed to TAIL_LIMIT of its peak at the end, and
+    the level before each bit must agree with the zero level.
     """
     time, pad = measure._trace(time, pad)
     grid = np.arange(WINDOW_BITS * SAMPLES_PER_UI) * DT
-    long_grid = np.arange((WINDOW_BITS + 1) * SAMPLES_PER_UI) * DT
 
-    def window(bit, samples=grid):
+    def window(bit):
         start = launch_time(tx, bit)
-        if start + samples[-1] > time[-1]:
+        if start + grid[-1] > time[-1]:
             raise CharacteriseError(f"the run ends before the window of bit {bit}")
-        return np.interp(start + samples, time, pad)
+        return np.interp(start + grid, time, pad)
 
     def level(first, last, delay):
         centres = launch_time(tx, np.arange(first, last + 1)) + delay
@@ -456,17 +434,9 @@ def pulse_figures(time, pad, tx, idle):
     if abs(zero_late - zero) > TAIL_LIMIT * victim[peak]:
         raise CharacteriseError(f"zero level moved by {(zero_late - zero) * 1e3:.1f} mV "
                                 "between the victim and aggressor bits")
-
-    # transition response from the step into the run of ones
-    edge = edge_response(victim, window(ONES_FIRST, long_grid) - zero, SAMPLES_PER_UI)
-    edge_tail = np.max(np.abs(edge[-2 * SAMPLES_PER_UI:]))
-    if edge_tail > TAIL_LIMIT * victim[peak]:
-        raise CharacteriseError(f"the edge response still holds {edge_tail * 1e3:.1f} mV "
-                                "at the end of its window")
     return {"dt_ps": DT * 1e12, "t0_ps": 0.0, "zero_v": zero, "one_v": one, "idle_v": idle,
-            "victim": victim.tolist(), "aggressor": aggressor.tolist(), "edge": edge.tolist(),
-            "peak_mv": float(victim[peak] * 1e3), "peak_ps": float(delay * 1e12),
-            "edge_mv": float(np.max(np.abs(edge)) * 1e3)}
+            "victim": victim.tolist(), "aggressor": aggressor.tolist(),
+            "peak_mv": float(victim[peak] * 1e3), "peak_ps": float(delay * 1e12)}
 
 
 def transmitter(header, netlist, corner, folder):
@@ -1124,7 +1094,7 @@ def latency_cycles(pipeline_s, extra_cycles=GEARBOX_CYCLES):
 def assemble(corner, pulse, amp, reference_trim, found_slicers, amp_mismatch, dac, deskew,
              locked, phsel_ps, decision_cycles, monitor_cycles, source):
     strip = lambda section: {key: value for key, value in section.items()
-                             if key not in ("figures", "peak_mv", "peak_ps", "edge_mv")}
+                             if key not in ("figures", "peak_mv", "peak_ps")}
     rx = found_slicers["rx_slicer"]
     mon = found_slicers["mon_slicer"]
     return {
@@ -1225,7 +1195,7 @@ def run(header, netlist, corner, folder):
         "resolution": {"trim_table_mv": (TABLE_BELOW + TABLE_ABOVE) * 1e3 / 2 ** TABLE_STEPS,
                        "device_offset_mv": 2 * DEVICE_SPAN * 1e3 / 2 ** DEVICE_STEPS,
                        "sample_delay_ps": 2 * SAMPLE_SPAN * 1e12 / 2 ** SAMPLE_STEPS},
-        "pulse": {"peak_mv": pulse["peak_mv"], "peak_ps": pulse["peak_ps"], "edge_mv": pulse["edge_mv"]},
+        "pulse": {"peak_mv": pulse["peak_mv"], "peak_ps": pulse["peak_ps"]},
         "amp": analog["amp"]["figures"], "idle": idle,
         "rx_slicer": analog["slicers"]["rx_slicer"]["figures"],
         "mon_slicer": analog["slicers"]["mon_slicer"]["figures"],

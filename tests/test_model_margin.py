@@ -133,27 +133,3 @@ def test_margin_takes_the_written_codes_before_they_reach_the_decisions():
     assert margin.timing_margin(written, 0)["left_ui"] == pytest.approx(
         margin.timing_margin(stepped, 0)["left_ui"])
     assert margin.timing_margin(written, 0)["width_ui"] < 1 - 2 * Q * 5.0 / SWING_MV - 0.01
-
-
-def test_pattern_levels_carry_the_transition_term():
-    # A lone 1 reaches 0.2 V above zero at the peak, while the linear pulse
-    # alone would give 0.3 V there, so the eye of a 0-1-0 is 0.2 V.
-    time = np.arange(0.0, 600.0, 0.5)
-    victim = 0.2 * np.clip(1 - np.abs(time - PEAK) / UI, 0, None)
-    edge = -0.05 * np.clip(1 - np.abs(time - PEAK) / UI, 0, None)
-    p = nominal.parameters(**{
-        "pulse.dt_ps": 0.5, "pulse.zero_v": 0.2, "pulse.one_v": 0.5,
-        "pulse.victim": victim.tolist(), "pulse.edge": edge.tolist(),
-        "pulse.aggressor": np.zeros(time.size).tolist(),
-    })
-    model = link.Link(p, lanes=1, seed=1, mismatch=False)
-    channel = model.pad_channel
-    bits = np.array([0, 0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0])
-    phases = np.array([PEAK - 20.0, PEAK, PEAK + 15.0])
-    level, _ = margin.pattern_levels(channel, bits, phases)
-    repeated = np.tile(bits, 30)
-    for row, phase in enumerate(phases):
-        times = (12 * 20 + np.arange(12)) * UI + phase
-        assert level[row] == pytest.approx(channel.pad(times, repeated), abs=1e-9)
-    assert level[1, 3] - 0.2 == pytest.approx(0.2, abs=1e-9)
-    assert level[1, 7] == pytest.approx(0.5, abs=1e-9)

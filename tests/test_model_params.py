@@ -148,19 +148,3 @@ def test_optional_aperture_defaults_to_zero_and_is_checked(written):
     _edit(written, lambda data: data["mon_slicer"].__setitem__("aperture_ps", "wide"))
     with pytest.raises(ParameterError, match="mon_slicer.aperture_ps"):
         params.load(written)
-
-
-def test_optional_edge_defaults_to_zeros_and_is_checked(written):
-    loaded = params.load(written)
-    assert np.array_equal(loaded.pulse.edge, np.zeros(len(loaded.pulse.victim)))
-    size = len(loaded.pulse.victim)
-    edge = [0.0] * size
-    edge[3] = -0.02
-    _edit(written, lambda data: data["pulse"].__setitem__("edge", edge))
-    assert params.load(written).pulse.edge[3] == -0.02
-    _edit(written, lambda data: data["pulse"].__setitem__("edge", edge[:-1]))
-    with pytest.raises(ParameterError, match="pulse.edge"):
-        params.load(written)
-    _edit(written, lambda data: data["pulse"].__setitem__("edge", ["low"] * size))
-    with pytest.raises(ParameterError, match="pulse.edge"):
-        params.load(written)

@@ -6,48 +6,36 @@
 A driven bit n contributes a_n h(t - n UI) with a_n = b_n - 1/2 + delta, and
 an idle bit (oe low) contributes nothing, so the pad is
 
-    v(t) = idle_v + sum_n a_n h(t - n UI) + sum_n c_n e(t - n UI)
-                  + sum_n x_n g(t - n UI)
+    v(t) = idle_v + sum_n a_n h(t - n UI) + sum_n x_n g(t - n UI)
 
 where delta = (mid - idle_v) / swing places long runs exactly at zero_v and
-one_v, c_n = |b_n - b_(n-1)| marks a transition of two driven bits, and x_n =
-b_n - 1/2 are the neighbours' symbols (0 when idle) through the crosstalk
-response g. The transmitter is not linear (a lone 1 after zeros reaches far
-less than the step to a long run of ones does in the same time), so the
-transition response e carries what the linear pulse h = victim - e(t) -
-e(t - UI) cannot. Responses are linear between their samples and zero
-outside them.
+one_v, and x_n = b_n - 1/2 are the neighbours' symbols (0 when idle) through
+the crosstalk response g. Responses are linear between their samples and
+zero outside them.
 """
 import numpy as np
 
 
 class Channel:
 
-    def __init__(self, dt_ps, t0_ps, victim, aggressor, zero_v, one_v, idle_v, ui_ps, edge=None):
+    def __init__(self, dt_ps, t0_ps, victim, aggressor, zero_v, one_v, idle_v, ui_ps):
         self.dt_ps = float(dt_ps)
         self.t0_ps = float(t0_ps)
         self.victim = np.asarray(victim, dtype=float)
         self.aggressor = np.asarray(aggressor, dtype=float)
-        self.edge = np.zeros_like(self.victim) if edge is None else np.asarray(edge, dtype=float)
-        if self.edge.shape != self.victim.shape:
-            raise ValueError("the edge response needs the grid of the victim pulse")
         self.zero_v = float(zero_v)
         self.one_v = float(one_v)
         self.idle_v = float(idle_v)
         self.ui_ps = float(ui_ps)
         self.time_ps = self.t0_ps + self.dt_ps * np.arange(self.victim.size)
-        self.linear = self.victim - self.edge - np.interp(self.time_ps - self.ui_ps, self.time_ps,
-                                                          self.edge, left=0.0, right=0.0)
         self.victim_slope = np.gradient(self.victim, self.dt_ps)
         self.aggressor_slope = np.gradient(self.aggressor, self.dt_ps)
-        self.linear_slope = np.gradient(self.linear, self.dt_ps)
-        self.edge_slope = np.gradient(self.edge, self.dt_ps)
 
     @classmethod
     def from_params(cls, parameters):
         pulse = parameters.pulse
         return cls(pulse.dt_ps, pulse.t0_ps, pulse.victim, pulse.aggressor,
-                   pulse.zero_v, pulse.one_v, pulse.idle_v, parameters.ui_ps, pulse.edge)
+                   pulse.zero_v, pulse.one_v, pulse.idle_v, parameters.ui_ps)
 
     # -----------------------------------------------------------------------
     # Levels and symbols
@@ -74,21 +62,6 @@ class Channel:
         bits = np.asarray(bits, dtype=float)
         return np.where(driven, bits - 0.5, 0.0)
 
-    @staticmethod
-    def transitions(bits, driven=True, previous=0, periodic=False):
-        """1 where a driven bit differs from the driven bit before it.
-
-        previous is the bit before the first; a periodic pattern wraps instead.
-        """
-        bits = np.asarray(bits, dtype=float)
-        driven = np.broadcast_to(np.asarray(driven, dtype=bool), bits.shape)
-        if periodic:
-            before, driven_before = np.roll(bits, 1), np.roll(driven, 1)
-        else:
-            before = np.concatenate([[float(previous)], bits[:-1]])
-            driven_before = np.concatenate([[True], driven[:-1]])
-        return np.where(driven & driven_before, np.abs(bits - before), 0.0)
-
     # -----------------------------------------------------------------------
     # Responses at arbitrary times
     # -----------------------------------------------------------------------
@@ -99,18 +72,6 @@ class Channel:
     def aggressor_at(self, t_ps):
         return np.interp(t_ps, self.time_ps, self.aggressor, left=0.0, right=0.0)
 
-    def linear_at(self, t_ps):
-        return np.interp(t_ps, self.time_ps, self.linear, left=0.0, right=0.0)
-
-    def edge_at(self, t_ps):
-        return np.interp(t_ps, self.time_ps, self.edge, left=0.0, right=0.0)
-
-    def linear_slope_at(self, t_ps):
-        return np.interp(t_ps, self.time_ps, self.linear_slope, left=0.0, right=0.0)
-
-    def edge_slope_at(self, t_ps):
-        return np.interp(t_ps, self.time_ps, self.edge_slope, left=0.0, right=0.0)
-
     def victim_slope_at(self, t_ps):
         return np.interp(t_ps, self.time_ps, self.victim_slope, left=0.0, right=0.0)
 
@@ -118,15 +79,10 @@ class Channel:
         return np.interp(t_ps, self.time_ps, self.aggressor_slope, left=0.0, right=0.0)
 
     def taps(self, tau_ps, delays):
-        """Linear, aggressor and transition responses, then their slopes, at delays x UI + tau.
-
-        Shape (6, ...), in the order of the symbol streams that Link keeps
-        (own symbols, neighbour symbols, own transitions).
-        """
+        """Victim, aggressor and their slopes at delays x UI + tau, shape (4, ...)."""
         t_ps = np.asarray(delays, dtype=float) * self.ui_ps + np.asarray(tau_ps, dtype=float)[..., None]
-        return np.stack([self.linear_at(t_ps), self.aggressor_at(t_ps), self.edge_at(t_ps),
-                         self.linear_slope_at(t_ps), self.aggressor_slope_at(t_ps),
-                         self.edge_slope_at(t_ps)])
+        return np.stack([self.victim_at(t_ps), self.aggressor_at(t_ps),
+                         self.victim_slope_at(t_ps), self.aggressor_slope_at(t_ps)])
 
     def delay_range(self, tau_low_ps, tau_high_ps):
         """Bit delays d = j - n that reach a sample at j UI + tau for tau in the range."""
@@ -147,8 +103,7 @@ class Channel:
         t_ps = np.asarray(t_ps, dtype=float) - skew_ps
         launch = self.ui_ps * np.arange(len(bits))
         offsets = t_ps[..., None] - launch
-        v = (self.idle_v + (self.linear_at(offsets) * self.symbols(bits, driven)).sum(axis=-1)
-             + (self.edge_at(offsets) * self.transitions(bits, driven)).sum(axis=-1))
+        v = self.idle_v + (self.victim_at(offsets) * self.symbols(bits, driven)).sum(axis=-1)
         for neighbour_bits, neighbour_driven in neighbours:
             symbols = self.aggressor_symbols(neighbour_bits, neighbour_driven)
             v = v + (self.aggressor_at(offsets) * symbols).sum(axis=-1)
@@ -163,8 +118,7 @@ class Channel:
         return Channel(self.dt_ps, self.t0_ps - advance_ps,
                        np.convolve(self.victim, impulse),
                        np.convolve(self.aggressor, impulse),
-                       self.zero_v, self.one_v, self.idle_v, self.ui_ps,
-                       np.convolve(self.edge, impulse))
+                       self.zero_v, self.one_v, self.idle_v, self.ui_ps)
 
     def averaged(self, aperture_ps):
         """Channel seen through a centred boxcar of aperture_ps (itself below one sample)."""

@@ -80,10 +80,6 @@ from laceye.model.reference import Reference
 from laceye.model.slicer import Slicer, decide
 
 CORE_NS    = 2.0
-SOURCES    = 3
-
-# response matrix place of each channel tap: (symbol stream, value 0 or slope 1)
-TAP_PLACES = ((0, 0), (1, 0), (2, 0), (0, 1), (1, 1), (2, 1))
 WORD_BITS  = 32
 SLICERS    = 4
 NOISE_KEY  = 0x6E6F
@@ -147,10 +143,8 @@ class Link:
         self.monitor_cycles = parameters.latency.monitor_cycles
 
         self._plan_pipeline()
-        self.history = np.zeros((lanes, SOURCES, self.history_bits))
-        self.response = np.zeros((lanes, SOURCES * self.segment_bits, 2 * WORD_BITS + 2))
-        self.last_bit = np.zeros(lanes)
-        self.last_driven = np.zeros(lanes, dtype=bool)
+        self.history = np.zeros((lanes, 2, self.history_bits))
+        self.response = np.zeros((lanes, 2 * self.segment_bits, 2 * WORD_BITS + 2))
         self.data_threshold_mv = np.zeros((lanes, WORD_BITS))
         self.monitor_threshold_v = np.zeros(lanes)
         self.monitor_on_pad = np.zeros(lanes, dtype=bool)
@@ -249,9 +243,9 @@ class Link:
         taps = self.data_channel.taps(self.data_offsets_ps(lane), self._tap_delays())
         response = self.response[lane]
         response[:, :2 * WORD_BITS] = 0.0
-        for kind, (source, column) in enumerate(TAP_PLACES):
+        for kind, (source, column) in enumerate(((0, 0), (1, 0), (0, WORD_BITS), (1, WORD_BITS))):
             response[source * self.segment_bits + self._rows,
-                     column * WORD_BITS + self._bit[:, None]] = taps[kind][self._slicer]
+                     column + self._bit[:, None]] = taps[kind][self._slicer]
         threshold = np.array([slicer.threshold_mv(code)
                               for slicer, code in zip(self.data_slicers[lane], codes["trim"])])
         self.data_threshold_mv[lane] = threshold[self._slicer]
@@ -265,7 +259,7 @@ class Link:
         response = self.response[lane]
         response[:, 2 * WORD_BITS:] = 0.0
         rows = np.arange(self.tap_count)
-        for kind, (source, column) in enumerate(TAP_PLACES):
+        for kind, (source, column) in enumerate(((0, 0), (1, 0), (0, 1), (1, 1))):
             response[source * self.segment_bits + rows, 2 * WORD_BITS + column] = taps[kind]
         threshold_mv = self.monitor_slicers[lane].threshold_mv(codes["trim_mon"])
         self.monitor_threshold_v[lane] = self.dac.level(codes["dac"]) + 1e-3 * threshold_mv
@@ -369,12 +363,6 @@ class Link:
         history = self.history
         history[:, :, :-WORD_BITS] = history[:, :, WORD_BITS:]
         history[:, 0, -WORD_BITS:] = self.pad_channel.symbols(bits, driven)
-        before = np.concatenate([self.last_bit[:, None], bits[:, :-1]], axis=1)
-        driven_before = np.concatenate([self.last_driven[:, None],
-                                        np.repeat(driven, WORD_BITS - 1, axis=1)], axis=1)
-        history[:, 2, -WORD_BITS:] = np.where(driven & driven_before, np.abs(bits - before), 0.0)
-        self.last_bit = bits[:, -1].astype(float)
-        self.last_driven = driven[:, 0].copy()
         neighbours = history[:, 1, -WORD_BITS:]
         neighbours[:] = 0.0
         neighbours[1:] += aggressors[:-1]

@@ -61,10 +61,8 @@ def pattern_levels(channel, bits, phases_ps, neighbours=()):
     source = (np.arange(count)[:, None] - delays[None, :]) % count
 
     symbols = channel.symbols(bits)[source]
-    changes = channel.transitions(bits, periodic=True)[source]
-    level = (channel.idle_v + channel.linear_at(times) @ symbols.T
-             + channel.edge_at(times) @ changes.T)
-    slope = channel.linear_slope_at(times) @ symbols.T + channel.edge_slope_at(times) @ changes.T
+    level = channel.idle_v + channel.victim_at(times) @ symbols.T
+    slope = channel.victim_slope_at(times) @ symbols.T
     if len(neighbours):
         aggressors = sum(channel.aggressor_symbols(np.asarray(other)) for other in neighbours)[source]
         level = level + channel.aggressor_at(times) @ aggressors.T

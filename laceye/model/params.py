@@ -36,13 +36,6 @@ Sections and fields (unit in brackets):
                   source, 50 ohm, 20 ps edges) in its zeros, minus the
                   victim pad with the neighbour sending zeros [V], same grid
                   and length as victim
-    edge          optional, response added once at every change of the
-                  victim's bits, either way, same grid and length as victim
-                  (zeros when left out) [V]. The pad is then the
-                  superposition of the linear pulse victim(t) - edge(t) -
-                  edge(t - ui_ps) and of edge at each transition, so a
-                  single 1 still gives victim while long runs settle on
-                  zero_v and one_v.
 
   amp             rx_amp
     curve_in_v    DC sweep input, strictly rising [V]
@@ -199,11 +192,6 @@ OPTIONAL = {
     "mon_slicer": {"aperture_ps": 0.0},
 }
 
-# arrays that may be left out, filled with zeros of the length of another field
-OPTIONAL_ARRAYS = {
-    "pulse": {"edge": "victim"},
-}
-
 MIN_PULSE_SAMPLES = 8
 MIN_CURVE_POINTS  = 3
 STEP_FINAL_TOLERANCE = 0.05
@@ -290,11 +278,6 @@ def from_dict(data):
             if value < 0:
                 raise ParameterError(f"{name}.{key} must not be negative")
             sections[name][key] = value
-        for key, like in OPTIONAL_ARRAYS.get(name, {}).items():
-            if key in section:
-                sections[name][key] = _field(section, key, ("array", None), name)
-            else:
-                sections[name][key] = np.zeros(len(sections[name][like]))
     source = data.get("source", {})
     if not isinstance(source, dict):
         raise ParameterError("source must be an object")
@@ -387,8 +370,6 @@ def _check_consistency(top, sections):
         raise ParameterError(f"pulse.victim needs at least {MIN_PULSE_SAMPLES} samples")
     if len(pulse["aggressor"]) != len(pulse["victim"]):
         raise ParameterError("pulse.aggressor must have the length of pulse.victim")
-    if len(pulse["edge"]) != len(pulse["victim"]):
-        raise ParameterError("pulse.edge must have the length of pulse.victim")
     if pulse["one_v"] <= pulse["zero_v"]:
         raise ParameterError("pulse.one_v must lie above pulse.zero_v")
 
