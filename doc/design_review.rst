@@ -30,19 +30,19 @@ the missing part stands in signoff/pending.
      - misses the eight phases
      - Lock the line to half a period against ckn (31.25 ps a stage).
      - ``make bench-dll`` (benches/dll.py): eight phases and their spacing.
-       At tt, ss and ff the line locks at 124.5, 124.4 and 125.7 ps with steps of 28.9 to 33.6 ps (schematic, dll bench). Covered.
+       At tt, ss and ff the line locks at 125.8, 123.9 and 125.3 ps with steps of 29.1 to 33.7 ps (schematic, dll bench, rows dll_lock_delay and dll_phase_step_min/max in signoff/lane.toml). Covered.
    * - R2
      - Gating until both inputs have an edge pairs the first reference edge
        with the first feedback edge, which reads late forever and rails vctrl.
      - blocks the lane
      - dll_pd ignores the first reference edge after reset.
-     - benches/dll.py from reset and from the maximum-delay end. The start from vctrl = 0 locks at 124.6, 124.4 and 125.7 ps at tt, ss and ff (schematic, dll bench). Covered.
+     - benches/dll.py from reset and from the maximum-delay end. From reset the line locks within 3.9, 9.1 and 2.1 ns, and from vctrl = 0 at 126.6, 125.1 and 125.3 ps at tt, ss and ff (schematic, dll bench, 12 ns run; row dll_lock_delay_maxstart). Covered.
    * - R3
      - A 53 % duty cycle from clk_rxbuf spreads the even phases by 11 ps,
        which one shared deskew code cannot remove.
      - misses margin
      - clk_rxbuf duty cycle held to 50 ± 1 %.
-     - ``make bench-clk_rxbuf``. ckp duty 50.24, 49.94 and 50.26 % at tt, ss and ff from the dll bench (schematic). Covered.
+     - ``make bench-clk_rxbuf``. ckp duty 50.24, 49.29 and 50.24 % and ckn 49.70, 50.80 and 49.66 % at tt, ss and ff (schematic, clk_rxbuf bench, rows clk_rxbuf_duty and clk_rxbuf_duty_n). Covered.
    * - R4
      - Deskew from kit inverters and ideal loads would span 155 to 230 ps at
        slow, so the 4:8 slack and the monitor capture fail there.
@@ -50,7 +50,7 @@ the missing part stands in signoff/pending.
      - Deskew stages are dll_stage replicas under the DLL's vctrl with
        switched MOS-gate loads.
      - ``make bench-deskew CORNER=...`` at slow and fast, and
-       ``make bench-deser``. The deskew (four starved inverters under vctrl) spans 63 to 158 ps at ss and 43 to 142 ps at ff with steps of 3.3 and 5.0 ps and no reversal (deskew bench). The 4:8 retiming holds 50 ps over 28 to 167 ps of deskew delay at ss (deser bench, ideal deskewed phases). The monitor capture over every phase and code pair is not run yet.
+       ``make bench-deser``. The deskew (four starved inverters under vctrl) spans 63.6 to 158.5 ps at ss and 43.0 to 141.7 ps at ff with steps of 3.40 and 5.03 ps and no reversal (deskew bench). The 4:8 retiming holds 50 ps over 28 to 167 ps of deskew delay at ss (deser bench, ideal deskewed phases). The logic picks the rx_monret copy from the phase select and the monitor deskew code with a table made from the block runs, and no pair leaves the picked copy within 30 ps of its capture edge at any corner (model); rx_monret itself over every phase and code pair is not run on transistors (signoff/pending, review_r4).
    * - R5
      - Midway centring between failing edges lands on the crossing when the
        sweep cuts the eye or holds two eyes.
@@ -85,13 +85,13 @@ the missing part stands in signoff/pending.
        125 ps half period.
      - misses a DAC span row at slow
      - mon_slicer with complementary NMOS and PMOS input pairs.
-     - ``make bench-mon_slicer`` at 0.15 V and 0.55 V. Right decisions within 81.6 ps at 0.15 V and 66.4 ps at 0.55 V at ss, 60.9 and 47.8 ps at tt, 47.2 and 35.5 ps at ff (schematic). Covered.
+     - ``make bench-mon_slicer`` at 0.15 V and 0.55 V. Right decisions within 89.7 ps at 0.15 V and 74.7 ps at 0.55 V at ss, 68.5 and 54.6 ps at tt, 55.0 and 40.7 ps at ff, on the larger monitor trim of L2 (schematic, rows mon_decision_low/high and mon_right_low/high). Covered.
    * - R9
      - Five magnitude bits cannot hold a 4 mV step and ±75 mV range over the
        corners' 2.0 to 2.6 times spread of trim gain.
      - degrades margin
      - Six magnitude bits and a sign.
-     - ``make bench-slicer``: trim range and largest step. Range 98.4, 117.2 and 81.9 mV and largest step 3.4, 3.6 and 3.6 mV at tt, ss and ff (schematic). Covered for the data slicer. The monitor's range is about 65 mV at ff (scratch run), which the dac bench must still confirm.
+     - ``make bench-slicer``: trim range and largest step. Range 98.4, 117.2 and 81.9 mV and largest step 3.4, 3.6 and 3.6 mV at tt, ss and ff (schematic). The monitor's trim reaches 173.6, 207.7 and 153.9 mV with steps of 5.7, 8.0 and 4.7 mV (L2). Covered.
    * - R10
      - The DAC reach depends on where ref sits against vdd/2.
      - thin margin on the DAC span rows
@@ -104,7 +104,9 @@ the missing part stands in signoff/pending.
      - The model applies the amplifier's static transfer curve.
      - The model applies rx_amp's static curve after its linear response
        (laceye/model/amplifier.py), held by model_eye_agreement in the lane
-       bench at every corner. @@R11
+       bench at every corner. The model's monitor-scan eye is 3.4, 37.3 and 8.9 % from the
+       transistor eye at tt, ss and ff (lane bench): unmet at ss, where
+       the transmitter itself is not linear, and listed in signoff/pending.
    * - R12
      - The planted trim capacitor fault could not move training_time, and CI
        was over its aim.
@@ -112,7 +114,7 @@ the missing part stands in signoff/pending.
      - training_us prints the time-out for a failed lane, and CI is budgeted.
      - The trim_unit fault (tests/faults/trim_unit.patch) makes seeded
        lanes fail trim, and the model bench then prints the time-out of
-       50 us for training_us at every corner. @@R12
+       50 us for training_us at every corner. The CI time is in the README. Covered.
    * - R13
      - Pull-up and pull-down impedances of 55 and 45 ohm move the data mean
        9 mV from the idle level that trim nulls.
@@ -127,7 +129,8 @@ the missing part stands in signoff/pending.
      - Budget of 7 ps peak, taken into the model.
      - The lane bench prints clock_edge_spread_ps with both aggressors
        switching, held by the row clock_edge_spread (at most 7 ps) in
-       signoff/lane.toml at every corner. @@R14
+       signoff/lane.toml at every corner. 4.18, 8.47 and 2.78 ps at tt, ss and ff (schematic): unmet at ss and
+       listed in signoff/pending.
 
 2 Second review
 ===============
@@ -317,7 +320,8 @@ marked as estimates are hand calculations from the netlists.
      - Data phases within ±1.5 ps at the deskew outputs, less clock jitter at
        the receiver, and the aperture measured and held.
      - Partly. The lane bench prints each data slicer's errors and the spacing
-       of the four deskewed data clocks at every corner (@@L4fig). The
+       of the four deskewed data clocks at every corner (lane bench: 0 errors on every slicer at every corner; dk0 to dk3
+       spaced 57.6 to 69.1 ps at ss and 60.2 to 65.5 ps at tt, schematic). The
        spacing fix, the clock jitter cut and the aperture are not built yet
        (signoff/pending, review_l4).
    * - L5
@@ -343,7 +347,8 @@ marked as estimates are hand calculations from the netlists.
        A lock outside 125 ± 3 ps fails the bench.
      - laceye/lock.py in the lane and model benches: a lock outside
        125 ± 3 ps fails the bench. The lane bench prints the lock figures
-       (@@L7fig). Covered.
+       (124.50, 124.91 and 124.03 ps from the block runs and 124.4, 124.1
+       and 125.1 ps over the compared bits at tt, ss and ff, schematic). Covered.
    * - L8
      - The covers of R13 and R14 named DLL figures, R14 was called covered
        while pending, several device comments disagreed with their sizes and

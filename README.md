@@ -6,7 +6,8 @@ organic package. It carries 16 single-ended NRZ lanes at 16 Gb/s with a forwarde
 125 °C. A fifth, monitor slicer in every lane, with a 7-bit resistor-string DAC, its
 own input mux and a copy of the deskew delay, trims every slicer and scans the eye,
 so the lane trains itself. It is a pre-layout design on predictive models: the
-circuits are hand-written SPICE for ngspice and the logic will be SystemVerilog.
+circuits are hand-written SPICE for ngspice, the logic is SystemVerilog, and the
+model of 16 lanes is Python.
 
 ## 1 Block diagram
 
@@ -28,49 +29,56 @@ subcircuit in circuits/; the levels that join them are in circuits/levels/.
 
 ## 2 Results
 
-The table gives every row of the specification with its figure. Every figure is
-schematic (transistor-level ngspice on the ASAP7 predictive models, no layout)
-and comes from `signoff run signoff/lane.toml` on this tree, unless the row says
-otherwise. The lane run compares 147 to 149 PRBS7 bits after 24 settling bits
-with both neighbours switching, on the codes in tests/cases/lane_codes_tt.txt at
-every corner. A short run proves no low error rate. Rows not met are marked
-unmet; signoff/pending gives each reason.
+The table gives every row of the specification with its figure. Figures marked
+schematic are transistor-level ngspice runs on the ASAP7 predictive models with
+no layout; figures marked model come from the bit-by-bit model of 16 lanes,
+whose parameters come from block runs at the same corner. All come from
+`signoff run signoff/lane.toml` on this tree. The lane run compares 135 PRBS7
+bits after 24 settling bits with both neighbours switching, on the codes that
+the RTL trained on the model at the same corner. A short run proves no low
+error rate. Rows not met are marked unmet, and signoff/pending gives each
+reason.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| prbs_errors_tt (lane) | 0 bits | 0 of 147 | | | met |
-| prbs_bits_tt (lane) | ≥ 127 bits | 147 | | | met |
-| prbs_errors (lane) | 0 bits, every corner | 0 | 20 of 149 | 0 | unmet at ss |
-| prbs_bits (lane) | ≥ 127 bits, every corner | 147 | 149 | 148 | met |
-| eye_height (lane, slicer input) | ≥ 60 mV at ss | 427.8 | 199.4 | 534.5 | met |
-| eye_width (lane, slicer input) | ≥ 0.40 UI at ss | 0.763 | 0.628 | 0.813 | met |
-| energy (lane, DLL and clock lane over 16) | ≤ 1.2 pJ/bit at tt | 0.336 | 0.264 | 0.439 | met |
-| slicer_offset_trimmed (30 seeds) | ≤ 12 mV | 2.88 | 2.88 | 3.63 | met |
-| slicer_offset_raw (30 seeds) | printed | 41.75 | 42.25 | 41.25 | stretch |
-| deskew_step | ≤ 4 ps at ss | | 3.36 | 5.03 | met |
-| deskew_range | ≥ 70 ps at ff | | 94.8 | 98.8 | met |
-| deskew_monotonic | 0 reversals at ss and ff | | 0 | 0 | met |
-| dac_span_below, dac_span_above, dac_step, dac_monotonic | ±180 mV, ≤ 4 mV, 0 | | | | unmet: dac bench not built |
-| model_eye_agreement | ≤ 20 % | | | | unmet: model not built |
-| training_time (model) | ≤ 40 µs | | | | unmet: model not built |
-| margin_1e12 (model, stretch) | ≥ 0.25 UI | | | | not built |
-| eye_width_wire2x, eye_height_wire2x (stretch) | ≥ 0.35 UI at ss | | no value | | not measured: the ss lane with doubled wire loads finds no PRBS alignment |
-| logic_failures, logic_unknown_outputs | 0 | | | | unmet: logic not built |
-| flow slack and violations | ≥ 0 ns, 0 | | | | unmet: logic not built |
+| Row | Limit | tt | ss | ff | Kind | Status |
+|---|---|---|---|---|---|---|
+| prbs_errors_tt, prbs_bits_tt (lane) | 0 errors in ≥ 127 bits at tt | 0 of 135 | | | schematic | met |
+| prbs_errors, prbs_bits (lane) | 0 errors in ≥ 127 bits, every corner | 0 of 135 | 0 of 135 | 0 of 135 | schematic | met |
+| eye_height (slicer input) | ≥ 60 mV at ss | 422.2 | 198.7 | 536.7 | schematic | met |
+| eye_width (slicer input) | ≥ 0.40 UI at ss | 0.763 | 0.633 | 0.812 | schematic | met |
+| energy (DLL and clock lane over 16) | ≤ 1.2 pJ/bit at tt | 0.399 | 0.317 | 0.527 | schematic | met |
+| slicer_offset_trimmed (30 seeds) | ≤ 12 mV | 5.5 | 6.5 | 4.5 | schematic | met |
+| slicer_offset_raw (30 seeds) | printed | 86.5 | 55.2 | 131.5 | schematic | stretch |
+| deskew_step | ≤ 4 ps at ss | | 3.40 | 5.03 (not held) | schematic | met |
+| deskew_range | ≥ 70 ps at ff | | 94.9 | 98.7 | schematic | met |
+| deskew_monotonic | 0 reversals at ss and ff | | 0 | 0 | schematic | met |
+| dac_span_below, dac_span_above, dac_step, dac_monotonic | ±180 mV, ≤ 4 mV, 0 | | | | | unmet: dac bench not built |
+| model_eye_agreement | ≤ 20 % | 3.4 | 37.3 | 8.9 | model against schematic | unmet at ss: the transmitter is not linear at ss (doc/failures.rst) |
+| training_time | ≤ 40 µs | 10.97 | 11.06 | 11.01 | model | met |
+| margin_1e12 (stretch) | ≥ 0.25 UI | 0.534 | 0.407 | 0.583 | model estimate | met |
+| eye_width_wire2x, eye_height_wire2x (stretch) | ≥ 0.35 UI at ss | | no value | | schematic | not measured: the DLL cannot lock at ss with doubled wire loads |
+| logic_failures, logic_unknown_outputs | 0, 0 | 0, 0 | | | RTL on the model | met |
+| flow slack and violations | ≥ 0 ns, 0 | | | | | unmet: flow script not built |
 
-The lane at ss runs on the codes swept at tt, and its clock-lane lock run of
-12 ns ends 5.7 ps short of lock, so its phases drift during the run. The lane
-rows at ss and ff close with the codes that the logic trains on the model.
+The margin at 1e-12 is an estimate from the model's bathtub at the trained
+codes of the worst of 16 seeded lanes. It assumes 0.3 ps rms random jitter and
+1.5 mV rms noise at the slicer input, because ngspice's devices are silent in a
+transient. The model's eye is the eye height of the RTL's monitor scan on a
+model lane with no mismatch, in DAC codes times the DAC step. At ff the eye is
+wider than the DAC's reach, so the scan gives a lower bound there. At ss the
+model's eye is 37.3 % above the transistor eye, because the transmitter
+through the channel is not linear there while the model sums single-bit
+pulses. The row stands in signoff/pending.
+
+The project's own configuration adds rows for the findings of the design
+review that short block benches cover. They are met at every corner except
+clock_edge_spread, the received clock's edge spread with both aggressors
+switching, which is 8.47 ps at ss against a budget of 7 ps (design
+review R14).
 
 ![Eye at the data slicer input, tt](doc/plots/eye_tt.png)
 
-The eye above is the tt lane run of `signoff run` (127 bits folded at the data
-slicer input, ref minus amplifier output). The deskew code of the lane was
-chosen by `make lane-codes`, which runs the transistor lane at tt over the
-deskew codes and takes the centre of the widest error-free run.
-
-![Deskew sweep at tt](doc/plots/deskew_sweep_tt.png)
-
+The eye above is the tt lane run of `make lane` (135 bits folded at the data
+slicer input, ref minus amplifier output, on trained codes).
 
 ## 3 Use
 
@@ -78,41 +86,48 @@ Two commands do all the set-up on a fresh machine and run everything.
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the transistor lane at the typical corner and prints bits compared, bit errors and the eye; writes doc/plots/eye_tt.png |
+| `make lane` | builds the Python environment, then runs the lane bench at the typical corner alone (block runs, training on the RTL, the transistor lane deck on the trained codes), prints its figures and the path of the eye, writes doc/plots/eye_tt.png, and exits non-zero with signoff's reason when a run or a row fails |
 | `make test` | runs pytest, then `signoff run signoff/lane.toml`, and prints signoff/pending |
 
 `make bench-NAME CORNER=...` runs one bench of signoff/lane.toml at one corner,
-for example `make bench-dll CORNER=ss_0p665v_125c`. The benches are lane, tx_driver,
-tx_path, rx_amp, mon_dac, slicer, mon_slicer, dll, clk_rxbuf, deskew, deser,
-mon_phsel and clk_dist. `make channel` writes circuits/pkg_channel.sp from
+for example `make bench-dll CORNER=ss_0p665v_125c`. The benches are lane, model,
+logic, tx_driver, tx_path, rx_amp, mon_dac, slicer, mon_slicer, dll, clk_rxbuf,
+deskew, deser, mon_phsel and clk_dist. `make logic` runs the cocotb cases of
+the logic on the model, and `make synth-logic` synthesises phy_top with Yosys
+and prints its cell count. `make channel` writes circuits/pkg_channel.sp from
 channel/gen_channel.py and `make plots` draws doc/plots/channel_loss.png.
-`make trim-case` and `make lane-codes` rewrite the committed codes of the lane run
-in tests/cases/.
+`make lane-codes` sweeps the deskew code on the transistor lane at tt (eight
+lane decks in parallel) and rewrites tests/cases/lane_codes_tt.txt, which no
+longer feeds the lane bench.
 
 The project needs these tools on the machine: ngspice 45 with the BSIM-CMG OSDI
-model, the ASAP7 kit under $PDK_ROOT, Python 3 with venv, GNU make, and `signoff`,
-the sign-off command. `signoff run` judges every row of the specification and ends
-in one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in signoff/pending, which lists every unmet row and every part
-not built yet.
+model, the ASAP7 kit under $PDK_ROOT, Icarus Verilog (iverilog and vvp), Yosys
+with read_slang for `make synth-logic`, Python 3 with venv (numpy, scipy,
+pytest, matplotlib and cocotb are installed into build/venv), GNU make, and
+`signoff`, the sign-off command. `signoff run` judges every row of the
+specification and ends in one line. Only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in signoff/pending, which lists
+every unmet row and every part not built yet.
 
 ## 4 Continuous integration
 
-`.ci/run` builds the Python environment under build/ and calls `make test`.
-On a fresh clone of this tree on 8 cores, with an empty HOME, it took 16 min 51 s
-(1,011 s) and ended SIGNOFF OPEN, with 241 pytest cases passed. An earlier clean
-run of the same benches took 20 min 45 s. Seven tests of laceye/spice.py were
-added after that run; `pytest tests` passes with all 248 in the work tree, but
-.ci/run was not run again. The
-lane benches at the three corners and the slow corner with doubled wire loads
-run in parallel, each locking its clock lane from reset (12 ns) and then
-simulating the lane for about 13.3 ns at about 4 CPU seconds a UI.
+`.ci/run` installs make, rsync and Icarus Verilog from Debian's packages where
+they are missing, builds the Python environment under build/ and calls
+`make test`. On a fresh clone of this tree on 8 cores, with an empty HOME, it
+took 30 min 30 s (1,830 s) and ended SIGNOFF OPEN, with 648 pytest cases
+passed and both planted faults caught. Its total CPU time was 166 CPU minutes
+(165.0 user, 1.3 system), so a 2-core machine needs about 85 minutes. The lane bench at each corner spends about
+4.5 CPU minutes on block runs, 1.5 on training and 12 to 15 on the lane deck,
+and the model bench about 4.5 on block runs and 2 on training 16 lanes. The
+two planted faults rerun the logic bench once and the model bench at every
+corner.
 
 ## 5 Documents
 
 | File | Contents |
 |---|---|
 | doc/datasheet.rst | the lane's figures by corner and their runs |
+| doc/logic.rst | the logic: training sequence, registers, lane interface and its bench |
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
 | doc/failures.rst | design failures met, each with its cause and fix |
 | signoff/pending | every row, block and fault not met or not built yet |
