@@ -77,8 +77,9 @@ review R14).
 
 ![Eye at the data slicer input, tt](doc/plots/eye_tt.png)
 
-The eye above is the tt lane run of `make lane` (135 bits folded at the data
-slicer input, ref minus amplifier output, on trained codes).
+The eye above is the tt lane run of `signoff run signoff/lane.toml`, which
+`make lane` repeats (135 bits folded at the data slicer input, ref minus
+amplifier output, on trained codes).
 
 ## 3 Use
 
