@@ -238,6 +238,33 @@ and the fix that was made. Figures are schematic unless marked otherwise.
      - About 1,900 BSIM-CMG devices, and the step held at 1 ps.
      - A 2 ps step: clock edges move by less than 1 ps against the 1 ps run
        (4 ps with a 4 ps step), and KLU.
+   * - The lane run counted up to six settling bits among its 147 to 149
+       compared bits.
+     - Counting started at a fixed time, not at sent bit 24.
+     - Bits are placed by PRBS alignment, and only sent bits 24 to 158 count
+       (135 bits).
+   * - The lane deck started off lock: the line ran at 89 ps and was back to
+       only 117 ps when the compared bits began, while the run's mean
+       (124 ps) hid it.
+     - uic with ramped supplies and an armed detector from .ic values kicked
+       vctrl to about 0.5 V. The whole lane has no operating point that
+       ngspice finds.
+     - The clock lane starts from its own operating point (a transient
+       operating point of the closed-loop lock deck), supplies and code
+       lines are held, and rstb_dll is pulsed low for 15 ps at t = 0.
+   * - ref started up to 0.35 V high and settled through the compared bits.
+     - The supply ramp couples through rx_refgen's decoupling to vdd.
+     - rx_refgen's nodes start at their operating point and the supplies are
+       held.
+   * - A missing deskew output edge passed the deskew figures, reading
+       250 ps too long.
+     - The next period's edge was taken.
+     - The output edge must fall within one period of its input edge.
+   * - With every wire load doubled at ss the lane bench stops in its block
+       runs.
+     - The DLL line is 135.2 ps long even at its fastest control, so it
+       cannot lock to 125 ps.
+     - Not fixed. The stretch rows of the doubled wire loads have no figure.
 
 8 Logic
 =======
