@@ -117,7 +117,10 @@ they are missing, builds the Python environment under build/ and calls
 `make test`. On a fresh clone of this tree on 8 cores, with an empty HOME, it
 took 30 min 30 s (1,830 s) and ended SIGNOFF OPEN, with 648 pytest cases
 passed and both planted faults caught. Its total CPU time was 166 CPU minutes
-(165.0 user, 1.3 system), so a 2-core machine needs about 85 minutes. The lane bench at each corner spends about
+(165.0 user, 1.3 system), so a 2-core machine needs about 85 minutes.
+Five tests of the model bench's worst-lane pick (tests/test_model_bench.py)
+were added after that run; pytest passes all 653 in the work tree, and
+.ci/run was not run again. The lane bench at each corner spends about
 4.5 CPU minutes on block runs, 1.5 on training and 12 to 15 on the lane deck,
 and the model bench about 4.5 on block runs and 2 on training 16 lanes. The
 two planted faults rerun the logic bench once and the model bench at every
