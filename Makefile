@@ -10,7 +10,7 @@ SIM     := signoff sim $(CONFIG)
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
 .PHONY: all venv lock channel mon_dac plots lane test pytest signoff pending \
-        lane-codes trim-case bench-% clean logic synth-logic
+        lane-codes level-read trim-case bench-% clean logic synth-logic
 
 all: lane
 
@@ -90,6 +90,12 @@ lane-codes: venv
 	touch build/lane_codes.start
 	-LACEYE_SWEEP=0:64:8 $(SIM) lane --corner tt_0p70v_25c --at $(LANE_AT)
 	test tests/cases/lane_codes_tt.txt -nt build/lane_codes.start
+
+# Monitor level reads at the pad on transistors at tt (design review R7, H3),
+# about 20 CPU minutes, outside CI; the figures are kept in build/level_read_tt.txt.
+level-read: venv
+	$(SIM) level_read --corner tt_0p70v_25c > build/level_read_tt.txt; status=$$?; \
+	cat build/level_read_tt.txt; exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

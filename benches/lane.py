@@ -79,9 +79,18 @@ def sweep_codes(header, netlist, corner, folder, plan):
     results.update(sweep.run_codes(header, netlist, corner, codes, sorted(finer),
                                    begin, folder / "sweep", jobs))
     centre, run = sweep.passing_centre(results)
-    sweep.write_case(SWEEP_CODES, codes, corner["corner"], results, centre)
+
+    # each data slicer's window, transistor sweep beside the model at the same codes
+    swept = sorted(results)
+    transistor = sweep.slicer_windows(sweep.slicer_errors(folder / "sweep", swept))
+    parameters = params.load(characterise.run(header, netlist, corner, folder / "characterise"))
+    model = sweep.slicer_windows(sweep.model_passes(parameters, codes, range(sweep.CODES)))
+    sweep.write_case(SWEEP_CODES, codes, corner["corner"], results, centre, (transistor, model))
     for code, errors in sorted(results.items()):
         print(f"sweep_errors_{code:02d} = {-1 if errors is None else errors}")
+    for slicer in range(lane.SLICERS):
+        print(f"# slicer {slicer}: transistor {sweep.window_text(transistor[slicer])}, "
+              f"model {sweep.window_text(model[slicer])}")
     print(f"deskew_code = {centre}")
     return 0
 
@@ -162,7 +171,10 @@ def main():
     header, netlist = spice.signoff_files()
     corner = spice.corner()
     folder = spice.workdir("lane").resolve()
-    vdd = corner["vdd"]
+
+    # TX and RX supplies set with --at reach the transistor lane deck alone
+    corner.update(lane.supply_overrides(os.environ))
+    supplies = lane.supply_values(corner)
 
     plan = os.environ.get("LACEYE_SWEEP")
     if plan:
@@ -188,9 +200,13 @@ def main():
     trained = cpu_seconds()
 
     # transistor lane on those codes
-    camp = lock.amp_idle(header, netlist, vdd, folder)
-    begin = {"clock": lane.clock_start(header, netlist, corner, model.dll.vctrl_v, camp, folder),
-             "reference": lane.reference_start(header, netlist, folder, vdd, codes.rtrim)}
+    # The clock lane and the reference start at their operating points on the
+    # RX supply, at the vctrl that the block runs locked on the corner's own.
+    receive = {**corner, "vdd": supplies["vdd_rx"]}
+    camp = lock.amp_idle(header, netlist, receive["vdd"], folder)
+    begin = {"clock": lane.clock_start(header, netlist, receive, model.dll.vctrl_v, camp, folder),
+             "reference": lane.reference_start(header, netlist, folder, receive["vdd"],
+                                               codes.rtrim)}
     deck, run_plan = lane.build_deck(header, netlist, corner, codes, begin, folder)
     spice.run(deck, folder)
     figures = lane.figures(folder, run_plan)
@@ -227,7 +243,15 @@ def main():
                  "phase_step_max_ps", *[f"phase_step{k}_ps" for k in range(8)],
                  *[f"dk_spacing{k}_ps" for k in range(lane.SLICERS)], "dk_spacing_min_ps",
                  "dk_spacing_max_ps", "clock_edge_spread_ps", "vctrl_v", "vctrl_ripple_mv",
-                 "lane_power_mw", "clock_power_mw", "latency_bits"):
+                 "latency_bits"):
+        show(name, figures[name])
+
+    # supplies, power and the data mean at the RX pad
+    for name, value in supplies.items():
+        show(f"{name}_v", value)
+    for name in ("lane_power_mw", "clock_power_mw", "tx_power_mw", "rx_power_mw",
+                 "tx_dist_power_mw", "tx_clock_power_mw", "rx_clock_power_mw",
+                 "data_mean_offset_mv", "data_mean_offset_after_mv"):
         show(name, figures[name])
 
     # trained codes, register values

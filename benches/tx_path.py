@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from laceye.measure import MeasureError, sample_bits
+from laceye.measure import MeasureError, crossings, sample_bits
 from laceye.prbs import prbs7
-from laceye.tx_stimulus import UI, ckw_lane_load, transmitter_sources
+from laceye.tx_stimulus import FAR_LANE_DELAY, PERIOD, UI, transmitter_sources
 from laceye.waves import WaveformError, read_wrdata
 
 START         = 100e-12
@@ -22,7 +22,14 @@ PAD_LOAD      = "120f"
 LANES         = 16
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "singular matrix", "no such")
 LATENCIES     = range(0, 9)
-PROBES        = ("v(pad)", "i(vdrv)", "i(vtx)", "i(vdiv)")
+LEVELS        = Path(__file__).resolve().parents[1] / "circuits" / "levels"
+ROOT_CK0      = "v(ck0)"
+FAR_CK0       = "v(fck0)"
+FAR_CK180     = "v(fck180)"
+FAR_CKW       = "v(fckw)"
+SELECT_MASTER = "v(xs84.sbmb)"
+PROBES        = ("v(pad)", "i(vdrv)", "i(vtx)", "i(vdist)",
+                 ROOT_CK0, FAR_CK0, FAR_CK180, FAR_CKW, SELECT_MASTER)
 
 
 # ---------------------------------------------------------------------------
@@ -33,21 +40,34 @@ def deck(header, netlist, stimulus, stop, data_file):
     return f"""tx_path words to pad
 .include {header}
 .include {netlist}
+.include {LEVELS / "clock_lane.sp"}
+.include {LEVELS / "tx_dist.sp"}
 
 * supplies
 Vtx   vdd  0 {{vdd}}
 Vdrv  vddo 0 {{vdd}}
-Vdiv  vddd 0 {{vdd}}
+Vdist vddd 0 {{vdd}}
+Vclk  vddc 0 {{vdd}}
 Vterm vddt 0 {{vdd}}
 Vss   vss  0 0
 
 {stimulus}
-* word clock, one divider for {LANES} lanes
+* clock input: the one word clock divider, the clock lane's driver input
+* (parked, as a load on ck0) and the routes to the far lane
 Xdiv  ck0 rstb ckw vddd vss clk_div2
-{ckw_lane_load("ckw", LANES - 1)}
-* one lane
-Xs84  d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 ckw q0 q1 q2 q3 vdd vss tx_ser8to4
-Xs41  q0 q1 q2 q3 ck0 ck90 ck180 ck270 ser vdd vss tx_ser4to1
+Xcdrv ck0 vss cpad vddc vss tx_driver
+Ccpad cpad vss {{120f*cscale}}
+Xdist ck0 ck90 ck180 ck270 ckw fck0 fck90 fck180 fck270 fckw vddd vss tx_dist
+Cw_ckw    ckw    vss {{cwire}}
+Cw_fck0   fck0   vss {{cwire}}
+Cw_fck90  fck90  vss {{cwire}}
+Cw_fck180 fck180 vss {{cwire}}
+Cw_fck270 fck270 vss {{cwire}}
+Cw_fckw   fckw   vss {{cwire}}
+
+* far lane
+Xs84  d0 d1 d2 d3 d4 d5 d6 d7 fck0 fck90 fck180 fck270 fckw q0 q1 q2 q3 vdd vss tx_ser8to4
+Xs41  q0 q1 q2 q3 fck0 fck90 fck180 fck270 ser vdd vss tx_ser4to1
 Xld   ser drv vdd vss tx_load
 Xdrv  drv vddo pad vddo vss tx_driver
 
@@ -56,6 +76,9 @@ Cpad  pad  vss {{{PAD_LOAD}*cscale}}
 Rtu   pad  vddt {{100*rscale}}
 Rtd   pad  vss  {{100*rscale}}
 
+* A 10 Gohm shunt on every node, because the operating point of the 40
+* route repeaters and the flops failed at ff under gmin and source stepping.
+.options rshunt=1e10
 .tran 0.5p {stop:.4e} 0 1p
 .control
 set wr_singlescale
@@ -136,12 +159,65 @@ def mean_current(time, current, start, stop):
 
 
 def power_figures(time, supplies, start, stop, vdd, lanes=LANES):
-    """Lane transmitter power with a 1/lanes share of the word clock divider, in mW."""
+    """Lane transmitter power with a 1/lanes share of the divider and distribution, in mW."""
     mean = {name: mean_current(time, supplies[name], start, stop)
-            for name in ("i(vdrv)", "i(vtx)", "i(vdiv)")}
-    serialiser = mean["i(vtx)"] + mean["i(vdiv)"] / lanes
+            for name in ("i(vdrv)", "i(vtx)", "i(vdist)")}
+    serialiser = mean["i(vtx)"] + mean["i(vdist)"] / lanes
     driver = mean["i(vdrv)"]
     return 1e3 * vdd * (serialiser + driver), 1e3 * vdd * serialiser
+
+
+def ckw_window(time, ckw, master, sample, vdd, start, stop):
+    """Setup and hold of the half-word select against ckw, in s, the worst edge of each.
+
+    The select's master is transparent while ck0 is high and closes on the
+    rising edge of ck180 (sample). Setup runs from the master output's edge
+    (sbmb, ckw after the pass gate and inverter) to the next sampling edge,
+    so the master's own delay is taken off. Hold runs from the sampling edge
+    before a ckw edge to that ckw edge, since the closed pass gate needs
+    none. Every ckw edge from start to stop counts.
+    """
+    level = vdd / 2
+    edges = np.sort(np.concatenate([crossings(time, ckw, level, "rise"),
+                                    crossings(time, ckw, level, "fall")]))
+    followed = np.sort(np.concatenate([crossings(time, master, level, "rise"),
+                                       crossings(time, master, level, "fall")]))
+    samples = crossings(time, sample, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasureError(f"ckw has {edges.size} edges in the window, at least 2 needed")
+    if np.any(np.diff(edges) < PERIOD / 2):
+        raise MeasureError("ckw edges are closer than half a word cycle")
+
+    setups, holds = [], []
+    for index, edge in enumerate(edges):
+        before, after = samples[samples <= edge], samples[samples > edge]
+        if before.size == 0 or after.size == 0:
+            raise MeasureError(f"no sampling edge on both sides of the ckw edge at {edge:.4e} s")
+        later = followed[followed > edge]
+        bound = edges[index + 1] if index + 1 < edges.size else edge + PERIOD
+        if later.size == 0 or later[0] >= bound:
+            raise MeasureError(f"the select master did not follow the ckw edge at {edge:.4e} s")
+        setups.append(after[0] - later[0])
+        holds.append(edge - before[-1])
+    return float(min(setups)), float(min(holds))
+
+
+def route_delay(time, root, far, vdd, start, stop):
+    """Mean delay from each rising edge at the clock input to the next one at the far lane."""
+    level = vdd / 2
+    launched = crossings(time, root, level, "rise")
+    arrived = crossings(time, far, level, "rise")
+    launched = launched[(launched >= start) & (launched <= stop)]
+    if launched.size == 0:
+        raise MeasureError("no clock edge at the clock input in the window")
+    delays = []
+    for edge in launched:
+        later = arrived[arrived > edge]
+        if later.size == 0:
+            raise MeasureError(f"no far-lane edge after the clock input edge at {edge:.4e} s")
+        delays.append(later[0] - edge)
+    return float(np.mean(delays))
 
 
 # ---------------------------------------------------------------------------
@@ -165,9 +241,9 @@ def main():
         process = "tt"
 
     sent = prbs7(SENT_BITS)
-    first = transmitter_sources(sent, START, START + UI, vdd, process=process)
+    first = transmitter_sources(sent, START, START + UI, vdd, process=process, far=True)
     stop = first.pad_bit0_time + (CHECKED_BITS + 10) * UI
-    stimulus = transmitter_sources(sent, START, stop, vdd, process=process)
+    stimulus = transmitter_sources(sent, START, stop, vdd, process=process, far=True)
     data_file = workdir / "tx_path.dat"
     simulate(workdir, deck(header, netlist, stimulus.text, stop, data_file.name), "tx_path")
 
@@ -179,6 +255,13 @@ def main():
         pad_high, pad_low = pad_levels(np.interp(centres, time, pad), sent[:CHECKED_BITS])
         power, serialiser_power = power_figures(time, supplies, centres[0] - UI / 2,
                                                 centres[-1] + UI / 2, vdd)
+
+        # word clock at the far lane over the words of the checked bits
+        first_word = stimulus.word_cycle + FAR_LANE_DELAY[process]
+        setup, hold = ckw_window(time, supplies[FAR_CKW], supplies[SELECT_MASTER],
+                                 supplies[FAR_CK180], vdd, first_word, centres[-1])
+        far_delay = route_delay(time, supplies[ROOT_CK0], supplies[FAR_CK0], vdd,
+                                first_word - FAR_LANE_DELAY[process], centres[-1] - PERIOD)
     except MeasureError as error:
         sys.exit(f"tx_path: {error}")
 
@@ -190,6 +273,10 @@ def main():
     print(f"pad_low_mv = {pad_low:.2f}")
     print(f"tx_power_mw = {power:.3f}")
     print(f"tx_serialiser_power_mw = {serialiser_power:.3f}")
+    print(f"ckw_setup_ps = {setup * 1e12:.1f}")
+    print(f"ckw_hold_ps = {hold * 1e12:.1f}")
+    print(f"ckw_window_margin_ps = {min(setup, hold) * 1e12:.1f}")
+    print(f"far_lane_delay_ps = {far_delay * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -22,8 +22,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Line targets
 # ---------------------------------------------------------------------------
 LENGTH_MM           = 20.0
-DELAY_PS_MM         = 6.7
+DELAY_PS_MM         = 5.3                 # microstrip on build-up, eps_eff 2.5
 IMPEDANCE           = 50.0
+IMPEDANCE_BAND      = (0.1e9, 16e9)
 RDC_OHM_MM          = 0.15                # 15 x 8 um copper
 TAN_DELTA           = 0.01
 K_MUTUAL            = 0.10
@@ -34,10 +35,14 @@ PORT_OHM            = 50.0
 SECTIONS            = 40
 MIN_SECTIONS        = 40
 
-# Skin effect is fitted above 0.3 GHz, where the skin depth falls below half
-# the strip thickness. Below that the branches turn inductive and Rdc remains.
-SKIN_BAND           = (0.3e9, 40e9)
-SKIN_BRANCHES       = 4
+# A skin-effect fit down to 0.3 GHz leaves the branches about 600 pH/mm at DC,
+# which lifts sqrt(L/C) to 66 ohm at 0.1 GHz. Their DC inductance is held to
+# SKIN_L_DC instead, at the cost of some loss below 2 GHz. Note that every
+# 20 pH/mm less opens the eye of the linear pulse by about 4 %.
+SKIN_BAND           = (1e9, 40e9)
+SKIN_BRANCHES       = 2
+SKIN_L_DC           = 190e-12             # H/mm
+SKIN_PASSES         = 4
 DIELECTRIC_BAND     = (0.3e9, 40e9)
 DIELECTRIC_BRANCHES = 2
 
@@ -49,11 +54,12 @@ PORTS               = ("a_in", "a_out", "v_in", "v_out", "b_in", "b_out", "vdd",
 # ---------------------------------------------------------------------------
 # Loss branch shapes
 # ---------------------------------------------------------------------------
-def fit_branches(band, count, kind):
+def fit_branches(band, count, kind, inductance=None):
     """Corner frequencies and weights of `count` first-order branches.
 
     kind "skin": sum w (jf/fc) / (1 + jf/fc) fits (1 + j) sqrt(f / 1 GHz).
     kind "dielectric": sum w (jf/fc) / (1 + jf/fc), real part, fits f / 1 GHz.
+    inductance: upper bound of sum w / (2 pi fc), the branches' inductance at DC.
     """
     freq = np.logspace(math.log10(band[0]), math.log10(band[1]), 240)
     if kind == "skin":
@@ -70,9 +76,13 @@ def fit_branches(band, count, kind):
 
     def residual(params):
         error = (response(params) - target) / np.abs(target)
-        if kind == "skin":
-            return np.concatenate([error.real, error.imag])
-        return error.real
+        if kind == "dielectric":
+            return error.real
+        excess = []
+        if inductance is not None:
+            corner, weight = 10 ** params[:count], 10 ** params[count:]
+            excess = [100 * max(0.0, np.sum(weight / (2 * math.pi * corner)) / inductance - 1)]
+        return np.concatenate([error.real, error.imag, excess])
 
     start = np.logspace(math.log10(2 * band[0]), math.log10(1.5 * band[1]), count)
     guess = np.concatenate([np.log10(start), np.log10(start / 1e9) / (2 if kind == "skin" else 1)])
@@ -96,16 +106,32 @@ class Line:
         self.skin_ohm = skin_ohm
         self.skin_shape = skin_shape
         self.dielectric_shape = dielectric_shape
-        omega = 2 * math.pi * TARGET_HZ
+        delay = DELAY_PS_MM * 1e-12
 
-        # The skin branches add internal inductance and the dielectric branches
-        # add capacitance, so both are taken off to hold 50 ohm and 6.7 ps/mm at 8 GHz.
-        total_l = IMPEDANCE * DELAY_PS_MM * 1e-12
-        total_c = DELAY_PS_MM * 1e-12 / IMPEDANCE
-        internal = skin_ohm * branch_response(TARGET_HZ, *skin_shape).imag / omega
-        self.l_ext = total_l - internal
-        dielectric_c = TAN_DELTA * 2 * math.pi * 1e9 * branch_response(TARGET_HZ, *dielectric_shape).imag / omega
-        self.c_self = total_c / (1 + dielectric_c)
+        # The skin branches add inductance and the dielectric branches add
+        # capacitance, both falling with frequency. l_ext and c_self hold the
+        # delay at 8 GHz and swing sqrt(L/C) evenly about 50 ohm over the band.
+        freq = np.logspace(math.log10(IMPEDANCE_BAND[0]), math.log10(IMPEDANCE_BAND[1]), 81)
+        internal = self.internal_inductance(freq)
+        internal_target = self.internal_inductance(TARGET_HZ)
+        growth = self.capacitance_growth(freq)
+        growth_target = self.capacitance_growth(TARGET_HZ)
+
+        def spread(l_ext):
+            c_self = delay ** 2 / ((l_ext + internal_target) * growth_target)
+            impedance = np.sqrt((l_ext + internal) / (c_self * growth))
+            return math.sqrt(impedance.max() * impedance.min()) - IMPEDANCE
+
+        self.l_ext = brentq(spread, 1e-15, 2e-9, xtol=1e-18)
+        self.c_self = delay ** 2 / ((self.l_ext + internal_target) * growth_target)
+
+    def internal_inductance(self, freq):
+        omega = 2 * math.pi * np.asarray(freq, dtype=float)
+        return self.skin_ohm * branch_response(freq, *self.skin_shape).imag / omega
+
+    def capacitance_growth(self, freq):
+        freq = np.asarray(freq, dtype=float)
+        return 1 + TAN_DELTA * 1e9 * branch_response(freq, *self.dielectric_shape).imag / freq
 
     def series(self, freq):
         omega = 2 * math.pi * freq
@@ -205,7 +231,8 @@ def write_netlist(path, line, sections, elements, couplings):
         f"* l_ext              {line.l_ext * 1e12:.2f} pH/mm",
         f"* c_self             {line.c_self * 1e15:.2f} fF/mm",
         f"* rdc                {RDC_OHM_MM:.3f} ohm/mm",
-        f"* skin               {line.skin_ohm:.4f} ohm/mm at 1 GHz",
+        f"* skin               {line.skin_ohm:.4f} ohm/mm at 1 GHz, "
+        f"{line.internal_inductance(1e3) * 1e12:.1f} pH/mm at DC",
         f"* tan_delta          {TAN_DELTA:.3f}",
         f"* k, cm/c_self       {K_MUTUAL:.2f}, {CM_FRACTION:.2f} to each neighbour",
         "* skin corners       " + "  ".join(f"{corner / 1e9:.4g}" for corner in skin_corners) + " GHz",
@@ -297,16 +324,22 @@ def victim_s21(elements, couplings, freq):
 # Fit
 # ---------------------------------------------------------------------------
 def fit_channel(sections):
-    skin_shape = fit_branches(SKIN_BAND, SKIN_BRANCHES, "skin")
     dielectric_shape = fit_branches(DIELECTRIC_BAND, DIELECTRIC_BRANCHES, "dielectric")
 
-    def loss_error(skin_ohm):
-        line = Line(skin_ohm, skin_shape, dielectric_shape)
-        elements, couplings = build_ladder(line, sections)
-        s21 = victim_s21(elements, couplings, TARGET_HZ)
-        return 20 * math.log10(abs(s21)) - TARGET_DB
+    # The branch shape is normalised to the skin coefficient, so its bound on
+    # the DC inductance follows the coefficient that the loss target sets.
+    skin_ohm = 1.0
+    for _ in range(SKIN_PASSES):
+        skin_shape = fit_branches(SKIN_BAND, SKIN_BRANCHES, "skin", SKIN_L_DC / skin_ohm)
 
-    skin_ohm = brentq(loss_error, 0.05, 3.0, xtol=1e-6)
+        def loss_error(skin_ohm):
+            line = Line(skin_ohm, skin_shape, dielectric_shape)
+            elements, couplings = build_ladder(line, sections)
+            s21 = victim_s21(elements, couplings, TARGET_HZ)
+            return 20 * math.log10(abs(s21)) - TARGET_DB
+
+        skin_ohm = brentq(loss_error, 0.3, 3.0, xtol=1e-6)
+
     line = Line(skin_ohm, skin_shape, dielectric_shape)
     return line, *build_ladder(line, sections)
 
@@ -318,20 +351,31 @@ def summary(line, elements, couplings, sections):
     group = -(np.angle(above / below)) / (2 * math.pi * 0.2e9)
     phase = -np.unwrap([0.0] + [np.angle(victim_s21(elements, couplings, f))
                                 for f in np.arange(0.25e9, TARGET_HZ + 1e6, 0.25e9)])[-1]
+    band = np.logspace(math.log10(IMPEDANCE_BAND[0]), math.log10(IMPEDANCE_BAND[1]), 81)
+    omega = 2 * math.pi * band
+    reactive = np.sqrt((line.series(band).imag / omega) / (line.shunt(band).imag / omega))
     lines = [
         f"sections               {sections}",
         f"elements               {len(elements) + len(couplings)}",
         f"skin_ohm_mm_1ghz       {line.skin_ohm:.4f}",
+        f"skin_l_dc_ph_mm        {line.internal_inductance(1e3) * 1e12:.1f}",
         f"rdc_ohm_mm             {RDC_OHM_MM:.3f}",
         f"tan_delta              {TAN_DELTA:.3f}",
         f"l_ext_ph_mm            {line.l_ext * 1e12:.2f}",
         f"c_self_ff_mm           {line.c_self * 1e15:.2f}",
         f"s21_db_8ghz            {20 * math.log10(abs(s21)):.3f}",
+    ]
+    for freq in (1e9, 2e9, 4e9, 16e9):
+        label = f"s21_db_{freq / 1e9:g}ghz"
+        lines.append(f"{label:<22} {20 * math.log10(abs(victim_s21(elements, couplings, freq))):.3f}")
+    lines += [
         f"phase_delay_ps_8ghz    {phase / (2 * math.pi * TARGET_HZ) * 1e12:.1f}",
         f"group_delay_ps_8ghz    {group * 1e12:.1f}",
-        f"line_delay_ps_8ghz     {line.delay(TARGET_HZ) * 1e12:.1f}",
+        f"line_delay_ps_mm_8ghz  {line.delay(TARGET_HZ) / LENGTH_MM * 1e12:.3f}",
+        f"sqrt_l_c_ohm           {reactive.min():.1f} to {reactive.max():.1f} "
+        f"over {IMPEDANCE_BAND[0] / 1e9:g} to {IMPEDANCE_BAND[1] / 1e9:g} GHz",
     ]
-    for freq in (1e9, 8e9, 20e9):
+    for freq in (0.1e9, 0.3e9, 1e9, 8e9, 16e9):
         zc = line.impedance(freq)
         label = f"z0_ohm_{freq / 1e9:g}ghz"
         lines.append(f"{label:<22} {abs(zc):.1f} at {math.degrees(np.angle(zc)):.1f} deg")

@@ -3,10 +3,13 @@
 * ---------------------------------------------------------------------------
 
 .subckt clk_rxbuf in ckp ckn vdd vss
++ dvt_vmn=0 dvt_vmp=0 dvt_g1n=0 dvt_g1p=0 dvt_g2n=0 dvt_g2p=0 dvt_g3n=0 dvt_g3p=0
++ dvt_tp1n=0 dvt_tp1p=0 dvt_tp2n=0 dvt_tp2p=0 dvt_pgn=0 dvt_pgp=0 dvt_cp2n=0 dvt_cp2p=0
++ dvt_xkpn=0 dvt_xkpp=0 dvt_xknn=0 dvt_xknp=0
 
 * trip-point replica
-Nvmn       vm      vm      vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: same ratio as the first inverter
-Nvmp       vm      vm      vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: same ratio as the first inverter
+Nvmn       vm      vm      vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 delvtrand={dvt_vmn} ; 1 fin: same ratio as the first inverter
+Nvmp       vm      vm      vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 delvtrand={dvt_vmp} ; 2 fins: same ratio as the first inverter
 
 * ac coupling
 Ccouple    in      gin     {20f*cscale} ; large against the gate, passes 4 GHz with little droop
@@ -14,30 +17,30 @@ Rbias      gin     vm      {50e3*rscale} ; 1 ns with the coupling cap, settles w
 Rtilt      gin     vdd     {3e6*rscale} ; 6 mV above the trip point, trims the duty cycle of the chain to 50 % and rails it at dc
 
 * gain chain
-Ng1n       a       gin     vss     vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: first gain stage
-Ng1p       a       gin     vdd     vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: 2x the nmos, trip point near mid-rail
-Ng2n       b       a       vss     vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: same ratio, same trip point
-Ng2p       b       a       vdd     vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: same ratio, same trip point
-Ng3n       c       b       vss     vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: taper to the split
-Ng3p       c       b       vdd     vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: taper to the split
+Ng1n       a       gin     vss     vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 delvtrand={dvt_g1n} ; 2 fins: first gain stage
+Ng1p       a       gin     vdd     vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 delvtrand={dvt_g1p} ; 4 fins: 2x the nmos, trip point near mid-rail
+Ng2n       b       a       vss     vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 delvtrand={dvt_g2n} ; 2 fins: same ratio, same trip point
+Ng2p       b       a       vdd     vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 delvtrand={dvt_g2p} ; 4 fins: same ratio, same trip point
+Ng3n       c       b       vss     vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 delvtrand={dvt_g3n} ; 3 fins: taper to the split
+Ng3p       c       b       vdd     vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 delvtrand={dvt_g3p} ; 6 fins: taper to the split
 
 * true path
-Ntp1n      d       c       vss     vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: matches the pass gate path delay
-Ntp1p      d       c       vdd     vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: matches the pass gate path delay
-Ntp2n      ckp     d       vss     vss  nmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: drives the first stage and a repeater
-Ntp2p      ckp     d       vdd     vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07 ; 10 fins: drives the first stage and a repeater
+Ntp1n      d       c       vss     vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 delvtrand={dvt_tp1n} ; 3 fins: matches the pass gate path delay
+Ntp1p      d       c       vdd     vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 delvtrand={dvt_tp1p} ; 6 fins: matches the pass gate path delay
+Ntp2n      ckp     d       vss     vss  nmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 delvtrand={dvt_tp2n} ; 6 fins: drives the first stage and a repeater
+Ntp2p      ckp     d       vdd     vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07 delvtrand={dvt_tp2p} ; 10 fins: drives the first stage and a repeater
 
 * complement path
-Npgn       e       vdd     c       vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: always on, matches the delay of the inverter beside it
-Npgp       e       vss     c       vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: always on, matches the delay of the inverter beside it
-Ncp2n      ckn     e       vss     vss  nmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: drives the first stage and the detector
-Ncp2p      ckn     e       vdd     vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07 ; 10 fins: drives the first stage and the detector
+Npgn       e       vdd     c       vss  nmos_lvt  l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 delvtrand={dvt_pgn} ; 3 fins: always on, matches the delay of the inverter beside it
+Npgp       e       vss     c       vdd  pmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 delvtrand={dvt_pgp} ; 6 fins: always on, matches the delay of the inverter beside it
+Ncp2n      ckn     e       vss     vss  nmos_lvt  l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 delvtrand={dvt_cp2n} ; 6 fins: drives the first stage and the detector
+Ncp2p      ckn     e       vdd     vdd  pmos_lvt  l=20n nfin=10 asej=1.190e-14 adej=1.190e-14 psej=6.280e-07 pdej=6.280e-07 delvtrand={dvt_cp2p} ; 10 fins: drives the first stage and the detector
 
 * output crossing keepers
-Nxkpn      ckp     ckn     vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: pulls the crossings together
-Nxkpp      ckp     ckn     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: pulls the crossings together
-Nxknn      ckn     ckp     vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: pulls the crossings together
-Nxknp      ckn     ckp     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: pulls the crossings together
+Nxkpn      ckp     ckn     vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 delvtrand={dvt_xkpn} ; 1 fin: pulls the crossings together
+Nxkpp      ckp     ckn     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 delvtrand={dvt_xkpp} ; 2 fins: pulls the crossings together
+Nxknn      ckn     ckp     vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 delvtrand={dvt_xknn} ; 1 fin: pulls the crossings together
+Nxknp      ckn     ckp     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 delvtrand={dvt_xknp} ; 2 fins: pulls the crossings together
 
 * wire load
 Cw_in       in      vss {cwire}

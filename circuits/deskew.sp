@@ -7,14 +7,15 @@
 + dvt_foot2=0 dvt_head2=0 dvt_drvn2=0 dvt_drvp2=0
 + dvt_foot3=0 dvt_head3=0 dvt_drvn3=0 dvt_drvp3=0
 + dvt_foot4=0 dvt_head4=0 dvt_drvn4=0 dvt_drvp4=0
++ dvt_biasn=0 dvt_biasp=0
 
 * head bias from vctrl
-Nbiasn     vbp     vctrl   vss     vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: dll_stage bias branch doubled, so vbp stays stiff under four heads
-Nbiasp     vbp     vbp     vdd     vdd  pmos_lvt l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 ; 4 fins: diode, mirrored x7 into every head
+Nbiasn     vbp     vctrl   vss     vss  nmos_lvt l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 delvtrand={dvt_biasn} ; 8 fins: its offset moves all four heads at once, so it is sized to keep that below the stages' own
+Nbiasp     vbp     vbp     vdd     vdd  pmos_lvt l=20n nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.520e-07 pdej=9.520e-07 delvtrand={dvt_biasp} ; 16 fins: diode, mirrored x1.75 into every head
 
 * stage 1
 Nfoot1     vn1     vctrl   vss     vss  nmos_lvt l=20n nfin=14 asej=1.666e-14 adej=1.666e-14 psej=8.440e-07 pdej=8.440e-07 delvtrand={dvt_foot1} ; 14 fins: 2.3x the dll_stage foot, so a step needs few fins against the wire load
-Nhead1     vp1     vbp     vdd     vdd  pmos_lvt l=20n nfin=28 asej=3.332e-14 adej=3.332e-14 psej=1.600e-06 pdej=1.600e-06 delvtrand={dvt_head1} ; 28 fins: 7x the diode, matches the foot
+Nhead1     vp1     vbp     vdd     vdd  pmos_lvt l=20n nfin=28 asej=3.332e-14 adej=3.332e-14 psej=1.600e-06 pdej=1.600e-06 delvtrand={dvt_head1} ; 28 fins: 1.75x the diode, matches the foot
 Rfloorn1   vn1     vss     {5.1e3*rscale} ; dll_stage floor scaled to the foot, keeps the line running at vctrl = 0
 Rfloorp1   vdd     vp1     {5.1e3*rscale} ; matched to the foot floor
 Ndrvn1     d1      in      vn1     vss  nmos_lvt l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 delvtrand={dvt_drvn1} ; 3 fins: below the foot, keeps the node light but the tail short
@@ -81,28 +82,28 @@ Nkpb2e     xb2e    code2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 ad
 Ncapb2e    vdd     xb2e    vdd     vdd  pmos_lvt l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 ; 8 fins: bit 2, even half load
 Nswb3o     d1      code3   xb3o    vss  nmos_lvt l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: bit 3, odd half switch
 Nkpb3o     xb3o    code3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
-Ncapb3o    vdd     xb3o    vdd     vdd  pmos_lvt l=20n nfin=21 asej=2.499e-14 adej=2.499e-14 psej=1.222e-06 pdej=1.222e-06 ; 21 fins: bit 3, odd half load
+Ncapb3o    vdd     xb3o    vdd     vdd  pmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=1.330e-06 pdej=1.330e-06 ; 23 fins: bit 3, odd half load, a little over twice bit 2 so the step at code 8 stays positive at slow
 Nswb3e     d2      code3   xb3e    vss  nmos_lvt l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: bit 3, even half switch
 Nkpb3e     xb3e    code3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
-Ncapb3e    vdd     xb3e    vdd     vdd  pmos_lvt l=20n nfin=21 asej=2.499e-14 adej=2.499e-14 psej=1.222e-06 pdej=1.222e-06 ; 21 fins: bit 3, even half load
+Ncapb3e    vdd     xb3e    vdd     vdd  pmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=1.330e-06 pdej=1.330e-06 ; 23 fins: bit 3, even half load
 Nswuao     d1      ena     xuao    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment a, odd half switch
 Nkpuao     xuao    ena     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
-Ncapuao    vdd     xuao    vdd     vdd  pmos_lvt l=20n nfin=56 asej=6.664e-14 adej=6.664e-14 psej=3.112e-06 pdej=3.112e-06 ; 56 fins: unary segment a, odd half load
+Ncapuao    vdd     xuao    vdd     vdd  pmos_lvt l=20n nfin=52 asej=6.188e-14 adej=6.188e-14 psej=2.896e-06 pdej=2.896e-06 ; 52 fins: unary segment a, odd half load, sized so the step at code 16 stays near the binary step at slow
 Nswuae     d2      ena     xuae    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment a, even half switch
 Nkpuae     xuae    ena     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
-Ncapuae    vdd     xuae    vdd     vdd  pmos_lvt l=20n nfin=56 asej=6.664e-14 adej=6.664e-14 psej=3.112e-06 pdej=3.112e-06 ; 56 fins: unary segment a, even half load
+Ncapuae    vdd     xuae    vdd     vdd  pmos_lvt l=20n nfin=52 asej=6.188e-14 adej=6.188e-14 psej=2.896e-06 pdej=2.896e-06 ; 52 fins: unary segment a, even half load
 Nswubo     d3      code5   xubo    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment b, odd half switch
 Nkpubo     xubo    code5   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
-Ncapubo    vdd     xubo    vdd     vdd  pmos_lvt l=20n nfin=43 asej=5.117e-14 adej=5.117e-14 psej=2.410e-06 pdej=2.410e-06 ; 43 fins: unary segment b, odd half load
+Ncapubo    vdd     xubo    vdd     vdd  pmos_lvt l=20n nfin=35 asej=4.165e-14 adej=4.165e-14 psej=1.978e-06 pdej=1.978e-06 ; 35 fins: unary segment b, odd half load, lighter than a because d3 and d4 see more delay per fin
 Nswube     d4      code5   xube    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment b, even half switch
 Nkpube     xube    code5   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
-Ncapube    vdd     xube    vdd     vdd  pmos_lvt l=20n nfin=43 asej=5.117e-14 adej=5.117e-14 psej=2.410e-06 pdej=2.410e-06 ; 43 fins: unary segment b, even half load
+Ncapube    vdd     xube    vdd     vdd  pmos_lvt l=20n nfin=35 asej=4.165e-14 adej=4.165e-14 psej=1.978e-06 pdej=1.978e-06 ; 35 fins: unary segment b, even half load
 Nswuco     d3      enc     xuco    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment c, odd half switch
 Nkpuco     xuco    enc     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
-Ncapuco    vdd     xuco    vdd     vdd  pmos_lvt l=20n nfin=52 asej=6.188e-14 adej=6.188e-14 psej=2.896e-06 pdej=2.896e-06 ; 52 fins: unary segment c, odd half load
+Ncapuco    vdd     xuco    vdd     vdd  pmos_lvt l=20n nfin=44 asej=5.236e-14 adej=5.236e-14 psej=2.464e-06 pdej=2.464e-06 ; 44 fins: unary segment c, odd half load, sized so the step at code 48 stays near the binary step at slow
 Nswuce     d4      enc     xuce    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment c, even half switch
 Nkpuce     xuce    enc     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
-Ncapuce    vdd     xuce    vdd     vdd  pmos_lvt l=20n nfin=52 asej=6.188e-14 adej=6.188e-14 psej=2.896e-06 pdej=2.896e-06 ; 52 fins: unary segment c, even half load
+Ncapuce    vdd     xuce    vdd     vdd  pmos_lvt l=20n nfin=44 asej=5.236e-14 adej=5.236e-14 psej=2.464e-06 pdej=2.464e-06 ; 44 fins: unary segment c, even half load
 
 * wire load
 Cw_in        in      vss {cwire}

@@ -469,3 +469,218 @@ and the fix that was made. Figures are schematic unless marked otherwise.
        mismatched one did, and lock from reset at ss takes 9.1 ns.
      - The bench runs 12 ns from reset. The 200 ns lock wait of the logic
        still covers three times the slowest lock.
+
+13 Channel delay and impedance
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The package line had 6.7 ps/mm of delay and its impedance rose to
+       about 90 ohm below 0.3 GHz.
+     - The plan asked for a stripline's delay, and the skin branches left
+       845 pH/mm of internal inductance at DC.
+     - 5.3 ps/mm and skin branches capped at 190 pH/mm at DC. An R-L
+       branch gives at most pi f L of resistance for its DC inductance, so
+       the 2.6 ohm/mm that 5 dB at 8 GHz needs costs at least 100 pH/mm,
+       and sqrt(L/C) stays within 44 to 56 ohm from 0.1 to 16 GHz rather
+       than closer to 50 ohm.
+
+14 Idle level of the model
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Two of three model lanes at ss with doubled wire loads failed their
+       deskew sweep, and the reference trim of every trained lane sat 20 to
+       30 codes from zero.
+     - The block runs read the idle pad from an operating point computed
+       after the pulse transient in the same ngspice session. That
+       operating point left the channel's near end above vdd (0.869 V) and
+       gave an idle pad 6 to 31 mV low (0.3016 V at ss against 0.3331 V
+       from a fresh run), so the model trimmed ref to a level that the data
+       never reaches.
+     - The idle pad is read from a transient of its own with the driver
+       parked from the start (the last 0.3 ns of 1.5 ns). The three lanes
+       then trained with the reference trim at zero.
+
+15 Clock receiver
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A second-order low-pass at 3 to 5 GHz ahead of clk_rxbuf raised the
+       received clock's edge spread at ss from 11.8 to 17 and 22 ps.
+     - It took slew from the clock edge, while the crosstalk that arrives
+       after the mid crossing stayed.
+     - Withdrawn. A 50 ps high-pass coupling (10 fF into 5 kohm) slices
+       earlier in the edge and removes the pattern's baseline wander.
+   * - A first stage of 2 and 4 times the width left the spread at 10.7 and
+       10.9 ps.
+     - The crosstalk reaches the input 6 to 25 ps after the clock's mid
+       crossing, while the first stage is still deciding.
+     - Withdrawn, as above.
+   * - With the 50 ps coupling and ckp after an odd number of inversions,
+       clk_rxbuf had no operating point at some control voltages.
+     - The tilt that sets the ss half period points the other way for that
+       polarity, so ckp would rest high.
+     - ckp is taken after an even number of inversions, and the input rests
+       6.4 mV below the trip point.
+   * - On the ideal 0.3 V square of the DLL bench the new clk_rxbuf gave
+       48.0 to 48.5 % duty and the DLL locked at 121.3 ps at ss.
+     - The square has none of the received clock's edge asymmetry, for
+       which the tilt is set.
+     - The DLL, deskew and clock-path benches are fed by the received clock
+       (transistor driver, package line, termination, pad and amplifier).
+
+16 DLL reach and clock-path mismatch
+====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With every wire load doubled at ss the delay line was 135.2 ps at its
+       fastest, so the lane bench stopped in its block runs.
+     - The stage's nets were dominated by the fixed wire loads.
+     - Drivers 8/16, keepers 4/8, foot 9, head 18 fins, bias 2/4 and a
+       6.5 kohm floor. The open line is 98.9 ps at the fastest control
+       with doubled wires at ss.
+   * - With fixed mismatch seeds the far-lane phase steps span 20 to 50 ps
+       against 31.25 ± 3 ps.
+     - The true and complement edges of the pseudo-differential line travel
+       as two interleaved chains, so an offset early in the line persists
+       as alternating long and short steps. The starving devices run near
+       threshold at lock, where a threshold offset moves the current most.
+     - Not fixed. Keepers at 1.5 times the driver cut the line's own worst
+       step error at tt from 18.8 to 8.5 ps in a trial, and keepers equal
+       to the driver lost the ff operating point. A shared replica bias and
+       starving devices of several times the area are needed (estimate).
+   * - The ss deskew step reached 6.35 ps at code 32 and a reversal
+       appeared at code 8 after the resize.
+     - The switched-load weights depend on the lock vctrl, which moved.
+     - Unary loads of 52, 35 and 44 fins and bit 3 at 23 fins.
+   * - A seeded clk_rxbuf can rest with ckp high, so two of three seeds of
+       the clock-path bench find no operating point.
+     - The 6 mV tilt that sets the rest state is smaller than the
+       trip-point offset (about 19 mV sigma).
+     - Not fixed. An idle clamp that conducts only when the clock stops is
+       proposed.
+
+17 TX distribution and supplies
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The tx_path bench had no operating point at ff once the 40 route
+       repeaters were added.
+     - Gmin and source stepping failed on the clock nets.
+     - 10 Gohm from every node to ground in the bench deck.
+   * - The lane with the TX die at 0.735 V and the RX die at 0.665 V made 10
+       errors in 135 bits on codes trained at 0.70 V.
+     - The TX route is 6.8 ps faster and the RX route 7.7 ps slower, and the
+       DLL starts at the vctrl locked at 0.70 V, so sampling moves 20 to 25
+       ps late against a ±23 ps window.
+     - Not fixed. Training and lock at the skewed supplies were not run.
+
+18 Model eye at slow, offline comparison
+========================================
+
+The stored ss lane run of the last clean sign-off run (schematic, 135 bits)
+was compared with model waveforms on the same bits, with the same
+aggressors, and with the transistor's own eye measurement. The transistor
+eye is 198.5 mV, and its lowest 1 is a lone 1 after four or more zeros
+(82 mV at the slicer input). The amplifier model applied to the transistor
+pad of a PRBS7 transmitter run agrees within 9.3 mV rms and within 7 mV at
+those lone ones, so the error lies in the pad model. The table gives the eye
+of each candidate pad model, fitted by least squares to a PRBS7 transmitter
+run at ss over a 20 UI window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Pad model
+     - Fit residual (mV rms)
+     - Eye of the model waveform (mV)
+   * - Lone pulse (the model as built)
+     - not fitted
+     - 279
+   * - Best linear fit
+     - 13.7
+     - 279
+   * - Linear fit and transition terms (8 lags)
+     - 6.8
+     - 264
+   * - Linear fit and run-length classes
+     - 6.2
+     - 247
+   * - Linear fit and a 6-bit pattern table
+     - 2.1
+     - 222
+   * - Linear fit and a 7-bit pattern table
+     - 0.9
+     - 208
+
+None of these is built into the model yet. A pattern table needs the tap
+engine of the model to look up each decision's history, and a linear fit
+alone gives no better eye than the lone pulse.
+
+19 Monitor DAC span and step
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The dac bench finds every flip only at tt (span 262.2 and 247.8 mV,
+       step 4.27 mV). At ss and ff flips at the end codes leave the
+       amplifier's reach or the DAC range.
+     - The monitor's capacitive trim shifts its threshold two to six times
+       more at 0.15 and 0.55 V than at 0.35 V (8 codes: 190, 60, 30, 60 and
+       76 mV at ff from 0.15 to 0.55 V), and the trim must absorb the
+       amplifier's idle output against code 64 (-44 mV at ff, +24 mV at ss).
+     - Not fixed. The bench drives the flips near the ends through
+       mon_inmux's pad path, so the amplifier's swing no longer limits it.
+   * - The flip offset tilted 40 to 60 mV over the span at trim 0, so the
+       step was 12 to 15 % above the string's.
+     - The StrongARM's kick reached the amplifier side through 5 kohm of
+       mux, while the DAC side sat on its reservoir capacitor.
+     - A matched always-on output switch in mon_dac and 4/6-fin mux gates
+       held the offset within ±4 mV at trim 0, but the level read at tt then
+       moved about 40 mV with no cause found, and the tt step became 4.73
+       mV with the trim at -1. Withdrawn.
+   * - Trim capacitors on the p pair's folding nodes, and 12-fin folding
+       devices.
+     - Equal capacitors on fp and fn moved the threshold 266 mV at 0.15 V
+       for 8 codes. The wider folding devices cut the 0.15 V shift to 69 mV
+       but the 0.35 V shift by a third, which would take mon_trim_cover at
+       ff below 4 sigma.
+     - Withdrawn. An input-referred trim that does not depend on common
+       mode, or a DAC zero that tracks the amplifier's idle output, is
+       needed.

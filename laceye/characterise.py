@@ -20,7 +20,7 @@ from scipy.optimize import least_squares
 from laceye import dll, lock, measure, spice, waves
 from laceye.prbs import prbs7
 from laceye.pwl import bits_to_points, clock_points, points_to_source
-from laceye.tx_stimulus import PERIOD, UI, WORD, ckw_lane_load, transmitter_sources
+from laceye.tx_stimulus import FAR_LANE_DELAY, PERIOD, UI, WORD, transmitter_sources
 
 ROOT    = Path(__file__).resolve().parent.parent
 LIMITS  = ROOT / "signoff" / "lane.limits.toml"
@@ -47,6 +47,8 @@ ONES_FIRST       = 48
 ONES_LAST        = 60
 TAIL_LIMIT       = 0.03
 TX_STEP          = 2e-12
+IDLE_STOP        = 1.5e-9
+IDLE_WINDOW      = 0.3e-9
 
 # amplifier runs
 STEP_SIZE        = 0.02
@@ -344,13 +346,14 @@ def refgen_line(text, vdd, rtrim=0):
             + code_sources("rt", nets, code, vdd)), nets
 
 
-def tx_deck(header, netlist, corner):
+def tx_deck(header, netlist, corner, idle=False):
     vdd = corner["vdd"]
     bits = pulse_stream()
     start = 100e-12
     stop_estimate = start + 2e-9 + bits.size * UI
-    tx = transmitter_sources(bits, start, stop_estimate + PERIOD, vdd, process=corner["process"])
-    stop = launch_time(tx, ONES_LAST + 1) + 6 * UI
+    tx = transmitter_sources(bits, start, stop_estimate + PERIOD, vdd, process=corner["process"],
+                             far=True)
+    stop = launch_time(tx, ONES_LAST + 1) + 6 * UI + FAR_LANE_DELAY[corner["process"]]
 
     # neighbour a sends one bit centred where the victim's bit AGGRESSOR_BIT crosses its near pad
     aggressor = np.zeros(int(stop / UI) + 8, dtype=np.uint8)
@@ -359,12 +362,18 @@ def tx_deck(header, netlist, corner):
     points = bits_to_points(aggressor, UI, 0.0, vdd, AGGRESSOR_EDGE, start=first)
     lines = [
         f"* transmitter pulse through pads and channel {corner['corner']}",
-        f".include {header}", f".include {netlist}", f".include {ROOT / 'circuits/levels/lane_tx.sp'}",
+        f".include {header}", f".include {netlist}",
+        *[f".include {ROOT / 'circuits/levels' / level}" for level in
+          ("lane_tx.sp", "clock_lane.sp", "tx_dist.sp")],
         "", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "", tx.text,
-        "Xdiv ck0 rstb ckw vdd vss clk_div2", ckw_lane_load("ckw"),
-        "Voe oe_s 0 {vdd}", f"Roe oe_s oe {CODE_OHM:g}",
-        "", "* victim lane",
-        "Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 ckw oe pad_tx vdd vss lane_tx",
+        "* clock input: the word clock divider, the clock lane's driver input and",
+        "* the routes to the far lane",
+        "Xdiv ck0 rstb ckw vdd vss clk_div2",
+        "Xcdrv ck0 vss cpad vdd vss tx_driver", "Ccpad cpad vss {120f*cscale}",
+        "Xdist ck0 ck90 ck180 ck270 ckw fck0 fck90 fck180 fck270 fckw vdd vss tx_dist",
+        f"Voe oe_s 0 {0 if idle else '{vdd}'}", f"Roe oe_s oe {CODE_OHM:g}",
+        "", "* victim lane, the far lane",
+        "Xtx d0 d1 d2 d3 d4 d5 d6 d7 fck0 fck90 fck180 fck270 fckw oe pad_tx vdd vss lane_tx",
         "Xch agg_a_in agg_a_out pad_tx pad agg_b_in agg_b_out vdd vss pkg_channel",
         "Xterm pad vdd vss rx_term", "Xpad pad vdd vss pad_esd",
         "Xamp pad amp vdd vss rx_amp", amp_loads(slicers=False),
@@ -373,7 +382,8 @@ def tx_deck(header, netlist, corner):
         "Vagg_b agg_b_s vss 0", f"Ragg_b agg_b_s agg_b_in {SOURCE_OHM:g}",
         *[f"X{net}_esd {net} vdd vss pad_esd" for net in ("agg_a_in", "agg_a_out", "agg_b_in", "agg_b_out")],
         "Xagg_a_term agg_a_out vdd vss rx_term", "Xagg_b_term agg_b_out vdd vss rx_term",
-        *[f"Cw_{net} {net} vss {{cwire}}" for net in ("pad_tx", "pad", "ckw", "oe")],
+        *[f"Cw_{net} {net} vss {{cwire}}" for net in ("pad_tx", "pad", "ckw", "oe", "fck0", "fck90",
+                                                       "fck180", "fck270", "fckw")],
         "",
         "* Every node gets 10 Gohm to ground, and gmin stepping is kept, because the",
         "* operating point of the serialiser and the channel failed under source stepping alone.",
@@ -384,14 +394,20 @@ def tx_deck(header, netlist, corner):
         "* would carry the step into the measured windows.",
         ".ic v(xtx.q0)=0 v(xtx.q1)=0 v(xtx.q2)=0 v(xtx.q3)=0 v(xtx.ser)={vdd} v(xtx.drive)=0",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran {TX_STEP:.3g} {stop:.6e}",
-        "wrdata tx.dat v(pad) v(pad_tx)",
-        "destroy all",
-        "alter voe dc = 0",
-        "op",
-        'echo "RESULT idle $&v(pad)"',
+        *(idle_control() if idle else [f"tran {TX_STEP:.3g} {stop:.6e}", "wrdata tx.dat v(pad) v(pad_tx)"]),
         ".endc", ".end", ""]
     return "\n".join(lines), tx, stop
+
+
+def idle_control():
+    """Idle pad from a transient with the driver parked from the start.
+
+    The idle level is read in a run of its own, because an op after the
+    pulse transient left the channel's near end floating above vdd.
+    """
+    return [f"tran {TX_STEP:.3g} {IDLE_STOP:.4e}",
+            f"meas tran idle avg v(pad) from={IDLE_STOP - IDLE_WINDOW:.4e} to={IDLE_STOP:.4e}",
+            'echo "RESULT idle $&idle"']
 
 
 def pulse_figures(time, pad, tx, idle):
@@ -440,9 +456,10 @@ def pulse_figures(time, pad, tx, idle):
 
 
 def transmitter(header, netlist, corner, folder):
+    idle_text, _, _ = tx_deck(header, netlist, corner, idle=True)
+    idle = results(simulate(folder, "tx_idle", idle_text), ["idle"])["idle"]
     deck_text, tx, _ = tx_deck(header, netlist, corner)
-    log = simulate(folder, "tx", deck_text)
-    idle = results(log, ["idle"])["idle"]
+    simulate(folder, "tx", deck_text)
     time, columns = read_data(folder, "tx.dat", ["v(pad)"])
     return pulse_figures(time, columns["v(pad)"], tx, idle)
 
@@ -982,6 +999,15 @@ def deskew_table(header, netlist, vdd, vctrl, folder):
     return {"delay_ps": [delay * 1e12 for delay in delays]}, figures
 
 
+def deskew_mismatch(header, netlist, vdd, vctrl, folder):
+    """Deskew line delay change per mV of each matched device, for the model's lane draws."""
+    from laceye import clock_path
+    try:
+        return clock_path.deskew_devices(header, netlist, vdd, vctrl, Path(folder) / "deskew_probe")
+    except spice.SimulationError as error:
+        raise CharacteriseError(f"deskew probe: {error}") from None
+
+
 def phsel_deck(header, netlist, vdd, vctrl):
     sources = []
     for k in range(8):
@@ -1142,6 +1168,7 @@ def run(header, netlist, corner, folder):
     def locked_path():
         locked = lock.run(header, netlist, corner, folder / "lock", jobs=1)
         deskew, deskew_figures = deskew_table(header, netlist, vdd, locked["vctrl_v"], folder)
+        deskew["devices"] = deskew_mismatch(header, netlist, vdd, locked["vctrl_v"], folder)
         phsel = phase_select_delay(header, netlist, vdd, locked["vctrl_v"], folder)
         return locked, deskew, deskew_figures, phsel
 

@@ -9,7 +9,7 @@ import numpy as np
 from laceye import lock, measure, spice, waves
 from laceye.prbs import prbs7
 from laceye.pwl import bits_to_points, points_to_source
-from laceye.tx_stimulus import UI, PERIOD, ckw_lane_load, transmitter_sources
+from laceye.tx_stimulus import UI, PERIOD, FAR_LANE_DELAY, transmitter_sources
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ROOT / "circuits" / "levels"
@@ -44,10 +44,19 @@ SLICERS           = 4
 TRIM_BITS  = 7
 RTRIM_BITS = 6
 
+# TX and RX supply parameters of the deck, each a value or a step
+SUPPLY_PARAMETERS = ("vdd_tx", "vdd_rx", "vdd_tx_step", "vdd_rx_step")
+SUPPLY_STEP_EDGE  = 100e-12
+
+# bits on each side of a supply step that the data mean leaves out, for the
+# edge and the channel's delay to the RX pad
+STEP_GUARD_BITS   = 8
+
 # ---------------------------------------------------------------------------
 # Probed vectors
 # ---------------------------------------------------------------------------
 
+PAD            = "v(xlane.pad_drx)"
 AMP            = "v(xlane.xrx.amp)"
 REF            = "v(xlane.xrx.ref)"
 WORD_CLOCK     = "v(ckw_rx)"
@@ -59,10 +68,18 @@ LINE_IN        = "v(xlane.xclk.d0p)"
 LINE_OUT       = "v(xlane.xclk.p4)"
 RECEIVED_CLOCK = "v(xlane.xclk.ckp)"
 VCTRL          = "v(vctrl)"
-LANE_CURRENT   = "i(vlane)"
-CLOCK_CURRENT  = "i(vclock)"
+
+# supply sources: (current, voltage) of the lane's TX and RX, and of the
+# parts shared by 16 lanes (TX distribution, clock lane TX, clock lane RX
+# with the DLL and the RX distribution)
+LANE_SUPPLIES   = {"tx": ("i(vtx)", "v(vddtx)"), "rx": ("i(vrx)", "v(vddrx)")}
+SHARED_SUPPLIES = {"tx_dist": ("i(vtxdist)", "v(vddtx_dist)"),
+                   "tx_clock": ("i(vtxclk)", "v(vddtx_clk)"),
+                   "rx_clock": ("i(vrxclk)", "v(vddrx_clk)")}
+SUPPLY_VECTORS  = tuple(name for pair in (*LANE_SUPPLIES.values(), *SHARED_SUPPLIES.values())
+                        for name in pair)
 LANE_VECTORS   = (AMP, REF, WORD_CLOCK, *WORD_BITS, *SLICER_CLOCKS, *SLICER_OUTPUTS, *PHASES,
-                  LINE_IN, LINE_OUT, RECEIVED_CLOCK, VCTRL, LANE_CURRENT, CLOCK_CURRENT)
+                  LINE_IN, LINE_OUT, RECEIVED_CLOCK, VCTRL, PAD, *SUPPLY_VECTORS)
 
 
 @dataclass
@@ -181,33 +198,88 @@ def aggressor(name, node, seed, count, first_edge, vdd):
     return points_to_source(name, node, "vss", points, series=AGGRESSOR_OHM)
 
 
+def supply_values(corner):
+    """TX and RX supplies and their steps in V, from the corner or the corner's vdd."""
+    vdd = corner["vdd"]
+    values = {"vdd_tx": vdd, "vdd_rx": vdd, "vdd_tx_step": 0.0, "vdd_rx_step": 0.0}
+    for name in SUPPLY_PARAMETERS:
+        if corner.get(name) is None:
+            continue
+        try:
+            values[name] = float(corner[name])
+        except (TypeError, ValueError):
+            raise ValueError(f"{name} = {corner[name]!r} is not a number") from None
+    for name in ("vdd_tx", "vdd_rx"):
+        if not 0.5 * vdd <= values[name] <= 1.5 * vdd:
+            raise ValueError(f"{name} = {values[name]:g} V is far from vdd = {vdd:g} V")
+        if not 0.5 * vdd <= values[name] + values[name + "_step"] <= 1.5 * vdd:
+            raise ValueError(f"{name}_step takes {name} to {values[name] + values[name + '_step']:g} V, "
+                             f"far from vdd = {vdd:g} V")
+    return values
+
+
+def supply_overrides(environ):
+    """Supply parameters that signoff sets with --at (SIGNOFF_VDD_TX and the like)."""
+    found = {}
+    for name in SUPPLY_PARAMETERS:
+        text = environ.get(f"SIGNOFF_{name.upper()}")
+        if text is None or not text.strip():
+            continue
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise ValueError(f"SIGNOFF_{name.upper()} = {text!r} is not a number") from None
+    return found
+
+
+def _supply_source(name, node, side, step_at, values):
+    """A supply on vdd_tx or vdd_rx that steps by its _step value at step_at."""
+    level, step = f"vdd_{side}", f"vdd_{side}_step"
+    if not values[step]:
+        return f"{name:<8s}{node:<11s} 0 {{{level}}}"
+    before, after = step_at - SUPPLY_STEP_EDGE / 2, step_at + SUPPLY_STEP_EDGE / 2
+    return (f"{name:<8s}{node:<11s} 0 PWL(0 {{{level}}} {before:.6e} {{{level}}} "
+            f"{after:.6e} {{{level}+{step}}})")
+
+
 def _supplies_and_transmit(corner, sent, header, netlist, levels, title):
     """Deck head: models, cells, levels, supplies and transmitter sources."""
     vdd = corner["vdd"]
+    values = supply_values(corner)
     first_stop = FIRST_CK0 + 20 * PERIOD + sent.size * UI
-    tx = transmitter_sources(sent, FIRST_CK0, first_stop, vdd, process=corner["process"])
+    tx = transmitter_sources(sent, FIRST_CK0, first_stop, values["vdd_tx"],
+                             process=corner["process"], far=True)
+    step_at = tx.pad_bit0_time + (SETTLE_BITS + COMPARED_BITS / 2) * UI
     lines = [f"* {title} {corner['corner']}", f".include {header}", f".include {netlist}"]
     lines += [f".include {LEVELS / (level + '.sp')}" for level in levels]
+    lines += [""]
+    for name in SUPPLY_PARAMETERS:
+        default = "{vdd}" if name in ("vdd_tx", "vdd_rx") else "0"
+        lines.append(f".param {name}={values[name]:g}" if name in corner else
+                     f".param {name}={default}")
     lines += [
         "",
-        "* supplies: lane, clock lane and DLL, bench",
-        f"Vlane  vddl 0 {vdd:g}",
-        f"Vclock vddc 0 {vdd:g}",
-        f"Vbench vdd  0 {vdd:g}",
-        "Vss    vss  0 0",
+        "* supplies: lane TX and RX, TX distribution, clock lane TX, clock lane RX",
+        "* with the DLL and RX distribution, bench",
+        _supply_source("Vtx", "vddtx", "tx", step_at, values),
+        _supply_source("Vrx", "vddrx", "rx", step_at, values),
+        _supply_source("Vtxdist", "vddtx_dist", "tx", step_at, values),
+        _supply_source("Vtxclk", "vddtx_clk", "tx", step_at, values),
+        _supply_source("Vrxclk", "vddrx_clk", "rx", step_at, values),
+        f"{'Vbench':<8s}{'vdd':<11s} 0 {vdd:g}",
+        f"{'Vss':<8s}{'vss':<11s} 0 0",
         "",
         tx.text,
-        ckw_lane_load("ckw"),
     ]
     return lines, tx
 
 
-def _neighbours(keys, stop, first_edge, vdd):
+def _neighbours(keys, stop, first_edges, vdd):
     lines = ["* neighbours"]
     bits_needed = int(np.ceil(stop / UI)) + 4
     for key in keys:
         lines.append(aggressor(f"agg_{key}", f"agg_{key}_in", AGGRESSOR_SEEDS[key],
-                               bits_needed, first_edge, vdd))
+                               bits_needed, first_edges[key], vdd))
         lines.append(f"Xagg_{key}_near agg_{key}_in vdd vss pad_esd")
         lines.append(f"Xagg_{key}_far  agg_{key}_out vdd vss pad_esd")
         lines.append(f"Xagg_{key}_term agg_{key}_out vdd vss rx_term")
@@ -285,41 +357,52 @@ def build_deck(header, netlist, corner, codes, start, folder):
     begins locked and ref begins settled on its decoupling.
     """
     vdd = corner["vdd"]
+    supplies = supply_values(corner)
+    vdd_tx, vdd_rx = supplies["vdd_tx"], supplies["vdd_rx"]
     sent_count = SETTLE_BITS + COMPARED_BITS + MARGIN_BITS
     sent = prbs7(sent_count, VICTIM_SEED)
     lines, tx = _supplies_and_transmit(corner, sent, header, netlist,
-                                       ("lane_tx", "lane_rx", "clock_lane", "lane"), "lane deck")
+                                       ("lane_tx", "lane_rx", "clock_lane", "tx_dist", "lane"),
+                                       "lane deck")
     stop = tx.pad_bit0_time + sent_count * UI + RX_LATENCY
-    lines += _neighbours(AGGRESSOR_SEEDS, stop, tx.pad_bit0_time - UI / 2, vdd)
+
+    # The data lane's neighbours are far lanes too, while the clock lane's
+    # neighbours sit at the clock input with it.
+    near = tx.pad_bit0_time - FAR_LANE_DELAY[corner["process"]]
+    edges = {"da": tx.pad_bit0_time - UI / 2, "db": tx.pad_bit0_time - UI / 2,
+             "ca": near - UI / 2, "cb": near - UI / 2}
+    lines += _neighbours(AGGRESSOR_SEEDS, stop, edges, vdd_tx)
 
     lines += ["", "* codes, resets and reference current"]
     nets = code_nets(codes)
     nets["oe"] = 1
-    for net, level in nets.items():
-        lines.append(f"Vc_{net} c_{net} vss {vdd * level:g}")
+    levels = {net: (vdd_tx if net == "oe" else vdd_rx) * level for net, level in nets.items()}
+    for net, level in levels.items():
+        lines.append(f"Vc_{net} c_{net} vss {level:g}")
         lines.append(f"Rc_{net} c_{net} {net} {CODE_OHM:g}")
 
     # A short reset clears the detector, which then skips its first reference
     # edge as it does after any reset. vctrl barely moves in that time, while a
     # detector started armed from .ic values pumps vctrl far off lock.
-    lines.append(_step("rstb_dll", DLL_RELEASE, vdd))
-    lines.append(_step("rstb_rx", FIRST_CK0 + 3 * PERIOD, vdd))
+    lines.append(_step("rstb_dll", DLL_RELEASE, vdd_rx))
+    lines.append(_step("rstb_rx", FIRST_CK0 + 3 * PERIOD, vdd_rx))
     lines.append(f"Iref iref vss {IREF_AMPS:g}")
     lines.append(f"Riref iref vss {IREF_OHM:g}")
 
     order = ["d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "ck0", "ck90", "ck180", "ck270",
-             "ckw", "rstb", "oe", "agg_da_in", "agg_da_out", "agg_db_in", "agg_db_out",
+             "rstb", "oe", "agg_da_in", "agg_da_out", "agg_db_in", "agg_db_out",
              "agg_ca_in", "agg_ca_out", "agg_cb_in", "agg_cb_out", "iref", "rstb_dll", "rstb_rx",
              *[name for name in nets if name != "oe"],
              "rd0", "rd1", "rd2", "rd3", "rd4", "rd5", "rd6", "rd7", "m0", "m1",
-             "ckw_rx", "vctrl", "vddl", "vddc", "vss"]
+             "ckw_rx", "vctrl", "vddtx", "vddrx", "vddtx_dist", "vddtx_clk", "vddrx_clk", "vss"]
     lines += ["", "* lane", "Xlane " + _wrap(" ".join(order)) + " lane", ""]
 
     # Under uic a capacitor takes its start voltage from the .ic values, so the
     # supplies and code lines are held too, or they would step from zero.
     held = {**start["clock"], **start["reference"],
-            **{supply: vdd for supply in ("vddl", "vddc", "vdd")},
-            **{f"{prefix}{net}": vdd * level for net, level in nets.items() for prefix in ("c_", "")}}
+            **{supply: vdd_tx for supply in ("vddtx", "vddtx_dist", "vddtx_clk")},
+            **{supply: vdd_rx for supply in ("vddrx", "vddrx_clk")}, "vdd": vdd,
+            **{f"{prefix}{net}": level for net, level in levels.items() for prefix in ("c_", "")}}
     values = [f"v({node})={value:.6g}" for node, value in held.items()]
     lines += [
         *[".ic " + " ".join(values[index:index + 4]) for index in range(0, len(values), 4)],
@@ -327,7 +410,8 @@ def build_deck(header, netlist, corner, codes, start, folder):
     ]
     deck = Path(folder) / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
-    plan = {"sent": sent, "pad_bit0": tx.pad_bit0_time, "stop": stop, "vdd": vdd}
+    plan = {"sent": sent, "pad_bit0": tx.pad_bit0_time, "stop": stop, "vdd": vdd_rx,
+            "vdd_tx": vdd_tx, "vdd_rx_step": supplies["vdd_rx_step"]}
     return deck, plan
 
 
@@ -379,12 +463,13 @@ def run_figures(time, data, plan, lanes=LANES):
     eye = lane_eye(time, data, plan)
 
     # energy over the compared bits at the pad
-    lane_power = -vdd * data[LANE_CURRENT]
-    clock_power = -vdd * data[CLOCK_CURRENT]
-    energy = measure.energy_pj_per_bit(time, lane_power, clock_power, t_start, t_stop,
+    power = supply_power(data)
+    lane_power = power["tx"] + power["rx"]
+    shared_power = power["tx_dist"] + power["tx_clock"] + power["rx_clock"]
+    energy = measure.energy_pj_per_bit(time, lane_power, shared_power, t_start, t_stop,
                                        COMPARED_BITS, lanes)
-    lane_mw = measure.mean_power(time, lane_power, t_start, t_stop) * 1e3
-    clock_mw = measure.mean_power(time, clock_power, t_start, t_stop) * 1e3
+    mean_mw = {name: measure.mean_power(time, value, t_start, t_stop) * 1e3
+               for name, value in power.items()}
 
     result = {
         "bits_checked": words["bits_checked"],
@@ -393,17 +478,60 @@ def run_figures(time, data, plan, lanes=LANES):
         "eye_height_mv": eye["eye_height_mv"],
         "eye_width_ui": eye["eye_width_ui"],
         "energy_pj_per_bit": energy,
-        "lane_power_mw": float(lane_mw),
-        "clock_power_mw": float(clock_mw),
+        "lane_power_mw": float(mean_mw["tx"] + mean_mw["rx"]),
+        "clock_power_mw": float(mean_mw["tx_dist"] + mean_mw["tx_clock"] + mean_mw["rx_clock"]),
+        **{f"{name}_power_mw": float(value) for name, value in mean_mw.items()},
         "clock_edge_spread_ps": measure.edge_spread_ps(time, data[RECEIVED_CLOCK], vdd / 2,
                                                        PERIOD, t_start),
         "vctrl_end_v": float(data[VCTRL][-1]),
         "eye": eye,
     }
     result.update(slicers)
+    result.update(data_mean(time, data[PAD], plan))
     result.update(clock_figures(time, data, vdd, t_start, t_stop))
     result.update(deskewed_spacing(time, data, vdd, t_start, t_stop))
     return result
+
+
+def data_mean(time, pad, plan):
+    """Offset of the data mean from the idle level at the RX pad, in mV, before and after midway.
+
+    The mean is the midpoint of the mean one and mean zero at the pad's best
+    phase, and the idle level is half the RX supply (split termination), so a
+    driver on another supply moves the mean by (vdd_tx - vdd_rx)/4. The
+    second half of the compared bits is taken against the RX supply after its
+    step, when the run has one, and the bits around midway are left out.
+    """
+    idle = plan["vdd"] / 2
+    after = idle + plan.get("vdd_rx_step", 0.0) / 2
+    half = SETTLE_BITS + COMPARED_BITS // 2
+    result = {}
+    for name, window, level in (("data_mean_offset_mv", (SETTLE_BITS, half - STEP_GUARD_BITS), idle),
+                                ("data_mean_offset_after_mv",
+                                 (half + STEP_GUARD_BITS, SETTLE_BITS + COMPARED_BITS), after)):
+        folded = None
+        for delay in range(0, 5):
+            try:
+                trial = measure.eye(time, -np.asarray(pad, dtype=float), -level, plan["sent"],
+                                    UI, plan["pad_bit0"] - UI / 2 + delay * UI, window,
+                                    search_ui=0.5)
+            except measure.MeasureError:
+                continue
+            if folded is None or trial["eye_height_mv"] > folded["eye_height_mv"]:
+                folded = trial
+        if folded is None or folded["eye_height_mv"] <= 0:
+            raise measure.MeasureError("the eye at the RX pad is closed, so it has no data mean")
+        middle = folded["traces_mv"].shape[1] // 2
+        samples = folded["traces_mv"][:, middle]
+        ones = folded["trace_bits"].astype(bool)
+        result[name] = float((samples[ones].mean() + samples[~ones].mean()) / 2)
+    return result
+
+
+def supply_power(data):
+    """Power delivered by each supply source, from its voltage and current (ngspice counts it negative)."""
+    return {name: -data[voltage] * data[current]
+            for name, (current, voltage) in (*LANE_SUPPLIES.items(), *SHARED_SUPPLIES.items())}
 
 
 def lane_eye(time, data, plan):

@@ -24,7 +24,7 @@ OPEN_STEP      = 2e-12
 SECANT_START   = (0.38, 0.44)
 
 # first guesses near the locked vctrl of each process corner
-STARTS = {"tt": (0.39, 0.41), "ss": (0.51, 0.53), "ff": (0.35, 0.37)}
+STARTS = {"tt": (0.33, 0.35), "ss": (0.37, 0.39), "ff": (0.31, 0.33)}
 SECANT_CLOSE   = 0.3e-12
 SECANT_RUNS    = 7
 
@@ -312,7 +312,7 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=CLOSED_STOP):
         f"Riref iref vss {IREF_OHM:g}",
         "",
         "Xclk ck0 rstb ckw vddc pad_ctx pad_crx iref rstb_dll rstb_rx",
-        "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl vctrl_lane ckw_rx vddc vss clock_lane",
+        "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl vctrl_lane ckw_rx vddc vddc vss clock_lane",
         "Xchc agg_ca_in agg_ca_out pad_ctx pad_crx agg_cb_in agg_cb_out vddc vss pkg_channel",
         *[f"C{net} {net} vss {{cwire}}" for net in ("pad_ctx", "pad_crx", "vctrl_lane")],
         "* the far lane's own deskew and mon_phsel inputs, as phase_route loads each tap",

@@ -5,9 +5,13 @@ import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from laceye import lane, measure, spice
+import numpy as np
 
-CODES = 64
+from laceye import lane, measure, spice
+from laceye.model import link as model_link, margin
+
+CODES   = 64
+SLICERS = 4
 
 
 def passing_centre(results):
@@ -59,7 +63,8 @@ def run_codes(header, netlist, corner, codes, deskews, start, folder, jobs):
             return code, None
         (where / "summary.txt").write_text(
             "".join(f"{name} = {figures[name]}\n" for name in
-                    ("bits_checked", "bit_errors", "latency_bits", "eye_height_mv", "eye_width_ui")))
+                    ("bits_checked", "bit_errors", "latency_bits", "eye_height_mv", "eye_width_ui",
+                     *[f"slicer{k}_errors" for k in range(SLICERS)])))
         return code, figures["bit_errors"]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -80,8 +85,97 @@ def earlier_result(path):
     return False
 
 
-def write_case(path, codes, corner, results, centre):
-    """Case file of the lane codes, saying how it was made."""
+def slicer_errors(folder, codes):
+    """Errors of each data slicer at each swept code, from the sweep's summaries.
+
+    A code whose run failed, or whose summary predates the per-slicer counts,
+    maps to None.
+    """
+    found = {}
+    for code in codes:
+        path = Path(folder) / f"deskew_{code:02d}" / "summary.txt"
+        if not path.is_file():
+            raise ValueError(f"{path}: no summary of code {code}")
+        text = path.read_text()
+        values = {}
+        for line in text.splitlines():
+            name, _, value = line.partition(" = ")
+            values[name] = value
+        names = [f"slicer{k}_errors" for k in range(SLICERS)]
+        if text.startswith("failed:") or not all(name in values for name in names):
+            found[code] = None
+            continue
+        try:
+            found[code] = tuple(int(values[name]) for name in names)
+        except ValueError:
+            raise ValueError(f"{path}: a slicer error count is not a whole number") from None
+    return found
+
+
+def slicer_windows(per_code):
+    """First and last code of each slicer's widest error-free run (None where none passes).
+
+    per_code maps a swept code to a sequence of pass flags or error counts of
+    the four slicers (0 or True passes); None counts as failing everywhere.
+    """
+    codes = sorted(per_code)
+    windows = []
+    for slicer in range(SLICERS):
+        best, start = None, None
+        for index, code in enumerate(codes + [None]):
+            value = None if code is None else per_code[code]
+            passing = value is not None and _passes(value[slicer])
+            if passing and start is None:
+                start = index
+            if not passing and start is not None:
+                run = (codes[start], codes[index - 1])
+                if best is None or run[1] - run[0] > best[1] - best[0]:
+                    best = run
+                start = None
+        windows.append(best)
+    return windows
+
+
+def _passes(value):
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
+    return value == 0
+
+
+def model_passes(parameters, codes, deskews, lane_index=1, lanes=3, seed=1):
+    """Whether each data slicer of a model lane without mismatch decides every bit right.
+
+    The lane takes the given codes with each deskew code in turn; a slicer
+    passes where its worst margin over PRBS7 with both neighbours at their
+    worst alignment is positive, without noise or jitter (rate 0.5), as a
+    127-bit transistor run can show.
+    """
+    model = model_link.Link(parameters, lanes=lanes, seed=seed, mismatch=False)
+    result = {}
+    for deskew in deskews:
+        model.set_codes(lane_index, {
+            "trim": list(codes.trim[:SLICERS]), "trim_mon": codes.trim[SLICERS],
+            "rtrim": codes.rtrim, "deskew": deskew, "mon_deskew": deskew,
+            "mon_phase": codes.mon_phase, "dac": codes.dac, "mon_sel": codes.mon_select, "oe": 1})
+        offsets = model.data_offsets_ps(lane_index, deskew=deskew)
+        flags = []
+        for slicer in range(SLICERS):
+            margins = margin.slicer_margins(model, lane_index, np.array([offsets[slicer]]), rate=0.5)
+            flags.append(bool(margins[slicer, 0] > 0))
+        result[deskew] = tuple(flags)
+    return result
+
+
+def window_text(window):
+    return "none" if window is None else f"{window[0]}..{window[1]}"
+
+
+def write_case(path, codes, corner, results, centre, windows=None):
+    """Case file of the lane codes, saying how it was made.
+
+    windows, where given, is a pair of per-slicer windows (transistor sweep,
+    model) written as comments beside the codes.
+    """
     lines = [
         f"# written by `make lane-codes` (benches/lane.py with LACEYE_SWEEP) at {corner}",
         "# trim codes: tests/cases/trim_tt.txt (benches/slicer.py --write-case, nominal devices)",
@@ -89,6 +183,12 @@ def write_case(path, codes, corner, results, centre):
         "# sweep, deskew code and bit errors: "
         + " ".join(f"{code}:{'x' if errors is None else errors}" for code, errors in sorted(results.items())),
     ]
+    if windows is not None:
+        transistor, model = windows
+        lines.append("# error-free deskew codes of each data slicer, transistor sweep and model"
+                     " (no mismatch, no noise, worst crosstalk):")
+        lines += [f"#   slicer {k}: transistor {window_text(transistor[k])}, model {window_text(model[k])}"
+                  for k in range(SLICERS)]
     for name, code in zip(("trim0", "trim1", "trim2", "trim3", "trim_mon"), codes.trim):
         lines.append(f"{name:<10} = {code}")
     lines += [

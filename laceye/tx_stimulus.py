@@ -32,10 +32,10 @@ HALF_WORD_CHANGE = (3.5 * UI, 7.5 * UI)
 DRIVER_INPUT_DELAY = {"tt": 19e-12, "ss": 24e-12, "ff": 16e-12}
 PAD_DELAY = {"tt": 59e-12, "ss": 73e-12, "ff": 49e-12}
 
-# One lane loads ckw with the pass gate of its half-word select flop and the
-# inverter behind it (2+2 fins of diffusion and 3 fins of gate, about 0.35 fF),
-# plus its own wire.
-CKW_LANE_GATE = 0.35e-15
+# ck0 at the slice's clock input to ck0 at the far lane through tx_dist,
+# schematic. The far lane's words come from logic clocked there, so its data
+# sources and bit times move by this delay.
+FAR_LANE_DELAY = {"tt": 166e-12, "ss": 233e-12, "ff": 120e-12}
 
 
 class TxStimulus(NamedTuple):
@@ -63,13 +63,15 @@ def clock_phase(name, node, offset, start, stop, vdd):
     return points_to_source(name, node, "vss", points, series=CLOCK_SOURCE_OHM)
 
 
-def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt"):
+def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=False):
     """Sources for one transmitter lane.
 
     start is the first ck0 rising edge and stop the end of the run. Bit j of
     `bits` is centred at bit0_time + j*UI at the driver input and at
     pad_bit0_time + j*UI at the pad (process "tt", "ss" or "ff"). word_cycle
-    is the ck0 edge on which ckw first rises.
+    is the ck0 edge on which ckw first rises at the clock input. A far lane
+    (far=True) takes its clocks through tx_dist, so its words and bit times
+    follow by FAR_LANE_DELAY.
     """
     bits = np.asarray(bits, dtype=np.uint8).ravel()
     if bits.size == 0:
@@ -101,13 +103,14 @@ def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt"):
     opening = start + FIRST_WORD_CYCLE
 
     lines.append("* data words")
+    route = FAR_LANE_DELAY[process] if far else 0.0
     for position in range(8):
-        change = opening + HALF_WORD_CHANGE[position // 4]
+        change = opening + route + HALF_WORD_CHANGE[position // 4]
         points = bits_to_points(words_by_bit[:, position], WORD, 0.0, vdd, DATA_EDGE, start=change)
         node = f"{prefix}d{position}"
         lines.append(points_to_source(node, node, "vss", points, series=DATA_SOURCE_OHM))
 
-    window = opening + WORD + UI / 2
+    window = opening + route + WORD + UI / 2
     return TxStimulus(
         "\n".join(lines) + "\n",
         window + DRIVER_INPUT_DELAY[process],
@@ -115,7 +118,3 @@ def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt"):
         opening,
     )
 
-
-def ckw_lane_load(node="ckw", lanes=15):
-    """Gate and wire load of `lanes` more lanes on the divider output."""
-    return f"C{node}lanes {node} vss {{{lanes}*({CKW_LANE_GATE:.3g}+cwire)}}\n"

@@ -16,8 +16,23 @@ NETLIST   = ROOT / "circuits" / "pkg_channel.sp"
 GENERATOR = ROOT / "channel" / "gen_channel.py"
 
 PORT_OHM    = 50.0
+LENGTH_MM   = 20.0
 LOSS_DB     = -5.0
 LOSS_TOL_DB = 0.3
+
+# microstrip on organic build-up, phase delay at 8 GHz
+DELAY_HZ       = 8e9
+DELAY_PS_MM    = (5.2, 5.5)
+
+# sqrt(L/C) over the whole band, |Z0| where the DC resistance no longer counts
+IMPEDANCE_OHM  = 50.0
+IMPEDANCE_TOL  = 0.15
+REACTIVE_BAND  = (0.1e9, 16e9)
+Z0_BAND        = (1e9, 16e9)
+
+# open and short runs, from near DC so that the phase unwraps
+TERMINATION_STEP = 25e6
+TERMINATION_STOP = 16e9
 
 # trapezoid pulse, 62.5 ps between half-amplitude points, 16 ps 10-90 edges
 PULSE_DELAY = 50e-12
@@ -86,6 +101,26 @@ def responses(ngspice, tmp_path_factory):
     return ac[:, 0], ac[:, 1] + 1j * ac[:, 2], tran[:, 0], tran[:, 1]
 
 
+@pytest.fixture(scope="module")
+def terminations(ngspice, tmp_path_factory):
+    """Victim input impedance with its far end open and shorted, neighbours in 50 ohm."""
+    work = tmp_path_factory.mktemp("terminations")
+    body = []
+    for case, far in (("open", "v_out_open"), ("short", "0")):
+        body += [f"Iin_{case} 0 v_in_{case} dc 0 ac 1",
+                 f"Xch_{case} a_in_{case} a_out_{case} v_in_{case} {far} b_in_{case} b_out_{case} "
+                 "vdd 0 pkg_channel"]
+        body += [f"R{port}_{case} {port}_{case} 0 {PORT_OHM:g}" for port in ("a_in", "a_out", "b_in", "b_out")]
+
+    # The open line has no other DC path, and 1 Gohm moves its input
+    # impedance by less than 1e-5 at the first frequency.
+    body += ["Rdc_open v_in_open 0 1e9", "Vdd vdd 0 0.7"]
+    points = int(round(TERMINATION_STOP / TERMINATION_STEP))
+    body.append(f".ac lin {points} {TERMINATION_STEP:g} {TERMINATION_STOP:g}")
+    data = run_deck(ngspice, work, "terminations", body, ["v(v_in_open)", "v(v_in_short)"])
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+
+
 # ---------------------------------------------------------------------------
 # Pulse comparison
 # ---------------------------------------------------------------------------
@@ -131,6 +166,140 @@ def agrees(errors):
 
 
 # ---------------------------------------------------------------------------
+# Line constants from open and short runs
+# ---------------------------------------------------------------------------
+def line_constants(freq, z_open, z_short, length_mm):
+    """Characteristic impedance and propagation constant per mm of a uniform line.
+
+    z_open and z_short are the input impedances with the far end open and
+    shorted, on a rising grid that starts well below the first quarter wave.
+    """
+    freq, z_open, z_short = (np.asarray(value) for value in (freq, z_open, z_short))
+    if freq.ndim != 1 or freq.size < 2 or z_open.shape != freq.shape or z_short.shape != freq.shape:
+        raise ValueError("frequency, open and short impedances must be equal 1-D arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(z_open)) and np.all(np.isfinite(z_short))):
+        raise ValueError("non-finite frequency or impedance")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("the frequency grid must be positive and rising")
+
+    z0 = np.sqrt(z_open * z_short)
+    z0 = np.where(z0.real < 0, -z0, z0)
+    angle = np.arctanh(z_short / z0)
+
+    # The phase is continued from the first point, which therefore has to lie
+    # below an eighth of a wave, and the grid has to step by less than that.
+    first = angle.imag[0]
+    step = first / freq[0] * np.max(np.diff(freq))
+    if not 0 < first < np.pi / 4 or step > np.pi / 4:
+        raise ValueError("the grid starts too high or steps too coarsely to follow the phase")
+    phase = np.unwrap(angle.imag, period=np.pi)
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("the phase of the line does not grow with frequency")
+    return z0, (angle.real + 1j * phase) / length_mm
+
+
+def delay_per_mm(freq, gamma):
+    """Phase delay in s/mm."""
+    return gamma.imag / (2 * np.pi * np.asarray(freq))
+
+
+def reactive_impedance(z0, gamma):
+    """sqrt(L/C) from the series and shunt reactances, losses left out."""
+    series, shunt = gamma * z0, gamma / z0
+    return np.sqrt(series.imag / shunt.imag)
+
+
+def worst_deviation(values, nominal):
+    """Signed relative deviation from nominal of largest size."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to judge")
+    deviation = values / nominal - 1
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def in_band(freq, band):
+    inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    if not inside.any() or freq[inside][0] > band[0] * 1.01 or freq[inside][-1] < band[1] * 0.99:
+        raise ValueError(f"the grid does not cover {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
+    return inside
+
+
+def rlgc_terminations(freq, resistance, inductance, conductance, capacitance, length_mm):
+    """Open and short input impedances of a line with constant RLGC per mm."""
+    omega = 2 * np.pi * freq
+    series = resistance + 1j * omega * inductance
+    shunt = conductance + 1j * omega * capacitance
+    z0, gamma = np.sqrt(series / shunt), np.sqrt(series * shunt)
+    return z0 / np.tanh(gamma * length_mm), z0 * np.tanh(gamma * length_mm), z0, gamma
+
+
+GRID = np.arange(1, 641) * 25e6
+
+
+@pytest.mark.parametrize("inductance, capacitance, impedance, delay", [
+    (300e-12, 120e-15, 50.0, 6.0e-12),
+    (150e-12, 240e-15, 25.0, 6.0e-12),
+    (300e-12, 30e-15, 100.0, 3.0e-12),
+])
+def test_line_constants_of_a_known_line(inductance, capacitance, impedance, delay):
+    z_open, z_short, z0, gamma = rlgc_terminations(GRID, 0.4, inductance, 1e-5, capacitance, LENGTH_MM)
+    found_z0, found_gamma = line_constants(GRID, z_open, z_short, LENGTH_MM)
+    assert np.allclose(found_z0, z0, rtol=1e-9)
+    assert np.allclose(found_gamma, gamma, rtol=1e-9)
+    assert np.allclose(reactive_impedance(found_z0, found_gamma), impedance, rtol=1e-9)
+
+    # the resistance raises the low-frequency phase delay, which must settle to sqrt(LC)
+    found_delay = delay_per_mm(GRID, found_gamma)
+    assert found_delay[-1] == pytest.approx(delay, rel=2e-3)
+    assert found_delay[0] > 1.1 * delay
+
+
+def test_line_constants_of_a_lossless_line_over_several_waves():
+    z_open, z_short, _, _ = rlgc_terminations(GRID, 0.0, 265e-12, 0.0, 106e-15, LENGTH_MM)
+    z0, gamma = line_constants(GRID, z_open, z_short, LENGTH_MM)
+    assert np.allclose(delay_per_mm(GRID, gamma), 5.3e-12, rtol=1e-9)
+    assert np.allclose(z0.real, 50.0, rtol=1e-9)
+
+
+def test_line_constants_refuse_bad_input():
+    z_open, z_short, _, _ = rlgc_terminations(GRID, 0.4, 300e-12, 0.0, 120e-15, LENGTH_MM)
+    with pytest.raises(ValueError):
+        line_constants(GRID, z_short, z_open, LENGTH_MM)
+    with pytest.raises(ValueError):
+        line_constants(GRID[:-1], z_open, z_short, LENGTH_MM)
+    garbled = z_open.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        line_constants(GRID, garbled, z_short, LENGTH_MM)
+    with pytest.raises(ValueError):
+        line_constants(GRID[::-1], z_open[::-1], z_short[::-1], LENGTH_MM)
+    coarse = np.arange(1, 5) * 4e9
+    z_open, z_short, _, _ = rlgc_terminations(coarse, 0.4, 300e-12, 0.0, 120e-15, LENGTH_MM)
+    with pytest.raises(ValueError):
+        line_constants(coarse, z_open, z_short, LENGTH_MM)
+
+
+def test_worst_deviation_picks_the_largest_either_way():
+    assert worst_deviation([45.0, 58.0], 50.0) == pytest.approx(0.16)
+    assert worst_deviation([58.0, 45.0], 50.0) == pytest.approx(0.16)
+    assert worst_deviation([40.0, 53.0], 50.0) == pytest.approx(-0.20)
+    assert worst_deviation([53.0, 40.0], 50.0) == pytest.approx(-0.20)
+    with pytest.raises(ValueError):
+        worst_deviation([], 50.0)
+    with pytest.raises(ValueError):
+        worst_deviation([50.0, np.nan], 50.0)
+
+
+def test_in_band_refuses_a_short_grid():
+    assert in_band(GRID, (0.1e9, 16e9)).sum() == 637
+    with pytest.raises(ValueError):
+        in_band(GRID, (0.1e9, 20e9))
+    with pytest.raises(ValueError):
+        in_band(GRID[10:], (0.1e9, 16e9))
+
+
+# ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
 def test_victim_loss_at_8ghz(responses):
@@ -155,9 +324,9 @@ def test_pulse_matches_fft_of_s21(responses):
     assert agrees(errors), "peak %.4f, rms %.4f of peak, edge time %.2f ps" % (
         errors[0], errors[1], errors[2] * 1e12)
 
-    # the rising edge arrives after about 134 ps of flight
+    # the rising edge arrives after about 105 ps of flight
     arrival = rising_crossing(reference_time, reference) - (PULSE_DELAY + PULSE_EDGE / 2)
-    assert 125e-12 < arrival < 145e-12, f"edge delay {arrival * 1e12:.1f} ps"
+    assert 98e-12 < arrival < 114e-12, f"edge delay {arrival * 1e12:.1f} ps"
 
 
 def test_compare_rejects_gain_and_delay_errors(responses):
@@ -167,6 +336,27 @@ def test_compare_rejects_gain_and_delay_errors(responses):
     assert not agrees(compare(reference_time, reference, time, 0.5 * values))
     assert not agrees(compare(reference_time, reference, time + 10e-12, values))
     assert not agrees(compare(reference_time, reference, time - 10e-12, values))
+
+
+def test_delay_per_mm(terminations):
+    freq, z_open, z_short = terminations
+    z0, gamma = line_constants(freq, z_open, z_short, LENGTH_MM)
+    index = int(np.argmin(np.abs(freq - DELAY_HZ)))
+    assert abs(freq[index] - DELAY_HZ) < 1.0
+    delay = delay_per_mm(freq, gamma)[index] * 1e12
+    assert DELAY_PS_MM[0] <= delay <= DELAY_PS_MM[1], f"{delay:.3f} ps/mm at 8 GHz"
+
+
+def test_impedance_from_0p1_to_16ghz(terminations):
+    freq, z_open, z_short = terminations
+    z0, gamma = line_constants(freq, z_open, z_short, LENGTH_MM)
+    reactive = reactive_impedance(z0, gamma)[in_band(freq, REACTIVE_BAND)]
+    magnitude = np.abs(z0)[in_band(freq, Z0_BAND)]
+    worst_reactive = worst_deviation(reactive, IMPEDANCE_OHM)
+    worst_magnitude = worst_deviation(magnitude, IMPEDANCE_OHM)
+    assert abs(worst_reactive) <= IMPEDANCE_TOL, (
+        f"sqrt(L/C) {reactive.min():.1f} to {reactive.max():.1f} ohm")
+    assert abs(worst_magnitude) <= IMPEDANCE_TOL, f"|Z0| {magnitude.min():.1f} to {magnitude.max():.1f} ohm"
 
 
 def test_netlist_is_current(tmp_path):

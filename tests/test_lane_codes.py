@@ -144,15 +144,79 @@ def test_lane_deck_starts_the_clock_lane_at_its_operating_point(tmp_path):
         line for line in text.splitlines() if line.startswith(".ic"))))
     started = {"vctrl": "0.4", "xlane.vctrl_lane": "0.4", "xlane.xclk.camp": "0.33",
                "xlane.xclk.xpd.en": "0.7", "xlane.xrx.ref": "0.35", "xlane.xrx.xref.term": "0.36",
-               "vddl": "0.7", "vddc": "0.7", "vdd": "0.7", "rtrim5": "0.7", "c_rtrim5": "0.7",
+               "vddtx": "0.7", "vddrx": "0.7", "vddtx_dist": "0.7", "vddtx_clk": "0.7",
+               "vddrx_clk": "0.7", "vdd": "0.7", "rtrim5": "0.7", "c_rtrim5": "0.7",
                "rtrim4": "0", "dsk0": "0.7", "dsk3": "0.7", "dsk4": "0", "oe": "0.7"}
     assert {node: held[node] for node in started} == started
     nets = lane.code_nets(lane.make_codes(CODES))
     assert set(held) == set(started) | set(nets) | {f"c_{net}" for net in nets} | \
         {"c_oe"}
     assert re.search(r"^\.tran \S+ \S+ uic$", text, re.MULTILINE)
-    for supply in ("Vlane  vddl", "Vclock vddc", "Vbench vdd "):
-        assert re.search(rf"^{supply} 0 0\.7$", text, re.MULTILINE)
+    for source, node, value in (("Vtx", "vddtx", "{vdd_tx}"), ("Vrx", "vddrx", "{vdd_rx}"),
+                                ("Vtxdist", "vddtx_dist", "{vdd_tx}"),
+                                ("Vtxclk", "vddtx_clk", "{vdd_tx}"),
+                                ("Vrxclk", "vddrx_clk", "{vdd_rx}"), ("Vbench", "vdd", "0.7")):
+        assert re.search(rf"^{source} +{node} +0 {re.escape(value)}$", text, re.MULTILINE)
+    for name, default in (("vdd_tx", "{vdd}"), ("vdd_rx", "{vdd}"), ("vdd_tx_step", "0"),
+                          ("vdd_rx_step", "0")):
+        assert re.search(rf"^\.param {name}={re.escape(default)}$", text, re.MULTILINE)
+
+
+def test_lane_deck_on_crossed_supplies(tmp_path):
+    corner = {**CORNER, "vdd_tx": 0.735, "vdd_rx": 0.665}
+    deck, plan = lane.build_deck(tmp_path / "header.spice", tmp_path / "cells.spice", corner,
+                                 lane.make_codes(CODES), START, tmp_path)
+    text = deck.read_text()
+    assert re.search(r"^\.param vdd_tx=0\.735$", text, re.MULTILINE)
+    assert re.search(r"^\.param vdd_rx=0\.665$", text, re.MULTILINE)
+    held = dict(re.findall(r"v\(([^)]+)\)=(\S+)", "\n".join(
+        line for line in text.splitlines() if line.startswith(".ic"))))
+    assert (held["vddtx"], held["vddtx_clk"], held["vddrx"], held["vddrx_clk"]) == \
+        ("0.735", "0.735", "0.665", "0.665")
+
+    # codes on the RX supply, the driver enable on the TX supply
+    assert re.search(r"^Vc_rtrim5 c_rtrim5 vss 0\.665$", text, re.MULTILINE)
+    assert re.search(r"^Vc_oe c_oe vss 0\.735$", text, re.MULTILINE)
+    assert plan["vdd"] == pytest.approx(0.665) and plan["vdd_tx"] == pytest.approx(0.735)
+
+
+def test_lane_deck_steps_the_rx_supplies_midway(tmp_path):
+    corner = {**CORNER, "vdd_rx_step": -0.035}
+    deck, plan = lane.build_deck(tmp_path / "header.spice", tmp_path / "cells.spice", corner,
+                                 lane.make_codes(CODES), START, tmp_path)
+    text = deck.read_text()
+    midway = plan["pad_bit0"] + (lane.SETTLE_BITS + lane.COMPARED_BITS / 2) * lane.UI
+    for source, node in (("Vrx", "vddrx"), ("Vrxclk", "vddrx_clk")):
+        found = re.search(rf"^{source} +{node} +0 PWL\(0 \{{vdd_rx\}} (\S+) \{{vdd_rx\}} (\S+) "
+                          r"\{vdd_rx\+vdd_rx_step\}\)$", text, re.MULTILINE)
+        assert found
+        before, after = float(found.group(1)), float(found.group(2))
+        assert (before + after) / 2 == pytest.approx(midway, abs=1e-15)
+        assert after - before == pytest.approx(100e-12)
+    assert re.search(r"^Vtx +vddtx +0 \{vdd_tx\}$", text, re.MULTILINE)
+    assert plan["vdd_rx_step"] == pytest.approx(-0.035)
+
+
+def test_supply_values_default_to_the_corner_supply():
+    assert lane.supply_values(CORNER) == {"vdd_tx": 0.7, "vdd_rx": 0.7, "vdd_tx_step": 0.0,
+                                          "vdd_rx_step": 0.0}
+    found = lane.supply_values({**CORNER, "vdd_tx": 0.735, "vdd_rx_step": -0.035})
+    assert found == {"vdd_tx": 0.735, "vdd_rx": 0.7, "vdd_tx_step": 0.0, "vdd_rx_step": -0.035}
+
+
+@pytest.mark.parametrize("name, value", [("vdd_tx", "high"), ("vdd_rx", 0.2), ("vdd_tx", 1.4),
+                                         ("vdd_rx_step", -0.5)])
+def test_supply_values_refuse_a_garbled_or_distant_supply(name, value):
+    with pytest.raises(ValueError, match=name):
+        lane.supply_values({**CORNER, name: value})
+
+
+def test_supply_overrides_read_the_signoff_parameters():
+    environ = {"SIGNOFF_VDD": "0.7", "SIGNOFF_VDD_TX": "0.735", "SIGNOFF_VDD_RX_STEP": "-0.035"}
+    assert lane.supply_overrides(environ) == {"vdd_tx": 0.735, "vdd_rx_step": -0.035}
+    assert lane.supply_overrides({}) == {}
+    with pytest.raises(ValueError, match="SIGNOFF_VDD_RX"):
+        lane.supply_overrides({"SIGNOFF_VDD_RX": "0.665V"})
 
 
 def op_table(folder, values):
@@ -177,7 +241,7 @@ def test_clock_start_renames_the_clock_lane_nodes(tmp_path, monkeypatch):
     deck = (tmp_path / "clock_op.sp").read_text()
     assert re.search(r"^\.tran \S+ \S+$", deck, re.MULTILINE)
     assert "uic" not in deck and "wrdata clock_op.dat all" in deck
-    assert "v(xclk.camp)=0.34" in deck
+    assert "vctrl_lane ckw_rx vddc vddc vss clock_lane" in re.sub(r"\n\+", " ", deck)
 
 
 @pytest.mark.parametrize("values", [{"vctrl": 0.41}, {}])

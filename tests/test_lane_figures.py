@@ -40,6 +40,13 @@ FIRST_PH0 = 40 * PS
 
 LANE_MW  = 5.0
 CLOCK_MW = 7.0
+
+# lane and shared supplies, in mW, adding up to LANE_MW and CLOCK_MW
+SUPPLY_MW = {"tx": 3.0, "rx": 2.0, "tx_dist": 1.0, "tx_clock": 1.5, "rx_clock": 4.5}
+
+# RX pad levels about the idle level, the data mean 4 mV above it
+PAD_SWING_V  = 0.170
+PAD_OFFSET_V = 0.004
 VCTRL_V  = 0.41
 
 # sent bits decided wrongly: slicer 1 at 21 (settling), 41 and 77, slicer 3 at 63, slicer 0 at 160 (margin)
@@ -124,9 +131,14 @@ def synthetic_run(wrong=WRONG, ckp_moves=None, line_moves=None):
     ripple = np.where(np.arange(TIME.size) % 2, 0.002, -0.002)
     data[lane.VCTRL] = VCTRL_V + ripple
 
+    # RX pad, on the slicer input's bit grid
+    pad_levels = VDD / 2 + PAD_OFFSET_V + np.where(SENT == 1, PAD_SWING_V, -PAD_SWING_V)
+    data[lane.PAD] = held(boundaries, pad_levels[1:], pad_levels[0], ramp=RAMP)
+
     # supplies deliver current, so ngspice gives them a negative current
-    data[lane.LANE_CURRENT] = np.full(TIME.size, -LANE_MW * 1e-3 / VDD)
-    data[lane.CLOCK_CURRENT] = np.full(TIME.size, -CLOCK_MW * 1e-3 / VDD)
+    for name, (current, voltage) in {**lane.LANE_SUPPLIES, **lane.SHARED_SUPPLIES}.items():
+        data[voltage] = np.full(TIME.size, VDD)
+        data[current] = np.full(TIME.size, -SUPPLY_MW[name] * 1e-3 / VDD)
     return data
 
 
@@ -218,12 +230,73 @@ def test_energy_shares_the_clock_lane_over_16_lanes(result):
     assert result["energy_pj_per_bit"] == pytest.approx(expected, rel=1e-6)
     assert result["lane_power_mw"] == pytest.approx(LANE_MW, rel=1e-6)
     assert result["clock_power_mw"] == pytest.approx(CLOCK_MW, rel=1e-6)
+    for name, power in SUPPLY_MW.items():
+        assert result[f"{name}_power_mw"] == pytest.approx(power, rel=1e-6)
 
 
-def test_energy_refuses_supplies_of_the_wrong_sign():
+def test_energy_takes_each_supply_at_its_own_voltage():
     data = synthetic_run()
-    data[lane.LANE_CURRENT] = -data[lane.LANE_CURRENT]
+    data["v(vddtx)"] = np.full(TIME.size, 0.735)
+    data["v(vddrx_clk)"] = np.full(TIME.size, 0.665)
+    found = lane.run_figures(TIME, data, PLAN)
+    tx = SUPPLY_MW["tx"] * 0.735 / VDD
+    rx_clock = SUPPLY_MW["rx_clock"] * 0.665 / VDD
+    assert found["tx_power_mw"] == pytest.approx(tx, rel=1e-6)
+    assert found["rx_clock_power_mw"] == pytest.approx(rx_clock, rel=1e-6)
+    expected = (tx + SUPPLY_MW["rx"] + (SUPPLY_MW["tx_dist"] + SUPPLY_MW["tx_clock"] + rx_clock) / 16)
+    assert found["energy_pj_per_bit"] == pytest.approx(expected * 1e-3 * UI * 1e12, rel=1e-6)
+
+
+@pytest.mark.parametrize("supply", ["i(vtx)", "i(vrx)", "i(vtxdist)", "i(vtxclk)", "i(vrxclk)"])
+def test_energy_refuses_supplies_of_the_wrong_sign(supply):
+    data = synthetic_run()
+    data[supply] = -data[supply] * 40
     with pytest.raises(measure.MeasureError, match="negative"):
+        lane.run_figures(TIME, data, PLAN)
+
+
+def test_a_run_file_without_a_supply_fails(tmp_path):
+    names = [name for name in lane.LANE_VECTORS if name != "v(vddrx)"]
+    write_run(tmp_path / "lane.dat", synthetic_run(), names)
+    with pytest.raises(waves.WaveformError, match="vddrx"):
+        lane.figures(tmp_path, PLAN)
+
+
+# ---------------------------------------------------------------------------
+# Data mean at the RX pad
+# ---------------------------------------------------------------------------
+
+def test_data_mean_above_the_idle_level(result):
+    assert result["data_mean_offset_mv"] == pytest.approx(PAD_OFFSET_V * 1e3, abs=0.01)
+    assert result["data_mean_offset_after_mv"] == pytest.approx(PAD_OFFSET_V * 1e3, abs=0.01)
+
+
+def test_data_mean_below_the_idle_level_is_negative():
+    data = synthetic_run()
+    data[lane.PAD] = data[lane.PAD] - 2 * PAD_OFFSET_V - 0.010
+    found = lane.run_figures(TIME, data, PLAN)
+    assert found["data_mean_offset_mv"] == pytest.approx(-PAD_OFFSET_V * 1e3 - 10, abs=0.01)
+
+
+def test_data_mean_after_an_rx_supply_step_is_taken_against_the_new_idle_level():
+    data = synthetic_run()
+    step = -0.035
+    midway = PAD + (lane.SETTLE_BITS + lane.COMPARED_BITS // 2) * UI
+    data[lane.PAD] = data[lane.PAD] + np.where(TIME > midway, step / 2, 0.0)
+    found = lane.run_figures(TIME, data, {**PLAN, "vdd_rx_step": step})
+    assert found["data_mean_offset_mv"] == pytest.approx(PAD_OFFSET_V * 1e3, abs=0.01)
+    assert found["data_mean_offset_after_mv"] == pytest.approx(PAD_OFFSET_V * 1e3, abs=0.01)
+
+    # the same pad against the unstepped idle level reads the step
+    found = lane.run_figures(TIME, data, PLAN)
+    assert found["data_mean_offset_after_mv"] == pytest.approx(PAD_OFFSET_V * 1e3 + step / 2 * 1e3,
+                                                               abs=0.01)
+
+
+def test_a_closed_pad_eye_has_no_data_mean():
+    data = synthetic_run()
+    data[lane.PAD] = np.full(TIME.size, VDD / 2)
+    with pytest.raises(measure.MeasureError, match="RX pad"):
         lane.run_figures(TIME, data, PLAN)
 
 

@@ -1,10 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_sweep.py  deskew sweep choice and lane code files
 # ---------------------------------------------------------------------------
+import numpy as np
 import pytest
 
+from laceye import lane
 from laceye.lane import read_codes
-from laceye.sweep import passing_centre, seven_bit, trim_codes
+from laceye.model import link, nominal
+from laceye.sweep import (model_passes, passing_centre, seven_bit, slicer_errors, slicer_windows,
+                          trim_codes, window_text)
 
 
 def sweep(passing, codes=range(0, 64, 2)):
@@ -149,3 +153,82 @@ def test_written_case_reads_back_with_its_reference_trim(tmp_path):
     back = read_codes(path)
     assert back.trim == (65, 66, 1, 65, 2)
     assert (back.rtrim, back.deskew, back.mon_deskew) == (35, 4, 4)
+
+
+# ---------------------------------------------------------------------------
+# Per-slicer windows
+# ---------------------------------------------------------------------------
+
+def write_summary(folder, code, text):
+    where = folder / f"deskew_{code:02d}"
+    where.mkdir(parents=True)
+    (where / "summary.txt").write_text(text)
+
+
+def test_slicer_errors_read_from_the_summaries(tmp_path):
+    write_summary(tmp_path, 0, "bit_errors = 5\nslicer0_errors = 0\nslicer1_errors = 2\n"
+                               "slicer2_errors = 3\nslicer3_errors = 0\n")
+    write_summary(tmp_path, 8, "failed: no clock\n")
+    write_summary(tmp_path, 16, "bit_errors = 0\n")
+    found = slicer_errors(tmp_path, [0, 8, 16])
+    assert found == {0: (0, 2, 3, 0), 8: None, 16: None}
+
+
+def test_slicer_errors_refuse_a_missing_or_garbled_summary(tmp_path):
+    with pytest.raises(ValueError, match="no summary"):
+        slicer_errors(tmp_path, [0])
+    write_summary(tmp_path, 0, "slicer0_errors = 0\nslicer1_errors = x\n"
+                               "slicer2_errors = 0\nslicer3_errors = 0\n")
+    with pytest.raises(ValueError, match="whole number"):
+        slicer_errors(tmp_path, [0])
+
+
+def test_each_slicer_keeps_its_own_widest_run():
+    per_code = {0: (1, 1, 0, 0), 8: (0, 0, 0, 4), 16: (3, 0, 0, 0), 24: (0, 0, 1, 0),
+                32: (0, 0, 0, 0), 40: None, 48: (0, 0, 0, 0)}
+    assert slicer_windows(per_code) == [(24, 32), (8, 32), (0, 16), (16, 32)]
+
+
+@pytest.mark.parametrize("first, second", [((0, 8), (24, 48)), ((24, 48), (0, 8))])
+def test_the_wider_run_wins_in_either_order(first, second):
+    codes = range(0, 56, 8)
+    passing = set(range(first[0], first[1] + 1, 8)) | set(range(second[0], second[1] + 1, 8))
+    per_code = {code: (code in passing,) * 4 for code in codes}
+    assert slicer_windows(per_code) == [(24, 48)] * 4
+
+
+def test_a_slicer_that_never_passes_has_no_window():
+    assert slicer_windows({0: (1, 0, 0, 0), 8: (2, 0, 0, 0)})[0] is None
+    assert window_text(None) == "none"
+    assert window_text((8, 24)) == "8..24"
+
+
+def test_model_windows_follow_the_sampling_instant():
+    """The triangular pulse passes exactly where the instant is within half a UI of its peak."""
+    ui, peak = 62.5, 200.0
+    time = np.arange(0.0, 600.0, 0.5)
+    curve_in = np.linspace(0.0, 0.7, 8)
+    parameters = nominal.parameters(**{
+        "pulse.dt_ps": 0.5,
+        "pulse.victim": (0.35 * np.clip(1 - np.abs(time - peak) / ui, 0, None)).tolist(),
+        "pulse.aggressor": np.zeros(time.size).tolist(),
+        "amp.curve_in_v": curve_in.tolist(), "amp.curve_out_v": (0.7 - curve_in).tolist(),
+        "amp.step": [1.0, 1.0],
+    })
+    codes = lane.make_codes({"trim0": 0, "trim1": 0, "trim2": 0, "trim3": 0, "trim_mon": 0,
+                             "rtrim": 0, "deskew": 0, "mon_deskew": 0, "mon_phase": 0,
+                             "dac": 64, "mon_select": 0})
+    deskews = range(0, 64)
+    flags = model_passes(parameters, codes, deskews)
+    instants = link.Link(parameters, lanes=3, seed=1, mismatch=False)
+    checked = 0
+    for deskew in deskews:
+        offsets = instants.data_offsets_ps(1, deskew=deskew)
+        for slicer in range(4):
+            distance = abs((offsets[slicer] - peak + ui / 2) % ui - ui / 2)
+            folded = offsets[slicer] - peak
+            if abs(abs(folded) - ui / 2) < 2.0 or abs(folded) > 3 * ui:
+                continue
+            assert flags[deskew][slicer] == (abs(folded) < ui / 2), (deskew, slicer, folded, distance)
+            checked += 1
+    assert checked > 20

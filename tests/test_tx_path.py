@@ -144,11 +144,11 @@ def test_mean_current_refuses_an_empty_window():
         tx_path.mean_current(time, np.zeros(time.size), 3.2 * PS, 3.8 * PS)
 
 
-def test_power_shares_the_divider_over_the_lanes():
+def test_power_shares_the_divider_and_distribution_over_the_lanes():
     time = np.arange(0, 10.5) * PS
-    supplies = {"i(vdrv)": np.full(time.size, -1e-3),
-                "i(vtx)":  np.full(time.size, -0.1e-3),
-                "i(vdiv)": np.full(time.size, -0.32e-3)}
+    supplies = {"i(vdrv)":  np.full(time.size, -1e-3),
+                "i(vtx)":   np.full(time.size, -0.1e-3),
+                "i(vdist)": np.full(time.size, -0.32e-3)}
     total, serialiser = tx_path.power_figures(time, supplies, 0, 10 * PS, 0.7)
     assert (total, serialiser) == pytest.approx((0.784, 0.084))
     total, serialiser = tx_path.power_figures(time, supplies, 0, 10 * PS, 0.7, lanes=4)
@@ -169,20 +169,112 @@ def write_waves(path, names, rows=120):
 
 def test_load_columns_reads_the_named_vectors(tmp_path):
     path = tmp_path / "tx_path.dat"
-    write_waves(path, ["i(vtx)", "v(pad)", "i(vdiv)", "i(vdrv)"])
+    names = ["i(vtx)", "v(pad)", "i(vdist)", "i(vdrv)", *tx_path.PROBES[4:]]
+    write_waves(path, names)
     time, found = tx_path.load_columns(path)
     assert time.size == 120
     assert list(found) == list(tx_path.PROBES)
     assert found["v(pad)"][0] == pytest.approx(0.2)
     assert found["i(vdrv)"][0] == pytest.approx(0.4)
+    assert found[tx_path.SELECT_MASTER][0] == pytest.approx(0.1 * len(names))
 
 
 @pytest.mark.parametrize("names, rows", [
-    (["v(pad)", "i(vdrv)", "i(vtx)"], 120),
-    (["v(pad)", "i(vdrv)", "i(vtx)", "i(vdiv)"], 20),
+    (list(tx_path.PROBES[:-1]), 120),
+    (list(tx_path.PROBES), 20),
 ])
 def test_load_columns_refuses_a_short_or_incomplete_file(tmp_path, names, rows):
     path = tmp_path / "tx_path.dat"
     write_waves(path, names, rows)
     with pytest.raises(SystemExit):
         tx_path.load_columns(path)
+
+
+# ---------------------------------------------------------------------------
+# Word clock window at the far lane
+# ---------------------------------------------------------------------------
+
+VDD      = 0.7
+PERIOD   = tx_path.PERIOD
+CK_EDGE  = 10 * PS
+
+
+def clock(time, rises, high):
+    """Square wave rising at each of rises and falling `high` later, with CK_EDGE ramps."""
+    value = np.zeros(time.size)
+    for rise in rises:
+        up = np.clip((time - rise + CK_EDGE / 2) / CK_EDGE, 0, 1)
+        down = np.clip((time - rise - high + CK_EDGE / 2) / CK_EDGE, 0, 1)
+        value += up - down
+    return VDD * value
+
+
+def window_run(ckw_delay, master_delay=8 * PS, cycles=12):
+    """ck180 rising at 125 ps in every 250 ps period, ckw toggling ckw_delay after each ck0."""
+    time = np.arange(0, cycles * PERIOD, 0.5 * PS)
+    ck0 = np.arange(cycles) * PERIOD
+    sample = clock(time, ck0 + PERIOD / 2, PERIOD / 2)
+    ckw = clock(time, ck0[::2] + ckw_delay, PERIOD)
+    master = VDD - clock(time, ck0[::2] + ckw_delay + master_delay, PERIOD)
+    return time, ckw, master, sample
+
+
+@pytest.mark.parametrize("delay, setup, hold", [(30, 87, 155), (-40, 157, 85), (100, 17, 225)])
+def test_ckw_window_from_the_sampling_edges(delay, setup, hold):
+    time, ckw, master, sample = window_run(delay * PS)
+    found = tx_path.ckw_window(time, ckw, master, sample, VDD, 2 * PERIOD, 10 * PERIOD)
+    assert found == pytest.approx((setup * PS, hold * PS), abs=0.05 * PS)
+
+
+def test_ckw_window_takes_the_master_delay_off_the_setup():
+    time, ckw, master, sample = window_run(30 * PS, master_delay=20 * PS)
+    setup, hold = tx_path.ckw_window(time, ckw, master, sample, VDD, 2 * PERIOD, 10 * PERIOD)
+    assert (setup, hold) == pytest.approx((75 * PS, 155 * PS), abs=0.05 * PS)
+
+
+def test_ckw_window_keeps_the_worst_edge_in_either_order():
+    time, ckw, master, sample = window_run(30 * PS)
+    late = window_run(45 * PS)
+    for first, second in ((ckw, late[1]), (late[1], ckw)):
+        mixed = np.where(time < 6 * PERIOD, first, second)
+        shifted = np.where(time < 6 * PERIOD, master if first is ckw else late[2],
+                           late[2] if first is ckw else master)
+        setup, hold = tx_path.ckw_window(time, mixed, shifted, sample, VDD, 2 * PERIOD, 10 * PERIOD)
+        assert (setup, hold) == pytest.approx((72 * PS, 155 * PS), abs=0.05 * PS)
+
+
+def test_ckw_window_against_ck0_instead_of_ck180_reads_differently():
+    time, ckw, master, _ = window_run(30 * PS)
+    ck0 = clock(time, np.arange(12) * PERIOD, PERIOD / 2)
+    setup, hold = tx_path.ckw_window(time, ckw, master, ck0, VDD, 2 * PERIOD, 10 * PERIOD)
+    assert (setup, hold) == pytest.approx((212 * PS, 30 * PS), abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("change", ["stopped ckw", "stuck master", "no sampling clock",
+                                    "doubled ckw"])
+def test_ckw_window_refuses_a_garbled_run(change):
+    time, ckw, master, sample = window_run(30 * PS)
+    if change == "stopped ckw":
+        ckw = np.zeros(time.size)
+    elif change == "stuck master":
+        master = np.where(time > 5 * PERIOD, VDD, master)
+    elif change == "no sampling clock":
+        sample = np.zeros(time.size)
+    else:
+        ckw = clock(time, np.arange(12) * PERIOD / 2 + 30 * PS, PERIOD / 4)
+    with pytest.raises(MeasureError):
+        tx_path.ckw_window(time, ckw, master, sample, VDD, 2 * PERIOD, 10 * PERIOD)
+
+
+def test_route_delay_from_the_clock_input_to_the_far_lane():
+    time = np.arange(0, 12 * PERIOD, 0.5 * PS)
+    root = clock(time, np.arange(12) * PERIOD, PERIOD / 2)
+    far = clock(time, np.arange(12) * PERIOD + 166 * PS, PERIOD / 2)
+    assert tx_path.route_delay(time, root, far, VDD, PERIOD, 9 * PERIOD) == \
+        pytest.approx(166 * PS, abs=0.05 * PS)
+
+    # the far lane swapped for the clock input reads the rest of the period
+    assert tx_path.route_delay(time, far, root, VDD, PERIOD, 9 * PERIOD) == \
+        pytest.approx(84 * PS, abs=0.05 * PS)
+    with pytest.raises(MeasureError):
+        tx_path.route_delay(time, root, np.zeros(time.size), VDD, PERIOD, 9 * PERIOD)

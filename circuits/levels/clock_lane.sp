@@ -13,8 +13,16 @@
 * first repeater (6n/12p) of the route that runs the other way.
 
 .subckt phase_route in out vdd vss lane_load=0.8f
++ dvt_r0_n1=0 dvt_r0_p1=0 dvt_r0_n2=0 dvt_r0_p2=0
++ dvt_r1_n1=0 dvt_r1_p1=0 dvt_r1_n2=0 dvt_r1_p2=0
++ dvt_r2_n1=0 dvt_r2_p1=0 dvt_r2_n2=0 dvt_r2_p2=0
++ dvt_r3_n1=0 dvt_r3_p1=0 dvt_r3_n2=0 dvt_r3_p2=0
++ dvt_r4_n1=0 dvt_r4_p1=0 dvt_r4_n2=0 dvt_r4_p2=0
++ dvt_r5_n1=0 dvt_r5_p1=0 dvt_r5_n2=0 dvt_r5_p2=0
++ dvt_r6_n1=0 dvt_r6_p1=0 dvt_r6_n2=0 dvt_r6_p2=0
++ dvt_r7_n1=0 dvt_r7_p1=0 dvt_r7_n2=0 dvt_r7_p2=0
 Cother in   vss  0.9f
-Xrep0  in   r0   vdd vss clk_dist
+Xrep0  in   r0   vdd vss clk_dist dvt_n1={dvt_r0_n1} dvt_p1={dvt_r0_p1} dvt_n2={dvt_r0_n2} dvt_p2={dvt_r0_p2}
 Cw0a   r0   vss  {2.202f*cscale}
 Rw0a   r0   m0   {296.55*rscale}
 Cw0b   m0   vss  {4.404f*cscale}
@@ -25,7 +33,7 @@ Cr0    r0   vss  {cwire}
 Cm0    m0   vss  {cwire}
 Ct1    t1   vss  {cwire}
 
-Xrep1  t1   r1   vdd vss clk_dist
+Xrep1  t1   r1   vdd vss clk_dist dvt_n1={dvt_r1_n1} dvt_p1={dvt_r1_p1} dvt_n2={dvt_r1_n2} dvt_p2={dvt_r1_p2}
 Cw1a   r1   vss  {2.202f*cscale}
 Rw1a   r1   m1   {296.55*rscale}
 Cw1b   m1   vss  {4.404f*cscale}
@@ -36,7 +44,7 @@ Cr1    r1   vss  {cwire}
 Cm1    m1   vss  {cwire}
 Ct2    t2   vss  {cwire}
 
-Xrep2  t2   r2   vdd vss clk_dist
+Xrep2  t2   r2   vdd vss clk_dist dvt_n1={dvt_r2_n1} dvt_p1={dvt_r2_p1} dvt_n2={dvt_r2_n2} dvt_p2={dvt_r2_p2}
 Cw2a   r2   vss  {2.202f*cscale}
 Rw2a   r2   m2   {296.55*rscale}
 Cw2b   m2   vss  {4.404f*cscale}
@@ -47,7 +55,7 @@ Cr2    r2   vss  {cwire}
 Cm2    m2   vss  {cwire}
 Ct3    t3   vss  {cwire}
 
-Xrep3  t3   r3   vdd vss clk_dist
+Xrep3  t3   r3   vdd vss clk_dist dvt_n1={dvt_r3_n1} dvt_p1={dvt_r3_p1} dvt_n2={dvt_r3_n2} dvt_p2={dvt_r3_p2}
 Cw3a   r3   vss  {2.202f*cscale}
 Rw3a   r3   m3   {296.55*rscale}
 Cw3b   m3   vss  {4.404f*cscale}
@@ -58,7 +66,7 @@ Cr3    r3   vss  {cwire}
 Cm3    m3   vss  {cwire}
 Ct4    t4   vss  {cwire}
 
-Xrep4  t4   r4   vdd vss clk_dist
+Xrep4  t4   r4   vdd vss clk_dist dvt_n1={dvt_r4_n1} dvt_p1={dvt_r4_p1} dvt_n2={dvt_r4_n2} dvt_p2={dvt_r4_p2}
 Cw4a   r4   vss  {2.202f*cscale}
 Rw4a   r4   m4   {296.55*rscale}
 Cw4b   m4   vss  {4.404f*cscale}
@@ -69,7 +77,7 @@ Cr4    r4   vss  {cwire}
 Cm4    m4   vss  {cwire}
 Ct5    t5   vss  {cwire}
 
-Xrep5  t5   r5   vdd vss clk_dist
+Xrep5  t5   r5   vdd vss clk_dist dvt_n1={dvt_r5_n1} dvt_p1={dvt_r5_p1} dvt_n2={dvt_r5_n2} dvt_p2={dvt_r5_p2}
 Cw5a   r5   vss  {2.202f*cscale}
 Rw5a   r5   m5   {296.55*rscale}
 Cw5b   m5   vss  {4.404f*cscale}
@@ -80,7 +88,7 @@ Cr5    r5   vss  {cwire}
 Cm5    m5   vss  {cwire}
 Ct6    t6   vss  {cwire}
 
-Xrep6  t6   r6   vdd vss clk_dist
+Xrep6  t6   r6   vdd vss clk_dist dvt_n1={dvt_r6_n1} dvt_p1={dvt_r6_p1} dvt_n2={dvt_r6_n2} dvt_p2={dvt_r6_p2}
 Cw6a   r6   vss  {2.202f*cscale}
 Rw6a   r6   m6   {296.55*rscale}
 Cw6b   m6   vss  {4.404f*cscale}
@@ -91,7 +99,7 @@ Cr6    r6   vss  {cwire}
 Cm6    m6   vss  {cwire}
 Ct7    t7   vss  {cwire}
 
-Xrep7  t7   r7   vdd vss clk_dist
+Xrep7  t7   r7   vdd vss clk_dist dvt_n1={dvt_r7_n1} dvt_p1={dvt_r7_p1} dvt_n2={dvt_r7_n2} dvt_p2={dvt_r7_p2}
 Cw7a   r7   vss  {2.202f*cscale}
 Rw7a   r7   m7   {296.55*rscale}
 Cw7b   m7   vss  {4.404f*cscale}
@@ -107,12 +115,13 @@ Cm7    m7   vss  {cwire}
 * ---------------------------------------------------------------------------
 
 .subckt clock_lane ck0 rstb ckw oe pad_tx pad_rx iref rstb_dll rstb_rx
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl vctrl_lane ckw_rx vdd vss
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl vctrl_lane ckw_rx vddtx vdd vss
 
-* transmit side, with the one TX word clock divider
-Xdivtx  ck0 rstb ckw vdd vss clk_div2
-Xtxdrv  ck0 oe pad_tx vdd vss tx_driver
-Xtxpad  pad_tx vdd vss pad_esd
+* transmit side at the clock input, on the TX supply, with the one TX
+* word clock divider
+Xdivtx  ck0 rstb ckw vddtx vss clk_div2
+Xtxdrv  ck0 oe pad_tx vddtx vss tx_driver
+Xtxpad  pad_tx vddtx vss pad_esd
 
 * receive front end
 Xterm   pad_rx vdd vss rx_term
@@ -175,8 +184,8 @@ Xroute6 n2   ph6    vdd vss phase_route
 Xroute7 n3   ph7    vdd vss phase_route
 Xroutew  ckwd ckw_rx vdd vss phase_route
 
-* vctrl over 400 um of M6 to the far lane; 218 fF stands for the 15 other
-* lanes' five deskew lines (58 gate fins each, about 0.05 fF a fin)
+* vctrl over 400 um of M6 to the far lane; 241 fF stands for the 15 other
+* lanes' five deskew lines (64 gate fins each, about 0.05 fF a fin)
 Rv1     vctrl vc1        {1186*rscale}
 Cv1     vc1   vss        {17.6f*cscale}
 Rv2     vc1   vc2        {1186*rscale}
@@ -185,7 +194,7 @@ Rv3     vc2   vc3        {1186*rscale}
 Cv3     vc3   vss        {17.6f*cscale}
 Rv4     vc3   vctrl_lane {1186*rscale}
 Cv4     vctrl_lane vss   {8.8f*cscale}
-Cvl     vctrl_lane vss   218f
+Cvl     vctrl_lane vss   241f
 
 * level nets
 Ccamp   camp   vss {cwire}

@@ -177,6 +177,7 @@ class Link:
                 drawn = mismatch.lane_offsets(self.parameters, self.seed, lane)
             else:
                 drawn = mismatch.zero_offsets()
+            self.phase_error_ps[lane] = drawn["phase_error_ps"]
             extra = (overrides or [None] * lanes)[lane] or {}
             unknown = set(extra) - set(OVERRIDE_KEYS)
             if unknown:

@@ -74,6 +74,9 @@ Sections and fields (unit in brackets):
   deskew
     delay_ps      input to output delay for codes 0..63 (64 values),
                   insertion included [ps]
+    devices       optional, matched devices of one deskew line, list of
+                  {"name", "nfin", "delay_ps_per_mv": delay change per mV of
+                  delvtrand at the locked vctrl and code 32}
 
   dll
     vctrl_v       locked control voltage [V]
@@ -186,6 +189,11 @@ SECTIONS = {
     },
 }
 
+# device lists that may be left out, with their sensitivity field
+OPTIONAL_DEVICES = {
+    "deskew": ("devices", "delay_ps_per_mv"),
+}
+
 # fields that may be left out, with the value taken then
 OPTIONAL = {
     "rx_slicer":  {"aperture_ps": 0.0},
@@ -278,6 +286,10 @@ def from_dict(data):
             if value < 0:
                 raise ParameterError(f"{name}.{key} must not be negative")
             sections[name][key] = value
+        if name in OPTIONAL_DEVICES:
+            key, sensitivity = OPTIONAL_DEVICES[name]
+            if key in section:
+                sections[name][key] = _devices(section[key], f"{name}.{key}", sensitivity)
     source = data.get("source", {})
     if not isinstance(source, dict):
         raise ParameterError("source must be an object")

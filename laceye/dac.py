@@ -1,0 +1,272 @@
+# ---------------------------------------------------------------------------
+# dac.py  monitor DAC, level read and aperture figures
+# ---------------------------------------------------------------------------
+import math
+import re
+
+import numpy as np
+
+CODES = 128
+ZERO_CODE = 64
+BITS = 7
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------
+
+def code_levels(code, vdd, bits=BITS):
+    """Levels (V) of the code lines, least significant bit first."""
+    if code != int(code) or not 0 <= code < 2**bits:
+        raise MeasureError(f"code {code} is outside 0..{2**bits - 1}")
+    return [vdd * ((int(code) >> bit) & 1) for bit in range(bits)]
+
+
+def code_control(vdd, vector="dcode", source="vd", bits=BITS):
+    """ngspice control lines that set the code lines from the code held in `vector`."""
+    lines = []
+    for k in range(bits):
+        lines.append(f"let bit = floor({vector} / {2**k}) - 2 * floor({vector} / {2**(k + 1)})")
+        lines.append(f"let level = bit * {vdd}")
+        lines.append(f"alter {source}{k} dc = $&level")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Logs
+# ---------------------------------------------------------------------------
+
+def read_tagged(log, tag, keys):
+    """Values of lines `TAG key value` for every key asked for.
+
+    A missing key, a repeated key or a value that is not a finite number
+    raises, because a failed .meas or op keeps an old value.
+    """
+    found = {}
+    pattern = re.compile(rf"^{re.escape(tag)} (-?\d+) (\S+)$", re.MULTILINE)
+    for key, value in pattern.findall(log):
+        key = int(key)
+        if key in found:
+            raise MeasureError(f"{tag} {key} is given twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{tag} {key} is '{value}', not a number") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"{tag} {key} is {value}")
+        found[key] = number
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise MeasureError(f"no {tag} for {', '.join(str(key) for key in missing[:5])}")
+    return np.array([found[key] for key in keys])
+
+
+def read_sweep(text, column):
+    """Sweep values and one named column of a wrdata table of a DC sweep."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise MeasureError("the sweep table holds fewer than two points")
+    header = [name.lower() for name in rows[0]]
+    if header[0] != "v-sweep" or column not in header:
+        raise MeasureError(f"the sweep table has columns {' '.join(header)}, not v-sweep and {column}")
+    try:
+        table = np.array(rows[1:], dtype=float)
+    except ValueError:
+        raise MeasureError("the sweep table holds a value that is not a number") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise MeasureError("the sweep table is ragged or not finite")
+    return table[:, 0], table[:, header.index(column)]
+
+
+# ---------------------------------------------------------------------------
+# DAC transfer at the slicer input
+# ---------------------------------------------------------------------------
+
+def drive_for(target, drive, output):
+    """Line source level (V) that puts the amplifier output at `target`.
+
+    drive and output are a DC sweep of the line source; the amplifier
+    inverts, so the output must fall along the sweep.
+    """
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if drive.size < 2 or drive.shape != output.shape:
+        raise MeasureError("the transfer curve needs two or more points of drive and output")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
+        raise MeasureError("the transfer curve is not finite")
+    if np.any(np.diff(drive) <= 0) or np.any(np.diff(output) >= 0):
+        raise MeasureError("the amplifier output does not fall along the drive sweep")
+    if not output[-1] <= target <= output[0]:
+        raise MeasureError(f"{target:.4f} V lies outside the amplifier's "
+                           f"{output[-1]:.4f} to {output[0]:.4f} V")
+    return float(np.interp(target, output[::-1], drive[::-1]))
+
+
+def mux_path(expected, output, margin):
+    """"amp" when the amplifier output reaches `expected` with `margin` to
+    spare at both ends of its swing, otherwise "pad"."""
+    output = np.asarray(output, dtype=float)
+    if output.size < 2 or not np.all(np.isfinite(output)):
+        raise MeasureError("the amplifier's transfer curve needs two or more finite points")
+    if not (math.isfinite(expected) and math.isfinite(margin)) or margin < 0:
+        raise MeasureError("the expected flip and the margin must be finite, the margin not negative")
+    if output.min() + margin <= expected <= output.max() - margin:
+        return "amp"
+    return "pad"
+
+
+def flip_table(levels, codes, flips):
+    """Flip at the slicer input (V) of every code.
+
+    levels is the DAC output of every code, and flips the monitor's flips
+    at the transient codes. The monitor's offset against the DAC (flip less
+    level) is interpolated linearly in common mode between those codes.
+    """
+    levels = np.asarray(levels, dtype=float)
+    codes = np.asarray(codes)
+    flips = np.asarray(flips, dtype=float)
+    if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
+        raise MeasureError(f"the DAC table needs {CODES} finite levels")
+    if codes.size < 2 or codes.shape != flips.shape or not np.all(np.isfinite(flips)):
+        raise MeasureError("two or more finite flips, one per transient code, are needed")
+    if np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != CODES - 1:
+        raise MeasureError("the transient codes must rise from 0 to 127")
+    offset = flips - levels[codes]
+    common = levels[codes]
+    if np.any(np.diff(common) <= 0):
+        raise MeasureError("the DAC level does not rise over the transient codes")
+    return levels + np.interp(levels, common, offset)
+
+
+def dac_figures(flips, zero=ZERO_CODE):
+    """Reach each way from the trimmed zero, largest step and reversals, in mV."""
+    flips = np.asarray(flips, dtype=float) * 1e3
+    if flips.shape != (CODES,) or not np.all(np.isfinite(flips)):
+        raise MeasureError(f"{CODES} finite flips are needed")
+    steps = np.diff(flips)
+    return {
+        "span_below_mv": float(flips[zero] - flips[0]),
+        "span_above_mv": float(flips[-1] - flips[zero]),
+        "step_mv":       float(np.max(np.abs(steps))),
+        "reversals":     int(np.sum(steps < 0)),
+    }
+
+
+def extrapolate(known, code):
+    """Offset expected at `code` from the (code, offset) pairs found so far: a
+    parabola through the last three, a line through the last two, or the
+    last one alone."""
+    if not known:
+        raise MeasureError("no offset to start from")
+    points = known[-3:]
+    codes = [point[0] for point in points]
+    if len(set(codes)) != len(codes):
+        raise MeasureError(f"a code is given twice in {codes}")
+    offsets = [point[1] for point in points]
+    return float(np.polyval(np.polyfit(codes, offsets, len(points) - 1), code))
+
+
+def edge_of_bracket(value, low, high, steps):
+    """True when a bisection over low..high ended within two steps of either end,
+    as it does when every decision agreed."""
+    if not all(math.isfinite(number) for number in (value, low, high)) or high <= low:
+        raise MeasureError("a bracket needs finite ends, low below high")
+    step = (high - low) / 2**steps
+    return value < low + 2 * step or value > high - 2 * step
+
+
+# ---------------------------------------------------------------------------
+# Slicer aperture
+# ---------------------------------------------------------------------------
+
+def output_resistance(up, down, current):
+    """Small-signal resistance (ohm) from the output with a probe current pushed
+    in (`up`) and pulled out (`down`), `current` apart."""
+    if not all(math.isfinite(value) for value in (up, down, current)) or current <= 0:
+        raise MeasureError("the probe levels and current must be finite, the current positive")
+    if up <= down:
+        raise MeasureError(f"the output fell from {down:.6f} to {up:.6f} V as current was pushed in")
+    return (up - down) / current
+
+
+def aperture(offsets, shift):
+    """Full width at half maximum of the flip shift against the pulse's offset
+    from the clock edge, the offset of its peak and the peak shift.
+
+    The peak offset is the vertex of a parabola through the largest sample
+    and its neighbours. Each half-maximum point is interpolated between the
+    two samples around it, and a curve that stays above half its peak at
+    either end of the offsets raises.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    if offsets.size < 3 or offsets.shape != shift.shape:
+        raise MeasureError("three or more offsets, one shift each, are needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(shift))):
+        raise MeasureError("an offset or shift is not finite")
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("the offsets must rise")
+    top = int(np.argmax(shift))
+    height = shift[top]
+    if height <= 0:
+        raise MeasureError("no pulse moved the decision")
+    half = height / 2
+    below = np.nonzero(shift[:top] < half)[0]
+    above = np.nonzero(shift[top + 1:] < half)[0]
+    if below.size == 0 or above.size == 0:
+        raise MeasureError("the shift does not fall to half its peak on both sides")
+    left = below[-1]
+    right = top + 1 + above[0]
+    start = np.interp(half, shift[left:left + 2], offsets[left:left + 2])
+    stop = np.interp(half, shift[right - 1:right + 1][::-1], offsets[right - 1:right + 1][::-1])
+
+    peak = offsets[top]
+    if 0 < top < offsets.size - 1:
+        x = offsets[top - 1:top + 2]
+        y = shift[top - 1:top + 2]
+        a, b, _ = np.polyfit(x, y, 2)
+        if a < 0:
+            peak = float(np.clip(-b / (2 * a), x[0], x[-1]))
+    return {"width": float(stop - start), "peak": float(peak), "height": float(height)}
+
+
+# ---------------------------------------------------------------------------
+# Level reads
+# ---------------------------------------------------------------------------
+
+def bit_peak(time, wave, centre, width, high=True):
+    """Time of the highest (or lowest) point of `wave` within one `width` of
+    `centre`, refined by a parabola through its neighbours."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 3 or time.shape != wave.shape or np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform needs three or more rising time points")
+    inside = np.nonzero(np.abs(time - centre) <= width)[0]
+    if inside.size < 3:
+        raise MeasureError(f"the waveform holds no bit around {centre * 1e12:.1f} ps")
+    values = wave[inside] if high else -wave[inside]
+    top = int(np.argmax(values))
+    if top == 0 or top == inside.size - 1:
+        raise MeasureError(f"no {'peak' if high else 'trough'} within the bit around "
+                           f"{centre * 1e12:.1f} ps")
+    x = time[inside][top - 1:top + 2]
+    y = values[top - 1:top + 2]
+    a, b, _ = np.polyfit(x - x[1], y, 2)
+    if a >= 0:
+        return float(x[1])
+    return float(np.clip(x[1] - b / (2 * a), x[0], x[2]))
+
+
+def level_codes(idle, reads):
+    """Each read as a DAC code difference from the idle pad. A search over
+    codes 1 to 127 that ends at 1 or 128 never saw its decision flip."""
+    for name, code in {"idle": idle, **reads}.items():
+        if code != int(code):
+            raise MeasureError(f"the {name} code {code} is not an integer")
+        if not 1 < code < CODES:
+            raise MeasureError(f"the {name} read did not flip inside the DAC codes ({code})")
+    return {name: int(code) - int(idle) for name, code in reads.items()}

@@ -1,0 +1,279 @@
+# ---------------------------------------------------------------------------
+# test_dac.py  measurements of the dac bench
+# ---------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from laceye import dac
+from laceye.dac import MeasureError
+from laceye.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("bench_dac", ROOT / "benches" / "dac.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+STEP = 3.6e-3
+LEVELS = 0.119 + STEP * np.arange(dac.CODES)
+CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+
+
+# ---------------------------------------------------------------------------
+# Code lines and logs
+# ---------------------------------------------------------------------------
+
+def test_code_levels_are_least_significant_bit_first():
+    assert dac.code_levels(64, 0.7) == [0, 0, 0, 0, 0, 0, 0.7]
+    assert dac.code_levels(3, 1.0) == [1, 1, 0, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("code", [-1, 128, 2.5])
+def test_code_levels_refuse_a_code_out_of_range(code):
+    with pytest.raises(MeasureError):
+        dac.code_levels(code, 0.7)
+
+
+def test_read_tagged_returns_the_keys_in_order():
+    log = "LEVEL 1 0.2\nnoise\nLEVEL 0 0.1\n"
+    assert list(dac.read_tagged(log, "LEVEL", [0, 1])) == [0.1, 0.2]
+
+
+@pytest.mark.parametrize("log, message", [
+    ("LEVEL 0 0.1\n",                "no LEVEL for 1"),
+    ("LEVEL 0 0.1\nLEVEL 1 \n",      "no LEVEL for 1"),
+    ("LEVEL 0 0.1\nLEVEL 1 $&value\n", "not a number"),
+    ("LEVEL 0 0.1\nLEVEL 1 nan\n",   "LEVEL 1 is nan"),
+    ("LEVEL 0 0.1\nLEVEL 0 0.2\nLEVEL 1 0.3\n", "given twice"),
+    ("",                             "no LEVEL for 0"),
+])
+def test_read_tagged_refuses_a_missing_or_garbled_value(log, message):
+    with pytest.raises(MeasureError, match=message):
+        dac.read_tagged(log, "LEVEL", [0, 1])
+
+
+SWEEP = " v-sweep  v(amp)\n 0.0 0.6\n 0.35 0.35\n 0.7 0.1\n"
+
+
+def test_read_sweep_takes_the_named_column():
+    drive, output = dac.read_sweep(SWEEP, "v(amp)")
+    assert list(drive) == [0.0, 0.35, 0.7]
+    assert list(output) == [0.6, 0.35, 0.1]
+
+
+@pytest.mark.parametrize("text", [
+    "", " v-sweep v(amp)\n 0 0.6\n", SWEEP.replace("v-sweep", "time"),
+    SWEEP.replace("0.35 0.35", "0.35 x"), SWEEP.replace("0.35 0.35", "0.35"),
+    SWEEP.replace("0.35 0.35", "0.35 nan"),
+])
+def test_read_sweep_refuses_a_garbled_table(text):
+    with pytest.raises(MeasureError):
+        dac.read_sweep(text, "v(amp)")
+
+
+# ---------------------------------------------------------------------------
+# Transfer curve and brackets
+# ---------------------------------------------------------------------------
+
+def test_drive_for_inverts_a_falling_curve():
+    drive = np.array([0.0, 0.35, 0.7])
+    output = np.array([0.6, 0.35, 0.1])
+    assert dac.drive_for(0.35, drive, output) == pytest.approx(0.35)
+    assert dac.drive_for(0.475, drive, output) == pytest.approx(0.175)
+    assert dac.drive_for(0.225, drive, output) == pytest.approx(0.525)
+
+
+@pytest.mark.parametrize("drive, output, target", [
+    ([0.0, 0.35, 0.7], [0.6, 0.35, 0.1], 0.65),
+    ([0.0, 0.35, 0.7], [0.1, 0.35, 0.6], 0.35),
+    ([0.0, 0.35, 0.7], [0.6, 0.35], 0.35),
+    ([0.0, 0.35, 0.7], [0.6, np.nan, 0.1], 0.35),
+])
+def test_drive_for_refuses_a_bad_curve_or_target(drive, output, target):
+    with pytest.raises(MeasureError):
+        dac.drive_for(target, drive, output)
+
+
+@pytest.mark.parametrize("value, edge", [(0.005, True), (0.019, True), (0.021, False),
+                                         (0.08, False), (0.139, False), (0.141, True)])
+def test_edge_of_bracket(value, edge):
+    # 4 bisections over 0 to 0.16 V end in steps of 0.01 V
+    assert dac.edge_of_bracket(value, 0.0, 0.16, 4) is edge
+
+
+def test_edge_of_bracket_refuses_a_reversed_bracket():
+    with pytest.raises(MeasureError):
+        dac.edge_of_bracket(0.05, 0.1, 0.0, 4)
+
+
+def test_extrapolate_from_three_codes_two_and_one():
+    assert dac.extrapolate([(64, -4.0)], 48) == -4.0
+    assert dac.extrapolate([(64, -4.0), (48, -12.0)], 32) == pytest.approx(-20.0)
+    assert dac.extrapolate([(64, -4.0), (80, 6.0)], 96) == pytest.approx(16.0)
+    # a parabola through 30, 27, 33 at codes 64, 48, 32 gives 48 at code 16
+    assert dac.extrapolate([(64, 30.0), (48, 27.0), (32, 33.0)], 16) == pytest.approx(48.0)
+    assert dac.extrapolate([(0, 9.0), (64, 30.0), (48, 27.0), (32, 33.0)], 16) == pytest.approx(48.0)
+    with pytest.raises(MeasureError):
+        dac.extrapolate([], 0)
+    with pytest.raises(MeasureError):
+        dac.extrapolate([(64, 1.0), (64, 2.0)], 48)
+
+
+# ---------------------------------------------------------------------------
+# Flip table and figures
+# ---------------------------------------------------------------------------
+
+def test_flip_table_adds_the_interpolated_offset():
+    offsets = np.linspace(-0.036, 0.018, len(CODES))
+    flips = LEVELS[CODES] + offsets
+    table = dac.flip_table(LEVELS, CODES, flips)
+    assert table[CODES] == pytest.approx(flips)
+    # halfway between codes 16 and 32 the offset is the mean of theirs
+    assert table[24] == pytest.approx(LEVELS[24] + (offsets[1] + offsets[2]) / 2)
+
+
+@pytest.mark.parametrize("codes", [[16, 64, 127], [0, 64, 100], [0, 80, 64, 127]])
+def test_flip_table_refuses_codes_that_do_not_span_the_range(codes):
+    with pytest.raises(MeasureError):
+        dac.flip_table(LEVELS, codes, LEVELS[codes])
+
+
+def test_flip_table_refuses_a_short_or_broken_table():
+    with pytest.raises(MeasureError):
+        dac.flip_table(LEVELS[:-1], CODES, LEVELS[CODES])
+    broken = LEVELS.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        dac.flip_table(broken, CODES, LEVELS[CODES])
+
+
+def test_figures_of_a_straight_line():
+    figures = dac.dac_figures(LEVELS)
+    assert figures["span_below_mv"] == pytest.approx(64 * 3.6)
+    assert figures["span_above_mv"] == pytest.approx(63 * 3.6)
+    assert figures["step_mv"] == pytest.approx(3.6)
+    assert figures["reversals"] == 0
+
+
+def test_figures_take_the_largest_step_and_count_reversals_in_both_orders():
+    flips = LEVELS.copy()
+    flips[10] += 0.002
+    flips[100] -= 0.0011
+    figures = dac.dac_figures(flips)
+    assert figures["step_mv"] == pytest.approx(5.6)
+    assert figures["reversals"] == 0
+    flips = LEVELS.copy()
+    flips[100] += 0.0045
+    flips[10] -= 0.001
+    figures = dac.dac_figures(flips)
+    assert figures["step_mv"] == pytest.approx(8.1)
+    assert figures["reversals"] == 1
+
+
+def test_figures_about_the_zero_code_not_the_middle():
+    flips = LEVELS + np.where(np.arange(dac.CODES) >= 64, 0.01, 0.0)
+    figures = dac.dac_figures(flips)
+    assert figures["span_below_mv"] == pytest.approx(64 * 3.6 + 10)
+    assert figures["span_above_mv"] == pytest.approx(63 * 3.6)
+
+
+def test_figures_refuse_a_missing_code():
+    with pytest.raises(MeasureError):
+        dac.dac_figures(LEVELS[:-1])
+
+
+# ---------------------------------------------------------------------------
+# Bench text and logs
+# ---------------------------------------------------------------------------
+
+def test_code_nodesets_follow_the_code():
+    solved = {f"xdac.t{k}": 0.1 + k * 0.001 for k in range(dac.CODES)}
+    solved.update({"amp": 0.34, "vdd": 0.7, "dac3": 0.7, "xdac.s1_0": 0.0,
+                   "x1.tp3": 0.7, "x1.xp": 0.7})
+    starts = bench.code_nodesets(solved, 5, 0.7)
+    assert starts["level"] == pytest.approx(0.105)
+    assert "xdac.tree" not in starts
+    assert starts["xdac.s1_2"] == pytest.approx(0.105)
+    assert starts["xdac.s2_1"] == pytest.approx(0.105)
+    assert starts["xdac.s6_1"] == pytest.approx(0.1 + 69 * 0.001)
+    assert starts["xdac.codeb0"] == 0 and starts["xdac.codeb1"] == 0.7
+    assert starts["amp"] == 0.34
+    assert "vdd" not in starts and "dac3" not in starts
+    assert starts["x1.xp"] == 0.7 and starts["x1.tp3"] == 0.7
+    solved["xdac.tree"] = 0.2
+    assert bench.code_nodesets(solved, 5, 0.7)["xdac.tree"] == pytest.approx(0.105)
+
+
+def test_read_nodes_refuses_an_operating_point_without_the_string():
+    log = "amp = 3.4e-01\nxdac.t0 = 1.19e-01\nxdac.t127 = 5.8e-01\nn.x1.nm1#d = 0.1\n"
+    assert bench.read_nodes(log) == {"amp": 0.34, "xdac.t0": 0.119, "xdac.t127": 0.58}
+    with pytest.raises(SimulationError):
+        bench.read_nodes("amp = 3.4e-01\n")
+    with pytest.raises(SimulationError):
+        bench.read_nodes(log.replace("1.19e-01", "nan?"))
+
+
+def test_the_flip_search_reads_the_amplifier_and_inverts_the_decision():
+    body = bench.flip_body(0.7, 16, 0.40, 0.46, 8)
+    assert "if high > 0\n    let lo = mid" in body
+    assert "alter vsel dc = 0\n" in body and f"alter rline {bench.LINE_OHMS}\n" in body
+    assert 'echo "LOWDRIVE 16 $&value"' in body and 'echo "HIGHDRIVE 16 $&value"' in body
+    assert body.count("let value = v(amp)") == 2
+    assert body.count("tran 1p") == 1
+
+
+def test_the_reseed_sets_the_trim_before_its_operating_point():
+    body = bench.reseed_body(0.7, -5)
+    assert body.index("let code = -5") < body.index("alter vt6") < body.index("op\nprint all")
+    assert "let level = (code gt 0) * 0.7" in body
+
+
+def test_the_pad_path_search_reads_the_pad_and_follows_the_decision():
+    body = bench.flip_body(0.7, 127, 0.50, 0.60, 8, path="pad")
+    assert "if high > 0\n    let hi = mid\n  else\n    let lo = mid" in body
+    assert "alter vsel dc = 0.7\n" in body and f"alter rline {bench.PAD_OHMS}\n" in body
+    assert body.count("let value = v(pad)") == 2 and "v(amp)" not in body
+    with pytest.raises(ValueError):
+        bench.flip_body(0.7, 127, 0.50, 0.60, 8, path="dac")
+
+
+OUTPUT = np.linspace(0.60, 0.08, 351)
+
+
+@pytest.mark.parametrize("expected, path", [
+    (0.34, "amp"), (0.106, "amp"), (0.104, "pad"), (0.574, "amp"), (0.576, "pad"),
+    (0.05, "pad"), (0.70, "pad"),
+])
+def test_mux_path_keeps_the_margin_at_both_ends(expected, path):
+    assert dac.mux_path(expected, OUTPUT, 0.025) == path
+    assert dac.mux_path(expected, OUTPUT[::-1], 0.025) == path
+
+
+@pytest.mark.parametrize("expected, output, margin", [
+    (0.3, [0.6], 0.025), (0.3, [0.6, np.nan, 0.1], 0.025), (np.nan, [0.6, 0.1], 0.025),
+    (0.3, [0.6, 0.1], -0.01),
+])
+def test_mux_path_refuses_a_bad_curve_or_margin(expected, output, margin):
+    with pytest.raises(MeasureError):
+        dac.mux_path(expected, output, margin)
+
+
+class Sweeps:
+    drive = np.linspace(0.0, 0.7, 351)
+    output = np.linspace(0.60, 0.08, 351)
+    pad_drive = drive
+    pad_output = 0.175 + drive * 5 / 6
+
+
+def test_search_brackets_the_amplifier_or_the_pad():
+    work = Sweeps()
+    amp = bench.Bench.search(work, 0.34, 0.012, 7)
+    assert amp[3] == "amp" and amp[2] == 7
+    assert amp[0] == pytest.approx(dac.drive_for(0.352, work.drive, work.output))
+    assert amp[1] == pytest.approx(dac.drive_for(0.328, work.drive, work.output))
+    pad = bench.Bench.search(work, 0.59, 0.012, 7)
+    assert pad[3] == "pad" and pad[0] < pad[1]
+    assert np.interp(pad[0], work.pad_drive, work.pad_output) == pytest.approx(0.578)
+    assert np.interp(pad[1], work.pad_drive, work.pad_output) == pytest.approx(0.602)
