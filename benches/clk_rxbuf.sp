@@ -1,18 +1,40 @@
-* clk_rxbuf duty cycle at the corner
+* clk_rxbuf duty cycle on the received clock at the corner
 * ---------------------------------------------------------------------------
 * clk_rxbuf.sp  clock receive buffer duty cycle bench
 * ---------------------------------------------------------------------------
 
-.param half=125p edge=25p swing=0.3
+.param half=125p edge=15p
 
 * supplies
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* clock lane amp output, 4 GHz about mid-rail, through 100 ohm
-Vamp amp_s 0 PULSE({vdd/2-swing/2} {vdd/2+swing/2} 300p {edge} {edge} {half-edge} {2*half})
-Ramp amp_s amp 100
-Camp amp 0 2f
+* ck0 with real edges into the clock lane driver
+Vck0 ck0_s 0 PULSE(0 {vdd} 100p {edge/0.8} {edge/0.8} {half-edge/0.8} {2*half})
+Rck0 ck0_s ck0 150
+Voe  oe_s  0 {vdd}
+Roe  oe_s  oe 1k
+
+* transmit side
+Xtx    ck0 oe pad_tx vdd vss tx_driver
+Xtxpad pad_tx vdd vss pad_esd
+
+* channel, both neighbours idle at mid-rail through 50 ohm and terminated
+Xch    agg_a_in agg_a_out pad_tx pad_rx agg_b_in agg_b_out vdd vss pkg_channel
+Vidle  idle 0 {vdd/2}
+Ragin  idle agg_a_in 50
+Rbgin  idle agg_b_in 50
+Xapadn agg_a_in  vdd vss pad_esd
+Xbpadn agg_b_in  vdd vss pad_esd
+Xapadf agg_a_out vdd vss pad_esd
+Xbpadf agg_b_out vdd vss pad_esd
+Xaterm agg_a_out vdd vss rx_term
+Xbterm agg_b_out vdd vss rx_term
+
+* receive front end
+Xterm  pad_rx vdd vss rx_term
+Xrxpad pad_rx vdd vss pad_esd
+Xamp   pad_rx amp vdd vss rx_amp
 
 * device under test
 Xbuf amp ckp ckn vdd vss clk_rxbuf
@@ -30,7 +52,14 @@ Cran ran 0 1f
 Cd0p d0p 0 4f
 Cd0n d0n 0 4f
 
-.tran 0.5p 7n
+* wire load
+Cck0    ck0    0 {cwire}
+Cpadtx  pad_tx 0 {cwire}
+Cpadrx  pad_rx 0 {cwire}
+Camp    amp    0 {cwire}
+
+.options klu
+.tran 1p 7n
 
 * duty over the last eight periods, whichever level each output starts at
 .meas tran ckp_r16 when v(ckp)={vdd/2} rise=16
@@ -47,4 +76,10 @@ Cd0n d0n 0 4f
 .meas tran ckn_f25 when v(ckn)={vdd/2} fall=25
 .meas tran duty_pct   param='100*((ckp_f16 > ckp_r16 ? ckp_f16 : ckp_f17) - ckp_r16 + (ckp_f24 > ckp_r24 ? ckp_f24 : ckp_f25) - ckp_r24)/(2*(ckp_r24-ckp_r16)/8)'
 .meas tran duty_n_pct param='100*((ckn_f16 > ckn_r16 ? ckn_f16 : ckn_f17) - ckn_r16 + (ckn_f24 > ckn_r24 ? ckn_f24 : ckn_f25) - ckn_r24)/(2*(ckn_r24-ckn_r16)/8)'
+
+* half period at the line's reference, d0p rise to d0n rise
+.meas tran d0p_r16 when v(d0p)={vdd/2} rise=16
+.meas tran d0n_r16 when v(d0n)={vdd/2} rise=16
+.meas tran d0n_r17 when v(d0n)={vdd/2} rise=17
+.meas tran half_ps param='1e12*((d0n_r16 > d0p_r16 ? d0n_r16 : d0n_r17) - d0p_r16)'
 .end

@@ -196,19 +196,50 @@ resistive-feedback inverter, and drives the pad through an SST stage with
 
 The output impedance misses 50 ohm ±15 % at ss and ff (design review D3).
 
+The bench gives the four TX phases at the slice's clock input. One clk_div2
+there makes ckw, and circuits/levels/tx_dist.sp carries ck0, ck90, ck180,
+ck270 and ckw to every lane on five matched repeated routes of 400 um, each
+tap loaded by one lane's serialiser inputs. The clock lane's own driver sits
+at the clock input, so a lane's data leaves its pad one TX route delay after
+the forwarded clock, and its sampling phases arrive one RX route delay after
+the DLL, and the two cancel to within 10 to 17 ps. The tx_path bench runs
+the far lane through that route. The table gives it (schematic, 60 bits,
+``signoff sim signoff/lane.toml tx_path``, rows tx_far_lane_errors and
+ckw_window_margin).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Route to the far lane (ps)
+     - ckw setup, hold at tx_ser8to4 (ps)
+     - Errors in 60 bits
+   * - tt
+     - 165.6
+     - 72.8, 157.1
+     - 0
+   * - ss
+     - 232.5
+     - 51.1, 171.2
+     - 0
+   * - ff
+     - 120.2
+     - 86.9, 146.1
+     - 0
+
 4.2 Channel
 -----------
 
 circuits/pkg_channel.sp is written by channel/gen_channel.py: three coupled
-20 mm microstrips as 40 RLGC sections with skin-effect and dielectric
-branches, 10 % mutual inductance and 5 % mutual capacitance to each
-neighbour. The victim's \|S21\| is -5.00 dB at 8 GHz between 50 ohm ports
-and its phase delay 134 ps (tests/test_channel.py checks the loss and the
-pulse). Its characteristic impedance is 58.0 ohm at 1 GHz, 50.3 ohm at 8 GHz
-and 48.9 ohm at 20 GHz. These three come from the RLGC values of the line, as
-``channel/gen_channel.py --report`` prints them, and are not simulated. The
-low-frequency rise is the internal inductance of the skin branches (design
-review L9).
+20 mm microstrips as 40 RLGC sections with two skin-effect and two
+dielectric branches, 10 % mutual inductance and 5 % mutual capacitance to
+each neighbour. The victim's \|S21\| is -5.00 dB at 8 GHz between 50 ohm
+ports and its phase delay 5.31 ps/mm at 8 GHz (106 ps). The skin branches
+carry 190 pH/mm at DC, so sqrt(L/C) stays between 44 and 56 ohm from 0.1 to
+16 GHz and \|Z0\| between 44.5 and 55.5 ohm from 1 to 16 GHz. Below 1 GHz the
+DC resistance raises \|Z0\| to 61.5 ohm at 0.1 GHz. tests/test_channel.py
+checks the loss, the delay, the impedance and the pulse against the inverse
+FFT of S21 (schematic, ngspice .ac and .tran).
 
 .. image:: plots/channel_loss.png
 
@@ -327,23 +358,34 @@ signoff/lane.toml`` (schematic).
      - ckp duty (%)
      - Lock time (ns)
    * - tt
-     - 125.8
-     - 29.1, 33.1
-     - 126.6
+     - 125.4
+     - 29.4, 32.9
+     - 126.5
      - 50.2
-     - 3.9
+     - 3.6
    * - ss
-     - 123.9
-     - 29.5, 33.7
-     - 125.1
+     - 123.1
+     - 29.6, 34.0
+     - 123.4
      - 49.9
-     - 9.1
+     - 8.9
    * - ff
-     - 125.3
-     - 29.6, 33.1
-     - 125.3
+     - 125.1
+     - 29.9, 33.0
+     - 125.1
      - 50.3
      - 2.1
+   * - ss, every wire load doubled
+     - 123.6
+     - 29.6, 33.3
+     - 124.6
+     - 
+     - 9.1
+
+The stage has drivers of 8/16 fins, keepers of 4/8, a foot of 9 and a head
+of 18 fins, so the fixed wire loads matter less, and the open line at ss
+with doubled wires is 98.9 ps at its fastest control. clk_rxbuf's duty cycle
+on its own bench is 50.07, 49.29 and 50.25 % on ckp at tt, ss and ff.
 
 The deskew bench locks the DLL at the corner first (12 ns from mid-supply) and
 then steps all 64 codes. Each line is four starved inverters under the DLL's
@@ -362,14 +404,14 @@ their own locked vctrl, with a 2 ps step.
      - Largest step (ps)
      - Reversals
    * - ss
-     - 63.6
-     - 94.9
-     - 3.40
+     - 67.2
+     - 93.5
+     - 2.54
      - 0
    * - ff
-     - 43.0
-     - 98.7
-     - 5.03
+     - 49.5
+     - 105.3
+     - 4.66
      - 0
 
 The deser bench sweeps the deskewed phases from 40 to 160 ps with ideal
@@ -378,6 +420,86 @@ setup and hold over 34 to 177 ps (tt), 28 to 167 ps (ss) and 39 to 183 ps (ff)
 of deskew delay. The 8:1 monitor phase mux spreads by 0.87, 1.00 and 0.74 ps
 at tt, ss and ff, and one phase crosses the 400 um distribution in 148, 208
 and 107 ps with slews of 14.5, 22.4 and 9.5 ps.
+
+4.6 Clock-path mismatch
+-----------------------
+
+The clock_path bench (benches/clock_path.py) runs clk_rxbuf, the DLL, the
+eight phase routes and the far lane's four data deskew lines at code 32,
+with the DLL relocked for each of three fixed mismatch seeds (18 mV x
+sqrt(2/nfin) on every matched device of the clock path) and once without
+mismatch. The table gives it (schematic, ``signoff sim signoff/lane.toml
+clock_path``). Every row misses but the spacing without mismatch at tt, and
+all stand in signoff/pending (design review S5, L4, L6, D4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Far-lane phase steps over the seeds, min and max (ps)
+     - 21.1, 43.4
+     - CP_SS_STEPS
+     - CP_FF_STEPS
+   * - Deskewed data clock spacing over the seeds, min and max (ps)
+     - 54.1, 71.6
+     - CP_SS_SPACING
+     - CP_FF_SPACING
+   * - Spacing without mismatch, min and max (ps)
+     - 61.8, 64.1
+     - CP_SS_NOMINAL
+     - CP_FF_NOMINAL
+
+The per-lane part of these errors, the four deskew lines' own mismatch,
+enters the model's seeded lanes through per-device sensitivities that the
+block runs measure (about 45 CPU s a corner). The DLL, clk_rxbuf and route
+errors are common to the lanes and are not yet in the model.
+
+4.7 Monitor DAC, slicer aperture and level reads
+------------------------------------------------
+
+The dac bench (benches/dac.py) trims the monitor at DAC code 64 on the idle
+line as the logic does, finds the trimmed monitor's flip at the slicer input
+by transient at codes 0, 16 to 112 and 127, and takes every other code as its
+DAC level from operating points of the real string plus the monitor's offset
+interpolated in common mode. Flips within 25 mV of the ends of the
+amplifier's swing are driven through mon_inmux's pad path. The table gives it
+(schematic). At ss and ff a flip is missing and the bench stops, so no figure
+is measured there (doc/failures.rst, section 19).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Span below, above the trimmed zero (mV)
+     - 262.2, 247.8
+     - not measured (no flip at code 127)
+     - not measured (no flips at codes 0 to 32)
+   * - Largest step (mV), reversals
+     - 4.27, 0
+     - not measured
+     - not measured
+   * - Data slicer aperture (ps)
+     - 16.3
+     - 21.3
+     - 11.8
+
+The aperture bench drives rx_slicer from rx_amp's output resistance with a
+short pulse of fixed area and takes the full width at half maximum of the
+decision's sensitivity against the pulse's time. The level read
+(``make level-read``, benches/level_read.py, outside CI) trims the monitor
+again on the idle pad and reads the pad at the end of runs of 16 ones and 16
+zeros and in 1010 through the transistor transmitter and channel at tt. With the monitor
+trimmed on the idle pad (trim code +1), the idle pad reads at code 48, runs of
+16 ones at +56 codes from it, runs of 16 zeros at -28 and the 1 of 1010 at +19
+(schematic, 1225 CPU s). The idle pad should read at 64 after its own trim,
+and the pad levels at tt are about ±177 mV (±48 codes) from idle, so the read
+is off by about 16 codes in a way that is not yet explained.
 
 5 Logic
 =======
@@ -441,3 +563,117 @@ and 1.5 mV rms noise at the slicer input. The table gives the model bench of
      - 0.534
      - 0.407
      - 0.583
+
+7 Crossed corners
+=================
+
+Each block's shortest bench was run once, outside CI, at the crossings that
+the specification's ranges allow: (a) ss at -40 °C, (b) ff at 125 °C and
+0.665 V, and (c) passives at the other extreme from the transistors, ss
+with rscale and cscale 0.8 and cwire 0.12 fF (css) and ff with 1.2 and
+0.18 fF (cff). Command benches took the crossing as ``--at`` values of
+``signoff sim``; deck benches at (c) were run by hand from signoff's run.sp
+with the .param lines changed and judged by hand. The clock blocks and the dac
+bench were run on the circuits of this datasheet, the other blocks on the same
+circuits before the clock and channel changes, which they do not contain. The
+table gives the verdict of each bench (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - a: ss, -40 °C
+     - b: ff, 125 °C, 0.665 V
+     - css
+     - cff
+   * - tx_driver
+     - met (57.8 ohm)
+     - met (40.8 ohm)
+     - met, imbalance 2.80 % of 3
+     - met
+   * - tx_path, far lane
+     - 0 errors
+     - 0 errors
+     - 0 errors, ckw margin 57.4 ps
+     - 0 errors, ckw margin 83.3 ps
+   * - rx_amp (no row)
+     - gain 3.49
+     - gain 3.23
+     - gain 1.85, below its 2.5 budget
+     - gain 7.17
+   * - slicer
+     - stops: the monitor's trim table has no decision
+     - six rows met
+     - ref_trim_cover 3.65 sigma, missed
+     - stops: seed 13 has no decision
+   * - mon_slicer
+     - four rows met
+     - four rows met
+     - four rows met
+     - four rows met
+   * - deser (no row)
+     - 0 errors
+     - 0 errors
+     - 0 errors
+     - 0 errors
+   * - clk_rxbuf
+     - met (49.95, 49.75 %)
+     - met (49.95, 50.08 %)
+     - met (49.87, 50.00 %)
+     - met (49.86, 50.23 %)
+   * - dll
+     - stops: no operating point at clk_rxbuf's vm
+     - phase step max 34.65 ps, missed
+     - stops: locks at 121.7 ps
+     - stops: the lock from the maximum-delay end does not settle
+   * - deskew
+     - stops: no operating point of its DLL
+     - step 8.15 ps (its row holds at ss only)
+     - stops: its DLL locks at 121.7 ps
+     - three rows met
+   * - dac
+     - stops: no flip at code 0
+     - stops: no flip at code 127
+     - stops: the trim run has no operating point
+     - stops: the amplifier output does not fall along the sweep
+
+The causes found are as follows. The monitor decides in 122 to 177 ps at ss
+and -40 °C with trim codes above about 35, past the 125 ps half period, and
+its threshold moves with its input level there. rx_amp's gain is about gm Rfb
+- 1 with Rfb following the resistor spread, so it is 1.85 with low passives at
+ss and 7.2 with high passives at ff, where an amplified seeded offset leaves
+rx_slicer's inputs near 0.2 V. clk_rxbuf sets its duty cycle open loop, and
+the DLL's pump current does not follow the loop capacitor's spread. The
+deskew line's unary segments load the later stages and the binary bits the
+earlier ones, so the step at code 32 grows at b. Each case stands in
+signoff/pending (crossed_mon_slicer_cold, crossed_amp_gain, crossed_clock).
+
+8 TX and RX supplies
+====================
+
+The lane deck has separate TX and RX supplies (vdd_tx and vdd_rx, both at the
+corner's vdd unless set). The table gives two runs of the lane bench at tt
+with the skew or step on the transistor deck alone, the block runs and the
+training at 0.70 V (schematic, 135 bits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Bit errors
+     - Eye (mV, UI)
+     - Data mean shift at the pad (mV)
+   * - TX 0.735 V, RX 0.665 V
+     - 10
+     - 379, 0.735
+     - 16.7 (expected 17.5)
+   * - RX steps by -35 mV with a 100 ps edge mid-run
+     - 0
+     - 366, 0.734
+     - 8.3 after the step (expected 8.75)
+
+The skewed run fails because the TX route is 6.8 ps faster and the RX route
+7.7 ps slower while the DLL starts at the vctrl locked at 0.70 V, so sampling
+moves about 20 ps late. Training and lock at the skewed supplies were not
+run; the case stands in signoff/pending (crossed_supply_lane).
+

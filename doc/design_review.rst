@@ -77,9 +77,14 @@ the missing part stands in signoff/pending.
      - Logic bench case on the model's hand-set lane: levels of runs of 16
        read at the pad as +48 and -49 codes against ±48.6 expected on all 16
        lanes. The model bench reads them on every seeded lane at every corner
-       as part of training but holds no figure to them, and the level read
-       on transistors at typical is not built (signoff/pending,
-       review_r7).
+       as part of training but holds no figure to them. On transistors at
+       typical ``make level-read`` (benches/level_read.py, outside CI) trims
+       the monitor again on the idle pad and reads the pad at the end of runs
+       of 16 ones and zeros and in 1010 through the transistor transmitter
+       and channel: idle at code 48 after a trim at 64, runs of 16 ones at
+       +56 and zeros at -28 codes from it (datasheet, section 4.7). The
+       16-code offset of the idle read is not explained, so the cover stands
+       in signoff/pending (review_r7).
    * - R8
      - An NMOS-input StrongARM cannot decide near 0.15 V at slow within its
        125 ps half period.
@@ -96,7 +101,13 @@ the missing part stands in signoff/pending.
      - The DAC reach depends on where ref sits against vdd/2.
      - thin margin on the DAC span rows
      - The span is taken about the monitor's trimmed zero at code 64.
-     - The dac bench at every corner. Not built yet.
+     - The dac bench (benches/dac.py) at every corner, the monitor trimmed
+       at code 64 on the idle line first: span 262.2 and 247.8 mV about the
+       trimmed zero at tt, step 4.27 mV; at ss and ff a flip is missing and
+       the bench stops (schematic, rows dac_span_below, dac_span_above,
+       dac_step, dac_monotonic and dac_flips_found, all in signoff/pending).
+       The monitor's capacitive trim bends with common mode
+       (doc/failures.rst, section 19). Not met.
    * - R11
      - A linear pulse response through rx_amp overstates run levels by up to
        1.6 times because the amplifier limits.
@@ -129,8 +140,11 @@ the missing part stands in signoff/pending.
      - Budget of 7 ps peak, taken into the model.
      - The lane bench prints clock_edge_spread_ps with both aggressors
        switching, held by the row clock_edge_spread (at most 7 ps) in
-       signoff/lane.toml at every corner. 4.18, 8.47 and 2.78 ps at tt, ss and ff (schematic): unmet at ss and
-       listed in signoff/pending.
+       signoff/lane.toml at every corner. Unmet at ss and listed in
+       signoff/pending, after three recorded attempts on clk_rxbuf
+       (doc/failures.rst, section 15). A 50 ps high-pass clk_rxbuf met
+       5.9 ps at ss but set the DLL's half period open loop and failed
+       dll_phase_step_max at ff, so it was withdrawn.
 
 2 Second review
 ===============
@@ -193,8 +207,12 @@ stands.
      - Fixed mismatch seeds on the clock buffer, DLL, distribution and the
        four deskew lines, with the phase errors carried into the budget and
        the model.
-     - Mismatch run of the clock path. Not built yet, listed in
-       signoff/pending.
+     - The clock_path bench (benches/clock_path.py) at every corner: three
+       fixed seeds on every matched device of clk_rxbuf, the DLL, the pump,
+       the routes and the deskew lines, the DLL relocked per seed. Far-lane
+       steps 21.1 to 43.4 ps and data clock spacing 54.1 to 71.6 ps at tt
+       (schematic, rows clock_path_*, in signoff/pending). The deskew lines'
+       own errors enter the model's seeded lanes. Not met.
 
 3 Found during design
 =====================
@@ -247,7 +265,9 @@ plan had found.
      - Not fixed. The complementary stage outputs arrive early after the
        repeaters; matched loads on both outputs of every stage, or a duty
        and phase correction in the route, are the candidates.
-     - Lane bench lock run at every corner. Listed in signoff/pending.
+     - The clock_path bench prints the far-lane steps with and without
+       mismatch (rows clock_path_phase_step_min and _max), and the lane
+       bench prints them at every corner. Not met, in signoff/pending.
    * - D5
      - A deskew line of pseudo-differential dll_stage replicas needed about
        twice the devices and a longer code-0 delay than the retiming window
@@ -301,16 +321,20 @@ marked as estimates are hand calculations from the netlists.
      - Slicer bench rows mon_trim_cover: the monitor's trim reaches 173.6,
        207.7 and 153.9 mV against an idle-line offset of 10.1 ± 22.0,
        -24.2 ± 18.6 and 43.8 ± 25.4 mV at tt, ss and ff, 7.4, 9.8 and 4.34
-       sigma (schematic). The dac bench's seeded run of amplifier and
-       monitor is not built yet (signoff/pending, dac_bench). Covered by the
-       slicer bench.
+       sigma (schematic). The dac bench runs nominal devices; the seeded run
+       of amplifier and monitor is the slicer bench's. Covered by the slicer
+       bench.
    * - L3
      - The TX word clock reaches the other 15 lanes as a lumped capacitor, so
        a far lane misses the half-word select of tx_ser8to4.
      - blocks far lanes
      - The TX phases and ckw are distributed to every lane on matched
        repeated routes, and the lane deck's data lane is the far lane.
-     - Not built yet. Listed in signoff/pending (review_l3).
+     - tx_dist.sp carries the four TX phases and ckw to every lane on
+       matched routes, and the lane deck's data lane is the far lane on both
+       sides. The tx_path bench runs the far lane: ckw setup 72.8, 51.1 and
+       86.9 ps at tx_ser8to4 and 0 errors at tt, ss and ff (schematic, rows
+       tx_far_lane_errors and ckw_window_margin). Covered.
    * - L4
      - The error-free deskew window at typical was 0.2 to 0.43 UI against a
        0.763 UI folded eye, because the four deskewed data clocks were up to
@@ -321,23 +345,33 @@ marked as estimates are hand calculations from the netlists.
        the receiver, and the aperture measured and held.
      - Partly. The lane bench prints each data slicer's errors and the spacing
        of the four deskewed data clocks at every corner (lane bench: 0 errors on every slicer at every corner; dk0 to dk3
-       spaced 57.6 to 69.1 ps at ss and 60.2 to 65.5 ps at tt, schematic). The
-       spacing fix, the clock jitter cut and the aperture are not built yet
-       (signoff/pending, review_l4).
+       spaced 57.6 to 69.1 ps at ss and 60.2 to 65.5 ps at tt in the last
+       clean run, schematic). The clock_path bench holds the spacing without
+       mismatch to 62.5 ± 1.5 ps (61.8 to 64.1 ps at tt), the aperture bench
+       holds the aperture to a quarter UI (16.3, 21.3 and 11.8 ps at tt, ss
+       and ff), and the clock jitter cut was tried three times (R14); all
+       three stand in signoff/pending. ``make lane-codes`` now writes each
+       data slicer's window beside the model's, but was not rerun on the
+       present circuits (review_l4_sweep).
    * - L5
      - TX and RX share one ideal supply, so a TX/RX supply skew and supply
        noise through ref were never seen.
      - degrades margin
      - TX and RX supplies of their own in the lane deck, with crossed-corner
        runs.
-     - Not built yet. Listed in signoff/pending (review_l5).
+     - The lane deck has vdd_tx and vdd_rx. A run with the TX at 0.735 V and
+       the RX at 0.665 V made 10 errors in 135 bits on codes trained at
+       0.70 V, and a -35 mV RX step mid-run made none (datasheet, section
+       8); the skewed case stands in signoff/pending (crossed_supply_lane).
    * - L6
      - The clock path carries no mismatch, and the far-lane phase steps at
        slow were 21.0 to 34.8 ps.
      - degrades margin
      - delvtrand on every matched device of the clock path, and a fixed-seed
        run of it held to 31.25 ± 3 ps at the far lane.
-     - Not built yet. Listed in signoff/pending (review_s5, review_d4).
+     - delvtrand on clk_rxbuf, the DLL stages, pump mirrors, routes and
+       deskew lines, and the clock_path bench (S5). Not met, in
+       signoff/pending.
    * - L7
      - The lane bench locked the clock lane for 12 ns and carried on 5.7 ps
        off lock at slow.
@@ -365,7 +399,11 @@ marked as estimates are hand calculations from the netlists.
      - model fidelity
      - A microstrip's delay of about 5.3 ps/mm and an impedance near 50 ohm
        from 0.1 to 16 GHz.
-     - Not built yet. Listed in signoff/pending (review_l9).
+     - 5.31 ps/mm at 8 GHz and sqrt(L/C) of 44.2 to 56.4 ohm from 0.1 to
+       16 GHz with 190 pH/mm of skin inductance at DC (tests/test_channel.py,
+       test_delay_per_mm and test_impedance_from_0p1_to_16ghz). Covered,
+       within ±15 % rather than closer, because 5 dB at 8 GHz needs at least
+       100 pH/mm of skin inductance at DC (doc/failures.rst, section 13).
 
 5 Review of the revised plan
 ============================

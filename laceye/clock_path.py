@@ -205,8 +205,7 @@ def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CL
     Open, vctrl comes from the bench and the detector is held in reset.
     Closed, the pump drives vctrl from its start value under the full load.
     """
-    clock = points_to_source("camp", "camp", "vss", dll.amp_clock_points(vdd, stop, first=FIRST_EDGE),
-                             series=dll.SOURCE_OHM)
+    clock = dll.received_clock(vdd, stop, "camp", first=FIRST_EDGE, ground="vss", out_wire=False)
     line = [
         f"Xbuf camp ckp ckn vdd vss clk_rxbuf {_shifts(offsets, 'Xbuf')}",
         f"Xda  ckp ckn vctrl dap dan vdd vss dll_stage {_shifts(offsets, 'Xda')}",
@@ -221,7 +220,7 @@ def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CL
         line.append(f"Xcp  up dn iref rstb vctrl vdd vss dll_cp {_shifts(offsets, 'Xcp')}")
         control = [f"Vrstb rstb_src vss {vdd:g}", f"Rrstb rstb_src rstb {CODE_OHM:g}",
                    f"Iref iref vss {IREF_AMPS:g}", f"Riref iref vss {IREF_OHM:g}",
-                   *lock.start_ic(vctrl, vdd, vdd / 2, prefix="", vctrl_nodes=VCTRL_NODES)]
+                   *lock.start_ic(vctrl, vdd, prefix="", vctrl_nodes=VCTRL_NODES)]
     else:
         control = [f"Vctrl vctrl vss {vctrl:.6f}", "Vrstb rstb vss 0"]
     routes = [f"Xroute{k} {node} ph{k} vdd vss phase_route {_shifts(offsets, f'Xroute{k}')}"

@@ -6,15 +6,17 @@ from pathlib import Path
 import numpy as np
 
 from laceye import measure, spice
-from laceye.pwl import points_to_source
+from laceye.pwl import clock_points, points_to_source
 from laceye.waves import read_wrdata
 
 PERIOD       = 250e-12
 HALF         = PERIOD / 2
 EDGE         = 20e-12
 SOURCE_OHM   = 100
-SWING        = 0.30
 RELEASE      = 0.5e-9
+CK0_EDGE     = 15e-12
+CK0_OHM      = 150
+CK0_FIRST    = 0.15e-9
 TOLERANCE    = 3e-12
 SETTLE       = 8
 DEFAULT_STOP = 10e-9
@@ -72,19 +74,39 @@ def lane_start_ic(prefix, vctrl_v, vdd, vctrl_nodes=None, detector="xpd"):
 # Stimulus and deck
 # ---------------------------------------------------------------------------
 
-def amp_clock_points(vdd, stop, first=0.3e-9):
-    """The clock lane amp output: a 4 GHz square about vdd/2, starting at its centre."""
-    low, high = vdd / 2 - SWING / 2, vdd / 2 + SWING / 2
-    full = EDGE / 0.8
-    points = [(0.0, vdd / 2), (first - full / 2, vdd / 2), (first + full / 4, high)]
-    time = first + HALF
-    level = low
-    while time < stop:
-        points.append((time - full / 2, high if level == low else low))
-        points.append((time + full / 2, level))
-        level = high if level == low else low
-        time += HALF
-    return points
+def received_clock(vdd, stop, out, first=CK0_FIRST, ground="0", out_wire=True):
+    """The clock lane amp output as received: ck0 through the clock lane driver,
+    the channel with both neighbours idle, and the receive front end.
+
+    ck0 rests low and rises first at `first`, so the amp output starts high as
+    in the lane deck. Internal nets carry an rc_ prefix.
+    """
+    ck0 = points_to_source("rc_ck0", "rc_ck0", ground,
+                           clock_points(PERIOD, 0.0, vdd, CK0_EDGE, first, stop), series=CK0_OHM)
+    lines = [
+        "* received clock",
+        ck0,
+        f"Vrc_oe    rc_oe_s {ground} {vdd:g}",
+        "Rrc_oe    rc_oe_s rc_oe 1k",
+        "Xrc_tx    rc_ck0 rc_oe rc_pad_tx vdd vss tx_driver",
+        "Xrc_txpad rc_pad_tx vdd vss pad_esd",
+        "Xrc_ch    rc_agg_a_in rc_agg_a_out rc_pad_tx rc_pad_rx rc_agg_b_in rc_agg_b_out vdd vss pkg_channel",
+        f"Vrc_idle  rc_idle {ground} {vdd / 2:g}",
+    ]
+    for side in ("a", "b"):
+        lines += [f"Rrc_agg_{side}   rc_idle rc_agg_{side}_in 50",
+                  f"Xrc_{side}near  rc_agg_{side}_in vdd vss pad_esd",
+                  f"Xrc_{side}far   rc_agg_{side}_out vdd vss pad_esd",
+                  f"Xrc_{side}term  rc_agg_{side}_out vdd vss rx_term"]
+    lines += [
+        "Xrc_term  rc_pad_rx vdd vss rx_term",
+        "Xrc_rxpad rc_pad_rx vdd vss pad_esd",
+        f"Xrc_amp   rc_pad_rx {out} vdd vss rx_amp",
+        *[f"Crc_{net} {net} vss {{cwire}}" for net in ("rc_ck0", "rc_pad_tx", "rc_pad_rx")],
+    ]
+    if out_wire:
+        lines.append(f"Crc_out   {out} vss {{cwire}}")
+    return "\n".join(lines)
 
 
 def repeater_load(node):
@@ -111,7 +133,7 @@ def dll_deck(header, netlist, vdd, stop, start_ic=None, waves="dll_waves.txt", s
     Without start_ic the reset is released at RELEASE. With it, the reset is
     high from the start and vctrl begins at start_ic volts.
     """
-    clock = points_to_source("amp", "amp", "0", amp_clock_points(vdd, stop), series=SOURCE_OHM)
+    clock = received_clock(vdd, stop, "amp")
     if start_ic is None:
         reset = f"Vrst rstb 0 PWL(0 0 {RELEASE - 20e-12:.4e} 0 {RELEASE:.4e} {vdd})"
         start = ""
@@ -128,7 +150,6 @@ def dll_deck(header, netlist, vdd, stop, start_ic=None, waves="dll_waves.txt", s
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 {clock}
-Camp amp 0 2f
 
 Xbuf amp ckp ckn vdd vss clk_rxbuf
 {LINE}

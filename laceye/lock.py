@@ -18,7 +18,7 @@ TOLERANCE = 3e-12
 
 # open-loop line runs
 OPEN_FIRST     = 0.1e-9
-OPEN_STOP      = 1.15e-9
+OPEN_STOP      = 1.4e-9
 OPEN_SKIP      = 1
 OPEN_STEP      = 2e-12
 SECANT_START   = (0.38, 0.44)
@@ -143,9 +143,7 @@ def inverter_load(tag, node, nfin_n, nfin_p):
 
 
 def open_deck(header, netlist, vdd, vctrl, data):
-    clock = points_to_source("amp", "amp", "0",
-                             dll.amp_clock_points(vdd, OPEN_STOP, first=OPEN_FIRST),
-                             series=dll.SOURCE_OHM)
+    clock = dll.received_clock(vdd, OPEN_STOP, "amp", first=OPEN_FIRST, out_wire=False)
     routes = "\n".join(route_start(node) for node in dll.PHASE_NODES)
     others = "\n".join(f"Cother_{node} {node} vss 0.9f" for node in ("d0n", "n4", "dap", "dan"))
     loads = "\n".join([inverter_load("d0n", "d0n", 6, 12), inverter_load("n4", "n4", 6, 12),
@@ -251,19 +249,15 @@ def amp_idle(header, netlist, vdd, folder):
     raise LockError("the idle amp run printed no output level")
 
 
-def start_ic(vctrl, vdd, camp, prefix="xclk.", vctrl_nodes=VCTRL_NODES):
-    """.ic lines: vctrl and its copies at vctrl, the detector in its dc state, and the
-    clk_rxbuf coupling capacitor charged for a running clock.
+def start_ic(vctrl, vdd, prefix="xclk.", vctrl_nodes=VCTRL_NODES):
+    """.ic lines: vctrl and its copies at vctrl, and the detector in its dc state.
 
-    clk_rxbuf is ac coupled with a 1 ns time constant. From a plain operating
-    point (ck0 low, amp output high) the running clock would shift its input by
-    about 0.15 V and distort the duty cycle for several ns, so the amp output
-    is held at its running mean while the operating point is found.
+    The amp output is not held, so clk_rxbuf starts from its own dc point and
+    sees no step when the transient begins.
     """
     if not 0.0 <= vctrl <= vdd:
         raise LockError(f"vctrl {vctrl} V lies outside 0 to {vdd} V")
     values = [f"v({node})={vctrl:.6g}" for node in vctrl_nodes]
-    values.append(f"v({prefix}camp)={camp:.6g}")
     values += [f"v({prefix}{'' if net in ('up', 'dn') else 'xpd.'}{net})={vdd * level:.6g}"
                for net, level in AT_DC.items()]
     return [".ic " + " ".join(values[index:index + 4]) for index in range(0, len(values), 4)]
@@ -282,7 +276,7 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=CLOSED_STOP):
     first_ck0 = lane.FIRST_CK0
     tx = transmitter_sources(np.zeros(8, dtype=np.uint8), first_ck0,
                              first_ck0 + stop + PERIOD, vdd, process=corner["process"])
-    lines = [f"* clock lane lock check {corner['corner']}",
+    lines = [f"* clock lane lock check {corner['corner']}, amp output {camp:.4f} V on the idle pad",
              f".include {header}", f".include {netlist}", f".include {LEVELS / 'clock_lane.sp'}",
              "",
              "* supplies",
@@ -318,7 +312,7 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=CLOSED_STOP):
         "* the far lane's own deskew and mon_phsel inputs, as phase_route loads each tap",
         *[f"Cl_{net} {net} vss {{0.8f + cwire}}" for net in FAR_PHASES],
         "",
-        *start_ic(vctrl, vdd, camp),
+        *start_ic(vctrl, vdd),
         "* source stepping alone, and a 10 Gohm shunt on every node for ff",
         ".options klu gminsteps=0 noopiter rshunt=1e10",
         f".tran {CLOSED_STEP:.4g} {stop:.6e}",

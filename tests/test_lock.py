@@ -167,17 +167,25 @@ def test_open_delay_refuses_a_missing_node():
 # Start state and files
 # ---------------------------------------------------------------------------
 
-def test_start_ic_sets_vctrl_camp_and_the_detector():
-    text = " ".join(lock.start_ic(0.39, VDD, 0.34))
+def test_start_ic_sets_vctrl_and_the_detector_and_leaves_the_amp_free():
+    text = " ".join(lock.start_ic(0.39, VDD))
     assert "v(xclk.vc2)=0.39" in text and "v(vctrl_lane)=0.39" in text
-    assert "v(xclk.camp)=0.34" in text
+    assert "camp" not in text
     assert "v(xclk.xpd.mu)=0 " in text + " " and "v(xclk.xpd.md)=0.7" in text
     assert "v(xclk.up)=0" in text and "v(xclk.dn)=0" in text
 
 
 def test_start_ic_refuses_vctrl_outside_the_supply():
     with pytest.raises(lock.LockError):
-        lock.start_ic(0.8, VDD, 0.34)
+        lock.start_ic(0.8, VDD)
+
+
+def test_open_deck_runs_the_line_on_the_received_clock():
+    deck = lock.open_deck("header.spice", "cells.spice", VDD, 0.35, "open.dat")
+    assert "Xrc_tx" in deck and "tx_driver" in deck and "pkg_channel" in deck
+    assert "Xrc_amp   rc_pad_rx amp vdd vss rx_amp" in deck
+    assert "Vctrl vctrl 0 0.350000" in deck
+    assert deck.count("Cw_amp ") == 1 and "Crc_out" not in deck
 
 
 def test_read_closed_refuses_a_missing_file(tmp_path):
