@@ -89,63 +89,64 @@ bits after 24 settling bits. The table gives the lane bench of
      - 0 (0, 0, 0, 0)
      - 0 (0, 0, 0, 0)
    * - Eye height at the slicer input (mV)
-     - 422.2
-     - 198.7
-     - 536.7
+     - 397.1
+     - 197.8
+     - 509.6
    * - Eye width at the slicer input (UI)
-     - 0.763
-     - 0.633
-     - 0.812
+     - 0.741
+     - 0.575
+     - 0.780
    * - Model monitor-scan eye height (mV, model)
-     - 436.5
-     - 272.9
-     - 488.9
+     - 425.6
+     - 255.6
+     - 473.6
    * - Model eye error (%)
-     - 3.4
-     - 37.3
-     - 8.9
+     - 7.2
+     - 29.2
+     - 7.1
    * - Energy (pJ/bit)
-     - 0.399
-     - 0.317
-     - 0.527
+     - 0.418
+     - 0.328
+     - 0.549
    * - Lock of the block runs (ps)
-     - 124.50
-     - 124.91
-     - 124.03
+     - 123.79
+     - 123.31
+     - 124.18
    * - DLL line delay over the compared bits (ps)
-     - 124.39
-     - 124.06
-     - 125.06
+     - 125.44
+     - 126.23
+     - 124.58
    * - Phase step at the far lane, min and max (ps)
-     - 29.2, 35.6
-     - 27.1, 38.5
-     - 29.3, 34.2
+     - 28.6, 35.6
+     - 29.7, 33.6
+     - 28.8, 36.9
    * - Deskewed data clocks, dk0 to dk1, dk2, dk3, dk0 (ps)
-     - 60.2, 63.5, 60.8, 65.5
-     - 59.9, 63.4, 57.6, 69.1
-     - 60.8, 63.5, 61.2, 64.5
+     - 61.1, 63.6, 60.0, 65.2
+     - 61.2, 64.2, 62.3, 62.4
+     - 60.9, 63.0, 59.3, 66.8
    * - Received clock edge spread (ps peak to peak)
-     - 4.18
-     - 8.47
-     - 2.78
+     - 3.28
+     - 5.64
+     - 2.15
    * - Trained trims, monitor trim, rtrim, deskew
-     - 65 65 64 65; 67; 36; 9
-     - 65 65 65 65; 71; 37; 33
-     - 68 67 67 68; 5; 36; 4
+     - 66 66 66 67; 1; 33; 40
+     - 65 65 64 65; 68; 32; 25
+     - 68 67 67 68; 13; 33; 43
 
-Energy is the integral of the lane's supply current over the compared bits
-plus one sixteenth of the clock lane's and the DLL's, divided by the bits. The
-model's eye is the RTL's monitor scan in DAC codes times the mean DAC step; at
-ff the eye is wider than the DAC's reach and the scan gives a lower bound. At
-ss the model's eye is 37.3 % above the transistor eye, against the 20 % of the
-specification, because the transmitter through the channel is not linear
-there while the model sums single-bit pulses (doc/failures.rst, section 9). The
-edge spread at ss misses the 7 ps budget of design review R14, and the
-deskewed data clocks are spaced up to ±5.8 ps from 62.5 ps at ss (design
-review L4), because the complementary DLL outputs lead the true ones. Neither
-costs a bit on the trained codes. With every wire load doubled at ss the DLL
-line is 135.2 ps long even at its fastest, so it cannot lock and the stretch
-rows of the doubled wire loads have no figure.
+With every wire load doubled at ss the lane trains on the model with doubled
+wire loads and runs on those codes with 3 errors in 135 bits (slicers 0 and
+1), an eye of 67.4 mV and 0.399 UI, and a model eye 17.9 % above it
+(schematic, the stretch rows eye_width_wire2x and eye_height_wire2x).
+
+Energy is the integral of the lane's TX and RX supply current over the
+compared bits plus one sixteenth of the clock lane's, the DLL's and both
+distributions', divided by the bits. The model's eye is the RTL's monitor
+scan in DAC codes times the mean DAC step. At ss the model's eye is 29.2 %
+above the transistor eye, against the 20 % of the specification, because a
+lone 1 after four or more zeros reaches far less at the pad than the model's
+single-bit pulse gives (doc/failures.rst, sections 9 and 18). The reference
+trim of every trained lane sits at zero (code 32 or 33) since the idle level
+of the model is read from a run of its own (doc/failures.rst, section 14).
 
 .. image:: plots/eye_tt.png
 
@@ -358,34 +359,42 @@ signoff/lane.toml`` (schematic).
      - ckp duty (%)
      - Lock time (ns)
    * - tt
-     - 125.4
-     - 29.4, 32.9
-     - 126.5
-     - 50.2
+     - 126.0
+     - 28.8, 33.5
+     - 126.9
+     - 49.7
      - 3.6
    * - ss
-     - 123.1
-     - 29.6, 34.0
-     - 123.4
-     - 49.9
-     - 8.9
+     - 126.4
+     - 29.8, 32.8
+     - 126.2
+     - 50.6
+     - 7.4
    * - ff
-     - 125.1
-     - 29.9, 33.0
-     - 125.1
-     - 50.3
+     - 124.7
+     - 29.1, 35.4 (missed)
+     - 124.7
+     - 49.4
      - 2.1
    * - ss, every wire load doubled
-     - 123.6
-     - 29.6, 33.3
-     - 124.6
+     - 126.5
+     - 29.5, 33.1
+     - 126.6
+     - 50.4
      - 
-     - 9.1
 
-The stage has drivers of 8/16 fins, keepers of 4/8, a foot of 9 and a head
-of 18 fins, so the fixed wire loads matter less, and the open line at ss
-with doubled wires is 98.9 ps at its fastest control. clk_rxbuf's duty cycle
-on its own bench is 50.07, 49.29 and 50.25 % on ckp at tt, ss and ff.
+The DLL, deskew and clock-path benches feed clk_rxbuf from the received
+clock: a transistor tx_driver through pkg_channel, rx_term, pad_esd and
+rx_amp. clk_rxbuf couples the amplifier output through 10 fF into 5 kohm, a
+50 ps high-pass that gives each edge a spike crossing the trip point early
+and removes the pattern's baseline wander, and takes ckp after an even
+number of inversions with the input resting 4 mV below the trip point, so
+ckp rests low at dc. Its duty is set open loop and moves with the corner, so
+the longest phase step at ff is 35.4 ps against 34.25 ps (signoff/pending,
+doc/failures.rst, section 20). The stage has drivers of 8/16 fins, keepers
+of 4/8, a foot of 9 and a head of 18 fins, so the fixed wire loads matter
+less, and the open line at ss with doubled wires is 98.9 ps at its fastest
+control.
 
 The deskew bench locks the DLL at the corner first (12 ns from mid-supply) and
 then steps all 64 codes. Each line is four starved inverters under the DLL's
@@ -404,14 +413,14 @@ their own locked vctrl, with a 2 ps step.
      - Largest step (ps)
      - Reversals
    * - ss
-     - 67.2
-     - 93.5
-     - 2.54
+     - 67.8
+     - 93.6
+     - 3.07
      - 0
    * - ff
-     - 49.5
-     - 105.3
-     - 4.66
+     - 49.0
+     - 104.6
+     - 4.42
      - 0
 
 The deser bench sweeps the deskewed phases from 40 to 160 ps with ideal
@@ -428,29 +437,24 @@ The clock_path bench (benches/clock_path.py) runs clk_rxbuf, the DLL, the
 eight phase routes and the far lane's four data deskew lines at code 32,
 with the DLL relocked for each of three fixed mismatch seeds (18 mV x
 sqrt(2/nfin) on every matched device of the clock path) and once without
-mismatch. The table gives it (schematic, ``signoff sim signoff/lane.toml
-clock_path``). Every row misses but the spacing without mismatch at tt, and
-all stand in signoff/pending (design review S5, L4, L6, D4).
+mismatch. With the present clk_rxbuf the bench stops at every corner,
+because a seeded clk_rxbuf can rest with ckp high (its 4 mV tilt is smaller
+than its trip-point offset), and the lock and lane decks start from ckp low.
+The table gives the last figures it measured, with the earlier clk_rxbuf
+(6 mV tilt, square stimulus) at tt (schematic). All its rows stand in
+signoff/pending (design review S5, L4, L6, D4).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-     - ff
-   * - Far-lane phase steps over the seeds, min and max (ps)
+     - tt, earlier clk_rxbuf
+   * - Far-lane phase steps over three seeds, min and max (ps)
      - 21.1, 43.4
-     - CP_SS_STEPS
-     - CP_FF_STEPS
    * - Deskewed data clock spacing over the seeds, min and max (ps)
      - 54.1, 71.6
-     - CP_SS_SPACING
-     - CP_FF_SPACING
    * - Spacing without mismatch, min and max (ps)
      - 61.8, 64.1
-     - CP_SS_NOMINAL
-     - CP_FF_NOMINAL
 
 The per-lane part of these errors, the four deskew lines' own mismatch,
 enters the model's seeded lanes through per-device sensitivities that the
@@ -536,8 +540,10 @@ The model (laceye/model/) computes every UI of 16 lanes from the pulse,
 transition and crosstalk responses of the transistor transmitter through pads
 and channel, the amplifier's step response and static curve, the trim, DAC,
 reference and deskew tables, the DLL phases at the far lane and the latencies,
-all from block runs at the corner (laceye/characterise.py, under 5 CPU
-minutes a corner). Each lane draws its offsets from a fixed seed, 18 mV x
+all from block runs at the corner (laceye/characterise.py, 335 to 369 CPU s
+a corner, above the 5 CPU minutes planned, see signoff/pending). The four
+data clocks of each seeded lane carry the delay errors of its own deskew
+lines, from per-device sensitivities that the block runs measure. Each lane draws its offsets from a fixed seed, 18 mV x
 sqrt(2/nfin) on every matched device. The model bench trains 16 seeded lanes
 on the RTL and takes the timing margin at an estimated 1e-12 error rate from
 the model's bathtub at the trained codes, assuming 0.3 ps rms random jitter
@@ -556,13 +562,13 @@ and 1.5 mV rms noise at the slicer input. The table gives the model bench of
      - 16
      - 16
    * - training_us (from the end of the lock wait)
+     - 11.15
+     - 11.15
      - 10.97
-     - 11.06
-     - 11.01
    * - Timing margin at 1e-12, worst lane (UI, estimate)
-     - 0.534
-     - 0.407
-     - 0.583
+     - 0.438
+     - 0.264
+     - 0.417
 
 7 Crossed corners
 =================

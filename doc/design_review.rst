@@ -140,11 +140,10 @@ the missing part stands in signoff/pending.
      - Budget of 7 ps peak, taken into the model.
      - The lane bench prints clock_edge_spread_ps with both aggressors
        switching, held by the row clock_edge_spread (at most 7 ps) in
-       signoff/lane.toml at every corner. Unmet at ss and listed in
-       signoff/pending, after three recorded attempts on clk_rxbuf
-       (doc/failures.rst, section 15). A 50 ps high-pass clk_rxbuf met
-       5.9 ps at ss but set the DLL's half period open loop and failed
-       dll_phase_step_max at ff, so it was withdrawn.
+       signoff/lane.toml at every corner: 3.28, 5.64 and 2.15 ps at tt, ss and ff
+       (schematic) with the 50 ps high-pass clk_rxbuf (doc/failures.rst,
+       section 15). Covered. Its duty is set open loop, so the DLL's longest
+       phase step at ff is 35.4 ps (R1, signoff/pending).
 
 2 Second review
 ===============
@@ -209,9 +208,11 @@ stands.
        the model.
      - The clock_path bench (benches/clock_path.py) at every corner: three
        fixed seeds on every matched device of clk_rxbuf, the DLL, the pump,
-       the routes and the deskew lines, the DLL relocked per seed. Far-lane
-       steps 21.1 to 43.4 ps and data clock spacing 54.1 to 71.6 ps at tt
-       (schematic, rows clock_path_*, in signoff/pending). The deskew lines'
+       the routes and the deskew lines, the DLL relocked per seed. With the
+       earlier clk_rxbuf the far-lane steps were 21.1 to 43.4 ps and the data
+       clock spacing 54.1 to 71.6 ps at tt (schematic); with the present one
+       a seeded buffer can rest with ckp high and the bench stops (rows
+       clock_path_*, in signoff/pending). The deskew lines'
        own errors enter the model's seeded lanes. Not met.
 
 3 Found during design
@@ -344,13 +345,14 @@ marked as estimates are hand calculations from the netlists.
      - Data phases within ±1.5 ps at the deskew outputs, less clock jitter at
        the receiver, and the aperture measured and held.
      - Partly. The lane bench prints each data slicer's errors and the spacing
-       of the four deskewed data clocks at every corner (lane bench: 0 errors on every slicer at every corner; dk0 to dk3
-       spaced 57.6 to 69.1 ps at ss and 60.2 to 65.5 ps at tt in the last
-       clean run, schematic). The clock_path bench holds the spacing without
-       mismatch to 62.5 ± 1.5 ps (61.8 to 64.1 ps at tt), the aperture bench
+       of the four deskewed data clocks at every corner (lane bench: 0 errors
+       on every slicer at every corner; dk0 to dk3 spaced 61.2 to 64.2 ps at
+       ss, 60.0 to 65.2 ps at tt and 59.3 to 66.8 ps at ff, schematic). The
+       clock_path bench holds the spacing without mismatch to 62.5 ± 1.5 ps
+       (it stops with the present clk_rxbuf, see S5), the aperture bench
        holds the aperture to a quarter UI (16.3, 21.3 and 11.8 ps at tt, ss
-       and ff), and the clock jitter cut was tried three times (R14); all
-       three stand in signoff/pending. ``make lane-codes`` now writes each
+       and ff), and the clock jitter is cut by the high-pass clk_rxbuf (R14);
+       all but the jitter stand in signoff/pending. ``make lane-codes`` now writes each
        data slicer's window beside the model's, but was not rerun on the
        present circuits (review_l4_sweep).
    * - L5

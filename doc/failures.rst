@@ -684,3 +684,39 @@ alone gives no better eye than the lone pulse.
      - Withdrawn. An input-referred trim that does not depend on common
        mode, or a DAC zero that tracks the amplifier's idle output, is
        needed.
+
+20 DLL half period on the received clock
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the redesigned clk_rxbuf and the received clock, the DLL bench
+       missed dll_phase_step_max at tt (34.62 ps) and ff (36.23 ps).
+     - dll_pd locks p4 to d0n's rise, so the line delay follows ckp's high
+       time H, and the last step (ph7 to ph0) is 250 - 7H/4 ps, about 4.4 ps
+       for 1 % of duty. ckp's duty was 49.5 % at tt and 49.2 % at ff.
+     - Rtilt 400 kohm, which splits the duty error (50.6, 49.7 and 49.4 % at
+       ss, tt and ff). tt passes, ff stays at 35.4 ps (signoff/pending).
+   * - Keepers at 1.5 times the driver in dll_stage.
+     - They cut the ff step to 35.2 ps, but they fight the drivers on the
+       same starved rails, so the stage at maximum control at ss became
+       34.3 ps against 25 ps (design review R1).
+     - Withdrawn.
+   * - Every duty knob of clk_rxbuf (tilt, chain widths, output pair, bias
+       resistor) moves ss 2.2 to 2.5 times as much as ff.
+     - The received edges are most asymmetric at ss, and the front dummies
+       stretch d0p's duty by 4.0, 2.2 and 0.7 ps at ss, tt and ff.
+     - No static setting centres every corner. A duty loop or a detector
+       that compares both edges is needed.
+   * - The earlier clk_rxbuf on the received clock through the present
+       channel locked the lane's DLL at 121.45 ps over the compared bits at
+       ss, outside 125 ± 3 ps, so the lane bench stopped.
+     - Its duty on the received clock is about 48.6 % at ss. Halving its
+       tilt moved the duty by 0.2 %, and a wider second-stage pull-up moved
+       it the wrong way.
+     - The redesigned clk_rxbuf, whose lane locks at 125.1 ps at ss.

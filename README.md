@@ -43,37 +43,39 @@ reason.
 |---|---|---|---|---|---|---|
 | prbs_errors_tt, prbs_bits_tt (lane) | 0 errors in ≥ 127 bits at tt | 0 of 135 | | | schematic | met |
 | prbs_errors, prbs_bits (lane) | 0 errors in ≥ 127 bits, every corner | 0 of 135 | 0 of 135 | 0 of 135 | schematic | met |
-| eye_height (slicer input) | ≥ 60 mV at ss | 422.2 | 198.7 | 536.7 | schematic | met |
-| eye_width (slicer input) | ≥ 0.40 UI at ss | 0.763 | 0.633 | 0.812 | schematic | met |
-| energy (DLL and clock lane over 16) | ≤ 1.2 pJ/bit at tt | 0.399 | 0.317 | 0.527 | schematic | met |
+| eye_height (slicer input) | ≥ 60 mV at ss | 397.1 | 197.8 | 509.6 | schematic | met |
+| eye_width (slicer input) | ≥ 0.40 UI at ss | 0.741 | 0.575 | 0.780 | schematic | met |
+| energy (DLL, clock lane and both distributions over 16) | ≤ 1.2 pJ/bit at tt | 0.418 | 0.328 | 0.549 | schematic | met |
 | slicer_offset_trimmed (30 seeds) | ≤ 12 mV | 5.5 | 6.5 | 4.5 | schematic | met |
 | slicer_offset_raw (30 seeds) | printed | 86.5 | 55.2 | 131.5 | schematic | stretch |
-| deskew_step | ≤ 4 ps at ss | | 3.40 | 5.03 (not held) | schematic | met |
-| deskew_range | ≥ 70 ps at ff | | 94.9 | 98.7 | schematic | met |
+| deskew_step | ≤ 4 ps at ss | | 3.07 | 4.42 (not held) | schematic | met |
+| deskew_range | ≥ 70 ps at ff | | 93.6 | 104.6 | schematic | met |
 | deskew_monotonic | 0 reversals at ss and ff | | 0 | 0 | schematic | met |
-| dac_span_below, dac_span_above, dac_step, dac_monotonic | ±180 mV, ≤ 4 mV, 0 | | | | | unmet: dac bench not built |
-| model_eye_agreement | ≤ 20 % | 3.4 | 37.3 | 8.9 | model against schematic | unmet at ss: the transmitter is not linear at ss (doc/failures.rst) |
-| training_time | ≤ 40 µs | 10.97 | 11.06 | 11.01 | model | met |
-| margin_1e12 (stretch) | ≥ 0.25 UI | 0.534 | 0.407 | 0.583 | model estimate | met |
-| eye_width_wire2x, eye_height_wire2x (stretch) | ≥ 0.35 UI at ss | | no value | | schematic | not measured: the DLL cannot lock at ss with doubled wire loads |
+| dac_span_below, dac_span_above | ≥ 180 mV each way | 262.2, 247.8 | not measured | not measured | schematic | unmet: the monitor's trim bends with common mode |
+| dac_step, dac_monotonic | ≤ 4 mV, 0 reversals | 4.27, 0 | not measured | not measured | schematic | unmet |
+| model_eye_agreement | ≤ 20 % | 7.2 | 29.2 | 7.1 | model against schematic | unmet at ss: the transmitter is not linear at ss |
+| training_time | ≤ 40 µs | 11.15 | 11.15 | 10.97 | model | met |
+| margin_1e12 (stretch) | ≥ 0.25 UI | 0.438 | 0.264 | 0.417 | model estimate | met |
+| eye_width_wire2x, eye_height_wire2x (stretch) | ≥ 0.35 UI at ss | | 0.399 UI, 67.4 mV (3 errors in 135 bits) | | schematic | measured, width met |
 | logic_failures, logic_unknown_outputs | 0, 0 | 0, 0 | | | RTL on the model | met |
 | flow slack and violations | ≥ 0 ns, 0 | | | | | unmet: flow script not built |
 
 The margin at 1e-12 is an estimate from the model's bathtub at the trained
-codes of the worst of 16 seeded lanes. It assumes 0.3 ps rms random jitter and
-1.5 mV rms noise at the slicer input, because ngspice's devices are silent in a
+codes of the worst of 16 seeded lanes, whose four data clocks now carry the
+deskew lines' own mismatch. It assumes 0.3 ps rms random jitter and 1.5 mV
+rms noise at the slicer input, because ngspice's devices are silent in a
 transient. The model's eye is the eye height of the RTL's monitor scan on a
-model lane with no mismatch, in DAC codes times the DAC step. At ff the eye is
-wider than the DAC's reach, so the scan gives a lower bound there. At ss the
-model's eye is 37.3 % above the transistor eye, because the transmitter
-through the channel is not linear there while the model sums single-bit
-pulses. The row stands in signoff/pending.
+model lane with no mismatch, in DAC codes times the DAC step. At ss the
+model's eye is well above the transistor eye, because a lone 1 after four or
+more zeros reaches far less at the pad than the model's single-bit pulse
+gives (doc/failures.rst, sections 9 and 18).
 
 The project's own configuration adds rows for the findings of the design
-review that short block benches cover. They are met at every corner except
-clock_edge_spread, the received clock's edge spread with both aggressors
-switching, which is 8.47 ps at ss against a budget of 7 ps (design
-review R14).
+review that short block benches cover (DLL, clk_rxbuf, mon_slicer,
+tx_driver, slicer, tx_path, clock_path, dac, aperture and the lane's clock
+edge spread). The far-lane DLL step at ff, the clock path with mismatch, the
+dac rows and the slicer aperture miss, and signoff/pending gives each
+reason. The crossed corners (datasheet, section 7) are run outside CI.
 
 ![Eye at the data slicer input, tt](doc/plots/eye_tt.png)
 
@@ -92,14 +94,16 @@ Two commands do all the set-up on a fresh machine and run everything.
 
 `make bench-NAME CORNER=...` runs one bench of signoff/lane.toml at one corner,
 for example `make bench-dll CORNER=ss_0p665v_125c`. The benches are lane, model,
-logic, tx_driver, tx_path, rx_amp, mon_dac, slicer, mon_slicer, dll, clk_rxbuf,
-deskew, deser, mon_phsel and clk_dist. `make logic` runs the cocotb cases of
+logic, tx_driver, tx_path, rx_amp, mon_dac, dac, slicer, mon_slicer, aperture,
+dll, clk_rxbuf, deskew, clock_path, deser, mon_phsel and clk_dist. `make logic` runs the cocotb cases of
 the logic on the model, and `make synth-logic` synthesises phy_top with Yosys
 and prints its cell count. `make channel` writes circuits/pkg_channel.sp from
 channel/gen_channel.py and `make plots` draws doc/plots/channel_loss.png.
 `make lane-codes` sweeps the deskew code on the transistor lane at tt (eight
-lane decks in parallel) and rewrites tests/cases/lane_codes_tt.txt, which no
-longer feeds the lane bench.
+lane decks in parallel) and rewrites tests/cases/lane_codes_tt.txt with each
+data slicer's error-free window beside the model's; it no longer feeds the
+lane bench. `make level-read` reads the pad levels with the monitor on
+transistors at tt (about 20 CPU minutes).
 
 The project needs these tools on the machine: ngspice 45 with the BSIM-CMG OSDI
 model, the ASAP7 kit under $PDK_ROOT, Icarus Verilog (iverilog and vvp), Yosys
@@ -115,16 +119,18 @@ every unmet row and every part not built yet.
 `.ci/run` installs make, rsync and Icarus Verilog from Debian's packages where
 they are missing, builds the Python environment under build/ and calls
 `make test`. On a fresh clone of this tree on 8 cores, with an empty HOME, it
-took 30 min 30 s (1,830 s) and ended SIGNOFF OPEN, with 648 pytest cases
-passed and both planted faults caught. Its total CPU time was 166 CPU minutes
-(165.0 user, 1.3 system), so a 2-core machine needs about 85 minutes.
-Five tests of the model bench's worst-lane pick (tests/test_model_bench.py)
-were added after that run; pytest passes all 653 in the work tree, and
-.ci/run was not run again. The lane bench at each corner spends about
-4.5 CPU minutes on block runs, 1.5 on training and 12 to 15 on the lane deck,
-and the model bench about 4.5 on block runs and 2 on training 16 lanes. The
-two planted faults rerun the logic bench once and the model bench at every
-corner.
+took 37 min 51 s (2,271 s) and ended SIGNOFF OPEN, with 839 pytest cases passed. Its
+total CPU time was 233 CPU minutes (231.2 user, 1.8 system), above the aim of about 200 CPU minutes, so a 2-core
+machine needs about 117 minutes, at the edge of the 120-minute limit. The lane bench at each corner (and once more at
+ss with doubled wire loads) spends about 6 CPU minutes on block runs, 1.5 on
+training and 15 to 18 on the lane deck, the model bench about 6 on block runs
+and 2 on training 16 lanes, the slicer bench 8, and the dll, deskew,
+clock_path, dac, aperture and tx_path benches 1 to 4 each a corner. The
+three planted faults rerun the logic bench once, the model bench at every
+corner and the dac bench at every corner; the dac fault is not yet shown
+caught, because its row fails without it (signoff/pending). After that run
+only the documents, the reasons and keys of signoff/pending and the two
+plots changed.
 
 ## 5 Documents
 
