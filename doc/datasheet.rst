@@ -579,10 +579,14 @@ the specification's ranges allow: (a) ss at -40 °C, (b) ff at 125 °C and
 with rscale and cscale 0.8 and cwire 0.12 fF (css) and ff with 1.2 and
 0.18 fF (cff). Command benches took the crossing as ``--at`` values of
 ``signoff sim``; deck benches at (c) were run by hand from signoff's run.sp
-with the .param lines changed and judged by hand. The clock blocks and the dac
-bench were run on the circuits of this datasheet, the other blocks on the same
-circuits before the clock and channel changes, which they do not contain. The
-table gives the verdict of each bench (schematic).
+with the .param lines changed and judged by hand. The dac bench and the
+blocks other than the clock receiver were run on the circuits of this
+datasheet. The clk_rxbuf, dll and deskew rows below were run on the earlier
+clk_rxbuf (6 mV tilt) with the square clock stimulus, and the present
+clk_rxbuf was run at the crossings only in a version with a 270 kohm tilt,
+which missed both duty rows at a (48.47, 51.28 %) and at css (48.29,
+51.81 %). The present clk_rxbuf at the crossings is not run yet. The table
+gives the verdict of each bench (schematic).
 
 .. list-table::
    :header-rows: 1
