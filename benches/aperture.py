@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import slicer                                                  # noqa: E402
 from laceye import dac                                         # noqa: E402
-from laceye.spice import SimulationError, corner, run, signoff_files, workdir  # noqa: E402
+from laceye.spice import SimulationError, corner, signoff_files, simulate, workdir  # noqa: E402
 
 # A triangular pulse on the amplifier side, 6 ps at the base and 24 mV high
 # (72 mV ps), is moved across the clock edge. Its area is small enough that
@@ -156,19 +156,6 @@ end
 let flip = (lo + hi) / 2
 echo "FLIP {tag} $&flip"
 """
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    try:
-        log = run(path, folder)
-    except SimulationError as error:
-        raise SimulationError(f"{name}: {error}") from None
-    failed = [line.strip() for line in log.splitlines() if line.startswith("FAIL")]
-    if failed:
-        raise SimulationError(f"{name}: {failed[0]}")
-    return log
 
 
 # ---------------------------------------------------------------------------

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import slicer                                                  # noqa: E402
 from laceye import dac                                         # noqa: E402
-from laceye.spice import SimulationError, corner, run, signoff_files, workdir  # noqa: E402
+from laceye.spice import SimulationError, corner, signoff_files, simulate, workdir  # noqa: E402
 
 # The monitor's flip is found by transient at these codes only. Every other
 # code's flip is its DAC level plus the monitor's offset against the DAC,
@@ -251,19 +251,6 @@ destroy all
 def deck(header, netlists, vdd, code, nodesets, body):
     text = testbench(header, netlists, vdd, code, nodesets) + slicer.control(body)
     return text.replace("tran 1p", f"tran {slicer.SEQUENCE_STEP}")
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    try:
-        log = run(path, folder)
-    except SimulationError as error:
-        raise SimulationError(f"{name}: {error}") from None
-    failed = [line.strip() for line in log.splitlines() if line.startswith("FAIL")]
-    if failed:
-        raise SimulationError(f"{name}: {failed[0]}")
-    return log
 
 
 # ---------------------------------------------------------------------------

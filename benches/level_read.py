@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import slicer                                                  # noqa: E402
 from laceye import dac                                         # noqa: E402
-from laceye.spice import SimulationError, corner, run, signoff_files, workdir  # noqa: E402
+from laceye.spice import SimulationError, corner, signoff_files, simulate, workdir  # noqa: E402
 from laceye.tx_stimulus import UI, transmitter_sources         # noqa: E402
 from laceye.waves import WaveformError, read_wrdata            # noqa: E402
 
@@ -150,19 +150,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata {data_file} v(pad) v(mon)
 """
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    try:
-        log = run(path, folder)
-    except SimulationError as error:
-        raise SimulationError(f"{name}: {error}") from None
-    failed = [line.strip() for line in log.splitlines() if line.startswith("FAIL")]
-    if failed:
-        raise SimulationError(f"{name}: {failed[0]}")
-    return log
 
 
 # ---------------------------------------------------------------------------

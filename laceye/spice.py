@@ -63,5 +63,19 @@ def run(deck, folder, log_name=None, timeout_steps=None):
     return text
 
 
+def simulate(folder, name, text):
+    """Write name.sp in folder, run it, and raise on a FAIL line that the deck echoes."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    try:
+        log = run(path, folder)
+    except SimulationError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    failed = [line.strip() for line in log.splitlines() if line.startswith("FAIL")]
+    if failed:
+        raise SimulationError(f"{name}: {failed[0]}")
+    return log
+
+
 def _tail(text, lines=12):
     return "\n".join(text.strip().splitlines()[-lines:])

@@ -43,3 +43,18 @@ def test_signoff_files_must_exist(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(spice.SimulationError):
         spice.signoff_files()
+
+
+def test_simulate_raises_on_an_echoed_fail_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder: "RESULT x 1\nFAIL no decision\n")
+    with pytest.raises(spice.SimulationError, match="probe: FAIL no decision"):
+        spice.simulate(tmp_path, "probe", "* deck\n.end\n")
+    assert (tmp_path / "probe.sp").read_text() == "* deck\n.end\n"
+
+
+def test_simulate_returns_the_log_without_a_fail_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder: "RESULT x 1\nFAILED later\n")
+    with pytest.raises(spice.SimulationError):
+        spice.simulate(tmp_path, "probe", "* deck\n")
+    monkeypatch.setattr(spice, "run", lambda deck, folder: "RESULT x 1\n")
+    assert spice.simulate(tmp_path, "probe", "* deck\n") == "RESULT x 1\n"
