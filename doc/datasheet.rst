@@ -347,7 +347,9 @@ of ``signoff run signoff/lane.toml`` (schematic).
 The dll bench runs clk_rxbuf and the DLL from reset for 12 ns, and again from
 the maximum-delay end, with the charge pump whose sink follows a replica of
 both pump paths. The table gives the dll bench of ``signoff run
-signoff/lane.toml`` (schematic).
+signoff/lane.toml`` (schematic); the row with doubled wire loads is a run of
+``signoff sim signoff/lane.toml dll --corner ss_0p665v_125c --at
+cwire=0.36e-15`` on the same circuits, which CI does not repeat.
 
 .. list-table::
    :header-rows: 1
