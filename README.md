@@ -129,8 +129,11 @@ clock_path, dac, aperture and tx_path benches 1 to 4 each a corner. The
 three planted faults rerun the logic bench once, the model bench at every
 corner and the dac bench at every corner; the dac fault is not yet shown
 caught, because its row fails without it (signoff/pending). After that run
-only the documents, the reasons and keys of signoff/pending and the two
-plots changed.
+the documents, the reasons and keys of signoff/pending and the two plots
+changed, and the dac, aperture and level-read benches took one shared
+`simulate` from laceye/spice.py in place of three copies; the dac and
+aperture benches were rerun at tt after that and gave the same figures
+(262.2, 247.8 and 4.267 mV, 16.34 ps), and .ci/run was not run again.
 
 ## 5 Documents
 
