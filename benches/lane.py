@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from laceye import characterise, lane, lock, measure, spice, sweep, training  # noqa: E402
+from laceye import blockcache, lane, lock, measure, spice, sweep, training  # noqa: E402
 from laceye.model import params                                              # noqa: E402
 
 CASES        = Path(__file__).resolve().parents[1] / "tests" / "cases"
@@ -83,7 +83,7 @@ def sweep_codes(header, netlist, corner, folder, plan):
     # each data slicer's window, transistor sweep beside the model at the same codes
     swept = sorted(results)
     transistor = sweep.slicer_windows(sweep.slicer_errors(folder / "sweep", swept))
-    parameters = params.load(characterise.run(header, netlist, corner, folder / "characterise"))
+    parameters = params.load(blockcache.run(header, netlist, corner, folder / "characterise"))
     model = sweep.slicer_windows(sweep.model_passes(parameters, codes, range(sweep.CODES)))
     sweep.write_case(SWEEP_CODES, codes, corner["corner"], results, centre, (transistor, model))
     for code, errors in sorted(results.items()):
@@ -182,7 +182,7 @@ def main():
 
     # block runs at this corner, the locked vctrl among them
     start = cpu_seconds()
-    params_path = characterise.run(header, netlist, corner, folder / "characterise")
+    params_path = blockcache.run(header, netlist, corner, folder / "characterise")
     model = params.load(params_path)
     locked = lock_figures(model)
     try:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from laceye import characterise, spice, training          # noqa: E402
+from laceye import blockcache, spice, training             # noqa: E402
 from laceye.model import link, margin, params              # noqa: E402
 
 LANES = 16
@@ -45,8 +45,8 @@ def main():
     corner = spice.corner()
     folder = spice.workdir("model").resolve()
 
-    # block runs at this corner, no cache
-    parameter_file = characterise.run(header, netlist, corner, folder / "blocks")
+    # block runs at this corner, shared with the lane bench
+    parameter_file = blockcache.run(header, netlist, corner, folder / "blocks")
     parameters = params.load(parameter_file)
 
     # training of 16 seeded lanes on the RTL
