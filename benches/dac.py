@@ -62,12 +62,20 @@ SOURCE_NODES = {"vdd", "vfe", "ckr", "drive", "sel", "0"}
 # Deck text
 # ---------------------------------------------------------------------------
 
-def testbench(header, netlists, vdd, code, nodesets=None):
-    """Idle line, front end, monitor path and the DAC at one code. The monitor
-    is X1 on supply Vdd, as the decisions of benches/slicer.py expect, and
-    the front end has its own supply."""
+def trim_levels(trim, vdd):
+    """Levels (V) of trim0..trim6 for a signed monitor trim code."""
+    if trim != int(trim) or abs(trim) > slicer.CODES:
+        raise ValueError(f"monitor trim {trim} is outside -{slicer.CODES}..{slicer.CODES}")
+    magnitude = abs(int(trim))
+    return [vdd * ((magnitude >> k) & 1) for k in range(6)] + [vdd * (trim > 0)]
+
+
+def testbench(header, netlists, vdd, code, nodesets=None, trim=0):
+    """Idle line, front end, monitor path and the DAC at one code and monitor
+    trim. The monitor is X1 on supply Vdd, as the decisions of
+    benches/slicer.py expect, and the front end has its own supply."""
     includes = "\n".join(f".include {path}" for path in netlists)
-    trims = "\n".join(f"Vt{k}  trim{k} 0 0" for k in range(7))
+    trims = "\n".join(f"Vt{k}  trim{k} 0 {level:g}" for k, level in enumerate(trim_levels(trim, vdd)))
     codes = "\n".join(f"Vd{k}  dac{k} 0 {level:g}"
                       for k, level in enumerate(dac.code_levels(code, vdd)))
     references = "\n".join(f"Vr{k}  rtrim{k} 0 0" for k in range(6))
@@ -105,8 +113,8 @@ Nsl3 0 amp 0 0 nmos_slvt {gate}
 * monitor on the amplifier output against the DAC
 Vsel sel 0 0
 Xmux amp pad sel mon vfe 0 mon_inmux
-Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 level vdd 0 mon_dac
-X1   mon level clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 mon_slicer
+Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 level vdd 0 mon_dac
+X1   mon level clk q qb vdd 0 mon_slicer
 {codes}
 {trims}
 
@@ -124,8 +132,7 @@ def code_nodesets(solved, code, vdd):
     """Nodesets for one DAC code from an operating point solved at another."""
     taps = np.array([solved[f"xdac.t{k}"] for k in range(dac.CODES)])
     starts = {node: value for node, value in solved.items()
-              if not node.startswith("xdac.") and node not in SOURCE_NODES
-              and not re.match(r"^(dac|trim|rtrim)\d$", node)}
+              if node not in SOURCE_NODES and not re.match(r"^(dac|trim|rtrim)\d$", node)}
     for level in range(1, dac.BITS):
         for j in range(dac.CODES >> level):
             starts[f"xdac.s{level}_{j}"] = taps[j * 2**level + code % 2**level]
@@ -248,8 +255,8 @@ destroy all
 """
 
 
-def deck(header, netlists, vdd, code, nodesets, body):
-    text = testbench(header, netlists, vdd, code, nodesets) + slicer.control(body)
+def deck(header, netlists, vdd, code, nodesets, body, trim=0):
+    text = testbench(header, netlists, vdd, code, nodesets, trim) + slicer.control(body)
     return text.replace("tran 1p", f"tran {slicer.SEQUENCE_STEP}")
 
 
@@ -269,7 +276,7 @@ class Bench:
 
     def deck(self, code, body):
         nodesets = code_nodesets(self.solved, code, self.vdd) if self.solved else None
-        return deck(self.header, self.netlists, self.vdd, code, nodesets, body)
+        return deck(self.header, self.netlists, self.vdd, code, nodesets, body, self.trim)
 
     def seed(self):
         """Solved operating point at code 64 and the transfer curves."""
@@ -290,7 +297,8 @@ class Bench:
         return float(dac.read_tagged(log, "LEVEL", [code])[0])
 
     def levels(self):
-        """DAC output (V) at every code from operating points."""
+        """DAC output (V) at every code from operating points, at the monitor's
+        trim, which moves the whole string."""
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             return np.array(list(pool.map(self.level, range(dac.CODES))))
 
@@ -347,10 +355,9 @@ class Bench:
         return flip, inside
 
     def reseed(self):
-        """Solve the operating point again at the trim found. The chain's
-        nodesets then hold the trim switch nodes where that trim puts them;
-        left at trim 0 they send every operating point into gmin stepping,
-        about three times the CPU time of a flip search."""
+        """Solve the operating point again at the trim found, so the nodesets
+        of the levels and the chains hold the string taps where the trim puts
+        them."""
         log = simulate(self.folder, "reseed",
                        self.deck(dac.ZERO_CODE, reseed_body(self.vdd, self.trim)))
         self.solved = read_nodes(log)
@@ -384,13 +391,13 @@ def bench():
     work = Bench(folder, header, [netlist], settings["vdd"])
 
     work.seed()
-    levels = work.levels()
     zero, zero_inside = work.trim_and_zero()
     flips = {dac.ZERO_CODE: (zero, zero_inside)}
     if not zero_inside:
         raise SimulationError("the trimmed monitor does not flip near code 64")
-    start = (dac.ZERO_CODE, zero - levels[dac.ZERO_CODE])
     work.reseed()
+    levels = work.levels()
+    start = (dac.ZERO_CODE, zero - levels[dac.ZERO_CODE])
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         chains = [pool.submit(work.chain, codes, levels, start) for codes in (LOW_CHAIN, HIGH_CHAIN)]
         for job in chains:

@@ -97,10 +97,10 @@ Nsl3 0 amp 0 0 nmos_slvt {gate}
 * monitor on the pad against the DAC
 Vsel  sel  0 {{vdd}}
 Xmux  amp pad sel mon vfe 0 mon_inmux
-Xdac  dac0 dac1 dac2 dac3 dac4 dac5 dac6 level vdd 0 mon_dac
+Xdac  dac0 dac1 dac2 dac3 dac4 dac5 dac6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 level vdd 0 mon_dac
 Vck   ckr  0 {clock}
 Rck   ckr  clk 200
-X1    mon level clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 mon_slicer
+X1    mon level clk q qb vdd 0 mon_slicer
 {codes}
 {trims}
 Nlqn  lq  q  0   0   nmos_lvt {load}

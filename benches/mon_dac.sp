@@ -4,7 +4,7 @@ mon_dac static transfer over all codes
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* Supplies and codes
+* Supplies, codes and trim at code 0
 * ---------------------------------------------------------------------------
 Vsup vdd  0 {vdd}
 Vdac vddd 0 {vdd}
@@ -15,11 +15,18 @@ Vc3 code3 0 0
 Vc4 code4 0 0
 Vc5 code5 0 0
 Vc6 code6 0 0
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Vt3 trim3 0 0
+Vt4 trim4 0 0
+Vt5 trim5 0 0
+Vt6 trim6 0 0
 
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Xdac code0 code1 code2 code3 code4 code5 code6 out vddd 0 mon_dac
+Xdac code0 code1 code2 code3 code4 code5 code6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 out vddd 0 mon_dac
 
 * ---------------------------------------------------------------------------
 * Monitor slicer input load
@@ -33,9 +40,9 @@ Cw_out out 0 {cwire}
 * ---------------------------------------------------------------------------
 * Code sweep
 * ---------------------------------------------------------------------------
-* KLU halves the time of the 128 operating points, most of which need gmin
-* stepping for the floating nodes of the unselected branches.
-.options klu
+* The floating nodes of the unselected branches defeat gmin stepping, and
+* source stepping alone is about five times faster.
+.options klu gminsteps=0 noopiter rshunt=1e10
 
 .control
 op

@@ -22,16 +22,9 @@ Rp    inps inp 500
 Rn    inns inn 500
 
 * ---------------------------------------------------------------------------
-* Monitor slicer, trim at code 0
+* Monitor slicer
 * ---------------------------------------------------------------------------
-Vt0   trim0 0 0
-Vt1   trim1 0 0
-Vt2   trim2 0 0
-Vt3   trim3 0 0
-Vt4   trim4 0 0
-Vt5   trim5 0 0
-Vt6   trim6 0 0
-X1    inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd vss mon_slicer
+X1    inp inn clk q qb vdd vss mon_slicer
 
 * rx_monret input load
 Nlqn  lq  q  vss vss nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07

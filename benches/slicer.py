@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from laceye.dac import trim_shift
 from laceye.spice import SimulationError, corner, run, signoff_files, workdir
 
 SEEDS = range(1, 31)
@@ -21,9 +22,6 @@ SIGMA_2FIN = 18e-3
 CODES = 63
 REF_CODES = 31
 DATA_SLICERS = 4
-
-# mon_dac tap 64 as a fraction of vdd, the monitor's zero
-DAC_ZERO = 0.17 + 64 / 127 * 0.66
 
 # Decisions of the trim sequence run with a 4 ps step. Thresholds agreed with
 # the 1 ps step within 0.05 mV at tt and ss, at half the CPU time.
@@ -40,7 +38,7 @@ WIDE_SPAN        = 0.384
 WIDE_STEPS       = 10
 
 # trim table bracket about the previous code's threshold (V below, V above)
-TABLE_BRACKET = {"rx_slicer": (0.001, 0.007), "mon_slicer": (0.003, 0.012)}
+TABLE_BRACKET = {"rx_slicer": (0.001, 0.007)}
 TABLE_STEPS   = 5
 
 # matched devices and their fin counts
@@ -78,6 +76,7 @@ def testbench(header, netlists, cell, vdd, mismatch):
     includes = "\n".join(f".include {path}" for path in netlists)
     deltas = " ".join(f"dvt_{name}={value:.6e}" for name, value in mismatch.items())
     trims = "\n".join(f"Vt{k}  trim{k} 0 0" for k in range(7))
+    ports = "" if cell == "mon_slicer" else " " + " ".join(f"trim{k}" for k in range(7))
     load = "l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07"
     return f"""{cell} offset and trim
 .include {header}
@@ -95,7 +94,7 @@ Vn   inn 0 {COMMON_MODE}
 {trims}
 
 * slicer and deserialiser input load
-X1   inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 {cell} {deltas}
+X1   inp inn clk{ports} q qb vdd 0 {cell} {deltas}
 Nlqn lq  q  0   0   nmos_lvt {load}
 Nlqp lq  q  vdd vdd pmos_lvt {load}
 Nlbn lb  qb 0   0   nmos_lvt {load}
@@ -167,14 +166,16 @@ alter vn dc = {COMMON_MODE}
 {code_search(tag, vdd)}"""
 
 
-def code_search(tag, vdd):
+def code_search(tag, vdd, apply=None):
     """Lowest signed code whose decision is 0 at the present inputs, reported
-    before the clamp, so -63 or 64 mean that the decision never flipped."""
+    before the clamp, so -63 or 64 mean that the decision never flipped.
+    apply sets the code held in `code`, the slicer's own trim by default."""
+    apply = apply or set_code(vdd)
     return f"""let lo = -{CODES + 1}
 let hi = {CODES + 1}
 while hi - lo > 1
   let code = floor((lo + hi) / 2)
-{indent(set_code(vdd))}
+{indent(apply)}
 {indent(decide(vdd))}
   if high > 0
     let lo = code
@@ -187,7 +188,7 @@ echo "RESULT {tag} $&code"
 if code > {CODES}
   let code = {CODES}
 end
-{set_code(vdd)}
+{apply}
 """
 
 
@@ -401,17 +402,27 @@ def sequence_text(header, netlists, cell, vdd, mismatch, body):
     return text.replace("tran 1p", f"tran {SEQUENCE_STEP}")
 
 
-def monitor_run(folder, header, netlists, vdd, seed, mismatch, amp):
-    """Raw idle-line offset at code 0, trim at DAC code 64 on the idle line, residual."""
-    level = DAC_ZERO * vdd
-    body = f"alter vn dc = {level:.7f}\nlet code = 0\n" + set_code(vdd) + "\n"
+def dac_code(levels):
+    """Control lines that put inn at the DAC level of the monitor trim held in
+    `code`, from the levels at code 64 of every trim code, -CODES first."""
+    values = " ".join(f"{value:.7f}" for value in levels)
+    return f"""compose table values {values}
+let level = table[code + {CODES}]
+alter vn dc = $&level"""
+
+
+def monitor_run(folder, header, netlists, vdd, seed, mismatch, amp, levels):
+    """Raw idle-line offset at trim 0, trim at DAC code 64 on the idle line, residual.
+    The trim moves mon_dac's string, so inn steps through the DAC levels."""
+    apply = dac_code(levels)
+    body = "let code = 0\n" + apply + "\n"
     body += bisect("raw", f"{amp:.7f}", -MONITOR_SPAN, MONITOR_SPAN, MONITOR_STEPS, vdd)
-    body += f"alter vp dc = {amp:.7f}\n" + code_search("code", vdd)
+    body += f"alter vp dc = {amp:.7f}\n" + code_search("code", vdd, apply)
     body += bisect("residual", f"{amp:.7f}", RESIDUAL_LOW, RESIDUAL_HIGH, RESIDUAL_STEPS, vdd)
     text = sequence_text(header, netlists, "mon_slicer", vdd, mismatch, body)
     result = simulate(folder, f"seed{seed:02d}_mon", text, ("raw", "code", "residual"))
     return wide_residual(folder, header, netlists, vdd, f"seed{seed:02d}_mon", "mon_slicer",
-                         mismatch, f"alter vn dc = {level:.7f}\n", amp, result)
+                         mismatch, "", amp, result, apply)
 
 
 def reference_run(folder, header, netlists, vdd, name, mismatch, amp, reference):
@@ -432,24 +443,25 @@ def data_trim_run(folder, header, netlists, vdd, name, mismatch, amp, ref):
                          f"alter vn dc = {amp:.7f}\n", ref, result)
 
 
-def wide_residual(folder, header, netlists, vdd, name, cell, mismatch, inputs, base, result):
+def wide_residual(folder, header, netlists, vdd, name, cell, mismatch, inputs, base, result,
+                  apply=None):
     """Measure the residual again over a wide bracket when the narrow one ended at its edge,
     as it does when the trim search never flipped."""
     if not outside_bracket(result["residual"], RESIDUAL_LOW, RESIDUAL_HIGH, RESIDUAL_STEPS):
         return result
     code = int(min(max(result["code"], -CODES), CODES))
-    body = inputs + f"let code = {code}\n" + set_code(vdd) + "\n"
+    body = inputs + f"let code = {code}\n" + (apply or set_code(vdd)) + "\n"
     body += bisect("residual", f"{base:.7f}", -WIDE_SPAN, WIDE_SPAN, WIDE_STEPS, vdd)
     text = sequence_text(header, netlists, cell, vdd, mismatch, body)
     result["residual"] = simulate(folder, f"{name}_wide", text, ("residual",))["residual"]
     return result
 
 
-def lane_search(folder, header, netlists, vdd, seed, lane, amp, reference):
+def lane_search(folder, header, netlists, vdd, seed, lane, amp, reference, levels):
     """Monitor trim on the idle line at DAC code 64, then the flip of every data
     slicer at trim zero over the reference sweep, and the reference code midway
     between the lowest and highest flips."""
-    monitor = monitor_run(folder, header, netlists, vdd, seed, lane["monitor"], amp)
+    monitor = monitor_run(folder, header, netlists, vdd, seed, lane["monitor"], amp, levels)
     flips = [reference_run(folder, header, netlists, vdd, f"seed{seed:02d}_ref{k}",
                            lane["slicers"][k], amp, reference)
              for k in range(DATA_SLICERS)]
@@ -516,11 +528,58 @@ echo "RESULT delay $&delay"
     return simulate(folder, "timing", text + control(body), ("delay",))["delay"]
 
 
+def dac_trim_deck(header, netlists, vdd):
+    """mon_dac at code 64 over every signed monitor trim code."""
+    includes = "\n".join(f".include {path}" for path in netlists)
+    codes = "\n".join(f"Vc{k}  code{k} 0 {vdd * (k == 6):g}" for k in range(7))
+    trims = "\n".join(f"Vt{k}  trim{k} 0 0" for k in range(7))
+    return f"""mon_dac level at code 64 over the monitor trim
+.include {header}
+{includes}
+
+Vdd  vdd 0 {{vdd}}
+{codes}
+{trims}
+Xdac code0 code1 code2 code3 code4 code5 code6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 level vdd 0 mon_dac
+Cw_level level 0 {{cwire}}
+
+* The unselected branches of the switch tree float, so source stepping alone
+* is used, as in the DAC table of laceye/characterise.py.
+.options klu gminsteps=0 noopiter rshunt=1e10
+.control
+set noaskquit
+let code = -{CODES}
+while code < {CODES + 1}
+{indent(set_code(vdd))}
+  op
+  let index = code + {CODES}
+  let value = v(level)
+  echo "RESULT level_$&index $&value"
+  destroy all
+  let code = code + 1
+end
+.endc
+.end
+"""
+
+
+def dac_trim_run(folder, header, netlists, vdd):
+    """DAC level (V) at code 64 for every signed monitor trim code, -CODES first."""
+    tags = [f"level_{index}" for index in range(2 * CODES + 1)]
+    found = simulate(folder, "dac_trim", dac_trim_deck(header, netlists, vdd), tags)
+    return np.array([found[tag] for tag in tags])
+
+
 def case_run(folder, header, netlists, vdd):
+    """Trim codes of both nominal slicers. The monitor is searched on mon_dac's
+    levels at code 64 with inp at the level of trim 0."""
     codes = {}
-    for cell in ("rx_slicer", "mon_slicer"):
-        text = testbench(header, netlists, cell, vdd, {}) + control(trim_search("code", vdd))
-        codes[cell] = int(simulate(folder, f"case_{cell}", text, ("code",))["code"])
+    text = testbench(header, netlists, "rx_slicer", vdd, {}) + control(trim_search("code", vdd))
+    codes["rx_slicer"] = int(simulate(folder, "case_rx_slicer", text, ("code",))["code"])
+    levels = dac_trim_run(folder, header, netlists, vdd)
+    body = f"alter vp dc = {levels[CODES]:.7f}\n" + code_search("code", vdd, dac_code(levels))
+    text = testbench(header, netlists, "mon_slicer", vdd, {}) + control(body)
+    codes["mon_slicer"] = int(simulate(folder, "case_mon_slicer", text, ("code",))["code"])
     return codes
 
 
@@ -724,7 +783,7 @@ def case_files(folder):
             "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
         os.environ["SPICE_USERINIT_DIR"] = str(folder)
     root = Path(__file__).resolve().parents[1]
-    return header, [root / "circuits/rx_slicer.sp", root / "circuits/mon_slicer.sp"], settings
+    return header, [root / f"circuits/{cell}.sp" for cell in ("rx_slicer", "mon_slicer", "mon_dac")], settings
 
 
 def write_case():
@@ -733,8 +792,9 @@ def write_case():
         header, netlist = signoff_files()
         settings = corner()
         netlists = [netlist]
-        if "mon_slicer" not in netlist.read_text():
-            netlists.append(Path(__file__).resolve().parents[1] / "circuits/mon_slicer.sp")
+        for cell in ("mon_slicer", "mon_dac"):
+            if f".subckt {cell} " not in netlist.read_text():
+                netlists.append(Path(__file__).resolve().parents[1] / f"circuits/{cell}.sp")
     else:
         header, netlists, settings = case_files(folder)
     if settings["corner"] != CASE_CORNER["corner"]:
@@ -743,7 +803,8 @@ def write_case():
     CASE_FILE.parent.mkdir(parents=True, exist_ok=True)
     CASE_FILE.write_text(
         "# written by benches/slicer.py --write-case at tt_0p70v_25c with nominal devices\n"
-        "# trim search with both inputs at 0.35 V, signed code (trim6 set for positive codes)\n"
+        "# rx_slicer: trim search with both inputs at 0.35 V, signed code (trim6 set for positive codes)\n"
+        "# mon_slicer: trim search on mon_dac's levels at code 64, inp at the level of trim 0\n"
         f"rx_slicer  {codes['rx_slicer']}\n"
         f"mon_slicer {codes['mon_slicer']}\n")
     print(f"rx_slicer_code = {codes['rx_slicer']}")
@@ -756,6 +817,10 @@ def bench():
     folder = workdir("slicer").resolve()
     vdd = settings["vdd"]
     netlists = [netlist]
+
+    # monitor trim as mon_dac levels at code 64
+    levels = dac_trim_run(folder, header, netlists, vdd)
+    monitor_table, monitor_trim = trim_shift(levels)
 
     # seeded front ends at reference code 0 and the nominal reference sweep
     lanes = [lane_draw(seed) for seed in SEEDS]
@@ -770,7 +835,8 @@ def bench():
     reference = reference_tables(sweep, ref[:count], sweep[REF_CODES])
 
     # trim sequence of every lane, ref at each final code from its own operating point
-    results = [lane_search(folder, header, netlists, vdd, seed, lane, amp[index], reference[index])
+    results = [lane_search(folder, header, netlists, vdd, seed, lane, amp[index], reference[index],
+                           levels)
                for index, (seed, lane) in enumerate(zip(SEEDS, lanes))]
     final = [result["reference_code"] for result in results]
     _, settled = front_end_run(folder, header, netlists, vdd, "front_end_final",
@@ -781,7 +847,6 @@ def bench():
 
     # nominal trim tables and timing
     table, trim = trim_table(*table_run(folder, header, netlists, vdd, "rx_slicer"))
-    monitor_table, monitor_trim = trim_table(*table_run(folder, header, netlists, vdd, "mon_slicer"))
     delay = timing_run(folder, header, netlists, vdd)
 
     # offsets and ranges
@@ -798,7 +863,7 @@ def bench():
                                     [monitor["residual"] for monitor in monitors])
 
     # monitor idle-line offset: its own offset plus the amplifier's idle output against code 64
-    level_mv = DAC_ZERO * vdd * 1e3
+    level_mv = levels[CODES] * 1e3
     own = np.array([monitor["raw"] for monitor in monitors]) + amp[:count] * 1e3 - level_mv
     monitor_sigma = float(np.hypot(front["amp_sigma_mv"], np.std(own, ddof=1)))
     monitor_systematic = level_mv - amp[count] * 1e3

@@ -18,6 +18,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from laceye import dll, lock, measure, spice, waves
+from laceye.dac import MeasureError, trim_shift
 from laceye.prbs import prbs7
 from laceye.pwl import bits_to_points, clock_points, points_to_source
 from laceye.tx_stimulus import FAR_LANE_DELAY, PERIOD, UI, WORD, transmitter_sources
@@ -61,7 +62,7 @@ DVT_PROBE        = 5e-3
 # below the previous code, so a step reads from -1 mV up and a bisection
 # that ends in either end bucket is taken as out of its bracket
 SLICER_STEP      = "2p"
-TABLE_SCALE      = {"rx_slicer": 1, "mon_slicer": 2}
+TABLE_SCALE      = {"rx_slicer": 1}
 TABLE_STEPS      = 4
 TABLE_BELOW      = 0.00125
 TABLE_ABOVE      = 0.00675
@@ -324,7 +325,7 @@ def amp_loads(slicer_clock="slck", slicers=True):
         lines = [f"Xslc{k} ref amp {slicer_clock} {trims} q{k} qb{k} vdd vss rx_slicer"
                  for k in range(4)]
         lines += ["Xmux amp pad msel mon vdd vss mon_inmux",
-                  f"Xmslc mon level {slicer_clock} {trims} mq mqb vdd vss mon_slicer"]
+                  f"Xmslc mon level {slicer_clock} mq mqb vdd vss mon_slicer"]
     else:
         return "Cslc_amp amp vss 5f\nCmon_pad pad vss 1f\nCw_amp amp vss {cwire}"
     lines += [f"Vslck {slicer_clock}_s 0 0", f"Rslck {slicer_clock}_s {slicer_clock} 200",
@@ -915,11 +916,33 @@ def sampling(slicer, header, netlist, cell, vdd, folder):
     return {"sample_delay_ps": (flip - edge) * 1e12, "clk_to_q_ps": clk_to_q}
 
 
+def monitor_table(slicer, header, netlist, vdd, folder):
+    """The monitor's trim moves mon_dac's string, so its table is the DAC level at
+    code 64 over the trim codes, and its offset is the nominal cell's threshold."""
+    body = "let code = 0\n" + slicer.set_code(vdd) + "\n" + slicer.threshold("t0", -0.008, 0.008, 6, vdd)
+    log = simulate(folder, "mon_slicer_offset",
+                   slicer_text(slicer, header, netlist, "mon_slicer", vdd, {}, body))
+    offset = results(log, ["t0"])["t0"]
+    log = simulate(folder, "mon_dac_trim", slicer.dac_trim_deck(header, [netlist], vdd))
+    tags = [f"level_{index}" for index in range(2 * slicer.CODES + 1)]
+    found = results(log, tags)
+    levels = np.array([found[tag] for tag in tags])
+    try:
+        table, _ = trim_shift(levels)
+    except MeasureError as error:
+        raise CharacteriseError(f"mon_dac trim: {error}") from None
+    return table, {"offset_mv": float(offset), "code64_trim0_v": float(levels[slicer.CODES]),
+                   **table_figures(table)}
+
+
 def slicers(header, netlist, vdd, folder):
     slicer = bench_module("slicer")
     found = {}
     for cell in ("rx_slicer", "mon_slicer"):
-        table, figures = slicer_table(slicer, header, netlist, cell, vdd, folder)
+        if cell == "mon_slicer":
+            table, figures = monitor_table(slicer, header, netlist, vdd, folder)
+        else:
+            table, figures = slicer_table(slicer, header, netlist, cell, vdd, folder)
         devices = device_offsets(slicer, header, netlist, cell, vdd, folder, figures["offset_mv"])
         timing = sampling(slicer, header, netlist, cell, vdd, folder)
         found[cell] = {"trim_shift_mv": table.tolist(), "sample_delay_ps": timing["sample_delay_ps"],
@@ -933,13 +956,15 @@ def slicers(header, netlist, vdd, folder):
 
 def dac_deck(header, netlist, vdd):
     codes = "\n".join(f"Vc{bit} code{bit} 0 0" for bit in range(7))
-    return f"""* mon_dac level over every code
+    trims = "\n".join(f"Vt{bit} trim{bit} 0 0" for bit in range(7))
+    return f"""* mon_dac level over every code, monitor trim 0
 .include {header}
 .include {netlist}
 
 Vdd vdd 0 {{vdd}}
 {codes}
-Xdac code0 code1 code2 code3 code4 code5 code6 level vdd 0 mon_dac
+{trims}
+Xdac code0 code1 code2 code3 code4 code5 code6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 level vdd 0 mon_dac
 Cw_level level 0 {{cwire}}
 
 * The monitor slicer's input is a gate, no load at dc, so it is left out.

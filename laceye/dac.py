@@ -83,6 +83,33 @@ def read_sweep(text, column):
 
 
 # ---------------------------------------------------------------------------
+# Monitor trim
+# ---------------------------------------------------------------------------
+
+TRIM_CODES = 63
+
+
+def trim_shift(levels):
+    """Threshold shift (mV) of every signed monitor trim code from -63 to 63
+    against code 0, and its reach, largest step and reversals.
+
+    levels is the DAC output (V) at one code for each trim code, -63 first.
+    The reach is the smaller of the two ends.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (2 * TRIM_CODES + 1,) or not np.all(np.isfinite(levels)):
+        raise MeasureError(f"the trim table needs {2 * TRIM_CODES + 1} finite levels")
+    shift = (levels - levels[TRIM_CODES]) * 1e3
+    steps = np.diff(shift)
+    return shift, {
+        "trim_range_mv":     float(min(shift[-1], -shift[0])),
+        "trim_range_neg_mv": float(-shift[0]),
+        "trim_step_mv":      float(np.max(np.abs(steps))),
+        "trim_reversals":    int(np.sum(steps < 0)),
+    }
+
+
+# ---------------------------------------------------------------------------
 # DAC transfer at the slicer input
 # ---------------------------------------------------------------------------
 

@@ -380,3 +380,40 @@ def test_saturated_scales_with_the_bracket():
     thresholds = np.array([0.0, 7.25, 14.5])
     assert ch.saturated(thresholds, 1, 1)
     assert not ch.saturated(thresholds, 1, 4)
+
+
+# ---------------------------------------------------------------------------
+# Monitor trim from mon_dac
+# ---------------------------------------------------------------------------
+
+def test_monitor_table_is_the_dac_shift_against_trim_0(tmp_path, monkeypatch):
+    slicer = ch.bench_module("slicer")
+    codes = np.arange(-63, 64)
+    levels = 0.35 + 2.26e-3 * np.where(codes > 0, codes + 0.5, codes - 0.5)
+
+    def fake_run(deck, folder):
+        if "mon_dac" in deck.read_text():
+            return "".join(f"RESULT level_{index} {value:.7f}\n" for index, value in enumerate(levels))
+        return "RESULT t0 1.5\n"
+
+    monkeypatch.setattr(ch.spice, "run", fake_run)
+    ch.STOPPED.clear()
+    table, figures = ch.monitor_table(slicer, tmp_path / "h.sp", tmp_path / "n.sp", 0.7, tmp_path)
+    assert len(table) == 127 and table[63] == pytest.approx(0)
+    assert table[64] == pytest.approx(4.52, abs=1e-3) and table[0] == pytest.approx(-63 * 2.26, abs=1e-3)
+    assert figures["offset_mv"] == 1.5
+    assert figures["range_neg_mv"] == pytest.approx(63 * 2.26, abs=1e-3)
+
+
+def test_monitor_table_refuses_a_missing_level(tmp_path, monkeypatch):
+    slicer = ch.bench_module("slicer")
+
+    def fake_run(deck, folder):
+        if "mon_dac" in deck.read_text():
+            return "".join(f"RESULT level_{index} 0.3\n" for index in range(126))
+        return "RESULT t0 1.5\n"
+
+    monkeypatch.setattr(ch.spice, "run", fake_run)
+    ch.STOPPED.clear()
+    with pytest.raises(ch.CharacteriseError, match="level_126"):
+        ch.monitor_table(slicer, tmp_path / "h.sp", tmp_path / "n.sp", 0.7, tmp_path)

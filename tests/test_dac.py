@@ -185,6 +185,59 @@ def test_figures_refuse_a_missing_code():
 
 
 # ---------------------------------------------------------------------------
+# Monitor trim
+# ---------------------------------------------------------------------------
+
+def offset_binary(unit=2.26e-3, centre=0.35):
+    """DAC level at code 64 of an ideal +-(m + 1/2) trim, codes -63 to 63."""
+    codes = np.arange(-63, 64)
+    return centre + unit * np.where(codes > 0, codes + 0.5, codes - 0.5)
+
+
+def test_trim_shift_of_an_offset_binary_trim():
+    shift, found = dac.trim_shift(offset_binary())
+    assert shift[63] == 0
+    assert shift[64] == pytest.approx(4.52)
+    assert shift[62] == pytest.approx(-2.26)
+    assert found["trim_range_neg_mv"] == pytest.approx(63 * 2.26)
+    assert found["trim_range_mv"] == pytest.approx(63 * 2.26)
+    assert found["trim_step_mv"] == pytest.approx(4.52)
+    assert found["trim_reversals"] == 0
+
+
+def test_trim_shift_takes_the_shorter_end_and_counts_a_reversal():
+    levels = offset_binary()
+    levels[0] += 0.001
+    levels[90] -= 0.003
+    shift, found = dac.trim_shift(levels)
+    assert found["trim_range_mv"] == pytest.approx(63 * 2.26 - 1)
+    assert found["trim_reversals"] == 1
+    assert shift[-1] == pytest.approx(64 * 2.26)
+
+
+@pytest.mark.parametrize("levels", [offset_binary()[:-1], np.append(offset_binary()[:-1], np.nan)])
+def test_trim_shift_refuses_a_short_or_broken_table(levels):
+    with pytest.raises(MeasureError):
+        dac.trim_shift(levels)
+
+
+def test_trim_levels_are_sign_and_magnitude():
+    assert bench.trim_levels(-5, 0.7) == [0.7, 0, 0.7, 0, 0, 0, 0]
+    assert bench.trim_levels(5, 0.7) == [0.7, 0, 0.7, 0, 0, 0, 0.7]
+    assert bench.trim_levels(0, 0.7) == [0] * 7
+    with pytest.raises(ValueError):
+        bench.trim_levels(64, 0.7)
+
+
+def test_the_trim_lines_go_to_the_dac():
+    text = bench.testbench("h.sp", ["n.sp"], 0.7, 64, trim=-3)
+    assert "Vt0  trim0 0 0.7" in text and "Vt1  trim1 0 0.7" in text and "Vt6  trim6 0 0\n" in text
+    assert ("Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 "
+            "level vdd 0 mon_dac") in text
+    assert "X1   mon level clk q qb vdd 0 mon_slicer" in text
+
+
+# ---------------------------------------------------------------------------
 # Bench text and logs
 # ---------------------------------------------------------------------------
 

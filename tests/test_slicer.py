@@ -363,3 +363,38 @@ def test_trim_reversal_counted_in_both_halves():
 def test_trim_table_refuses_garbled_input(positive, negative_end):
     with pytest.raises(ValueError):
         slicer.trim_table(positive, negative_end)
+
+
+# ---------------------------------------------------------------------------
+# Monitor trim in mon_dac
+# ---------------------------------------------------------------------------
+
+def test_the_monitor_has_no_trim_ports_and_the_data_slicer_keeps_them():
+    monitor = slicer.testbench("h.sp", ["n.sp"], "mon_slicer", 0.7, {})
+    data = slicer.testbench("h.sp", ["n.sp"], "rx_slicer", 0.7, {})
+    assert "X1   inp inn clk q qb vdd 0 mon_slicer" in monitor
+    assert "X1   inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 rx_slicer" in data
+
+
+def test_dac_code_puts_inn_at_the_level_of_the_trim_code():
+    levels = 0.3 + 0.001 * np.arange(2 * slicer.CODES + 1)
+    text = slicer.dac_code(levels)
+    values = text.splitlines()[0].split()[3:]
+    assert len(values) == 127 and values[0] == "0.3000000" and values[63] == "0.3630000"
+    assert "let level = table[code + 63]\nalter vn dc = $&level" in text
+
+
+def test_the_monitor_search_moves_the_dac_and_not_the_slicer():
+    apply = slicer.dac_code(0.3 + 0.001 * np.arange(127))
+    search = slicer.code_search("code", 0.7, apply)
+    assert search.count("alter vn dc = $&level") == 2
+    assert "alter vt" not in search
+    assert "alter vt6" in slicer.code_search("code", 0.7)
+
+
+def test_the_dac_trim_deck_holds_code_64_and_reports_every_trim_code():
+    text = slicer.dac_trim_deck("h.sp", ["n.sp"], 0.7)
+    assert "Vc6  code6 0 0.7" in text and "Vc5  code5 0 0\n" in text
+    assert "trim0 trim1 trim2 trim3 trim4 trim5 trim6 level vdd 0 mon_dac" in text
+    assert "let code = -63\nwhile code < 64" in text
+    assert 'echo "RESULT level_$&index $&value"' in text

@@ -38,10 +38,10 @@ Xdes48  w0 w1 w2 w3 ph0 ckw_rx d0 d1 d2 d3 d4 d5 d6 d7 vdd vss rx_deser4to8
 
 * monitor
 Xmux    amp pad msel mon vdd vss mon_inmux
-Xdac    dac0 dac1 dac2 dac3 dac4 dac5 dac6 level vdd vss mon_dac
+Xdac    dac0 dac1 dac2 dac3 dac4 dac5 dac6 trimm_0 trimm_1 trimm_2 trimm_3 trimm_4 trimm_5 trimm_6 level vdd vss mon_dac
 Xpsel   ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 psel0 psel1 psel2 mph vdd vss mon_phsel
 Xmdsk   mph vctrl mdsk0 mdsk1 mdsk2 mdsk3 mdsk4 mdsk5 mck vdd vss deskew
-Xmslc   mon level mck trimm_0 trimm_1 trimm_2 trimm_3 trimm_4 trimm_5 trimm_6 mq mqb vdd vss mon_slicer
+Xmslc   mon level mck mq mqb vdd vss mon_slicer
 Xret    mq ph0 m0 m1 vdd vss rx_monret
 
 * level nets
