@@ -120,6 +120,19 @@ def decide_at(vdd, edge):
     return text.replace(f"at={slicer.READ}", f"at={read}")
 
 
+def restart(vdd):
+    """Control lines that reload the circuit and apply the monitor trim held in
+    `code` and the DAC code held in `dcode`.
+
+    Every decision starts with reset, because a second transient in one run
+    began from a channel state that is not its operating point (pad_tx at
+    -0.22 V at tt with the driver off), and the idle pad then fell about
+    230 mV during the decision. reset also undoes every alter, so the codes
+    are applied again after it.
+    """
+    return "reset\n" + slicer.set_code(vdd) + "\n" + dac.code_control(vdd, source="vdac")
+
+
 def dac_search(tag, vdd, edge):
     """Lowest DAC code whose decision is 0 (the pad below the DAC), in seven
     decisions. 1 or 128 mean that the decision never flipped inside the codes."""
@@ -127,7 +140,7 @@ def dac_search(tag, vdd, edge):
 let hi = {dac.CODES}
 while hi - lo > 1
   let dcode = floor((lo + hi) / 2)
-{slicer.indent(dac.code_control(vdd, source="vdac"))}
+{slicer.indent(restart(vdd))}
 {slicer.indent(decide_at(vdd, edge))}
   if high > 0
     let lo = dcode
@@ -180,7 +193,7 @@ def bench():
 
     # trim on the idle pad at code 64, then the idle pad's code
     body = f"let dcode = {dac.ZERO_CODE}\n" + dac.code_control(vdd, source="vdac") + "\n"
-    body += slicer.code_search("trim", vdd).replace("tran 1p", f"tran {TIME_STEP}")
+    body += slicer.code_search("trim", vdd, restart(vdd)).replace("tran 1p", f"tran {TIME_STEP}")
     text, _ = testbench(header, netlists, settings, bits, IDLE_EDGE, False)
     log = simulate(folder, "trim", text + slicer.control(body))
     trim = int(slicer.read_results(log, ("trim",))["trim"])

@@ -72,6 +72,20 @@ def test_the_dac_search_keeps_the_lowest_code_that_decides_low():
     assert 'echo "RESULT ones $&dcode"' in text
 
 
+def test_every_decision_reloads_the_circuit_and_applies_both_codes_again():
+    text = bench.dac_search("idle", 0.7, 2e-9)
+    loop = text[text.index("while"):text.index("end\nlet dcode = hi")]
+    assert loop.index("reset") < loop.index("alter vt6") < loop.index("alter vdac6") < loop.index("tran 2p")
+    assert loop.count("reset") == 1
+
+
+def test_the_monitor_is_no_longer_trimmed_in_the_slicer():
+    text, _ = bench.testbench("header.spice", ["cells.spice"], {"vdd": 0.7, "process": "tt"},
+                              bench.LEAD + bench.PATTERNS["alt"], 1e-9, False)
+    assert "X1    mon level clk q qb vdd 0 mon_slicer" in text
+    assert "trim0 trim1 trim2 trim3 trim4 trim5 trim6 level vdd 0 mon_dac" in text
+
+
 @pytest.mark.parametrize("edge", [bench.IDLE_EDGE, 1e-9])
 def test_the_monitor_clock_times_rise(edge):
     text, _ = bench.testbench("header.spice", ["cells.spice"], {"vdd": 0.7, "process": "tt"},
