@@ -38,7 +38,7 @@ SOURCE_OHM       = 50.0
 AGGRESSOR_EDGE   = 20e-12
 SAMPLES_PER_UI   = 32
 DT               = UI / SAMPLES_PER_UI
-JOBS             = 2
+JOBS             = int(os.environ.get("LACEYE_CHARACTERISE_JOBS", "2"))
 
 # transmitter pulse run, in bits of the victim stream
 PULSE_BIT        = 8
