@@ -720,3 +720,52 @@ alone gives no better eye than the lone pulse.
        tilt moved the duty by 0.2 %, and a wider second-stage pull-up moved
        it the wrong way.
      - The redesigned clk_rxbuf, whose lane locks at 125.1 ps at ss.
+
+21 Monitor trim in the DAC string
+=================================
+
+The third attempt at the rows of section 19 moves the monitor's offset trim
+out of mon_slicer into mon_dac. Binary trim segments sit at both ends of the
+string, each in series with one switch and bypassed by an equal one, and a
+bit that puts its segment into the bottom stack bypasses its twin in the top
+one. Every tap then moves by the same amount at every common mode while the
+string current and the step stay put. The ends grow from 0.17 to 0.215 vdd,
+because a uniform shift can reach no further than the resistance below tap
+0, and 0.17 vdd (125 mV at ff) is less than the 145 mV that 4 sigma of the
+monitor's idle-line offset needs at ff. The trim then reaches 144, 137 and
+152 mV at tt, ss and ff, and the step is 2.98 to 3.32 mV. The dac bench met
+every one of its rows at tt, ss and ff with this mon_dac (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Without the trim capacitors the monitor's idle-line sigma rose from
+       25.4 to 27.2 mV at ff, so mon_trim_cover fell to 4.04 sigma.
+     - The n pair alone decided at 0.35 V before the p pair's folded current
+       reached xp and xn, and the latch devices added to the offset (own
+       sigma 11.8 mV at ff from device sensitivities).
+     - 10 fF on xp and xn, so both pairs integrate before the latch fires
+       (own sigma 8.7 mV). The idle-line sigma is then 21.8, 19.1 and
+       24.7 mV and mon_trim_cover 6.29, 5.80 and 4.46 sigma at tt, ss and
+       ff, and the decision at 0.15 V takes 92.0 ps at ss.
+   * - The flip offset tilted 40 to 60 mV over the span at trim 0.
+     - The kick reached the amplifier side through mon_inmux's gate, while
+       the DAC side sat on its reservoir capacitor.
+     - An always-on copy of mon_inmux's gate between the reservoir and
+       mon_dac's output. The offset stays within ±1.9 mV from code 0 to 127
+       at every corner, and the largest step is 3.19, 3.00 and 3.39 mV at
+       tt, ss and ff against string steps of 3.15, 2.98 and 3.32 mV.
+   * - The transistor level read at tt read the idle pad at code 48 (40
+       with this mon_dac) after trimming the monitor on it at code 64.
+     - Every decision after the first in one ngspice run began its
+       transient from a channel state that was not its operating point
+       (pad_tx at -0.22 V with the driver off), so the idle pad fell about
+       230 mV during the decision. The first decision of each search was
+       right.
+     - reset before every decision in benches/level_read.py, with the codes
+       applied again after it. The idle pad then reads at code 63 (64 with
+       the earlier circuits).
