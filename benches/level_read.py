@@ -97,10 +97,10 @@ Nsl3 0 amp 0 0 nmos_slvt {gate}
 * monitor on the pad against the DAC
 Vsel  sel  0 {{vdd}}
 Xmux  amp pad sel mon vfe 0 mon_inmux
-Xdac  dac0 dac1 dac2 dac3 dac4 dac5 dac6 level vdd 0 mon_dac
+Xdac  dac0 dac1 dac2 dac3 dac4 dac5 dac6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 level vdd 0 mon_dac
 Vck   ckr  0 {clock}
 Rck   ckr  clk 200
-X1    mon level clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 mon_slicer
+X1    mon level clk q qb vdd 0 mon_slicer
 {codes}
 {trims}
 Nlqn  lq  q  0   0   nmos_lvt {load}
@@ -120,6 +120,19 @@ def decide_at(vdd, edge):
     return text.replace(f"at={slicer.READ}", f"at={read}")
 
 
+def restart(vdd):
+    """Control lines that reload the circuit and apply the monitor trim held in
+    `code` and the DAC code held in `dcode`.
+
+    Every decision starts with reset, because a second transient in one run
+    began from a channel state that is not its operating point (pad_tx at
+    -0.22 V at tt with the driver off), and the idle pad then fell about
+    230 mV during the decision. reset also undoes every alter, so the codes
+    are applied again after it.
+    """
+    return "reset\n" + slicer.set_code(vdd) + "\n" + dac.code_control(vdd, source="vdac")
+
+
 def dac_search(tag, vdd, edge):
     """Lowest DAC code whose decision is 0 (the pad below the DAC), in seven
     decisions. 1 or 128 mean that the decision never flipped inside the codes."""
@@ -127,7 +140,7 @@ def dac_search(tag, vdd, edge):
 let hi = {dac.CODES}
 while hi - lo > 1
   let dcode = floor((lo + hi) / 2)
-{slicer.indent(dac.code_control(vdd, source="vdac"))}
+{slicer.indent(restart(vdd))}
 {slicer.indent(decide_at(vdd, edge))}
   if high > 0
     let lo = dcode
@@ -180,7 +193,7 @@ def bench():
 
     # trim on the idle pad at code 64, then the idle pad's code
     body = f"let dcode = {dac.ZERO_CODE}\n" + dac.code_control(vdd, source="vdac") + "\n"
-    body += slicer.code_search("trim", vdd).replace("tran 1p", f"tran {TIME_STEP}")
+    body += slicer.code_search("trim", vdd, restart(vdd)).replace("tran 1p", f"tran {TIME_STEP}")
     text, _ = testbench(header, netlists, settings, bits, IDLE_EDGE, False)
     log = simulate(folder, "trim", text + slicer.control(body))
     trim = int(slicer.read_results(log, ("trim",))["trim"])
