@@ -20,8 +20,8 @@ Cvm        vm      vss     {50f*cscale} ; holds vm against the coupling current,
 * slightly above the mean of the amp output, where both edges are least
 * disturbed. The tilt moves the duty cycle about twice as much at the slow
 * corner as at the fast one, so no single value centres every corner, and it
-* is set to split the error between them. At dc the chain rests with gin low,
-* so ckp is taken after an even number of inversions and rests low.
+* is set to split the error between them. ckp is taken after an even number
+* of inversions, so it rests low when the idle clamp holds a high.
 Ccouple    in      gin     {10f*cscale} ; about ten times the gate load with its Miller part, so the edge reaches gin almost whole
 Rbias      gin     vm      {5e3*rscale} ; 50 ps with the coupling cap
 Rtilt      gin     vss     {400e3*rscale} ; 4 mV below the trip point, splits the duty error between ss (50.6 %) and ff (49.4 %)
@@ -52,6 +52,22 @@ Nxkpp      ckp     ckn     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 a
 Nxknn      ckn     ckp     vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 delvtrand={dvt_xknn} ; 1 fin: pulls the crossings together
 Nxknp      ckn     ckp     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 delvtrand={dvt_xknp} ; 2 fins: pulls the crossings together
 
+* idle clamp
+* The tilt alone does not set the rest state, because the first stage's trip
+* point sits about 19 mV (one sigma) from vm. With no clock, busy leaks to vss
+* and Nclamp holds a high, so ckp rests low. Each rising gin edge pumps busy
+* above vdd, so the clamp lets go during the first clock period.
+Ndet1n     r       gin     vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: taps gin ahead of the clamp, so the first edge always pumps
+Ndet1p     r       gin     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: trip near g1's
+Ndet2n     s       r       vss     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: s rises with gin
+Ndet2p     s       r       vdd     vdd  pmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: s rises with gin
+Cpump      s       px      {2f*cscale} ; one rising edge lifts busy past the clamp's threshold
+Npumpd     px      px      vdd     vdd  pmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: restores px to vdd while s is low
+Npumpi     busy    vdd     px      vdd  pmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: passes charge to busy once px rises a threshold above vdd
+Nlimit     busy    busy    vdd     vss  nmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeps busy within a threshold of vdd, to spare the clamp's gate oxide
+Rleak      busy    vss     {10e6*rscale} ; slow against the period, so busy stays above vdd while the clock runs
+Nclamp     a       busy    vdd     vdd  pmos_lvt  l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: holds a above g2's trip for a 60 mV first-stage offset, yet passes the first edge
+
 * wire load
 Cw_in       in      vss {cwire}
 Cw_ckp      ckp     vss {cwire}
@@ -63,4 +79,8 @@ Cw_b        b       vss {cwire}
 Cw_c        c       vss {cwire}
 Cw_d        d       vss {cwire}
 Cw_e        e       vss {cwire}
+Cw_r        r       vss {cwire}
+Cw_s        s       vss {cwire}
+Cw_px       px      vss {cwire}
+Cw_busy     busy    vss {cwire}
 .ends

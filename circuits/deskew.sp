@@ -10,8 +10,8 @@
 + dvt_biasn=0 dvt_biasp=0
 
 * head bias from vctrl
-Nbiasn     vbp     vctrl   vss     vss  nmos_lvt l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 delvtrand={dvt_biasn} ; 8 fins: its offset moves all four heads at once, so it is sized to keep that below the stages' own
-Nbiasp     vbp     vbp     vdd     vdd  pmos_lvt l=20n nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.520e-07 pdej=9.520e-07 delvtrand={dvt_biasp} ; 16 fins: diode, mirrored x1.75 into every head
+Nbiasn     vbp     vctrl   vss     vss  nmos_lvt l=20n nfin=32 asej=3.808e-14 adej=3.808e-14 psej=1.816e-06 pdej=1.816e-06 delvtrand={dvt_biasn} ; 32 fins: its offset moves all four heads at once, the largest share of the line's mismatch at 8 fins
+Nbiasp     vbp     vbp     vdd     vdd  pmos_lvt l=20n nfin=64 asej=7.616e-14 adej=7.616e-14 psej=3.544e-06 pdej=3.544e-06 delvtrand={dvt_biasp} ; 64 fins: diode, mirrored x0.44 into every head
 
 * stage 1
 Nfoot1     vn1     vctrl   vss     vss  nmos_lvt l=20n nfin=14 asej=1.666e-14 adej=1.666e-14 psej=8.440e-07 pdej=8.440e-07 delvtrand={dvt_foot1} ; 14 fins: 2.3x the dll_stage foot, so a step needs few fins against the wire load

@@ -6,12 +6,12 @@
 + dvt_biasn=0 dvt_biasp=0 dvt_foot=0 dvt_head=0 dvt_knp=0 dvt_kpp=0 dvt_knn=0 dvt_kpn=0
 
 * pmos bias replica
-Nbiasn     vbp     vctrl   vss     vss  nmos_lvt  l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 delvtrand={dvt_biasn} ; 2 fins: bias branch at a ninth of the foot, wide enough that its offset stays near the foot's
-Nbiasp     vbp     vbp     vdd     vdd  pmos_lvt  l=20n nfin=4  asej=4.760e-15 adej=4.760e-15 psej=3.040e-07 pdej=3.040e-07 delvtrand={dvt_biasp} ; 4 fins: diode, mirrored x4.5 into the head
+Nbiasn     vbp     vctrl   vss     vss  nmos_lvt  l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 delvtrand={dvt_biasn} ; 8 fins: its offset moves the head current most, so it is sized near the foot
+Nbiasp     vbp     vbp     vdd     vdd  pmos_lvt  l=20n nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.520e-07 pdej=9.520e-07 delvtrand={dvt_biasp} ; 16 fins: diode, mirrored x1.125 into the head
 
 * starved rails
 Nfootn     vn      vctrl   vss     vss  nmos_lvt  l=20n nfin=9  asej=1.071e-14 adej=1.071e-14 psej=5.740e-07 pdej=5.740e-07 delvtrand={dvt_foot} ; 9 fins: sets the fall current from vctrl, 22 ps minimum delay at slow (25 ps with doubled wire loads)
-Nheadp     vp      vbp     vdd     vdd  pmos_lvt  l=20n nfin=18 asej=2.142e-14 adej=2.142e-14 psej=1.060e-06 pdej=1.060e-06 delvtrand={dvt_head} ; 18 fins: 4.5x the diode, matches the foot current
+Nheadp     vp      vbp     vdd     vdd  pmos_lvt  l=20n nfin=18 asej=2.142e-14 adej=2.142e-14 psej=1.060e-06 pdej=1.060e-06 delvtrand={dvt_head} ; 18 fins: 1.125x the diode, matches the foot current
 Rfloorn    vn      vss     {6.5e3*rscale} ; keeps the line running at vctrl = 0, about 59 ps a stage at slow, so the line stays under one period
 Rfloorp    vdd     vp      {6.5e3*rscale} ; matched to the foot floor
 

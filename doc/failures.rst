@@ -720,3 +720,48 @@ alone gives no better eye than the lone pulse.
        tilt moved the duty by 0.2 %, and a wider second-stage pull-up moved
        it the wrong way.
      - The redesigned clk_rxbuf, whose lane locks at 125.1 ps at ss.
+
+21 Clock receiver rest state and clock-path mismatch
+====================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The clock_path bench stopped at every corner on the first seeded
+       line run: source stepping failed and the transient found no
+       operating point (singular matrix at clk_rxbuf's vm).
+     - clk_rxbuf had no defined rest state. Its input rests 4 mV below the
+       replica trip point, but the first stage's trip point sits about
+       19 mV (one sigma) from the replica, so seed 2 rests with ckp high at
+       tt and seed 3 at ss. Source stepping from nodesets also failed on a
+       seeded line whose rest state was consistent.
+     - An idle clamp in clk_rxbuf: a charge pump driven from gin holds a
+       node above vdd while the clock runs, and with no clock a 1-fin pmos
+       holds the first stage output high, so ckp rests low for any seed.
+       The bench holds the line, route and data clock levels of that state
+       with .ic instead of .nodeset.
+   * - With the clamp, the first closed-loop runs of the clock_path bench
+       ended 10 to 14 ps off lock at tt.
+     - The clamp fights the first stage for the first rising edge, which
+       comes about 12 ps late and kicks vctrl by about 8 mV. At ss the
+       loop settles by 0.2 a cycle, and even without the clamp the ss run
+       was still 3 ps off lock after 2 ns.
+     - Closed-loop runs of 3.5 ns, measured over the last 0.75 ns. At ss
+       vctrl still drifts 1 to 1.5 mV over the window.
+   * - Far-lane phase steps of 19.3 to 40.7 ps and data clock spacing of
+       51.1 to 72.2 ps over three seeds at tt, against 28.25 to 34.25 and
+       59.5 to 65.5 ps.
+     - The steps follow the DLL stages, whose 2/4-fin bias replica gave
+       about half of a stage's delay variance, and clk_rxbuf's duty, which
+       the seeds move by up to 1.5 % at tt and 2.5 % at ss. The spacing
+       follows the four deskew lines, whose 8/16-fin bias pair gave 56 % of
+       a line's variance (2.77 ps sigma at code 32).
+     - Bias replica of 8/16 fins in dll_stage and 32/64 fins in deskew,
+       with the head currents kept: 20.6 to 37.5 ps and 54.3 to 69.8 ps at
+       tt. Not met. A 4/8-fin trip-point replica in clk_rxbuf did not
+       narrow the duty spread and raised the ss duty to 50.95 %, so it was
+       withdrawn.

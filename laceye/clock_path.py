@@ -23,9 +23,12 @@ IREF_AMPS   = 20e-6
 IREF_OHM    = 100e3
 
 # runs
-OPEN_STOP   = 1.15e-9
+# clk_rxbuf's idle clamp can swallow the first clock edge (ss at -40 C), so the
+# open runs last five periods. The closed runs start from the open-loop vctrl
+# and the loop closes 0.2 of the error a cycle at ss, so they last 3.5 ns.
+OPEN_STOP   = 1.4e-9
 OPEN_SKIP   = 1
-CLOSED_STOP = 1.5e-9
+CLOSED_STOP = 3.5e-9
 WINDOW      = 0.75e-9
 TIME_STEP   = 2e-12
 FIRST_EDGE  = 0.1e-9
@@ -198,8 +201,7 @@ def other_lanes_load(level_text):
     return found.group(1)
 
 
-def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CLOCK_LANE,
-              ckp_high=False):
+def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CLOCK_LANE):
     """The received clock of the far lane, from the clock lane amp output to dk0..dk3.
 
     Open, vctrl comes from the bench and the detector is held in reset.
@@ -250,11 +252,13 @@ def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CL
         "* routes and vctrl to the far lane", *routes, VCTRL_WIRING,
         f"Cvl vctrl_lane vss {other_lanes_load(level_text)}", "",
         "* far lane", *code_lines, *far, *loads, "",
-        "* The keepers make the line bistable at dc, so source stepping alone finds",
-        "* the operating point, from the state that ckp low sets. KLU finds none",
-        "* with five deskew lines, whose gate loads leave internal nodes singular,",
-        "* and a seeded line at ff needs the larger shunt and gmin to converge.",
-        *dc_nodeset(vdd, ckp_high),
+        "* The keepers make the line bistable at dc, and source stepping from nodesets",
+        "* fails on some seeded lines, so the line, routes and data clocks are held",
+        "* at the levels that ckp low sets (clk_rxbuf's idle clamp) until the",
+        "* transient starts. KLU finds no operating point with five deskew lines,",
+        "* whose gate loads leave internal nodes singular, and a seeded line at ff",
+        "* needs the larger shunt and gmin to converge.",
+        *dc_levels(vdd),
         ".options gminsteps=0 noopiter rshunt=1e9 gmin=1e-11",
         f".tran {TIME_STEP:.4g} {stop:.6e}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -265,15 +269,15 @@ LINE_LEVELS = ("ckp", "ckn", "dap", "dan", "d0p", "d0n", "p1", "p2", "p3", "p4",
                "n1", "n2", "n3", "n4", "d5p", "d5n")
 
 
-def dc_nodeset(vdd, ckp_high=False, nodes=None):
-    """Line, route and data clock levels at dc, ckp low unless ckp_high."""
+def dc_levels(vdd, nodes=None):
+    """.ic lines: line, route and data clock levels at dc, where ckp rests low."""
     high = {"ckn", "dan", "d0n", "n1", "n2", "n3", "n4", "d5n", "ph5", "ph6", "ph7", "dk3"}
     nodes = nodes or (LINE_LEVELS + FAR_PHASES + DATA_CLOCKS)
-    values = [f"v({node})={vdd if (node in high) != ckp_high else 0:g}" for node in nodes]
-    return [".nodeset " + " ".join(values[index:index + 6]) for index in range(0, len(values), 6)]
+    values = [f"v({node})={vdd if node in high else 0:g}" for node in nodes]
+    return [".ic " + " ".join(values[index:index + 6]) for index in range(0, len(values), 6)]
 
 
-def line_deck(header, netlist, vdd, vctrl, offsets, data, stop=OPEN_STOP, ckp_high=False):
+def line_deck(header, netlist, vdd, vctrl, offsets, data, stop=OPEN_STOP):
     """clk_rxbuf and the line at a fixed vctrl, each line node loaded as in the clock lane."""
     text = lock.open_deck(header, netlist, vdd, vctrl, data)
     for instance in ("Xbuf", *STAGES):
@@ -284,12 +288,12 @@ def line_deck(header, netlist, vdd, vctrl, offsets, data, stop=OPEN_STOP, ckp_hi
         if not found:
             raise PathError(f"the line deck has no {instance}")
         text = text.replace(found.group(0), f"{found.group(0)} {shifts}", 1)
-    # seeded lines need the line's dc state and a larger shunt to converge
+    # seeded lines need the line held at its dc levels and a larger shunt to converge
     options = ".options klu gminsteps=0 noopiter rshunt=1e10"
     if options not in text:
         raise PathError("the line deck no longer holds its solver options")
     text = text.replace(options, "\n".join(
-        dc_nodeset(vdd, ckp_high, LINE_LEVELS)
+        dc_levels(vdd, LINE_LEVELS)
         + [".options klu gminsteps=0 noopiter rshunt=1e9 gmin=1e-11"]))
     text = text.replace(f"wrdata {data} v(d0p) v(p4)", f"wrdata {data} v(d0p) v(d0n) v(p4)")
     if f"wrdata {data} v(d0p) v(d0n) v(p4)" not in text:
@@ -445,23 +449,14 @@ class Runner:
     def _run(self, vctrl, offsets, closed, stop):
         name = f"{'closed' if closed else 'line'}_{next(self.names):03d}"
         deck = self.folder / f"{name}.sp"
-
-        # A seeded clk_rxbuf may rest with ckp high, since its input sits only
-        # a few mV from the trip point, so the other dc state is tried too.
-        for ckp_high in (False, True):
-            if closed:
-                text = path_deck(self.header, self.netlist, self.vdd, vctrl, offsets, True,
-                                 f"{name}.dat", stop, ckp_high=ckp_high)
-            else:
-                text = line_deck(self.header, self.netlist, self.vdd, vctrl, offsets,
-                                 f"{name}.dat", stop, ckp_high=ckp_high)
-            deck.write_text(text)
-            try:
-                spice.run(deck, self.folder)
-                break
-            except spice.SimulationError:
-                if ckp_high:
-                    raise
+        if closed:
+            text = path_deck(self.header, self.netlist, self.vdd, vctrl, offsets, True,
+                             f"{name}.dat", stop)
+        else:
+            text = line_deck(self.header, self.netlist, self.vdd, vctrl, offsets, f"{name}.dat",
+                             stop)
+        deck.write_text(text)
+        spice.run(deck, self.folder)
         try:
             return dll.read_waves(self.folder / f"{name}.dat")
         except (OSError, ValueError) as error:

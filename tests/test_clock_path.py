@@ -288,15 +288,15 @@ def test_sensitivities_need_the_unshifted_line_first():
 # Operating point hints
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("ckp_high", [False, True])
-def test_dc_nodeset_follows_ckp(ckp_high):
-    text = " ".join(clock_path.dc_nodeset(VDD, ckp_high))
-    low, high = ("0", "0.7") if not ckp_high else ("0.7", "0")
-    assert f"v(ckp)={low} " in text + " " and f"v(ckn)={high} " in text + " "
-    assert f"v(p3)={low} " in text + " " and f"v(ph6)={high} " in text + " "
-    assert f"v(dk3)={high} " in text + " " and f"v(dk0)={low} " in text + " "
+def test_dc_levels_hold_ckp_low():
+    lines = clock_path.dc_levels(VDD)
+    text = " ".join(lines) + " "
+    assert all(line.startswith(".ic ") for line in lines)
+    assert "v(ckp)=0 " in text and "v(ckn)=0.7 " in text
+    assert "v(p3)=0 " in text and "v(ph6)=0.7 " in text
+    assert "v(dk3)=0.7 " in text and "v(dk0)=0 " in text
 
 
-def test_dc_nodeset_of_the_line_alone():
-    text = " ".join(clock_path.dc_nodeset(VDD, nodes=clock_path.LINE_LEVELS))
+def test_dc_levels_of_the_line_alone():
+    text = " ".join(clock_path.dc_levels(VDD, nodes=clock_path.LINE_LEVELS))
     assert "ph0" not in text and "dk0" not in text and "v(d5n)=0.7" in text

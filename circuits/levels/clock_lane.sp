@@ -184,8 +184,8 @@ Xroute6 n2   ph6    vdd vss phase_route
 Xroute7 n3   ph7    vdd vss phase_route
 Xroutew  ckwd ckw_rx vdd vss phase_route
 
-* vctrl over 400 um of M6 to the far lane; 241 fF stands for the 15 other
-* lanes' five deskew lines (64 gate fins each, about 0.05 fF a fin)
+* vctrl over 400 um of M6 to the far lane; 330 fF stands for the 15 other
+* lanes' five deskew lines (88 gate fins each, about 0.05 fF a fin)
 Rv1     vctrl vc1        {1186*rscale}
 Cv1     vc1   vss        {17.6f*cscale}
 Rv2     vc1   vc2        {1186*rscale}
@@ -194,7 +194,7 @@ Rv3     vc2   vc3        {1186*rscale}
 Cv3     vc3   vss        {17.6f*cscale}
 Rv4     vc3   vctrl_lane {1186*rscale}
 Cv4     vctrl_lane vss   {8.8f*cscale}
-Cvl     vctrl_lane vss   241f
+Cvl     vctrl_lane vss   330f
 
 * level nets
 Ccamp   camp   vss {cwire}
