@@ -762,6 +762,6 @@ alone gives no better eye than the lone pulse.
        a line's variance (2.77 ps sigma at code 32).
      - Bias replica of 8/16 fins in dll_stage and 32/64 fins in deskew,
        with the head currents kept: 20.6 to 37.5 ps and 54.3 to 69.8 ps at
-       tt. Not met. A 4/8-fin trip-point replica in clk_rxbuf did not
-       narrow the duty spread and raised the ss duty to 50.95 %, so it was
-       withdrawn.
+       tt. Not met. A 4/8-fin trip-point replica in clk_rxbuf cut one
+       seed's duty error by a third but raised the ss duty to 50.95 %
+       without mismatch, so it was withdrawn.
