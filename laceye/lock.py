@@ -29,7 +29,10 @@ SECANT_CLOSE   = 0.3e-12
 SECANT_RUNS    = 7
 
 # closed-loop run of the clock lane
-CLOSED_STOP    = 2.0e-9
+# clk_rxbuf's idle clamp delays the first ckp rise, which kicks vctrl by about
+# 12 mV at ss, and the loop takes until about 2.5 ns to recover there, so the
+# run lasts 3 ns.
+CLOSED_STOP    = 3.0e-9
 CLOSED_WINDOW  = 1.0e-9
 CLOSED_STEP    = 2e-12
 SPREAD_FROM    = 0.75e-9
