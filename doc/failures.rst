@@ -765,3 +765,16 @@ alone gives no better eye than the lone pulse.
        tt. Not met. A 4/8-fin trip-point replica in clk_rxbuf cut one
        seed's duty error by a third but raised the ss duty to 50.95 %
        without mismatch, so it was withdrawn.
+   * - The clock lane lock check at ss ended at 121.99 ps, outside
+       125 ± 3 ps.
+     - The clamp's late first ckp rise (about 19 ps at ss) kicks vctrl by
+       about 12 mV, and the slow ss loop under the full vctrl load had not
+       recovered by the 1 to 2 ns window.
+     - The lock check runs 3 ns (124.33 ps at ss, 124.57 at tt, 124.24 at
+       ff). A clamp with 10 or 20 kohm in series halved the delay but lost
+       the rest state for a 60 mV first-stage offset.
+   * - At ss and -40 °C one seeded buffer never passed its first rising
+       edge, so the clock_path open runs had one line delay left.
+     - The clamp holds node a against the first stage for that edge, and
+       the cold slow first stage loses.
+     - Open runs of 1.4 ns, as in the lock search of the lane.
