@@ -769,3 +769,61 @@ every one of its rows at tt, ss and ff with this mon_dac (schematic).
      - reset before every decision in benches/level_read.py, with the codes
        applied again after it. The idle pad then reads at code 63 (64 with
        the earlier circuits).
+
+22 Clock receiver rest state and clock-path mismatch
+====================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The clock_path bench stopped at every corner on the first seeded
+       line run: source stepping failed and the transient found no
+       operating point (singular matrix at clk_rxbuf's vm).
+     - clk_rxbuf had no defined rest state. Its input rests 4 mV below the
+       replica trip point, but the first stage's trip point sits about
+       19 mV (one sigma) from the replica, so seed 2 rests with ckp high at
+       tt and seed 3 at ss. Source stepping from nodesets also failed on a
+       seeded line whose rest state was consistent.
+     - An idle clamp in clk_rxbuf: a charge pump driven from gin holds a
+       node above vdd while the clock runs, and with no clock a 1-fin pmos
+       holds the first stage output high, so ckp rests low for any seed.
+       The bench holds the line, route and data clock levels of that state
+       with .ic instead of .nodeset.
+   * - With the clamp, the first closed-loop runs of the clock_path bench
+       ended 10 to 14 ps off lock at tt.
+     - The clamp fights the first stage for the first rising edge, which
+       comes about 12 ps late and kicks vctrl by about 8 mV. At ss the
+       loop settles by 0.2 a cycle, and even without the clamp the ss run
+       was still 3 ps off lock after 2 ns.
+     - Closed-loop runs of 3.5 ns, measured over the last 0.75 ns. At ss
+       vctrl still drifts 1 to 1.5 mV over the window.
+   * - Far-lane phase steps of 19.3 to 40.7 ps and data clock spacing of
+       51.1 to 72.2 ps over three seeds at tt, against 28.25 to 34.25 and
+       59.5 to 65.5 ps.
+     - The steps follow the DLL stages, whose 2/4-fin bias replica gave
+       about half of a stage's delay variance, and clk_rxbuf's duty, which
+       the seeds move by up to 1.5 % at tt and 2.5 % at ss. The spacing
+       follows the four deskew lines, whose 8/16-fin bias pair gave 56 % of
+       a line's variance (2.77 ps sigma at code 32).
+     - Bias replica of 8/16 fins in dll_stage and 32/64 fins in deskew,
+       with the head currents kept: 20.6 to 37.5 ps and 54.3 to 69.8 ps at
+       tt. Not met. A 4/8-fin trip-point replica in clk_rxbuf cut one
+       seed's duty error by a third but raised the ss duty to 50.95 %
+       without mismatch, so it was withdrawn.
+   * - The clock lane lock check at ss ended at 121.99 ps, outside
+       125 ± 3 ps.
+     - The clamp's late first ckp rise (about 19 ps at ss) kicks vctrl by
+       about 12 mV, and the slow ss loop under the full vctrl load had not
+       recovered by the 1 to 2 ns window.
+     - The lock check runs 3 ns (124.33 ps at ss, 124.57 at tt, 124.24 at
+       ff). A clamp with 10 or 20 kohm in series halved the delay but lost
+       the rest state for a 60 mV first-stage offset.
+   * - At ss and -40 °C one seeded buffer never passed its first rising
+       edge, so the clock_path open runs had one line delay left.
+     - The clamp holds node a against the first stage for that edge, and
+       the cold slow first stage loses.
+     - Open runs of 1.4 ns, as in the lock search of the lane.
