@@ -827,3 +827,70 @@ every one of its rows at tt, ss and ff with this mon_dac (schematic).
      - The clamp holds node a against the first stage for that edge, and
        the cold slow first stage loses.
      - Open runs of 1.4 ns, as in the lock search of the lane.
+
+23 Model pad pattern term (withdrawn)
+=====================================
+
+The third attempt at model_eye_agreement added a pattern term to the model's
+pad: a correction looked up by the seven bits of history at 32 phases a UI,
+fitted from one PRBS7 period that the transmitter run of the block runs
+sent after its run of ones, with the all-zero history taking a run of zeros
+to the zero level. On the 135 bits of the lane runs it brought the model pad
+within 7.8, 8.6 and 7.0 mV rms of the transistor pad at tt, ss and ff,
+against 32.5, 37.1 and 34.9 mV for the lone-pulse pad. The table gives the
+lane bench before (the last clean sign-off run) and with the term (runs on a
+branch of this tree before the monitor and clock-path changes, schematic,
+model eye marked). Every run had 0 errors in 135 bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Eye height at the slicer input (mV)
+     - 397.1, 396.7
+     - 197.8, 196.6
+     - 509.6, 509.8
+   * - Model monitor-scan eye height (mV, model)
+     - 425.6, 385.6
+     - 255.6, 172.7
+     - 473.6, 462.1
+   * - Model eye error (%)
+     - 7.2, 2.8
+     - 29.2, 12.1
+     - 7.1, 9.3
+
+The term met model_eye_agreement at every corner, but the model bench then
+missed rows that it met before, so it was withdrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 10 of the 16 seeded model lanes at ss failed training (6 in the
+       deskew sweep, 2 in framing, 2 in word alignment), so training_time
+       read its 50 us time-out (11.15 us before). Without mismatch 2 of 16
+       failed.
+     - The trims are set on the idle line, and the model's eye centre at ss
+       lay 33 mV below that threshold at the slicer input (14 mV on
+       transistors). The model's weakest 1 (a 1 after six zeros) was
+       21.6 mV below the transistor's on the same bits, 5.3 mV of it at the
+       pad and the rest in the amplifier model, which the term exposed.
+     - Withdrawn. The amplifier model at lone ones must follow the
+       transistor amplifier before the term can return.
+   * - The worst-lane margin at 1e-12 fell from 0.438 to 0.189 UI at tt and
+       from 0.417 to 0.216 UI at ff (model).
+     - The lone-pulse model gives a flat-topped eye, 0.814 UI wide at tt
+       against 0.741 UI on transistors. With the term the eye was 0.708 UI
+       wide and peaked.
+     - The margin figures of the present model are therefore optimistic
+       (datasheet, section 6).
+   * - The transmitter run of the block runs took 1.8 to 2.9 times as long.
+     - One PRBS7 period is 127 UI on top of about 95 UI of the run.
+     - None found. The period cannot be shorter.
