@@ -184,14 +184,6 @@ destroy all
 """
 
 
-def level_body(code):
-    return f"""alter rline {PARKED_OHMS:g}
-op
-let value = v(level)
-echo "LEVEL {code} $&value"
-"""
-
-
 def reseed_body(vdd, trim):
     """Operating point at code 64 with the monitor at its trim."""
     return f"""alter rline {PARKED_OHMS:g}
@@ -289,18 +281,13 @@ class Bench:
         self.solved = read_nodes(log)
         if not (transfer.is_file() and pad.is_file()):
             raise SimulationError("seed: a transfer curve was not written")
-        self.drive, self.output = dac.read_sweep(transfer.read_text(), "v(amp)")
+        self.drive, self.output = dac.falling_part(*dac.read_sweep(transfer.read_text(), "v(amp)"))
         self.pad_drive, self.pad_output = dac.read_sweep(pad.read_text(), "v(pad)")
 
-    def level(self, code):
-        log = simulate(self.folder, f"level{code:03d}", self.deck(code, level_body(code)))
-        return float(dac.read_tagged(log, "LEVEL", [code])[0])
-
     def levels(self):
-        """DAC output (V) at every code from operating points, at the monitor's
-        trim, which moves the whole string."""
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            return np.array(list(pool.map(self.level, range(dac.CODES))))
+        """DAC output (V) at every code from the string taps of the operating
+        point at the monitor's trim, which moves the whole string."""
+        return dac.tap_levels(self.solved, dac.ZERO_CODE)
 
     def search(self, expected, span, steps):
         """Line source bracket about the expected flip and the mux path that

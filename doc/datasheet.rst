@@ -361,21 +361,21 @@ cwire=0.36e-15`` on the same circuits, which CI does not repeat.
      - ckp duty (%)
      - Lock time (ns)
    * - tt
-     - 126.0
-     - 28.8, 33.5
-     - 126.9
-     - 49.7
-     - 3.6
+     - 125.8
+     - 28.8, 34.0
+     - 126.7
+     - 49.6
+     - 3.9
    * - ss
      - 126.4
-     - 29.8, 32.8
-     - 126.2
-     - 50.6
+     - 29.7, 33.1
+     - 126.0
+     - 50.5
      - 7.4
    * - ff
-     - 124.7
-     - 29.1, 35.4 (missed)
-     - 124.7
+     - 124.5
+     - 29.2, 35.7 (missed)
+     - 124.5
      - 49.4
      - 2.1
    * - ss, every wire load doubled
@@ -390,18 +390,22 @@ clock: a transistor tx_driver through pkg_channel, rx_term, pad_esd and
 rx_amp. clk_rxbuf couples the amplifier output through 10 fF into 5 kohm, a
 50 ps high-pass that gives each edge a spike crossing the trip point early
 and removes the pattern's baseline wander, and takes ckp after an even
-number of inversions with the input resting 4 mV below the trip point, so
-ckp rests low at dc. Its duty is set open loop and moves with the corner, so
-the longest phase step at ff is 35.4 ps against 34.25 ps (signoff/pending,
-doc/failures.rst, section 20). The stage has drivers of 8/16 fins, keepers
-of 4/8, a foot of 9 and a head of 18 fins, so the fixed wire loads matter
-less, and the open line at ss with doubled wires is 98.9 ps at its fastest
-control.
+number of inversions. An idle clamp defines the rest state: with no clock a
+1-fin pmos holds the first stage's output high, so ckp rests low whatever
+the mismatch, and a small charge pump driven from the coupled input holds
+the clamp off from the first rising edge on. The clamp delays that first
+edge by about 12 ps at tt and 19 ps at ss, so the lock checks run 3 ns. The
+duty is set open loop and moves with the corner, so the longest phase step
+at ff is 35.7 ps against 34.25 ps (signoff/pending, doc/failures.rst,
+sections 20 and 22). The stage has drivers of 8/16 fins, keepers of 4/8, a
+foot of 9 and a head of 18 fins, so the fixed wire loads matter less, and a
+bias replica of 8/16 fins against its mismatch.
 
 The deskew bench locks the DLL at the corner first (12 ns from mid-supply) and
 then steps all 64 codes. Each line is four starved inverters under the DLL's
 vctrl with switched gate-capacitor loads, binary in the lower bits and unary
-in the upper ones. The table gives the deskew bench of ``signoff run
+in the upper ones, and a bias pair of 32/64 fins against its mismatch. The
+table gives the deskew bench of ``signoff run
 signoff/lane.toml`` (schematic), which runs at ss and ff, the corners of its
 rows. The block runs of the model measure the same table at every corner at
 their own locked vctrl, with a 2 ps step.
@@ -415,14 +419,14 @@ their own locked vctrl, with a 2 ps step.
      - Largest step (ps)
      - Reversals
    * - ss
-     - 67.8
-     - 93.6
-     - 3.07
+     - 67.5
+     - 93.4
+     - 2.77
      - 0
    * - ff
-     - 49.0
-     - 104.6
-     - 4.42
+     - 48.6
+     - 103.7
+     - 4.15
      - 0
 
 The deser bench sweeps the deskewed phases from 40 to 160 ps with ideal
@@ -439,41 +443,75 @@ The clock_path bench (benches/clock_path.py) runs clk_rxbuf, the DLL, the
 eight phase routes and the far lane's four data deskew lines at code 32,
 with the DLL relocked for each of three fixed mismatch seeds (18 mV x
 sqrt(2/nfin) on every matched device of the clock path) and once without
-mismatch. With the present clk_rxbuf the bench stops at every corner,
-because a seeded clk_rxbuf can rest with ckp high (its 4 mV tilt is smaller
-than its trip-point offset), and the lock and lane decks start from ckp low.
-The table gives the last figures it measured, with the earlier clk_rxbuf
-(6 mV tilt, square stimulus) at tt (schematic). All its rows stand in
-signoff/pending (design review S5, L4, L6, D4).
+mismatch. Each closed run starts from the seed's relocked vctrl with the
+levels of the ckp-low rest state held as initial conditions, lasts 3.5 ns,
+and is measured over its last 0.75 ns; at ss vctrl still moves about 1 mV
+over that window. The table gives the bench of ``signoff run
+signoff/lane.toml`` (schematic). Every row is missed (signoff/pending,
+design review S5, L4, L6, D4).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, earlier clk_rxbuf
+     - tt
+     - ss
+     - ff
    * - Far-lane phase steps over three seeds, min and max (ps)
-     - 21.1, 43.4
+     - 20.6, 37.6
+     - 15.5, 38.9
+     - 22.2, 38.9
    * - Deskewed data clock spacing over the seeds, min and max (ps)
-     - 54.1, 71.6
+     - 54.2, 69.8
+     - 51.8, 72.8
+     - 51.0, 71.1
    * - Spacing without mismatch, min and max (ps)
-     - 61.8, 64.1
+     - 60.6, 64.6
+     - 61.4, 63.1
+     - 59.8, 65.8
+
+The phase steps follow the DLL stages' mismatch, which leaves alternating
+long and short steps, and the seeds' clk_rxbuf duty, which moves by up to
+1.5 % at tt and 2.5 % at ss and which the last step (ph7 to ph0) takes 7/4
+times. The spacing follows the four deskew lines' own mismatch, 2.1 ps sigma
+a line at code 32. Larger bias replicas in dll_stage (8/16 fins) and deskew
+(32/64 fins) narrowed the spread at tt from 19.3 to 40.7 ps and from 51.1 to
+72.2 ps. A duty-correction loop in clk_rxbuf is the next step
+(doc/failures.rst, section 22).
 
 The per-lane part of these errors, the four deskew lines' own mismatch,
 enters the model's seeded lanes through per-device sensitivities that the
-block runs measure (about 45 CPU s a corner). The DLL, clk_rxbuf and route
-errors are common to the lanes and are not yet in the model.
+block runs measure. The DLL, clk_rxbuf and route errors are common to the
+lanes and are not yet in the model.
 
 4.7 Monitor DAC, slicer aperture and level reads
 ------------------------------------------------
+
+mon_dac is a 128-tap resistor string from 0.215 to 0.785 of vdd at the
+centre trim, so its step is 3.15 mV at tt, 2.98 mV at ss and 3.32 mV at ff.
+The monitor's offset trim is a uniform shift of the whole string. Seven
+binary trim segments sit at each end, each in series with one switch and
+bypassed by an equal one, and a bit that puts its bottom segment in bypasses
+its top twin, so the string current and the step do not move with the trim
+and every tap moves by the same amount at every common mode. The 7-bit
+sign-magnitude trim code of the logic (trim6 the sign, high raising the
+threshold) gives ±(m + 1/2) units of 2.26 mV at tt, with a reach of 144, 137
+and 152 mV at tt, ss and ff. The ends sit at 0.215 rather than 0.17 of vdd
+because a uniform shift cannot reach further than the resistance below tap
+0, and 4 sigma of the monitor's idle-line offset needs about 145 mV at ff.
+An always-on copy of mon_inmux's pass gate joins the DAC's reservoir to its
+output, so both monitor inputs see the same source during the StrongARM's
+kick. mon_slicer has no trim of its own (doc/failures.rst, sections 19 and
+21).
 
 The dac bench (benches/dac.py) trims the monitor at DAC code 64 on the idle
 line as the logic does, finds the trimmed monitor's flip at the slicer input
 by transient at codes 0, 16 to 112 and 127, and takes every other code as its
 DAC level from operating points of the real string plus the monitor's offset
 interpolated in common mode. Flips within 25 mV of the ends of the
-amplifier's swing are driven through mon_inmux's pad path. The table gives it
-(schematic). At ss and ff a flip is missing and the bench stops, so no figure
-is measured there (doc/failures.rst, section 19).
+amplifier's swing are driven through mon_inmux's pad path. The table gives
+the dac and aperture benches of ``signoff run signoff/lane.toml``
+(schematic).
 
 .. list-table::
    :header-rows: 1
@@ -483,13 +521,21 @@ is measured there (doc/failures.rst, section 19).
      - ss
      - ff
    * - Span below, above the trimmed zero (mV)
-     - 262.2, 247.8
-     - not measured (no flip at code 127)
-     - not measured (no flips at codes 0 to 32)
+     - 201.0, 199.2
+     - 190.9, 185.2
+     - 209.9, 210.8
    * - Largest step (mV), reversals
-     - 4.27, 0
-     - not measured
-     - not measured
+     - 3.19, 0
+     - 3.00, 0
+     - 3.39, 0
+   * - Monitor offset against the DAC, codes 0 to 127 (mV)
+     - -1.1 to 0.9
+     - -1.9 to 0.5
+     - -1.6 to 0.8
+   * - Monitor trim code at the idle line
+     - -3
+     - 12
+     - -16
    * - Data slicer aperture (ps)
      - 16.3
      - 21.3
@@ -497,15 +543,20 @@ is measured there (doc/failures.rst, section 19).
 
 The aperture bench drives rx_slicer from rx_amp's output resistance with a
 short pulse of fixed area and takes the full width at half maximum of the
-decision's sensitivity against the pulse's time. The level read
-(``make level-read``, benches/level_read.py, outside CI) trims the monitor
-again on the idle pad and reads the pad at the end of runs of 16 ones and 16
-zeros and in 1010 through the transistor transmitter and channel at tt. With the monitor
-trimmed on the idle pad (trim code +1), the idle pad reads at code 48, runs of
-16 ones at +56 codes from it, runs of 16 zeros at -28 and the 1 of 1010 at +19
-(schematic, 1225 CPU s). The idle pad should read at 64 after its own trim,
-and the pad levels at tt are about ±177 mV (±48 codes) from idle, so the read
-is off by about 16 codes in a way that is not yet explained.
+decision's sensitivity against the pulse's time. The aperture misses its
+quarter UI at tt and ss (signoff/pending).
+
+The level read (``make level-read``, benches/level_read.py, outside CI)
+trims the monitor again on the idle pad and reads the pad at the end of runs
+of 16 ones and 16 zeros and in 1010 through the transistor transmitter and
+channel at tt. Each decision starts from a reset of the circuit, because a
+transient that began from the previous decision's channel state left the
+idle pad about 230 mV low and read it 16 codes off. With the monitor trimmed
+on the idle pad (trim code +1), the idle pad reads at code 63, runs of 16
+ones at +54 codes (170 mV) and runs of 16 zeros at -54 codes, against about
+±56 codes (177 mV) expected at tt (schematic, 2280 CPU s). The 1 of 1010
+reads at -4 codes against about +28 expected, which is not explained yet
+(signoff/pending, review_r7).
 
 5 Logic
 =======

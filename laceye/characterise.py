@@ -955,9 +955,10 @@ def slicers(header, netlist, vdd, folder):
 # ---------------------------------------------------------------------------
 
 def dac_deck(header, netlist, vdd):
-    codes = "\n".join(f"Vc{bit} code{bit} 0 0" for bit in range(7))
+    codes = "\n".join(f"Vc{bit} code{bit} 0 {vdd * (bit == 6):g}" for bit in range(7))
     trims = "\n".join(f"Vt{bit} trim{bit} 0 0" for bit in range(7))
-    return f"""* mon_dac level over every code, monitor trim 0
+    taps = "\n".join(f'echo "RESULT level_{code} $&v(xdac.t{code})"' for code in range(128))
+    return f"""* mon_dac string taps at code 64, monitor trim 0
 .include {header}
 .include {netlist}
 
@@ -972,30 +973,23 @@ Cw_level level 0 {{cwire}}
 * source stepping alone is about five times faster.
 .options klu gminsteps=0 noopiter rshunt=1e10
 .control
-let code = 0
-while code < 128
-  let rest = code
-  let bit = 0
-  while bit < 7
-    let drive = {vdd} * (rest - 2 * floor(rest / 2))
-    alter vc$&bit dc = $&drive
-    let rest = floor(rest / 2)
-    let bit = bit + 1
-  end
-  op
-  echo "RESULT level_$&code $&v(level)"
-  destroy all
-  let code = code + 1
-end
+op
+{taps}
+echo "RESULT output_64 $&v(level)"
 .endc
 .end
 """
 
 
 def dac_table(header, netlist, vdd, folder):
+    # The tree carries no dc current, so each code's output is its tap; the
+    # output at code 64 checks the decode there.
     log = simulate(folder, "dac", dac_deck(header, netlist, vdd))
-    found = results(log, [f"level_{code}" for code in range(128)])
+    found = results(log, [f"level_{code}" for code in range(128)] + ["output_64"])
     levels = np.array([found[f"level_{code}"] for code in range(128)])
+    if abs(found["output_64"] - levels[64]) > 5e-4:
+        raise CharacteriseError(f"mon_dac output {found['output_64']:.6f} V at code 64 is not "
+                                f"its tap {levels[64]:.6f} V")
     steps = np.diff(levels)
     return {"level_v": levels.tolist()}, {"step_max_mv": float(steps.max() * 1e3),
                                           "step_min_mv": float(steps.min() * 1e3),

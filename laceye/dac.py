@@ -133,6 +133,51 @@ def drive_for(target, drive, output):
     return float(np.interp(target, output[::-1], drive[::-1]))
 
 
+def tap_levels(solved, code, tolerance=5e-4):
+    """DAC output (V) of every code from the string taps of one operating point.
+
+    The switch tree carries no dc current into the monitor's gate, so the output
+    at a code is its tap. The output at the solved code must equal its tap within
+    `tolerance`, which checks the tree's decode there.
+    """
+    missing = [k for k in range(CODES) if f"xdac.t{k}" not in solved]
+    if missing or "level" not in solved:
+        raise MeasureError(f"the operating point lacks taps {missing[:5]} or the DAC output")
+    levels = np.array([solved[f"xdac.t{k}"] for k in range(CODES)], dtype=float)
+    if not np.all(np.isfinite(levels)) or not math.isfinite(solved["level"]):
+        raise MeasureError("a tap or the DAC output is not finite")
+    if abs(solved["level"] - levels[code]) > tolerance:
+        raise MeasureError(f"the DAC output {solved['level']:.6f} V at code {code} is not "
+                           f"its tap {levels[code]:.6f} V")
+    return levels
+
+
+def falling_part(drive, output):
+    """The longest stretch of a DC sweep over which the amplifier output falls.
+
+    At high gain the clipped output can creep back up by microvolts at the
+    ends of the sweep, outside any flip the bench looks for.
+    """
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if drive.size < 2 or drive.shape != output.shape:
+        raise MeasureError("the transfer curve needs two or more points of drive and output")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
+        raise MeasureError("the transfer curve is not finite")
+    falls = np.diff(output) < 0
+    best, start = (0, 0), None
+    for index, fall in enumerate(np.append(falls, False)):
+        if fall and start is None:
+            start = index
+        elif not fall and start is not None:
+            if index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    if best[1] - best[0] < 1:
+        raise MeasureError("the amplifier output never falls along the drive sweep")
+    return drive[best[0]:best[1] + 1], output[best[0]:best[1] + 1]
+
+
 def mux_path(expected, output, margin):
     """"amp" when the amplifier output reaches `expected` with `margin` to
     spare at both ends of its swing, otherwise "pad"."""

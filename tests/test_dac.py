@@ -330,3 +330,53 @@ def test_search_brackets_the_amplifier_or_the_pad():
     assert pad[3] == "pad" and pad[0] < pad[1]
     assert np.interp(pad[0], work.pad_drive, work.pad_output) == pytest.approx(0.578)
     assert np.interp(pad[1], work.pad_drive, work.pad_output) == pytest.approx(0.602)
+
+
+def test_falling_part_drops_a_clipped_end_that_creeps_up():
+    drive = np.array([0.0, 0.1, 0.2, 0.3, 0.4, 0.5])
+    output = np.array([0.60, 0.55, 0.30, 0.05, 0.050001, 0.050002])
+    kept_drive, kept_output = dac.falling_part(drive, output)
+    assert kept_drive.tolist() == [0.0, 0.1, 0.2, 0.3]
+    assert kept_output.tolist() == [0.60, 0.55, 0.30, 0.05]
+    assert dac.drive_for(0.425, kept_drive, kept_output) == pytest.approx(0.15)
+
+
+def test_falling_part_keeps_the_longest_stretch():
+    drive = np.arange(7) * 0.1
+    output = np.array([0.5, 0.6, 0.5, 0.4, 0.3, 0.31, 0.2])
+    kept_drive, _ = dac.falling_part(drive, output)
+    assert kept_drive.tolist() == pytest.approx([0.1, 0.2, 0.3, 0.4])
+
+
+@pytest.mark.parametrize("drive, output", [
+    ([0.0, 0.1, 0.2], [0.1, 0.2, 0.3]),
+    ([0.0, 0.1], [0.5]),
+    ([0.0, 0.1, 0.2], [0.5, np.nan, 0.3]),
+])
+def test_falling_part_refuses_a_curve_that_never_falls(drive, output):
+    with pytest.raises(MeasureError):
+        dac.falling_part(drive, output)
+
+
+def solved_string(step=0.003, start=0.15, code=64, output=None):
+    solved = {f"xdac.t{k}": start + step * k for k in range(128)}
+    solved["level"] = solved[f"xdac.t{code}"] if output is None else output
+    return solved
+
+
+def test_tap_levels_reads_the_string():
+    levels = dac.tap_levels(solved_string(), 64)
+    assert levels[0] == pytest.approx(0.15)
+    assert levels[127] == pytest.approx(0.15 + 0.003 * 127)
+    assert np.diff(levels) == pytest.approx(np.full(127, 0.003))
+
+
+@pytest.mark.parametrize("solved", [
+    solved_string(output=0.15 + 0.003 * 65),
+    {key: value for key, value in solved_string().items() if key != "xdac.t17"},
+    {key: value for key, value in solved_string().items() if key != "level"},
+    {**solved_string(), "xdac.t3": float("nan")},
+])
+def test_tap_levels_refuses_a_wrong_decode_or_missing_tap(solved):
+    with pytest.raises(MeasureError):
+        dac.tap_levels(solved, 64)
