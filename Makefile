@@ -92,7 +92,7 @@ lane-codes: venv
 	test tests/cases/lane_codes_tt.txt -nt build/lane_codes.start
 
 # Monitor level reads at the pad on transistors at tt (design review R7, H3),
-# about 20 CPU minutes, outside CI; the figures are kept in build/level_read_tt.txt.
+# about 38 CPU minutes, outside CI; the figures are kept in build/level_read_tt.txt.
 level-read: venv
 	$(SIM) level_read --corner tt_0p70v_25c > build/level_read_tt.txt; status=$$?; \
 	cat build/level_read_tt.txt; exit $$status

@@ -89,64 +89,67 @@ bits after 24 settling bits. The table gives the lane bench of
      - 0 (0, 0, 0, 0)
      - 0 (0, 0, 0, 0)
    * - Eye height at the slicer input (mV)
-     - 397.1
-     - 197.8
-     - 509.6
+     - 395.2
+     - 192.3
+     - 509.5
    * - Eye width at the slicer input (UI)
-     - 0.741
-     - 0.575
-     - 0.780
+     - 0.740
+     - 0.581
+     - 0.781
    * - Model monitor-scan eye height (mV, model)
-     - 425.6
-     - 255.6
-     - 473.6
+     - 402.2
+     - 255.8
+     - 423.6
    * - Model eye error (%)
-     - 7.2
-     - 29.2
-     - 7.1
+     - 1.8
+     - 33.0
+     - 16.9
    * - Energy (pJ/bit)
-     - 0.418
-     - 0.328
-     - 0.549
-   * - Lock of the block runs (ps)
-     - 123.79
-     - 123.31
-     - 124.18
+     - 0.449
+     - 0.365
+     - 0.574
+   * - DLL line delay of the block runs (ps)
+     - 124.57
+     - 124.33
+     - 124.24
    * - DLL line delay over the compared bits (ps)
-     - 125.44
-     - 126.23
-     - 124.58
+     - 125.07
+     - 125.87
+     - 124.38
    * - Phase step at the far lane, min and max (ps)
-     - 28.6, 35.6
-     - 29.7, 33.6
-     - 28.8, 36.9
+     - 28.8, 36.1
+     - 29.6, 33.4
+     - 29.0, 37.2
    * - Deskewed data clocks, dk0 to dk1, dk2, dk3, dk0 (ps)
-     - 61.1, 63.6, 60.0, 65.2
-     - 61.2, 64.2, 62.3, 62.4
-     - 60.9, 63.0, 59.3, 66.8
+     - 60.9, 63.4, 59.8, 65.8
+     - 61.0, 64.0, 62.1, 63.0
+     - 60.8, 62.8, 59.2, 67.2
    * - Received clock edge spread (ps peak to peak)
-     - 3.28
-     - 5.64
-     - 2.15
+     - 3.52
+     - 5.97
+     - 2.31
    * - Trained trims, monitor trim, rtrim, deskew
-     - 66 66 66 67; 1; 33; 40
-     - 65 65 64 65; 68; 32; 25
-     - 68 67 67 68; 13; 33; 43
+     - 66 66 66 67; 3; 33; 38
+     - 65 65 64 65; 75; 32; 23
+     - 68 67 67 68; 17; 33; 42
 
 With every wire load doubled at ss the lane trains on the model with doubled
-wire loads and runs on those codes with 3 errors in 135 bits (slicers 0 and
-1), an eye of 67.4 mV and 0.399 UI, and a model eye 17.9 % above it
+wire loads and runs on those codes with 5 errors in 135 bits (slicers 0, 1
+and 3), an eye of 68.2 mV and 0.400 UI, and a model eye 22.1 % above it
 (schematic, the stretch rows eye_width_wire2x and eye_height_wire2x).
 
 Energy is the integral of the lane's TX and RX supply current over the
 compared bits plus one sixteenth of the clock lane's, the DLL's and both
-distributions', divided by the bits. The model's eye is the RTL's monitor
-scan in DAC codes times the mean DAC step. At ss the model's eye is 29.2 %
-above the transistor eye, against the 20 % of the specification, because a
-lone 1 after four or more zeros reaches far less at the pad than the model's
-single-bit pulse gives (doc/failures.rst, sections 9 and 18). The reference
-trim of every trained lane sits at zero (code 32 or 33) since the idle level
-of the model is read from a run of its own (doc/failures.rst, section 14).
+distributions', divided by the bits. The energy rose by about 7 % at tt with the fourfold
+bias currents of the DLL stages and the deskew lines (section 4.6). The
+model's eye is the RTL's monitor scan in DAC codes times the mean DAC step.
+At ss the model's eye is 33.0 % above the transistor eye, against the 20 %
+of the specification, because a lone 1 after four or more zeros reaches far
+less at the pad than the model's single-bit pulse gives (doc/failures.rst,
+sections 9, 18 and 23). The monitor trim codes are sign and magnitude
+with bit 6 high for a raised threshold, so 3 is -3 and 75 is +11. The reference trim of every trained lane sits at
+zero (code 32 or 33) since the idle level of the model is read from a run of
+its own (doc/failures.rst, section 14).
 
 .. image:: plots/eye_tt.png
 
@@ -287,9 +290,10 @@ amplifier as it is now.
 The slicer bench draws 30 fixed mismatch seeds (18 mV x sqrt(2/nfin) on every
 matched device of rx_amp, rx_refgen, the four data slicers and the monitor)
 and trims each seeded lane as the logic does: the monitor first on the idle
-line at DAC code 64, then the reference midway between the lowest and highest
-data-slicer flips, then each data slicer. Offsets are at the slicer input and
-include the amplifier against its replica. The mon_slicer bench decides
+line at DAC code 64 (its trim moves mon_dac's string, section 4.7), then the
+reference midway between the lowest and highest data-slicer flips, then each
+data slicer. Offsets are at the slicer input and include the amplifier
+against its replica. The mon_slicer bench decides
 ±10 mV at both ends of the monitor's input range. The table gives both benches
 of ``signoff run signoff/lane.toml`` (schematic).
 
@@ -301,13 +305,13 @@ of ``signoff run signoff/lane.toml`` (schematic).
      - ss
      - ff
    * - Raw offset, worst over all five slicers (mV)
-     - 86.5
-     - 55.2
-     - 131.5
+     - 84.5
+     - 57.5
+     - 128.5
    * - Trimmed offset, worst over all five slicers (mV)
-     - 5.5
-     - 6.5
-     - 4.5
+     - 3.5
+     - 3.5
+     - 3.5
    * - Data slicers raw, trimmed (mV)
      - 62.6, 3.5
      - 55.2, 3.5
@@ -325,21 +329,21 @@ of ``signoff run signoff/lane.toml`` (schematic).
      - 25.8; 4.09
      - 38.0; 4.84
    * - Monitor trim range, largest step (mV)
-     - 173.6, 5.7
-     - 207.7, 8.0
-     - 153.9, 4.7
+     - 144.3, 5.1
+     - 137.3, 4.6
+     - 151.6, 5.2
    * - Monitor idle-line offset, mean and sigma (mV); trim reach (sigma)
-     - 10.1, 22.0; 7.4
-     - -24.2, 18.6; 9.8
-     - 43.8, 25.4; 4.3
+     - 7.6, 21.8; 6.3
+     - -26.7, 19.1; 5.8
+     - 41.6, 24.7; 4.5
    * - Slicers out of range over 30 seeds
      - 0
      - 0
      - 0
    * - Monitor decision at 0.15, 0.55 V (ps)
-     - 68.5, 54.6
-     - 89.7, 74.7
-     - 55.0, 40.7
+     - 78.9, 69.4
+     - 92.0, 79.9
+     - 62.7, 52.5
 
 4.5 Clocking
 ------------
@@ -379,11 +383,11 @@ cwire=0.36e-15`` on the same circuits, which CI does not repeat.
      - 49.4
      - 2.1
    * - ss, every wire load doubled
-     - 126.5
-     - 29.5, 33.1
-     - 126.6
-     - 50.4
-     - 
+     - 126.4
+     - 29.3, 33.4
+     - 126.4
+     - 50.3
+     - 8.2
 
 The DLL, deskew and clock-path benches feed clk_rxbuf from the received
 clock: a transistor tx_driver through pkg_channel, rx_term, pad_esd and
@@ -507,8 +511,8 @@ kick. mon_slicer has no trim of its own (doc/failures.rst, sections 19 and
 The dac bench (benches/dac.py) trims the monitor at DAC code 64 on the idle
 line as the logic does, finds the trimmed monitor's flip at the slicer input
 by transient at codes 0, 16 to 112 and 127, and takes every other code as its
-DAC level from operating points of the real string plus the monitor's offset
-interpolated in common mode. Flips within 25 mV of the ends of the
+DAC level, the string's tap in one operating point at the trim found, plus
+the monitor's offset interpolated in common mode. Flips within 25 mV of the ends of the
 amplifier's swing are driven through mon_inmux's pad path. The table gives
 the dac and aperture benches of ``signoff run signoff/lane.toml``
 (schematic).
@@ -521,9 +525,9 @@ the dac and aperture benches of ``signoff run signoff/lane.toml``
      - ss
      - ff
    * - Span below, above the trimmed zero (mV)
-     - 201.0, 199.2
-     - 190.9, 185.2
-     - 209.9, 210.8
+     - 201.1, 199.3
+     - 191.0, 185.1
+     - 209.9, 210.6
    * - Largest step (mV), reversals
      - 3.19, 0
      - 3.00, 0
@@ -593,10 +597,14 @@ The model (laceye/model/) computes every UI of 16 lanes from the pulse,
 transition and crosstalk responses of the transistor transmitter through pads
 and channel, the amplifier's step response and static curve, the trim, DAC,
 reference and deskew tables, the DLL phases at the far lane and the latencies,
-all from block runs at the corner (laceye/characterise.py, 335 to 369 CPU s
-a corner, above the 5 CPU minutes planned, see signoff/pending). The four
+all from block runs at the corner (laceye/characterise.py, 413 to 465 CPU s
+a corner, above the 5 CPU minutes planned, see signoff/pending). The model
+bench and the lane bench of one corner share one set of block runs, keyed by
+the netlist, the corner and the sources (laceye/blockcache.py). The four
 data clocks of each seeded lane carry the delay errors of its own deskew
-lines, from per-device sensitivities that the block runs measure. Each lane draws its offsets from a fixed seed, 18 mV x
+lines, from per-device sensitivities that the block runs measure. The
+monitor's trim table is the shift of mon_dac's string over the trim codes.
+Each lane draws its offsets from a fixed seed, 18 mV x
 sqrt(2/nfin) on every matched device. The model bench trains 16 seeded lanes
 on the RTL and takes the timing margin at an estimated 1e-12 error rate from
 the model's bathtub at the trained codes, assuming 0.3 ps rms random jitter
@@ -619,9 +627,13 @@ and 1.5 mV rms noise at the slicer input. The table gives the model bench of
      - 11.15
      - 10.97
    * - Timing margin at 1e-12, worst lane (UI, estimate)
-     - 0.438
-     - 0.264
-     - 0.417
+     - 0.463
+     - 0.290
+     - 0.451
+
+The margin is optimistic, because the lone-pulse pad gives a flat-topped
+eye about 0.07 UI wider than the transistor eye at tt (doc/failures.rst,
+section 23).
 
 7 Crossed corners
 =================
@@ -631,15 +643,15 @@ the specification's ranges allow: (a) ss at -40 °C, (b) ff at 125 °C and
 0.665 V, and (c) passives at the other extreme from the transistors, ss
 with rscale and cscale 0.8 and cwire 0.12 fF (css) and ff with 1.2 and
 0.18 fF (cff). Command benches took the crossing as ``--at`` values of
-``signoff sim``; deck benches at (c) were run by hand from signoff's run.sp
-with the .param lines changed and judged by hand. The dac bench and the
-blocks other than the clock receiver were run on the circuits of this
-datasheet. The clk_rxbuf, dll and deskew rows below were run on the earlier
-clk_rxbuf (6 mV tilt) with the square clock stimulus, and the present
-clk_rxbuf was run at the crossings only in a version with a 270 kohm tilt,
-which missed both duty rows at a (48.47, 51.28 %) and at css (48.29,
-51.81 %). The present clk_rxbuf at the crossings is not run yet. The table
-gives the verdict of each bench (schematic).
+``signoff sim`` (one ``--at`` a parameter, since a comma makes a sweep);
+deck benches at (c) were run by hand from signoff's run.sp with the .param
+lines changed and judged by hand. The clk_rxbuf, dll, deskew, clock_path,
+dac and mon_slicer rows were run on the circuits of this datasheet. The
+tx_driver, tx_path, rx_amp, deser and slicer rows at b, css and cff are from
+the circuits before the monitor trim moved into mon_dac and before the idle
+clamp and the larger clock bias replicas, which those benches do not
+contain except the slicer bench's monitor. The table gives the verdict of
+each bench (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -665,51 +677,61 @@ gives the verdict of each bench (schematic).
      - gain 1.85, below its 2.5 budget
      - gain 7.17
    * - slicer
-     - stops: the monitor's trim table has no decision
-     - six rows met
-     - ref_trim_cover 3.65 sigma, missed
-     - stops: seed 13 has no decision
+     - not measured: did not finish within its 20-minute limit beside a CI run
+     - six rows met (earlier monitor)
+     - ref_trim_cover 3.65 sigma, missed (earlier monitor)
+     - stops: seed 13 has no decision (earlier monitor)
    * - mon_slicer
-     - four rows met
-     - four rows met
-     - four rows met
-     - four rows met
+     - four rows met (93.3 ps at 0.15 V)
+     - four rows met (earlier monitor)
+     - four rows met (earlier monitor)
+     - four rows met (earlier monitor)
    * - deser (no row)
      - 0 errors
      - 0 errors
      - 0 errors
      - 0 errors
    * - clk_rxbuf
-     - met (49.95, 49.75 %)
-     - met (49.95, 50.08 %)
-     - met (49.87, 50.00 %)
-     - met (49.86, 50.23 %)
+     - missed (48.68, 51.07 %)
+     - met (50.33, 49.70 %)
+     - met by hand (49.28, 50.81 %)
+     - met by hand (49.28, 50.62 %)
    * - dll
-     - stops: no operating point at clk_rxbuf's vm
-     - phase step max 34.65 ps, missed
-     - stops: locks at 121.7 ps
-     - stops: the lock from the maximum-delay end does not settle
+     - largest step 36.31 ps, missed; lock 124.62 ps
+     - four rows met, steps 29.40 to 32.50 ps
+     - stops: locks at 121.8 ps
+     - stops: the lock from the maximum-delay end does not settle in 5.5 ns
    * - deskew
-     - stops: no operating point of its DLL
-     - step 8.15 ps (its row holds at ss only)
-     - stops: its DLL locks at 121.7 ps
-     - three rows met
+     - one reversal at code 32 (-2.40 ps); step 2.40, range 86.89 ps
+     - step 8.03 ps (its row holds at ss only); range 102.21 ps
+     - stops: its DLL locks at 121.8 ps
+     - one reversal at code 32 (-0.47 ps); step 2.56, range 97.88 ps
+   * - clock_path
+     - six rows missed: steps 23.3 to 38.0, spacing 56.0 to 72.2 ps
+     - four rows missed: steps 14.7 to 38.1, spacing 48.7 to 73.1 ps
+     - not run
+     - not run
    * - dac
-     - stops: no flip at code 0
-     - stops: no flip at code 127
-     - stops: the trim run has no operating point
-     - stops: the amplifier output does not fall along the sweep
+     - five rows met: spans 190.6, 190.0 mV, step 3.05 mV
+     - five rows met: spans 190.4, 184.4 mV, step 3.00 mV
+     - five rows met: spans 184.7, 182.3 mV, step 2.94 mV
+     - five rows met: spans 210.7, 212.9 mV, step 3.43 mV
 
-The causes found are as follows. The monitor decides in 122 to 177 ps at ss
-and -40 °C with trim codes above about 35, past the 125 ps half period, and
-its threshold moves with its input level there. rx_amp's gain is about gm Rfb
-- 1 with Rfb following the resistor spread, so it is 1.85 with low passives at
-ss and 7.2 with high passives at ff, where an amplified seeded offset leaves
-rx_slicer's inputs near 0.2 V. clk_rxbuf sets its duty cycle open loop, and
-the DLL's pump current does not follow the loop capacitor's spread. The
-deskew line's unary segments load the later stages and the binary bits the
-earlier ones, so the step at code 32 grows at b. Each case stands in
-signoff/pending (crossed_mon_slicer_cold, crossed_amp_gain, crossed_clock).
+The causes found are as follows. rx_amp's gain is about gm Rfb - 1 with Rfb
+following the resistor spread, so it is 1.85 with low passives at ss and 7.2
+with high passives at ff, where an amplified seeded offset leaves rx_slicer's
+inputs near 0.2 V. clk_rxbuf sets its duty cycle open loop, which misses its
+rows at a and, with the front dummies, makes the DLL lock at 121.8 ps at
+css. The DLL's pump current does not follow the loop capacitor's spread, so
+the loop is too slow at cff. The deskew line's switched-load weights follow
+the locked vctrl, which gives the reversal at code 32 at a and cff, and its
+unary segments load the later stages and the binary bits the earlier ones,
+so the step at code 32 grows at b. The monitor, with its trim now in
+mon_dac, decides within its half period at a at every trim code, and the
+dac bench meets its rows at every crossing. At cff the amplifier's clipped
+output creeps up by microvolts at the end of the drive sweep, so the dac
+bench now takes the amplifier's transfer over its falling part. The open
+cases stand in signoff/pending (crossed_amp_gain, crossed_clock).
 
 8 TX and RX supplies
 ====================

@@ -81,33 +81,38 @@ the missing part stands in signoff/pending.
        typical ``make level-read`` (benches/level_read.py, outside CI) trims
        the monitor again on the idle pad and reads the pad at the end of runs
        of 16 ones and zeros and in 1010 through the transistor transmitter
-       and channel: idle at code 48 after a trim at 64, runs of 16 ones at
-       +56 and zeros at -28 codes from it (datasheet, section 4.7). The
-       16-code offset of the idle read is not explained, so the cover stands
-       in signoff/pending (review_r7).
+       and channel, each decision from a reset of the circuit: idle at code 63
+       after a trim at 64, runs of 16 ones at +54 and zeros at -54 codes
+       from it against about ±56 expected (datasheet, section 4.7). The
+       earlier 16-code offset came from the bench, which started each later
+       decision from the previous one's channel state. The 1 of 1010 reads
+       at -4 codes against about +28, not explained, so the cover stands in
+       signoff/pending (review_r7).
    * - R8
      - An NMOS-input StrongARM cannot decide near 0.15 V at slow within its
        125 ps half period.
      - misses a DAC span row at slow
      - mon_slicer with complementary NMOS and PMOS input pairs.
-     - ``make bench-mon_slicer`` at 0.15 V and 0.55 V. Right decisions within 89.7 ps at 0.15 V and 74.7 ps at 0.55 V at ss, 68.5 and 54.6 ps at tt, 55.0 and 40.7 ps at ff, on the larger monitor trim of L2 (schematic, rows mon_decision_low/high and mon_right_low/high). Covered.
+     - ``make bench-mon_slicer`` at 0.15 V and 0.55 V. Right decisions within 92.0 ps at 0.15 V and 79.9 ps at 0.55 V at ss, 78.9 and 69.4 ps at tt, 62.7 and 52.5 ps at ff, and 93.3 ps at 0.15 V at ss and -40 °C (schematic, rows mon_decision_low/high and mon_right_low/high). The monitor's trim is in mon_dac, so its decision no longer depends on the trim code. Covered.
    * - R9
      - Five magnitude bits cannot hold a 4 mV step and ±75 mV range over the
        corners' 2.0 to 2.6 times spread of trim gain.
      - degrades margin
      - Six magnitude bits and a sign.
-     - ``make bench-slicer``: trim range and largest step. Range 98.4, 117.2 and 81.9 mV and largest step 3.4, 3.6 and 3.6 mV at tt, ss and ff (schematic). The monitor's trim reaches 173.6, 207.7 and 153.9 mV with steps of 5.7, 8.0 and 4.7 mV (L2). Covered.
+     - ``make bench-slicer``: trim range and largest step. Range 98.4, 117.2 and 81.9 mV and largest step 3.4, 3.6 and 3.6 mV at tt, ss and ff (schematic). The monitor's trim, a uniform shift of mon_dac's string, reaches 144.3, 137.3 and 151.6 mV with steps of 5.1, 4.6 and 5.2 mV (L2). Covered.
    * - R10
      - The DAC reach depends on where ref sits against vdd/2.
      - thin margin on the DAC span rows
      - The span is taken about the monitor's trimmed zero at code 64.
      - The dac bench (benches/dac.py) at every corner, the monitor trimmed
-       at code 64 on the idle line first: span 262.2 and 247.8 mV about the
-       trimmed zero at tt, step 4.27 mV; at ss and ff a flip is missing and
-       the bench stops (schematic, rows dac_span_below, dac_span_above,
-       dac_step, dac_monotonic and dac_flips_found, all in signoff/pending).
-       The monitor's capacitive trim bends with common mode
-       (doc/failures.rst, section 19). Not met.
+       at code 64 on the idle line first: spans 201.1 and 199.3 mV about the
+       trimmed zero at tt, 191.0 and 185.1 mV at ss and 209.9 and 210.6 mV at
+       ff, largest step 3.19, 3.00 and 3.39 mV, no reversals, every flip
+       found (schematic, rows dac_span_below, dac_span_above, dac_step,
+       dac_monotonic and dac_flips_found). The monitor's trim moves the
+       whole string, so it does not bend with common mode (doc/failures.rst,
+       sections 19 and 21). The planted dac_unit fault fails dac_step.
+       Covered.
    * - R11
      - A linear pulse response through rx_amp overstates run levels by up to
        1.6 times because the amplifier limits.
@@ -140,10 +145,10 @@ the missing part stands in signoff/pending.
      - Budget of 7 ps peak, taken into the model.
      - The lane bench prints clock_edge_spread_ps with both aggressors
        switching, held by the row clock_edge_spread (at most 7 ps) in
-       signoff/lane.toml at every corner: 3.28, 5.64 and 2.15 ps at tt, ss and ff
+       signoff/lane.toml at every corner: 3.52, 5.97 and 2.31 ps at tt, ss and ff
        (schematic) with the 50 ps high-pass clk_rxbuf (doc/failures.rst,
        section 15). Covered. Its duty is set open loop, so the DLL's longest
-       phase step at ff is 35.4 ps (R1, signoff/pending).
+       phase step at ff is 35.7 ps (R1, signoff/pending).
 
 2 Second review
 ===============
@@ -208,11 +213,12 @@ stands.
        the model.
      - The clock_path bench (benches/clock_path.py) at every corner: three
        fixed seeds on every matched device of clk_rxbuf, the DLL, the pump,
-       the routes and the deskew lines, the DLL relocked per seed. With the
-       earlier clk_rxbuf the far-lane steps were 21.1 to 43.4 ps and the data
-       clock spacing 54.1 to 71.6 ps at tt (schematic); with the present one
-       a seeded buffer can rest with ckp high and the bench stops (rows
-       clock_path_*, in signoff/pending). The deskew lines'
+       the routes and the deskew lines, the DLL relocked per seed. Far-lane
+       steps 20.6 to 37.6 ps at tt, 15.5 to 38.9 ps at ss and 22.2 to 38.9 ps
+       at ff, data clock spacing 54.2 to 69.8, 51.8 to 72.8 and 51.0 to
+       71.1 ps (schematic, rows clock_path_*, in signoff/pending after three
+       recorded attempts, doc/failures.rst, section 22). clk_rxbuf's idle
+       clamp gives every seed the same rest state, so the bench runs. The deskew lines'
        own errors enter the model's seeded lanes. Not met.
 
 3 Found during design
@@ -307,8 +313,8 @@ marked as estimates are hand calculations from the netlists.
        bits) and decoupling to both rails. The reference is trimmed before
        the data slicers, midway between the lowest and highest slicer flips.
      - Slicer bench at every corner, 30 seeds over rx_amp, rx_refgen and all
-       five slicers, trimmed in the logic's order: worst residual 5.5, 6.5
-       and 4.5 mV at tt, ss and ff, raw 86.5, 55.2 and 131.5 mV, no slicer
+       five slicers, trimmed in the logic's order: worst residual 3.5, 3.5
+       and 3.5 mV at tt, ss and ff, raw 84.5, 57.5 and 128.5 mV, no slicer
        out of range; reference trim step 5.8, 4.2 and 7.4 mV at the slicer
        (rows ref_trim_step, ref_trim_cover, slicer_out_of_range). The model
        lanes are seeded the same way (laceye/model/mismatch.py). Covered.
@@ -319,9 +325,9 @@ marked as estimates are hand calculations from the netlists.
      - fails lanes
      - The monitor trim range covers 4 sigma of its whole idle-line offset at
        the weakest corner.
-     - Slicer bench rows mon_trim_cover: the monitor's trim reaches 173.6,
-       207.7 and 153.9 mV against an idle-line offset of 10.1 ± 22.0,
-       -24.2 ± 18.6 and 43.8 ± 25.4 mV at tt, ss and ff, 7.4, 9.8 and 4.34
+     - Slicer bench rows mon_trim_cover: the monitor's trim reaches 144.3,
+       137.3 and 151.6 mV against an idle-line offset of 7.6 ± 21.8,
+       -26.7 ± 19.1 and 41.6 ± 24.7 mV at tt, ss and ff, 6.29, 5.80 and 4.46
        sigma (schematic). The dac bench runs nominal devices; the seeded run
        of amplifier and monitor is the slicer bench's. Covered by the slicer
        bench.
@@ -346,10 +352,11 @@ marked as estimates are hand calculations from the netlists.
        the receiver, and the aperture measured and held.
      - Partly. The lane bench prints each data slicer's errors and the spacing
        of the four deskewed data clocks at every corner (lane bench: 0 errors
-       on every slicer at every corner; dk0 to dk3 spaced 61.2 to 64.2 ps at
-       ss, 60.0 to 65.2 ps at tt and 59.3 to 66.8 ps at ff, schematic). The
+       on every slicer at every corner; dk0 to dk3 spaced 61.0 to 64.0 ps at
+       ss, 59.8 to 65.8 ps at tt and 59.2 to 67.2 ps at ff, schematic). The
        clock_path bench holds the spacing without mismatch to 62.5 ± 1.5 ps
-       (it stops with the present clk_rxbuf, see S5), the aperture bench
+       (60.6 to 64.6 ps at tt, 61.4 to 63.1 at ss, 59.8 to 65.8 at ff, see
+       S5), the aperture bench
        holds the aperture to a quarter UI (16.3, 21.3 and 11.8 ps at tt, ss
        and ff), and the clock jitter is cut by the high-pass clk_rxbuf (R14);
        all but the jitter stand in signoff/pending. ``make lane-codes`` now writes each

@@ -665,8 +665,9 @@ alone gives no better eye than the lone pulse.
        more at 0.15 and 0.55 V than at 0.35 V (8 codes: 190, 60, 30, 60 and
        76 mV at ff from 0.15 to 0.55 V), and the trim must absorb the
        amplifier's idle output against code 64 (-44 mV at ff, +24 mV at ss).
-     - Not fixed. The bench drives the flips near the ends through
-       mon_inmux's pad path, so the amplifier's swing no longer limits it.
+     - The bench drives the flips near the ends through mon_inmux's pad
+       path, so the amplifier's swing no longer limits it. The trim moved
+       into mon_dac (section 21), which met every row.
    * - The flip offset tilted 40 to 60 mV over the span at trim 0, so the
        step was 12 to 15 % above the string's.
      - The StrongARM's kick reached the amplifier side through 5 kohm of
@@ -682,8 +683,7 @@ alone gives no better eye than the lone pulse.
        but the 0.35 V shift by a third, which would take mon_trim_cover at
        ff below 4 sigma.
      - Withdrawn. An input-referred trim that does not depend on common
-       mode, or a DAC zero that tracks the amplifier's idle output, is
-       needed.
+       mode was needed, and is built in section 21.
 
 20 DLL half period on the received clock
 ========================================

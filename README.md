@@ -43,39 +43,40 @@ reason.
 |---|---|---|---|---|---|---|
 | prbs_errors_tt, prbs_bits_tt (lane) | 0 errors in ≥ 127 bits at tt | 0 of 135 | | | schematic | met |
 | prbs_errors, prbs_bits (lane) | 0 errors in ≥ 127 bits, every corner | 0 of 135 | 0 of 135 | 0 of 135 | schematic | met |
-| eye_height (slicer input) | ≥ 60 mV at ss | 397.1 | 197.8 | 509.6 | schematic | met |
-| eye_width (slicer input) | ≥ 0.40 UI at ss | 0.741 | 0.575 | 0.780 | schematic | met |
-| energy (DLL, clock lane and both distributions over 16) | ≤ 1.2 pJ/bit at tt | 0.418 | 0.328 | 0.549 | schematic | met |
-| slicer_offset_trimmed (30 seeds) | ≤ 12 mV | 5.5 | 6.5 | 4.5 | schematic | met |
-| slicer_offset_raw (30 seeds) | printed | 86.5 | 55.2 | 131.5 | schematic | stretch |
-| deskew_step | ≤ 4 ps at ss | | 3.07 | 4.42 (not held) | schematic | met |
-| deskew_range | ≥ 70 ps at ff | | 93.6 | 104.6 | schematic | met |
+| eye_height (slicer input) | ≥ 60 mV at ss | 395.2 | 192.3 | 509.5 | schematic | met |
+| eye_width (slicer input) | ≥ 0.40 UI at ss | 0.740 | 0.581 | 0.781 | schematic | met |
+| energy (DLL, clock lane and both distributions over 16) | ≤ 1.2 pJ/bit at tt | 0.449 | 0.365 | 0.574 | schematic | met |
+| slicer_offset_trimmed (30 seeds) | ≤ 12 mV | 3.5 | 3.5 | 3.5 | schematic | met |
+| slicer_offset_raw (30 seeds) | printed | 84.5 | 57.5 | 128.5 | schematic | stretch |
+| deskew_step | ≤ 4 ps at ss | | 2.77 | 4.15 (not held) | schematic | met |
+| deskew_range | ≥ 70 ps at ff | | 93.4 | 103.7 | schematic | met |
 | deskew_monotonic | 0 reversals at ss and ff | | 0 | 0 | schematic | met |
-| dac_span_below, dac_span_above | ≥ 180 mV each way | 262.2, 247.8 | not measured | not measured | schematic | unmet: the monitor's trim bends with common mode |
-| dac_step, dac_monotonic | ≤ 4 mV, 0 reversals | 4.27, 0 | not measured | not measured | schematic | unmet |
-| model_eye_agreement | ≤ 20 % | 7.2 | 29.2 | 7.1 | model against schematic | unmet at ss: the transmitter is not linear at ss |
+| dac_span_below, dac_span_above | ≥ 180 mV each way | 201.1, 199.3 | 191.0, 185.1 | 209.9, 210.6 | schematic | met |
+| dac_step, dac_monotonic | ≤ 4 mV, 0 reversals | 3.19, 0 | 3.00, 0 | 3.39, 0 | schematic | met |
+| model_eye_agreement | ≤ 20 % | 1.8 | 33.0 | 16.9 | model against schematic | unmet at ss: the transmitter is not linear at ss |
 | training_time | ≤ 40 µs | 11.15 | 11.15 | 10.97 | model | met |
-| margin_1e12 (stretch) | ≥ 0.25 UI | 0.438 | 0.264 | 0.417 | model estimate | met |
-| eye_width_wire2x, eye_height_wire2x (stretch) | ≥ 0.35 UI at ss | | 0.399 UI, 67.4 mV (3 errors in 135 bits) | | schematic | measured, width met |
+| margin_1e12 (stretch) | ≥ 0.25 UI | 0.463 | 0.290 | 0.451 | model estimate | met |
+| eye_width_wire2x, eye_height_wire2x (stretch) | ≥ 0.35 UI at ss | | 0.400 UI, 68.2 mV (5 errors in 135 bits) | | schematic | measured, width met |
 | logic_failures, logic_unknown_outputs | 0, 0 | 0, 0 | | | RTL on the model | met |
 | flow slack and violations | ≥ 0 ns, 0 | | | | | unmet: flow script not built |
 
 The margin at 1e-12 is an estimate from the model's bathtub at the trained
-codes of the worst of 16 seeded lanes, whose four data clocks now carry the
+codes of the worst of 16 seeded lanes, whose four data clocks carry the
 deskew lines' own mismatch. It assumes 0.3 ps rms random jitter and 1.5 mV
 rms noise at the slicer input, because ngspice's devices are silent in a
-transient. The model's eye is the eye height of the RTL's monitor scan on a
-model lane with no mismatch, in DAC codes times the DAC step. At ss the
-model's eye is well above the transistor eye, because a lone 1 after four or
-more zeros reaches far less at the pad than the model's single-bit pulse
-gives (doc/failures.rst, sections 9 and 18).
+transient, and it is optimistic, because the model's lone-pulse pad gives a
+wider eye than the transistors (doc/failures.rst, section 23). The model's
+eye is the eye height of the RTL's monitor scan on a model lane with no
+mismatch, in DAC codes times the DAC step. At ss the model's eye is well
+above the transistor eye, because a lone 1 after four or more zeros reaches
+far less at the pad than the model's single-bit pulse gives
+(doc/failures.rst, sections 9, 18 and 23).
 
 The project's own configuration adds rows for the findings of the design
 review that short block benches cover (DLL, clk_rxbuf, mon_slicer,
 tx_driver, slicer, tx_path, clock_path, dac, aperture and the lane's clock
-edge spread). The far-lane DLL step at ff, the clock path with mismatch, the
-dac rows and the slicer aperture miss, and signoff/pending gives each
-reason. The crossed corners (datasheet, section 7) are run outside CI.
+edge spread). The far-lane DLL step at ff, the clock path with mismatch and
+the slicer aperture miss, and signoff/pending gives each reason. The crossed corners (datasheet, section 7) are run outside CI.
 
 ![Eye at the data slicer input, tt](doc/plots/eye_tt.png)
 
@@ -103,7 +104,7 @@ channel/gen_channel.py and `make plots` draws doc/plots/channel_loss.png.
 lane decks in parallel) and rewrites tests/cases/lane_codes_tt.txt with each
 data slicer's error-free window beside the model's; it no longer feeds the
 lane bench. `make level-read` reads the pad levels with the monitor on
-transistors at tt (about 20 CPU minutes).
+transistors at tt (about 38 CPU minutes).
 
 The project needs these tools on the machine: ngspice 45 with the BSIM-CMG OSDI
 model, the ASAP7 kit under $PDK_ROOT, Icarus Verilog (iverilog and vvp), Yosys
@@ -119,21 +120,21 @@ every unmet row and every part not built yet.
 `.ci/run` installs make, rsync and Icarus Verilog from Debian's packages where
 they are missing, builds the Python environment under build/ and calls
 `make test`. On a fresh clone of this tree on 8 cores, with an empty HOME, it
-took 37 min 51 s (2,271 s) and ended SIGNOFF OPEN, with 839 pytest cases passed. Its
-total CPU time was 233 CPU minutes (231.2 user, 1.8 system), above the aim of about 200 CPU minutes, so a 2-core
-machine needs about 117 minutes, at the edge of the 120-minute limit. The lane bench at each corner (and once more at
-ss with doubled wire loads) spends about 6 CPU minutes on block runs, 1.5 on
-training and 15 to 18 on the lane deck, the model bench about 6 on block runs
-and 2 on training 16 lanes, the slicer bench 8, and the dll, deskew,
-clock_path, dac, aperture and tx_path benches 1 to 4 each a corner. The
-three planted faults rerun the logic bench once, the model bench at every
-corner and the dac bench at every corner; the dac fault is not yet shown
-caught, because its row fails without it (signoff/pending). After that run
-the documents, the reasons and keys of signoff/pending and the two plots
-changed, and the dac, aperture and level-read benches took one shared
-`simulate` from laceye/spice.py in place of three copies; the dac and
-aperture benches were rerun at tt after that and gave the same figures
-(262.2, 247.8 and 4.267 mV, 16.34 ps), and .ci/run was not run again.
+took 44 min 19 s (2,659 s) and ended SIGNOFF OPEN, with 871 pytest cases
+passed and the three planted faults caught. Its total CPU time was 268 CPU
+minutes (266.2 user, 1.6 system), above the aim of about 200 CPU minutes, so
+a 2-core machine needs about 134 minutes, past the 120-minute limit
+(signoff/pending, ci_cpu_time). The lane bench at each corner (and once more
+at ss with doubled wire loads) spends about 7 to 8 CPU minutes on block runs,
+2 on training and 17 to 19 on the lane deck. The model bench takes its block
+runs from the lane bench of the same corner (laceye/blockcache.py) and spends
+about 2 CPU minutes training 16 lanes. The slicer bench takes 7 to 9 CPU
+minutes a corner, the clock_path bench 6 to 8, the dac bench 5, and the dll,
+deskew, aperture and tx_path benches 1 to 4. The planted faults rerun the
+logic bench once, the model bench with its block runs at every corner and
+the dac bench at every corner, 52 CPU minutes in all. After that run only
+the documents, signoff/pending, the eye plot (copied from that run) and a
+comment in the Makefile changed.
 
 ## 5 Documents
 
