@@ -645,12 +645,12 @@ with rscale and cscale 0.8 and cwire 0.12 fF (css) and ff with 1.2 and
 0.18 fF (cff). Command benches took the crossing as ``--at`` values of
 ``signoff sim`` (one ``--at`` a parameter, since a comma makes a sweep);
 deck benches at (c) were run by hand from signoff's run.sp with the .param
-lines changed and judged by hand. The clk_rxbuf, dll, deskew, clock_path,
-dac and mon_slicer rows were run on the circuits of this datasheet. The
-tx_driver, tx_path, rx_amp, deser and slicer rows at b, css and cff are from
-the circuits before the monitor trim moved into mon_dac and before the idle
-clamp and the larger clock bias replicas, which those benches do not
-contain except the slicer bench's monitor. The table gives the verdict of
+lines changed and judged by hand. The clk_rxbuf, dll, deskew, clock_path
+and dac rows, the mon_slicer cell at a and the slicer cells at a, css and
+cff were run on the circuits of this datasheet. The other cells are from the
+circuits before the monitor trim moved into mon_dac and before the idle
+clamp and the larger clock bias replicas, which the tx_driver, tx_path,
+rx_amp and deser benches do not contain. The table gives the verdict of
 each bench (schematic).
 
 .. list-table::
@@ -677,10 +677,10 @@ each bench (schematic).
      - gain 1.85, below its 2.5 budget
      - gain 7.17
    * - slicer
-     - not measured: did not finish within its 20-minute limit beside a CI run
+     - stops: the monitor's DAC trim table (127 operating points) did not finish within 20 minutes
      - six rows met (earlier monitor)
-     - ref_trim_cover 3.65 sigma, missed (earlier monitor)
-     - stops: seed 13 has no decision (earlier monitor)
+     - ref_trim_cover 3.65 sigma, missed; mon_trim_cover 7.64 sigma
+     - stops: seed 13 has no decision
    * - mon_slicer
      - four rows met (93.3 ps at 0.15 V)
      - four rows met (earlier monitor)
@@ -730,8 +730,11 @@ so the step at code 32 grows at b. The monitor, with its trim now in
 mon_dac, decides within its half period at a at every trim code, and the
 dac bench meets its rows at every crossing. At cff the amplifier's clipped
 output creeps up by microvolts at the end of the drive sweep, so the dac
-bench now takes the amplifier's transfer over its falling part. The open
-cases stand in signoff/pending (crossed_amp_gain, crossed_clock).
+bench now takes the amplifier's transfer over its falling part. At a the
+slicer bench's table of the monitor's DAC trim, 127 operating points found
+by source stepping, runs past the bench's 20-minute limit. The open cases
+stand in signoff/pending (crossed_amp_gain, crossed_clock,
+crossed_slicer_cold).
 
 8 TX and RX supplies
 ====================
