@@ -528,12 +528,16 @@ echo "RESULT delay $&delay"
     return simulate(folder, "timing", text + control(body), ("delay",))["delay"]
 
 
-def dac_trim_deck(header, netlists, vdd):
-    """mon_dac at code 64 over every signed monitor trim code."""
+def dac_deck_head(header, netlists, vdd, title):
+    """mon_dac alone at code 64 and monitor trim 0, up to its control block.
+
+    The unselected branches of the switch tree float and defeat gmin stepping,
+    so source stepping alone is used.
+    """
     includes = "\n".join(f".include {path}" for path in netlists)
     codes = "\n".join(f"Vc{k}  code{k} 0 {vdd * (k == 6):g}" for k in range(7))
     trims = "\n".join(f"Vt{k}  trim{k} 0 0" for k in range(7))
-    return f"""mon_dac level at code 64 over the monitor trim
+    return f"""{title}
 .include {header}
 {includes}
 
@@ -542,11 +546,14 @@ Vdd  vdd 0 {{vdd}}
 {trims}
 Xdac code0 code1 code2 code3 code4 code5 code6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 level vdd 0 mon_dac
 Cw_level level 0 {{cwire}}
-
-* The unselected branches of the switch tree float, so source stepping alone
-* is used, as in the DAC table of laceye/characterise.py.
 .options klu gminsteps=0 noopiter rshunt=1e10
-.control
+"""
+
+
+def dac_trim_deck(header, netlists, vdd):
+    """mon_dac at code 64 over every signed monitor trim code."""
+    head = dac_deck_head(header, netlists, vdd, "mon_dac level at code 64 over the monitor trim")
+    return head + f""".control
 set noaskquit
 let code = -{CODES}
 while code < {CODES + 1}

@@ -18,7 +18,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from laceye import dll, lock, measure, spice, waves
-from laceye.dac import MeasureError, trim_shift
+from laceye.dac import MeasureError, tap_levels, trim_shift
 from laceye.prbs import prbs7
 from laceye.pwl import bits_to_points, clock_points, points_to_source
 from laceye.tx_stimulus import FAR_LANE_DELAY, PERIOD, UI, WORD, transmitter_sources
@@ -955,24 +955,10 @@ def slicers(header, netlist, vdd, folder):
 # ---------------------------------------------------------------------------
 
 def dac_deck(header, netlist, vdd):
-    codes = "\n".join(f"Vc{bit} code{bit} 0 {vdd * (bit == 6):g}" for bit in range(7))
-    trims = "\n".join(f"Vt{bit} trim{bit} 0 0" for bit in range(7))
+    head = bench_module("slicer").dac_deck_head(header, [netlist], vdd,
+                                                "* mon_dac string taps at code 64, monitor trim 0")
     taps = "\n".join(f'echo "RESULT level_{code} $&v(xdac.t{code})"' for code in range(128))
-    return f"""* mon_dac string taps at code 64, monitor trim 0
-.include {header}
-.include {netlist}
-
-Vdd vdd 0 {{vdd}}
-{codes}
-{trims}
-Xdac code0 code1 code2 code3 code4 code5 code6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 level vdd 0 mon_dac
-Cw_level level 0 {{cwire}}
-
-* The monitor slicer's input is a gate, no load at dc, so it is left out.
-* The floating nodes of the unselected branches defeat gmin stepping, and
-* source stepping alone is about five times faster.
-.options klu gminsteps=0 noopiter rshunt=1e10
-.control
+    return head + f""".control
 op
 {taps}
 echo "RESULT output_64 $&v(level)"
@@ -986,10 +972,12 @@ def dac_table(header, netlist, vdd, folder):
     # output at code 64 checks the decode there.
     log = simulate(folder, "dac", dac_deck(header, netlist, vdd))
     found = results(log, [f"level_{code}" for code in range(128)] + ["output_64"])
-    levels = np.array([found[f"level_{code}"] for code in range(128)])
-    if abs(found["output_64"] - levels[64]) > 5e-4:
-        raise CharacteriseError(f"mon_dac output {found['output_64']:.6f} V at code 64 is not "
-                                f"its tap {levels[64]:.6f} V")
+    solved = {f"xdac.t{code}": found[f"level_{code}"] for code in range(128)}
+    solved["level"] = found["output_64"]
+    try:
+        levels = tap_levels(solved, 64)
+    except MeasureError as error:
+        raise CharacteriseError(f"mon_dac: {error}") from None
     steps = np.diff(levels)
     return {"level_v": levels.tolist()}, {"step_max_mv": float(steps.max() * 1e3),
                                           "step_min_mv": float(steps.min() * 1e3),

@@ -113,18 +113,24 @@ def trim_shift(levels):
 # DAC transfer at the slicer input
 # ---------------------------------------------------------------------------
 
-def drive_for(target, drive, output):
-    """Line source level (V) that puts the amplifier output at `target`.
-
-    drive and output are a DC sweep of the line source; the amplifier
-    inverts, so the output must fall along the sweep.
-    """
+def transfer_curve(drive, output):
+    """drive and output of a DC sweep as float arrays, checked for shape and value."""
     drive = np.asarray(drive, dtype=float)
     output = np.asarray(output, dtype=float)
     if drive.size < 2 or drive.shape != output.shape:
         raise MeasureError("the transfer curve needs two or more points of drive and output")
     if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
         raise MeasureError("the transfer curve is not finite")
+    return drive, output
+
+
+def drive_for(target, drive, output):
+    """Line source level (V) that puts the amplifier output at `target`.
+
+    drive and output are a DC sweep of the line source; the amplifier
+    inverts, so the output must fall along the sweep.
+    """
+    drive, output = transfer_curve(drive, output)
     if np.any(np.diff(drive) <= 0) or np.any(np.diff(output) >= 0):
         raise MeasureError("the amplifier output does not fall along the drive sweep")
     if not output[-1] <= target <= output[0]:
@@ -158,24 +164,14 @@ def falling_part(drive, output):
     At high gain the clipped output can creep back up by microvolts at the
     ends of the sweep, outside any flip the bench looks for.
     """
-    drive = np.asarray(drive, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if drive.size < 2 or drive.shape != output.shape:
-        raise MeasureError("the transfer curve needs two or more points of drive and output")
-    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
-        raise MeasureError("the transfer curve is not finite")
-    falls = np.diff(output) < 0
-    best, start = (0, 0), None
-    for index, fall in enumerate(np.append(falls, False)):
-        if fall and start is None:
-            start = index
-        elif not fall and start is not None:
-            if index - start > best[1] - best[0]:
-                best = (start, index)
-            start = None
-    if best[1] - best[0] < 1:
+    drive, output = transfer_curve(drive, output)
+    falls = np.concatenate(([0], (np.diff(output) < 0).astype(int), [0]))
+    edges = np.flatnonzero(np.diff(falls))
+    if edges.size == 0:
         raise MeasureError("the amplifier output never falls along the drive sweep")
-    return drive[best[0]:best[1] + 1], output[best[0]:best[1] + 1]
+    starts, ends = edges[::2], edges[1::2]
+    longest = int(np.argmax(ends - starts))
+    return drive[starts[longest]:ends[longest] + 1], output[starts[longest]:ends[longest] + 1]
 
 
 def mux_path(expected, output, margin):

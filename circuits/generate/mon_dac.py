@@ -82,33 +82,30 @@ for k in range(TRIM_BITS - 1):
 lines += inverter("b6", "b6", "trimb6", 4, "4 fins: static, 288 switch fins")
 lines.append("")
 
+def stack(side, rail, string_end, polarity, nfin, reason):
+    """One end's trim segments from the rail (bit 6) to the string (bit 0)."""
+    rows = []
+    outer = rail
+    for k in reversed(range(TRIM_BITS)):
+        inner = string_end if k == 0 else f"n{side}{k}"
+        rows.append(f"R{side}{k} m{side}{k} {inner} {{{2**k * TRIM_UNIT:.2f}*rscale}}")
+        rows.append(switch(f"N{side}s{k}", f"m{side}{k}", f"b{k}", outer, polarity,
+                           f"{nfin} fins: {reason}", "rvt", nfin))
+        rows.append(switch(f"N{side}b{k}", inner, bar(k), outer, polarity,
+                           f"{nfin} fins: matches the series switch", "rvt", nfin))
+        outer = inner
+    return rows
+
+
 lines += ["* bottom stack, bit 6 at vss",
           "* Each segment is in series with one switch and bypassed by its twin. Both",
           "* switches have their sources on the rail side of the segment, so they see",
           "* the same gate drive."]
-below = "vss"
-for k in reversed(range(TRIM_BITS)):
-    above = "t0" if k == 0 else f"nb{k}"
-    ohms = 2**k * TRIM_UNIT
-    lines.append(f"Rb{k} mb{k} {above} {{{ohms:.2f}*rscale}}")
-    lines.append(switch(f"Nbs{k}", "mb" + str(k), f"b{k}", below, "n",
-                        "128 fins: 60 ohm, 7 in series are 4 % of the end", "rvt", TRIM_NFIN_N))
-    lines.append(switch(f"Nbb{k}", above, bar(k), below, "n",
-                        "128 fins: matches the series switch", "rvt", TRIM_NFIN_N))
-    below = above
+lines += stack("b", "vss", "t0", "n", TRIM_NFIN_N, "60 ohm, 7 in series are 4 % of the end")
 lines.append("")
 
 lines.append("* top stack, bit 6 at vdd")
-above = "vdd"
-for k in reversed(range(TRIM_BITS)):
-    below = "t127" if k == 0 else f"nt{k}"
-    ohms = 2**k * TRIM_UNIT
-    lines.append(f"Rt{k} mt{k} {below} {{{ohms:.2f}*rscale}}")
-    lines.append(switch(f"Nts{k}", "mt" + str(k), f"b{k}", above, "p",
-                        "160 fins: about 60 ohm, as the bottom switches", "rvt", TRIM_NFIN_P))
-    lines.append(switch(f"Ntb{k}", below, bar(k), above, "p",
-                        "160 fins: matches the series switch", "rvt", TRIM_NFIN_P))
-    above = below
+lines += stack("t", "vdd", "t127", "p", TRIM_NFIN_P, "about 60 ohm, as the bottom switches")
 lines.append("")
 
 lines.append("* code inverters")
