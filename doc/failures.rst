@@ -894,3 +894,30 @@ missed rows that it met before, so it was withdrawn.
    * - The transmitter run of the block runs took 1.8 to 2.9 times as long.
      - One PRBS7 period is 127 UI on top of about 95 UI of the run.
      - None found. The period cannot be shorter.
+
+24 Monitor DAC tables and sweeps
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The DAC table of the block runs took 620 s at ff with the trimmed
+       string (25 s before), and the dac bench 5 minutes a corner.
+     - One operating point per code by source stepping, each starting from
+       nothing, through a switch tree of transmission gates.
+     - The levels are the string's taps in one operating point, with the
+       output at code 64 checked against its tap (0.08 mV apart at cff).
+       The table takes about 1 s.
+   * - The dac bench stopped at ff with high passives: the amplifier output
+       did not fall along the drive sweep.
+     - At a gain of 7.2 the clipped output creeps up by microvolts above
+       0.706 V of drive.
+     - The bench takes the transfer over its longest falling stretch.
+   * - The slicer bench at ss and -40 °C does not finish within 20 minutes.
+     - Its monitor trim table, 127 operating points of mon_dac by source
+       stepping, is slow when cold.
+     - Not fixed (signoff/pending, crossed_slicer_cold).
