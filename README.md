@@ -132,9 +132,12 @@ about 2 CPU minutes training 16 lanes. The slicer bench takes 7 to 9 CPU
 minutes a corner, the clock_path bench 6 to 8, the dac bench 5, and the dll,
 deskew, aperture and tx_path benches 1 to 4. The planted faults rerun the
 logic bench once, the model bench with its block runs at every corner and
-the dac bench at every corner, 52 CPU minutes in all. After that run only
-the documents, signoff/pending, the eye plot (copied from that run) and a
-comment in the Makefile changed.
+the dac bench at every corner, 52 CPU minutes in all. After that run the
+documents, signoff/pending, the eye plot (copied from that run) and a
+comment in the Makefile changed, and a refactor joined repeated code in
+laceye/dac.py, benches/slicer.py, laceye/characterise.py and the mon_dac
+generator (its netlist is unchanged). pytest and the dac and slicer benches
+at tt were run on the refactor; .ci/run was not run again.
 
 ## 5 Documents
 
