@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -38,6 +39,15 @@ def corner():
     for name in names[2:]:
         values[name.lower()] = float(values[name.lower()])
     return values
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, in s."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def workdir(name):

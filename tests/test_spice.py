@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_spice.py  ngspice failure detection and corner settings
 # ---------------------------------------------------------------------------
+import subprocess
+import sys
+
 import pytest
 
 from laceye import spice
@@ -58,3 +61,12 @@ def test_simulate_returns_the_log_without_a_fail_line(tmp_path, monkeypatch):
         spice.simulate(tmp_path, "probe", "* deck\n")
     monkeypatch.setattr(spice, "run", lambda deck, folder: "RESULT x 1\n")
     assert spice.simulate(tmp_path, "probe", "* deck\n") == "RESULT x 1\n"
+
+
+def test_cpu_seconds_counts_a_waited_child():
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c",
+                    "import time\nend = time.process_time() + 0.4\n"
+                    "while time.process_time() < end: pass"], check=True)
+    spent = spice.cpu_seconds() - before
+    assert 0.35 < spent < 2.0
