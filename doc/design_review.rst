@@ -479,3 +479,66 @@ each finding and its cover. Figures are hand calculations.
        after its measured time constant (tests/test_model_link.py). Logic
        bench case H5: with both latencies raised by 8 core cycles every
        slicer still trims within 1.9 mV. Covered.
+
+6 Review of the corners
+=======================
+
+The design after the corners part was read as a design review, with one
+clean sign-off run and one short run of clk_rxbuf at ss and -40 °C. C
+findings are circuits, G the logic and M the model and benches. The circuit
+findings and M2 to M4 are fixed in a later part of the design, and each
+stands in signoff/pending under its own key until then. The table gives each
+finding and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - The four data clocks carry clk_rxbuf's duty error and the DLL's and
+       deskew lines' mismatch, and the four slicers of a lane share one
+       deskew code. The last interval takes 3/2 of any duty error, and over
+       three seeds the spacing is 51 to 73 ps.
+     - misses margin with mismatch
+     - A closed-loop duty corrector in clk_rxbuf, one deskew code per
+       slicer with training on each slicer's own errors, and the clock
+       path's phase errors in the model.
+     - Not built yet (signoff/pending, review_c1). The clock_path bench
+       prints the spacing with mismatch at every corner today and misses
+       its rows (clock_path_dk_spacing_min and _max).
+   * - C2
+     - rx_amp's gain gm·Rfb - 1 follows the resistor spread: 1.85 at ss
+       with passives low and 7.2 at ff with passives high.
+     - fails lanes at crossed corners
+     - A bias whose gm tracks 1/R of the feedback resistor, so the gain
+       stays within ±25 % over every crossing.
+     - Not built yet (signoff/pending, review_c2 and crossed_amp_gain).
+   * - C3
+     - The deskew line's weights are tuned by hand for the slow corner on
+       different stages, so they move with vctrl: a reversal at code 32 at
+       ss and -40 °C and a step of 8.03 ps at ff, 125 °C and 0.665 V.
+     - traps the deskew search at crossings
+     - Every weight built from identical unit loads on the same node pair.
+     - Not built yet (signoff/pending, review_c3 and crossed_clock).
+   * - C4
+     - Every offset is trimmed on the undriven line at the receiver's own
+       vdd/2, but data arrive centred on the mean of both dies' levels: TX
+       at 0.735 V and RX at 0.665 V gave 10 errors in 135 bits.
+     - fails lanes between dies on different supplies
+     - The data zero: after the idle trims, the reference trim moves to the
+       midpoint of the monitor's reads of runs of 16 ones and 16 zeros.
+     - Not built yet (signoff/pending, review_c4 and crossed_supply_lane).
+   * - C5
+     - The DLL pump current is a fixed multiple of the reference while the
+       loop capacitor spreads, so the lock from the maximum-delay end does
+       not settle within 5.5 ns at ff with passives high.
+     - lock time at a crossing
+     - A self-biased pump whose current follows the stage current, and
+       vctrl to the deskew lines through a buffer.
+     - Not built yet (signoff/pending, review_c5 and crossed_clock).
+@@G_AND_M_ROWS@@
