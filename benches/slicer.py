@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -13,8 +12,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from laceye.dac import trim_shift
-from laceye.spice import SimulationError, corner, run, signoff_files, workdir
+from laceye.dac import (TRIM_ANCHORS, TRIM_CHECK, MeasureError, string_nodes, string_resistors,
+                         trim_levels, trim_shift)
+from laceye.spice import SimulationError, corner, cpu_seconds, run, signoff_files, workdir
 
 SEEDS = range(1, 31)
 COMMON_MODE = 0.35
@@ -24,22 +24,45 @@ REF_CODES = 31
 DATA_SLICERS = 4
 
 # Decisions of the trim sequence run with a 4 ps step. Thresholds agreed with
-# the 1 ps step within 0.05 mV at tt and ss, at half the CPU time.
+# the 1 ps step within 0.05 mV at tt and ss near trim zero and within 0.2 mV
+# at code 55. Each operating point keeps noopiter: solved directly, the
+# nominal slicer at code 55 settled where its first decision drew more than
+# 10 mA and failed the supply check.
 SEQUENCE_STEP = "4p"
 
 # bisection brackets (V) and step counts
 MONITOR_SPAN     = 0.256
 MONITOR_STEPS    = 9
-REFINE_STEPS     = 3
-RESIDUAL_LOW     = -0.004
-RESIDUAL_HIGH    = 0.012
-RESIDUAL_STEPS   = 4
 WIDE_SPAN        = 0.384
 WIDE_STEPS       = 10
 
-# trim table bracket about the previous code's threshold (V below, V above)
-TABLE_BRACKET = {"rx_slicer": (0.001, 0.007)}
-TABLE_STEPS   = 5
+# Every raw offset is bisected about the slicer's own linear prediction from
+# its matched devices, and again over the wide bracket when a bracket end was
+# never confirmed by a decision.
+PREDICTED_SPAN          = 0.004
+PREDICTED_STEPS         = 4          # 0.5 mV cells for a data slicer
+MONITOR_PREDICTED_STEPS = 3          # 1 mV cells, as over the monitor's wide bracket
+OFFSET_PROBE            = 0.010
+PROBE_SPAN              = 0.016
+PROBE_STEPS             = 8
+
+# The residual at each of the two codes about a flip lies within one trim
+# step of zero. Its bracket is half as wide again as the nominal step and a
+# margin, split into cells of 1 mV or less. Seeded data slicers at tt took
+# 0.81 to 1.34 times the nominal step, and one monitor 2.97 mV for a DAC step
+# of 2.26 mV.
+RESIDUAL_CELL    = 0.001
+STEP_FACTOR      = 1.5
+STEP_MARGIN      = 0.0005
+STEP_FLOOR       = 0.0005
+
+# Trim table bracket about the previous code's threshold (V below, V above).
+# A code is first bisected over the reach above the previous threshold on the
+# same 0.25 mV cells, which gives the same cell whenever the step is inside it.
+TABLE_BRACKET     = {"rx_slicer": (0.001, 0.007)}
+TABLE_STEPS       = 5
+TABLE_REACH       = 0.004
+TABLE_REACH_STEPS = 4
 
 # matched devices and their fin counts
 MATCHED = {
@@ -192,13 +215,17 @@ end
 """
 
 
-def bisect(tag, base, low, high, steps, vdd):
-    """Bisect the offset from `base` on inp at which the decision flips.
+def offset_search(tag, base, low, high, steps, vdd, wide=None, known=(False, False)):
+    """Bisect the offset from `base` on inp at which the decision flips, and
+    again over `wide` (low, high, steps) when an end of the first bracket was
+    never confirmed by a decision. `known` marks ends whose decision is known
+    beforehand. Leaves the final cell in lo and hi (V); the result is in mV."""
+    def term(value):
+        return f"{value:.7f}" if isinstance(value, float) else value
 
-    base, low, high and steps are control expressions; the result is in mV.
-    """
-    return f"""let base = {base}
-let lo = {low}
+    def loop(low, high, steps):
+        low, high = term(low), term(high)
+        return f"""let lo = {low}
 let hi = {high}
 let count = {steps}
 let step = 0
@@ -209,56 +236,181 @@ while step < count
 {indent(decide(vdd))}
   if high > 0
     let hi = mid
+    let seen_hi = 1
   else
     let lo = mid
+    let seen_lo = 1
   end
   let step = step + 1
+end"""
+    text = f"""let base = {base}
+let seen_lo = {int(known[0])}
+let seen_hi = {int(known[1])}
+{loop(low, high, steps)}
+"""
+    if wide:
+        text += f"""if (seen_lo < 1) or (seen_hi < 1)
+{indent(loop(*wide))}
 end
-let result = (lo + hi) / 2 * 1000
+"""
+    return text + f"""let result = (lo + hi) / 2 * 1000
 echo "RESULT {tag} $&result"
 """
 
 
-def reference_search(reference, vdd):
-    """Lowest reference code at which a data slicer at trim zero decides 1,
-    then its raw offset from the idle point at reference code 0.
+def cell_steps(width):
+    """Control lines that leave in `cells` the bisection steps that split
+    `width` (V) into cells of RESIDUAL_CELL or less."""
+    return f"""let span = {width}
+let cells = 0
+while span > {RESIDUAL_CELL}
+  let span = span / 2
+  let cells = cells + 1
+end"""
 
-    reference holds ref at codes -REF_CODES..REF_CODES. Inside the range the
-    raw offset is refined between the two codes around the flip, outside it
-    a wide bisection about ref at code 0 gives it.
-    """
-    values = " ".join(f"{value:.7f}" for value in reference)
-    return f"""compose table values {values}
-let lo = -{REF_CODES + 1}
-let hi = {REF_CODES + 1}
+
+def gallop_search(tag, vdd, apply, start):
+    """Lowest signed code whose decision is 0, searched outwards from the code
+    in `start` by doubling steps and then by bisection. The answer is the
+    plain binary search's, and so is the report: -CODES or CODES + 1 mean that
+    the decision never flipped."""
+    top = CODES
+    return f"""let lo = -{top + 1}
+let hi = {top + 1}
+let code = {start}
+if code > {top}
+  let code = {top}
+end
+if code < -{top}
+  let code = -{top}
+end
+{apply}
+{decide(vdd)}
+if high > 0
+  let lo = code
+else
+  let hi = code
+end
+let width = 1
+let going = 1
+while going > 0
+  let going = 0
+  if (hi > {top}) and (lo < {top})
+    let code = lo + width
+    if code > {top}
+      let code = {top}
+    end
+    let going = 1
+  end
+  if (lo < -{top}) and (hi > -{top})
+    let code = hi - width
+    if code < -{top}
+      let code = -{top}
+    end
+    let going = 1
+  end
+  if going > 0
+{indent(indent(apply))}
+{indent(indent(decide(vdd)))}
+    if high > 0
+      let lo = code
+    else
+      let hi = code
+    end
+    let width = width * 2
+  end
+end
 while hi - lo > 1
-  let rcode = floor((lo + hi) / 2)
-  let level = table[rcode + {REF_CODES}]
-  alter vp dc = $&level
+  let code = floor((lo + hi) / 2)
+{indent(apply)}
 {indent(decide(vdd))}
   if high > 0
-    let hi = rcode
+    let lo = code
   else
-    let lo = rcode
+    let hi = code
   end
 end
 let flip = hi
-echo "RESULT flip $&flip"
-let inside = 0
-if flip > -{REF_CODES}
-  if flip < {REF_CODES + 1}
-    let inside = 1
+echo "RESULT {tag} $&flip"
+"""
+
+
+def nearer_code(vdd, apply, base, step):
+    """Residual at the flip code and at the code below it, and the nearer of
+    the two as the final code, as the logic takes it. `step` is a control
+    expression for the trim step (V) at `flip`. A search that never flipped
+    keeps its clamped code and a wide bisection."""
+    wide = (-WIDE_SPAN, WIDE_SPAN, WIDE_STEPS)
+    return f"""if (flip > -{CODES}) and (flip < {CODES + 1})
+  let width = {step}
+  if width < {STEP_FLOOR}
+    let width = {STEP_FLOOR}
   end
+  let width = {STEP_FACTOR} * width + {STEP_MARGIN}
+{indent(cell_steps("width"))}
+  let code = flip
+{indent(apply)}
+{indent(offset_search("upper", base, 0, "width", "cells", vdd, wide, known=(True, False)))}
+  let upper = result
+  let code = flip - 1
+{indent(apply)}
+{indent(offset_search("lower", base, "-width", 0, "cells", vdd, wide, known=(False, True)))}
+  let lower = result
+  let code = flip
+  let residual = upper
+  if abs(lower) < abs(upper)
+    let code = flip - 1
+    let residual = lower
+  end
+else
+  let code = flip
+  if code > {CODES}
+    let code = {CODES}
+  end
+{indent(apply)}
+{indent(offset_search("outside", base, -WIDE_SPAN, WIDE_SPAN, WIDE_STEPS, vdd))}
+  let residual = result
 end
-let below = -{WIDE_SPAN}
-let above = {WIDE_SPAN}
-let steps = {WIDE_STEPS}
-if inside > 0
-  let below = table[flip + {REF_CODES - 1}] - table[{REF_CODES}]
-  let above = table[flip + {REF_CODES}] - table[{REF_CODES}]
-  let steps = {REFINE_STEPS}
+{apply}
+echo "RESULT code $&code"
+echo "RESULT residual $&residual"
+"""
+
+
+def reference_flip(reference, vdd, predicted):
+    """Raw offset of a data slicer at trim zero from ref at code 0, about its
+    prediction (V), then the lowest reference code at which it decides 1.
+
+    reference holds ref at codes -REF_CODES..REF_CODES. A code's decision is
+    known from the raw offset's final cell unless its level falls inside
+    it, and only then is it simulated.
+    """
+    wide = (-WIDE_SPAN, WIDE_SPAN, WIDE_STEPS)
+    return f"""{composed("table", reference)}
+{offset_search("raw", f"table[{REF_CODES}]", predicted - PREDICTED_SPAN, predicted + PREDICTED_SPAN,
+               PREDICTED_STEPS, vdd, wide)}let flip = {REF_CODES + 1}
+let found = 0
+let rcode = -{REF_CODES}
+while (rcode < {REF_CODES + 1}) and (found < 1)
+  let level = table[rcode + {REF_CODES}]
+  let gap = level - table[{REF_CODES}]
+  if gap ge hi
+    let flip = rcode
+    let found = 1
+  else
+    if gap gt lo
+      alter vp dc = $&level
+{indent(indent(indent(decide(vdd))))}
+      if high > 0
+        let flip = rcode
+        let found = 1
+      end
+    end
+  end
+  let rcode = rcode + 1
 end
-{bisect("raw", f"table[{REF_CODES}]", "below", "above", "steps", vdd)}"""
+echo "RESULT flip $&flip"
+"""
 
 
 def reference_code(vdd):
@@ -282,8 +434,11 @@ def front_end_deck(header, netlists, vdd, copies, codes=None):
     printed after each operating point.
     """
     includes = "\n".join(f".include {path}" for path in netlists)
+    # Each operating point goes straight to gmin stepping, which the refgen's
+    # logic needs from a cold start anyway, and many copies solve under KLU.
+    options = "rshunt=1e10 noopiter" + (" klu" if codes is not None and len(copies) > 1 else "")
     lines = ["rx_amp and rx_refgen on the idle line", f".include {header}", includes,
-             ".option rshunt=1e10", "", "Vdd  vdd 0 {vdd}"]
+             f".option {options}", "", "Vdd  vdd 0 {vdd}"]
     if codes is None:
         lines += [f"Vr{k}  rtrim{k} 0 0" for k in range(6)]
     for index, (amp, ref) in enumerate(copies):
@@ -324,6 +479,12 @@ def reference_levels(code, vdd):
     return [vdd * ((magnitude >> k) & 1) for k in range(5)] + [vdd * (code > 0)]
 
 
+def composed(name, values, digits=7):
+    """A compose line for a vector. Every value is bracketed, because
+    compose reads "-1.5 -2.5" as one difference."""
+    return f"compose {name} values " + " ".join(f"({value:.{digits}f})" for value in values)
+
+
 def indent(text):
     return "\n".join("  " + line for line in text.splitlines())
 
@@ -336,11 +497,19 @@ def control(body):
 # Runs
 # ---------------------------------------------------------------------------
 
-def simulate(folder, name, text, tags):
+def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
-        return read_results(run(deck, folder), tags)
+        return run(deck, folder)
+    except SimulationError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+def simulate(folder, name, text, tags):
+    log = run_deck(folder, name, text)
+    try:
+        return read_results(log, tags)
     except SimulationError as error:
         raise SimulationError(f"{name}: {error}") from None
 
@@ -373,14 +542,29 @@ def probe_copies():
 
 
 def front_end_run(folder, header, netlists, vdd, name, copies, codes=None):
-    """Idle amplifier output and ref (V) of every copy, at one code each or swept."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(front_end_deck(header, netlists, vdd, copies, codes))
-    rows = [0] if codes is not None else list(range(-REF_CODES, REF_CODES + 1))
-    try:
-        return parse_front_end(run(deck, folder), len(copies), rows)
-    except SimulationError as error:
-        raise SimulationError(f"{name}: {error}") from None
+    """Idle amplifier output and ref (V) of every copy, at one code each or swept.
+
+    Copies at their own codes are solved one deck each, because gmin stepping
+    over 35 copies together took 2.5 times their CPU time alone.
+    """
+    if codes is None:
+        log = run_deck(folder, name, front_end_deck(header, netlists, vdd, copies))
+        try:
+            return parse_front_end(log, len(copies), list(range(-REF_CODES, REF_CODES + 1)))
+        except SimulationError as error:
+            raise SimulationError(f"{name}: {error}") from None
+    if len(codes) != len(copies):
+        raise ValueError(f"{len(codes)} reference codes for {len(copies)} copies")
+    amp = np.full((1, len(copies)), np.nan)
+    ref = np.full((1, len(copies)), np.nan)
+    for index, (copy, code) in enumerate(zip(copies, codes)):
+        part = f"{name}_{index:02d}"
+        log = run_deck(folder, part, front_end_deck(header, netlists, vdd, [copy], [code]))
+        try:
+            amp[:, index], ref[:, index] = (values[:, 0] for values in parse_front_end(log, 1, [0]))
+        except SimulationError as error:
+            raise SimulationError(f"{part}: {error}") from None
+    return amp, ref
 
 
 def reference_tables(nominal, shifted, base):
@@ -405,79 +589,182 @@ def sequence_text(header, netlists, cell, vdd, mismatch, body):
 def dac_code(levels):
     """Control lines that put inn at the DAC level of the monitor trim held in
     `code`, from the levels at code 64 of every trim code, -CODES first."""
-    values = " ".join(f"{value:.7f}" for value in levels)
-    return f"""compose table values {values}
-let level = table[code + {CODES}]
+    return f"""{composed("table", levels)}
+{DAC_LEVEL}"""
+
+
+DAC_LEVEL = f"""let level = table[code + {CODES}]
 alter vn dc = $&level"""
 
 
-def monitor_run(folder, header, netlists, vdd, seed, mismatch, amp, levels):
-    """Raw idle-line offset at trim 0, trim at DAC code 64 on the idle line, residual.
+def monitor_body(amp, levels, predicted, vdd):
+    """Raw idle-line offset at trim 0 about its prediction (V), trim at DAC code
+    64 from the code that the raw offset gives, and the nearer code's residual.
     The trim moves mon_dac's string, so inn steps through the DAC levels."""
-    apply = dac_code(levels)
-    body = "let code = 0\n" + apply + "\n"
-    body += bisect("raw", f"{amp:.7f}", -MONITOR_SPAN, MONITOR_SPAN, MONITOR_STEPS, vdd)
-    body += f"alter vp dc = {amp:.7f}\n" + code_search("code", vdd, apply)
-    body += bisect("residual", f"{amp:.7f}", RESIDUAL_LOW, RESIDUAL_HIGH, RESIDUAL_STEPS, vdd)
-    text = sequence_text(header, netlists, "mon_slicer", vdd, mismatch, body)
-    result = simulate(folder, f"seed{seed:02d}_mon", text, ("raw", "code", "residual"))
-    return wide_residual(folder, header, netlists, vdd, f"seed{seed:02d}_mon", "mon_slicer",
-                         mismatch, "", amp, result, apply)
+    return f"""{composed("table", levels)}
+let code = 0
+{DAC_LEVEL}
+{offset_search("raw", f"{amp:.7f}", predicted - PREDICTED_SPAN, predicted + PREDICTED_SPAN,
+               MONITOR_PREDICTED_STEPS, vdd, (-MONITOR_SPAN, MONITOR_SPAN, MONITOR_STEPS))}let start = {CODES}
+let found = 0
+let search = -{CODES}
+while (search < {CODES + 1}) and (found < 1)
+  if table[search + {CODES}] - table[{CODES}] ge -result / 1000
+    let start = search
+    let found = 1
+  end
+  let search = search + 1
+end
+alter vp dc = {amp:.7f}
+{gallop_search("flip", vdd, DAC_LEVEL, "start")}{nearer_code(vdd, DAC_LEVEL, f"{amp:.7f}",
+                                                           f"table[flip + {CODES}] - table[flip + {CODES - 1}]")}"""
 
 
-def reference_run(folder, header, netlists, vdd, name, mismatch, amp, reference):
-    """Flip code of a data slicer at trim zero over the reference sweep, and its raw offset."""
+def monitor_run(folder, header, netlists, vdd, seed, mismatch, amp, levels, predicted):
+    """Monitor trim on the idle line at DAC code 64."""
+    text = sequence_text(header, netlists, "mon_slicer", vdd, mismatch,
+                         monitor_body(amp, levels, predicted, vdd))
+    return simulate(folder, f"seed{seed:02d}_mon", text, ("raw", "flip", "code", "residual"))
+
+
+def reference_run(folder, header, netlists, vdd, name, mismatch, amp, reference, predicted):
+    """Raw offset of a data slicer at trim zero and its flip over the reference sweep."""
     body = f"alter vn dc = {amp:.7f}\nlet code = 0\n" + set_code(vdd) + "\n"
-    body += reference_search(reference, vdd)
+    body += reference_flip(reference, vdd, predicted)
     text = sequence_text(header, netlists, "rx_slicer", vdd, mismatch, body)
-    return simulate(folder, name, text, ("flip", "raw"))
+    return simulate(folder, name, text, ("raw", "flip"))
 
 
-def data_trim_run(folder, header, netlists, vdd, name, mismatch, amp, ref):
+def data_trim_body(amp, ref, shift, start, vdd):
+    """Trim of a data slicer from a start code with ref at its final level, and
+    the nearer code's residual. shift is the nominal trim table (mV) that sets
+    the residual brackets."""
+    step = f"(nominal[flip + {CODES}] - nominal[flip + {CODES - 1}]) / 1000"
+    return f"""{composed("nominal", shift, 4)}
+alter vn dc = {amp:.7f}
+alter vp dc = {ref:.7f}
+let start = {int(start)}
+{gallop_search("flip", vdd, set_code(vdd), "start")}{nearer_code(vdd, set_code(vdd), f"{ref:.7f}", step)}"""
+
+
+def data_trim_run(folder, header, netlists, vdd, name, mismatch, amp, ref, shift, start):
     """Trim of a data slicer with ref at its final code, then its residual."""
-    body = f"alter vn dc = {amp:.7f}\nalter vp dc = {ref:.7f}\n" + code_search("code", vdd)
-    body += bisect("residual", f"{ref:.7f}", RESIDUAL_LOW, RESIDUAL_HIGH, RESIDUAL_STEPS, vdd)
-    text = sequence_text(header, netlists, "rx_slicer", vdd, mismatch, body)
-    result = simulate(folder, name, text, ("code", "residual"))
-    return wide_residual(folder, header, netlists, vdd, name, "rx_slicer", mismatch,
-                         f"alter vn dc = {amp:.7f}\n", ref, result)
+    text = sequence_text(header, netlists, "rx_slicer", vdd, mismatch,
+                         data_trim_body(amp, ref, shift, start, vdd))
+    return simulate(folder, name, text, ("flip", "code", "residual"))
 
 
-def wide_residual(folder, header, netlists, vdd, name, cell, mismatch, inputs, base, result,
-                  apply=None):
-    """Measure the residual again over a wide bracket when the narrow one ended at its edge,
-    as it does when the trim search never flipped."""
-    if not outside_bracket(result["residual"], RESIDUAL_LOW, RESIDUAL_HIGH, RESIDUAL_STEPS):
-        return result
-    code = int(min(max(result["code"], -CODES), CODES))
-    body = inputs + f"let code = {code}\n" + (apply or set_code(vdd)) + "\n"
-    body += bisect("residual", f"{base:.7f}", -WIDE_SPAN, WIDE_SPAN, WIDE_STEPS, vdd)
-    text = sequence_text(header, netlists, cell, vdd, mismatch, body)
-    result["residual"] = simulate(folder, f"{name}_wide", text, ("residual",))["residual"]
-    return result
+def start_code(shift, raw_mv, moved_mv):
+    """Trim code at which a data slicer is expected to flip once ref has moved
+    by `moved_mv` from code 0: the lowest code whose nominal shift covers the
+    move less the raw offset. shift holds codes -CODES..CODES in mV."""
+    shift = np.asarray(shift, dtype=float)
+    if shift.shape != (2 * CODES + 1,) or not np.all(np.isfinite(shift)):
+        raise ValueError(f"the trim table needs {2 * CODES + 1} finite shifts")
+    if not (math.isfinite(raw_mv) and math.isfinite(moved_mv)):
+        raise ValueError("the raw offset and the move of ref must be finite")
+    reached = np.flatnonzero(shift >= moved_mv - raw_mv)
+    return int(reached[0]) - CODES if reached.size else CODES
 
 
-def lane_search(folder, header, netlists, vdd, seed, lane, amp, reference, levels):
+def lane_search(folder, header, netlists, vdd, seed, lane, amp, ref, reference, levels, models):
     """Monitor trim on the idle line at DAC code 64, then the flip of every data
     slicer at trim zero over the reference sweep, and the reference code midway
-    between the lowest and highest flips."""
-    monitor = monitor_run(folder, header, netlists, vdd, seed, lane["monitor"], amp, levels)
-    flips = [reference_run(folder, header, netlists, vdd, f"seed{seed:02d}_ref{k}",
-                           lane["slicers"][k], amp, reference)
-             for k in range(DATA_SLICERS)]
-    return {"monitor": {"raw": monitor["raw"], "code": int(monitor["code"]),
-                        "residual": monitor["residual"]},
+    between the lowest and highest flips. ref is the lane's own ref at code 0."""
+    expected = predicted(models["mon_slicer"], lane["monitor"]) + levels[CODES] - amp
+    monitor = monitor_run(folder, header, netlists, vdd, seed, lane["monitor"], amp, levels, expected)
+    flips = []
+    for k in range(DATA_SLICERS):
+        expected = predicted(models["rx_slicer"], lane["slicers"][k]) + amp - ref
+        flips.append(reference_run(folder, header, netlists, vdd, f"seed{seed:02d}_ref{k}",
+                                   lane["slicers"][k], amp, reference, expected))
+    return {"monitor": {key: (int(monitor[key]) if key in ("flip", "code") else monitor[key])
+                        for key in ("raw", "flip", "code", "residual")},
             "reference_code": reference_midpoint([int(flip["flip"]) for flip in flips]),
             "slicers": [{"flip": int(flip["flip"]), "raw": flip["raw"]} for flip in flips]}
 
 
-def lane_trim(folder, header, netlists, vdd, seed, lane, amp, ref, search):
-    """Trim of every data slicer on its own flip with ref at its final level."""
+def lane_trim(folder, header, netlists, vdd, seed, lane, amp, ref, settled, shift, search):
+    """Trim of every data slicer on its own flip with ref at its final level
+    (`settled`), each search starting where its raw offset puts it."""
     for k, slicer in enumerate(search["slicers"]):
+        start = start_code(shift, slicer["raw"], (settled - ref) * 1e3)
         trim = data_trim_run(folder, header, netlists, vdd, f"seed{seed:02d}_slc{k}",
-                             lane["slicers"][k], amp, ref)
-        slicer.update(code=int(trim["code"]), residual=trim["residual"])
+                             lane["slicers"][k], amp, settled, shift, start)
+        slicer.update(start=start, trim_flip=int(trim["flip"]), code=int(trim["code"]),
+                      residual=trim["residual"])
     return search
+
+
+def probe_run(folder, header, netlists, vdd, cell, common, name, mismatch):
+    """Threshold (V) of a cell at trim 0 with inn at `common`."""
+    body = f"alter vn dc = {common:.7f}\nlet code = 0\n" + set_code(vdd) + "\n"
+    body += offset_search("threshold", f"{common:.7f}", -PROBE_SPAN, PROBE_SPAN, PROBE_STEPS, vdd)
+    text = sequence_text(header, netlists, cell, vdd, mismatch, body)
+    found = simulate(folder, name, text, ("threshold",))["threshold"]
+    if at_bracket_edge(found, PROBE_SPAN, PROBE_STEPS):
+        raise SimulationError(f"{name}: the threshold {found:.3f} mV is at the probe bracket's edge")
+    return found * 1e-3
+
+
+def offset_model(folder, header, netlists, vdd, cell, common):
+    """Threshold of the nominal cell and its slope against every matched
+    device's threshold shift, from one probe a device."""
+    nominal = probe_run(folder, header, netlists, vdd, cell, common, f"{cell}_nominal", {})
+    slope = {}
+    for device in MATCHED[cell]:
+        shifted = probe_run(folder, header, netlists, vdd, cell, common, f"{cell}_{device}",
+                            {device: OFFSET_PROBE})
+        slope[device] = (shifted - nominal) / OFFSET_PROBE
+    return {"threshold": nominal, "slope": slope}
+
+
+def predicted(model, mismatch):
+    """Threshold (V) of a seeded cell from its linear offset model."""
+    unknown = sorted(set(mismatch) - set(model["slope"]))
+    if unknown:
+        raise ValueError(f"no slope for {', '.join(unknown)}")
+    values = [model["threshold"], *model["slope"].values(), *mismatch.values()]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("the offset model or a draw is not finite")
+    return model["threshold"] + sum(model["slope"][name] * shift for name, shift in mismatch.items())
+
+
+def table_step(tag, vdd, cell):
+    """Threshold at the present code from `previous`, the last code's threshold:
+    first over one step's reach above it, then over TABLE_BRACKET when an end
+    of that was never confirmed, as at a reversal or a longer step."""
+    def loop(low, high, steps):
+        return f"""let lo = {low}
+let hi = {high}
+let step = 0
+while step < {steps}
+  let mid = (lo + hi) / 2
+  let vplus = {COMMON_MODE} + mid / 2
+  let vminus = {COMMON_MODE} - mid / 2
+  alter vp dc = $&vplus
+  alter vn dc = $&vminus
+{indent(decide(vdd))}
+  if high > 0
+    let hi = mid
+    let seen_hi = 1
+  else
+    let lo = mid
+    let seen_lo = 1
+  end
+  let step = step + 1
+end"""
+    below, above = TABLE_BRACKET[cell]
+    return f"""let seen_lo = 0
+let seen_hi = 0
+{loop("previous", f"previous + {TABLE_REACH}", TABLE_REACH_STEPS)}
+if (seen_lo < 1) or (seen_hi < 1)
+{indent(loop(f"previous - {below}", f"previous + {above}", TABLE_STEPS))}
+end
+let result = (lo + hi) / 2 * 1000
+echo "RESULT {tag} $&result"
+let previous = result / 1000
+"""
 
 
 def table_run(folder, header, netlists, vdd, cell="rx_slicer"):
@@ -486,19 +773,15 @@ def table_run(folder, header, netlists, vdd, cell="rx_slicer"):
     Each bisection starts from the previous code's threshold, because the
     shift grows by a few millivolts a step.
     """
-    below, above = TABLE_BRACKET[cell]
     body = "let code = 0\n" + set_code(vdd) + "\n"
     body += threshold("t0", -0.008, 0.008, 7, vdd)
     body += "let previous = result / 1000\n"
     for code in range(1, CODES + 1):
-        body += f"let code = {code}\n" + set_code(vdd) + "\n"
-        body += f"let below = previous - {below}\nlet above = previous + {above}\n"
-        body += threshold(f"t{code}", "below", "above", TABLE_STEPS, vdd)
-        body += "let previous = result / 1000\n"
+        body += f"let code = {code}\n" + set_code(vdd) + "\n" + table_step(f"t{code}", vdd, cell)
     body += f"let code = -{CODES}\n" + set_code(vdd) + "\n"
     body += "let below = -previous - 0.004\nlet above = -previous + 0.004\n"
     body += threshold("tneg", "below", "above", 6, vdd)
-    text = testbench(header, netlists, cell, vdd, {}) + control(body)
+    text = sequence_text(header, netlists, cell, vdd, {}, body)
     tags = [f"t{code}" for code in range(CODES + 1)]
     result = simulate(folder, f"table_{cell}", text, tags + ["tneg"])
     positive = np.array([result[tag] for tag in tags])
@@ -570,11 +853,92 @@ end
 """
 
 
+def dac_string_deck(header, netlists, vdd, codes):
+    """mon_dac at code 64 at the given monitor trim codes, with the string and
+    trim stack nodes of each operating point."""
+    head = dac_deck_head(header, netlists, vdd, "mon_dac string at code 64 at a few monitor trims")
+    prints = " ".join(f"v({name})" for name in string_nodes())
+    body = ""
+    for code in codes:
+        body += f"""let code = {code}
+{set_code(vdd)}
+op
+echo "TRIM {code}"
+print {prints}
+destroy all
+"""
+    return head + f""".control
+set noaskquit
+set numdgt=10
+{body}.endc
+.end
+"""
+
+
+def read_string_points(log, codes):
+    """Node voltages of every operating point of a string deck, by trim code."""
+    solved = {}
+    current = None
+    for line in log.splitlines():
+        found = re.match(r"^TRIM (-?\d+)$", line.strip())
+        if found:
+            current = int(found.group(1))
+            if current in solved:
+                raise SimulationError(f"trim {current} is solved twice")
+            solved[current] = {}
+            continue
+        found = re.match(r"^v\(([\w.]+)\) = (\S+)$", line.strip())
+        if found and current is not None:
+            try:
+                value = float(found.group(2))
+            except ValueError:
+                raise SimulationError(f"{found.group(1)} at trim {current} is '{found.group(2)}'") from None
+            if not math.isfinite(value):
+                raise SimulationError(f"{found.group(1)} at trim {current} is {found.group(2)}")
+            solved[current][found.group(1).lower()] = value
+    for code in codes:
+        missing = [name for name in string_nodes() if name not in solved.get(code, {})]
+        if missing:
+            raise SimulationError(f"the string at trim {code} lacks {', '.join(missing[:4])}")
+    return solved
+
+
+def netlist_segments(netlists):
+    """Trim segments of mon_dac from whichever netlist holds it."""
+    text = "\n".join(Path(path).read_text() for path in netlists)
+    try:
+        return string_resistors(text)
+    except MeasureError as error:
+        raise SimulationError(f"mon_dac: {error}") from None
+
+
+def dac_string_run(folder, header, netlists, vdd):
+    """DAC level (V) at code 64 for every signed monitor trim code, -CODES first,
+    from the operating points at the anchors, and the model's error (V) at the
+    check code."""
+    codes = (*TRIM_ANCHORS, TRIM_CHECK)
+    log = run_deck(folder, "dac_string", dac_string_deck(header, netlists, vdd, codes))
+    solved = read_string_points(log, codes)
+    try:
+        return trim_levels(solved, netlist_segments(netlists), vdd)
+    except MeasureError as error:
+        raise SimulationError(f"dac_string: {error}") from None
+
+
 def dac_trim_run(folder, header, netlists, vdd):
     """DAC level (V) at code 64 for every signed monitor trim code, -CODES first."""
+    return dac_string_run(folder, header, netlists, vdd)[0]
+
+
+def dac_table_check(folder, header, netlists, vdd):
+    """Largest difference (V) between the string model's table and the one
+    solved at every trim code, and its code."""
+    levels = dac_trim_run(folder, header, netlists, vdd)
     tags = [f"level_{index}" for index in range(2 * CODES + 1)]
     found = simulate(folder, "dac_trim", dac_trim_deck(header, netlists, vdd), tags)
-    return np.array([found[tag] for tag in tags])
+    solved = np.array([found[tag] for tag in tags])
+    worst = int(np.argmax(np.abs(levels - solved)))
+    return float(levels[worst] - solved[worst]), worst - CODES
 
 
 def case_run(folder, header, netlists, vdd):
@@ -777,20 +1141,27 @@ def trim_table(positive, negative_end):
 
 def case_files(folder):
     """Header and cells for the typical corner when signoff is not running."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the ASAP7 models cannot be found")
+    models = Path(root) / "asap7/models/ngspice/7nm_TT.pm"
+    osdi = Path(root) / "asap7/models/osdi/bsimcmg.osdi"
+    for path in (models, osdi):
+        if not path.is_file():
+            raise SimulationError(f"missing {path}")
     settings = CASE_CORNER
     header = folder / "header.sp"
     header.write_text(
-        ".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n"
+        f".include {models}\n"
         f".temp {settings['temp']}\n"
         f".param vdd={settings['vdd']} rscale={settings['rscale']} "
         f"cscale={settings['cscale']} cwire={settings['cwire']}\n")
     if not os.environ.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\n"
-            "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+            f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
         os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    root = Path(__file__).resolve().parents[1]
-    return header, [root / f"circuits/{cell}.sp" for cell in ("rx_slicer", "mon_slicer", "mon_dac")], settings
+    base = Path(__file__).resolve().parents[1]
+    return header, [base / f"circuits/{cell}.sp" for cell in ("rx_slicer", "mon_slicer", "mon_dac")], settings
 
 
 def write_case():
@@ -818,16 +1189,30 @@ def write_case():
     print(f"mon_slicer_code = {codes['mon_slicer']}")
 
 
+def check_table():
+    """The string model's table against mon_dac solved at every trim code."""
+    header, netlist = signoff_files()
+    settings = corner()
+    folder = workdir("slicer").resolve()
+    difference, code = dac_table_check(folder, header, [netlist], settings["vdd"])
+    print(f"mon_table_worst_mv = {difference * 1e3:.4f}")
+    print(f"mon_table_worst_code = {code}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
 def bench():
     header, netlist = signoff_files()
     settings = corner()
     folder = workdir("slicer").resolve()
     vdd = settings["vdd"]
     netlists = [netlist]
+    spent = {}
+    mark = cpu_seconds()
 
     # monitor trim as mon_dac levels at code 64
-    levels = dac_trim_run(folder, header, netlists, vdd)
+    levels, check = dac_string_run(folder, header, netlists, vdd)
     monitor_table, monitor_trim = trim_shift(levels)
+    spent["dac_table"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # seeded front ends at reference code 0 and the nominal reference sweep
     lanes = [lane_draw(seed) for seed in SEEDS]
@@ -840,28 +1225,34 @@ def bench():
     sweep = sweep[:, 0]
     front = front_end_figures(amp[count:], ref[count:] - amp[count:], sweep)
     reference = reference_tables(sweep, ref[:count], sweep[REF_CODES])
+    spent["front_end"], mark = cpu_seconds() - mark, cpu_seconds()
+
+    # nominal cells: trim table, offset models about their working inputs, timing
+    table, trim = trim_table(*table_run(folder, header, netlists, vdd, "rx_slicer"))
+    models = {"rx_slicer":  offset_model(folder, header, netlists, vdd, "rx_slicer", amp[count]),
+              "mon_slicer": offset_model(folder, header, netlists, vdd, "mon_slicer", levels[CODES])}
+    delay = timing_run(folder, header, netlists, vdd)
+    spent["nominal"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # trim sequence of every lane, ref at each final code from its own operating point
-    results = [lane_search(folder, header, netlists, vdd, seed, lane, amp[index], reference[index],
-                           levels)
+    results = [lane_search(folder, header, netlists, vdd, seed, lane, amp[index], ref[index],
+                           reference[index], levels, models)
                for index, (seed, lane) in enumerate(zip(SEEDS, lanes))]
     final = [result["reference_code"] for result in results]
     _, settled = front_end_run(folder, header, netlists, vdd, "front_end_final",
                                copies[:count], final)
     for index, (seed, lane, result) in enumerate(zip(SEEDS, lanes, results)):
         result["ref_v"] = float(settled[0, index])
-        lane_trim(folder, header, netlists, vdd, seed, lane, amp[index], result["ref_v"], result)
-
-    # nominal trim tables and timing
-    table, trim = trim_table(*table_run(folder, header, netlists, vdd, "rx_slicer"))
-    delay = timing_run(folder, header, netlists, vdd)
+        lane_trim(folder, header, netlists, vdd, seed, lane, amp[index], ref[index],
+                  result["ref_v"], table, result)
+    spent["lanes"] = cpu_seconds() - mark
 
     # offsets and ranges
     data = [slicer for result in results for slicer in result["slicers"]]
     monitors = [result["monitor"] for result in results]
-    failed = sum(not (in_range(slicer["flip"], REF_CODES) and in_range(slicer["code"], CODES))
+    failed = sum(not (in_range(slicer["flip"], REF_CODES) and in_range(slicer["trim_flip"], CODES))
                  for slicer in data)
-    failed += sum(not in_range(monitor["code"], CODES) for monitor in monitors)
+    failed += sum(not in_range(monitor["flip"], CODES) for monitor in monitors)
     offset = offset_figures([slicer["raw"] for slicer in data + monitors],
                             [slicer["residual"] for slicer in data + monitors])
     data_offset = offset_figures([slicer["raw"] for slicer in data],
@@ -884,16 +1275,16 @@ def bench():
         for code, value in zip(range(-REF_CODES, REF_CODES + 1), sweep):
             handle.write(f"{code},{value:.6f}\n")
     with open(folder / "seeds.csv", "w") as handle:
-        handle.write("seed,slicer,amp_v,reference_code,flip,raw_mv,code,residual_mv\n")
+        handle.write("seed,slicer,amp_v,reference_code,flip,raw_mv,start,trim_flip,code,residual_mv\n")
         for seed, level, result in zip(SEEDS, amp[:count], results):
             monitor = result["monitor"]
-            handle.write(f"{seed},mon,{level:.6f},,,{monitor['raw']:.3f},{monitor['code']},"
-                         f"{monitor['residual']:.3f}\n")
+            handle.write(f"{seed},mon,{level:.6f},,,{monitor['raw']:.3f},,{monitor['flip']},"
+                         f"{monitor['code']},{monitor['residual']:.3f}\n")
             for k, slicer in enumerate(result["slicers"]):
                 handle.write(f"{seed},{k},{level:.6f},{result['reference_code']},{slicer['flip']},"
-                             f"{slicer['raw']:.3f},{slicer['code']},{slicer['residual']:.3f}\n")
+                             f"{slicer['raw']:.3f},{slicer['start']},{slicer['trim_flip']},"
+                             f"{slicer['code']},{slicer['residual']:.3f}\n")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "offset_raw_mv":          offset["offset_raw_mv"],
         "offset_trimmed_mv":      offset["offset_trimmed_mv"],
@@ -917,12 +1308,14 @@ def bench():
         "mon_trim_range_mv":      monitor_trim["trim_range_mv"],
         "mon_trim_step_mv":       monitor_trim["trim_step_mv"],
         "mon_trim_reversals":     monitor_trim["trim_reversals"],
+        "mon_table_check_mv":     check * 1e3,
         "mon_idle_offset_mv":     monitor_systematic,
         "mon_idle_sigma_mv":      monitor_sigma,
         "mon_trim_cover_sigma":   cover_sigma(monitor_trim["trim_range_mv"], monitor_systematic,
                                               monitor_sigma),
         "clk_to_q_ps":            delay,
-        "bench_cpu_s":            usage.ru_utime + usage.ru_stime,
+        **{f"cpu_{part}_s": value for part, value in spent.items()},
+        "cpu_s":                  cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
@@ -932,9 +1325,16 @@ def main():
     parser = argparse.ArgumentParser(description="seeded front end and slicer trim bench")
     parser.add_argument("--write-case", action="store_true",
                         help="write the nominal trim codes of both slicers at tt")
+    parser.add_argument("--check-table", action="store_true",
+                        help="compare the monitor trim table with mon_dac solved at every trim code")
     arguments = parser.parse_args()
     try:
-        write_case() if arguments.write_case else bench()
+        if arguments.write_case:
+            write_case()
+        elif arguments.check_table:
+            check_table()
+        else:
+            bench()
     except (SimulationError, ValueError) as error:
         print(f"slicer: {error}", file=sys.stderr)
         return 1

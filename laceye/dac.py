@@ -5,6 +5,7 @@ import math
 import re
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 CODES = 128
 ZERO_CODE = 64
@@ -107,6 +108,227 @@ def trim_shift(levels):
         "trim_step_mv":      float(np.max(np.abs(steps))),
         "trim_reversals":    int(np.sum(steps < 0)),
     }
+
+
+# ---------------------------------------------------------------------------
+# Monitor trim from a few operating points of the string
+# ---------------------------------------------------------------------------
+# mon_dac's trim moves binary segments between a bottom stack (vss to t0) and
+# a top stack (t127 to vdd). A stage's switch resistance and the leakage of
+# its open switch depend on how far the stage sits from its rail, which moves
+# with the bits above it, so the shift is not exactly uniform. Each stage is
+# modelled from the operating points below and the string is solved again
+# for every trim word.
+
+# Every state of the three top bits appears once, which gives the leakage of
+# their stages at every position they can take, and the string's position
+# is spread over the trim. A further code checks the model.
+TRIM_ANCHORS   = (-63, -32, -31, 0, 1, 31, 32, 63)
+TRIM_CHECK     = -47
+TRIM_TOLERANCE = 1e-4                # V at the check code
+TRIM_BITS      = 7
+DECODE_LIMIT   = 0.05                # segment current of a stage against its stack
+
+TRIM_RESISTOR = re.compile(r"^R([sbt])(\d+)\s+(\S+)\s+(\S+)\s+\{?([0-9.eE+-]+)(?:\s*\*\s*rscale)?\}?\s*$")
+
+
+def trim_word(code):
+    """Offset-binary word of the trim segments for a signed monitor trim code.
+    Bit k set puts segment k into the bottom stack and takes its twin out of
+    the top one."""
+    if code != int(code) or abs(code) > TRIM_CODES:
+        raise MeasureError(f"monitor trim {code} is outside -{TRIM_CODES}..{TRIM_CODES}")
+    return int(code) + (64 if code > 0 else 63)
+
+
+def string_nodes():
+    """mon_dac nodes that one operating point must give for the trim model."""
+    names = ["level", "xdac.t0", "xdac.t1", "xdac.t126", "xdac.t127"]
+    for side in "bt":
+        names += [f"xdac.n{side}{k}" for k in range(1, TRIM_BITS)]
+        names += [f"xdac.m{side}{k}" for k in range(TRIM_BITS)]
+    return names
+
+
+def string_resistors(text):
+    """Trim segments of both stacks as multiples of the string unit, read from
+    the mon_dac subcircuit. Each segment must join its stage's nodes."""
+    inside = re.search(r"^\.subckt mon_dac .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not inside:
+        raise MeasureError("the netlist holds no mon_dac subcircuit")
+    found = {}
+    for line in inside.group(0).splitlines():
+        match = TRIM_RESISTOR.match(line.strip())
+        if match:
+            kind, index, a, b, value = match.groups()
+            found[kind, int(index)] = (a.lower(), b.lower(), float(value))
+    units = [found.get(("s", k)) for k in (0, 126)]
+    if None in units or units[0][:2] != ("t0", "t1") or units[1][:2] != ("t126", "t127"):
+        raise MeasureError("mon_dac lacks the string units t0-t1 and t126-t127")
+    if not math.isclose(units[0][2], units[1][2], rel_tol=1e-9) or units[0][2] <= 0:
+        raise MeasureError("the string units at both ends differ")
+    unit = units[0][2]
+    segments = {}
+    for side, end in (("b", "t0"), ("t", "t127")):
+        values = []
+        for k in range(TRIM_BITS):
+            inner = end if k == 0 else f"n{side}{k}"
+            entry = found.get((side, k))
+            if entry is None or entry[:2] != (f"m{side}{k}", inner) or entry[2] <= 0:
+                raise MeasureError(f"mon_dac lacks trim segment R{side}{k} from m{side}{k} to {inner}")
+            values.append(entry[2] / unit)
+        segments["bottom" if side == "b" else "top"] = np.array(values)
+    return segments
+
+
+def string_point(solved, code, segments, vdd):
+    """Stage samples of one operating point at a signed trim code.
+
+    Currents are in volts across one string unit. A stage must carry its
+    segment's current exactly when its bit asks for it, which checks the
+    trim decode.
+    """
+    missing = [name for name in string_nodes() if name not in solved]
+    if missing:
+        raise MeasureError(f"the operating point at trim {code} lacks {', '.join(missing[:4])}")
+    if not all(math.isfinite(solved[name]) for name in string_nodes()):
+        raise MeasureError(f"a node of the operating point at trim {code} is not finite")
+    word = trim_word(code)
+    node = lambda name: solved[f"xdac.{name}"]
+    bottom = node("t1") - node("t0")
+    top = node("t127") - node("t126")
+    if bottom <= 0 or top <= 0:
+        raise MeasureError(f"no string current at trim {code}")
+    point = {"code": int(code), "word": word, "position": node("t0"),
+             "span": (node("t127") - node("t0")) / bottom,
+             "tap": (solved["level"] - node("t0")) / bottom,
+             "spill": top - bottom, "switch": {"bottom": [], "top": []},
+             "leak": {"bottom": [], "top": []}}
+    for side, current in (("bottom", bottom), ("top", top)):
+        for k in range(TRIM_BITS):
+            if side == "bottom":
+                outer = 0.0 if k == TRIM_BITS - 1 else node(f"nb{k + 1}")
+                inner = node("t0") if k == 0 else node(f"nb{k}")
+                middle = node(f"mb{k}")
+                into, drop, through = outer, inner - middle, middle - outer
+                bypass = inner - outer
+            else:
+                outer = vdd if k == TRIM_BITS - 1 else node(f"nt{k + 1}")
+                inner = node("t127") if k == 0 else node(f"nt{k}")
+                middle = node(f"mt{k}")
+                into, drop, through = vdd - outer, middle - inner, outer - middle
+                bypass = outer - inner
+            carried = drop / segments[side][k]
+            wanted = bool((word >> k) & 1) == (side == "bottom")
+            if wanted and abs(carried - current) > DECODE_LIMIT * current:
+                raise MeasureError(f"trim {code}: the {side} segment {k} carries "
+                                   f"{carried / current:.3f} of its stack current, not all")
+            if not wanted and abs(carried) > DECODE_LIMIT * current:
+                raise MeasureError(f"trim {code}: the bypassed {side} segment {k} carries "
+                                   f"{carried / current:.3f} of its stack current")
+            if wanted:
+                point["switch"][side].append((into, through / carried))
+                point["leak"][side].append((k, into, current - carried))
+            else:
+                point["switch"][side].append((into, bypass / current))
+    return point
+
+
+def merged(x, y, resolution=1e-4):
+    """Samples sorted on x, with samples closer than `resolution` averaged."""
+    order = np.argsort(x)
+    x, y = np.asarray(x, dtype=float)[order], np.asarray(y, dtype=float)[order]
+    groups = np.concatenate(([0], np.cumsum(np.diff(x) > resolution)))
+    return (np.array([x[groups == g].mean() for g in range(groups[-1] + 1)]),
+            np.array([y[groups == g].mean() for g in range(groups[-1] + 1)]))
+
+
+def smooth(x, y):
+    """Shape-preserving interpolant through the samples, constant for one."""
+    x, y = merged(x, y)
+    if x.size == 1:
+        return lambda value: np.full(np.shape(value), y[0])
+    return PchipInterpolator(x, y, extrapolate=True)
+
+
+def string_model(points):
+    """Interpolants of the switches, the open-switch leakage and the string
+    from the stage samples of several operating points."""
+    model = {"switch": {}, "leak": {}}
+    for side in ("bottom", "top"):
+        samples = [sample for point in points for sample in point["switch"][side]]
+        model["switch"][side] = smooth([s[0] for s in samples], [s[1] for s in samples])
+        for k in range(TRIM_BITS):
+            leaks = [(into, leak) for point in points for stage, into, leak in point["leak"][side]
+                     if stage == k]
+            if not leaks:
+                raise MeasureError(f"no operating point holds the {side} segment {k}")
+            x, y = merged([s[0] for s in leaks], [s[1] for s in leaks])
+            model["leak"][side, k] = (x, y)
+    position = [point["position"] for point in points]
+    for name in ("span", "tap", "spill"):
+        model[name] = smooth(position, [point[name] for point in points])
+    return model
+
+
+def string_levels(model, words, segments, vdd, current):
+    """DAC output (V) at every offset-binary word, the string solved by
+    bisection on its bottom current (V across one unit) from 0.5 to 1.5 times
+    `current`."""
+    words = np.asarray(words, dtype=int)
+
+    def stack(side, flow):
+        into = np.zeros(flow.shape)
+        for k in reversed(range(TRIM_BITS)):
+            carries = ((words >> k) & 1).astype(bool) == (side == "bottom")
+            switch = model["switch"][side](into)
+            leak = np.interp(into, *model["leak"][side, k])
+            into = into + np.where(carries, (flow - leak) * (switch + segments[side][k]),
+                                   flow * switch)
+        return into
+
+    low = np.full(words.shape, 0.5 * current)
+    high = np.full(words.shape, 1.5 * current)
+    for _ in range(60):
+        middle = (low + high) / 2
+        base = stack("bottom", middle)
+        total = base + middle * model["span"](base) + stack("top", middle + model["spill"](base))
+        above = total > vdd
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    if np.any(high >= 1.5 * current * (1 - 1e-9)) or np.any(low <= 0.5 * current * (1 + 1e-9)):
+        raise MeasureError("the string current left its bracket")
+    flow = (low + high) / 2
+    base = stack("bottom", flow)
+    return base + flow * model["tap"](base)
+
+
+def trim_levels(solved, segments, vdd, anchors=TRIM_ANCHORS, check=TRIM_CHECK,
+                tolerance=TRIM_TOLERANCE):
+    """DAC output (V) at code 64 for every signed monitor trim code, -63 first,
+    and the model's error (V) at the check code.
+
+    solved maps each anchor code and the check code to its operating point.
+    The anchors keep their own solved level. The check code is left out of
+    the model and must agree with it within `tolerance`.
+    """
+    if check in anchors:
+        raise MeasureError(f"the check code {check} is an anchor")
+    missing = [code for code in (*anchors, check) if code not in solved]
+    if missing:
+        raise MeasureError(f"no operating point at trim {', '.join(str(c) for c in missing)}")
+    points = [string_point(solved[code], code, segments, vdd) for code in anchors]
+    model = string_model(points)
+    current = float(np.mean([solved[c]["xdac.t1"] - solved[c]["xdac.t0"] for c in anchors]))
+    codes = np.arange(-TRIM_CODES, TRIM_CODES + 1)
+    levels = string_levels(model, [trim_word(code) for code in codes], segments, vdd, current)
+    string_point(solved[check], check, segments, vdd)
+    error = float(levels[check + TRIM_CODES] - solved[check]["level"])
+    if not abs(error) <= tolerance:
+        raise MeasureError(f"the trim model is {error * 1e3:.3f} mV off at trim {check}")
+    for code in anchors:
+        levels[code + TRIM_CODES] = solved[code]["level"]
+    return levels, error
 
 
 # ---------------------------------------------------------------------------

@@ -221,6 +221,168 @@ def test_trim_shift_refuses_a_short_or_broken_table(levels):
         dac.trim_shift(levels)
 
 
+# ---------------------------------------------------------------------------
+# Monitor trim from the string's operating points
+# ---------------------------------------------------------------------------
+
+UNIT = 200.0
+SEGMENTS = 0.7213 * 2.0 ** np.arange(7)
+
+
+def solve_string(code, vdd=0.7, switch=lambda into: 60.0, leak=lambda k, into: 0.0):
+    """Node voltages of an ideal mon_dac string at a monitor trim code: a
+    switch in every stage whose resistance depends on its distance from the
+    rail, and a leak current past every segment that is switched in."""
+    word = dac.trim_word(code)
+
+    def stacks(current):
+        nodes = {}
+        outer = 0.0
+        for k in reversed(range(7)):
+            if (word >> k) & 1:
+                through = current - leak(k, outer)
+                middle = outer + through * switch(outer)
+                inner = middle + through * SEGMENTS[k] * UNIT
+            else:
+                inner = outer + current * switch(outer)
+                middle = inner
+            nodes[f"xdac.mb{k}"] = middle
+            nodes["xdac.t0" if k == 0 else f"xdac.nb{k}"] = inner
+            outer = inner
+        drop = 0.0
+        for k in reversed(range(7)):
+            outer = vdd - drop
+            if not (word >> k) & 1:
+                through = current - leak(k, drop)
+                middle = outer - through * switch(drop)
+                inner = middle - through * SEGMENTS[k] * UNIT
+            else:
+                inner = outer - current * switch(drop)
+                middle = inner
+            nodes[f"xdac.mt{k}"] = middle
+            nodes["xdac.t127" if k == 0 else f"xdac.nt{k}"] = inner
+            drop = vdd - inner
+        return nodes
+
+    low, high = 1e-6, 1e-4
+    for _ in range(80):
+        current = (low + high) / 2
+        nodes = stacks(current)
+        if nodes["xdac.t0"] + 127 * UNIT * current > nodes["xdac.t127"]:
+            high = current
+        else:
+            low = current
+    nodes["xdac.t1"] = nodes["xdac.t0"] + UNIT * current
+    nodes["xdac.t126"] = nodes["xdac.t127"] - UNIT * current
+    nodes["level"] = nodes["xdac.t0"] + 64 * UNIT * current
+    return nodes
+
+
+def string_points(**kind):
+    return {code: solve_string(code, **kind) for code in (*dac.TRIM_ANCHORS, dac.TRIM_CHECK)}
+
+
+@pytest.mark.parametrize("code, word", [(-63, 0), (-1, 62), (0, 63), (1, 65), (63, 127)])
+def test_trim_word_is_offset_binary(code, word):
+    assert dac.trim_word(code) == word
+
+
+@pytest.mark.parametrize("code", [-64, 64, 1.5])
+def test_trim_word_refuses_a_code_out_of_range(code):
+    with pytest.raises(MeasureError):
+        dac.trim_word(code)
+
+
+def test_string_resistors_of_the_mon_dac_netlist():
+    found = dac.string_resistors((ROOT / "circuits" / "mon_dac.sp").read_text())
+    assert found["bottom"] == pytest.approx(SEGMENTS, rel=1e-4)
+    assert found["top"] == pytest.approx(SEGMENTS, rel=1e-4)
+
+
+NETLIST = (ROOT / "circuits" / "mon_dac.sp").read_text()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no mon_dac"),
+    (NETLIST.replace("Rb3 mb3 nb3", "Rb3 mb3 nb4"), "Rb3"),
+    (NETLIST.replace("Rt6 mt6 nt6", "Xt6 mt6 nt6"), "Rt6"),
+    (NETLIST.replace("Rs126 t126 t127 {200*rscale}", "Rs126 t126 t127 {210*rscale}"), "differ"),
+    (NETLIST.replace("Rs0 t0 t1", "Rs0 t0 t2"), "string units"),
+])
+def test_string_resistors_refuse_a_changed_netlist(text, message):
+    with pytest.raises(MeasureError, match=message):
+        dac.string_resistors(text)
+
+
+def ideal_levels(vdd=0.7, switch=60.0):
+    """Closed form of the string with equal switches and no leakage."""
+    codes = np.arange(-63, 64)
+    words = np.where(codes > 0, codes + 64, codes + 63)
+    bottom = 7 * switch + UNIT * SEGMENTS @ ((words[None, :] >> np.arange(7)[:, None]) & 1)
+    total = 14 * switch + UNIT * (127 + SEGMENTS.sum())
+    return vdd * (bottom + 64 * UNIT) / total
+
+
+def test_trim_levels_of_an_ideal_string():
+    levels, error = dac.trim_levels(string_points(), {"bottom": SEGMENTS, "top": SEGMENTS}, 0.7)
+    assert levels == pytest.approx(ideal_levels(), abs=1e-9)
+    assert abs(error) < 1e-9
+    # two trim units between codes 0 and 1, one elsewhere
+    unit = 0.7 * UNIT * SEGMENTS[0] / (14 * 60.0 + UNIT * (127 + SEGMENTS.sum()))
+    assert np.diff(levels)[[0, 62, 63, 64]] == pytest.approx([unit, unit, 2 * unit, unit], rel=1e-6)
+
+
+def test_trim_levels_follow_switches_and_leakage_away_from_the_anchors():
+    switch = lambda into: 45.0 + 240.0 * into
+    leak = lambda k, into: 3e-8 * (k > 4) * (into < 0.01)
+    kind = {"switch": switch, "leak": leak}
+    levels, error = dac.trim_levels(string_points(**kind), {"bottom": SEGMENTS, "top": SEGMENTS}, 0.7)
+    truth = np.array([solve_string(code, **kind)["level"] for code in range(-63, 64)])
+    assert levels == pytest.approx(truth, abs=1e-7)
+    assert abs(error) < 1e-7
+    # a uniform shift from the operating point at code 0 is far off here
+    uniform = truth[63] + (ideal_levels() - ideal_levels()[63])
+    assert np.max(np.abs(uniform - truth)) > 5e-4
+
+
+def test_trim_levels_keep_the_anchors_own_levels():
+    points = string_points(switch=lambda into: 45.0 + 240.0 * into)
+    points[0]["level"] += 2e-5
+    levels, _ = dac.trim_levels(points, {"bottom": SEGMENTS, "top": SEGMENTS}, 0.7)
+    assert levels[63] == points[0]["level"]
+
+
+def broken(change):
+    points = string_points()
+    change(points)
+    return points
+
+
+@pytest.mark.parametrize("points, message", [
+    (broken(lambda p: p.pop(32)), "no operating point at trim 32"),
+    (broken(lambda p: p.pop(dac.TRIM_CHECK)), "no operating point at trim -47"),
+    (broken(lambda p: p[1].pop("xdac.mb6")), "lacks xdac.mb6"),
+    (broken(lambda p: p[-63].update({"xdac.t1": np.nan})), "not finite"),
+    (broken(lambda p: p[-63].update({"xdac.t1": p[-63]["xdac.t0"]})), "no string current"),
+    (broken(lambda p: p[0].update({"xdac.mb6": p[0]["xdac.mb6"] - 0.05})), "bottom segment 6"),
+    (broken(lambda p: p[63].update({"xdac.mt2": p[63]["xdac.mt2"] + 0.01})), "bypassed top segment 2"),
+    (broken(lambda p: p[dac.TRIM_CHECK].update({"level": p[dac.TRIM_CHECK]["level"] + 2e-4})),
+     "is -0.200 mV off at trim -47"),
+    (broken(lambda p: p[dac.TRIM_CHECK].update({"level": p[dac.TRIM_CHECK]["level"] - 2e-4})),
+     "is 0.200 mV off at trim -47"),
+])
+def test_trim_levels_refuse_a_missing_or_garbled_point(points, message):
+    with pytest.raises(MeasureError, match=message):
+        dac.trim_levels(points, {"bottom": SEGMENTS, "top": SEGMENTS}, 0.7)
+
+
+def test_trim_levels_refuse_an_anchor_set_that_misses_a_segment():
+    points = string_points()
+    with pytest.raises(MeasureError, match="top segment 6"):
+        dac.trim_levels(points, {"bottom": SEGMENTS, "top": SEGMENTS}, 0.7, anchors=(31, 32, 63, 1),
+                        check=-47)
+
+
 def test_trim_levels_are_sign_and_magnitude():
     assert bench.trim_levels(-5, 0.7) == [0.7, 0, 0.7, 0, 0, 0, 0]
     assert bench.trim_levels(5, 0.7) == [0.7, 0, 0.7, 0, 0, 0, 0.7]

@@ -380,7 +380,7 @@ def test_dac_code_puts_inn_at_the_level_of_the_trim_code():
     levels = 0.3 + 0.001 * np.arange(2 * slicer.CODES + 1)
     text = slicer.dac_code(levels)
     values = text.splitlines()[0].split()[3:]
-    assert len(values) == 127 and values[0] == "0.3000000" and values[63] == "0.3630000"
+    assert len(values) == 127 and values[0] == "(0.3000000)" and values[63] == "(0.3630000)"
     assert "let level = table[code + 63]\nalter vn dc = $&level" in text
 
 
@@ -398,3 +398,250 @@ def test_the_dac_trim_deck_holds_code_64_and_reports_every_trim_code():
     assert "trim0 trim1 trim2 trim3 trim4 trim5 trim6 level vdd 0 mon_dac" in text
     assert "let code = -63\nwhile code < 64" in text
     assert 'echo "RESULT level_$&index $&value"' in text
+
+
+# ---------------------------------------------------------------------------
+# Searches run in ngspice on decisions of a known threshold
+# ---------------------------------------------------------------------------
+# Each decision of the trim sequence is replaced by the comparison of the
+# sources' own levels with a threshold (V) that may follow the trim code.
+
+@pytest.fixture(scope="module")
+def ngspice():
+    import shutil
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH, so the trim searches cannot be checked")
+    return "ngspice"
+
+
+def test_a_composed_vector_keeps_its_negative_values(ngspice, monkeypatch, tmp_path):
+    values = [-1.5, -2.5, 3.25, -0.125]
+    body = lambda: slicer.composed("trial", values) + "\nlet count = length(trial)\necho \"RESULT count $&count\"\n" + \
+        "".join(f"let item = trial[{k}]\necho \"RESULT item{k} $&item\"\n" for k in range(4))
+    log = emulate(monkeypatch, tmp_path, body, "0")
+    found = slicer.read_results(log, ("count", "item0", "item1", "item2", "item3"))
+    assert found == {"count": 4, "item0": -1.5, "item1": -2.5, "item2": 3.25, "item3": -0.125}
+
+
+def emulate(monkeypatch, tmp_path, build, threshold):
+    """Results of a control body built by `build` with every decision set by
+    vp - vn against `threshold`, a control expression."""
+    import subprocess
+    rule = f"let const.high = (@vp[dc] - @vn[dc]) gt ({threshold})\necho \"DECISION\"\n"
+    monkeypatch.setattr(slicer, "decide", lambda vdd: rule)
+    sources = "\n".join(f"Vt{k}  trim{k} 0 0" for k in range(7))
+    deck = tmp_path / "emulated.sp"
+    deck.write_text(f"searches on emulated decisions\nVp inp 0 0.35\nVn inn 0 0.35\n{sources}\n"
+                    f"R1 inp inn 1k\n" + slicer.control(build()))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    return result.stdout + result.stderr
+
+
+def lowest_zero(threshold, low=-63, high=63):
+    """Lowest code whose decision is 0 with vp = vn, the plain binary search's answer."""
+    for code in range(low, high + 1):
+        if not 0 > threshold(code):
+            return code
+    return high + 1
+
+
+@pytest.mark.parametrize("offset", [0.0173, -0.0173, 0.0009, 0.2, -0.2])
+@pytest.mark.parametrize("start", [-63, -9, -8, 0, 9, 63])
+def test_the_gallop_finds_the_binary_search_code_from_any_start(ngspice, monkeypatch, tmp_path,
+                                                                offset, start):
+    log = emulate(monkeypatch, tmp_path,
+                  lambda: f"let start = {start}\n" + slicer.gallop_search("flip", 0.7, slicer.set_code(0.7),
+                                                                          "start"),
+                  f"{offset} + 0.002 * code")
+    expected = lowest_zero(lambda code: offset + 0.002 * code)
+    assert slicer.read_results(log, ("flip",))["flip"] == expected
+    assert expected in (-8, 9, 0, -63, 64)
+
+
+def trim_body(start=0):
+    # 2 mV a code below zero and 1.5 mV above, so a misread table shows
+    codes = np.arange(-CODES, CODES + 1)
+    shift = np.where(codes < 0, 2.0, 1.5) * codes
+    return lambda: slicer.data_trim_body(0.35, 0.35, shift, start, 0.7)
+
+
+@pytest.mark.parametrize("offset, code, residual", [
+    (0.0173, -9, -0.7),
+    (0.0167, -8, 0.7),
+    (0.0153, -8, -0.7),
+    (0.0147, -7, 0.7),
+])
+def test_the_trim_keeps_the_nearer_of_the_two_codes_about_the_flip(ngspice, monkeypatch, tmp_path,
+                                                                    offset, code, residual):
+    flip = lowest_zero(lambda code: offset + 0.002 * code)
+    log = emulate(monkeypatch, tmp_path, trim_body(flip), f"{offset} + 0.002 * code")
+    found = slicer.read_results(log, ("flip", "code", "residual", "upper", "lower"))
+    assert found["flip"] == flip
+    # two decisions about the flip, then each residual over 1.5 times the 2 mV
+    # step and the margin, in cells of 0.875 mV
+    assert found["code"] == code
+    assert found["residual"] == pytest.approx(residual, abs=0.44)
+    assert found["upper"] > 0 > found["lower"]
+    assert found["upper"] - found["lower"] == pytest.approx(2.0, abs=0.875)
+    assert log.count("DECISION") == 2 + 2 * 2
+
+
+def test_a_trim_that_never_flips_keeps_its_end_code_and_a_wide_residual(ngspice, monkeypatch, tmp_path):
+    log = emulate(monkeypatch, tmp_path, trim_body(), "-0.2 + 0.002 * code")
+    found = slicer.read_results(log, ("flip", "code", "residual"))
+    assert (found["flip"], found["code"]) == (64, 63)
+    assert found["residual"] == pytest.approx(-200 + 126, abs=0.8)
+    assert "RESULT upper" not in log
+
+
+REFERENCE = 0.34 + 0.005 * np.arange(-slicer.REF_CODES, slicer.REF_CODES + 1)
+
+
+def reference_body(predicted):
+    return lambda: "alter vn dc = 0.35\n" + slicer.reference_flip(REFERENCE, 0.7, predicted)
+
+
+@pytest.mark.parametrize("predicted", [0.0221, 0.0250, -0.1])
+def test_the_reference_flip_follows_the_raw_offset(ngspice, monkeypatch, tmp_path, predicted):
+    # flip at vp = 0.3623 V: 22.3 mV above ref at code 0, first reached at code 5
+    log = emulate(monkeypatch, tmp_path, reference_body(predicted), "0.0123")
+    found = slicer.read_results(log, ("raw", "flip"))
+    assert found["flip"] == 5
+    assert found["raw"] == pytest.approx(22.3, abs=0.4)
+    assert log.count("DECISION") == (4 if predicted > 0 else 4 + slicer.WIDE_STEPS)
+
+
+def test_a_level_inside_the_raw_cell_is_decided_by_simulation(ngspice, monkeypatch, tmp_path):
+    # the flip sits 0.1 mV below the level of code 4, inside the final cell
+    log = emulate(monkeypatch, tmp_path, reference_body(0.0199), "0.0099")
+    assert slicer.read_results(log, ("flip",))["flip"] == 4
+    log = emulate(monkeypatch, tmp_path, reference_body(0.0199), "0.0101")
+    assert slicer.read_results(log, ("flip",))["flip"] == 5
+
+
+@pytest.mark.parametrize("offset, flip", [(0.3, 32), (-0.3, -31)])
+def test_a_reference_flip_outside_the_sweep_is_reported_at_its_end(ngspice, monkeypatch, tmp_path,
+                                                                   offset, flip):
+    log = emulate(monkeypatch, tmp_path, reference_body(0.0), str(offset))
+    assert slicer.read_results(log, ("flip",))["flip"] == flip
+
+
+MONITOR_LEVELS = 0.35 + 2.26e-3 * np.where(np.arange(-CODES, CODES + 1) > 0,
+                                           np.arange(-CODES, CODES + 1) + 0.5,
+                                           np.arange(-CODES, CODES + 1) - 0.5)
+
+
+@pytest.mark.parametrize("offset, miss", [(0.0203, 0.0), (0.0203, -0.05), (-0.0317, 0.0), (-0.0317, 0.03)])
+def test_the_monitor_trims_on_the_dac_levels(ngspice, monkeypatch, tmp_path, offset, miss):
+    amp = 0.34
+    predicted = MONITOR_LEVELS[CODES] + offset - amp + miss
+    log = emulate(monkeypatch, tmp_path,
+                  lambda: slicer.monitor_body(amp, MONITOR_LEVELS, predicted, 0.7), str(offset))
+    found = slicer.read_results(log, ("raw", "flip", "code", "residual"))
+    # 1 mV cells about the prediction and over the wide bracket alike
+    assert found["raw"] == pytest.approx((MONITOR_LEVELS[CODES] + offset - amp) * 1e3, abs=0.501)
+    # inn rises with the code, so the flip is the lowest code whose level reaches amp - offset
+    flip = lowest_zero(lambda code: offset - (amp - MONITOR_LEVELS[code + CODES]))
+    assert found["flip"] == flip
+    residuals = {code: (MONITOR_LEVELS[code + CODES] + offset - amp) * 1e3 for code in (flip - 1, flip)}
+    nearer = min(residuals, key=lambda code: abs(residuals[code]))
+    assert found["code"] == nearer
+    assert found["residual"] == pytest.approx(residuals[nearer], abs=0.5)
+    # the raw offset gives the flip code exactly here, and each residual
+    # bracket of one DAC step and the margin takes two or three cells
+    raw = slicer.MONITOR_PREDICTED_STEPS + (slicer.MONITOR_STEPS if miss else 0)
+    assert raw + 2 + 2 * 2 <= log.count("DECISION") <= raw + 2 + 2 * 3
+
+
+def test_an_offset_search_starts_again_wide_when_its_bracket_misses(ngspice, monkeypatch, tmp_path):
+    body = lambda: slicer.offset_search("found", "0.35", 0.001, 0.009, 4, 0.7,
+                                        (-0.064, 0.064, 9))
+    log = emulate(monkeypatch, tmp_path, lambda: "alter vn dc = 0.35\n" + body(), "0.0401")
+    assert slicer.read_results(log, ("found",))["found"] == pytest.approx(40.1, abs=0.125)
+    log = emulate(monkeypatch, tmp_path, lambda: "alter vn dc = 0.35\n" + body(), "0.0051")
+    assert slicer.read_results(log, ("found",))["found"] == pytest.approx(5.1, abs=0.25)
+    assert log.count("RESULT found") == 1
+
+
+# ---------------------------------------------------------------------------
+# Start codes, offset models and the string's operating points
+# ---------------------------------------------------------------------------
+
+def test_start_code_covers_the_move_less_the_raw_offset():
+    shift = 1.5 * np.arange(-CODES, CODES + 1)
+    assert slicer.start_code(shift, 10.0, 40.0) == 20
+    assert slicer.start_code(shift, 40.0, 10.0) == -20
+    assert slicer.start_code(shift, 0.0, 500.0) == CODES
+    assert slicer.start_code(shift, 500.0, 0.0) == -CODES
+
+
+@pytest.mark.parametrize("shift, raw, moved", [
+    (np.arange(10.0), 0.0, 0.0),
+    (np.where(np.arange(127) == 3, np.nan, 1.0), 0.0, 0.0),
+    (np.arange(127.0), np.nan, 0.0),
+])
+def test_start_code_refuses_garbled_input(shift, raw, moved):
+    with pytest.raises(ValueError):
+        slicer.start_code(shift, raw, moved)
+
+
+def test_predicted_threshold_is_linear_in_the_draws():
+    model = {"threshold": 0.001, "slope": {"m1": -1.0, "m2": 1.0, "m3": -0.2}}
+    assert slicer.predicted(model, {"m1": 0.01, "m2": -0.005, "m3": 0.02}) == \
+        pytest.approx(0.001 - 0.01 - 0.005 - 0.004)
+    assert slicer.predicted(model, {}) == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("model, draw", [
+    ({"threshold": 0.0, "slope": {"m1": 1.0}}, {"m2": 0.01}),
+    ({"threshold": np.nan, "slope": {"m1": 1.0}}, {"m1": 0.01}),
+    ({"threshold": 0.0, "slope": {"m1": 1.0}}, {"m1": np.inf}),
+])
+def test_predicted_threshold_refuses_an_unknown_device_or_a_broken_model(model, draw):
+    with pytest.raises(ValueError):
+        slicer.predicted(model, draw)
+
+
+def string_log(codes, skip=None, value="3.5e-01"):
+    lines = ["Circuit: mon_dac string at code 64 at a few monitor trims"]
+    for code in codes:
+        lines.append(f"TRIM {code}")
+        for name in slicer.string_nodes():
+            if (code, name) != skip:
+                lines.append(f"v({name}) = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_string_points_by_trim_code():
+    solved = slicer.read_string_points(string_log([-63, 0]), [-63, 0])
+    assert set(solved) == {-63, 0}
+    assert solved[0]["xdac.mt6"] == pytest.approx(0.35)
+    assert len(solved[-63]) == len(slicer.string_nodes())
+
+
+@pytest.mark.parametrize("log, message", [
+    (string_log([-63]), "trim 0 lacks level"),
+    (string_log([-63, 0], skip=(0, "xdac.nb3")), "trim 0 lacks xdac.nb3"),
+    (string_log([-63, 0, 0]), "solved twice"),
+    (string_log([-63, 0], value="nan"), "is nan"),
+    (string_log([-63, 0], value="x1"), "is 'x1'"),
+])
+def test_read_string_points_refuse_a_missing_or_garbled_log(log, message):
+    with pytest.raises(SimulationError, match=message):
+        slicer.read_string_points(log, [-63, 0])
+
+
+def test_the_string_deck_solves_each_trim_and_prints_its_nodes():
+    text = slicer.dac_string_deck("h.sp", ["n.sp"], 0.7, (-63, 0, 1))
+    assert text.count("\nop\n") == 3
+    assert 'echo "TRIM 1"' in text and "print v(level) v(xdac.t0)" in text
+    assert "set numdgt=10" in text
+
+
+def test_case_files_take_the_kit_from_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        slicer.case_files(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SimulationError, match="nokit"):
+        slicer.case_files(tmp_path)
