@@ -12,8 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from laceye.dac import (TRIM_ANCHORS, TRIM_CHECK, MeasureError, string_nodes, string_resistors,
-                         trim_levels, trim_shift)
+from laceye.dac import (TRIM_ANCHORS, TRIM_CHECK, MeasureError, string_guess, string_nodes,
+                         string_resistors, trim_levels, trim_shift)
 from laceye.spice import SimulationError, corner, cpu_seconds, run, signoff_files, workdir
 
 SEEDS = range(1, 31)
@@ -853,24 +853,36 @@ end
 """
 
 
-def dac_string_deck(header, netlists, vdd, codes):
-    """mon_dac at code 64 at the given monitor trim codes, with the string and
-    trim stack nodes of each operating point."""
-    head = dac_deck_head(header, netlists, vdd, "mon_dac string at code 64 at a few monitor trims")
+def dac_string_deck(header, netlists, vdd, code, segments):
+    """mon_dac at code 64 at one monitor trim code, with the string and trim
+    stack nodes of its operating point.
+
+    The operating point starts from the nodes of an ideal string at that trim
+    and converges in a few Newton steps. From scratch, source stepping failed
+    at ss and -40 C for trims -32 and 0, and its transient fallback did not end.
+    """
+    head = dac_deck_head(header, netlists, vdd, f"mon_dac string at code 64, monitor trim {code}")
+    solver = ".options klu gminsteps=0 noopiter rshunt=1e10"
+    if solver not in head:
+        raise SimulationError("the mon_dac deck head no longer holds its solver options")
+    head = head.replace(solver, ".options klu gminsteps=0 rshunt=1e10")
+    try:
+        guess = string_guess(code, vdd, segments)
+    except MeasureError as error:
+        raise SimulationError(f"mon_dac: {error}") from None
+    starts = "\n".join(f".nodeset v({name})={value:.6f}" for name, value in guess.items())
     prints = " ".join(f"v({name})" for name in string_nodes())
-    body = ""
-    for code in codes:
-        body += f"""let code = {code}
+    return head + f"""{starts}
+
+.control
+set noaskquit
+set numdgt=10
+let code = {code}
 {set_code(vdd)}
 op
 echo "TRIM {code}"
 print {prints}
-destroy all
-"""
-    return head + f""".control
-set noaskquit
-set numdgt=10
-{body}.endc
+.endc
 .end
 """
 
@@ -916,11 +928,17 @@ def dac_string_run(folder, header, netlists, vdd):
     """DAC level (V) at code 64 for every signed monitor trim code, -CODES first,
     from the operating points at the anchors, and the model's error (V) at the
     check code."""
-    codes = (*TRIM_ANCHORS, TRIM_CHECK)
-    log = run_deck(folder, "dac_string", dac_string_deck(header, netlists, vdd, codes))
-    solved = read_string_points(log, codes)
+    segments = netlist_segments(netlists)
+    solved = {}
+    for code in (*TRIM_ANCHORS, TRIM_CHECK):
+        name = f"dac_string_{code + CODES:03d}"
+        log = run_deck(folder, name, dac_string_deck(header, netlists, vdd, code, segments))
+        try:
+            solved.update(read_string_points(log, [code]))
+        except SimulationError as error:
+            raise SimulationError(f"{name}: {error}") from None
     try:
-        return trim_levels(solved, netlist_segments(netlists), vdd)
+        return trim_levels(solved, segments, vdd)
     except MeasureError as error:
         raise SimulationError(f"dac_string: {error}") from None
 

@@ -181,6 +181,48 @@ def string_resistors(text):
     return segments
 
 
+def string_guess(code, vdd, segments, switch=0.3):
+    """Node voltages (V) of mon_dac at code 64 and a signed monitor trim, from
+    an ideal string whose switches are `switch` string units each. The stack
+    node inside an open series path sits at its stage's inner node."""
+    word = trim_word(code)
+    bits = [(word >> k) & 1 for k in range(TRIM_BITS)]
+    trims = [(abs(int(code)) >> k) & 1 for k in range(TRIM_BITS - 1)] + [int(code > 0)]
+    total = 127 + segments["bottom"].sum() + 2 * TRIM_BITS * switch
+    if not (math.isfinite(total) and total > 0 and math.isclose(segments["bottom"].sum(),
+                                                                segments["top"].sum())):
+        raise MeasureError("the trim stacks do not hold the same segments")
+    step = vdd / total
+    nodes = {}
+    for side, rail, sign, end in (("bottom", 0.0, 1, "t0"), ("top", vdd, -1, "t127")):
+        letter = side[0]
+        outer = rail
+        for k in reversed(range(TRIM_BITS)):
+            carries = bool(bits[k]) == (side == "bottom")
+            middle = outer + sign * step * switch
+            inner = middle + sign * step * segments[side][k] if carries else middle
+            nodes[f"m{letter}{k}"] = middle if carries else inner
+            nodes[end if k == 0 else f"n{letter}{k}"] = inner
+            outer = inner
+    for k in range(1, 127):
+        nodes[f"t{k}"] = nodes["t0"] + k * step
+    for level in range(1, BITS):
+        for j in range(CODES >> level):
+            nodes[f"s{level}_{j}"] = nodes[f"t{j << level}"]
+    nodes["tree"] = nodes[f"t{ZERO_CODE}"]
+    for k in range(BITS):
+        nodes[f"codeb{k}"] = vdd * (1 - ((ZERO_CODE >> k) & 1))
+    for k in range(TRIM_BITS):
+        nodes[f"trimb{k}"] = vdd * (1 - trims[k])
+        nodes[f"b{k}"] = vdd * bits[k]
+    for k in range(TRIM_BITS - 1):
+        nodes[f"b{k}x"] = vdd * bits[k]
+        nodes[f"bb{k}"] = vdd * (1 - bits[k])
+    guess = {f"xdac.{name}": value for name, value in nodes.items()}
+    guess["level"] = nodes[f"t{ZERO_CODE}"]
+    return guess
+
+
 def string_point(solved, code, segments, vdd):
     """Stage samples of one operating point at a signed trim code.
 

@@ -383,6 +383,36 @@ def test_trim_levels_refuse_an_anchor_set_that_misses_a_segment():
                         check=-47)
 
 
+def test_string_guess_of_an_ideal_string():
+    segments = {"bottom": SEGMENTS, "top": SEGMENTS}
+    for code in (-63, -5, 0, 1, 40, 63):
+        guess = dac.string_guess(code, 0.7, segments, switch=0.0)
+        assert guess["level"] == pytest.approx(ideal_levels(switch=0.0)[code + 63], abs=1e-12)
+        assert guess["xdac.tree"] == guess["xdac.t64"] == guess["xdac.s6_1"] == guess["level"]
+        assert guess["xdac.s3_5"] == guess["xdac.t40"]
+        assert guess["xdac.t127"] - guess["xdac.t0"] == pytest.approx(127 * 0.7 / (127 + SEGMENTS.sum()))
+    # with switches, the bottom of the string moves up by seven of them
+    shifted = dac.string_guess(-63, 0.7, segments, switch=0.3)
+    assert shifted["xdac.t0"] == pytest.approx(7 * 0.3 * 0.7 / (127 + SEGMENTS.sum() + 14 * 0.3))
+
+
+def test_string_guess_sets_the_trim_logic():
+    # -5 is word 58: bits 1, 3, 4, 5 set and sign clear
+    guess = dac.string_guess(-5, 0.7, {"bottom": SEGMENTS, "top": SEGMENTS})
+    assert [guess[f"xdac.b{k}"] for k in range(7)] == pytest.approx([0, 0.7, 0, 0.7, 0.7, 0.7, 0])
+    assert [guess[f"xdac.bb{k}"] for k in range(6)] == pytest.approx([0.7, 0, 0.7, 0, 0, 0])
+    assert [guess[f"xdac.trimb{k}"] for k in range(7)] == pytest.approx([0, 0.7, 0, 0.7, 0.7, 0.7, 0.7])
+    assert guess["xdac.codeb6"] == 0 and guess["xdac.codeb0"] == 0.7
+    # a bypassed bottom segment leaves its middle node on the stage's inner node
+    assert guess["xdac.mb0"] == guess["xdac.t0"]
+    assert guess["xdac.mb1"] < guess["xdac.nb1"]
+
+
+def test_string_guess_refuses_unequal_stacks():
+    with pytest.raises(MeasureError):
+        dac.string_guess(0, 0.7, {"bottom": SEGMENTS, "top": 2 * SEGMENTS})
+
+
 def test_trim_levels_are_sign_and_magnitude():
     assert bench.trim_levels(-5, 0.7) == [0.7, 0, 0.7, 0, 0, 0, 0]
     assert bench.trim_levels(5, 0.7) == [0.7, 0, 0.7, 0, 0, 0, 0.7]

@@ -631,11 +631,16 @@ def test_read_string_points_refuse_a_missing_or_garbled_log(log, message):
         slicer.read_string_points(log, [-63, 0])
 
 
-def test_the_string_deck_solves_each_trim_and_prints_its_nodes():
-    text = slicer.dac_string_deck("h.sp", ["n.sp"], 0.7, (-63, 0, 1))
-    assert text.count("\nop\n") == 3
-    assert 'echo "TRIM 1"' in text and "print v(level) v(xdac.t0)" in text
-    assert "set numdgt=10" in text
+SEGMENTS = {"bottom": 0.7213 * 2.0 ** np.arange(7), "top": 0.7213 * 2.0 ** np.arange(7)}
+
+
+def test_the_string_deck_starts_one_trim_from_its_ideal_nodes():
+    text = slicer.dac_string_deck("h.sp", ["n.sp"], 0.7, -5, SEGMENTS)
+    assert text.count("\nop\n") == 1
+    assert "let code = -5\n" in text and 'echo "TRIM -5"' in text
+    assert "print v(level) v(xdac.t0)" in text and "set numdgt=10" in text
+    assert ".options klu gminsteps=0 rshunt=1e10\n" in text and "noopiter" not in text
+    assert ".nodeset v(xdac.s6_1)=" in text and ".nodeset v(xdac.mt6)=" in text
 
 
 def test_case_files_take_the_kit_from_pdk_root(tmp_path, monkeypatch):
