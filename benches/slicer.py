@@ -47,12 +47,13 @@ PROBE_SPAN              = 0.016
 PROBE_STEPS             = 8
 
 # The residual at each of the two codes about a flip lies within one trim
-# step of zero. Its bracket is half as wide again as the nominal step and a
-# margin, split into cells of 1 mV or less. Seeded data slicers at tt took
-# 0.81 to 1.34 times the nominal step, and one monitor 2.97 mV for a DAC step
-# of 2.26 mV.
+# step of zero. Its bracket is a quarter wider than the nominal step, with a
+# margin, and is split into cells of 1 mV or less. The two residuals of a
+# slicer lay at most 0.8 mV further apart than the nominal step at tt, ss and
+# ss -40 C, cells included. A bracket end that no decision confirms is
+# bisected again over the wide bracket.
 RESIDUAL_CELL    = 0.001
-STEP_FACTOR      = 1.5
+STEP_FACTOR      = 1.25
 STEP_MARGIN      = 0.0005
 STEP_FLOOR       = 0.0005
 

@@ -477,12 +477,12 @@ def test_the_trim_keeps_the_nearer_of_the_two_codes_about_the_flip(ngspice, monk
     log = emulate(monkeypatch, tmp_path, trim_body(flip), f"{offset} + 0.002 * code")
     found = slicer.read_results(log, ("flip", "code", "residual", "upper", "lower"))
     assert found["flip"] == flip
-    # two decisions about the flip, then each residual over 1.5 times the 2 mV
-    # step and the margin, in cells of 0.875 mV
+    # two decisions about the flip, then each residual over 1.25 times the
+    # 2 mV step and the margin, in cells of 0.75 mV
     assert found["code"] == code
-    assert found["residual"] == pytest.approx(residual, abs=0.44)
+    assert found["residual"] == pytest.approx(residual, abs=0.375)
     assert found["upper"] > 0 > found["lower"]
-    assert found["upper"] - found["lower"] == pytest.approx(2.0, abs=0.875)
+    assert found["upper"] - found["lower"] == pytest.approx(2.0, abs=0.75)
     assert log.count("DECISION") == 2 + 2 * 2
 
 
