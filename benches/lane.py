@@ -2,7 +2,6 @@
 # lane.py  transistor lane bench on codes trained by the logic
 # ---------------------------------------------------------------------------
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -10,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from laceye import blockcache, lane, lock, measure, spice, sweep, training  # noqa: E402
-from laceye.model import params                                              # noqa: E402
+from laceye import characterise, lane, lock, measure, spice, sweep, training  # noqa: E402
+from laceye.model import params                                                # noqa: E402
 
 CASES        = Path(__file__).resolve().parents[1] / "tests" / "cases"
 SWEEP_CODES  = CASES / "lane_codes_tt.txt"
@@ -29,16 +28,11 @@ LANE         = 1
 MONITOR_PHASE  = 0
 MONITOR_DAC    = 64
 MONITOR_SELECT = 0
+DAC_CODES      = 128
 
 
 class LaneError(RuntimeError):
     """A lane run that cannot give its figures on trained codes."""
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def show(name, value, digits=4):
@@ -63,11 +57,13 @@ def sweep_codes(header, netlist, corner, folder, plan):
         raise ValueError(f"the lane codes are swept at {SWEEP_CORNER} only")
     start, stop, step = (int(part) for part in plan.split(":"))
     jobs = int(os.environ.get("LACEYE_SWEEP_JOBS", "8"))
-    locked = lock.run(header, netlist, corner, folder / "lock", jobs=min(jobs, 2))
+    parameters = params.load(characterise.run(header, netlist, corner, folder / "characterise",
+                                              mismatch=False))
+    camp = lock.amp_idle(header, netlist, corner["vdd"], folder)
     codes = lane.Codes(trim=sweep.trim_codes(TRIMS), rtrim=0, deskew=0, mon_deskew=0,
                        mon_phase=MONITOR_PHASE, dac=MONITOR_DAC, mon_select=MONITOR_SELECT)
-    begin = {"clock": lane.clock_start(header, netlist, corner, locked["vctrl_v"],
-                                       locked["camp_v"], folder),
+    begin = {"clock": lane.clock_start(header, netlist, corner, parameters.dll.vctrl_v, camp,
+                                       folder),
              "reference": lane.reference_start(header, netlist, folder, corner["vdd"],
                                                codes.rtrim)}
 
@@ -83,7 +79,6 @@ def sweep_codes(header, netlist, corner, folder, plan):
     # each data slicer's window, transistor sweep beside the model at the same codes
     swept = sorted(results)
     transistor = sweep.slicer_windows(sweep.slicer_errors(folder / "sweep", swept))
-    parameters = params.load(blockcache.run(header, netlist, corner, folder / "characterise"))
     model = sweep.slicer_windows(sweep.model_passes(parameters, codes, range(sweep.CODES)))
     sweep.write_case(SWEEP_CODES, codes, corner["corner"], results, centre, (transistor, model))
     for code, errors in sorted(results.items()):
@@ -100,7 +95,7 @@ def sweep_codes(header, netlist, corner, folder, plan):
 # ---------------------------------------------------------------------------
 
 def lock_figures(model):
-    """Lock figures of the block runs, the far-lane phase steps from their phases."""
+    """Lock figures of the open-loop block runs, the far-lane phase steps from their phases."""
     dll = model.dll
     phases = list(dll.phase_ps)
     steps = [(later - earlier) % 250.0 for earlier, later in zip(phases, phases[1:] + phases[:1])]
@@ -111,6 +106,21 @@ def lock_figures(model):
         "dll_phase_step_max_ps": float(max(steps)),
         "dll_edge_spread_ps":    float(dll.edge_spread_ps),
     }
+
+
+def lock_runs(source):
+    """vctrl and line delay of every open-loop run of the block runs, line runs first."""
+    try:
+        found = source["lock"]
+        runs = [("line", *point) for point in found["line_runs"]]
+        runs += [("held", *point) for point in found["held_runs"]]
+        figures = {}
+        for index, (kind, vctrl, delay) in enumerate(runs):
+            figures[f"dll_{kind}_run{index}_vctrl_v"] = float(vctrl)
+            figures[f"dll_{kind}_run{index}_delay_ps"] = float(delay)
+    except (KeyError, TypeError, ValueError):
+        raise LaneError("the parameter file gives no open-loop lock runs") from None
+    return figures
 
 
 def check_lock(name, delay_ps):
@@ -136,35 +146,70 @@ def trained_codes(result):
     return lane.make_codes(values, "trained lane")
 
 
-def model_eye(found, params_path, codes):
-    """Model eye height at the slicer input in mV, and where it comes from.
+def scan_codes(found):
+    """Highest and lowest DAC code inside the eye of a lane's monitor scan."""
+    if not found.get("margin_done") or found.get("margin_failed"):
+        raise LaneError(f"lane {LANE} has no monitor scan "
+                        f"(margin cause: {found.get('margin_cause', 'not given')})")
+    bounds = []
+    for name in ("eye_upper_code", "eye_lower_code", "eye_height_codes"):
+        value = found.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= DAC_CODES:
+            raise LaneError(f"the scan gives {name} = {value!r}, not a DAC code")
+        bounds.append(value)
+    upper, lower, height = bounds
+    if upper >= DAC_CODES or height == 0 or upper < lower:
+        raise LaneError(f"the scan found no open code (upper {upper}, lower {lower}, "
+                        f"height {height})")
+    if height != upper - lower + 1:
+        raise LaneError(f"the scan's height of {height} codes does not span codes {lower} to {upper}")
+    return upper, lower
 
-    The monitor scan's height in DAC codes times the mean DAC step is taken
-    where the training result gives it. Otherwise the model's own folded eye
-    is read at the trained sampling instants.
+
+def scan_bounds(found):
+    """The lane's result with eye_upper_code and eye_lower_code, from the eye centre and height
+    where the result gives only those.
+
+    The logic sets the centre to (upper + lower) >> 1 and the height to
+    upper - lower + 1, and both sums share their parity, so the bounds follow
+    exactly.
     """
-    model = params.load(params_path)
-    scanned = found.get("eye_height_codes")
-    if scanned is not None:
-        if isinstance(scanned, bool) or not isinstance(scanned, int) or scanned < 0:
-            raise LaneError(f"the trained lane's eye height of {scanned!r} DAC codes is not a count")
-        levels = model.dac.level_v
-        step = (levels[-1] - levels[0]) / (len(levels) - 1)
-        return scanned * step * 1e3, 1
-
-    from laceye.model import margin
-    estimate = link_for(params_path, codes)
-    phase = float(np.mean(estimate.data_offsets_ps(0, codes.deskew)))
-    return margin.eye_height_mv(estimate, 0, phase), 0
+    if "eye_upper_code" in found or "eye_lower_code" in found:
+        return found
+    centre, height = found.get("eye_centre_code"), found.get("eye_height_codes")
+    if not all(isinstance(value, int) and not isinstance(value, bool) and value > 0
+               for value in (centre, height)):
+        return found
+    total = 2 * centre + (height - 1) % 2
+    return {**found, "eye_upper_code": (total + height - 1) // 2,
+            "eye_lower_code": (total - height + 1) // 2}
 
 
-def link_for(params_path, codes):
-    """One model lane without mismatch, set to the trained data codes."""
-    from laceye.model import link
-    model = link.Link(params.load(params_path), lanes=1, seed=TRAIN_SEED, mismatch=False)
-    model.set_codes(0, {"trim": list(codes.trim[:4]), "rtrim": codes.rtrim,
-                        "deskew": codes.deskew, "oe": 1})
-    return model
+def eye_height_mv(levels, upper, lower):
+    """Eye height in mV from the DAC table at the scan's highest and lowest open codes.
+
+    Each edge of the eye lies midway between the last open code and the next
+    one out; at an end of the table, half that end's step beyond it.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size != DAC_CODES or not np.all(np.isfinite(levels)):
+        raise LaneError(f"the DAC table must give {DAC_CODES} finite levels")
+    if not 0 <= lower <= upper < DAC_CODES:
+        raise LaneError(f"codes {lower} to {upper} are not an eye inside the DAC table")
+
+    def edge(code, outward):
+        beyond = code + outward
+        if 0 <= beyond < DAC_CODES:
+            return (levels[code] + levels[beyond]) / 2
+        return levels[code] + (levels[code] - levels[code - outward]) / 2
+
+    return float(edge(upper, 1) - edge(lower, -1)) * 1e3
+
+
+def model_eye(found, params_path):
+    """Model eye height at the slicer input in mV, from the lane's monitor scan."""
+    upper, lower = scan_codes(found)
+    return eye_height_mv(params.load(params_path).dac.level_v, upper, lower)
 
 
 def main():
@@ -180,28 +225,31 @@ def main():
     if plan:
         return sweep_codes(header, netlist, corner, folder, plan)
 
-    # block runs at this corner, the locked vctrl among them
-    start = cpu_seconds()
-    params_path = blockcache.run(header, netlist, corner, folder / "characterise")
+    # block runs at this corner for a lane without mismatch, the locked vctrl among them
+    start = spice.cpu_seconds()
+    params_path = characterise.run(header, netlist, corner, folder / "characterise",
+                                   mismatch=False)
     model = params.load(params_path)
-    locked = lock_figures(model)
+    locked = {**lock_figures(model), **lock_runs(model.source)}
     try:
-        check_lock("the DLL line delay of the block runs", locked["dll_lock_delay_ps"])
+        check_lock("the DLL line delay of the open-loop block runs", locked["dll_lock_delay_ps"])
     except LaneError:
         for name, value in locked.items():
             show(name, value)
         raise
-    characterised = cpu_seconds()
+    characterised = spice.cpu_seconds()
 
-    # one model lane without mismatch, trained by the RTL
+    # one model lane without mismatch, trained by the RTL, and its monitor scan
     result = training.train(params_path, folder / "training", lanes=TRAIN_LANES,
                             seed=TRAIN_SEED, mismatch=False)
     codes = trained_codes(result)
-    trained = cpu_seconds()
+    found = scan_bounds(result["lanes"][LANE])
+    model_mv = model_eye(found, params_path)
+    trained = spice.cpu_seconds()
 
     # transistor lane on those codes
     # The clock lane and the reference start at their operating points on the
-    # RX supply, at the vctrl that the block runs locked on the corner's own.
+    # RX supply, at the vctrl that the block runs found on the corner's own.
     receive = {**corner, "vdd": supplies["vdd_rx"]}
     camp = lock.amp_idle(header, netlist, receive["vdd"], folder)
     begin = {"clock": lane.clock_start(header, netlist, receive, model.dll.vctrl_v, camp, folder),
@@ -210,14 +258,12 @@ def main():
     deck, run_plan = lane.build_deck(header, netlist, corner, codes, begin, folder)
     spice.run(deck, folder)
     figures = lane.figures(folder, run_plan)
-    simulated = cpu_seconds()
+    simulated = spice.cpu_seconds()
 
     for name in ("bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"):
         show(name, figures[name])
 
     # model against transistors
-    found = result["lanes"][LANE]
-    model_mv, scanned = model_eye(found, params_path, codes)
     if figures["eye_height_mv"] > 0:
         show("model_eye_error_pct",
              100 * abs(model_mv - figures["eye_height_mv"]) / figures["eye_height_mv"])
@@ -225,10 +271,8 @@ def main():
         print("lane: the transistor eye is closed, so the model eye has nothing to match",
               file=sys.stderr)
     show("model_eye_height_mv", model_mv)
-    show("model_eye_from_scan", scanned)
-    if scanned:
-        without_scan = {key: value for key, value in found.items() if key != "eye_height_codes"}
-        show("model_eye_estimate_mv", model_eye(without_scan, params_path, codes)[0])
+    show("model_eye_upper_code", found["eye_upper_code"])
+    show("model_eye_lower_code", found["eye_lower_code"])
 
     # slicers
     for slicer in range(lane.SLICERS):
@@ -265,7 +309,6 @@ def main():
     show("cpu_characterise_s", characterised - start, 1)
     show("cpu_training_s", trained - characterised, 1)
     show("cpu_lane_s", simulated - trained, 1)
-    show("cpu_total_s", cpu_seconds() - start, 1)
 
     from laceye.plots import plot_eye
     plot_eye(figures["eye"], folder / "eye.png",
@@ -278,8 +321,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (spice.SimulationError, measure.MeasureError, params.ParameterError,
-            LaneError, ValueError, OSError) as error:
+            training.TrainingError, LaneError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    show("cpu_s", spice.cpu_seconds(), 1)
+    sys.exit(status)

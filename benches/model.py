@@ -2,13 +2,12 @@
 # ---------------------------------------------------------------------------
 # model.py  16 seeded model lanes trained on the RTL
 # ---------------------------------------------------------------------------
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from laceye import blockcache, spice, training             # noqa: E402
+from laceye import characterise, spice, training          # noqa: E402
 from laceye.model import link, margin, params              # noqa: E402
 
 LANES = 16
@@ -45,13 +44,18 @@ def main():
     corner = spice.corner()
     folder = spice.workdir("model").resolve()
 
-    # block runs at this corner, shared with the lane bench
-    parameter_file = blockcache.run(header, netlist, corner, folder / "blocks")
+    # block runs at this corner, the device probes of the seeded lanes among them
+    start = spice.cpu_seconds()
+    parameter_file = characterise.run(header, netlist, corner, folder / "blocks", mismatch=True)
     parameters = params.load(parameter_file)
+    characterised = spice.cpu_seconds()
+    print(f"dll_vctrl_v = {parameters.dll.vctrl_v:.4f}")
+    print(f"dll_lock_delay_ps = {parameters.dll.lock_delay_ps:.3f}")
 
     # training of 16 seeded lanes on the RTL
     result = training.train(parameter_file, folder / "training", lanes=LANES, seed=SEED,
                             mismatch=True)
+    trained = spice.cpu_seconds()
     failed = [index for index, lane in enumerate(result["lanes"]) if lane["status"] != "trained"]
     for index, lane in enumerate(result["lanes"]):
         print(f"lane{index:02d}_trained = {int(lane['status'] == 'trained')}")
@@ -68,15 +72,17 @@ def main():
     print(f"assumed_jitter_ps_rms = {parameters.noise.jitter_ps_rms:.3f}")
     print(f"assumed_noise_mv_rms = {parameters.noise.slicer_mv_rms:.3f}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model_bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_characterise_s = {characterised - start:.1f}")
+    print(f"cpu_training_s = {trained - characterised:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (spice.SimulationError, params.ParameterError, training.TrainingError,
             ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    sys.exit(status)

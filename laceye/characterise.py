@@ -6,9 +6,7 @@ import importlib.util
 import math
 import os
 import re
-import resource
 import sys
-import time as clock
 import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -25,7 +23,6 @@ from laceye.tx_stimulus import FAR_LANE_DELAY, PERIOD, UI, WORD, transmitter_sou
 
 ROOT    = Path(__file__).resolve().parent.parent
 LIMITS  = ROOT / "signoff" / "lane.limits.toml"
-MODELS  = Path("/opt/pdk/asap7/models")
 SCHEMA  = "laceye-model/1"
 
 CORE_CYCLE       = 2e-9
@@ -48,8 +45,6 @@ ONES_FIRST       = 48
 ONES_LAST        = 60
 TAIL_LIMIT       = 0.03
 TX_STEP          = 2e-12
-IDLE_STOP        = 1.5e-9
-IDLE_WINDOW      = 0.3e-9
 
 # amplifier runs
 STEP_SIZE        = 0.02
@@ -108,14 +103,27 @@ def corner_settings(name):
     raise CharacteriseError(f"no corner {name} in {LIMITS.name}")
 
 
+def models_folder(environ=None):
+    """ASAP7 model folder under $PDK_ROOT."""
+    environ = os.environ if environ is None else environ
+    root = environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set, so the ASAP7 models cannot be found")
+    folder = Path(root) / "asap7" / "models"
+    if not folder.is_dir():
+        raise CharacteriseError(f"no ASAP7 models under $PDK_ROOT ({folder})")
+    return folder
+
+
 def corner_files(settings, folder):
     """Header and cell netlist written the way signoff writes them for a command bench."""
+    models = models_folder()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.sp"
     header.write_text(
         f"* {settings['corner']}\n"
-        f".include {MODELS}/ngspice/7nm_{settings['process'].upper()}.pm\n"
+        f".include {models}/ngspice/7nm_{settings['process'].upper()}.pm\n"
         ".option seed=1\n"
         f".temp {settings['temp']:g}\n"
         f".param vdd={settings['vdd']:g}\n"
@@ -128,7 +136,7 @@ def corner_files(settings, folder):
     if not os.environ.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\n"
-            f"osdi {MODELS}/osdi/bsimcmg.osdi\n")
+            f"osdi {models}/osdi/bsimcmg.osdi\n")
         os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
     return header, cells
 
@@ -401,14 +409,12 @@ def tx_deck(header, netlist, corner, idle=False):
 
 
 def idle_control():
-    """Idle pad from a transient with the driver parked from the start.
+    """Idle pad from the operating point of a deck with the driver parked.
 
-    The idle level is read in a run of its own, because an op after the
+    The idle level is read in a deck of its own, because an op after the
     pulse transient left the channel's near end floating above vdd.
     """
-    return [f"tran {TX_STEP:.3g} {IDLE_STOP:.4e}",
-            f"meas tran idle avg v(pad) from={IDLE_STOP - IDLE_WINDOW:.4e} to={IDLE_STOP:.4e}",
-            'echo "RESULT idle $&idle"']
+    return ["op", 'echo "RESULT idle $&v(pad)"']
 
 
 def pulse_figures(time, pad, tx, idle):
@@ -608,7 +614,7 @@ def mismatch_deck(header, netlist, text, vdd):
     return "\n".join(lines), amp_devices, ref_devices, tags
 
 
-def mismatch(header, netlist, text, vdd, folder):
+def mismatch_figures(header, netlist, text, vdd, folder):
     deck, amp_devices, ref_devices, tags = mismatch_deck(header, netlist, text, vdd)
     found = results(simulate(folder, "mismatch", deck), tags)
 
@@ -935,7 +941,8 @@ def monitor_table(slicer, header, netlist, vdd, folder):
                    **table_figures(table)}
 
 
-def slicers(header, netlist, vdd, folder):
+def slicers(header, netlist, vdd, folder, with_mismatch=True):
+    """Trim table and timing of both slicer cells, and their device offsets with_mismatch."""
     slicer = bench_module("slicer")
     found = {}
     for cell in ("rx_slicer", "mon_slicer"):
@@ -943,10 +950,12 @@ def slicers(header, netlist, vdd, folder):
             table, figures = monitor_table(slicer, header, netlist, vdd, folder)
         else:
             table, figures = slicer_table(slicer, header, netlist, cell, vdd, folder)
-        devices = device_offsets(slicer, header, netlist, cell, vdd, folder, figures["offset_mv"])
         timing = sampling(slicer, header, netlist, cell, vdd, folder)
         found[cell] = {"trim_shift_mv": table.tolist(), "sample_delay_ps": timing["sample_delay_ps"],
-                       "devices": devices, "clk_to_q_ps": timing["clk_to_q_ps"], "figures": figures}
+                       "clk_to_q_ps": timing["clk_to_q_ps"], "figures": figures}
+        if with_mismatch:
+            found[cell]["devices"] = device_offsets(slicer, header, netlist, cell, vdd, folder,
+                                                    figures["offset_mv"])
     return found
 
 
@@ -1126,11 +1135,14 @@ def latency_cycles(pipeline_s, extra_cycles=GEARBOX_CYCLES):
 
 def assemble(corner, pulse, amp, reference_trim, found_slicers, amp_mismatch, dac, deskew,
              locked, phsel_ps, decision_cycles, monitor_cycles, source):
+    """Parameter file contents; without amp_mismatch the file carries no device lists."""
     strip = lambda section: {key: value for key, value in section.items()
                              if key not in ("figures", "peak_mv", "peak_ps")}
-    rx = found_slicers["rx_slicer"]
-    mon = found_slicers["mon_slicer"]
-    return {
+    keep = ("trim_shift_mv", "sample_delay_ps", "clk_to_q_ps", "devices")
+    rx = {key: value for key, value in found_slicers["rx_slicer"].items()
+          if key in keep and key != "clk_to_q_ps"}
+    mon = {key: value for key, value in found_slicers["mon_slicer"].items() if key in keep}
+    parameters = {
         "schema": SCHEMA,
         "corner": corner["corner"],
         "vdd": corner["vdd"],
@@ -1138,11 +1150,8 @@ def assemble(corner, pulse, amp, reference_trim, found_slicers, amp_mismatch, da
         "pulse": strip(pulse),
         "amp": strip(amp),
         "ref": reference_trim,
-        "rx_slicer": {"trim_shift_mv": rx["trim_shift_mv"], "sample_delay_ps": rx["sample_delay_ps"],
-                      "devices": rx["devices"]},
-        "mon_slicer": {"trim_shift_mv": mon["trim_shift_mv"], "sample_delay_ps": mon["sample_delay_ps"],
-                       "clk_to_q_ps": mon["clk_to_q_ps"], "devices": mon["devices"]},
-        "amp_mismatch": amp_mismatch,
+        "rx_slicer": rx,
+        "mon_slicer": mon,
         "dac": dac,
         "deskew": deskew,
         "dll": {"vctrl_v": locked["vctrl_v"], "lock_delay_ps": locked["lock_delay_ps"],
@@ -1152,6 +1161,9 @@ def assemble(corner, pulse, amp, reference_trim, found_slicers, amp_mismatch, da
         "noise": {"jitter_ps_rms": JITTER_PS_RMS, "slicer_mv_rms": NOISE_MV_RMS},
         "source": source,
     }
+    if amp_mismatch is not None:
+        parameters["amp_mismatch"] = amp_mismatch
+    return parameters
 
 
 def write(parameters, path):
@@ -1160,8 +1172,12 @@ def write(parameters, path):
     return Path(path)
 
 
-def run(header, netlist, corner, folder):
-    """Block runs at one corner; returns the path of the parameter file written in folder."""
+def run(header, netlist, corner, folder, mismatch=True):
+    """Block runs at one corner; returns the path of the parameter file written in folder.
+
+    Without mismatch the device probes (slicer, amplifier and deskew devices)
+    are left out, and the file serves only a model lane without mismatch.
+    """
     if isinstance(corner, str):
         corner = corner_settings(corner)
     folder = Path(folder).resolve()
@@ -1169,20 +1185,20 @@ def run(header, netlist, corner, folder):
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     text = netlist_text(netlist)
     vdd = corner["vdd"]
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    wall = clock.monotonic()
+    started = spice.cpu_seconds()
 
     def locked_path():
         locked = lock.run(header, netlist, corner, folder / "lock", jobs=1)
         deskew, deskew_figures = deskew_table(header, netlist, vdd, locked["vctrl_v"], folder)
-        deskew["devices"] = deskew_mismatch(header, netlist, vdd, locked["vctrl_v"], folder)
+        if mismatch:
+            deskew["devices"] = deskew_mismatch(header, netlist, vdd, locked["vctrl_v"], folder)
         phsel = phase_select_delay(header, netlist, vdd, locked["vctrl_v"], folder)
         return locked, deskew, deskew_figures, phsel
 
     def analog_path():
-        found = {"slicers": slicers(header, netlist, vdd, folder)}
+        found = {"slicers": slicers(header, netlist, vdd, folder, mismatch)}
         found["amp"] = amplifier(header, netlist, text, vdd, folder)
-        found["mismatch"] = mismatch(header, netlist, text, vdd, folder)
+        found["mismatch"] = mismatch_figures(header, netlist, text, vdd, folder) if mismatch else None
         found["ref"] = reference(header, netlist, text, vdd, folder)
         found["dac"] = dac_table(header, netlist, vdd, folder)
         return found
@@ -1199,30 +1215,21 @@ def run(header, netlist, corner, folder):
             STOPPED.set()
             raise
 
-    def spent():
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return (used.ru_utime - started.ru_utime) + (used.ru_stime - started.ru_stime)
-
     STOPPED.clear()
-    try:
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            first = pool.submit(guarded, locked_path)
-            second = pool.submit(guarded, lambda: (transmit_path(), analog_path()))
-            locked, deskew, deskew_figures, phsel = first.result()
-            (pulse, decision_cycles, pipeline), analog = second.result()
-    except Exception:
-        print(f"characterise_cpu_s = {spent():.1f}")
-        raise
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        first = pool.submit(guarded, locked_path)
+        second = pool.submit(guarded, lambda: (transmit_path(), analog_path()))
+        locked, deskew, deskew_figures, phsel = first.result()
+        (pulse, decision_cycles, pipeline), analog = second.result()
 
     monitor_cycles = latency_cycles(analog["slicers"]["mon_slicer"]["clk_to_q_ps"] * 1e-12 + PERIOD,
                                     SYNC_CYCLES)
-    cpu = spent()
-    amp_mismatch, idle = analog["mismatch"]
+    amp_mismatch, idle = analog["mismatch"] or (None, None)
     source = {
         "written_by": "laceye/characterise.py",
         "corner": corner,
-        "characterise_cpu_s": cpu,
-        "wall_s": clock.monotonic() - wall,
+        "mismatch": bool(mismatch),
+        "characterise_cpu_s": spice.cpu_seconds() - started,
         "assumed": {"noise": "1.5 mV rms at the slicer input and 0.3 ps rms random jitter are "
                              "assumed, since ngspice devices are silent in transient",
                     "gearbox_cycles": GEARBOX_CYCLES, "monitor_sync_cycles": SYNC_CYCLES},
@@ -1230,19 +1237,19 @@ def run(header, netlist, corner, folder):
                        "device_offset_mv": 2 * DEVICE_SPAN * 1e3 / 2 ** DEVICE_STEPS,
                        "sample_delay_ps": 2 * SAMPLE_SPAN * 1e12 / 2 ** SAMPLE_STEPS},
         "pulse": {"peak_mv": pulse["peak_mv"], "peak_ps": pulse["peak_ps"]},
-        "amp": analog["amp"]["figures"], "idle": idle,
+        "amp": analog["amp"]["figures"],
         "rx_slicer": analog["slicers"]["rx_slicer"]["figures"],
         "mon_slicer": analog["slicers"]["mon_slicer"]["figures"],
         "dac": analog["dac"][1], "deskew": deskew_figures,
-        "lock": {key: value for key, value in locked.items() if key not in ("phase_ps",)},
+        "lock": {key: value for key, value in locked.items() if key != "phase_ps"},
         "deserialiser_latency_ps": pipeline * 1e12,
     }
+    if idle is not None:
+        source["idle"] = idle
     parameters = assemble(corner, pulse, analog["amp"], analog["ref"], analog["slicers"],
                           amp_mismatch, analog["dac"][0], deskew, locked, phsel,
                           decision_cycles, monitor_cycles, source)
-    path = write(parameters, folder / f"params_{corner['corner']}.json")
-    print(f"characterise_cpu_s = {cpu:.1f}")
-    return path
+    return write(parameters, folder / f"params_{corner['corner']}.json")
 
 
 # ---------------------------------------------------------------------------
@@ -1268,6 +1275,7 @@ def main(argv=None):
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"parameters = {path}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

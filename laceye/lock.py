@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# lock.py  locked DLL control voltage by secant and short lock run
+# lock.py  locked DLL control voltage and phases from open-loop runs
 # ---------------------------------------------------------------------------
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +14,6 @@ ROOT   = Path(__file__).resolve().parent.parent
 LEVELS = ROOT / "circuits" / "levels"
 
 HALF      = PERIOD / 2
-TOLERANCE = 3e-12
 
 # open-loop line runs
 OPEN_FIRST     = 0.1e-9
@@ -28,12 +27,22 @@ STARTS = {"tt": (0.33, 0.35), "ss": (0.37, 0.39), "ff": (0.31, 0.33)}
 SECANT_CLOSE   = 0.3e-12
 SECANT_RUNS    = 7
 
-# closed-loop run of the clock lane
-# clk_rxbuf's idle clamp delays the first ckp rise, which kicks vctrl by about
-# 12 mV at ss, and the loop takes until about 2.5 ns to recover there, so the
-# run lasts 3 ns.
-CLOSED_STOP    = 3.0e-9
-CLOSED_WINDOW  = 1.0e-9
+# clock lane runs with vctrl held
+# clk_rxbuf's coupling settles over the first four clock edges, moving ckp by
+# about 3 ps, so the phases are read over the last two periods of 1.75 ns.
+HELD_STOP      = 1.75e-9
+HELD_WINDOW    = 0.5e-9
+HELD_RUNS      = 3
+
+# The lane's own loop holds its line 0.4 ps short of 125 ps at tt (124.57 ps
+# against 124.58 ps held at the vctrl of the line runs), so a held run within
+# 1 ps starts the lane at lock.
+HELD_CLOSE     = 1e-12
+
+# The pump's pulses into an ideal source on vctrl stop the time step, so the
+# held runs hold it on a capacitor, where a lock error of 1 ps a cycle moves
+# it by microvolts over the run.
+HOLD_FARADS    = 1e-9
 CLOSED_STEP    = 2e-12
 SPREAD_FROM    = 0.75e-9
 CODE_OHM       = 1000.0
@@ -266,11 +275,14 @@ def start_ic(vctrl, vdd, prefix="xclk.", vctrl_nodes=VCTRL_NODES):
     return [".ic " + " ".join(values[index:index + 4]) for index in range(0, len(values), 4)]
 
 
-def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=CLOSED_STOP):
+def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=HELD_STOP, hold=False,
+                name="closed"):
     """Clock lane under the full vctrl load, started at vctrl with both aggressors switching.
 
     The run starts from the operating point, with ck0 low, so the channel, the
-    clk_rxbuf coupling and the line begin settled.
+    clk_rxbuf coupling and the line begin settled. With hold, a bench
+    capacitor of HOLD_FARADS on vctrl keeps it at its start value while the
+    detector and pump run as in the lane, so the loop is open.
     """
     # imported here because laceye/lane.py imports this module
     from laceye import lane
@@ -279,7 +291,9 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=CLOSED_STOP):
     first_ck0 = lane.FIRST_CK0
     tx = transmitter_sources(np.zeros(8, dtype=np.uint8), first_ck0,
                              first_ck0 + stop + PERIOD, vdd, process=corner["process"])
-    lines = [f"* clock lane lock check {corner['corner']}, amp output {camp:.4f} V on the idle pad",
+    title = "held at" if hold else "started at"
+    lines = [f"* clock lane {title} vctrl {vctrl:.4f} V {corner['corner']}, "
+             f"amp output {camp:.4f} V on the idle pad",
              f".include {header}", f".include {netlist}", f".include {LEVELS / 'clock_lane.sp'}",
              "",
              "* supplies",
@@ -315,23 +329,24 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=CLOSED_STOP):
         "* the far lane's own deskew and mon_phsel inputs, as phase_route loads each tap",
         *[f"Cl_{net} {net} vss {{0.8f + cwire}}" for net in FAR_PHASES],
         "",
+        *([f"Chold vctrl vss {HOLD_FARADS:g}"] if hold else []),
         *start_ic(vctrl, vdd),
         "* source stepping alone, and a 10 Gohm shunt on every node for ff",
         ".options klu gminsteps=0 noopiter rshunt=1e10",
         f".tran {CLOSED_STEP:.4g} {stop:.6e}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        "wrdata closed.dat " + " ".join(f"v({node})" for node in CLOSED_NODES),
+        f"wrdata {name}.dat " + " ".join(f"v({node})" for node in CLOSED_NODES),
         ".endc", ".end", ""]
-    deck = Path(folder) / "closed.sp"
+    deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines))
     return deck, first_ck0
 
 
-def closed_figures(time, columns, vdd, first_ck0, window=CLOSED_WINDOW, spread_from=SPREAD_FROM):
-    """Lock delay, far-lane phases against the ck0 source edges, edge spread and vctrl ripple.
+def held_figures(time, columns, vdd, first_ck0, window=HELD_WINDOW, spread_from=SPREAD_FROM):
+    """Line delay, far-lane phases against the ck0 source edges and edge spread of a clock lane run.
 
-    A run whose ckp does not start low began from another detector state.
-    A line delay that ends outside 125 +- 3 ps raises LockError.
+    Delays and phases are read over the last `window` of the run. A run whose
+    ckp does not start low began from another detector state.
     """
     missing = [name for name in CLOSED_NODES if name not in columns]
     if missing:
@@ -348,11 +363,6 @@ def closed_figures(time, columns, vdd, first_ck0, window=CLOSED_WINDOW, spread_f
     line = line[when > start]
     if line.size < 2:
         raise LockError(f"{line.size} line delays in the last {window * 1e9:.2f} ns")
-    last = float(line[-1])
-    delay = float(np.mean(line))
-    if abs(delay - HALF) > TOLERANCE:
-        raise LockError(f"line delay {delay * 1e12:.2f} ps at the end, not within "
-                        f"{TOLERANCE * 1e12:.0f} ps of {HALF * 1e12:.0f} ps")
 
     # far-lane phases, circular mean against the ck0 grid
     phases = []
@@ -370,10 +380,9 @@ def closed_figures(time, columns, vdd, first_ck0, window=CLOSED_WINDOW, spread_f
     tail = time > start
     spread = measure.edge_spread_ps(time, columns["xclk.ckp"], level, PERIOD, spread_from)
     return {
-        "lock_delay_ps":     delay * 1e12,
-        "lock_delay_end_ps": last * 1e12,
+        "lock_delay_ps":     float(np.mean(line)) * 1e12,
+        "lock_delay_end_ps": float(line[-1]) * 1e12,
         "vctrl_v":           float(np.mean(columns["vctrl"][tail])),
-        "vctrl_ripple_mv":   float(np.ptp(columns["vctrl"][tail])) * 1e3,
         "phase_ps":          [float(p) * 1e12 for p in phases],
         "phase_step_ps":     [float(s) * 1e12 for s in steps],
         "phase_step_min_ps": float(steps.min()) * 1e12,
@@ -386,27 +395,79 @@ def closed_figures(time, columns, vdd, first_ck0, window=CLOSED_WINDOW, spread_f
 # Lock
 # ---------------------------------------------------------------------------
 
+def chord(points, target=HALF):
+    """Slope of the line delay against vctrl through two runs, and the vctrl where it meets target."""
+    if len(points) != 2:
+        raise LockError(f"a chord needs two line runs, not {len(points)}")
+    (v0, d0), (v1, d1) = points
+    if not all(np.isfinite(value) for value in (v0, d0, v1, d1)) or v0 == v1:
+        raise LockError("the line runs give no slope")
+    slope = (d1 - d0) / (v1 - v0)
+    if not slope < 0:
+        raise LockError(f"the line delay does not fall with vctrl ({d0 * 1e12:.2f} ps at "
+                        f"{v0:.4f} V, {d1 * 1e12:.2f} ps at {v1:.4f} V)")
+    return slope, v0 + (target - d0) / slope
+
+
+def settle(held_delay, slope, start, vdd, target=HALF, close=HELD_CLOSE, runs=HELD_RUNS):
+    """vctrl of the clock lane within `close` of target, and every (vctrl, delay) it ran.
+
+    held_delay(v) runs the clock lane held at v and returns its line delay.
+    Each further run moves vctrl along the slope of the line runs, since the
+    light line deck and the clock lane differ by a fraction of a picosecond.
+    """
+    vctrl, points = start, []
+    for _ in range(runs):
+        if not 0.0 <= vctrl <= vdd:
+            raise LockError(f"vctrl {vctrl:.4f} V for {target * 1e12:.0f} ps lies outside "
+                            f"0 to {vdd} V")
+        delay = float(held_delay(vctrl))
+        if not np.isfinite(delay):
+            raise LockError(f"no line delay at {vctrl:.4f} V")
+        points.append((vctrl, delay))
+        if abs(delay - target) <= close:
+            return vctrl, points
+        vctrl -= (delay - target) / slope
+    best = min(points, key=lambda point: abs(point[1] - target))
+    raise LockError(f"no clock lane run within {close * 1e12:.1f} ps of {target * 1e12:.0f} ps "
+                    f"after {len(points)} runs (closest {best[1] * 1e12:.2f} ps at {best[0]:.4f} V)")
+
+
 def run(header, netlist, corner, folder, jobs=2):
-    """Locked vctrl of the clock lane at this corner, with its lock figures."""
+    """Locked vctrl of the clock lane at this corner, its far-lane phases and lock figures.
+
+    Two line runs at fixed vctrl give the delay slope. The clock lane is then
+    run with vctrl held where the chord meets 125 ps, and moved along that
+    slope until its own line delay lies within HELD_CLOSE, so no run closes
+    the loop. The phases and the edge spread are those of the last run.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     vdd = corner["vdd"]
 
-    def delays(voltages):
-        return open_runs(header, netlist, vdd, folder, voltages, jobs)
-
     starts = STARTS.get(corner.get("process"), SECANT_START)
-    vctrl, points = secant(delays, HALF, starts=starts, low=0.0, high=vdd)
+    delays = open_runs(header, netlist, vdd, folder, list(starts), jobs)
+    line_points = list(zip(starts, delays))
+    slope, start = chord(line_points)
 
     camp = amp_idle(header, netlist, vdd, folder)
-    deck, first_ck0 = closed_deck(header, netlist, corner, vctrl, camp, folder)
-    spice.run(deck, folder)
-    time, columns = read_closed(folder / "closed.dat")
-    result = closed_figures(time, columns, vdd, first_ck0)
-    result["open_loop_vctrl_v"] = vctrl
-    result["camp_v"] = camp
-    result["secant"] = [(float(v), float(d) * 1e12) for v, d in points]
+    found = {}
+
+    def held_delay(vctrl):
+        name = f"held_{len(found):02d}"
+        deck, first_ck0 = closed_deck(header, netlist, corner, vctrl, camp, folder,
+                                      hold=True, name=name)
+        spice.run(deck, folder)
+        time, columns = read_closed(folder / f"{name}.dat")
+        found[vctrl] = held_figures(time, columns, vdd, first_ck0)
+        return found[vctrl]["lock_delay_ps"] * 1e-12
+
+    vctrl, held_points = settle(held_delay, slope, start, vdd)
+    result = dict(found[vctrl])
+    result.update(vctrl_v=float(vctrl), camp_v=camp, slope_ps_per_mv=float(slope * 1e9),
+                  line_runs=[(float(v), float(d) * 1e12) for v, d in line_points],
+                  held_runs=[(float(v), float(d) * 1e12) for v, d in held_points])
     return result
 
 

@@ -417,3 +417,98 @@ def test_monitor_table_refuses_a_missing_level(tmp_path, monkeypatch):
     ch.STOPPED.clear()
     with pytest.raises(ch.CharacteriseError, match="level_126"):
         ch.monitor_table(slicer, tmp_path / "h.sp", tmp_path / "n.sp", 0.7, tmp_path)
+
+
+def test_monitor_table_takes_the_levels_of_a_single_operating_point(tmp_path, monkeypatch):
+    class OneOp:
+        CODES = 63
+
+        @staticmethod
+        def dac_trim_deck(header, netlists, vdd):
+            taps = "\n".join(f'echo "RESULT level_{index} $&v(t{index})"' for index in range(127))
+            return f"* mon_dac string at code 64\n.control\nop\n{taps}\n.endc\n.end\n"
+
+    slicer = ch.bench_module("slicer")
+    monkeypatch.setattr(slicer, "dac_trim_deck", OneOp.dac_trim_deck)
+    levels = 0.35 + 2e-3 * np.arange(-63, 64)
+    decks = []
+
+    def fake_run(deck, folder):
+        decks.append(deck.read_text())
+        if "mon_dac" in decks[-1]:
+            return "".join(f"RESULT level_{index} {value:.7f}\n" for index, value in enumerate(levels))
+        return "RESULT t0 -0.5\n"
+
+    monkeypatch.setattr(ch.spice, "run", fake_run)
+    ch.STOPPED.clear()
+    table, figures = ch.monitor_table(slicer, tmp_path / "h.sp", tmp_path / "n.sp", 0.7, tmp_path)
+    assert decks[-1].count("\nop\n") == 1 and "while" not in decks[-1]
+    assert table[0] == pytest.approx(-126, abs=1e-3) and table[-1] == pytest.approx(126, abs=1e-3)
+    assert figures["offset_mv"] == -0.5
+
+
+# ---------------------------------------------------------------------------
+# Kit, idle level and a file without mismatch
+# ---------------------------------------------------------------------------
+
+def test_models_folder_comes_from_pdk_root(tmp_path):
+    (tmp_path / "asap7" / "models").mkdir(parents=True)
+    assert ch.models_folder({"PDK_ROOT": str(tmp_path)}) == tmp_path / "asap7" / "models"
+
+
+@pytest.mark.parametrize("environ, match", [({}, "PDK_ROOT is not set"),
+                                            ({"PDK_ROOT": ""}, "PDK_ROOT is not set"),
+                                            ({"PDK_ROOT": "/nokit"}, "no ASAP7 models")])
+def test_models_folder_fails_plainly_without_the_kit(environ, match):
+    with pytest.raises(ch.CharacteriseError, match=match):
+        ch.models_folder(environ)
+
+
+def test_corner_files_name_the_kit_under_pdk_root(tmp_path, monkeypatch):
+    (tmp_path / "kit" / "asap7" / "models").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "")
+    header, _ = ch.corner_files(ch.corner_settings("ss_0p665v_125c"), tmp_path / "run")
+    assert f".include {tmp_path}/kit/asap7/models/ngspice/7nm_SS.pm" in header.read_text()
+    assert f"osdi {tmp_path}/kit/asap7/models/osdi/bsimcmg.osdi" in (
+        tmp_path / "run" / ".spiceinit").read_text()
+
+
+def test_idle_deck_reads_the_pad_at_its_operating_point():
+    corner = ch.corner_settings("tt_0p70v_25c")
+    idle, _, _ = ch.tx_deck("header.sp", "cells.sp", corner, idle=True)
+    pulse, _, _ = ch.tx_deck("header.sp", "cells.sp", corner)
+    control = idle[idle.index(".control"):]
+    assert "\nop\n" in control and "tran" not in control
+    assert 'RESULT idle $&v(pad)' in control
+    assert "Voe oe_s 0 0" in idle and "Voe oe_s 0 {vdd}" in pulse
+
+
+def test_idle_level_is_read_from_the_log():
+    assert ch.results("RESULT idle 0.34985\n", ["idle"]) == {"idle": 0.34985}
+    with pytest.raises(ch.CharacteriseError):
+        ch.results("RESULT idle nan\n", ["idle"])
+
+
+def test_a_parameter_file_without_mismatch_carries_no_device_lists(tmp_path):
+    from laceye.model import link, nominal, params
+    values = nominal.data()
+    slicers = {cell: {key: value for key, value in values[cell].items() if key != "devices"}
+               for cell in ("rx_slicer", "mon_slicer")}
+    for cell in slicers:
+        slicers[cell]["figures"] = {}
+    slicers["rx_slicer"]["clk_to_q_ps"] = 20.0
+    locked = {**values["dll"], "camp_v": 0.34}
+    pulse = {**values["pulse"], "peak_mv": 200.0, "peak_ps": 300.0}
+    parameters = ch.assemble({"corner": "tt_0p70v_25c", "vdd": 0.7}, pulse, values["amp"],
+                             values["ref"], slicers, None, values["dac"], values["deskew"],
+                             locked, 58.0, 3, 3, {})
+    assert "amp_mismatch" not in parameters and "devices" not in parameters["rx_slicer"]
+    assert "clk_to_q_ps" not in parameters["rx_slicer"]
+    path = ch.write(parameters, tmp_path / "params.json")
+    loaded = params.load(path)
+    assert loaded.mon_slicer.clk_to_q_ps == values["mon_slicer"]["clk_to_q_ps"]
+    assert loaded.dll.mon_phsel_delay_ps == 58.0
+    link.Link(loaded, lanes=1, mismatch=False)
+    with pytest.raises(params.ParameterError):
+        link.Link(loaded, lanes=1, mismatch=True)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from laceye.model import margin, nominal, params
+from laceye.model import nominal, params
 
 ROOT = Path(__file__).resolve().parents[1]
 _spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
@@ -16,7 +16,9 @@ _spec.loader.exec_module(bench)
 
 TRAINED = {"status": "trained", "cause": "none", "trim": [65, 3, 70, 64], "trim_mon": 66,
            "trim_mon_pad": 60, "rtrim": 36, "deskew": 46, "mon_deskew": 40, "mon_phase": 2,
-           "eye_height_codes": 60, "eye_width_codes": 25}
+           "margin_done": True, "margin_failed": False, "margin_cause": "none",
+           "eye_height_codes": 60, "eye_width_codes": 25, "eye_centre_code": 63,
+           "eye_upper_code": 93, "eye_lower_code": 34}
 
 
 def result(lane=TRAINED, count=16):
@@ -115,48 +117,143 @@ def test_a_lock_inside_three_ps_passes(delay):
 
 
 # ---------------------------------------------------------------------------
+# Lock runs
+# ---------------------------------------------------------------------------
+
+def test_lock_runs_list_the_line_runs_then_the_held_runs():
+    source = {"lock": {"line_runs": [(0.33, 134.7), (0.35, 120.9)], "held_runs": [(0.344, 124.6)]}}
+    found = bench.lock_runs(source)
+    assert found["dll_line_run0_vctrl_v"] == 0.33 and found["dll_line_run1_delay_ps"] == 120.9
+    assert found["dll_held_run2_vctrl_v"] == 0.344 and found["dll_held_run2_delay_ps"] == 124.6
+    assert len(found) == 6
+
+
+@pytest.mark.parametrize("source", [{}, {"lock": {"line_runs": [(0.33, 134.7)]}},
+                                    {"lock": {"line_runs": [(0.33,)], "held_runs": []}}])
+def test_lock_runs_refuse_a_file_without_them(source):
+    with pytest.raises(bench.LaneError, match="open-loop"):
+        bench.lock_runs(source)
+
+
+# ---------------------------------------------------------------------------
 # Model eye
 # ---------------------------------------------------------------------------
 
-def test_model_eye_from_the_scan_in_dac_codes(params_path):
-    levels = params.load(params_path).dac.level_v
-    step_mv = (levels[-1] - levels[0]) / 127 * 1e3
-    codes = bench.trained_codes(result())
-    height, scanned = bench.model_eye(dict(TRAINED), params_path, codes)
-    assert scanned == 1
-    assert height == pytest.approx(60 * step_mv, rel=1e-9)
+def uneven_levels():
+    """A DAC table whose steps grow from 2 mV at code 0 by 0.02 mV a code."""
+    steps = 2e-3 + 0.02e-3 * np.arange(127)
+    return 0.15 + np.concatenate([[0.0], np.cumsum(steps)])
 
 
-def test_model_eye_follows_the_dac_step(params_path, tmp_path):
-    codes = bench.trained_codes(result())
-    wide = params.load(params_path)
-    middle = np.mean(wide.dac.level_v)
-    wide.dac.level_v = list(middle + 2 * (np.array(wide.dac.level_v) - middle))
-    path = tmp_path / "wide.json"
-    params.save(wide, path)
-    single, _ = bench.model_eye(dict(TRAINED), params_path, codes)
-    double, _ = bench.model_eye(dict(TRAINED), path, codes)
-    assert double == pytest.approx(2 * single, rel=1e-9)
+def test_eye_height_of_an_even_table_is_the_open_codes_times_the_step():
+    levels = 0.1 + 3e-3 * np.arange(128)
+    assert bench.eye_height_mv(levels, 93, 34) == pytest.approx(60 * 3.0, rel=1e-12)
 
 
-def test_model_eye_without_a_scan_reads_the_model_at_the_trained_instants(params_path):
-    found = dict(TRAINED)
-    del found["eye_height_codes"]
-    codes = bench.trained_codes(result())
-    height, scanned = bench.model_eye(found, params_path, codes)
-    assert scanned == 0
-    peak = margin.eye(bench.link_for(params_path, codes), 0)["eye_height_mv"]
-    assert 0 < height <= peak + 1e-9
+def test_eye_height_reads_the_table_at_the_scans_codes():
+    levels = uneven_levels()
+    upper_edge = (levels[93] + levels[94]) / 2
+    lower_edge = (levels[33] + levels[34]) / 2
+    found = bench.eye_height_mv(levels, 93, 34)
+    assert found == pytest.approx((upper_edge - lower_edge) * 1e3, rel=1e-12)
+
+    # the same 60 codes higher up the table span more, which a mean step would miss
+    assert bench.eye_height_mv(levels, 120, 61) > found + 60 * 0.02 * 26
 
 
-@pytest.mark.parametrize("value", [-1, 12.5, True, "60"])
-def test_model_eye_refuses_a_garbled_scan(params_path, value):
-    codes = bench.trained_codes(result())
+def test_eye_height_at_the_ends_of_the_table_adds_half_the_end_step():
+    levels = uneven_levels()
+    found = bench.eye_height_mv(levels, 127, 0)
+    expected = (levels[127] - levels[0]) + (levels[127] - levels[126]) / 2 + (levels[1] - levels[0]) / 2
+    assert found == pytest.approx(expected * 1e3, rel=1e-12)
+
+
+@pytest.mark.parametrize("upper, lower", [(34, 93), (128, 34), (93, -1)])
+def test_eye_height_refuses_codes_that_are_no_eye(upper, lower):
     with pytest.raises(bench.LaneError):
-        bench.model_eye(dict(TRAINED, eye_height_codes=value), params_path, codes)
+        bench.eye_height_mv(uneven_levels(), upper, lower)
+
+
+@pytest.mark.parametrize("levels", [np.zeros(127), np.full(128, np.nan)])
+def test_eye_height_refuses_a_garbled_table(levels):
+    with pytest.raises(bench.LaneError, match="DAC table"):
+        bench.eye_height_mv(levels, 93, 34)
+
+
+def test_model_eye_from_the_dac_table_at_the_scans_codes(params_path, tmp_path):
+    even = params.load(params_path)
+    even.dac.level_v = list(0.1 + 3e-3 * np.arange(128))
+    even_path = tmp_path / "even.json"
+    params.save(even, even_path)
+    assert bench.model_eye(dict(TRAINED), even_path) == pytest.approx(180.0, rel=1e-9)
+
+    uneven = params.load(params_path)
+    uneven.dac.level_v = list(uneven_levels())
+    uneven_path = tmp_path / "uneven.json"
+    params.save(uneven, uneven_path)
+    assert bench.model_eye(dict(TRAINED), uneven_path) == pytest.approx(
+        bench.eye_height_mv(uneven_levels(), 93, 34), rel=1e-12)
+
+
+def test_a_lane_with_no_scan_fails(params_path):
+    found = {key: value for key, value in TRAINED.items() if not key.startswith("eye_")}
+    found.update(margin_done=False, margin_failed=False)
+    with pytest.raises(bench.LaneError, match="no monitor scan"):
+        bench.model_eye(found, params_path)
+
+
+def test_a_lane_whose_scan_failed_fails(params_path):
+    found = dict(TRAINED, margin_failed=True, margin_cause="level")
+    with pytest.raises(bench.LaneError, match="no monitor scan.*level"):
+        bench.model_eye(found, params_path)
+
+
+def test_a_scan_that_found_no_open_code_fails(params_path):
+    found = dict(TRAINED, eye_height_codes=0, eye_upper_code=0, eye_lower_code=0,
+                 eye_centre_code=64)
+    with pytest.raises(bench.LaneError, match="no open code"):
+        bench.model_eye(found, params_path)
+
+
+@pytest.mark.parametrize("name", ["eye_upper_code", "eye_lower_code"])
+def test_a_scan_without_its_bounds_fails(params_path, name):
+    found = dict(TRAINED)
+    del found[name]
+    with pytest.raises(bench.LaneError, match=name):
+        bench.model_eye(found, params_path)
+
+
+@pytest.mark.parametrize("change", [
+    {"eye_upper_code": -1}, {"eye_upper_code": 12.5}, {"eye_lower_code": True},
+    {"eye_lower_code": "34"}, {"eye_upper_code": 34, "eye_lower_code": 93},
+    {"eye_height_codes": 61}, {"eye_upper_code": 128},
+])
+def test_model_eye_refuses_a_garbled_scan(params_path, change):
+    with pytest.raises(bench.LaneError):
+        bench.model_eye(dict(TRAINED, **change), params_path)
 
 
 def test_model_eye_refuses_a_missing_parameter_file(tmp_path):
-    codes = bench.trained_codes(result())
     with pytest.raises(params.ParameterError):
-        bench.model_eye(dict(TRAINED), tmp_path / "none.json", codes)
+        bench.model_eye(dict(TRAINED), tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("upper, lower", [(93, 34), (94, 34), (127, 0), (64, 64), (100, 99)])
+def test_scan_bounds_follow_from_the_centre_and_height(upper, lower):
+    found = {key: value for key, value in TRAINED.items()
+             if key not in ("eye_upper_code", "eye_lower_code")}
+    found.update(eye_centre_code=(upper + lower) >> 1, eye_height_codes=upper - lower + 1)
+    bounds = bench.scan_bounds(found)
+    assert (bounds["eye_upper_code"], bounds["eye_lower_code"]) == (upper, lower)
+
+
+def test_scan_bounds_keep_the_bounds_that_the_result_gives():
+    found = dict(TRAINED, eye_centre_code=10)
+    assert bench.scan_bounds(found) == found
+
+
+def test_scan_bounds_leave_a_lane_with_no_scan_to_fail(params_path):
+    found = dict(TRAINED, eye_height_codes=0, eye_centre_code=64)
+    del found["eye_upper_code"], found["eye_lower_code"]
+    with pytest.raises(bench.LaneError):
+        bench.model_eye(bench.scan_bounds(found), params_path)

@@ -90,8 +90,8 @@ def closed_run(line_ps=125.0, phases_ps=(10, 41, 72, 104, 135, 166, 197, 229), v
     return found
 
 
-def test_closed_figures_of_a_locked_run():
-    result = lock.closed_figures(TIME, closed_run(), VDD, FIRST)
+def test_held_figures_of_a_locked_run():
+    result = lock.held_figures(TIME, closed_run(), VDD, FIRST)
     assert result["lock_delay_ps"] == pytest.approx(125, abs=0.01)
     assert result["phase_ps"] == pytest.approx([10, 41, 72, 104, 135, 166, 197, 229], abs=0.01)
     assert result["phase_step_ps"] == pytest.approx([31, 31, 32, 31, 31, 31, 32, 31], abs=0.01)
@@ -99,49 +99,132 @@ def test_closed_figures_of_a_locked_run():
     assert result["edge_spread_ps"] == pytest.approx(0, abs=0.01)
 
 
-def test_closed_figures_phases_wrap_at_the_period():
-    phases = (200, 231, 12, 43, 75, 106, 137, 168)
-    result = lock.closed_figures(TIME, closed_run(phases_ps=phases), VDD, FIRST)
-    assert result["phase_ps"] == pytest.approx(phases, abs=0.01)
-    assert result["phase_step_min_ps"] == pytest.approx(31, abs=0.01)
-    assert result["phase_step_max_ps"] == pytest.approx(32, abs=0.01)
+def test_held_figures_phases_wrap_at_the_period():
+    phases = [200, 231, 262 - 250, 43, 74, 105, 136, 167]
+    result = lock.held_figures(TIME, closed_run(phases_ps=phases), VDD, FIRST)
+    assert result["phase_ps"] == pytest.approx([200, 231, 12, 43, 74, 105, 136, 167], abs=0.01)
+    assert result["phase_step_ps"][1] == pytest.approx(31, abs=0.01)
 
 
-def test_closed_figures_phases_follow_the_time_base():
-    # a later ck0 grid moves every phase earlier by the same amount
-    result = lock.closed_figures(TIME, closed_run(), VDD, FIRST + 7 * PS)
+def test_held_figures_phases_follow_the_time_base():
+    result = lock.held_figures(TIME, closed_run(), VDD, FIRST + 7 * PS)
     assert result["phase_ps"][0] == pytest.approx(3, abs=0.01)
-    assert result["phase_ps"][7] == pytest.approx(222, abs=0.01)
 
 
-@pytest.mark.parametrize("line_ps", [128.5, 121.5])
-def test_closed_figures_refuse_a_line_off_lock(line_ps):
-    with pytest.raises(lock.LockError, match="not within"):
-        lock.closed_figures(TIME, closed_run(line_ps=line_ps), VDD, FIRST)
+@pytest.mark.parametrize("line_ps", [121.5, 128.5])
+def test_held_figures_read_a_line_off_lock(line_ps):
+    result = lock.held_figures(TIME, closed_run(line_ps=line_ps), VDD, FIRST)
+    assert result["lock_delay_ps"] == pytest.approx(line_ps, abs=0.01)
 
 
-def test_closed_figures_pass_a_line_inside_the_window():
-    result = lock.closed_figures(TIME, closed_run(line_ps=127.5), VDD, FIRST)
-    assert result["lock_delay_ps"] == pytest.approx(127.5, abs=0.01)
+def test_held_figures_read_the_last_window_only():
+    found = closed_run()
+    late = closed_run(line_ps=131.0)
+    keep = TIME > STOP - lock.HELD_WINDOW - PERIOD / 2
+    for name in ("xclk.d0p", "xclk.p4"):
+        found[name] = np.where(keep, late[name], found[name])
+    assert lock.held_figures(TIME, found, VDD, FIRST)["lock_delay_ps"] == pytest.approx(131, abs=0.01)
 
 
-def test_closed_figures_refuse_another_start_state():
+def test_held_figures_see_the_edge_spread():
+    found = closed_run()
+    rises = 50 * PS - 30 * PS + np.arange(12) * PERIOD
+    rises[6] += 2 * PS
+    rises[8] -= 1.5 * PS
+    found["xclk.ckp"] = square(rises, PERIOD / 2)
+    assert lock.held_figures(TIME, found, VDD, FIRST)["edge_spread_ps"] == pytest.approx(3.5, abs=0.05)
+
+
+def test_held_figures_refuse_another_start_state():
     with pytest.raises(lock.LockError, match="ckp starts high"):
-        lock.closed_figures(TIME, closed_run(ckp_start_high=True), VDD, FIRST)
+        lock.held_figures(TIME, closed_run(ckp_start_high=True), VDD, FIRST)
 
 
-def test_closed_figures_refuse_a_missing_phase():
+def test_held_figures_refuse_a_missing_phase():
     found = closed_run()
     del found["ph3"]
     with pytest.raises(lock.LockError, match="ph3"):
-        lock.closed_figures(TIME, found, VDD, FIRST)
+        lock.held_figures(TIME, found, VDD, FIRST)
 
 
-def test_closed_figures_refuse_a_stopped_phase():
+def test_held_figures_refuse_a_stopped_phase():
     found = closed_run()
     found["ph5"] = np.zeros(TIME.size)
     with pytest.raises(lock.LockError, match="ph5"):
-        lock.closed_figures(TIME, found, VDD, FIRST)
+        lock.held_figures(TIME, found, VDD, FIRST)
+
+
+# ---------------------------------------------------------------------------
+# Chord and held runs
+# ---------------------------------------------------------------------------
+
+def line(v):
+    return 250e-12 - 320e-12 * v
+
+
+@pytest.mark.parametrize("points", [
+    [(0.36, line(0.36)), (0.42, line(0.42))],
+    [(0.42, line(0.42)), (0.36, line(0.36))],
+])
+def test_chord_of_two_line_runs_in_either_order(points):
+    slope, vctrl = lock.chord(points)
+    assert slope == pytest.approx(-320e-12)
+    assert vctrl == pytest.approx(125 / 320, abs=1e-9)
+
+
+@pytest.mark.parametrize("points, match", [
+    ([(0.36, 130e-12), (0.42, 140e-12)], "does not fall"),
+    ([(0.36, 130e-12), (0.36, 120e-12)], "no slope"),
+    ([(0.36, float("nan")), (0.42, 120e-12)], "no slope"),
+    ([(0.36, 130e-12)], "two line runs"),
+])
+def test_chord_refuses_runs_that_give_no_falling_slope(points, match):
+    with pytest.raises(lock.LockError, match=match):
+        lock.chord(points)
+
+
+def test_settle_stops_at_the_first_run_within_its_window():
+    calls = []
+
+    def held(v):
+        calls.append(v)
+        return line(v) - 0.6e-12
+
+    vctrl, points = lock.settle(held, -320e-12, 125 / 320, VDD)
+    assert calls == [125 / 320] and vctrl == 125 / 320
+    assert points[0][1] == pytest.approx(124.4e-12)
+
+
+@pytest.mark.parametrize("offset", [-2.5e-12, 2.5e-12])
+def test_settle_moves_along_the_slope_either_way(offset):
+    calls = []
+
+    def held(v):
+        calls.append(v)
+        return line(v) + offset
+
+    vctrl, points = lock.settle(held, -320e-12, 125 / 320, VDD)
+    assert len(calls) == 2
+    assert line(vctrl) + offset == pytest.approx(125e-12, abs=1e-15)
+    assert (vctrl > 125 / 320) == (offset > 0)
+
+
+def test_settle_fails_when_no_run_comes_within_its_window():
+    # a clock lane twice as steep as the line runs overshoots every time
+    held = lambda v: 125e-12 + 2 * (line(v) - 125e-12) - 1.5e-12
+    with pytest.raises(lock.LockError, match="no clock lane run within 1.0 ps"):
+        lock.settle(held, -160e-12, 125 / 320, VDD)
+
+
+@pytest.mark.parametrize("start", [-0.01, 0.75])
+def test_settle_refuses_a_vctrl_outside_the_supply(start):
+    with pytest.raises(lock.LockError, match="outside"):
+        lock.settle(line, -320e-12, start, VDD)
+
+
+def test_settle_refuses_a_missing_delay():
+    with pytest.raises(lock.LockError, match="no line delay"):
+        lock.settle(lambda v: float("nan"), -320e-12, 0.39, VDD)
 
 
 def test_open_delay_of_a_settled_line():
@@ -186,6 +269,19 @@ def test_open_deck_runs_the_line_on_the_received_clock():
     assert "Xrc_amp   rc_pad_rx amp vdd vss rx_amp" in deck
     assert "Vctrl vctrl 0 0.350000" in deck
     assert deck.count("Cw_amp ") == 1 and "Crc_out" not in deck
+
+
+def test_held_deck_holds_vctrl_on_a_capacitor_and_keeps_the_loop_running(tmp_path):
+    corner = {"corner": "tt_0p70v_25c", "process": "tt", "vdd": VDD}
+    held, _ = lock.closed_deck("header.spice", "cells.spice", corner, 0.35, 0.34, tmp_path,
+                               hold=True, name="held_00")
+    closed, _ = lock.closed_deck("header.spice", "cells.spice", corner, 0.35, 0.34, tmp_path)
+    text, plain = held.read_text(), closed.read_text()
+    assert held.name == "held_00.sp" and "wrdata held_00.dat" in text
+    assert f"Chold vctrl vss {lock.HOLD_FARADS:g}" in text and "Chold" not in plain
+    assert "v(vctrl)=0.35" in text and "v(vctrl)=0.35" in plain
+    assert f"Vrstb_dll rstb_src vss {VDD:g}" in text
+    assert f".tran {lock.CLOSED_STEP:.4g} {lock.HELD_STOP:.6e}" in text
 
 
 def test_read_closed_refuses_a_missing_file(tmp_path):

@@ -148,3 +148,51 @@ def test_optional_aperture_defaults_to_zero_and_is_checked(written):
     _edit(written, lambda data: data["mon_slicer"].__setitem__("aperture_ps", "wide"))
     with pytest.raises(ParameterError, match="mon_slicer.aperture_ps"):
         params.load(written)
+
+
+# ---------------------------------------------------------------------------
+# Files without device lists
+# ---------------------------------------------------------------------------
+
+def _without_devices(data):
+    for section in ("rx_slicer", "mon_slicer", "deskew"):
+        data[section].pop("devices", None)
+    data.pop("amp_mismatch")
+
+
+def test_a_file_without_device_lists_loads_and_saves_as_it_is(written, tmp_path):
+    _edit(written, _without_devices)
+    loaded = params.load(written)
+    assert not hasattr(loaded, "amp_mismatch") and not hasattr(loaded.rx_slicer, "devices")
+    params.save(loaded, tmp_path / "again.json")
+    again = json.loads((tmp_path / "again.json").read_text())
+    assert "amp_mismatch" not in again and "devices" not in again["mon_slicer"]
+
+
+def test_a_file_with_device_lists_keeps_them_through_a_save(written, tmp_path):
+    params.save(params.load(written), tmp_path / "again.json")
+    again = params.load(tmp_path / "again.json")
+    assert again.amp_mismatch.amp == nominal.parameters().amp_mismatch.amp
+    assert again.mon_slicer.devices == nominal.parameters().mon_slicer.devices
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda data: data["rx_slicer"]["devices"][0].pop("offset_mv_per_mv"), "rx_slicer.devices"),
+    (lambda data: data["mon_slicer"].__setitem__("devices", []), "mon_slicer.devices"),
+    (lambda data: data.__setitem__("amp_mismatch", [1, 2]), "amp_mismatch"),
+    (lambda data: data["amp_mismatch"].pop("refgen"), "amp_mismatch.refgen"),
+])
+def test_garbled_optional_device_lists_fail(written, change, match):
+    _edit(written, change)
+    with pytest.raises(ParameterError, match=match):
+        params.load(written)
+
+
+def test_a_file_without_device_lists_serves_a_lane_without_mismatch_only(written):
+    from laceye.model import link
+    _edit(written, _without_devices)
+    loaded = params.load(written)
+    lane = link.Link(loaded, lanes=1, seed=1, mismatch=False)
+    assert lane.slicer_offset_mv.tolist() == [[0.0] * 4]
+    with pytest.raises(ParameterError, match="rx_slicer.devices, mon_slicer.devices, amp_mismatch"):
+        link.Link(loaded, lanes=1, seed=1, mismatch=True)

@@ -13,6 +13,8 @@ depend only on (seed, lane) and never on the lane count.
 """
 import numpy as np
 
+from laceye.model.params import ParameterError
+
 SIGMA_2FIN_MV = 18.0
 
 # block index of each spawned stream
@@ -70,6 +72,13 @@ def lane_phase_errors(parameters, seed, lane):
 def lane_offsets(parameters, seed, lane):
     """Offsets of one lane: slicer_offset_mv (4), mon_offset_mv, amp_offset_mv, ref_offset_mv,
     and phase_error_ps (4), the delay error of each data clock's deskew line."""
+    missing = [name for name, present in (
+        ("rx_slicer.devices", getattr(parameters.rx_slicer, "devices", None)),
+        ("mon_slicer.devices", getattr(parameters.mon_slicer, "devices", None)),
+        ("amp_mismatch", getattr(parameters, "amp_mismatch", None))) if not present]
+    if missing:
+        raise ParameterError(f"a lane with mismatch needs {', '.join(missing)}, "
+                             "which the parameter file leaves out")
     delvtrand = {}
     slicers = []
     for index in range(4):

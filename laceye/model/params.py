@@ -56,14 +56,14 @@ Sections and fields (unit in brackets):
                   instant [ps]
     aperture_ps   optional, width of the window centred on that instant over
                   which the decision averages its input (0 when left out) [ps]
-    devices       matched devices, list of objects
+    devices       optional, matched devices, list of objects
                   {"name": delvtrand parameter, "nfin": int,
                    "offset_mv_per_mv": input offset per mV of delvtrand}
 
   mon_slicer      monitor slicer, fields of rx_slicer plus
     clk_to_q_ps   clock edge at the slicer to its decision at rx_monret [ps]
 
-  amp_mismatch    idle-output shifts at the slicer input
+  amp_mismatch    optional section, idle-output shifts at the slicer input
     amp           rx_amp devices, list of {"name", "nfin",
                   "shift_mv_per_mv": amp output shift per mV}
     refgen        rx_refgen devices, same form (ref shift per mV)
@@ -96,6 +96,9 @@ Sections and fields (unit in brackets):
     slicer_mv_rms noise at the slicer input [mV]
 
   source          optional object, provenance of the runs (copied as is)
+
+A file without the device lists (rx_slicer, mon_slicer, amp_mismatch and
+deskew) serves only a model without mismatch; a model with mismatch refuses it.
 """
 import json
 import math
@@ -117,8 +120,6 @@ class ParameterError(ValueError):
 
 # field kinds: "number", "int", "text", ("array", length or None), "devices"
 DEVICE_SENSITIVITY = {
-    "rx_slicer": "offset_mv_per_mv",
-    "mon_slicer": "offset_mv_per_mv",
     "amp_mismatch.amp": "shift_mv_per_mv",
     "amp_mismatch.refgen": "shift_mv_per_mv",
 }
@@ -154,17 +155,11 @@ SECTIONS = {
     "rx_slicer": {
         "trim_shift_mv":      ("array", 127),
         "sample_delay_ps":    "number",
-        "devices":            "devices",
     },
     "mon_slicer": {
         "trim_shift_mv":      ("array", 127),
         "sample_delay_ps":    "number",
         "clk_to_q_ps":        "number",
-        "devices":            "devices",
-    },
-    "amp_mismatch": {
-        "amp":                "devices",
-        "refgen":             "devices",
     },
     "dac": {
         "level_v":            ("array", 128),
@@ -191,7 +186,17 @@ SECTIONS = {
 
 # device lists that may be left out, with their sensitivity field
 OPTIONAL_DEVICES = {
-    "deskew": ("devices", "delay_ps_per_mv"),
+    "rx_slicer":  ("devices", "offset_mv_per_mv"),
+    "mon_slicer": ("devices", "offset_mv_per_mv"),
+    "deskew":     ("devices", "delay_ps_per_mv"),
+}
+
+# sections that may be left out
+OPTIONAL_SECTIONS = {
+    "amp_mismatch": {
+        "amp":                "devices",
+        "refgen":             "devices",
+    },
 }
 
 # fields that may be left out, with the value taken then
@@ -233,8 +238,9 @@ class Parameters:
 
     def as_dict(self):
         data = {key: getattr(self, key) for key in TOP}
-        for name in SECTIONS:
-            data[name] = getattr(self, name).as_dict()
+        for name in (*SECTIONS, *OPTIONAL_SECTIONS):
+            if hasattr(self, name):
+                data[name] = getattr(self, name).as_dict()
         if self.source:
             data["source"] = self.source
         return data
@@ -290,6 +296,13 @@ def from_dict(data):
             key, sensitivity = OPTIONAL_DEVICES[name]
             if key in section:
                 sections[name][key] = _devices(section[key], f"{name}.{key}", sensitivity)
+    for name, schema in OPTIONAL_SECTIONS.items():
+        if name not in data:
+            continue
+        section = data[name]
+        if not isinstance(section, dict):
+            raise ParameterError(f"section {name} must be an object")
+        sections[name] = {key: _field(section, key, kind, name) for key, kind in schema.items()}
     source = data.get("source", {})
     if not isinstance(source, dict):
         raise ParameterError("source must be an object")
@@ -321,8 +334,7 @@ def _field(container, key, kind, section):
             raise ParameterError(f"{where} must be a non-negative integer")
         return int(value)
     if kind == "devices":
-        sensitivity = DEVICE_SENSITIVITY.get(where) or DEVICE_SENSITIVITY[section]
-        return _devices(value, where, sensitivity)
+        return _devices(value, where, DEVICE_SENSITIVITY[where])
     _, length = kind
     return _array(value, where, length)
 
