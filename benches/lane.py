@@ -274,6 +274,13 @@ def main():
     show("model_eye_upper_code", found["eye_upper_code"])
     show("model_eye_lower_code", found["eye_lower_code"])
 
+    # A scan that reaches either end of the DAC gives the DAC's reach, not the eye.
+    clipped = int(found["eye_upper_code"] == DAC_CODES - 1 or found["eye_lower_code"] == 0)
+    show("model_eye_at_dac_end", clipped)
+    if clipped:
+        print("lane: the model eye reaches an end of the DAC, so its height is a lower bound",
+              file=sys.stderr)
+
     # slicers
     for slicer in range(lane.SLICERS):
         show(f"slicer{slicer}_errors", figures[f"slicer{slicer}_errors"])
