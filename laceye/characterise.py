@@ -409,12 +409,15 @@ def tx_deck(header, netlist, corner, idle=False):
 
 
 def idle_control():
-    """Idle pad from the operating point of a deck with the driver parked.
+    """Idle pad at the operating point of a deck with the driver parked.
 
     The idle level is read in a deck of its own, because an op after the
-    pulse transient left the channel's near end floating above vdd.
+    pulse transient left the channel's near end floating above vdd. The
+    point is a transient's first, because only that op holds the serialiser's
+    .ic nodes, and a plain op of the flops did not converge at ss.
     """
-    return ["op", 'echo "RESULT idle $&v(pad)"']
+    return [f"tran {TX_STEP:.3g} {TX_STEP:.3g}", "let idle = v(pad)[0]",
+            'echo "RESULT idle $&idle"']
 
 
 def pulse_figures(time, pad, tx, idle):
@@ -1208,10 +1211,15 @@ def run(header, netlist, corner, folder, mismatch=True):
         cycles, pipeline = latency(header, netlist, vdd, folder)
         return pulse, cycles, pipeline
 
+    # the first failure is raised, not the other path's refusal to start its next run
+    failures = []
+
     def guarded(path):
         try:
             return path()
-        except Exception:
+        except Exception as error:
+            if not STOPPED.is_set():
+                failures.append(error)
             STOPPED.set()
             raise
 
@@ -1219,8 +1227,13 @@ def run(header, netlist, corner, folder, mismatch=True):
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         first = pool.submit(guarded, locked_path)
         second = pool.submit(guarded, lambda: (transmit_path(), analog_path()))
+    try:
         locked, deskew, deskew_figures, phsel = first.result()
         (pulse, decision_cycles, pipeline), analog = second.result()
+    except Exception:
+        if failures:
+            raise failures[0] from None
+        raise
 
     monitor_cycles = latency_cycles(analog["slicers"]["mon_slicer"]["clk_to_q_ps"] * 1e-12 + PERIOD,
                                     SYNC_CYCLES)

@@ -474,14 +474,12 @@ def test_corner_files_name_the_kit_under_pdk_root(tmp_path, monkeypatch):
         tmp_path / "run" / ".spiceinit").read_text()
 
 
-def test_idle_deck_reads_the_pad_at_its_operating_point():
+def test_idle_deck_parks_the_driver_and_runs_no_pulse():
     corner = ch.corner_settings("tt_0p70v_25c")
     idle, _, _ = ch.tx_deck("header.sp", "cells.sp", corner, idle=True)
     pulse, _, _ = ch.tx_deck("header.sp", "cells.sp", corner)
-    control = idle[idle.index(".control"):]
-    assert "\nop\n" in control and "tran" not in control
-    assert 'RESULT idle $&v(pad)' in control
     assert "Voe oe_s 0 0" in idle and "Voe oe_s 0 {vdd}" in pulse
+    assert "wrdata" not in idle and 'RESULT idle $&idle' in idle
 
 
 def test_idle_level_is_read_from_the_log():
@@ -512,3 +510,32 @@ def test_a_parameter_file_without_mismatch_carries_no_device_lists(tmp_path):
     link.Link(loaded, lanes=1, mismatch=False)
     with pytest.raises(params.ParameterError):
         link.Link(loaded, lanes=1, mismatch=True)
+
+
+def test_run_raises_the_first_failure_of_its_paths(tmp_path, monkeypatch):
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "cells.sp").write_text("* cells\n")
+
+    def lock_waits_then_runs(*args, **kwargs):
+        ch.STOPPED.wait(10)
+        ch.simulate(tmp_path, "phsel", "* deck\n")
+
+    def transmitter_fails(*args, **kwargs):
+        raise ch.CharacteriseError("tx_idle: the operating point could not be simulated")
+
+    monkeypatch.setattr(ch.lock, "run", lock_waits_then_runs)
+    monkeypatch.setattr(ch, "transmitter", transmitter_fails)
+    corner = {"corner": "tt_0p70v_25c", "process": "tt", "vdd": 0.7}
+    try:
+        with pytest.raises(ch.CharacteriseError, match="tx_idle"):
+            ch.run(tmp_path / "header.sp", tmp_path / "cells.sp", corner, tmp_path / "run")
+    finally:
+        ch.STOPPED.clear()
+
+
+def test_idle_deck_reads_the_first_point_of_a_transient_that_holds_the_serialiser():
+    corner = ch.corner_settings("ss_0p665v_125c")
+    idle, _, _ = ch.tx_deck("header.sp", "cells.sp", corner, idle=True)
+    control = idle[idle.index(".control"):]
+    assert f"tran {ch.TX_STEP:.3g} {ch.TX_STEP:.3g}" in control
+    assert "let idle = v(pad)[0]" in control and ".ic v(xtx.q0)=0" in idle
