@@ -28,15 +28,18 @@ SECANT_CLOSE   = 0.3e-12
 SECANT_RUNS    = 7
 
 # clock lane runs with vctrl held
-# clk_rxbuf's coupling settles over the first four clock edges, moving ckp by
-# about 3 ps, so the phases are read over the last two periods of 1.75 ns.
-HELD_STOP      = 1.75e-9
+# clk_rxbuf's coupling settles over the first five clock edges, moving ckp by
+# about 3 ps at tt and 6 ps at ss, and a ckp edge reaches the last far-lane
+# phase about 0.5 ns later at ss, so the phases are read on the last two
+# cycles of 2.25 ns.
+HELD_STOP      = 2.25e-9
 HELD_WINDOW    = 0.5e-9
+HELD_CYCLES    = 2
 HELD_RUNS      = 3
 
-# The lane's own loop holds its line 0.4 ps short of 125 ps at tt (124.57 ps
-# against 124.58 ps held at the vctrl of the line runs), so a held run within
-# 1 ps starts the lane at lock.
+# The DLL's own loop settles 0.4 ps short of 125 ps (124.57 ps at tt, as the
+# clock lane held at the vctrl of the line runs), so a held run within 1 ps
+# starts the lane at lock.
 HELD_CLOSE     = 1e-12
 
 # The pump's pulses into an ideal source on vctrl stop the time step, so the
@@ -342,11 +345,39 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=HELD_STOP, ho
     return deck, first_ck0
 
 
-def held_figures(time, columns, vdd, first_ck0, window=HELD_WINDOW, spread_from=SPREAD_FROM):
+def cycle_edges(edges, cycles):
+    """Edge times of the last `cycles` clock cycles that reach every phase, shape (cycles, phases).
+
+    edges maps ph0..ph7 in order to their rising edges. A cycle starts at a ph0
+    edge and takes the first edge of each later phase within the period after
+    it, so every phase is read on the same received clock edges and their
+    crosstalk.
+    """
+    names = list(edges)
+    complete, short = [], names[0]
+    for start in edges[names[0]]:
+        row = [start]
+        for name in names[1:]:
+            after = edges[name][(edges[name] > start) & (edges[name] < start + PERIOD)]
+            if after.size == 0:
+                short = name
+                break
+            row.append(after[0])
+        if len(row) == len(names):
+            complete.append(row)
+    if len(complete) < cycles:
+        raise LockError(f"{len(complete)} clock cycles reach every far-lane phase, "
+                        f"{cycles} needed (the last one short of {short})")
+    return np.array(complete[-cycles:])
+
+
+def held_figures(time, columns, vdd, first_ck0, window=HELD_WINDOW, spread_from=SPREAD_FROM,
+                 cycles=HELD_CYCLES):
     """Line delay, far-lane phases against the ck0 source edges and edge spread of a clock lane run.
 
-    Delays and phases are read over the last `window` of the run. A run whose
-    ckp does not start low began from another detector state.
+    Line delays are read over the last `window` of the run and the phases over
+    its last `cycles` clock cycles. A run whose ckp does not start low began
+    from another detector state.
     """
     missing = [name for name in CLOSED_NODES if name not in columns]
     if missing:
@@ -364,17 +395,11 @@ def held_figures(time, columns, vdd, first_ck0, window=HELD_WINDOW, spread_from=
     if line.size < 2:
         raise LockError(f"{line.size} line delays in the last {window * 1e9:.2f} ns")
 
-    # far-lane phases, circular mean against the ck0 grid
-    phases = []
-    for name in FAR_PHASES:
-        edges = dll.rising(time, columns[name], level)
-        edges = edges[edges > start]
-        if edges.size == 0:
-            raise LockError(f"no edge at {name} in the last {window * 1e9:.2f} ns")
-        angle = 2 * np.pi * (edges - first_ck0) / PERIOD
-        mean = np.angle(np.mean(np.exp(1j * angle)))
-        phases.append((mean / (2 * np.pi) * PERIOD) % PERIOD)
-    phases = np.array(phases)
+    # far-lane phases over the same clock cycles, circular mean against the ck0 grid
+    edges = cycle_edges({name: dll.rising(time, columns[name], level) for name in FAR_PHASES},
+                        cycles)
+    angle = 2 * np.pi * (edges - first_ck0) / PERIOD
+    phases = (np.angle(np.mean(np.exp(1j * angle), axis=0)) / (2 * np.pi) * PERIOD) % PERIOD
     steps = np.diff(np.append(phases, phases[0] + PERIOD)) % PERIOD
 
     tail = time > start

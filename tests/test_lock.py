@@ -300,3 +300,38 @@ def test_read_closed_refuses_a_garbled_file(tmp_path, text):
     path.write_text(text)
     with pytest.raises(lock.LockError):
         lock.read_closed(path)
+
+
+# ---------------------------------------------------------------------------
+# Cycles of the far-lane phases
+# ---------------------------------------------------------------------------
+
+def test_cycle_edges_take_the_same_clock_cycles_for_every_phase():
+    # ph4..ph7 of the last cycle fall after the run, so that cycle is left out
+    starts = 100 * PS + np.arange(4) * PERIOD
+    edges = {f"ph{k}": starts + 31.25 * k * PS for k in range(8)}
+    for k in range(4, 8):
+        edges[f"ph{k}"] = edges[f"ph{k}"][:-1]
+    found = lock.cycle_edges(edges, 2)
+    assert found.shape == (2, 8)
+    assert found[:, 0] == pytest.approx(starts[1:3])
+    assert found[1, 7] == pytest.approx(starts[2] + 218.75 * PS)
+
+
+def test_held_figures_average_every_phase_over_the_same_cycles():
+    # the last cycle is 4 ps late; a window that took it for ph0 but not ph7
+    # would tilt the steps
+    found = closed_run()
+    ck0 = FIRST + np.arange(12) * PERIOD
+    shifted = np.where(np.arange(12) >= 8, 4 * PS, 0.0)
+    phases = (10, 41, 72, 104, 135, 166, 197, 229)
+    for k, phase in enumerate(phases):
+        found[f"ph{k}"] = square(ck0 + phase * PS + shifted, PERIOD / 2)
+    result = lock.held_figures(TIME, found, VDD, FIRST, cycles=2)
+    assert np.diff(result["phase_ps"]) == pytest.approx(np.diff(phases), abs=0.01)
+
+
+def test_cycle_edges_refuse_too_few_cycles():
+    edges = {f"ph{k}": np.array([100e-12 + 31.25e-12 * k]) for k in range(8)}
+    with pytest.raises(lock.LockError, match="1 clock cycles .* 2 needed"):
+        lock.cycle_edges(edges, 2)
