@@ -203,7 +203,10 @@ def eye_height_mv(levels, upper, lower):
             return (levels[code] + levels[beyond]) / 2
         return levels[code] + (levels[code] - levels[code - outward]) / 2
 
-    return float(edge(upper, 1) - edge(lower, -1)) * 1e3
+    height = float(edge(upper, 1) - edge(lower, -1)) * 1e3
+    if not height > 0:
+        raise LaneError(f"the DAC table falls from code {lower} to {upper}")
+    return height
 
 
 def model_eye(found, params_path):

@@ -174,7 +174,8 @@ def test_eye_height_refuses_codes_that_are_no_eye(upper, lower):
         bench.eye_height_mv(uneven_levels(), upper, lower)
 
 
-@pytest.mark.parametrize("levels", [np.zeros(127), np.full(128, np.nan)])
+@pytest.mark.parametrize("levels", [np.zeros(127), np.full(128, np.nan), uneven_levels()[::-1],
+                                    np.full(128, 0.35)])
 def test_eye_height_refuses_a_garbled_table(levels):
     with pytest.raises(bench.LaneError, match="DAC table"):
         bench.eye_height_mv(levels, 93, 34)
