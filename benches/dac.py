@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # dac.py  monitor DAC at the slicer input, trimmed zero
 # ---------------------------------------------------------------------------
+import math
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import slicer                                                  # noqa: E402
 from laceye import dac                                         # noqa: E402
-from laceye.spice import SimulationError, corner, signoff_files, simulate, workdir  # noqa: E402
+from laceye.spice import (SimulationError, corner, cpu_seconds, signoff_files, simulate,  # noqa: E402
+                          workdir)
 
 # The monitor's flip is found by transient at these codes only. Every other
 # code's flip is its DAC level plus the monitor's offset against the DAC,
@@ -48,6 +49,7 @@ WIDE_BRACKET = 0.064
 WIDE_STEPS   = 9
 
 WORKERS = 1
+RESEED_RELTOL = 1e-5
 
 # Every operating point starts from nodesets: the front end and monitor from
 # one solved operating point, the DAC's string from the same point and its
@@ -68,6 +70,40 @@ def trim_levels(trim, vdd):
         raise ValueError(f"monitor trim {trim} is outside -{slicer.CODES}..{slicer.CODES}")
     magnitude = abs(int(trim))
     return [vdd * ((magnitude >> k) & 1) for k in range(6)] + [vdd * (trim > 0)]
+
+
+def decoder_levels(trim, vdd):
+    """Levels (V) of mon_dac's trim decoder nets for a signed monitor trim code.
+
+    A set offset-binary bit bk is trim6 xnor trimk, and b6 is trim6.
+    """
+    lines = [level > vdd / 2 for level in trim_levels(trim, vdd)]
+    sign = lines[6]
+    levels = {"xdac.trimb6": vdd * (not sign), "xdac.b6": vdd * sign}
+    for k in range(6):
+        same = lines[k] == sign
+        levels[f"xdac.trimb{k}"] = vdd * (not lines[k])
+        levels[f"xdac.b{k}x"] = vdd * same
+        levels[f"xdac.bb{k}"] = vdd * (not same)
+        levels[f"xdac.b{k}"] = vdd * same
+    return levels
+
+
+def trim_nodesets(starts, solved, trim, vdd, tolerance=0.05):
+    """Nodesets of another monitor trim: the decoder nets of `starts` set to
+    that trim's levels.
+
+    solved is an operating point at trim 0, which must agree with the
+    decoder's levels there, so a change of the decoder fails here.
+    """
+    expected = decoder_levels(0, vdd)
+    missing = [node for node in expected if node not in solved]
+    if missing:
+        raise SimulationError(f"the operating point lacks the trim decoder nets {missing[:3]}")
+    wrong = [node for node, level in expected.items() if abs(solved[node] - level) > tolerance]
+    if wrong:
+        raise SimulationError(f"the trim decoder nets {wrong[:3]} are not at their trim 0 levels")
+    return {**starts, **decoder_levels(trim, vdd)}
 
 
 def testbench(header, netlists, vdd, code, nodesets=None, trim=0):
@@ -161,9 +197,9 @@ def read_nodes(log):
     return solved
 
 
-def seed_body(vdd, transfer_file, pad_file):
-    """Operating point at code 64 on the idle line, then the transfer curves
-    of the amplifier output and of the pad from the line source."""
+def seed_body(vdd, transfer_file):
+    """Operating point at code 64 on the idle line, then the transfer curve
+    of the amplifier output from the line source."""
     return f"""alter rline {PARKED_OHMS:g}
 op
 print all
@@ -176,6 +212,13 @@ set wr_vecnames
 wrdata {transfer_file} v(amp)
 setplot const
 destroy all
+"""
+
+
+def pad_body(vdd, pad_file):
+    """Transfer curve of the pad from the stiff line source."""
+    return f"""set wr_singlescale
+set wr_vecnames
 alter rline {PAD_OHMS}
 dc vline 0 {vdd} {SWEEP_STEP}
 wrdata {pad_file} v(pad)
@@ -184,9 +227,23 @@ destroy all
 """
 
 
-def reseed_body(vdd, trim):
-    """Operating point at code 64 with the monitor at its trim."""
+def decision_body(vdd):
+    """One decision of the monitor on the idle line."""
     return f"""alter rline {PARKED_OHMS:g}
+{slicer.decide(vdd)}
+echo "RESULT high $&high"
+"""
+
+
+def reseed_body(vdd, trim):
+    """Operating point at code 64 with the monitor at its trim.
+
+    The string taps give every DAC level, so Newton runs to a tenth of a
+    microvolt: from good nodesets it stops within the default reltol, some
+    30 uV from the taps that gmin stepping or a tighter reltol give.
+    """
+    return f"""option reltol={RESEED_RELTOL:g}
+alter rline {PARKED_OHMS:g}
 let code = {trim}
 {slicer.set_code(vdd)}
 op
@@ -194,33 +251,35 @@ print all
 """
 
 
-def trim_body(vdd):
-    """Monitor trim at DAC code 64 on the idle line, the search of the logic."""
-    return f"""alter rline {PARKED_OHMS:g}
-{slicer.code_search("trim", vdd)}
-op
-let value = v(amp)
-echo "IDLE 0 $&value"
-setplot const
-destroy all
-"""
-
-
-def flip_body(vdd, code, low, high, steps, path="amp"):
-    """Bisection of the line source for the trimmed monitor's flip, then the
+def flip_body(vdd, code, low, high, steps, path="amp", start=None):
+    """Search of the line source for the trimmed monitor's flip, then the
     slicer input at both final ends. On the amp path the amplifier inverts,
-    so a high decision asks for more drive; on the pad path for less."""
+    so a high decision asks for more drive; on the pad path for less.
+
+    The search ends on the same interval of the 2**steps grid over low..high
+    that a bisection would, but it starts at grid point `start` (the centre
+    by default), where the flip is expected, and gallops outward until the
+    decision changes before it bisects. A flip within a few grid steps of
+    the start takes two to six decisions in place of `steps`.
+    """
     if path not in ("amp", "pad"):
         raise ValueError(f"no mux path '{path}'")
+    points = 2**steps
+    start = points // 2 if start is None else int(start)
+    if not 0 < start < points:
+        raise ValueError(f"start {start} lies outside the grid's inner points 1..{points - 1}")
     ohms, select, node = (LINE_OHMS, 0, "amp") if path == "amp" else (PAD_OHMS, vdd, "pad")
     more, less = ("lo", "hi") if path == "amp" else ("hi", "lo")
     return f"""alter rline {ohms}
 alter vsel dc = {select}
 let lo = {low:.7f}
 let hi = {high:.7f}
-let step = 0
-while step < {steps}
-  let mid = (lo + hi) / 2
+let origin = lo
+let grid = (hi - lo) / {points}
+let way = 0
+let stride = 1
+let mid = origin + {start} * grid
+while hi - lo > 1.5 * grid
   alter vline dc = $&mid
 {slicer.indent(slicer.decide(vdd))}
   if high > 0
@@ -228,7 +287,30 @@ while step < {steps}
   else
     let {less} = mid
   end
-  let step = step + 1
+  let above = floor((lo - origin) / grid + 0.5)
+  let below = floor((hi - origin) / grid + 0.5)
+  let rose = lo eq mid
+  if way eq 0
+    let way = 2 * rose - 1
+  end
+  if way ne 2 * rose - 1
+    let way = 2
+  end
+  let pick = above + floor((below - above) / 2)
+  if way eq 1
+    let pick = above + stride
+  end
+  if way eq -1
+    let pick = below - stride
+  end
+  if pick >= below
+    let pick = above + floor((below - above) / 2)
+  end
+  if pick <= above
+    let pick = above + floor((below - above) / 2)
+  end
+  let stride = 2 * stride
+  let mid = origin + pick * grid
 end
 let drive = (lo + hi) / 2
 echo "DRIVE {code} $&drive"
@@ -247,6 +329,18 @@ destroy all
 """
 
 
+def start_point(drive, low, high, steps):
+    """Inner point of the 2**steps grid over low..high nearest to drive.
+
+    The amplifier bends towards its rails, so the drive of the expected flip
+    can lie well off the bracket's centre.
+    """
+    if not all(math.isfinite(value) for value in (drive, low, high)) or high <= low:
+        raise ValueError("the start needs a finite drive and bracket, low below high")
+    points = 2**steps
+    return int(min(max(round((drive - low) / (high - low) * points), 1), points - 1))
+
+
 def deck(header, netlists, vdd, code, nodesets, body, trim=0):
     text = testbench(header, netlists, vdd, code, nodesets, trim) + slicer.control(body)
     return text.replace("tran 1p", f"tran {slicer.SEQUENCE_STEP}")
@@ -262,27 +356,70 @@ class Bench:
         self.header = header
         self.netlists = netlists
         self.vdd = vdd
+        self.seeded = None
         self.solved = None
+        self.solved_trim = 0
         self.trim = 0
         self.paths = {}
+        self.pad_curve = None
+        self.pad_solved = None
 
-    def deck(self, code, body):
-        nodesets = code_nodesets(self.solved, code, self.vdd) if self.solved else None
-        return deck(self.header, self.netlists, self.vdd, code, nodesets, body, self.trim)
+    def deck(self, code, body, trim=None, solved=None):
+        trim = self.trim if trim is None else trim
+        solved = solved or self.solved
+        nodesets = code_nodesets(solved, code, self.vdd) if solved else None
+        if nodesets and trim != self.solved_trim:
+            nodesets = trim_nodesets(nodesets, self.seeded, trim, self.vdd)
+        return deck(self.header, self.netlists, self.vdd, code, nodesets, body, trim)
 
     def seed(self):
-        """Solved operating point at code 64 and the transfer curves."""
+        """Solved operating point at code 64 and the amplifier's transfer curve."""
         transfer = self.folder / "transfer.txt"
-        pad = self.folder / "transfer_pad.txt"
-        for path in (transfer, pad):
-            path.unlink(missing_ok=True)
+        transfer.unlink(missing_ok=True)
         log = simulate(self.folder, "seed",
-                       self.deck(dac.ZERO_CODE, seed_body(self.vdd, transfer.name, pad.name)))
-        self.solved = read_nodes(log)
-        if not (transfer.is_file() and pad.is_file()):
-            raise SimulationError("seed: a transfer curve was not written")
+                       self.deck(dac.ZERO_CODE, seed_body(self.vdd, transfer.name)))
+        self.seeded = self.solved = read_nodes(log)
+        self.solved_trim = 0
+        if not transfer.is_file():
+            raise SimulationError("seed: the transfer curve was not written")
         self.drive, self.output = dac.falling_part(*dac.read_sweep(transfer.read_text(), "v(amp)"))
-        self.pad_drive, self.pad_output = dac.read_sweep(pad.read_text(), "v(pad)")
+
+    # The pad path is needed only where the amplifier does not reach a flip,
+    # so its sweep runs on first use, from the seed's operating point.
+    @property
+    def pad_drive(self):
+        return self.pad_sweep()[0]
+
+    @property
+    def pad_output(self):
+        return self.pad_sweep()[1]
+
+    def pad_sweep(self):
+        if self.pad_curve is None:
+            pad = self.folder / "transfer_pad.txt"
+            pad.unlink(missing_ok=True)
+            text = deck(self.header, self.netlists, self.vdd, dac.ZERO_CODE,
+                        code_nodesets(self.seeded, dac.ZERO_CODE, self.vdd), pad_body(self.vdd, pad.name))
+            simulate(self.folder, "pad", text)
+            if not pad.is_file():
+                raise SimulationError("pad: the transfer curve was not written")
+            self.pad_curve = dac.read_sweep(pad.read_text(), "v(pad)")
+        return self.pad_curve
+
+    def pad_point(self, drive):
+        """Operating point with the monitor on the pad, driven at `drive`.
+
+        The pad path moves the line, the mux and the monitor's input far from
+        the idle point, and from the idle point's nodesets every decision's
+        operating point falls back to gmin stepping. This one is solved once
+        and seeds the pad path's searches.
+        """
+        if self.pad_solved is None:
+            body = (f"alter rline {PAD_OHMS}\nalter vsel dc = {self.vdd:g}\n"
+                    f"alter vline dc = {drive:.7f}\nop\nprint all\n")
+            self.pad_solved = read_nodes(simulate(self.folder, "pad_point",
+                                                  self.deck(dac.ZERO_CODE, body)))
+        return self.pad_solved
 
     def levels(self):
         """DAC output (V) at every code from the string taps of the operating
@@ -303,7 +440,9 @@ class Bench:
             return None
         low = dac.drive_for(min(expected + span, top), drive, output)
         high = dac.drive_for(max(expected - span, bottom), drive, output)
-        return min(low, high), max(low, high), steps, path
+        low, high = min(low, high), max(low, high)
+        return low, high, steps, path, start_point(
+            dac.drive_for(min(max(expected, bottom), top), drive, output), low, high, steps)
 
     def flip(self, code, expected, name=None, prefix="", widen=1):
         """Flip (V at the slicer input) of the trimmed monitor at one code, over
@@ -315,11 +454,12 @@ class Bench:
             bracket = self.search(expected, span, steps)
             if bracket is None:
                 continue
-            low, high, steps, path = bracket
+            low, high, steps, path, start = bracket
             self.paths[code] = path
-            body = prefix + flip_body(self.vdd, code, low, high, steps, path)
+            solved = self.pad_point((low + high) / 2) if path == "pad" else None
+            body = prefix + flip_body(self.vdd, code, low, high, steps, path, start)
             log = simulate(self.folder, tag if span < WIDE_BRACKET else f"{tag}_wide",
-                           self.deck(code, body))
+                           self.deck(code, body, solved=solved))
             drive = float(dac.read_tagged(log, "DRIVE", [code])[0])
             ends = [float(dac.read_tagged(log, mark, [code])[0]) for mark in ("LOWDRIVE", "HIGHDRIVE")]
             flip = sum(ends) / 2
@@ -328,17 +468,39 @@ class Bench:
                 break
         return flip, inside, log
 
+    def decide(self, trim):
+        """Monitor decision on the idle line at DAC code 64 and one trim."""
+        log = simulate(self.folder, f"trim{trim:+03d}",
+                       self.deck(dac.ZERO_CODE, decision_body(self.vdd), trim))
+        return slicer.read_results(log, ("high",))["high"] > 0
+
+    def trim_search(self):
+        """The logic's search: the lowest signed trim code whose decision is 0,
+        reported before the clamp, so -63 or 64 mean that it never flipped.
+        Each decision is its own run, so its nodesets hold the decoder at
+        that trim; with another trim's levels every operating point falls
+        back to gmin stepping."""
+        low, high = -(slicer.CODES + 1), slicer.CODES + 1
+        while high - low > 1:
+            code = (low + high) // 2
+            if self.decide(code):
+                low = code
+            else:
+                high = code
+        return high
+
     def trim_and_zero(self):
         """Monitor trim at code 64 on the idle line, then its flip there, which
         the trim puts within a trim step of the idle amplifier output."""
-        prefix = trim_body(self.vdd)
-        flip, inside, log = self.flip(dac.ZERO_CODE, self.solved["amp"], "trim", prefix, widen=0)
+        idle = self.seeded["amp"]
+        self.trim = self.trim_search()
+        self.reseed()
+        self.idle = self.solved["amp"]
+        flip, inside, log = self.flip(dac.ZERO_CODE, idle, "zero", widen=0)
         if not log:
             raise SimulationError("the amplifier does not reach the DAC level at code 64")
         if self.paths.get(dac.ZERO_CODE) != "amp":
             raise SimulationError("the idle amplifier output lies outside the amp path's reach")
-        self.trim = int(slicer.read_results(log, ("trim",))["trim"])
-        self.idle = float(dac.read_tagged(log, "IDLE", [0])[0])
         return flip, inside
 
     def reseed(self):
@@ -348,6 +510,7 @@ class Bench:
         log = simulate(self.folder, "reseed",
                        self.deck(dac.ZERO_CODE, reseed_body(self.vdd, self.trim)))
         self.solved = read_nodes(log)
+        self.solved_trim = self.trim
 
     def chain(self, codes, levels, start):
         """Flips along codes going out from code 64, each bracket about the
@@ -382,7 +545,6 @@ def bench():
     flips = {dac.ZERO_CODE: (zero, zero_inside)}
     if not zero_inside:
         raise SimulationError("the trimmed monitor does not flip near code 64")
-    work.reseed()
     levels = work.levels()
     start = (dac.ZERO_CODE, zero - levels[dac.ZERO_CODE])
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -402,7 +564,6 @@ def bench():
             for code in range(dac.CODES):
                 handle.write(f"{code},{levels[code]:.6f},{table[code]:.6f},{work.paths.get(code, '')}\n")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report.update({
         "flips_found":    sum(flips[code][1] for code in ends),
         "flips_missed":   len(missed),
@@ -413,11 +574,11 @@ def bench():
         "level_step_mv":  float(np.max(np.abs(np.diff(levels)))) * 1e3,
         "level_span_mv":  float(levels[-1] - levels[0]) * 1e3,
         "mon_trim_code":  work.trim,
-        "bench_cpu_s":    usage.ru_utime + usage.ru_stime,
     })
     for code in codes:
         if flips[code][1]:
             report[f"offset_{code}_mv"] = (flips[code][0] - levels[code]) * 1e3
+    report["cpu_s"] = cpu_seconds()
     for name, value in report.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     if missed:
