@@ -1,9 +1,7 @@
 # ---------------------------------------------------------------------------
 # aperture.py  data slicer sampling aperture and offset
 # ---------------------------------------------------------------------------
-import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import slicer                                                  # noqa: E402
+from dac import grid_search, start_point                       # noqa: E402
 from laceye import dac                                         # noqa: E402
-from laceye.spice import SimulationError, corner, signoff_files, simulate, workdir  # noqa: E402
+from laceye.spice import (SimulationError, corner, cpu_seconds, signoff_files, simulate,  # noqa: E402
+                          workdir)
 
 # A triangular pulse on the amplifier side, 6 ps at the base and 24 mV high
 # (72 mV ps), is moved across the clock edge. Its area is small enough that
@@ -32,8 +32,13 @@ BELOW = 0.024
 ABOVE = 0.008
 STEPS = 8
 
+# The offsets are run outward from the one nearest the expected peak, and
+# each side stops once two offsets in a row move the flip by less than half
+# the largest shift, so offsets that no figure reads are not run.
+PEAK_GUESS = 6e-12
+BEYOND     = 2
+
 PROBE_CURRENT = 5e-6
-WORKERS = 1
 
 
 # ---------------------------------------------------------------------------
@@ -128,9 +133,10 @@ Nlbp lb  qb vdd vdd pmos_lvt {load}
 """
 
 
-def flip_body(vdd, tag, low, high, steps, clock_edge=False):
-    """Bisection of the amplifier side's level for the flip. A high decision
-    means inn is below ref, so it asks for a higher level."""
+def flip_body(vdd, tag, low, high, steps, clock_edge=False, start=None):
+    """Search of the amplifier side's level for the flip on the bisection's
+    grid. A high decision means inn is below ref, so it asks for a higher
+    level."""
     measure = ""
     if clock_edge:
         measure = f"""tran 1p {slicer.STOP}
@@ -139,23 +145,45 @@ echo "EDGE 0 $&edge"
 setplot const
 destroy all
 """
-    return f"""{measure}let lo = {low:.7f}
-let hi = {high:.7f}
-let step = 0
-while step < {steps}
-  let mid = (lo + hi) / 2
-  alter vn dc = $&mid
-{slicer.indent(slicer.decide(vdd))}
-  if high > 0
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let step = step + 1
-end
-let flip = (lo + hi) / 2
+    search = grid_search(vdd, "vn", low, high, steps, start)
+    return f"""{measure}{search}let flip = (lo + hi) / 2
 echo "FLIP {tag} $&flip"
 """
+
+
+def settled(shifts, side, beyond=BEYOND):
+    """True when the outermost `beyond` shifts on one side (-1 left, 1 right)
+    of the run indices all lie below half the largest shift so far."""
+    peak = max(shifts.values())
+    edge = min(shifts) if side < 0 else max(shifts)
+    outer = [edge - side * k for k in range(beyond)]
+    if peak <= 0 or any(index not in shifts for index in outer):
+        return False
+    return all(shifts[index] < peak / 2 for index in outer)
+
+
+def sweep_outward(count, first, shift_at, beyond=BEYOND):
+    """Shift at offset indices run outward from `first`, one more on each
+    side in turn until that side is settled or the offsets run out.
+
+    shift_at(index, expected) returns the shift at one offset, with the shift
+    expected there from the offsets already run beside it.
+    """
+    if not 0 <= first < count:
+        raise ValueError(f"first offset {first} lies outside 0..{count - 1}")
+    shifts = {first: shift_at(first, 0.0)}
+    while True:
+        grown = False
+        for side in (-1, 1):
+            index = (min(shifts) if side < 0 else max(shifts)) + side
+            if not 0 <= index < count or settled(shifts, side, beyond):
+                continue
+            near = [shifts[index - side * k] for k in (1, 2) if index - side * k in shifts]
+            expected = 2 * near[0] - near[1] if len(near) == 2 else near[0]
+            shifts[index] = shift_at(index, expected)
+            grown = True
+        if not grown:
+            return shifts
 
 
 # ---------------------------------------------------------------------------
@@ -182,37 +210,45 @@ def bench():
     edge = float(dac.read_tagged(log, "EDGE", [0])[0])
     baseline = float(dac.read_tagged(log, "FLIP", [0])[0])
 
-    # flip with the pulse at each offset from the edge
-    def offset_run(index):
-        centre = edge + OFFSETS[index]
-        text = testbench(header, netlists, vdd, resistance, centre) + slicer.control(
-            flip_body(vdd, index, baseline - BELOW, baseline + ABOVE, STEPS))
-        log = simulate(folder, f"offset{index:02d}", text)
-        return float(dac.read_tagged(log, "FLIP", [index])[0])
+    # flip with the pulse at each offset from the edge, outward from the
+    # expected peak
+    low, high = baseline - BELOW, baseline + ABOVE
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        flips = np.array(list(pool.map(offset_run, range(len(OFFSETS)))))
-    shift = baseline - flips
-    if np.any(flips <= baseline - BELOW + 2 * (BELOW + ABOVE) / 2**STEPS):
-        raise SimulationError("a pulse moved the flip past the bracket")
-    figures = dac.aperture(OFFSETS, shift)
+    def offset_run(index, expected):
+        centre = edge + OFFSETS[index]
+        start = start_point(baseline - expected, low, high, STEPS)
+        text = testbench(header, netlists, vdd, resistance, centre) + slicer.control(
+            flip_body(vdd, index, low, high, STEPS, start=start))
+        log = simulate(folder, f"offset{index:02d}", text)
+        flip = float(dac.read_tagged(log, "FLIP", [index])[0])
+        if flip <= low + 2 * (high - low) / 2**STEPS:
+            raise SimulationError(f"the pulse at {OFFSETS[index] * 1e12:.0f} ps moved the flip "
+                                  "past the bracket")
+        return baseline - flip
+
+    first = int(np.argmin(np.abs(OFFSETS - PEAK_GUESS)))
+    found = sweep_outward(len(OFFSETS), first, offset_run)
+    indices = sorted(found)
+    offsets = OFFSETS[indices]
+    shift = np.array([found[index] for index in indices])
+    figures = dac.aperture(offsets, shift)
 
     with open(folder / "aperture.csv", "w") as handle:
         handle.write("offset_ps,shift_mv\n")
-        for offset, value in zip(OFFSETS, shift):
+        for offset, value in zip(offsets, shift):
             handle.write(f"{offset * 1e12:.1f},{value * 1e3:.4f}\n")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report = {
         "aperture_ps":       figures["width"] * 1e12,
         "sample_offset_ps":  figures["peak"] * 1e12,
         "peak_shift_mv":     figures["height"] * 1e3,
         "source_ohm":        resistance,
         "clock_edge_ps":     edge * 1e12,
-        "bench_cpu_s":       usage.ru_utime + usage.ru_stime,
+        "offsets_run":       len(indices),
+        "cpu_s":             cpu_seconds(),
     }
     for name, value in report.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
 
 
 def main():

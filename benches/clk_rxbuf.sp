@@ -58,8 +58,10 @@ Cpadtx  pad_tx 0 {cwire}
 Cpadrx  pad_rx 0 {cwire}
 Camp    amp    0 {cwire}
 
+* A 2 ps step moved the tt duty by 0.01 % and the half period by 0.03 ps
+* against 1 ps, at less than half the CPU time.
 .options klu
-.tran 1p 7n
+.tran 2p 7n
 
 * duty over the last eight periods, whichever level each output starts at
 .meas tran ckp_r16 when v(ckp)={vdd/2} rise=16

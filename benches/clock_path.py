@@ -3,7 +3,6 @@
 # clock_path.py  far-lane clock path over fixed mismatch seeds
 # ---------------------------------------------------------------------------
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -42,9 +41,8 @@ def main(argv=None):
 
     for name, value in clock_path.summary(figures).items():
         print(f"{name} = {value:.3f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"seeds = {len(SEEDS)}")
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

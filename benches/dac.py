@@ -251,28 +251,22 @@ print all
 """
 
 
-def flip_body(vdd, code, low, high, steps, path="amp", start=None):
-    """Search of the line source for the trimmed monitor's flip, then the
-    slicer input at both final ends. On the amp path the amplifier inverts,
-    so a high decision asks for more drive; on the pad path for less.
+def grid_search(vdd, source, low, high, steps, start=None, rising=True):
+    """Control lines that leave lo and hi on the interval of the 2**steps grid
+    over low..high where the decision changes, as a bisection would.
 
-    The search ends on the same interval of the 2**steps grid over low..high
-    that a bisection would, but it starts at grid point `start` (the centre
-    by default), where the flip is expected, and gallops outward until the
-    decision changes before it bisects. A flip within a few grid steps of
-    the start takes two to six decisions in place of `steps`.
+    The search starts at grid point `start` (the centre by default), where
+    the flip is expected, and gallops outward until the decision changes
+    before it bisects, so a flip a few grid steps from the start takes two
+    to six decisions in place of `steps`. source is the DC source that sets
+    the level, and rising says that a high decision asks for a higher level.
     """
-    if path not in ("amp", "pad"):
-        raise ValueError(f"no mux path '{path}'")
     points = 2**steps
     start = points // 2 if start is None else int(start)
     if not 0 < start < points:
         raise ValueError(f"start {start} lies outside the grid's inner points 1..{points - 1}")
-    ohms, select, node = (LINE_OHMS, 0, "amp") if path == "amp" else (PAD_OHMS, vdd, "pad")
-    more, less = ("lo", "hi") if path == "amp" else ("hi", "lo")
-    return f"""alter rline {ohms}
-alter vsel dc = {select}
-let lo = {low:.7f}
+    more, less = ("lo", "hi") if rising else ("hi", "lo")
+    return f"""let lo = {low:.7f}
 let hi = {high:.7f}
 let origin = lo
 let grid = (hi - lo) / {points}
@@ -280,7 +274,7 @@ let way = 0
 let stride = 1
 let mid = origin + {start} * grid
 while hi - lo > 1.5 * grid
-  alter vline dc = $&mid
+  alter {source} dc = $&mid
 {slicer.indent(slicer.decide(vdd))}
   if high > 0
     let {more} = mid
@@ -312,7 +306,20 @@ while hi - lo > 1.5 * grid
   let stride = 2 * stride
   let mid = origin + pick * grid
 end
-let drive = (lo + hi) / 2
+"""
+
+
+def flip_body(vdd, code, low, high, steps, path="amp", start=None):
+    """Search of the line source for the trimmed monitor's flip, then the
+    slicer input at both final ends. On the amp path the amplifier inverts,
+    so a high decision asks for more drive; on the pad path for less."""
+    if path not in ("amp", "pad"):
+        raise ValueError(f"no mux path '{path}'")
+    ohms, select, node = (LINE_OHMS, 0, "amp") if path == "amp" else (PAD_OHMS, vdd, "pad")
+    search = grid_search(vdd, "vline", low, high, steps, start, rising=path == "amp")
+    return f"""alter rline {ohms}
+alter vsel dc = {select}
+{search}let drive = (lo + hi) / 2
 echo "DRIVE {code} $&drive"
 alter vline dc = $&lo
 op

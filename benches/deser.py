@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from laceye.measure import MeasureError, crossings, sample_bits  # noqa: E402
 from laceye.prbs import prbs7  # noqa: E402
 from laceye.pwl import bits_to_points, clock_points, points_to_source  # noqa: E402
+from laceye.spice import cpu_seconds  # noqa: E402
 from laceye.waves import WaveformError, read_wrdata  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -233,6 +234,7 @@ def main():
         print(f"{name} = {value:.1f}")
     print(f"bits_checked = {sum(w.size for w in words)}")
     print(f"bit_errors = {sum(errors)}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -23,6 +23,10 @@ HOLD     = 2
 LEAD     = 1.1
 DLL_STOP = 12e-9
 
+# A 2 ps step moved the ss figures by 0.08 ps at most against 1 ps (range
+# -0.08, step -0.002) at 0.56 of the CPU time.
+STEP     = 2e-12
+
 # one StrongARM clock (10-fin tail, four 2-fin precharge gates) and one rx_deser1to4 inverter
 SLICER_LOAD = """Ntail tail out vss vss nmos_lvt l=20n nfin=10 asej=1.19e-14 adej=1.19e-14 psej=6.28e-7 pdej=6.28e-7
 Rtail vdd tail 2k
@@ -90,7 +94,7 @@ Xdut in vctrl code0 code1 code2 code3 code4 code5 out vdd vss deskew
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1e-12 {stop:.4e}
+tran {STEP:g} {stop:.4e}
 wrdata {waves} v(in) v(out)
 .endc
 .end
@@ -162,6 +166,7 @@ def main():
 
     for name, value in figures(delays, lows).items():
         print(f"{name} = {value}" if name == "reversals" else f"{name} = {value:.3f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,7 @@ def main():
                        name="dll_maxstart")
     print(f"lock_delay_maxstart_ps = {high['lock_delay_ps']:.4f}")
     print(f"lock_time_maxstart_ns = {high['lock_time_ns']:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from laceye.measure import MeasureError, crossings, sample_bits
 from laceye.prbs import prbs7
+from laceye.spice import cpu_seconds
 from laceye.tx_stimulus import FAR_LANE_DELAY, PERIOD, UI, transmitter_sources
 from laceye.waves import WaveformError, read_wrdata
 
@@ -22,6 +23,11 @@ PAD_LOAD      = "120f"
 LANES         = 16
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "singular matrix", "no such")
 LATENCIES     = range(0, 9)
+
+# Largest time step. 2 ps moved the tt figures against 1 ps by 1 ps in the
+# pad sampling offset (a 1 ps search), 0.4 ps in the route delay, 0.1 ps in
+# the ckw window and 0.02 mV in the pad levels, at half the CPU time.
+MAX_STEP      = "2p"
 LEVELS        = Path(__file__).resolve().parents[1] / "circuits" / "levels"
 ROOT_CK0      = "v(ck0)"
 FAR_CK0       = "v(fck0)"
@@ -79,7 +85,7 @@ Rtd   pad  vss  {{100*rscale}}
 * A 10 Gohm shunt on every node, because the operating point of the 40
 * route repeaters and the flops failed at ff under gmin and source stepping.
 .options rshunt=1e10
-.tran 0.5p {stop:.4e} 0 1p
+.tran 0.5p {stop:.4e} 0 {MAX_STEP}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -277,6 +283,7 @@ def main():
     print(f"ckw_hold_ps = {hold * 1e12:.1f}")
     print(f"ckw_window_margin_ps = {min(setup, hold) * 1e12:.1f}")
     print(f"far_lane_delay_ps = {far_delay * 1e12:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

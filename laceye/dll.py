@@ -21,6 +21,10 @@ TOLERANCE    = 3e-12
 SETTLE       = 8
 DEFAULT_STOP = 10e-9
 
+# A 2 ps step moved the tt lock figures by 0.05 ps at most against 1 ps
+# (lock delay +0.05, largest step -0.05, duty -0.01 %) at half the CPU time.
+STEP         = 2e-12
+
 # ph0..ph7 in order; every phase and the detector reference leave a dll_stage
 PHASE_NODES = ("d0p", "p1", "p2", "p3", "p4", "n1", "n2", "n3")
 REFERENCE   = "d0n"
@@ -127,7 +131,7 @@ def detector_load(node):
             f"Cpl_{node} pl_{node} vss 0.3f")
 
 
-def dll_deck(header, netlist, vdd, stop, start_ic=None, waves="dll_waves.txt", step=1e-12):
+def dll_deck(header, netlist, vdd, stop, start_ic=None, waves="dll_waves.txt", step=STEP):
     """Deck that runs clk_rxbuf and the DLL, then writes the phase nodes.
 
     Without start_ic the reset is released at RELEASE. With it, the reset is

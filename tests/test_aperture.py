@@ -83,3 +83,62 @@ def test_the_bisection_raises_the_level_on_a_high_decision():
     body = bench.flip_body(0.7, 3, 0.33, 0.36, 8)
     assert "if high > 0\n    let lo = mid" in body
     assert 'echo "FLIP 3 $&flip"' in body
+
+
+# ---------------------------------------------------------------------------
+# Offsets run outward from the expected peak
+# ---------------------------------------------------------------------------
+
+GRID = np.arange(-10e-12, 34.1e-12, 2e-12)
+
+
+def lobe(width, peak):
+    sigma = width / (2 * np.sqrt(2 * np.log(2)))
+    return 0.004 * np.exp(-0.5 * ((GRID - peak) / sigma) ** 2)
+
+
+@pytest.mark.parametrize("width, peak, first", [
+    (16e-12, 5e-12, 8), (21e-12, 9e-12, 8), (12e-12, 24e-12, 8), (12e-12, -1e-12, 12),
+])
+def test_the_outward_sweep_gives_the_figures_of_the_whole_sweep(width, peak, first):
+    curve = lobe(width, peak)
+    found = bench.sweep_outward(GRID.size, first, lambda index, expected: curve[index])
+    indices = sorted(found)
+    assert indices == list(range(indices[0], indices[-1] + 1))
+    assert len(indices) < GRID.size
+    whole = dac.aperture(GRID, curve)
+    part = dac.aperture(GRID[indices], curve[indices])
+    assert part == pytest.approx(whole)
+
+
+def test_the_outward_sweep_passes_the_shift_expected_from_its_neighbours():
+    curve = lobe(16e-12, 5e-12)
+    asked = {}
+
+    def shift_at(index, expected):
+        asked[index] = expected
+        return curve[index]
+
+    bench.sweep_outward(GRID.size, 8, shift_at)
+    assert asked[8] == 0.0
+    assert asked[7] == pytest.approx(curve[8]) and asked[9] == pytest.approx(curve[8])
+    assert asked[6] == pytest.approx(2 * curve[7] - curve[8])
+    assert asked[10] == pytest.approx(2 * curve[9] - curve[8])
+
+
+def test_the_outward_sweep_stops_at_the_ends_of_the_offsets():
+    curve = np.full(GRID.size, 0.002)
+    found = bench.sweep_outward(GRID.size, 3, lambda index, expected: curve[index])
+    assert sorted(found) == list(range(GRID.size))
+    with pytest.raises(MeasureError):
+        dac.aperture(GRID, curve)
+    with pytest.raises(ValueError):
+        bench.sweep_outward(GRID.size, GRID.size, lambda index, expected: 0.0)
+
+
+def test_settled_needs_two_offsets_below_half_the_peak():
+    assert not bench.settled({4: 1.0, 5: 0.4}, 1)
+    assert bench.settled({4: 1.0, 5: 0.4, 6: 0.3}, 1)
+    assert not bench.settled({4: 1.0, 5: 0.4, 6: 0.6}, 1)
+    assert bench.settled({2: 0.1, 3: 0.2, 4: 1.0}, -1)
+    assert not bench.settled({2: -0.1, 3: -0.2}, -1)
