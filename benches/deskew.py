@@ -21,7 +21,10 @@ FIRST    = 0.3e-9
 WARMUP   = 2
 HOLD     = 2
 LEAD     = 1.1
-DLL_STOP = 12e-9
+# Length of the lock run. At ff the loop has settled to 0.001 ps by 5.5 ns;
+# at ss it is still drifting at 12 ns, and every other corner keeps 12 ns.
+DLL_STOP  = 12e-9
+DLL_STOPS = {"ff_0p735v_m40c": 7e-9}
 
 # A 2 ps step moved the ss figures by 0.08 ps at most against 1 ps (range
 # -0.08, step -0.002) at 0.56 of the CPU time.
@@ -148,7 +151,8 @@ def main():
     folder = spice.workdir("deskew")
 
     # locked vctrl, the loop started at mid-supply
-    lock = dll.run_dll(header, netlist, folder, vdd, stop=DLL_STOP, start_ic=vdd / 2, name="dll_lock")
+    stop = DLL_STOPS.get(corner["corner"], DLL_STOP)
+    lock = dll.run_dll(header, netlist, folder, vdd, stop=stop, start_ic=vdd / 2, name="dll_lock")
     print(f"vctrl_v = {lock['vctrl_v']:.4f}")
     print(f"dll_lock_delay_ps = {lock['lock_delay_ps']:.3f}")
 

@@ -24,15 +24,27 @@ IREF_OHM    = 100e3
 
 # runs
 # clk_rxbuf's idle clamp can swallow the first clock edge (ss at -40 C), so the
-# open runs last five periods. The closed runs start from the open-loop vctrl
-# and the loop closes 0.2 of the error a cycle at ss, so they last 3.5 ns.
-OPEN_STOP   = 1.4e-9
-OPEN_SKIP   = 1
-CLOSED_STOP = 3.5e-9
-WINDOW      = 0.75e-9
-TIME_STEP   = 2e-12
-FIRST_EDGE  = 0.1e-9
-RELOCK      = 1e-12
+# open runs last five periods. The closed runs start from the open-loop vctrl.
+# The first clock pulse leaves the idle clamp short, so the first comparison
+# would kick vctrl by about 17 mV (23 ps late at ss), and the lanes' copy of
+# vctrl, 390 fF behind 4.7 kohm, then drains for several nanoseconds. The
+# bench holds vctrl and vctrl_lane at the start value until HOLD, between the
+# first and second comparisons. Held runs of 2.75 ns at tt and ff end as near
+# the settled figures as unheld runs of 3.5 ns did (within 0.15 ps of a 6 ns
+# run at ff, from the other side). At ss the loop closes 0.2 of the error a
+# cycle and every other corner keeps 3.5 ns.
+OPEN_STOP    = 1.4e-9
+OPEN_SKIP    = 1
+CLOSED_STOP  = 3.5e-9
+CLOSED_STOPS = {"tt_0p70v_25c": 2.75e-9, "ff_0p735v_m40c": 2.75e-9}
+WINDOW       = 0.75e-9
+HOLD         = 0.7e-9
+HOLD_EDGE    = 10e-12
+HOLD_CLEAR   = 40e-12
+HOLD_OHM     = 1.0
+TIME_STEP    = 2e-12
+FIRST_EDGE   = 0.1e-9
+RELOCK       = 1e-12
 
 # ph0..ph7 leave the line at these nodes and reach the far lane as ph0..ph7
 LINE_NODES  = dll.PHASE_NODES
@@ -205,7 +217,8 @@ def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CL
     """The received clock of the far lane, from the clock lane amp output to dk0..dk3.
 
     Open, vctrl comes from the bench and the detector is held in reset.
-    Closed, the pump drives vctrl from its start value under the full load.
+    Closed, the pump drives vctrl from its start value under the full load,
+    once the bench lets go of vctrl and vctrl_lane at HOLD.
     """
     clock = dll.received_clock(vdd, stop, "camp", first=FIRST_EDGE, ground="vss", out_wire=False)
     line = [
@@ -222,7 +235,13 @@ def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CL
         line.append(f"Xcp  up dn iref rstb vctrl vdd vss dll_cp {_shifts(offsets, 'Xcp')}")
         control = [f"Vrstb rstb_src vss {vdd:g}", f"Rrstb rstb_src rstb {CODE_OHM:g}",
                    f"Iref iref vss {IREF_AMPS:g}", f"Riref iref vss {IREF_OHM:g}",
-                   *lock.start_ic(vctrl, vdd, prefix="", vctrl_nodes=VCTRL_NODES)]
+                   *lock.start_ic(vctrl, vdd, prefix="", vctrl_nodes=VCTRL_NODES),
+                   "* start-up hold, let go at HOLD",
+                   f"Vhold hold vss {vctrl:.6f}",
+                   f"Vholdon holdon vss pwl(0 {vdd:g} {HOLD - HOLD_EDGE:.4e} {vdd:g} {HOLD:.4e} 0)",
+                   "Shold vctrl hold holdon vss hold_switch",
+                   "Sholdl vctrl_lane hold holdon vss hold_switch",
+                   f".model hold_switch sw vt={vdd / 2:g} vh=0 ron={HOLD_OHM:g} roff=1e15"]
     else:
         control = [f"Vctrl vctrl vss {vctrl:.6f}", "Vrstb rstb vss 0"]
     routes = [f"Xroute{k} {node} ph{k} vdd vss phase_route {_shifts(offsets, f'Xroute{k}')}"
@@ -362,6 +381,21 @@ def lock_error(time, reference, feedback, level, start, period=PERIOD):
     return float(np.mean(error))
 
 
+def hold_clear(time, columns, vdd, release=HOLD, clear=HOLD_CLEAR):
+    """Refuse a run whose hold was let go within `clear` of a detector input
+    edge, where a pump pulse may have been under way."""
+    for name in ("d0n", "p4"):
+        if name not in columns:
+            raise PathError(f"no waveform for {name}")
+        edges = dll.rising(time, columns[name], vdd / 2)
+        if edges.size == 0 or edges[-1] < release:
+            raise PathError(f"{name} has no rising edge after the hold")
+        near = edges[np.abs(edges - release) < clear]
+        if near.size:
+            raise PathError(f"{name} rises {(near[0] - release) * 1e12:+.1f} ps from the end of "
+                            "the hold, inside a pump pulse")
+
+
 def case_figures(time, columns, vdd, start):
     """Figures of one run: far-lane phase steps, data clock spacing, duty and lock error."""
     needed = ("ckp", "ckn", "d0n", "p4", "vctrl") + FAR_PHASES + DATA_CLOCKS
@@ -467,32 +501,29 @@ class Runner:
         time, columns = self._run(vctrl, offsets, False, OPEN_STOP)
         return open_alignment(time, columns, self.vdd)
 
-    def closed(self, vctrl, offsets):
+    def closed(self, vctrl, offsets, stop=CLOSED_STOP):
         """Figures of a closed-loop run started at vctrl."""
-        time, columns = self._run(vctrl, offsets, True, CLOSED_STOP)
+        time, columns = self._run(vctrl, offsets, True, stop)
+        hold_clear(time, columns, self.vdd)
         return case_figures(time, columns, self.vdd, time[-1] - WINDOW)
 
 
-def relock(delay_of, nominal_v, slope, target=HALF, close=RELOCK, runs=lock.SECANT_RUNS,
-           low=0.0, high=None):
-    """vctrl of a seeded line: a first step from the seedless lock along the seedless
-    slope, then secant steps until the delay lies within `close` of target."""
+def relock(delay_of, nominal_v, slope, target=HALF, close=RELOCK, low=0.0, high=None):
+    """vctrl of a seeded line from one run at the seedless lock: a step along
+    the seedless slope, unless the delay already lies within `close` of target.
+
+    The step is not run again: at tt the three seeds landed within 0.11 ps,
+    against the 0.1 to 1.8 ps by which the closed loop settles away from the
+    open-loop lock, so the closed run itself takes the rest.
+    """
     if not slope < 0:
         raise PathError(f"the seedless slope {slope:.3e} s/V does not shorten the line with vctrl")
     points = [(nominal_v, delay_of(nominal_v))]
+    if abs(points[0][1] - target) <= close:
+        return nominal_v, points
     guess = nominal_v - (points[0][1] - target) / slope
-    while abs(points[-1][1] - target) > close:
-        if len(points) >= runs:
-            raise PathError(f"no vctrl within {close * 1e12:.1f} ps of {target * 1e12:.1f} ps "
-                            f"after {runs} runs (last {points[-1][1] * 1e12:.2f} ps)")
-        if len(points) > 1:
-            (v0, d0), (v1, d1) = points[-2], points[-1]
-            if d1 == d0:
-                raise PathError(f"the line delay does not move between {v0:.4f} and {v1:.4f} V")
-            guess = v1 - (d1 - target) * (v1 - v0) / (d1 - d0)
-        guess = max(guess, low) if high is None else min(max(guess, low), high)
-        points.append((guess, delay_of(guess)))
-    return points[-1][0], points
+    guess = max(guess, low) if high is None else min(max(guess, low), high)
+    return guess, points
 
 
 def secant_slope(points):
@@ -536,9 +567,10 @@ def run_corner(header, netlist, corner, folder, seeds, jobs=2, unseeded=()):
     vctrl = {None: nominal_v, **{seed: relocked[seed][0] for seed in seeds}}
 
     order = [None, *seeds]
+    stop = CLOSED_STOPS.get(corner.get("corner"), CLOSED_STOP)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        figures = dict(zip(order, pool.map(lambda seed: runner.closed(vctrl[seed], offsets[seed]),
-                                           order)))
+        figures = dict(zip(order, pool.map(
+            lambda seed: runner.closed(vctrl[seed], offsets[seed], stop), order)))
     for seed in order:
         figures[seed]["vctrl_start_v"] = vctrl[seed]
         figures[seed]["secant_runs"] = len(points) if seed is None else len(relocked[seed][1])

@@ -220,7 +220,7 @@ def test_route_parameters_cover_every_repeater():
 # Relock
 # ---------------------------------------------------------------------------
 
-def test_relock_meets_a_shifted_line_in_one_step():
+def test_relock_steps_along_the_seedless_slope_in_one_run():
     calls = []
 
     def delay(v):
@@ -228,8 +228,13 @@ def test_relock_meets_a_shifted_line_in_one_step():
         return (250 - 320 * v + 2.0) * PS
     vctrl, points = clock_path.relock(delay, 125 / 320, -320 * PS)
     assert vctrl == pytest.approx((125 + 2.0) / 320, abs=1e-6)
-    assert len(calls) == 2
-    assert abs(points[-1][1] - 125 * PS) < 1e-15
+    assert calls == [125 / 320] and len(points) == 1
+
+
+@pytest.mark.parametrize("shift", [-6.0, 6.0])
+def test_relock_moves_vctrl_against_the_delay_error_in_both_directions(shift):
+    vctrl, _ = clock_path.relock(lambda v: (125 + shift) * PS, 0.4, -320 * PS)
+    assert vctrl == pytest.approx(0.4 + shift / 320)
 
 
 def test_relock_keeps_a_line_already_in_lock():
@@ -237,14 +242,16 @@ def test_relock_keeps_a_line_already_in_lock():
     assert vctrl == 0.4 and len(points) == 1
 
 
+def test_relock_stays_inside_the_supply():
+    vctrl, _ = clock_path.relock(lambda v: 400 * PS, 0.4, -100 * PS, high=0.7)
+    assert vctrl == 0.7
+    vctrl, _ = clock_path.relock(lambda v: 40 * PS, 0.4, -100 * PS, high=0.7)
+    assert vctrl == 0.0
+
+
 def test_relock_refuses_a_slope_of_the_wrong_sign():
     with pytest.raises(clock_path.PathError):
         clock_path.relock(lambda v: 125 * PS, 0.4, 320 * PS)
-
-
-def test_relock_gives_up_on_a_line_that_does_not_move():
-    with pytest.raises(clock_path.PathError):
-        clock_path.relock(lambda v: 140 * PS, 0.4, -320 * PS)
 
 
 def test_secant_slope_uses_the_points_nearest_lock():
@@ -300,3 +307,38 @@ def test_dc_levels_hold_ckp_low():
 def test_dc_levels_of_the_line_alone():
     text = " ".join(clock_path.dc_levels(VDD, nodes=clock_path.LINE_LEVELS))
     assert "ph0" not in text and "dk0" not in text and "v(d5n)=0.7" in text
+
+
+# ---------------------------------------------------------------------------
+# Start-up hold
+# ---------------------------------------------------------------------------
+
+def test_the_closed_deck_holds_vctrl_and_its_lane_copy_until_the_hold_ends():
+    text = clock_path.path_deck("h.spice", "n.spice", VDD, 0.35, {}, True, "x.dat", 2.75e-9)
+    assert "Shold vctrl hold holdon vss hold_switch" in text
+    assert "Sholdl vctrl_lane hold holdon vss hold_switch" in text
+    assert "Vhold hold vss 0.350000" in text
+    assert f"{clock_path.HOLD:.4e} 0)" in text
+    open_text = clock_path.path_deck("h.spice", "n.spice", VDD, 0.35, {}, False, "x.dat", 1.4e-9)
+    assert "Shold" not in open_text and "Vhold" not in open_text
+
+
+def hold_columns(reference, feedback):
+    return {"d0n": square(reference * PS), "p4": square(feedback * PS)}
+
+
+def test_hold_clear_of_the_detector_edges():
+    clock_path.hold_clear(TIME, hold_columns(80, 82), VDD, release=0.7e-9)
+
+
+@pytest.mark.parametrize("reference, feedback", [(195, 60), (60, 195), (205, 60), (60, 205)])
+def test_hold_refused_near_either_detector_edge(reference, feedback):
+    with pytest.raises(clock_path.PathError):
+        clock_path.hold_clear(TIME, hold_columns(reference, feedback), VDD, release=0.7e-9)
+
+
+def test_hold_clear_refuses_a_run_without_the_edges():
+    with pytest.raises(clock_path.PathError):
+        clock_path.hold_clear(TIME, {"d0n": square(80 * PS)}, VDD, release=0.7e-9)
+    with pytest.raises(clock_path.PathError):
+        clock_path.hold_clear(TIME, hold_columns(80, 82), VDD, release=2.0e-9)
