@@ -238,9 +238,10 @@ echo "RESULT high $&high"
 def reseed_body(vdd, trim):
     """Operating point at code 64 with the monitor at its trim.
 
-    The string taps give every DAC level, so Newton runs to a tenth of a
-    microvolt: from good nodesets it stops within the default reltol, some
-    30 uV from the taps that gmin stepping or a tighter reltol give.
+    The string taps give every DAC level, so this operating point runs at a
+    reltol of 1e-5. From good nodesets Newton stops within the default
+    reltol, some 30 uV from the taps that gmin stepping and a tighter reltol
+    both give.
     """
     return f"""option reltol={RESEED_RELTOL:g}
 alter rline {PARKED_OHMS:g}

@@ -25,14 +25,15 @@ IREF_OHM    = 100e3
 # runs
 # clk_rxbuf's idle clamp can swallow the first clock edge (ss at -40 C), so the
 # open runs last five periods. The closed runs start from the open-loop vctrl.
-# The first clock pulse leaves the idle clamp short, so the first comparison
-# would kick vctrl by about 17 mV (23 ps late at ss), and the lanes' copy of
-# vctrl, 390 fF behind 4.7 kohm, then drains for several nanoseconds. The
-# bench holds vctrl and vctrl_lane at the start value until HOLD, between the
-# first and second comparisons. Held runs of 2.75 ns at tt and ff end as near
-# the settled figures as unheld runs of 3.5 ns did (within 0.15 ps of a 6 ns
-# run at ff, from the other side). At ss the loop closes 0.2 of the error a
-# cycle and every other corner keeps 3.5 ns.
+# The idle clamp shortens the first clock pulse, so the first comparison sees
+# the feedback 13 ps late (23 ps at ss) and kicks vctrl by about 17 mV, and
+# the lanes' copy of vctrl, 390 fF behind 4.7 kohm, then drains for several
+# nanoseconds. The bench therefore holds vctrl and vctrl_lane at the start
+# value until HOLD, between the first and second comparisons. Held runs of
+# 2.75 ns at tt and ff end as near the settled figures as unheld runs of
+# 3.5 ns did: at ff one seed's smallest spacing is 50.69 ps held and 50.98 ps
+# unheld, either side of 50.8 ps at 6 ns. At ss the loop closes 0.2 of the
+# error a cycle, so ss and every other corner keep 3.5 ns.
 OPEN_STOP    = 1.4e-9
 OPEN_SKIP    = 1
 CLOSED_STOP  = 3.5e-9
