@@ -30,7 +30,8 @@ def main(argv=None):
         tag = "nominal" if seed is None else f"seed{seed}"
         steps = " ".join(f"{value:.2f}" for value in case["phase_steps_ps"])
         spacing = " ".join(f"{value:.2f}" for value in case["dk_spacing_ps"])
-        print(f"# {tag}: vctrl {case['vctrl_start_v']:.4f} V ({case['secant_runs']} line runs), "
+        runs = case["secant_runs"]
+        print(f"# {tag}: vctrl {case['vctrl_start_v']:.4f} V ({runs} line run{'s' * (runs != 1)}), "
               f"lock error {case['lock_error_ps']:+.2f} ps, vctrl drift {case['vctrl_drift_mv']:+.2f} mV, "
               f"duty {case['duty_pct'][0]:.2f}/{case['duty_pct'][1]:.2f} %")
         print(f"#   phase steps {steps} ps; data clock spacing {spacing} ps")
