@@ -3,7 +3,6 @@
 # clock_path.py  far-lane clock path over fixed mismatch seeds
 # ---------------------------------------------------------------------------
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -31,7 +30,8 @@ def main(argv=None):
         tag = "nominal" if seed is None else f"seed{seed}"
         steps = " ".join(f"{value:.2f}" for value in case["phase_steps_ps"])
         spacing = " ".join(f"{value:.2f}" for value in case["dk_spacing_ps"])
-        print(f"# {tag}: vctrl {case['vctrl_start_v']:.4f} V ({case['secant_runs']} line runs), "
+        runs = case["secant_runs"]
+        print(f"# {tag}: vctrl {case['vctrl_start_v']:.4f} V ({runs} line run{'s' * (runs != 1)}), "
               f"lock error {case['lock_error_ps']:+.2f} ps, vctrl drift {case['vctrl_drift_mv']:+.2f} mV, "
               f"duty {case['duty_pct'][0]:.2f}/{case['duty_pct'][1]:.2f} %")
         print(f"#   phase steps {steps} ps; data clock spacing {spacing} ps")
@@ -42,9 +42,8 @@ def main(argv=None):
 
     for name, value in clock_path.summary(figures).items():
         print(f"{name} = {value:.3f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"seeds = {len(SEEDS)}")
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
