@@ -927,15 +927,20 @@ def sampling(slicer, header, netlist, cell, vdd, folder):
 
 def monitor_table(slicer, header, netlist, vdd, folder):
     """The monitor's trim moves mon_dac's string, so its table is the DAC level at
-    code 64 over the trim codes, and its offset is the nominal cell's threshold."""
+    code 64 over the trim codes (from the string model of a few operating
+    points), and its offset is the nominal cell's threshold."""
     body = "let code = 0\n" + slicer.set_code(vdd) + "\n" + slicer.threshold("t0", -0.008, 0.008, 6, vdd)
     log = simulate(folder, "mon_slicer_offset",
                    slicer_text(slicer, header, netlist, "mon_slicer", vdd, {}, body))
     offset = results(log, ["t0"])["t0"]
-    log = simulate(folder, "mon_dac_trim", slicer.dac_trim_deck(header, [netlist], vdd))
-    tags = [f"level_{index}" for index in range(2 * slicer.CODES + 1)]
-    found = results(log, tags)
-    levels = np.array([found[tag] for tag in tags])
+    if STOPPED.is_set():
+        raise CharacteriseError("mon_dac trim: not run, another block run failed")
+    try:
+        levels = np.asarray(slicer.dac_trim_run(Path(folder), header, [netlist], vdd), dtype=float)
+    except (spice.SimulationError, MeasureError, ValueError) as error:
+        raise CharacteriseError(f"mon_dac trim: {error}") from None
+    if levels.shape != (2 * slicer.CODES + 1,):
+        raise CharacteriseError(f"mon_dac trim: {levels.size} levels, not {2 * slicer.CODES + 1}")
     try:
         table, _ = trim_shift(levels)
     except MeasureError as error:

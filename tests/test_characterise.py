@@ -386,18 +386,25 @@ def test_saturated_scales_with_the_bracket():
 # Monitor trim from mon_dac
 # ---------------------------------------------------------------------------
 
-def test_monitor_table_is_the_dac_shift_against_trim_0(tmp_path, monkeypatch):
+def monitor_fakes(monkeypatch, levels, offset="1.5"):
+    """slicer.dac_trim_run gives levels (or raises them), the offset deck gives offset."""
     slicer = ch.bench_module("slicer")
+
+    def fake_trim_run(folder, header, netlists, vdd):
+        if isinstance(levels, Exception):
+            raise levels
+        return levels
+
+    monkeypatch.setattr(slicer, "dac_trim_run", fake_trim_run)
+    monkeypatch.setattr(ch.spice, "run", lambda deck, folder: f"RESULT t0 {offset}\n")
+    ch.STOPPED.clear()
+    return slicer
+
+
+def test_monitor_table_is_the_dac_shift_against_trim_0(tmp_path, monkeypatch):
     codes = np.arange(-63, 64)
     levels = 0.35 + 2.26e-3 * np.where(codes > 0, codes + 0.5, codes - 0.5)
-
-    def fake_run(deck, folder):
-        if "mon_dac" in deck.read_text():
-            return "".join(f"RESULT level_{index} {value:.7f}\n" for index, value in enumerate(levels))
-        return "RESULT t0 1.5\n"
-
-    monkeypatch.setattr(ch.spice, "run", fake_run)
-    ch.STOPPED.clear()
+    slicer = monitor_fakes(monkeypatch, levels)
     table, figures = ch.monitor_table(slicer, tmp_path / "h.sp", tmp_path / "n.sp", 0.7, tmp_path)
     assert len(table) == 127 and table[63] == pytest.approx(0)
     assert table[64] == pytest.approx(4.52, abs=1e-3) and table[0] == pytest.approx(-63 * 2.26, abs=1e-3)
@@ -406,45 +413,24 @@ def test_monitor_table_is_the_dac_shift_against_trim_0(tmp_path, monkeypatch):
 
 
 def test_monitor_table_refuses_a_missing_level(tmp_path, monkeypatch):
-    slicer = ch.bench_module("slicer")
-
-    def fake_run(deck, folder):
-        if "mon_dac" in deck.read_text():
-            return "".join(f"RESULT level_{index} 0.3\n" for index in range(126))
-        return "RESULT t0 1.5\n"
-
-    monkeypatch.setattr(ch.spice, "run", fake_run)
-    ch.STOPPED.clear()
-    with pytest.raises(ch.CharacteriseError, match="level_126"):
+    slicer = monitor_fakes(monkeypatch, 0.35 + 2e-3 * np.arange(-63, 63))
+    with pytest.raises(ch.CharacteriseError, match="126 levels"):
         ch.monitor_table(slicer, tmp_path / "h.sp", tmp_path / "n.sp", 0.7, tmp_path)
 
 
-def test_monitor_table_takes_the_levels_of_a_single_operating_point(tmp_path, monkeypatch):
-    class OneOp:
-        CODES = 63
+def test_monitor_table_refuses_a_failed_string_run(tmp_path, monkeypatch):
+    slicer = monitor_fakes(monkeypatch, ch.spice.SimulationError("mon_dac op did not converge"))
+    with pytest.raises(ch.CharacteriseError, match="did not converge"):
+        ch.monitor_table(slicer, tmp_path / "h.sp", tmp_path / "n.sp", 0.7, tmp_path)
 
-        @staticmethod
-        def dac_trim_deck(header, netlists, vdd):
-            taps = "\n".join(f'echo "RESULT level_{index} $&v(t{index})"' for index in range(127))
-            return f"* mon_dac string at code 64\n.control\nop\n{taps}\n.endc\n.end\n"
 
-    slicer = ch.bench_module("slicer")
-    monkeypatch.setattr(slicer, "dac_trim_deck", OneOp.dac_trim_deck)
+def test_monitor_table_takes_the_string_model_levels(tmp_path, monkeypatch):
     levels = 0.35 + 2e-3 * np.arange(-63, 64)
-    decks = []
-
-    def fake_run(deck, folder):
-        decks.append(deck.read_text())
-        if "mon_dac" in decks[-1]:
-            return "".join(f"RESULT level_{index} {value:.7f}\n" for index, value in enumerate(levels))
-        return "RESULT t0 -0.5\n"
-
-    monkeypatch.setattr(ch.spice, "run", fake_run)
-    ch.STOPPED.clear()
+    slicer = monitor_fakes(monkeypatch, levels, offset="-0.5")
     table, figures = ch.monitor_table(slicer, tmp_path / "h.sp", tmp_path / "n.sp", 0.7, tmp_path)
-    assert decks[-1].count("\nop\n") == 1 and "while" not in decks[-1]
     assert table[0] == pytest.approx(-126, abs=1e-3) and table[-1] == pytest.approx(126, abs=1e-3)
     assert figures["offset_mv"] == -0.5
+    assert figures["code64_trim0_v"] == pytest.approx(0.35)
 
 
 # ---------------------------------------------------------------------------
