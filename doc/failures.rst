@@ -920,4 +920,134 @@ missed rows that it met before, so it was withdrawn.
    * - The slicer bench at ss and -40 °C does not finish within 20 minutes.
      - Its monitor trim table, 127 operating points of mon_dac by source
        stepping, is slow when cold.
-     - Not fixed (signoff/pending, crossed_slicer_cold).
+     - The monitor trim table comes from the string model of nine
+       operating points (section 25), and the bench now finishes at ss and
+       -40 °C in 258 CPU s.
+
+25 Monitor string model and the slicer bench
+============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A trim table from one operating point, taken as a uniform shift of
+       the string, was 2.3 mV off at tt and 2.1 mV at ss.
+     - The stack switches of the trim segments run 45 to 114 ohm at tt
+       (about 200 ohm at ss) with their distance from the rail, and the open
+       switches leak 25 to 110 nA at 125 °C.
+     - Each trim stage is modelled from eight anchor operating points
+       (-63, -32, -31, 0, 1, 31, 32, 63) and the string solved for all 127
+       words. A ninth point at code -47 checks the model to 0.1 mV, and
+       each segment's current is checked against its bit.
+   * - Operating points of mon_dac from nothing failed at ss and -40 °C
+       (source stepping failed at trims -32 and 0 and the transient
+       fallback did not end).
+     - The switch tree has no unique easy path from zero bias.
+     - Nodesets from an ideal string at the point's own trim. Every point
+       converges in five Newton steps at every corner.
+   * - The nominal trim table of negative codes was corrupted without an
+       error, and the residual brackets fell back to wide.
+     - ngspice's compose reads "-1.5 -2.5" as one difference.
+     - Every value is bracketed, and a test checks the round trip.
+   * - rx_slicer at code 55, solved directly without noopiter, drew more
+       than 10 mA in its first decision and failed the supply check.
+     - The operating point lands on a state that the latch leaves by force.
+     - noopiter is kept for every decision.
+   * - One operating point over the 35 front-end copies with gmin stepping
+       cost 2.5 times the copies solved one by one.
+     - One large matrix and gmin stepping over all of it.
+     - One deck a copy.
+   * - At ff, seed 4 data slicer 1 decides 1, 0, 1, 0, 1 in 0.2 mV steps
+       over 2.6 mV near its flip, so its reference flip depends on the
+       search path (code 6 before, 7 now).
+     - Not found. The decisions are resolved to the rails and the same with
+       a 1 ps step and a direct operating point.
+     - None. The slicer rows stay met (offset_trimmed 1.57 mV at ff).
+
+26 Block runs without a shared cache
+====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The transmitter's idle level from a plain operating point failed at
+       ss.
+     - gmin and source stepping find no unique DC state of the serialiser's
+       flops without their .ic values.
+     - The first point of a 2 ps transient, whose operating point holds the
+       .ic nodes (3.3 to 6.5 CPU s against 18 to 21 for the 1.5 ns run).
+       The level is unchanged (0.34985 V at tt, 0.333111 V at ss).
+   * - The clock lane with vctrl on an ideal source stopped with "timestep
+       too small" at the source's branch, and with the DLL held in reset at
+       rstb_dll.
+     - The pump's current pulses into an ideal source.
+     - vctrl is held on a 1 nF bench capacitor with the loop running. It
+       drifts 3 µV over 2.5 ns.
+   * - Phases read over a time window mixed clock cycles: ph2 to ph4 were up
+       to 4.5 ps off at ss and margin_1e12 fell to 0.257 UI.
+     - The later phases took an earlier cycle, which had not settled.
+     - All eight far-lane phases are read on the same two complete cycles at
+       the end of the 2.25 ns held run.
+   * - A transmitter failure at ss was reported as the other path's "not
+       run, another block run failed".
+     - The second of the two parallel paths raised first.
+     - The first failure is raised.
+   * - The model eye at tt is the DAC's reach, not the eye: the scan spans
+       all 128 codes, so 402.2 mV is the span and the 1.8 % agreement holds
+       by the span.
+     - The eye at the slicer input at tt is wider than the DAC reaches.
+     - Not fixed. The bench prints model_eye_at_dac_end, and the case stands
+       in signoff/pending (model_eye_tt_clipped).
+
+27 Block benches within their CPU budget
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The dac bench's trim search spent most of its time in gmin stepping.
+     - The trim changed inside one deck whose nodesets held trim 0's
+       decoder nets.
+     - One run a decision, with that trim's decoder levels as nodesets.
+   * - The dac taps came out 30 µV off.
+     - The reseed operating point from good nodesets stopped within the
+       default reltol.
+     - reltol 1e-5 for that operating point alone.
+   * - Every pad-path decision of the dac bench fell back to gmin stepping
+       (40 s at ss).
+     - No nodesets for the pad path.
+     - One pad-path operating point, used as nodesets.
+   * - The dac flips sat up to ten grid steps from the bracket's centre.
+     - The bisection grid is uniform in drive while the amplifier bends
+       towards its rails.
+     - The search starts at the grid point of the expected drive and gallops
+       outward.
+   * - Two equivalent dac runs landed one grid step apart at ff, code 127.
+     - A decision within microvolts of the flip depends on the operating
+       point's Newton history.
+     - None. The figure is good to one step (0.12 to 0.19 mV).
+   * - The clock_path closed runs did not settle in 3.5 ns.
+     - The idle clamp shortens the first ckp pulse, so the first comparison
+       kicks vctrl by about 17 mV (23 ps late at ss), and the lanes' vctrl
+       copy (390 fF behind 4.7 kohm) drains for several nanoseconds.
+     - vctrl and its lane copy are held at their start values by a bench
+       switch through the first detector comparison (0.7 ns, before any
+       measured edge). The slow mode of the lane copy remains; the vctrl
+       buffer of design review C5 is the fix (signoff/pending, review_c5).
+   * - The DLL and deskew benches lock to vctrl 1 mV apart at ss (0.3201
+       against 0.3191 V).
+     - Neither has settled by 12 ns, since the loop closes 0.2 of the error
+       a cycle there.
+     - None yet. The self-biased pump of design review C5.
