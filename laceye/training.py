@@ -22,11 +22,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 RTL_DIR = ROOT / "rtl"
 SHIM = ROOT / "benches" / "logic" / "logic_shim.sv"
+CELLS = ROOT / "benches" / "logic" / "asap7_cells.sv"
 TOPLEVEL = "logic_shim"
 JOB_ENV = "LACEYE_TRAINING_JOB"
 
 CORE_NS = 2.0
 LANES = 16
+MARGIN_CYCLES = 40000
 PERIOD_PS = 250.0
 CAPTURE_CLEAR_PS = 30.0
 
@@ -34,18 +36,17 @@ CAPTURE_CLEAR_PS = 30.0
 # Register map (doc/logic.rst, section 4)
 # ---------------------------------------------------------------------------
 
-CTRL         = 0x000
-STATUS       = 0x004
-LANE_ENABLE  = 0x008
-LOCK_WAIT    = 0x00C
-SETTLE       = 0x010
-COUNTS       = 0x014
-SCAN         = 0x018
-MON_COPY     = 0x01C
-TIMEOUT_0    = 0x020
-TIMEOUT_1    = 0x024
-TIMEOUT_2    = 0x028
-TRAIN_CYCLES = 0x02C
+CTRL          = 0x000
+STATUS        = 0x004
+LANE_ENABLE   = 0x008
+LOCK_WAIT     = 0x00C
+SETTLE        = 0x010
+COUNTS        = 0x014
+SCAN          = 0x018
+MON_COPY      = 0x01C
+TIMEOUT       = 0x020
+STATE_TIMEOUT = 0x024
+TRAIN_CYCLES  = 0x02C
 LANE_BASE    = 0x200
 LANE_STRIDE  = 0x20
 LANE_WORDS   = 8
@@ -58,7 +59,7 @@ STATUS_FAILED  = 1 << 3
 STATES = ("idle", "mon_trim", "ref_sweep", "data_trim", "deskew", "framing", "align",
           "pad_trim", "levels", "eye_centre", "eye_up", "eye_down", "width_up",
           "width_down", "mission", "failed")
-CAUSES = ("none", "trim", "deskew", "framing", "align", "timeout", "level", "unknown")
+CAUSES = ("none", "trim", "deskew", "framing", "align", "timeout", "level", "eye")
 
 CODE_FIELDS = (("trim", 28), ("trim_mon", 7), ("rtrim", 6), ("deskew", 6), ("mon_deskew", 6),
                ("mon_phase", 3), ("dac", 7), ("oe", 1), ("mon_sel", 1))
@@ -123,6 +124,8 @@ def decode_lane(words):
     status, trims, monitor, deskew, levels, eye, errors, flips = words
     trained = bool(status & 1)
     failed = bool(status >> 1 & 1)
+    upper = eye >> 16 & 0x7F
+    lower = eye >> 24 & 0x7F
     return {
         "status":        "failed" if failed else ("trained" if trained else "untrained"),
         "cause":         CAUSES[status >> 4 & 7],
@@ -149,8 +152,10 @@ def decode_lane(words):
         },
         "eye_height_codes": eye & 0xFF,
         "eye_width_codes":  eye >> 8 & 0xFF,
-        "eye_centre_code":  eye >> 16 & 0x7F,
-        "errors":           errors & 0xFFFFFF,
+        "eye_upper_code":   upper,
+        "eye_lower_code":   lower,
+        "eye_centre_code":  flips >> 16 & 0x7F,
+        "errors":           errors & 0xFFFF,
         "checker_locked":   bool(errors >> 31 & 1),
         "flips":            [flips & 0x3F, flips >> 8 & 0x3F],
     }
@@ -353,9 +358,12 @@ class Bench:
         self.tx_log = None
         self.state_log = None
         self.stop = False
+        self.stuck = set()
+        self.end_cycle = None
         self._epoch = None
         self._codes = [None] * lanes
         self._states = None
+        self._mask = (1 << lanes) - 1
 
     # Model loop -----------------------------------------------------------
 
@@ -381,12 +389,18 @@ class Bench:
             rx, m0, m1 = self.model.step(tx)
             words = np.zeros(LANES, dtype="<u4")
             words[:self.lanes] = rx
+            for lane in self.stuck:
+                words[lane] = 0
             dut.rx_words.value = int.from_bytes(words.tobytes(), "little")
             dut.m0.value = sum(int(bit) << lane for lane, bit in enumerate(m0))
             dut.m1.value = sum(int(bit) << lane for lane, bit in enumerate(m1))
             states = int(dut.u_phy.lane_state.value)
             if states != self._states:
                 self._note_states(states)
+            if self.start_cycle is not None and self.end_cycle is None:
+                ended = int(dut.u_phy.lane_trained.value) | int(dut.u_phy.lane_failed.value)
+                if ended & self._mask == self._mask:
+                    self.end_cycle = self.cycle
             if self.tx_log is not None:
                 self.tx_log.append(tx)
             if self.state_log is not None:
@@ -474,9 +488,7 @@ class Bench:
         await self.write(SCAN, fields["half_ui"] | fields["eye_floor"] << 8
                          | fields["eye_target"] << 16 | (fields["scan_shift"] & 0x7F) << 24)
         await self.write(MON_COPY, fields["mon_copy"])
-        await self.write(TIMEOUT_0, fields["timeout_trim"] | fields["timeout_deskew"] << 16)
-        await self.write(TIMEOUT_1, fields["timeout_frame"] | fields["timeout_align"] << 16)
-        await self.write(TIMEOUT_2, fields["timeout_margin"] | fields["timeout_total"] << 16)
+        await self.write(TIMEOUT, fields["timeout_total"])
         return fields
 
     async def run(self, until, limit_cycles, poll=64, skip_margin=False):
@@ -502,9 +514,13 @@ class Bench:
         for lane in range(self.lanes):
             lanes.append(decode_lane(await self.read_lane(lane)))
         failed = any(lane["status"] != "trained" for lane in lanes)
+        counted = None
+        if self.start_cycle is not None and self.end_cycle is not None:
+            counted = self.end_cycle - self.start_cycle
         return {
             "training_us":  training_us(cycles, failed, fields["timeout_total"]),
             "train_cycles": cycles,
+            "bench_cycles": counted,
             "status":       status,
             "lanes":        lanes,
             "trace":        self.trace,
@@ -525,11 +541,6 @@ DEFAULTS = {
     "eye_target":     63,
     "scan_shift":     0,
     "mon_copy":       0,
-    "timeout_trim":   4000,
-    "timeout_deskew": 4000,
-    "timeout_frame":  2000,
-    "timeout_align":  4000,
-    "timeout_margin": 30000,
     "timeout_total":  25000,
 }
 
@@ -562,7 +573,7 @@ async def run_job(dut, job):
     settings.update(job.get("settings", {}))
     fields = await bench.configure(settings)
     until = STATUS_MARGIN if job.get("margin", True) else STATUS_TRAINED
-    limit = fields["lock_wait"] + fields["timeout_total"] + fields["timeout_margin"] + 1000
+    limit = fields["lock_wait"] + fields["timeout_total"] + MARGIN_CYCLES
     await bench.run(until, limit)
     result = await bench.results(fields)
     bench.stop = True
@@ -594,9 +605,9 @@ if os.environ.get(JOB_ENV):
 
 def sources():
     files = sorted(RTL_DIR.glob("*.sv"))
-    if not files or not SHIM.exists():
-        raise TrainingError(f"RTL or shim missing under {ROOT}")
-    return files + [SHIM]
+    if not files or not SHIM.exists() or not CELLS.exists():
+        raise TrainingError(f"RTL, shim or cell models missing under {ROOT}")
+    return files + [SHIM, CELLS]
 
 
 def build(folder):
@@ -607,7 +618,7 @@ def build(folder):
     build_dir = folder / "sim_build"
     runner = get_runner("icarus")
     runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
-                 timescale=("1ps", "1ps"), always=True,
+                 timescale=("1ps", "1ps"), always=True, defines={"LACEYE_SIM": 1},
                  log_file=folder / "build.log")
     return runner
 

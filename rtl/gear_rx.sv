@@ -1,61 +1,69 @@
 // ---------------------------------------------------------------------------
-// gear_rx.sv  8 bits on ckw_rx to 32-bit core words
+// gear_rx.sv  8 bits on ckw_rx to 32-bit core words, with bit-slip
 // ---------------------------------------------------------------------------
-// The assembled word changes at phase 3 of the shared ckw_rx counter, two
-// ckw_rx cycles clear of the core edge at phase 1.
+// Bit-slip 8q + r moves the byte stream by r bits and delays it by q bytes
+// on ckw_rx, so the core word needs no barrel shifter. The slip is
+// quasi-static: it changes only between framing measurements, whose
+// settling count covers the crossing. The assembled word changes at phase 3
+// of the shared ckw_rx counter, two ckw_rx cycles clear of the core edge at
+// phase 1. The registers carry data alone and flush within a few cycles, so
+// none is reset.
 
 module gear_rx (
   input  logic        ckw_rx,
-  input  logic        rx_rst_n,
   input  logic [1:0]  phase,
   input  logic [7:0]  rx_word,
   input  logic        clk,
-  input  logic        rst_n,
   input  logic [4:0]  bitslip,
   input  logic        word_delay,
   output logic [31:0] aligned,
+  output logic [31:0] previous,
   output logic [31:0] data
 );
 
+  logic [7:0]  last;
+  logic [15:0] pair;
+  logic [11:0] by4;
+  logic [9:0]  by2;
+  logic [7:0]  slipped;
+  logic [23:0] delay_line;
+  logic [7:0]  delayed;
   logic [23:0] bytes;
   logic [31:0] assembled;
-  logic [31:0] current;
-  logic [31:0] previous;
-  logic [63:0] stream;
-  logic [31:0] delayed;
+
+  // Bit slip within a byte, then whole bytes
+  assign pair    = {rx_word, last};
+  assign by4     = bitslip[2] ? pair[15:4] : pair[11:0];
+  assign by2     = bitslip[1] ? by4[11:2]  : by4[9:0];
+  assign slipped = bitslip[0] ? by2[9:1]   : by2[7:0];
+
+  always @(*) begin
+    case (bitslip[4:3])
+      2'd0:    delayed = slipped;
+      2'd1:    delayed = delay_line[7:0];
+      2'd2:    delayed = delay_line[15:8];
+      default: delayed = delay_line[23:16];
+    endcase
+  end
 
   // Byte assembly on ckw_rx
-  always_ff @(posedge ckw_rx or negedge rx_rst_n) begin
-    if (!rx_rst_n) begin
-      bytes     <= 24'd0;
-      assembled <= 32'd0;
-    end else begin
-      case (phase)
-        2'd0:    bytes[7:0]   <= rx_word;
-        2'd1:    bytes[15:8]  <= rx_word;
-        2'd2:    bytes[23:16] <= rx_word;
-        default: assembled    <= {rx_word, bytes};
-      endcase
-    end
+  always_ff @(posedge ckw_rx) begin
+    last       <= rx_word;
+    delay_line <= {delay_line[15:0], slipped};
+    case (phase)
+      2'd0:    bytes[7:0]   <= delayed;
+      2'd1:    bytes[15:8]  <= delayed;
+      2'd2:    bytes[23:16] <= delayed;
+      default: assembled    <= {delayed, bytes};
+    endcase
   end
 
-  // Bit-slip and word delay on the core clock
-  assign stream = {current, previous};
-
-  assign aligned = stream[bitslip +: 32];
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      current  <= 32'd0;
-      previous <= 32'd0;
-      delayed  <= 32'd0;
-    end else begin
-      current  <= assembled;
-      previous <= current;
-      delayed  <= aligned;
-    end
+  // Word delay on the core clock
+  always_ff @(posedge clk) begin
+    aligned  <= assembled;
+    previous <= aligned;
   end
 
-  assign data = word_delay ? delayed : aligned;
+  assign data = word_delay ? previous : aligned;
 
 endmodule

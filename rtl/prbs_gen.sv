@@ -1,43 +1,57 @@
 // ---------------------------------------------------------------------------
-// prbs_gen.sv  PRBS7 and PRBS31 words, 32 bits a cycle
+// prbs_gen.sv  shared PRBS7 and PRBS31 words, a lane every 8 bits
 // ---------------------------------------------------------------------------
-// Bit 0 of word goes first on the line. Both generators run from reset, so
-// the distance between lanes is fixed by their seeds.
+// Bit 0 of a word goes first on the line. Lane i takes the stream of lane 0
+// delayed by 8 i bits, so neighbours never share a phase of either sequence.
 
 module prbs_gen #(
-  parameter logic [6:0]  SEED7  = 7'h7f,
-  parameter logic [30:0] SEED31 = 31'h7fffffff
+  parameter int LANES = 16
 ) (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        poly31,
-  output logic [31:0] word
+  input  logic                clk,
+  input  logic                rst_n,
+  input  logic                poly31,
+  output logic [32*LANES-1:0] lane_words
 );
 
-  logic [6:0]  history7;
-  logic [30:0] history31;
-  logic [38:0] stream7;
-  logic [62:0] stream31;
+  localparam int HISTORY = 8 * (LANES - 1);
+
+  logic [6:0]         state7;
+  logic [30:0]        state31;
+  logic [38:0]        stream7;
+  logic [62:0]        stream31;
+  logic [31:0]        word;
+  logic [HISTORY-1:0] history;
+  logic [HISTORY+31:0] window;
 
   // Recurrences out[n] = out[n-7] ^ out[n-6] and out[n-31] ^ out[n-28]
-  assign stream7[6:0]   = history7;
-  assign stream31[30:0] = history31;
+  assign stream7[6:0]   = state7;
+  assign stream31[30:0] = state31;
 
   for (genvar i = 0; i < 32; i++) begin : step
     assign stream7[7 + i]   = stream7[i] ^ stream7[i + 1];
     assign stream31[31 + i] = stream31[i] ^ stream31[i + 3];
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
-      history7  <= SEED7;
-      history31 <= SEED31;
-      word      <= 32'd0;
+      state7  <= 7'h7f;
+      state31 <= 31'h1d2c3b4a;
+      word    <= 32'd0;
     end else begin
-      history7  <= stream7[38:32];
-      history31 <= stream31[62:32];
-      word      <= poly31 ? stream31[62:31] : stream7[38:7];
+      state7  <= stream7[38:32];
+      state31 <= stream31[62:32];
+      word    <= poly31 ? stream31[62:31] : stream7[38:7];
     end
+  end
+
+  // Older bits of the stream, newest on top
+  always_ff @(posedge clk)
+    history <= {word, history[HISTORY-1:32]};
+
+  assign window = {word, history};
+
+  for (genvar i = 0; i < LANES; i++) begin : lane
+    assign lane_words[32 * i +: 32] = window[HISTORY - 8 * i +: 32];
   end
 
 endmodule

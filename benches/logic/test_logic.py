@@ -16,9 +16,12 @@ RESULTS = Path(os.environ.get("LACEYE_LOGIC_RESULTS", "logic_results.jsonl"))
 PARAMS = os.environ.get("LACEYE_LOGIC_PARAMS", "")
 PARAMS_FAST = os.environ.get("LACEYE_LOGIC_PARAMS_FAST", "")
 PARAMS_LEAD = os.environ.get("LACEYE_LOGIC_PARAMS_LEAD", "")
+PARAMS_CORNERS = json.loads(os.environ.get("LACEYE_LOGIC_PARAMS_CORNERS", "{}"))
 RUN = os.environ.get("LACEYE_LOGIC_RUN", "")
 
 RESIDUAL_MV = 4.0
+NOISE_MARGIN_MV = 3.0
+CYCLE_SLACK = 4
 SCAN_HEIGHT = 0.1
 SCAN_PHASE_UI = 0.2
 LEVEL_CODES = 3
@@ -45,7 +48,7 @@ def record(case, passed, detail, **extra):
 # ---------------------------------------------------------------------------
 
 async def train(dut, params_path, lanes, overrides=None, mismatch=True, seed=1,
-                skip_margin=True, extra_latency=0, log=False):
+                skip_margin=True, extra_latency=0, log=False, settings=None):
     job = {"params": params_path, "lanes": lanes, "seed": seed, "mismatch": mismatch,
            "overrides": overrides, "extra_latency": extra_latency}
     parameters, model = training.build_model(job)
@@ -55,11 +58,12 @@ async def train(dut, params_path, lanes, overrides=None, mismatch=True, seed=1,
         bench.state_log = []
     await bench.reset()
     cocotb.start_soon(bench.model_loop())
-    settings = training.settings_from_parameters(parameters)
-    settings["lane_enable"] = (1 << lanes) - 1
-    fields = await bench.configure(settings)
+    chosen = training.settings_from_parameters(parameters)
+    chosen["lane_enable"] = (1 << lanes) - 1
+    chosen.update(settings or {})
+    fields = await bench.configure(chosen)
     until = training.STATUS_TRAINED if skip_margin else training.STATUS_MARGIN
-    limit = fields["lock_wait"] + fields["timeout_total"] + fields["timeout_margin"] + 1000
+    limit = fields["lock_wait"] + fields["timeout_total"] + training.MARGIN_CYCLES
     await bench.run(until, limit, skip_margin=skip_margin)
     if skip_margin:
         await ClockCycles(dut.core_clk, 3 * fields["settle"] + 2 * fields["trim_samples"])
@@ -79,6 +83,57 @@ def monitor_residual(model, lane, code, on_pad):
     threshold = model.dac.level(64) + 1e-3 * model.monitor_slicers[lane].threshold_mv(code)
     level = model.pad_channel.idle_v if on_pad else model.idle_amp_v(lane)
     return 1e3 * float(threshold - level)
+
+
+def model_flips(model, lane):
+    """Lowest and highest rtrim index at which a slicer at trim zero flips, from the model's offsets."""
+    slicers = model.data_slicers[lane]
+    reference = model.reference
+    idle = 1e3 * model.idle_amp_v(lane)
+    flips = []
+    for slicer in slicers:
+        threshold = slicer.threshold_mv(0x40)
+        levels = (1e3 * reference.nominal_v + reference.trim_shift_mv + reference.offset_mv[lane]
+                  - idle)
+        above = np.flatnonzero(levels > threshold)
+        flips.append(int(above[0]) if above.size else 63)
+    return min(flips), max(flips)
+
+
+def midway_code(flips):
+    """rtrim code midway between two flip indices, as the RTL sets it."""
+    middle = (flips[0] + flips[1]) // 2
+    return (0x20 | (middle - 31)) if middle >= 31 else (31 - middle)
+
+
+def near_model_midway(model, index, lane):
+    """Flips within one code of the model's, and rtrim within one code of its midpoint.
+
+    Noise at the slicer input can move a flip by one code where it lies near
+    the middle of a reference step.
+    """
+    flips = model_flips(model, index)
+    expected = training.signed_rtrim(midway_code(flips))
+    return (all(abs(found - wanted) <= 1 for found, wanted in zip(lane["flips"], flips))
+            and abs(training.signed_rtrim(lane["rtrim"]) - expected) <= 1)
+
+
+def residual_limits(model, lane, codes):
+    """Half the larger trim step on either side of each trained code, plus the noise margin."""
+    limits = []
+    for slicer, code in zip(model.data_slicers[lane], codes):
+        index = int(training.signed_trim(code)) + 63
+        table = slicer.trim_shift_mv
+        steps = [abs(table[index] - table[other]) for other in (index - 1, index + 1)
+                 if 0 <= other < table.size]
+        limits.append(0.5 * max(steps) + NOISE_MARGIN_MV)
+    return limits
+
+
+def cycles_agree(result):
+    """TRAIN_CYCLES against the bench's own count from the lanes' start to their end."""
+    counted = result.get("bench_cycles")
+    return counted is not None and abs(result["train_cycles"] - counted) <= CYCLE_SLACK
 
 
 def reference_maps(parameters, lanes, seed, mismatch, overrides, lanes_read):
@@ -138,14 +193,23 @@ async def aligned_data(dut, bench, lanes, cycles=16):
 
 
 async def mission_errors(dut, bench, lanes, pattern, cycles=400):
+    """Failing words, lock and a toggling stream of every lane after cycles of a pattern."""
     await bench.write(training.CTRL, pattern << 4 | 1 << 2)
     await ClockCycles(dut.core_clk, 60)
     await bench.write(training.CTRL, pattern << 4 | 1 << 2 | 1 << 1)
-    await ClockCycles(dut.core_clk, cycles)
+    seen_one = [False] * lanes
+    seen_zero = [False] * lanes
+    for _ in range(cycles // 4):
+        await ClockCycles(dut.core_clk, 4)
+        value = int(dut.rx_data.value)
+        for lane in range(lanes):
+            word = (value >> (32 * lane)) & 0xFFFFFFFF
+            seen_one[lane] |= word != 0
+            seen_zero[lane] |= word != 0xFFFFFFFF
     counts = []
     for lane in range(lanes):
         word = await bench.read(training.LANE_BASE + training.LANE_STRIDE * lane + 24)
-        counts.append((word & 0xFFFFFF, bool(word >> 31)))
+        counts.append((word & 0xFFFF, bool(word >> 31), seen_one[lane] and seen_zero[lane]))
     return counts
 
 
@@ -225,10 +289,11 @@ async def nominal_lanes(dut):
                + f" mV (limit {RESIDUAL_MV})")
 
         midway = []
-        for lane in lanes:
-            flips = lane["flips"]
-            midway.append(training.signed_rtrim(lane["rtrim"]) == (min(flips) + max(flips)) // 2 - 31)
-        record(NOMINAL_CASES[2], all(midway), f"rtrim at the midpoint on {sum(midway)} of 16 lanes")
+        for index, lane in enumerate(lanes):
+            midway.append(near_model_midway(model, index, lane))
+        record(NOMINAL_CASES[2], all(midway),
+               f"flips and rtrim at the model's midpoint on {sum(midway)} of 16 lanes; lane 0 flips "
+               f"{lanes[0]['flips']} against the model's {list(model_flips(model, 0))}")
 
         step_mv = 1e3 * (parameters.dac.level_v[65] - parameters.dac.level_v[64])
         run_codes = 1e3 * (parameters.pulse.one_v - parameters.pulse.idle_v) / step_mv
@@ -251,6 +316,7 @@ async def nominal_lanes(dut):
             height_mv = lane["eye_height_codes"] * step_mv
             width_ui = lane["eye_width_codes"] * deskew_step / parameters.ui_ps
             eye_ok.append(lane["margin_done"] and not lane["margin_failed"]
+                          and lane["eye_height_codes"] == lane["eye_upper_code"] - lane["eye_lower_code"]
                           and abs(width_ui - eye["eye_width_ui"]) <= 0.15
                           and abs(height_mv - eye["eye_height_mv"]) <= 0.3 * eye["eye_height_mv"])
             if index < 3:
@@ -260,9 +326,9 @@ async def nominal_lanes(dut):
 
         prbs7 = await mission_errors(dut, bench, 16, 0)
         prbs31 = await mission_errors(dut, bench, 16, 1)
-        clean = all(count == 0 and locked for count, locked in prbs7 + prbs31)
+        clean = all(count == 0 and locked and toggles for count, locked, toggles in prbs7 + prbs31)
         record(NOMINAL_CASES[5], clean,
-               f"errors PRBS7 {[count for count, _ in prbs7]}, PRBS31 {[count for count, _ in prbs31]}, "
+               f"errors PRBS7 {[count for count, _, _ in prbs7]}, PRBS31 {[count for count, _, _ in prbs31]}, "
                f"deskew codes {[lane['deskew'] for lane in lanes]}")
 
         aligned, spread = await aligned_data(dut, bench, 16)
@@ -270,8 +336,10 @@ async def nominal_lanes(dut):
 
         record(*neighbour_check(bench))
 
-        record(NOMINAL_CASES[8], result["training_us"] < 40.0,
-               f"training_us {result['training_us']:.2f}", training_us=result["training_us"])
+        record(NOMINAL_CASES[8], result["training_us"] < 40.0 and cycles_agree(result),
+               f"training_us {result['training_us']:.2f}, TRAIN_CYCLES {result['train_cycles']} "
+               f"against {result['bench_cycles']} counted by the bench",
+               training_us=result["training_us"])
         bench.stop = True
     except Exception as error:
         fail_all(NOMINAL_CASES, error)
@@ -349,11 +417,13 @@ async def trim_out_of_range(dut):
         others = all(lane["status"] == "trained" for index, lane in enumerate(lanes) if index != 5)
         status = await bench.read(training.STATUS)
         flagged = (lanes[5]["status"] == "failed" and lanes[5]["cause"] == "trim"
+                   and lanes[5]["fail_state"] == "data_trim" and lanes[5]["state"] == "failed"
                    and status & training.STATUS_FAILED and (status >> 16) == 1 << 5)
-        timeout = result["training_us"] > 40.0
-        record(case, flagged and others and timeout,
+        reported = result["training_us"] == fields["timeout_total"] * training.CORE_NS * 1e-3
+        record(case, flagged and others and reported and cycles_agree(result),
                f"lane 5 {lanes[5]['status']} cause {lanes[5]['cause']} in {lanes[5]['fail_state']}, "
-               f"others trained {others}, STATUS 0x{status:08x}, training_us {result['training_us']:.1f}")
+               f"others trained {others}, STATUS 0x{status:08x}, training_us {result['training_us']:.1f} "
+               f"(the time-out), TRAIN_CYCLES {result['train_cycles']} against {result['bench_cycles']}")
         bench.stop = True
     except Exception as error:
         fail_all([case], error)
@@ -457,9 +527,7 @@ async def outlying_slicer(dut):
         lanes = result["lanes"]
         worst = max(abs(value) for index in range(2) for value in trim_residuals(model, index))
         trained = lanes[0]["status"] == "trained" and lanes[1]["status"] == "trained"
-        midway = all(training.signed_rtrim(lanes[index]["rtrim"])
-                     == (min(lanes[index]["flips"]) + max(lanes[index]["flips"])) // 2 - 31
-                     for index in range(2))
+        midway = all(near_model_midway(model, index, lanes[index]) for index in range(2))
         trims = [[training.signed_trim(code) for code in lanes[index]["trim"]] for index in range(2)]
         record(case, trained and midway and worst <= RESIDUAL_MV,
                f"trained {trained}, midway {midway}, trims {trims}, worst residual {worst:.2f} mV")
@@ -520,3 +588,135 @@ async def monitor_lead(dut):
     except Exception as error:
         fail_all([case], error)
         raise
+
+
+# ---------------------------------------------------------------------------
+# A settling count that the old shared trim time-out could not hold (G3)
+# ---------------------------------------------------------------------------
+
+SETTLE_CASE = "G3: settling count raised past the old shared trim time-out, lanes still train"
+OLD_TRIM_TIMEOUT = 4000
+RAISED_SETTLE = 64
+
+
+@cocotb.test()
+async def settle_raised(dut):
+    try:
+        bench, _, model, fields, result = await train(dut, PARAMS, 4, settings={"settle": RAISED_SETTLE},
+                                                      log=True)
+        lanes = result["lanes"]
+        states = np.array(bench.state_log)[:, 0]
+        trim_states = {training.STATES.index(name) for name in ("mon_trim", "ref_sweep", "data_trim")}
+        trim_cycles = int(np.isin(states, list(trim_states)).sum())
+        trained = all(lane["status"] == "trained" and lane["cause"] == "none" for lane in lanes)
+        worst = max(abs(value) for index in range(4) for value in trim_residuals(model, index))
+        record(SETTLE_CASE, trained and trim_cycles > OLD_TRIM_TIMEOUT and worst <= RESIDUAL_MV
+               and cycles_agree(result),
+               f"settle {fields['settle']}, trim states took {trim_cycles} cycles against the old "
+               f"{OLD_TRIM_TIMEOUT}, trained {trained}, worst residual {worst:.2f} mV")
+        bench.stop = True
+    except Exception as error:
+        fail_all([SETTLE_CASE], error)
+        raise
+
+
+# ---------------------------------------------------------------------------
+# A dead lane and a wrong pattern code (G4)
+# ---------------------------------------------------------------------------
+
+DEAD_CASES = ("G4: lane stuck at zero flagged by its checker",
+              "G4: wrong pattern code flagged on every lane")
+STUCK_LANE = 2
+
+
+@cocotb.test()
+async def dead_lane(dut):
+    try:
+        bench, _, _, _, result = await train(dut, PARAMS, 4, mismatch=False)
+        trained = all(lane["status"] == "trained" for lane in result["lanes"])
+        bench.stuck = {STUCK_LANE}
+        counts = await mission_errors(dut, bench, 4, 0)
+        good = [count == 0 and locked and toggles for count, locked, toggles in counts]
+        flagged = not good[STUCK_LANE] and counts[STUCK_LANE][0] > 0 and not counts[STUCK_LANE][1]
+        others = all(good[lane] for lane in range(4) if lane != STUCK_LANE)
+        record(DEAD_CASES[0], trained and flagged and others,
+               f"lane {STUCK_LANE} stuck: (failing words, locked, toggles) {counts}")
+        bench.stuck = set()
+        counts = await mission_errors(dut, bench, 4, 3)
+        wrong = all(not locked and count > 0 for count, locked, _ in counts)
+        record(DEAD_CASES[1], trained and wrong, f"pattern code 3: {counts}")
+        bench.stop = True
+    except Exception as error:
+        fail_all(DEAD_CASES, error)
+        raise
+
+
+# ---------------------------------------------------------------------------
+# An offset beyond the reference trim's reach (G5)
+# ---------------------------------------------------------------------------
+
+REACH_CASE = "G5: reference offset beyond the reference trim's reach fails lane 1 (trim)"
+
+
+@cocotb.test()
+async def reference_reach(dut):
+    try:
+        parameters = training.build_model({"params": PARAMS, "lanes": 1, "seed": 1,
+                                           "mismatch": False})[0]
+        reach = max(abs(parameters.ref.trim_shift_mv[0]), abs(parameters.ref.trim_shift_mv[-1]))
+        overrides = [None, {"ref_offset_mv": reach + 60.0}, None, None]
+        bench, _, _, fields, result = await train(dut, PARAMS, 4, overrides=overrides)
+        lanes = result["lanes"]
+        others = all(lanes[index]["status"] == "trained" for index in (0, 2, 3))
+        flagged = (lanes[1]["status"] == "failed" and lanes[1]["cause"] == "trim"
+                   and lanes[1]["fail_state"] == "ref_sweep")
+        record(REACH_CASE, flagged and others and cycles_agree(result),
+               f"offset {reach + 60.0:.0f} mV against a reach of {reach:.0f} mV: lane 1 "
+               f"{lanes[1]['status']} cause {lanes[1]['cause']} in {lanes[1]['fail_state']}, "
+               f"others trained {others}")
+        bench.stop = True
+    except Exception as error:
+        fail_all([REACH_CASE], error)
+        raise
+
+
+# ---------------------------------------------------------------------------
+# Seeded lanes on every corner's trim tables (G6)
+# ---------------------------------------------------------------------------
+
+CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
+CORNER_CASES = tuple(f"G6: seeded lanes at the {corner} trim tables, residual within half a step"
+                     for corner in CORNERS)
+CORNER_LANES = 8
+
+
+@cocotb.test()
+async def corner_trims(dut):
+    for corner, case in zip(CORNERS, CORNER_CASES):
+        try:
+            path = PARAMS_CORNERS.get(corner)
+            if not path:
+                record(case, False, f"no parameter file for {corner}")
+                continue
+            bench, _, model, _, result = await train(dut, path, CORNER_LANES)
+            lanes = result["lanes"]
+            trained = sum(lane["status"] == "trained" for lane in lanes)
+            worst = 0.0
+            over = []
+            for index, lane in enumerate(lanes):
+                if lane["status"] != "trained":
+                    continue
+                residuals = trim_residuals(model, index)
+                limits = residual_limits(model, index, lane["trim"])
+                worst = max([worst] + [abs(value) for value in residuals])
+                over += [(index, k, round(value, 2), round(limit, 2))
+                         for k, (value, limit) in enumerate(zip(residuals, limits))
+                         if abs(value) > limit]
+            record(case, trained == CORNER_LANES and not over,
+                   f"trained {trained} of {CORNER_LANES}, worst residual {worst:.2f} mV, "
+                   f"over half a step plus {NOISE_MARGIN_MV:g} mV {over[:4]}",
+                   worst_residual_mv=worst, corner=corner)
+            bench.stop = True
+        except Exception as error:
+            fail_all([case], error)
+            raise

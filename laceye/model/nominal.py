@@ -9,7 +9,14 @@ with a derivative crosstalk response, a tanh amplifier of gain 2.8 behind a
 single-pole response, linear trim, DAC and deskew tables and evenly spaced
 DLL phases. A lane built from them trains with an eye of about 0.7 UI and
 300 mV at the slicer input.
+
+trim_tables() takes the trim tables and offset sensitivities that
+benches/logic/trim_tables.py measured at a corner into the nominal lane, so
+the logic testbench can train seeded lanes on a corner's tables.
 """
+import json
+from pathlib import Path
+
 import numpy as np
 
 from laceye.model import params
@@ -137,3 +144,31 @@ def parameters(**changes):
 def write(path, **changes):
     params.save(parameters(**changes), path)
     return path
+
+
+def trim_tables(path):
+    """Changes for parameters() that put a corner's trim tables into the nominal lane.
+
+    The file is one of tests/cases/trim_tables_*.json. The slicers', the
+    monitor's and the reference's tables and the matched devices of the
+    slicers, rx_amp and rx_refgen come from it, so seeded offsets are drawn
+    with that corner's sensitivities; the channel, amplifier and clocks stay
+    nominal.
+    """
+    found = json.loads(Path(path).read_text())
+    try:
+        changes = {
+            "rx_slicer.trim_shift_mv":  found["rx_slicer"]["trim_shift_mv"],
+            "rx_slicer.devices":        found["rx_slicer"]["devices"],
+            "mon_slicer.trim_shift_mv": found["mon_slicer"]["trim_shift_mv"],
+            "mon_slicer.devices":       found["mon_slicer"]["devices"],
+            "ref.trim_shift_mv":        found["ref"]["trim_shift_mv"],
+            "ref.settle_tau_ns":        found["ref"]["settle_tau_ns"],
+            "amp_mismatch.amp":         found["amp_mismatch"]["amp"],
+            "amp_mismatch.refgen":      found["amp_mismatch"]["refgen"],
+        }
+    except (KeyError, TypeError) as error:
+        raise params.ParameterError(f"{path}: trim tables lack {error}") from None
+    if len(changes["rx_slicer.trim_shift_mv"]) != 127 or len(changes["ref.trim_shift_mv"]) != 63:
+        raise params.ParameterError(f"{path}: trim tables of the wrong length")
+    return changes
