@@ -10,7 +10,7 @@ SIM     := signoff sim $(CONFIG)
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
 .PHONY: all venv lock channel mon_dac plots lane test pytest signoff pending \
-        lane-codes level-read trim-case bench-% clean logic synth-logic
+        lane-codes level-read trim-case bench-% clean logic synth-logic trim-tables
 
 all: lane
 
@@ -69,15 +69,20 @@ bench-%: venv
 # Logic
 # ---------------------------------------------------------------------------
 
-# cocotb cases and the reset test of phy_top on the model's hand-set lane
+# cocotb cases, the reset test and the cell count of phy_top on the model
 logic: venv
 	$(PYTHON) benches/logic.py
 
-# Generic cell count of phy_top after Yosys synthesis (read_slang is built in).
-synth-logic:
-	mkdir -p build/logic/synth
-	cd build/logic/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang ../../../rtl/*.sv --top phy_top; synth -top phy_top; tee -o stat.txt stat"
-	grep -i "cells" build/logic/synth/stat.txt | head -1
+# Generic cell count of phy_top after Yosys synthesis (read_slang is built
+# in), with the kit's buffer cell read from $FLOW_HOME as a black box.
+synth-logic: venv
+	$(PYTHON) benches/logic.py --synth
+
+# Trim tables of every corner for the logic bench, from the block runs of
+# laceye/characterise.py (about 2 CPU minutes a corner, one ngspice at a
+# time), written into tests/cases/.
+trim-tables: venv
+	$(PYTHON) benches/logic/trim_tables.py
 
 # Trim codes of the nominal slicers at tt, written into tests/cases/.
 trim-case: venv

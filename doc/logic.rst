@@ -10,10 +10,13 @@ laceye training logic
 ========
 
 The logic of the slice is synthesisable SystemVerilog under rtl/, one module
-a file. It runs on 32-bit words at 500 MHz and trains the 16 lanes in
-parallel: offset trim of the monitor, the reference and the four data
-slicers, deskew, framing and word alignment, and then the margin scan of each
-lane. Every result is read through the APB registers of section 4.
+a file. It runs on 32-bit words at 500 MHz. One training sequencer steps all
+16 lanes together through offset trim, deskew, framing, word alignment and
+the margin scan, and each lane has a small datapath of its own: its codes,
+one count of decisions, one search register, a deskew pass map and its
+results. A lane that fails stops its own datapath and parks its driver, and
+the others go on. Every result is read through the APB registers of
+section 4.
 
 The modules are listed below.
 
@@ -24,42 +27,59 @@ The modules are listed below.
    * - Module
      - Function
    * - prbs_gen
-     - PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 32 bits a cycle,
-       bit 0 first on the line, free-running from a seed per lane
+     - one PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) stream, 32 bits
+       a cycle, bit 0 first on the line; lane i takes it delayed by 8 i bits
    * - prbs_check
-     - self-synchronising checker of either sequence, which needs no seed,
-       locks after 7 (31) bits and counts error flags (one line error gives
-       three)
+     - self-synchronising checker of either sequence on the even bits, with
+       a count of failing words and a lock flag
    * - gear_tx
      - 32 bits on the TX core clock to 8 bits on ckw, bits 0..7 first
    * - gear_rx
-     - 8 bits on ckw_rx to 32 bits on the core clock, bit-slip 0..31 and a
-       one-word delay
+     - 8 bits on ckw_rx to 32 bits on the core clock, bit-slip 0..31 on the
+       byte stream and a one-word delay
    * - lane_train
-     - the sequencer of one lane (section 3)
+     - the sequencer of section 3, the lane-serial results of section 3.5,
+       and the 16 lane datapaths
+   * - lane_datapath
+     - codes, count, search register, pass map and results of one lane
    * - phy_regs
      - APB register block on the core clock (section 4)
+   * - clock_buffer
+     - the kit's BUFx4_ASAP7_75t_R under the fixed instance name u_cell
    * - phy_top
-     - 16 lanes, the clock dividers and resets, the shared word alignment,
-       the TX pattern mux and the registers
+     - the clock dividers and resets, the shared word alignment, the TX
+       pattern words and the lanes' gearboxes and checkers
+
+A lane has one data deskew code, which moves its four data slicers
+together. The four deskew lines of the lane carry it alike. One code per
+slicer (design review C1) is built in a later part.
 
 2 Clocks and resets
 ===================
 
-The core clock is ckw_rx divided by 4 and the TX core clock is ckw divided by
-4, each from one 2-bit counter that also sequences its gearboxes. The
-gearboxes move a word at count 3, two word-clock cycles away from either core
-edge, so both crossings are synchronous with two cycles of margin. Codes to
-the analog side are registered on the core clock and change only between
-measurements. The lane's pattern select and the global pattern select enter
-the TX core domain through two flip-flops, and the marker request through a
-toggle and three flip-flops, so every lane sends the marker in the same TX
-core cycle. The monitor decision is synchronised by two flip-flops on the
-core clock.
+The core clock is ckw_rx divided by 4 and the TX core clock is ckw divided
+by 4, each from one 2-bit counter that also sequences its gearboxes. Each
+divided clock leaves its counter through clock_buffer (u_core_clock/u_cell
+and u_tx_clock/u_cell), where the constraints define the generated clocks.
+The gearboxes move a word at count 3, two word-clock cycles away from either
+core edge, so both crossings are synchronous with two cycles of margin.
+The pattern code, the pattern select and the marker request enter the TX
+core domain through two and three flip-flops, so every lane sends the marker
+in the same TX core cycle. The monitor decision is synchronised by two
+flip-flops on the core clock. The bit-slip code crosses into the ckw_rx
+domain as a quasi-static code, which changes only between framing
+measurements.
 
-rst_n resets every flip-flop asynchronously and is released through two
-flip-flops in each of the four clock domains. The core clock and tx_clk are
-brought out for the APB master and the core data.
+The dividers carry no reset, so both core clocks run while rst_n is low and
+every core register takes its synchronous reset from a two-stage
+synchroniser. Any start state of a divider works, because each gearbox reads
+the count of its own divider. Icarus starts both counters at zero (define
+LACEYE_SIM), since a register without a reset has no value in four-state
+simulation. The two reset synchronisers are set asynchronously, because
+their clocks come from the received and TX clocks, which may not run while
+rst_n is low. The lanes' oe registers are reset asynchronously too, so the
+drivers are parked whether or not a clock runs. The gearbox and PRBS history
+registers carry data alone and have no reset.
 
 3 Training sequence
 ===================
@@ -69,25 +89,38 @@ brought out for the APB master and the core data.
 
 Writing CTRL.start begins the lock wait (LOCK_WAIT core cycles, 100 by
 default, 200 ns). At its end every enabled lane starts, and TRAIN_CYCLES
-counts core cycles until every enabled lane is trained or failed. A lane
-whose phase time-out passes fails with cause timeout, and TIMEOUT_TOTAL fails
-every lane not yet trained. training.py reports training_us as TRAIN_CYCLES
-times 2 ns, or as TIMEOUT_TOTAL times 2 ns when a lane has failed (50 µs by
-default, above the specification's 40 µs).
+counts core cycles until every enabled lane is trained or failed.
+training.py reports training_us as TRAIN_CYCLES times 2 ns, or as
+TIMEOUT_TOTAL times 2 ns when a lane has failed (50 µs by default, above the
+specification's 40 µs). A lane not trained when TIMEOUT_TOTAL passes fails
+with cause timeout.
 
 Every measurement writes its codes, discards SETTLE core cycles (16 by
 default) and then counts. The settling count covers the decision latency
 (1:4, 4:8, the gearbox and the monitor synchroniser, 3 and 4 cycles on the
-nominal lane) and the settling of ref after one step of the reference sweep.
-After the sweep ref jumps by up to half its range to the midpoint, so the
-first data trim measurement discards REF_SETTLE cycles instead (64 by
-default, 12.8 time constants of the nominal 10 ns).
+nominal lane). In the reference searches, and in the first data trim
+measurement after ref moves to its midpoint, REF_SETTLE cycles (64 by
+default) are discarded instead.
 
-3.2 Steps of a lane
--------------------
+3.2 Searches
+------------
 
-The table gives the steps of one lane in order, with the state number read in
-the lane's STATUS register.
+Every search is a successive approximation over its code, one trial bit
+after another from the top, with one measurement a trial. The lane's count
+is preloaded so that its sign gives the majority decision over the samples,
+or its zero the eye's flat count. A trim code is sign and magnitude, so the
+first trial (code +0) finds the side of the flip and the six magnitude bits
+find the last code before it. Two more measurements then count the
+decisions at that code and one step further out into one sum, and the trim
+takes the further code when the sum says that the flip lies nearer to it
+(design review G6). The residual is then within half a step plus noise,
+where the lowest code deciding 0 left up to a whole step.
+
+3.3 Steps
+---------
+
+The table gives the steps in order, with the state number read in each
+lane's STATUS register.
 
 .. list-table::
    :header-rows: 1
@@ -98,100 +131,90 @@ the lane's STATUS register.
      - Action
    * - 1
      - mon_trim
-     - Idle line (oe low), monitor on the amp output at DAC code 64. Binary
-       search of trim_mon for the lowest code at which the monitor decides 0
-       on the majority of TRIM_SAMPLES cycles. No flip inside the range fails
-       the lane (trim).
+     - Idle line (oe low), monitor on the amp output at DAC code 64. Search
+       of trim_mon (9 measurements of TRIM_SAMPLES). No flip inside the
+       range fails the lane (trim).
    * - 2
      - ref_sweep
-     - Data slicers at trim zero. rtrim swept from -31 to +31, one majority
-       decision of every slicer a code. The first slicer to decide 1 gives the
-       lowest flip and the last the highest, and rtrim is set midway between
-       them. A slicer that never flips, or decides 1 already at -31, fails the
-       lane (trim).
+     - Data slicers at trim zero. Two searches of rtrim: the first code at
+       which a majority of samples has any slicer reading 1, and the first
+       at which all four do. ref is set midway between them. A slicer that
+       reads 1 at -31 or never reads 1 at +31 fails the lane (trim).
    * - 3
      - data_trim
-     - Binary search of each data slicer's trim, slicers 0 to 3 in turn, for
-       the lowest code at which it decides 0. The others stay at their code.
-       No flip inside the range fails the lane (trim).
+     - The four data slicers' trims searched one after another, as
+       mon_trim. No flip inside the range fails the lane (trim).
    * - 4
      - deskew
-     - PRBS7 from the lane's own seed. Deskew codes 0 to 63, each passing when
-       the checker flags no error over DESKEW_CYCLES cycles. A passing run
-       shorter than HALF_UI/2 codes with failing codes on both sides counts
-       as failing, because a code at the edge of a crossing can pass one
-       count by chance. The code is the centre of the earliest passing run
-       with failing codes on both sides. Where there is none, it is the
-       centre of the failing run moved by HALF_UI codes, earlier where that
-       stays in range. No passing code fails the lane (deskew).
+     - PRBS7. Deskew codes 0 to 63, each passing when the checker flags no
+       error over DESKEW_CYCLES cycles, into the lane's pass map. The
+       centring rule (section 3.5) sets the code. No passing code fails the
+       lane (deskew).
    * - 5
      - framing
-     - 0x0000FFFF at the final deskew code. Bit-slip 0 to 31, each passing
-       when FRAME_CYCLES received words equal the framing word. No match fails
-       the lane (framing).
+     - 0x0000FFFF at the final deskew code. Bit-slip 0 to 31 until
+       FRAME_CYCLES received words equal the framing word, all lanes in
+       step. No match fails the lane (framing).
    * - 6
      - align
      - When every enabled lane is framed or failed, the marker 0xA55AC33C is
-       sent once on every lane. Lanes that see it in the first cycle of
-       arrival, while others see it one cycle later, get the one-word delay.
-       A lane that sees it in neither cycle fails (align). The lane is then
-       trained.
+       sent once on every lane, and a lane knows it by its upper half, which
+       lies eight bits from the framing word's. Lanes that see it in the
+       first cycle of arrival, while others see it one cycle later, get the
+       one-word delay. A lane that sees it in neither cycle fails (align).
+       The lane is then trained.
    * - 7
      - pad_trim
-     - Idle line, monitor on the pad at DAC 64, trim_mon searched again. This
-       trim is kept for the level reads.
+     - Idle line, monitor on the pad at DAC 64, trim_mon searched again and
+       kept for the level reads.
    * - 8
      - levels
-     - Binary search of the DAC code at which the monitor flips on the pad,
-       with the monitor at the scan start position (section 3.3): idle
-       line, then 0x0000FFFF, 0xFFFF0000, 0x00FFFF00 and 0xFF0000FF
-       (ones is the highest and zeros the lowest of the four, so one read
-       falls at least 8 bits into a run), then 0xAAAAAAAA and 0x55555555
-       (alt is the higher). Levels are stored as code differences from the
-       idle pad.
+     - Search of the highest DAC code at which the monitor on the pad still
+       decides 1, at the scan start: on the idle line, then with a trial
+       taken as high when any of 0x0000FFFF, 0xFFFF0000, 0x00FFFF00 and
+       0xFF0000FF reads high (ones, the highest), when all do (zeros, the
+       lowest), and when either of 0xAAAAAAAA and 0x55555555 does (alt).
+       A level at DAC 0 or 127 sets the margin cause level.
    * - 9, 12, 13, 10, 11
      - eye scan
-     - Monitor back on the amp output with its first trim, PRBS7. The
-       count at DAC 64 (9), the width up and down (12, 13), then the height
-       up and down (10, 11) at the middle of the width (section 3.3).
+     - Monitor back on the amp output with its first trim, PRBS7. The count
+       at DAC 64 (9), the width up and down (12, 13), then the height up
+       and down (10, 11) at the middle of the width (section 3.4).
    * - 14
      - mission
-     - The pattern of CTRL.pattern (PRBS7, PRBS31 or tx_data), errors counted
-       after one settling count.
+     - The pattern of CTRL.pattern (PRBS7, PRBS31 or tx_data), failing
+       words counted after one settling count.
    * - 15
      - failed
      - Idle line. STATUS holds the cause and the state that failed.
 
-With the default settings one nominal lane spends about 250 core cycles on
-the monitor trim, 2,200 on the reference sweep, 1,030 on the data trims,
-1,730 on deskew, 210 on framing and 70 on alignment, 11.0 µs in all, and 16
-seeded lanes end within 11.3 µs (section 6). Trim takes 7 µs of this, against
-4 µs in the plan, because the reference sweep visits all 63 codes. The margin
-scan takes about 6,500 cycles more.
+With the default settings 16 nominal lanes train in 11.8 µs (5,887 core
+cycles), of which the lane-serial deskew centring takes 1,040. A run of four
+lanes through training.py with the margin scan took 14,865 core cycles from
+reset to the end of the scan.
 
-3.3 Eye scan rule
+3.4 Eye scan rule
 -----------------
 
 The monitor samples one bit every 32 UI, and 127 and 32 share no factor, so
 127 cycles of PRBS7 put every bit of the sequence before the monitor once.
 While the DAC code lies inside the eye, the count of monitor ones over
-SCAN_SAMPLES = 127 cycles is exactly the count of zeros in the sequence (63),
-because the amplifier inverts. Outside the eye it moves away from 63, and the
-count falls as the code rises.
+SCAN_SAMPLES = 127 cycles is exactly the count of zeros in the sequence
+(63), because the amplifier inverts. Outside the eye it moves away from 63,
+and the count falls as the code rises.
 
 The monitor clock passes mon_phsel, so at the data slicers' phase and deskew
 code the monitor samples later than data slicer 0 by the mon_phsel delay plus
-the difference of the two slicers' sample delays. This lead is 65 ps at the
-typical corner but 90 ps at the slow corner, where it puts the monitor 0.43 UI
-from the bit centre. SCAN_SHIFT (signed deskew codes) moves the monitor back
-onto a bit centre. training.py sets it from the parameter file to the lead
-modulo one UI, taken the nearer way, so it stays within half a UI.
+the difference of the two slicers' sample delays. SCAN_SHIFT (signed deskew
+codes) moves the monitor back onto a bit centre. training.py sets it from
+the parameter file to the lead modulo one UI, taken the nearer way.
 
 A monitor position stands for phase(mon_phase) + deskew(mon_deskew), and one
 phase step (31.25 ps) equals HALF_UI deskew codes. The scan starts at the data
 deskew code plus SCAN_SHIFT. The table gives the phase that carries it, so
-that HALF_UI codes remain each way where the deskew range allows. The start
-position is fixed when the lane is trained, and the level reads use it too.
+that HALF_UI codes remain each way where the deskew range allows. The scan
+start is set when the lane is trained, and the pad trim and level reads use
+it too.
 
 .. list-table::
    :header-rows: 1
@@ -218,32 +241,91 @@ position is fixed when the lane is trained, and the level reads use it too.
 mon_deskew is clamped to 0..63. The rule is mirrored by scan_start() in
 laceye/training.py.
 
-The eye width is the run of monitor positions where the count stays at
-EYE_TARGET (63) at both DAC 64 less EYE_FLOOR/2 and DAC 64 plus EYE_FLOOR/2
-(8 codes by default), found by binary searches up and down from the start
-position. The width is given in deskew codes, at most 2 HALF_UI + 1.
+The eye's width is searched over the monitor deskew code at the scan phase.
+A position is open when the count stays at EYE_TARGET (63) at both DAC 64
+less EYE_FLOOR/2 and DAC 64 plus EYE_FLOOR/2 (8 codes by default), and every
+position on the near side of the scan start counts as open, so the two
+searches find the highest and lowest open positions. The width is the
+number of positions from one to the other, in deskew codes. The search
+covers the whole deskew range, so the width is no longer capped at
+2 HALF_UI + 1.
 
-The eye height is then read at the middle of the open positions. It is the
-run of codes around code 64 with a count of 63, found by two binary searches
-for the first code above with fewer ones and the lowest code with no more.
-The eye centre is the middle of that run. A count other than 63 at the start
-position gives a height and width of zero. A height of 128 codes means that
-the eye reaches both ends of the DAC, so it is a lower bound (the DAC spans
-485 mV at the fast corner, where the model's eye is 540 mV).
+The height is then read at the middle of the open positions. The upper code
+is the first code above the flat count of 63 and the lower code the lowest
+code on it, so the height in DAC codes is their difference and the eye's
+edges lie half a step inside both. A count other than 63 at the scan start
+gives a width and height of zero. An upper code of 127 or a lower code of 0
+means that the eye reaches the end of the DAC, so the height is a lower
+bound (the DAC spans 485 mV at the fast corner, where the model's eye is
+540 mV).
 
 The monitor copy (m0 or m1) is taken from bit {mon_phase, mon_deskew[5:4]}
-of MON_COPY (1 selects m1). training.py fills it from the parameter file:
-each bin of 16 deskew codes takes the copy whose capture edge (ph0 rising for
-m0, falling for m1) stays farthest from the decision instant phase(p) +
-mon_phsel delay + deskew(code) + clk_to_q over the whole bin.
+of MON_COPY (1 selects m1). Each lane keeps the four bits of its own phase,
+taken when the scan start is set. training.py fills the table from the
+parameter file: each bin of 16 deskew codes takes the copy whose capture
+edge (ph0 rising for m0, falling for m1) stays farthest from the decision
+instant phase(p) + mon_phsel delay + deskew(code) + clk_to_q over the whole
+bin.
 
-3.4 Neighbouring lanes
+3.5 Lane-serial results and time-outs
+-------------------------------------
+
+The results that need arithmetic once a state are formed by one circuit in
+lane_train for one lane a cycle and written back: the reference midway
+between the two flips after ref_sweep, the deskew code from the pass map
+after deskew (65 cycles a lane), the scan start after align, and the width
+and middle after the width search. The deskew rule reads the map from code 0
+up. A passing run shorter than HALF_UI/2 codes with failing codes on both
+sides counts as failing, because a code at the edge of a crossing can pass
+one count by chance. The code is the centre of the earliest passing run
+with failing codes on both sides. Where there is none, it is the centre of
+the failing run moved by HALF_UI codes, earlier where that stays in range.
+
+Every state has its own time-out, derived from its own counts: the cycles of
+one measurement (its settling count, its sample count and 6 cycles) times
+the power of two at or above twice its measurements, plus 2,048 cycles for
+the lane-serial work. The table gives the factor of each state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30
+
+   * - State
+     - Factor
+     - Cause when it passes
+   * - mon_trim, ref_sweep, pad_trim, width up and down
+     - 32
+     - trim (pad trim: margin trim), width: eye
+   * - data_trim, deskew
+     - 128
+     - trim, deskew
+   * - framing
+     - 64
+     - framing
+   * - levels
+     - 256
+     - level
+   * - eye up and down
+     - 16
+     - eye
+   * - eye centre
+     - 2
+     - eye
+   * - align
+     - 256 cycles
+     - align
+
+A time-out before a lane is trained fails the lane with the state's cause
+and ends training. One in the margin scan sets the margin cause and ends the
+scan. STATE_TIMEOUT reads the time-out of the present state.
+
+3.6 Neighbouring lanes
 ----------------------
 
-Lane i starts its PRBS7 8 i + 7 bits into the sequence of state 1, and its
-PRBS31 from its own seed. The generators run from reset, so adjacent lanes are
-8 bits apart during the deskew sweep and the eye scan and never share a
-phase of the sequence.
+Lane i sends the shared PRBS7 or PRBS31 stream delayed by 8 i bits, so
+adjacent lanes are 8 bits apart during the deskew sweep and the eye scan and
+never share a phase of either sequence. The fixed patterns are one word
+shared by every lane.
 
 4 Registers
 ===========
@@ -263,9 +345,8 @@ low). The global registers are given below, with their reset values.
      - CTRL
      - 0
      - [0] start (write 1), [1] clear error counts (write 1), [2] skip the
-       margin scan (lanes go to mission after alignment, margin scan done is
-       set and the margin registers stay zero), [5:4] pattern (0 PRBS7,
-       1 PRBS31, 2 tx_data)
+       margin scan, [5:4] pattern (0 PRBS7, 1 PRBS31, 2 tx_data; 3 sends
+       zeros)
    * - 0x004
      - STATUS (read)
      - 0
@@ -282,8 +363,7 @@ low). The global registers are given below, with their reset values.
    * - 0x010
      - SETTLE
      - 16, 64
-     - [7:0] SETTLE, decisions discarded after every code write, [15:8]
-       REF_SETTLE, the same after ref is set to the midpoint
+     - [7:0] SETTLE, [15:8] REF_SETTLE
    * - 0x014
      - COUNTS
      - 0x04087F10
@@ -300,17 +380,13 @@ low). The global registers are given below, with their reset values.
      - 0
      - [31:0] monitor copy table, bit {mon_phase, mon_deskew[5:4]}
    * - 0x020
-     - TIMEOUT_0
-     - 4000, 4000
-     - [15:0] trim, [31:16] deskew (core cycles a phase)
+     - TIMEOUT
+     - 25000
+     - [15:0] TIMEOUT_TOTAL of training, core cycles
    * - 0x024
-     - TIMEOUT_1
-     - 2000, 4000
-     - [15:0] framing, [31:16] alignment
-   * - 0x028
-     - TIMEOUT_2
-     - 30000, 25000
-     - [15:0] margin scan, [31:16] TIMEOUT_TOTAL of training
+     - STATE_TIMEOUT (read)
+     - 6912
+     - [17:0] time-out of the present state, [27:24] the state
    * - 0x02C
      - TRAIN_CYCLES (read)
      - 0
@@ -320,7 +396,8 @@ low). The global registers are given below, with their reset values.
 Each lane has eight read-only words at 0x200 + 0x20 lane, given below.
 Trim codes are sign-magnitude as they go to the slicers (bit 6 set for a
 positive code, rtrim bit 5), and levels are signed 8-bit DAC code
-differences from the idle pad.
+differences from the idle pad. The monitor trims read as given once the
+margin scan has ended.
 
 .. list-table::
    :header-rows: 1
@@ -332,9 +409,9 @@ differences from the idle pad.
    * - 0x00
      - STATUS
      - [0] trained, [1] failed, [2] margin scan done, [3] margin scan
-       failed, [6:4] cause, [10:8] margin cause, [20:16] state, [28:24]
+       failed, [6:4] cause, [10:8] margin cause, [20:16] state, [27:24]
        state that failed. Causes: 0 none, 1 trim, 2 deskew, 3 framing,
-       4 align, 5 timeout, 6 level out of the DAC range.
+       4 align, 5 timeout, 6 level out of the DAC range, 7 eye scan.
    * - 0x04
      - TRIM
      - [6:0] trim0, [14:8] trim1, [22:16] trim2, [30:24] trim3
@@ -343,22 +420,23 @@ differences from the idle pad.
      - [6:0] trim_mon on the amp, [14:8] trim_mon on the pad, [21:16] rtrim
    * - 0x0C
      - DESKEW
-     - [5:0] deskew, [12:8] bit-slip, [16] word delay, [22:20] mon_phase and
-       [29:24] mon_deskew where the eye height was read
+     - [5:0] data deskew, [12:8] bit-slip, [16] word delay, [22:20]
+       mon_phase and [29:24] mon_deskew where the eye height was read
    * - 0x10
      - LEVELS
-     - [6:0] idle pad code, [15:8] ones, [23:16] zeros, [31:24] alt
+     - [6:0] idle pad code (the first that decides 0), [15:8] ones,
+       [23:16] zeros, [31:24] alt
    * - 0x14
      - EYE
      - [7:0] height in DAC codes, [15:8] width in deskew codes, [22:16]
-       centre code
+       upper code, [30:24] lower code
    * - 0x18
      - ERRORS
-     - [23:0] checker error count (saturating), [31] checker locked
+     - [15:0] failing words (the count stops at 32,768), [31] checker locked
    * - 0x1C
      - FLIPS
-     - [5:0] lowest and [13:8] highest slicer flip of the reference sweep
-       (rtrim -31 is 0)
+     - [5:0] lowest and [13:8] highest slicer flip of the reference
+       searches (rtrim -31 is 0), [22:16] eye centre code
 
 5 Lane interface
 ================
@@ -419,20 +497,29 @@ phy_top carries every lane's signals on flat buses, lane i in bits
 ===========
 
 benches/logic.py builds phy_top once in Icarus and runs the cocotb cases of
-benches/logic/test_logic.py in one simulation. The shim
-benches/logic/logic_shim.sv makes ckw and ckw_rx (2 GHz, ckw_rx 180 ps
-later) and moves one 32-bit word a lane a core cycle between cocotb and the
-8-bit ports, so Python runs once a core cycle. There it steps the lane model
-(laceye/model/link.py), which applies every code after its measured latency.
-All cases run on the hand-set nominal lane of laceye/model/nominal.py, not on
-a corner's parameters. The R5 cases with a complete failing run use the same
-lane with a 1.1 ps deskew step (70 ps of range, as at the fast corner). The
-scan case uses the nominal lane with a 90 ps mon_phsel delay, which puts the
-monitor 1.44 UI behind data slicer 0 (1.43 UI at the slow corner).
-The bench prints one line a case, failures = N and unknown_outputs = N, and
-exits non-zero when it could not run.
+benches/logic/test_logic.py in one simulation, while Yosys counts the
+generic cells (section 7). The shim benches/logic/logic_shim.sv makes ckw and
+ckw_rx (2 GHz, ckw_rx 180 ps later) and moves one 32-bit word a lane a core
+cycle between cocotb and the 8-bit ports, and benches/logic/asap7_cells.sv
+gives Icarus a model of the kit's buffer cell. cocotb steps the lane model
+(laceye/model/link.py) once a core cycle, and the model applies every code
+after its measured latency.
 
-The cases are listed below with what each checks.
+Most cases run on the hand-set nominal lane of laceye/model/nominal.py. The
+R5 cases with a complete failing run use the same lane with a 1.1 ps deskew
+step (70 ps of range, as at the fast corner), and the scan case a 90 ps
+mon_phsel delay. The G6 cases put the trim tables and offset sensitivities of
+a corner into the nominal lane. Those tables are test inputs in
+tests/cases/trim_tables_CORNER.json, generated once by ``make trim-tables``
+(benches/logic/trim_tables.py, which calls the block runs of
+laceye/characterise.py at each corner, about 100 to 120 CPU seconds a
+corner) and committed, with a first line that names their generator.
+
+The bench prints one line a case, the worst residual of each corner,
+cells = N with the Yosys command, cpu_s = N, failures = N and
+unknown_outputs = N, and exits non-zero when it could not run. The cases are
+listed below with what each checks. Every case passed in the run of
+section 6.1.
 
 .. list-table::
    :header-rows: 1
@@ -446,26 +533,30 @@ The cases are listed below with what each checks.
      - 16 seeded lanes trained, cause none
    * - nominal: trim residuals
      - every data, monitor and pad trim within 4 mV of its flip on the model
-       (the model applies codes after 3 and 4 cycles of latency)
    * - nominal: reference midway
-     - rtrim is the midpoint of the lowest and highest flips on every lane
+     - the flips within one code of those of the model's offsets, and
+       rtrim within one code of their midpoint (G5)
    * - nominal: level reads
      - runs of 16 within 3 codes of the pad levels, idle within 3 codes of 64,
        0 < alt < ones
    * - nominal: eye
-     - scan width within 0.15 UI and height within 30 % of the model's eye
+     - height equal to upper less lower code, scan width within 0.15 UI and
+       height within 30 % of the model's eye
    * - nominal: PRBS7 and PRBS31
-     - no checker error in 400 cycles of either pattern after training
+     - no failing word in 400 cycles of either pattern, checker locked and
+       received stream toggling
    * - nominal: word alignment
      - a count sent on tx_data arrives on all 16 lanes in the same core cycle
    * - S4
      - adjacent lanes send PRBS7 at different phases in the deskew sweep and
        the eye scan
    * - nominal: training time
-     - training_us below 40
+     - training_us below 40, and TRAIN_CYCLES within 4 cycles of the
+       bench's own count from the lanes' start to their end (G5)
    * - trim range
-     - a +200 mV slicer offset on lane 5 fails that lane with cause trim, the
-       other 15 train, training_us is the time-out
+     - a +200 mV slicer offset on lane 5 fails that lane in data_trim with
+       cause trim, the other 15 train, training_us is the time-out and
+       TRAIN_CYCLES agrees with the bench's count (G5)
    * - R5 pass-fail-pass, fail-pass-fail
      - lanes skewed 0 to 60 ps on the 70 ps range, and every lane whose sweep
        shows the pattern takes the code of the rule within 1
@@ -486,37 +577,127 @@ The cases are listed below with what each checks.
      - with the monitor 1.44 UI behind data slicer 0, 4 lanes end the margin
        scan within 0.2 UI of the model's best phase, with a height within 10 %
        of the model's eye at the scanned phase
+   * - G3
+     - SETTLE raised to 64: the trim states take more than the old shared
+       time-out of 4,000 cycles, and 4 lanes still train within 4 mV
+   * - G4 stuck lane
+     - lane 2's received words forced to zero after training: its checker
+       counts failing words and does not lock, the others stay clean
+   * - G4 wrong pattern
+     - CTRL.pattern 3: every lane's checker counts failing words and none
+       locks
+   * - G5 reference reach
+     - a ref offset 60 mV beyond the reference trim's reach fails lane 1 in
+       ref_sweep with cause trim, the others train
+   * - G6 tt, ss, ff
+     - 8 seeded lanes on each corner's trim tables train, and every data
+       trim lies within half its local step plus 3 mV (twice the noise) of
+       the flip from the model's offsets
 
 The reference deskew maps of the R5 and H4 cases come from a sweep of a fresh
 model in Python at the trained trims, and the expected code from the rule in
 laceye/training.py.
 
-A run of benches/logic.py on this tree gave failures = 0 and
-unknown_outputs = 0, with every case above passing, training_us of 11.3 on
-the 16 nominal lanes, and 465 CPU seconds for the whole bench. One training of
-16 lanes with the margin scan through laceye/training.py takes about 85 CPU
-seconds, most of it in the RTL simulation.
+6.1 Figures
+-----------
 
-The planted fault tests/faults/trim_step.patch inverts the step of the flip
-search. On a copy of the tree with the patch applied the bench gave
-failures = 20 in 76 CPU seconds. Every lane fails trim, and only the reset
-case passes.
+The figures below are from one run of benches/logic.py on this tree, on
+the model (no transistor corner bears on them), with the RTL built in
+Icarus 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Figure
+     - Value
+   * - failures, unknown_outputs
+     - 0, 0
+   * - training_us of 16 nominal lanes
+     - 11.77 (TRAIN_CYCLES 5,887, the bench's own count 5,886)
+   * - worst trim residual of the 16 nominal lanes (data, monitor, pad)
+     - 1.29, 0.93 and 1.01 mV
+   * - worst data trim residual on the trim tables, 8 seeded lanes each
+     - tt 1.85 mV, ss 1.49 mV, ff 2.02 mV
+   * - G3 trim states at SETTLE 64, 4 lanes
+     - 4,754 cycles against the old 4,000, every lane trained, worst residual
+       0.82 mV
+   * - cpu_s of the whole bench, Yosys included
+     - 414 (379 s of wall time with Yosys beside Icarus)
+
+One training of 16 seeded nominal lanes with the margin scan through
+laceye/training.py took 69 CPU seconds, against 146 for the previous logic
+measured the same way on the same machine.
+
+The planted fault tests/faults/trim_step.patch inverts the step of the
+successive approximation search. On a copy of the tree with the patch
+applied the bench gave failures = 27 in 93 CPU seconds. Every lane fails
+trim in mon_trim, and only the reset case passes.
 
 7 Synthesis
 ===========
 
-The logic was synthesised once with the command below (Yosys 0.69 with its
-built-in read_slang, generic gates, no liberty).
+The bench synthesises phy_top with the command below (Yosys 0.69 with its
+built-in read_slang, generic gates, the kit's buffer cell read from its
+Liberty as a black box), which ``make synth-logic`` runs alone.
 
 .. code-block:: sh
 
-   mkdir -p build/logic/synth && cd build/logic/synth && TMPDIR=/tmp yosys \
-     -l synth.log -p "read_slang ../../../rtl/*.sv --top phy_top; synth -top phy_top; tee -o stat.txt stat"
+   yosys -p "read_liberty -lib $FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz;
+             read_slang rtl/*.sv --top phy_top; synth -top phy_top; stat"
 
-The result is 82,845 generic cells, of which 11,355 are flip-flops. Separate
-runs of the modules give about 3,200 cells for lane_train, 1,300 for the
-gearboxes, generator and checker of one lane, and 10,300 for phy_regs, most
-of it the read mux of the 16 lanes' words. This is about three times the
-25,000 cells that the plan allowed, and the lane sequencer is where a cut
-must come from (for instance by sharing its search arithmetic between lanes,
-which the per-state time-outs allow).
+The result is 30,876 generic cells (flattened, as the command above runs),
+against 82,845 for the previous logic with sixteen sequencers. This is
+above the 25,000 cells that design review G1 set, so the logic does not
+meet that figure yet. The table gives a run of the same command with
+--keep-hierarchy added to read_slang, which keeps the modules apart and
+gives 32,471 cells in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 16 16
+
+   * - Module
+     - Copies
+     - Cells each
+     - Previous logic
+   * - lane_datapath (in lane_train)
+     - 16
+     - 768
+     - 3,212 (lane_train)
+   * - lane_train (sequencer and lane-serial results)
+     - 1
+     - 3,199
+     -
+   * - phy_regs
+     - 1
+     - 5,119
+     - 10,253
+   * - gear_rx
+     - 16
+     - 276
+     - 446
+   * - prbs_check
+     - 16
+     - 181
+     - 601
+   * - gear_tx
+     - 16
+     - 92
+     - 92
+   * - prbs_gen
+     - 1
+     - 290
+     - 170 (16 copies)
+   * - phy_top (TX pattern words, alignment, control)
+     - 1
+     - 2,789
+     - 5,270
+
+Most of what remains is storage that every lane must keep (about 250
+flip-flops of codes, results and the pass map a lane, and 190 in its
+gearboxes and checker) and the register read mux (about 190 bits a lane
+through one 16-way mux). The next cuts in view are the read mux shared with
+the lane-serial circuit (APB wait states while it runs), the per-lane
+refinement step moved to the lane-serial circuit, and a narrower error
+count.

@@ -21,7 +21,8 @@ def _cocotb_cases():
             "lock_wait":    await bench.read(training.LOCK_WAIT),
             "counts":       await bench.read(training.COUNTS),
             "scan":         await bench.read(training.SCAN),
-            "timeout_2":    await bench.read(training.TIMEOUT_2),
+            "timeout":      await bench.read(training.TIMEOUT),
+            "state_limit":  await bench.read(training.STATE_TIMEOUT),
             "train_cycles": await bench.read(training.TRAIN_CYCLES),
             "status":       await bench.read(training.STATUS),
             "lane_3":       await bench.read_lane(3),
@@ -50,7 +51,9 @@ def test_apb_reads_known_registers(tmp_path):
     assert reads["lock_wait"] == 100
     assert reads["counts"] == 0x0408_7F10
     assert reads["scan"] == 0x003F_0815
-    assert reads["timeout_2"] == (25000 << 16 | 30000)
+    assert reads["timeout"] == 25000
+    # idle state: (16 settle + 16 samples + 6) << 7, and 2048 cycles of lane-serial work
+    assert reads["state_limit"] == 38 * 128 + 2048
     assert reads["train_cycles"] == 0
     assert reads["status"] == 0
     assert reads["settle"] == 0x12A
@@ -60,3 +63,51 @@ def test_apb_reads_known_registers(tmp_path):
     assert reads["lane_3"][0] == 0
     assert reads["lane_3"][1] == 0x4040_4040
     assert reads["lane_3"][2] == 0x0020_4040
+    # eye of a lane that has not been scanned: upper and lower code 64, height 0
+    assert reads["lane_3"][5] == 0x4040_0000
+    assert reads["lane_3"][7] == 0x0040_0000
+
+
+# ---------------------------------------------------------------------------
+# Cell count of the logic bench
+# ---------------------------------------------------------------------------
+
+def _logic_bench():
+    import importlib.util
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "logic.py"
+    spec = importlib.util.spec_from_file_location("logic_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class _Done:
+    def __init__(self, code=0, error=""):
+        self.returncode = code
+        self.error = error
+
+    def communicate(self):
+        return "", self.error
+
+
+def test_cell_count_taken_from_the_top_of_the_stat(tmp_path):
+    bench = _logic_bench()
+    (tmp_path / "stat.txt").write_text("=== phy_top ===\n    1234 wires\n    24680 cells\n"
+                                       "      2   BUFx4_ASAP7_75t_R\n     13579 cells\n")
+    assert bench.finish_synth(_Done(), tmp_path) == 24680
+
+
+def test_cell_count_fails_without_a_count_or_on_a_yosys_error(tmp_path):
+    import pytest
+
+    bench = _logic_bench()
+    (tmp_path / "stat.txt").write_text("=== phy_top ===\n    1234 wires\n")
+    with pytest.raises(RuntimeError):
+        bench.finish_synth(_Done(), tmp_path)
+    (tmp_path / "stat.txt").write_text("    24680 cells\n")
+    with pytest.raises(RuntimeError):
+        bench.finish_synth(_Done(1, "ERROR: syntax error"), tmp_path)
+    (tmp_path / "stat.txt").unlink()
+    with pytest.raises(RuntimeError):
+        bench.finish_synth(_Done(), tmp_path)

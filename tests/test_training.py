@@ -46,17 +46,19 @@ def lane_words(**fields):
     deskew = fields.get("deskew", 0) | fields.get("bitslip", 0) << 8 | fields.get("word_delay", 0) << 16
     levels = (fields.get("idle", 64) | (fields.get("ones", 0) & 0xFF) << 8
               | (fields.get("zeros", 0) & 0xFF) << 16 | (fields.get("alt", 0) & 0xFF) << 24)
-    eye = fields.get("height", 0) | fields.get("width", 0) << 8 | fields.get("centre", 64) << 16
+    eye = (fields.get("height", 0) | fields.get("width", 0) << 8 | fields.get("upper", 64) << 16
+           | fields.get("lower", 64) << 24)
     errors = fields.get("errors", 0) | fields.get("locked", 0) << 31
-    flips = sum(code << (8 * k) for k, code in enumerate(fields.get("flips", [0] * 2)))
+    flips = (sum(code << (8 * k) for k, code in enumerate(fields.get("flips", [0] * 2)))
+             | fields.get("centre", 64) << 16)
     return [status, trims, monitor, deskew, levels, eye, errors, flips]
 
 
 def test_decode_lane_known_words():
     words = lane_words(trained=1, state=14, trim=[0x45, 0x05, 64, 127], trim_mon=0x4A,
                        trim_mon_pad=0x03, rtrim=0x22, deskew=44, bitslip=8, word_delay=1,
-                       idle=65, ones=49, zeros=-48, alt=21, height=61, width=28, centre=63,
-                       errors=7, locked=1, flips=[30, 35])
+                       idle=65, ones=49, zeros=-48, alt=21, height=61, width=28, upper=94,
+                       lower=33, centre=63, errors=7, locked=1, flips=[30, 35])
     lane = training.decode_lane(words)
     assert lane["status"] == "trained"
     assert lane["cause"] == "none"
@@ -66,6 +68,7 @@ def test_decode_lane_known_words():
     assert (lane["deskew"], lane["bitslip"], lane["word_delay"]) == (44, 8, 1)
     assert lane["levels"] == {"idle_code": 65, "idle": 0, "ones": 49, "zeros": -48, "alt": 21}
     assert (lane["eye_height_codes"], lane["eye_width_codes"], lane["eye_centre_code"]) == (61, 28, 63)
+    assert (lane["eye_upper_code"], lane["eye_lower_code"]) == (94, 33)
     assert lane["errors"] == 7 and lane["checker_locked"]
     assert lane["flips"] == [30, 35]
 
@@ -75,6 +78,21 @@ def test_decode_lane_failed_cause_and_state():
     assert lane["status"] == "failed"
     assert lane["cause"] == "trim"
     assert lane["fail_state"] == "data_trim"
+    lane = training.decode_lane(lane_words(failed=1, cause=2, state=15, fail_state=2))
+    assert (lane["cause"], lane["fail_state"]) == ("deskew", "ref_sweep")
+
+
+def test_decode_lane_eye_codes_apart_from_the_count():
+    lane = training.decode_lane(lane_words(upper=100, lower=20, errors=0xFFFF, locked=0))
+    assert (lane["eye_upper_code"], lane["eye_lower_code"]) == (100, 20)
+    assert lane["errors"] == 0xFFFF and not lane["checker_locked"]
+    lane = training.decode_lane(lane_words(upper=20, lower=100))
+    assert (lane["eye_upper_code"], lane["eye_lower_code"]) == (20, 100)
+
+
+def test_decode_lane_causes_of_every_code():
+    causes = [training.decode_lane(lane_words(failed=1, cause=code))["cause"] for code in range(8)]
+    assert causes == ["none", "trim", "deskew", "framing", "align", "timeout", "level", "eye"]
 
 
 def test_decode_lane_rejects_short_or_wide_words():
@@ -295,3 +313,65 @@ def test_flat_region_closed_eye():
     assert training.flat_region(counts, 63)[2] == 0
     with pytest.raises(ValueError):
         training.flat_region(counts, 63, centre=200)
+
+
+# ---------------------------------------------------------------------------
+# Trim tables of a corner in the nominal lane
+# ---------------------------------------------------------------------------
+
+def tables_file(tmp_path, **changes):
+    import json
+
+    found = {
+        "written_by": "test",
+        "rx_slicer": {"trim_shift_mv": [2.0 * code for code in range(-63, 64)],
+                      "devices": [{"name": "dvt_m1", "nfin": 10, "offset_mv_per_mv": 1.0}]},
+        "mon_slicer": {"trim_shift_mv": [3.0 * code for code in range(-63, 64)],
+                       "devices": [{"name": "dvt_m1", "nfin": 10, "offset_mv_per_mv": 0.5}]},
+        "ref": {"trim_shift_mv": [5.0 * code for code in range(-31, 32)], "settle_tau_ns": 4.0},
+        "amp_mismatch": {"amp": [{"name": "dvt_pd", "nfin": 15, "shift_mv_per_mv": -2.0}],
+                         "refgen": [{"name": "dvt_pd", "nfin": 9, "shift_mv_per_mv": -3.0}]},
+    }
+    for key, value in changes.items():
+        section, field = key.split(".")
+        found[section][field] = value
+    path = tmp_path / "tables.json"
+    path.write_text(json.dumps(found))
+    return path
+
+
+def test_trim_tables_replace_the_nominal_tables(tmp_path):
+    from laceye.model import nominal
+
+    parameters = nominal.parameters(**nominal.trim_tables(tables_file(tmp_path)))
+    assert parameters.rx_slicer.trim_shift_mv[64] == pytest.approx(2.0)
+    assert parameters.mon_slicer.trim_shift_mv[0] == pytest.approx(-189.0)
+    assert parameters.ref.trim_shift_mv[-1] == pytest.approx(155.0)
+    assert parameters.ref.settle_tau_ns == pytest.approx(4.0)
+    assert parameters.amp_mismatch.refgen[0]["shift_mv_per_mv"] == pytest.approx(-3.0)
+    assert parameters.ui_ps == pytest.approx(62.5)
+
+
+def test_trim_tables_refuse_a_short_or_missing_table(tmp_path):
+    from laceye.model import nominal, params
+
+    with pytest.raises(params.ParameterError):
+        nominal.trim_tables(tables_file(tmp_path, **{"rx_slicer.trim_shift_mv": [0.0] * 126}))
+    path = tables_file(tmp_path)
+    path.write_text(path.read_text().replace('"ref"', '"reference"'))
+    with pytest.raises(params.ParameterError):
+        nominal.trim_tables(path)
+
+
+def test_committed_trim_tables_name_their_generator():
+    from pathlib import Path
+
+    from laceye.model import nominal
+
+    cases = Path(__file__).parent / "cases"
+    for corner in ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c"):
+        path = cases / f"trim_tables_{corner}.json"
+        assert "benches/logic/trim_tables.py" in path.read_text().splitlines()[0]
+        changes = nominal.trim_tables(path)
+        table = np.asarray(changes["rx_slicer.trim_shift_mv"])
+        assert np.all(np.diff(table) >= 0) and table[0] < 0 < table[-1]
