@@ -66,7 +66,7 @@ def start_synth(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stat.txt").unlink(missing_ok=True)
     command = synth_command(folder)
-    print("synth_command = " + " ".join(shlex.quote(part) for part in command))
+    print("synth command: " + " ".join(shlex.quote(part) for part in command))
     return subprocess.Popen(command, cwd=folder, stdout=subprocess.DEVNULL,
                             stderr=subprocess.PIPE, text=True,
                             env={**os.environ, "TMPDIR": "/tmp"})

@@ -626,7 +626,7 @@ Icarus 13.
      - 414 (379 s of wall time with Yosys beside Icarus)
 
 One training of 16 seeded nominal lanes with the margin scan through
-laceye/training.py took 69 CPU seconds, against 146 for the previous logic
+laceye/training.py took 79 CPU seconds (15,153 core cycles), against 146 for the previous logic
 measured the same way on the same machine.
 
 The planted fault tests/faults/trim_step.patch inverts the step of the
