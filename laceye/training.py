@@ -28,6 +28,7 @@ JOB_ENV = "LACEYE_TRAINING_JOB"
 
 CORE_NS = 2.0
 LANES = 16
+APB_WAIT_LIMIT = 64
 MARGIN_CYCLES = 40000
 PERIOD_PS = 250.0
 CAPTURE_CLEAR_PS = 30.0
@@ -425,7 +426,8 @@ class Bench:
     # APB -------------------------------------------------------------------
 
     async def apb(self, address, value=None):
-        from cocotb.triggers import RisingEdge
+        """One APB transfer; a lane read waits while its lane is turned to head."""
+        from cocotb.triggers import ReadOnly, RisingEdge
 
         dut = self.dut
         await RisingEdge(dut.core_clk)
@@ -436,8 +438,17 @@ class Bench:
         dut.penable.value = 0
         await RisingEdge(dut.core_clk)
         dut.penable.value = 1
-        await RisingEdge(dut.core_clk)
-        result = dut.prdata.value
+        for _ in range(APB_WAIT_LIMIT):
+            await ReadOnly()
+            ready = dut.pready.value
+            result = dut.prdata.value
+            await RisingEdge(dut.core_clk)
+            if not ready.is_resolvable:
+                raise TrainingError(f"APB pready of 0x{address:03x} is {ready}")
+            if int(ready):
+                break
+        else:
+            raise TrainingError(f"APB transfer of 0x{address:03x} not ready in {APB_WAIT_LIMIT} cycles")
         dut.psel.value = 0
         dut.penable.value = 0
         if value is None:

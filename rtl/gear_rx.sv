@@ -26,7 +26,7 @@ module gear_rx (
   logic [11:0] by4;
   logic [9:0]  by2;
   logic [7:0]  slipped;
-  logic [23:0] delay_line;
+  logic [7:0]  delay_line [3];
   logic [7:0]  delayed;
   logic [23:0] bytes;
   logic [31:0] assembled;
@@ -37,19 +37,16 @@ module gear_rx (
   assign by2     = bitslip[1] ? by4[11:2]  : by4[9:0];
   assign slipped = bitslip[0] ? by2[9:1]   : by2[7:0];
 
-  always @(*) begin
-    case (bitslip[4:3])
-      2'd0:    delayed = slipped;
-      2'd1:    delayed = delay_line[7:0];
-      2'd2:    delayed = delay_line[15:8];
-      default: delayed = delay_line[23:16];
-    endcase
-  end
+  // The slipped byte enters the delay line q bytes from its end, so a
+  // delay of q bytes passes q registers
+  assign delayed = (bitslip[4:3] == 2'd0) ? slipped : delay_line[0];
 
   // Byte assembly on ckw_rx
   always_ff @(posedge ckw_rx) begin
-    last       <= rx_word;
-    delay_line <= {delay_line[15:0], slipped};
+    last          <= rx_word;
+    delay_line[0] <= (bitslip[4:3] == 2'd1) ? slipped : delay_line[1];
+    delay_line[1] <= (bitslip[4:3] == 2'd2) ? slipped : delay_line[2];
+    delay_line[2] <= slipped;
     case (phase)
       2'd0:    bytes[7:0]   <= delayed;
       2'd1:    bytes[15:8]  <= delayed;

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// lane_datapath.sv  codes, counts and results of one lane
+// lane_datapath.sv  codes, count and status of one lane
 // ---------------------------------------------------------------------------
 
 module lane_datapath (
@@ -13,6 +13,7 @@ module lane_datapath (
   input  logic [3:0]  state,
   input  logic [2:0]  step,
   input  logic        search_load,
+  input  logic [6:0]  search_first,
   input  logic [6:0]  bit_now,
   input  logic        search_invert,
   input  logic        refine_first,
@@ -22,14 +23,17 @@ module lane_datapath (
   input  logic        accumulate,
   input  logic        sampling,
   input  logic        measure_done,
-  input  logic [9:0]  preload,
+  input  logic [8:0]  preload,
   input  logic [5:0]  index,
+  input  logic [5:0]  deskew_code,
+  input  logic        run_real,
+  input  logic [5:0]  run_limit,
   input  logic        sub_first,
   input  logic        sub_last,
   input  logic        sub_all,
-  input  logic [6:0]  dac_test,
+  input  logic        dac_searched,
+  input  logic [6:0]  dac_rest,
   input  logic        timeout,
-  input  logic [2:0]  timeout_cause,
   input  logic        abort,
   input  logic        skip_margin,
   input  logic [3:0]  copy_start,
@@ -37,13 +41,11 @@ module lane_datapath (
   // Lane-serial results
   input  logic        posting,
   input  logic        post_write,
-  input  logic        post_rotate,
   input  logic        post_fail,
   input  logic [5:0]  post_code,
+  input  logic [6:0]  post_trim,
   input  logic [2:0]  post_phase,
-  input  logic [5:0]  post_width,
   input  logic [3:0]  post_copy,
-  output logic        map_bit,
 
   // Received data and monitor
   input  logic [31:0] rx_aligned,
@@ -70,32 +72,28 @@ module lane_datapath (
   output logic [4:0]  bitslip,
   output logic        word_delay,
 
-  // Status and results
+  // Status and the values that the lane-serial circuit reads
   output logic        live,
   output logic        trained,
   output logic        failed,
-  output logic [2:0]  cause,
+  output logic        aborted,
   output logic [3:0]  fail_state,
   output logic        margin_done,
   output logic        margin_failed,
-  output logic [2:0]  margin_cause,
-  output logic [6:0]  trim_mon_store,
-  output logic [11:0] flips,
-  output logic [27:0] levels,
-  output logic [6:0]  eye_upper,
-  output logic [6:0]  eye_lower,
-  output logic [5:0]  width,
+  output logic [1:0]  margin_cause,
   output logic        eye_open,
   output logic [6:0]  search_value,
-  output logic [2:0]  scan_phase,
-  output logic [5:0]  scan_deskew
+  output logic [5:0]  scan_deskew,
+  output logic        last_pass,
+  output logic        seen_fail,
+  output logic        have_eye,
+  output logic [5:0]  mark
 );
 
   // -------------------------------------------------------------------------
   // Encodings
   // -------------------------------------------------------------------------
 
-  localparam int P_IDLE       = 0;
   localparam int P_MON_TRIM   = 1;
   localparam int P_REF_SWEEP  = 2;
   localparam int P_DATA_TRIM  = 3;
@@ -111,25 +109,21 @@ module lane_datapath (
   localparam int P_WIDTH_DOWN = 13;
   localparam int P_MISSION    = 14;
 
-  localparam logic [2:0] C_NONE    = 3'd0;
-  localparam logic [2:0] C_TRIM    = 3'd1;
-  localparam logic [2:0] C_DESKEW  = 3'd2;
-  localparam logic [2:0] C_FRAMING = 3'd3;
-  localparam logic [2:0] C_ALIGN   = 3'd4;
-  localparam logic [2:0] C_TIMEOUT = 3'd5;
-  localparam logic [2:0] C_LEVEL   = 3'd6;
+  localparam logic [1:0] M_TRIM  = 2'd1;
+  localparam logic [1:0] M_LEVEL = 2'd2;
+  localparam logic [1:0] M_EYE   = 2'd3;
 
   localparam logic [31:0] FRAME_WORD  = 32'h0000ffff;
-  localparam logic [31:0] MARKER_WORD = 32'ha55ac33c;
+  localparam logic [15:0] MARKER_HIGH = 16'ha55a;
 
-  logic trimming;
   logic in_margin;
   logic on_monitor;
+  logic widthing;
 
-  assign trimming   = phase[P_MON_TRIM] | phase[P_DATA_TRIM] | phase[P_PAD_TRIM];
   assign in_margin  = phase[P_PAD_TRIM] | phase[P_LEVEL] | phase[P_EYE_CENTRE] | phase[P_EYE_UP]
                     | phase[P_EYE_DOWN] | phase[P_WIDTH_UP] | phase[P_WIDTH_DOWN];
   assign on_monitor = phase[P_MON_TRIM] | in_margin;
+  assign widthing   = phase[P_WIDTH_UP] | phase[P_WIDTH_DOWN];
 
   // -------------------------------------------------------------------------
   // Monitor copy and synchroniser
@@ -139,29 +133,24 @@ module lane_datapath (
   // quarter of the deskew range
   logic [3:0] copy_bins;
   logic [1:0] mon_sync;
-  logic       mon_sample;
 
   always_ff @(posedge clk)
     mon_sync <= {mon_sync[0], copy_bins[mon_deskew[5:4]] ? m1 : m0};
-
-  assign mon_sample = mon_sync[1];
 
   // -------------------------------------------------------------------------
   // Count of ones, preloaded so that its sign and zero give the decision
   // -------------------------------------------------------------------------
 
   logic       sample;
-  logic [9:0] count;
+  logic [8:0] count;
   logic       seen_error;
   logic       frame_match;
   logic       high;
   logic       on_target;
-  logic       below;
-  logic       nearer_up;
 
   always @(*) begin
     if (on_monitor)
-      sample = mon_sample;
+      sample = mon_sync[1];
     else if (phase[P_REF_SWEEP])
       sample = step[0] ? &rx_aligned[3:0] : |rx_aligned[3:0];
     else
@@ -175,69 +164,66 @@ module lane_datapath (
       seen_error  <= 1'b0;
       frame_match <= 1'b1;
     end else if (sampling) begin
-      count       <= count + {9'd0, sample};
+      count       <= count + {8'd0, sample};
       seen_error  <= seen_error | error_any;
       frame_match <= frame_match & (rx_aligned == FRAME_WORD);
     end
   end
 
-  assign high      = !count[9];
-  assign below     = count[9];
-  assign on_target = count == 10'd0;
+  assign high      = !count[8];
+  assign on_target = count == 9'd0;
 
   // -------------------------------------------------------------------------
   // Successive approximation register
   // -------------------------------------------------------------------------
   // Every search sets one trial bit after another from the top. A trim code
   // is sign and magnitude, so its top trial (code +0) finds the side of the
-  // flip and the rest its magnitude on that side.
+  // flip and the rest its magnitude on that side. During the deskew sweep
+  // the register holds the start of the lane's present passing run.
 
   logic [6:0] search;
-  logic [6:0] searched;
   logic       search_sign;
+  logic       near_side;
   logic       pass;
   logic       sub_value;
   logic       sub_acc;
   logic       combined;
-  logic [5:0] stepped;
+  logic       nearer_up;
+  logic       run_starts;
 
   assign search_value = search;
+  assign search_sign  = phase[P_REF_SWEEP] ? search[5] : search[6];
 
   // The width search runs over deskew codes, each position on the near
   // side of the scan start taken as open
-  logic near_side;
+  assign near_side = phase[P_WIDTH_DOWN] ? search[5:0] >= scan_deskew : search[5:0] <= scan_deskew;
 
   always @(*) begin
-    search_sign = phase[P_REF_SWEEP] ? search[5] : search[6];
-    near_side      = phase[P_WIDTH_DOWN] ? search[5:0] >= scan_deskew : search[5:0] <= scan_deskew;
     case (1'b1)
-      phase[P_REF_SWEEP]:                        pass = high ^ search_sign;
-      phase[P_LEVEL]:                            pass = combined;
-      phase[P_EYE_UP]:                           pass = !below;
-      phase[P_EYE_DOWN]:                         pass = below | on_target;
-      phase[P_WIDTH_UP], phase[P_WIDTH_DOWN]:    pass = near_side | combined;
-      default:                                   pass = !(high ^ search_sign);
+      phase[P_REF_SWEEP]:                     pass = high ^ search_sign;
+      phase[P_LEVEL]:                         pass = combined;
+      phase[P_EYE_UP]:                        pass = high;
+      phase[P_EYE_DOWN]:                      pass = !high | on_target;
+      phase[P_WIDTH_UP], phase[P_WIDTH_DOWN]: pass = near_side | combined;
+      default:                                pass = !(high ^ search_sign);
     endcase
   end
 
   // Sum of the counts at the code and one step up against the samples
-  assign nearer_up = search[6] ? (!count[9] && !on_target) : count[9];
-  assign stepped   = search[5:0] + (refine_second ? 6'h3f : 6'h01);
+  assign nearer_up  = search[6] ? (high && !on_target) : !high;
+  assign run_starts = phase[P_DESKEW] && measure_done && !seen_error && !last_pass && !have_eye;
 
   always_ff @(posedge clk) begin
     if (!rst_n)
       search <= 7'd0;
     else if (search_load)
-      case (1'b1)
-        phase[P_REF_SWEEP], phase[P_WIDTH_UP]:  search <= 7'b0100000;
-        phase[P_WIDTH_DOWN]:                     search <= 7'b0011111;
-        phase[P_EYE_DOWN]:                       search <= 7'b0111111;
-        default:                                 search <= 7'b1000000;
-      endcase
+      search <= search_first;
+    else if (run_starts)
+      search[5:0] <= index;
     else if (measure_done && refine_first)
-      search[5:0] <= stepped;
+      search[5:0] <= search[5:0] + 6'd1;
     else if (measure_done && refine_second && !nearer_up)
-      search[5:0] <= stepped;
+      search[5:0] <= search[5:0] - 6'd1;
     else if (measure_done && bit_now != 7'd0 && sub_last)
       for (int b = 0; b < 7; b++) begin
         if (bit_now[b] && !pass)
@@ -249,7 +235,7 @@ module lane_datapath (
 
   // Several measurements of one trial, at the width's two test codes or
   // under the level reads' patterns, joined by AND or OR
-  assign sub_value = (phase[P_WIDTH_UP] || phase[P_WIDTH_DOWN]) ? on_target : high;
+  assign sub_value = widthing ? on_target : high;
   assign combined  = sub_first ? sub_value : sub_all ? sub_acc & sub_value : sub_acc | sub_value;
 
   always_ff @(posedge clk)
@@ -257,42 +243,39 @@ module lane_datapath (
       sub_acc <= combined;
 
   // -------------------------------------------------------------------------
-  // Flips and the deskew pass map
+  // Deskew run tracker
   // -------------------------------------------------------------------------
-  // A flip found on the positive side lies at index 32 + m, on the negative
-  // side at 31 - m, where index 0 is rtrim -31. The map keeps one pass bit
-  // a deskew code, code 0 in bit 0 after the sweep, and rotates while the
-  // sequencer reads it.
+  // Every lane sweeps the same code in step, so the tracker keeps only the
+  // start of the present passing run (in search), the first failing code,
+  // and the end of the first passing run with failing codes on both sides
+  // that is long enough to count (mark, one past its last code). The
+  // lane-serial circuit forms the code from them.
 
-  logic [5:0]  flip_index;
-  logic [63:0] pass_map;
+  logic run_long;
 
-  assign flip_index = {search[5], search[4:0] ^ {5{!search[5]}}};
-  assign map_bit    = pass_map[0];
+  assign run_long = run_real && search[5:0] <= run_limit;
 
-  always_ff @(posedge clk)
-    if (phase[P_DESKEW] && measure_done)
-      pass_map <= {!seen_error, pass_map[63:1]};
-    else if (post_rotate)
-      pass_map <= {pass_map[0], pass_map[63:1]};
-
-  // -------------------------------------------------------------------------
-  // Level reads
-  // -------------------------------------------------------------------------
-  // Each read keeps the highest DAC code at which the monitor still decides
-  // 1. Ones takes a trial as high when any of the four run patterns reads
-  // high, so it is the highest of them, zeros when all do, so the lowest,
-  // and alt when either 1010 pattern does.
-
-  logic [6:0] level_idle;
-  logic [6:0] level_ones;
-  logic [6:0] level_zeros;
-  logic [6:0] level_alt;
-
-  assign levels = {level_alt, level_zeros, level_ones, level_idle};
+  always_ff @(posedge clk) begin
+    if (!rst_n || start) begin
+      last_pass <= 1'b0;
+      seen_fail <= 1'b0;
+      have_eye  <= 1'b0;
+      mark      <= 6'd0;
+    end else if (phase[P_DESKEW] && measure_done) begin
+      last_pass <= !seen_error;
+      if (seen_error && !seen_fail) begin
+        seen_fail <= 1'b1;
+        mark      <= index;
+      end
+      if (seen_error && last_pass && search[5:0] != 6'd0 && run_long && !have_eye) begin
+        have_eye <= 1'b1;
+        mark     <= index;
+      end
+    end
+  end
 
   // -------------------------------------------------------------------------
-  // Lane status and results
+  // Lane status
   // -------------------------------------------------------------------------
 
   logic search_fails;
@@ -301,14 +284,13 @@ module lane_datapath (
   assign search_fails = phase[P_REF_SWEEP] ? search[4:0] == 5'd31 : search[5:0] == 6'd63;
   assign level_out    = search == 7'd0 || search == 7'd127;
 
-  task automatic fail(input logic [2:0] why);
+  task automatic fail();
     live       <= 1'b0;
     failed     <= 1'b1;
-    cause      <= why;
     fail_state <= state;
   endtask
 
-  task automatic margin_fail(input logic [2:0] why);
+  task automatic margin_fail(input logic [1:0] why);
     if (!margin_failed) begin
       margin_failed <= 1'b1;
       margin_cause  <= why;
@@ -320,48 +302,49 @@ module lane_datapath (
       live          <= rst_n && enable;
       trained       <= 1'b0;
       failed        <= 1'b0;
-      cause         <= C_NONE;
+      aborted       <= 1'b0;
       fail_state    <= 4'd0;
       margin_done   <= 1'b0;
       margin_failed <= 1'b0;
-      margin_cause  <= C_NONE;
+      margin_cause  <= 2'd0;
       framed        <= 1'b0;
       eye_open      <= 1'b0;
     end else if (live) begin
-      if (abort && !trained)
-        fail(C_TIMEOUT);
-      else if (timeout && !trained)
-        fail(timeout_cause);
+      if (abort && !trained) begin
+        fail();
+        aborted <= 1'b1;
+      end else if (timeout && !trained)
+        fail();
       else if (timeout && in_margin) begin
-        margin_fail(timeout_cause);
+        margin_fail(phase[P_PAD_TRIM] ? M_TRIM : phase[P_LEVEL] ? M_LEVEL : M_EYE);
         margin_done <= 1'b1;
       end else begin
 
         // Searches that end without a flip
         if (measure_done && refine_first && search_fails) begin
           if (phase[P_PAD_TRIM])
-            margin_fail(C_TRIM);
+            margin_fail(M_TRIM);
           else
-            fail(C_TRIM);
+            fail();
         end
         if (search_finish && phase[P_REF_SWEEP] && search_fails)
-          fail(C_TRIM);
+          fail();
         if (search_finish && phase[P_LEVEL] && level_out)
-          margin_fail(C_LEVEL);
+          margin_fail(M_LEVEL);
 
         // Deskew, framing and alignment
         if (post_write && post_fail)
-          fail(C_DESKEW);
+          fail();
         if (phase[P_FRAME] && measure_done && !framed && frame_match)
           framed <= 1'b1;
         if (phase[P_FRAME] && measure_done && !framed && !frame_match && index == 6'd31)
-          fail(C_FRAMING);
+          fail();
         if (phase[P_ALIGN] && align_done) begin
           if (align_ok) begin
             trained     <= 1'b1;
             margin_done <= skip_margin;
           end else
-            fail(C_ALIGN);
+            fail();
         end
 
         // Eye scan
@@ -373,105 +356,54 @@ module lane_datapath (
     end
   end
 
-  // Results, taken in the cycle after a search ends
-  always_ff @(posedge clk) begin
-    if (!rst_n || start) begin
-      trim_mon_store <= 7'h40;
-      flips        <= 12'd0;
-      level_idle   <= 7'd0;
-      level_ones   <= 7'd0;
-      level_zeros  <= 7'd0;
-      level_alt    <= 7'd0;
-      eye_upper    <= 7'd63;
-      eye_lower    <= 7'd64;
-      width        <= 6'd0;
-      scan_phase   <= 3'd0;
-      scan_deskew  <= 6'd32;
-      copy_bins    <= copy_start;
-      bitslip      <= 5'd0;
-      word_delay   <= 1'b0;
-    end else if (live) begin
-      // The amp trim is kept aside through the pad trim and level reads,
-      // and the two change places when the eye scan starts
-      if (phase[P_PAD_TRIM] && search_load)
-        trim_mon_store <= trim_mon;
-      if (phase[P_EYE_CENTRE] && measure_load)
-        trim_mon_store <= trim_mon;
-      if (search_finish && phase[P_REF_SWEEP] && !step[0])
-        flips[5:0] <= flip_index;
-      if (search_finish && phase[P_REF_SWEEP] && step[0])
-        flips[11:6] <= flip_index;
-      if (phase[P_FRAME] && !framed)
-        bitslip <= index[4:0];
-      if (phase[P_ALIGN] && align_done && align_ok)
-        word_delay <= align_delay;
-      if (post_write && phase[P_ALIGN]) begin
-        scan_phase  <= post_phase;
-        scan_deskew <= post_code;
-        copy_bins   <= post_copy;
-      end
-      if (post_write && phase[P_WIDTH_DOWN]) begin
-        scan_deskew <= post_code;
-        width       <= post_width;
-      end
-      if (search_finish && phase[P_LEVEL])
-        case (step[1:0])
-          2'd0:    level_idle  <= search;
-          2'd1:    level_ones  <= search;
-          2'd2:    level_zeros <= search;
-          default: level_alt   <= search;
-        endcase
-      if (search_finish && eye_open) begin
-        if (phase[P_WIDTH_UP])
-          width <= search[5:0];
-        if (phase[P_EYE_UP])
-          eye_upper <= search;
-        if (phase[P_EYE_DOWN])
-          eye_lower <= search;
-      end
-    end
-  end
-
   // -------------------------------------------------------------------------
   // Codes
   // -------------------------------------------------------------------------
-  // Every code is a register loaded from the search or the results, so the
-  // analog side sees one clean change a write.
+  // Every code is a register loaded from the search or the lane-serial
+  // circuit, so the analog side sees one clean change a write.
 
   always_ff @(posedge clk) begin
     if (!rst_n || start) begin
-      trim       <= {4{7'h40}};
-      trim_mon   <= 7'h40;
-      rtrim      <= 6'h20;
-      deskew     <= 6'd32;
-      mon_deskew <= 6'd32;
-      dac        <= 7'd64;
+      trim        <= {4{7'h40}};
+      trim_mon    <= 7'h40;
+      rtrim       <= 6'h20;
+      deskew      <= 6'd32;
+      mon_deskew  <= 6'd32;
+      dac         <= 7'd64;
+      scan_deskew <= 6'd32;
+      mon_phase   <= 3'd0;
+      copy_bins   <= copy_start;
+      bitslip     <= 5'd0;
+      word_delay  <= 1'b0;
     end else if (live) begin
       for (int k = 0; k < 4; k++)
         if (phase[P_DATA_TRIM] && step[1:0] == k && !search_load)
           trim[7 * k +: 7] <= search;
       if ((phase[P_MON_TRIM] || phase[P_PAD_TRIM]) && !search_load)
         trim_mon <= search;
-      else if (phase[P_EYE_CENTRE] && measure_load)
-        trim_mon <= trim_mon_store;
-      if (post_write && phase[P_REF_SWEEP])
+      else if (post_write && phase[P_LEVEL] && step[1:0] == 2'd3)
+        trim_mon <= post_trim;
+      if (post_write && phase[P_REF_SWEEP] && step[0])
         rtrim <= post_code;
       else if (phase[P_REF_SWEEP] && !posting && !search_load)
         rtrim <= search[5:0];
-      if (post_write && phase[P_DESKEW])
-        deskew <= post_code;
-      else if (phase[P_DESKEW] && !posting)
-        deskew <= index;
-      if ((phase[P_WIDTH_UP] || phase[P_WIDTH_DOWN]) && !search_load)
+      if ((post_write || !posting) && phase[P_DESKEW])
+        deskew <= deskew_code;
+      if (widthing && !search_load)
         mon_deskew <= search[5:0];
       else
         mon_deskew <= scan_deskew;
-      if ((phase[P_LEVEL] || phase[P_EYE_UP] || phase[P_EYE_DOWN]) && !search_load)
-        dac <= search;
-      else if (phase[P_WIDTH_UP] || phase[P_WIDTH_DOWN])
-        dac <= dac_test;
-      else
-        dac <= 7'd64;
+      dac <= dac_searched ? search : dac_rest;
+      if (post_write && (phase[P_ALIGN] || phase[P_WIDTH_DOWN]))
+        scan_deskew <= post_code;
+      if (post_write && phase[P_ALIGN]) begin
+        mon_phase <= post_phase;
+        copy_bins <= post_copy;
+      end
+      if (phase[P_FRAME] && !framed)
+        bitslip <= index[4:0];
+      if (phase[P_ALIGN] && align_done && align_ok)
+        word_delay <= align_delay;
     end
   end
 
@@ -490,8 +422,7 @@ module lane_datapath (
       oe <= live && drive;
 
   // The upper half of the marker lies eight bits from the framing word's,
-  // so it alone tells the two apart
-  assign marker_seen = phase[P_ALIGN] && framed && rx_aligned[31:16] == MARKER_WORD[31:16];
-  assign mon_phase   = scan_phase;
+  // whose upper half is zero, so its eight ones alone tell the two apart
+  assign marker_seen = phase[P_ALIGN] && framed && (rx_aligned[31:16] & MARKER_HIGH) == MARKER_HIGH;
 
 endmodule

@@ -53,25 +53,40 @@ module lane_train #(
   output logic [LANES-1:0]     word_delay,
   output logic                 count_errors,
 
-  // Status and results
+  // Lane status
   output logic [5*LANES-1:0]   lane_state,
   output logic [LANES-1:0]     trained,
   output logic [LANES-1:0]     failed,
-  output logic [3*LANES-1:0]   cause,
-  output logic [4*LANES-1:0]   fail_state,
   output logic [LANES-1:0]     margin_done,
-  output logic [LANES-1:0]     margin_failed,
-  output logic [3*LANES-1:0]   margin_cause,
-  output logic [7*LANES-1:0]   trim_mon_store,
-  output logic [12*LANES-1:0]  flips,
-  output logic [28*LANES-1:0]  levels,
-  output logic [7*LANES-1:0]   eye_upper,
-  output logic [7*LANES-1:0]   eye_lower,
-  output logic [6*LANES-1:0]   width,
-  output logic [3*LANES-1:0]   scan_phase,
-  output logic [6*LANES-1:0]   scan_deskew,
   output logic [3:0]           state,
-  output logic [17:0]          state_limit
+  output logic [17:0]          state_limit,
+
+  // Register reads: one lane at a time, the lane at head
+  input  logic                 read_request,
+  input  logic [3:0]           read_lane,
+  output logic [3:0]           head,
+  output logic                 posting,
+  output logic                 view_trained,
+  output logic                 view_failed,
+  output logic                 view_aborted,
+  output logic [3:0]           view_fail_state,
+  output logic                 view_margin_done,
+  output logic                 view_margin_failed,
+  output logic [1:0]           view_margin_cause,
+  output logic [27:0]          view_trim,
+  output logic [6:0]           view_trim_mon,
+  output logic [5:0]           view_rtrim,
+  output logic [5:0]           view_deskew,
+  output logic [4:0]           view_bitslip,
+  output logic                 view_word_delay,
+  output logic [2:0]           view_mon_phase,
+  output logic [5:0]           view_scan_deskew,
+  output logic [11:0]          ring_flips,
+  output logic [27:0]          ring_levels,
+  output logic [6:0]           ring_upper,
+  output logic [6:0]           ring_lower,
+  output logic [5:0]           ring_width,
+  output logic [6:0]           ring_trim_mon
 );
 
   // -------------------------------------------------------------------------
@@ -95,13 +110,6 @@ module lane_train #(
   localparam logic [3:0] S_MISSION    = 4'd14;
   localparam logic [3:0] S_FAILED     = 4'd15;
 
-  localparam logic [2:0] C_TRIM    = 3'd1;
-  localparam logic [2:0] C_DESKEW  = 3'd2;
-  localparam logic [2:0] C_FRAMING = 3'd3;
-  localparam logic [2:0] C_ALIGN   = 3'd4;
-  localparam logic [2:0] C_LEVEL   = 3'd6;
-  localparam logic [2:0] C_EYE     = 3'd7;
-
   localparam logic [3:0] P_IDLE    = 4'd0;
   localparam logic [3:0] P_PRBS7   = 4'd1;
   localparam logic [3:0] P_FRAME   = 4'd3;
@@ -112,7 +120,7 @@ module lane_train #(
   localparam logic [8:0]  OVERHEAD    = 9'd6;
   localparam logic [17:0] ALIGN_LIMIT = 18'd256;
 
-  // Allowance for the lane-serial work of a state (65 cycles a lane at most)
+  // Allowance for the lane-serial work of a state
   localparam logic [17:0] POST_CYCLES = 18'd2048;
 
   logic [15:0] phase;
@@ -186,9 +194,8 @@ module lane_train #(
 
   logic       search_load;
   logic       search_invert;
-
-  assign search_invert = state == S_WIDTH_DOWN || state == S_EYE_DOWN;
   logic       search_finish;
+  logic [6:0] search_first;
   logic [2:0] search_bit;
   logic [1:0] refine;
   logic [1:0] sub;
@@ -199,15 +206,27 @@ module lane_train #(
   logic [6:0] bit_now;
   logic       trimming;
   logic       searching;
+  logic       widthing;
 
-  assign trimming  = state == S_MON_TRIM || state == S_DATA_TRIM || state == S_PAD_TRIM;
-  assign searching = trimming || state == S_REF_SWEEP || state == S_LEVEL || state == S_EYE_UP
-                  || state == S_EYE_DOWN || state == S_WIDTH_UP || state == S_WIDTH_DOWN;
+  assign search_invert = state == S_WIDTH_DOWN || state == S_EYE_DOWN;
+  assign widthing      = state == S_WIDTH_UP || state == S_WIDTH_DOWN;
+  assign trimming      = state == S_MON_TRIM || state == S_DATA_TRIM || state == S_PAD_TRIM;
+  assign searching     = trimming || state == S_REF_SWEEP || state == S_LEVEL || state == S_EYE_UP
+                      || state == S_EYE_DOWN || widthing;
+
+  always @(*) begin
+    case (state)
+      S_REF_SWEEP, S_WIDTH_UP: search_first = 7'b0100000;
+      S_WIDTH_DOWN:            search_first = 7'b0011111;
+      S_EYE_DOWN:              search_first = 7'b0111111;
+      default:                 search_first = 7'b1000000;
+    endcase
+  end
 
   // Measurements a trial: the width's two test codes, the four run
   // patterns of the ones and zeros reads and the two 1010 patterns
   always @(*) begin
-    if (state == S_WIDTH_UP || state == S_WIDTH_DOWN || (state == S_LEVEL && step == 3'd3))
+    if (widthing || (state == S_LEVEL && step == 3'd3))
       sub_last = sub == 2'd1;
     else if (state == S_LEVEL && step != 3'd0)
       sub_last = sub == 2'd3;
@@ -224,22 +243,24 @@ module lane_train #(
 
   // Count preload: the sign of the count then gives the majority, or the
   // refined nearer code, and zero the eye's flat count
-  logic [9:0] preload;
+  logic [8:0] preload;
   logic [8:0] half_length;
 
   always @(*) begin
     half_length = ({1'b0, length} + 9'd1) >> 1;
     if (refine != 2'd0)
-      preload = -{2'd0, length};
+      preload = -{1'b0, length};
     else if (state >= S_EYE_CENTRE && state <= S_WIDTH_DOWN)
-      preload = -{2'd0, eye_target};
+      preload = -{1'b0, eye_target};
     else
-      preload = -{1'b0, half_length};
+      preload = -half_length;
   end
 
-  // Width test codes about the monitor's zero
+  // DAC: the search, or the width's test codes about the monitor's zero
   logic [7:0] floor_half;
   logic [6:0] dac_test;
+  logic [6:0] dac_rest;
+  logic       dac_searched;
 
   always @(*) begin
     floor_half = eye_floor >> 1;
@@ -247,7 +268,19 @@ module lane_train #(
       dac_test = (floor_half < 8'd64) ? 7'd64 + floor_half[6:0] : 7'd127;
     else
       dac_test = (floor_half < 8'd64) ? 7'd64 - floor_half[6:0] : 7'd0;
+    dac_rest     = widthing ? dac_test : 7'd64;
+    dac_searched = (state == S_LEVEL || state == S_EYE_UP || state == S_EYE_DOWN) && !search_load;
   end
+
+  // Deskew sweep: a passing run ending before code index counts when it
+  // is at least a quarter UI long, so its start must not pass run_limit
+  logic [5:0] min_run;
+  logic       run_real;
+  logic [5:0] run_limit;
+
+  assign min_run   = (half_ui < 6'd2) ? 6'd1 : {1'b0, half_ui[5:1]};
+  assign run_real  = index >= min_run;
+  assign run_limit = index - min_run;
 
   // -------------------------------------------------------------------------
   // Time-out of the present state
@@ -260,7 +293,6 @@ module lane_train #(
   logic [8:0]  per_measure;
   logic [3:0]  shift;
   logic        timeout;
-  logic [2:0]  timeout_cause;
 
   always @(*) begin
     per_measure = {1'b0, settle_count} + {1'b0, length} + OVERHEAD;
@@ -274,15 +306,6 @@ module lane_train #(
       default:                              shift = 4'd7;
     endcase
     state_limit = ((state == S_ALIGN) ? ALIGN_LIMIT : {9'd0, per_measure} << shift) + POST_CYCLES;
-    case (state)
-      S_DESKEW:                             timeout_cause = C_DESKEW;
-      S_FRAME:                              timeout_cause = C_FRAMING;
-      S_ALIGN:                              timeout_cause = C_ALIGN;
-      S_LEVEL:                              timeout_cause = C_LEVEL;
-      S_EYE_CENTRE, S_EYE_UP, S_EYE_DOWN,
-      S_WIDTH_UP, S_WIDTH_DOWN:             timeout_cause = C_EYE;
-      default:                              timeout_cause = C_TRIM;
-    endcase
   end
 
   assign timeout = state != S_IDLE && state != S_MISSION && timer_state == state
@@ -297,172 +320,170 @@ module lane_train #(
   end
 
   // -------------------------------------------------------------------------
-  // Lane-serial results
+  // Lane view
   // -------------------------------------------------------------------------
-  // Results that need arithmetic once a state are formed here for one lane
-  // a cycle and written back: the reference midway between the flips, the
-  // deskew code from the pass map, the scan start and the middle of the
-  // eye's width.
+  // The lane-serial circuit and the register reads see the live state of
+  // one lane at a time, the lane at head, through one indexed mux.
 
-  localparam logic [2:0] J_NONE   = 3'd0;
-  localparam logic [2:0] J_MID    = 3'd1;
-  localparam logic [2:0] J_PICK   = 3'd2;
-  localparam logic [2:0] J_SCAN   = 3'd3;
-  localparam logic [2:0] J_MIDDLE = 3'd4;
+  localparam int VIEW = 7 + 6 + 5 + 2 + 4 + 4 + 2 + 5 + 1;
 
-  logic [2:0]       job;
-  logic [3:0]       post_lane;
-  logic [6:0]       post_bit;
-  logic             posting;
-  logic             post_step;
-  logic [LANES-1:0] post_write;
-  logic [LANES-1:0] post_rotate;
-  logic             post_fail;
-  logic [5:0]       post_code;
-  logic [2:0]       post_phase;
-  logic [5:0]       post_width;
-  logic [3:0]       post_copy;
-  logic             post_last;
+  logic [LANES-1:0]   live;
+  logic [LANES-1:0]   aborted;
+  logic [LANES-1:0]   margin_failed;
+  logic [LANES-1:0]   eye_open;
+  logic [LANES-1:0]   last_pass;
+  logic [LANES-1:0]   seen_fail;
+  logic [LANES-1:0]   have_eye;
+  logic [4*LANES-1:0] fail_state;
+  logic [2*LANES-1:0] margin_cause;
+  logic [7*LANES-1:0] search_value;
+  logic [6*LANES-1:0] mark;
+  logic [VIEW-1:0]    lane_view [LANES];
 
-  logic [12*LANES-1:0] lane_flips;
-  logic [6*LANES-1:0]  lane_deskew;
-  logic [6*LANES-1:0]  lane_scan_deskew;
-  logic [6*LANES-1:0]  lane_width;
-  logic [7*LANES-1:0]  lane_search;
-  logic [LANES-1:0]    lane_eye_open;
-  logic [LANES-1:0]    lane_map_bit;
+  logic [6:0] view_search;
+  logic [5:0] view_mark;
+  logic       view_live;
+  logic       view_open;
+  logic       view_last_pass;
+  logic       view_seen_fail;
+  logic       view_have_eye;
 
-  logic [11:0] read_flips;
-  logic [5:0]  read_deskew;
-  logic [5:0]  read_scan;
-  logic [5:0]  read_width;
-  logic [5:0]  read_down;
-  logic        read_open;
-  logic        read_map;
-
-  assign read_flips  = lane_flips[12 * post_lane +: 12];
-  assign read_deskew = lane_deskew[6 * post_lane +: 6];
-  assign read_scan   = lane_scan_deskew[6 * post_lane +: 6];
-  assign read_width  = lane_width[6 * post_lane +: 6];
-  assign read_down   = lane_search[7 * post_lane +: 6];
-  assign read_open   = lane_eye_open[post_lane];
-  assign read_map    = lane_map_bit[post_lane];
-
-  assign posting   = job != J_NONE;
-  assign post_step = job == J_PICK ? post_bit == 7'd64 : posting;
-  assign post_last = post_step && post_lane == 4'(LANES - 1);
-
-  always @(*) begin
-    post_write  = '0;
-    post_rotate = '0;
-    post_write[post_lane]  = post_step;
-    post_rotate[post_lane] = job == J_PICK && !post_bit[6];
+  for (genvar i = 0; i < LANES; i++) begin : pack
+    assign lane_view[i] = {search_value[7 * i +: 7], mark[6 * i +: 6], live[i], eye_open[i],
+                           last_pass[i], seen_fail[i], have_eye[i], trained[i], failed[i],
+                           fail_state[4 * i +: 4], aborted[i], margin_done[i], margin_failed[i],
+                           margin_cause[2 * i +: 2], bitslip[5 * i +: 5], word_delay[i]};
   end
 
-  // Reference midway between the lowest and highest flip
+  assign {view_search, view_mark, view_live, view_open, view_last_pass, view_seen_fail,
+          view_have_eye, view_trained, view_failed, view_fail_state, view_aborted,
+          view_margin_done, view_margin_failed, view_margin_cause, view_bitslip,
+          view_word_delay} = lane_view[head];
+
+  // -------------------------------------------------------------------------
+  // Lane-serial results
+  // -------------------------------------------------------------------------
+  // Results that need arithmetic, and every code and result that is read
+  // back, are formed here for the lane at head, one lane a cycle, while the
+  // result ring turns by one lane. The state and step name the work: the
+  // codes after each search, the reference midway between the flips, the
+  // deskew code from the run tracker, the scan start, the level and eye
+  // reads, and the width and its middle.
+
+  // Fields of a result entry
+  localparam int R_SCAN_PHASE  = 0;
+  localparam int R_SCAN_DESKEW = 3;
+  localparam int R_DESKEW      = 9;
+  localparam int R_RTRIM       = 15;
+  localparam int R_TRIM        = 21;
+  localparam int R_TRIM_PAD    = 49;
+  localparam int R_TRIM_AMP    = 56;
+  localparam int R_WIDTH       = 63;
+  localparam int R_LOWER       = 69;
+  localparam int R_UPPER       = 76;
+  localparam int R_LEVELS      = 83;
+  localparam int R_FLIP_LOW    = 111;
+  localparam int R_FLIP_HIGH   = 117;
+  localparam int RESULT        = 123;
+
+  localparam logic [RESULT-1:0] RESULT_RESET = {6'd0, 6'd0, 28'd0, 7'd63, 7'd64, 6'd0, 7'h40, 7'h40,
+                                                {4{7'h40}}, 6'h20, 6'd32, 6'd32, 3'd0};
+
+  logic [3:0]       post_count;
+  logic             post_last;
+  logic             rotate;
+  logic [LANES-1:0] post_write;
+  logic             post_fail;
+  logic [5:0]       post_code;
+  logic [6:0]       post_trim;
+  logic [2:0]       post_phase;
+  logic [3:0]       post_copy;
+  logic [5:0]       deskew_code;
+
+  assign post_last = posting && post_count == 4'(LANES - 1);
+  assign rotate    = posting || (read_request && read_lane != head);
+
+  always @(*) begin
+    post_write       = '0;
+    post_write[head] = posting;
+  end
+
+  always_ff @(posedge clk) begin
+    if (!rst_n)
+      head <= 4'd0;
+    else if (rotate)
+      head <= head + 4'd1;
+    if (!posting)
+      post_count <= 4'd0;
+    else
+      post_count <= post_count + 4'd1;
+  end
+
+  // Result ring: entry 0 belongs to the lane at head, and the entry that
+  // leaves it re-enters at the far end with the new result
+  logic [RESULT-1:0] ring [LANES];
+  logic [RESULT-1:0] result;
+  logic [RESULT-1:0] result_next;
+
+  assign result = ring[0];
+
+  always_ff @(posedge clk) begin
+    if (!rst_n || start)
+      for (int j = 0; j < LANES; j++)
+        ring[j] <= RESULT_RESET;
+    else if (rotate) begin
+      for (int j = 0; j < LANES - 1; j++)
+        ring[j] <= ring[j + 1];
+      ring[LANES - 1] <= result_next;
+    end
+  end
+
+  assign ring_flips       = {result[R_FLIP_HIGH +: 6], result[R_FLIP_LOW +: 6]};
+  assign ring_levels      = result[R_LEVELS +: 28];
+  assign ring_upper       = result[R_UPPER +: 7];
+  assign ring_lower       = result[R_LOWER +: 7];
+  assign ring_width       = result[R_WIDTH +: 6];
+  assign ring_trim_mon    = result[R_TRIM_PAD +: 7];
+  assign view_trim_mon    = result[R_TRIM_AMP +: 7];
+  assign view_trim        = result[R_TRIM +: 28];
+  assign view_rtrim       = result[R_RTRIM +: 6];
+  assign view_deskew      = result[R_DESKEW +: 6];
+  assign view_scan_deskew = result[R_SCAN_DESKEW +: 6];
+  assign view_mon_phase   = result[R_SCAN_PHASE +: 3];
+
+  // Reference midway between the lowest and highest flip. A flip found on
+  // the positive side lies at index 32 + m, on the negative side at 31 - m,
+  // where index 0 is rtrim -31.
+  logic [5:0] flip_now;
   logic [6:0] flip_sum;
   logic [5:0] flip_mid;
   logic [5:0] mid_code;
 
-  assign flip_sum = {1'b0, read_flips[5:0]} + {1'b0, read_flips[11:6]};
+  assign flip_now = {view_search[5], view_search[4:0] ^ {5{!view_search[5]}}};
+  assign flip_sum = {1'b0, result[R_FLIP_LOW +: 6]} + {1'b0, flip_now};
   assign flip_mid = flip_sum[6:1];
   assign mid_code = (flip_mid >= 6'd31) ? {1'b1, flip_mid[4:0] + 5'd1} : {1'b0, ~flip_mid[4:0]};
 
-  // Deskew runs of one lane's map, code post_bit. A passing run shorter
-  // than a quarter UI with failing codes on both sides is taken as failing,
-  // because a code on the edge of a crossing can pass one count by chance.
-  logic       last_pass;
-  logic       solid;
-  logic       fail_open;
-  logic [5:0] pass_count;
-  logic [5:0] pass_start;
-  logic [5:0] fail_start;
-  logic       any_pass;
-  logic       have_eye;
-  logic [5:0] eye_first;
-  logic [5:0] eye_last;
-  logic       have_gap;
-  logic [5:0] gap_first;
+  // Deskew code from the tracker: the centre of the earliest passing run
+  // with failing codes on both sides, else of the first failing run moved
+  // by half a UI the way that stays in range. With no such run, the
+  // failing run reaches from the first failing code to the start of the
+  // run that ends the sweep.
+  logic [6:0] eye_sum;
   logic [5:0] gap_last;
-  logic [5:0] code;
-  logic       run_begins;
-  logic       fail_begins;
-  logic [5:0] run_first;
-  logic [5:0] run_length;
-  logic [5:0] min_run;
-
-  assign code        = post_bit[5:0];
-  assign run_begins  = code == 6'd0 || !last_pass;
-  assign fail_begins = code == 6'd0 || (last_pass && (solid || pass_start == 6'd0));
-  assign run_first   = run_begins ? code : pass_start;
-  assign run_length  = run_begins ? 6'd1 : pass_count + 6'd1;
-  assign min_run     = (half_ui < 6'd2) ? 6'd1 : {1'b0, half_ui[5:1]};
-
-  always_ff @(posedge clk) begin
-    if (job != J_PICK || post_bit == 7'd64) begin
-      last_pass <= 1'b0;
-      solid     <= 1'b0;
-      fail_open <= 1'b0;
-      any_pass  <= 1'b0;
-      have_eye  <= 1'b0;
-      have_gap  <= 1'b0;
-    end else begin
-      if (read_map) begin
-        if (run_begins) begin
-          pass_start <= code;
-          pass_count <= 6'd1;
-        end else if (pass_count != 6'd63)
-          pass_count <= pass_count + 6'd1;
-        if (!solid && run_length >= min_run) begin
-          solid    <= 1'b1;
-          any_pass <= 1'b1;
-          if (fail_open && !have_gap) begin
-            have_gap  <= 1'b1;
-            gap_first <= fail_start;
-            gap_last  <= run_first - 6'd1;
-          end
-          fail_open <= 1'b0;
-        end else if (!solid && code == 6'd63) begin
-          any_pass <= 1'b1;
-          if (fail_open && !have_gap) begin
-            have_gap  <= 1'b1;
-            gap_first <= fail_start;
-            gap_last  <= run_first - 6'd1;
-          end
-        end
-      end else begin
-        if (fail_begins)
-          fail_start <= code;
-        if (last_pass && pass_start == 6'd0)
-          any_pass <= 1'b1;
-        if (last_pass && solid && pass_start != 6'd0 && !have_eye) begin
-          have_eye  <= 1'b1;
-          eye_first <= pass_start;
-          eye_last  <= code - 6'd1;
-        end
-        if (code == 6'd63 && !have_gap) begin
-          have_gap  <= 1'b1;
-          gap_first <= fail_begins ? 6'd63 : fail_start;
-          gap_last  <= 6'd63;
-        end
-        fail_open <= 1'b1;
-        solid     <= 1'b0;
-      end
-      last_pass <= read_map;
-    end
-  end
-
-  // The earliest eye with failing codes on both sides, else the failing run
-  // moved by half a UI the way that stays in range
   logic [6:0] gap_centre;
   logic [6:0] deskew_pick;
+  logic       any_pass;
 
   always @(*) begin
-    gap_centre = ({1'b0, gap_first} + {1'b0, gap_last}) >> 1;
-    if (have_eye)
-      deskew_pick = ({1'b0, eye_first} + {1'b0, eye_last}) >> 1;
-    else if (!have_gap)
+    eye_sum    = {1'b0, view_search[5:0]} + {1'b0, view_mark} - 7'd1;
+    gap_last   = view_last_pass ? view_search[5:0] - 6'd1 : 6'd63;
+    gap_centre = ({1'b0, view_mark} + {1'b0, gap_last}) >> 1;
+    any_pass   = !view_seen_fail || view_have_eye || view_mark != 6'd0 || view_last_pass;
+    if (!view_seen_fail)
       deskew_pick = 7'd32;
+    else if (view_have_eye)
+      deskew_pick = eye_sum >> 1;
     else if (gap_centre >= {1'b0, half_ui})
       deskew_pick = gap_centre - {1'b0, half_ui};
     else if (gap_centre + {1'b0, half_ui} <= 7'd63)
@@ -482,7 +503,7 @@ module lane_train #(
   logic [5:0] scan_from_deskew;
 
   always @(*) begin
-    scan_at = {2'd0, read_deskew} + {scan_shift[6], scan_shift} + 8'd64;
+    scan_at = {2'd0, result[R_DESKEW +: 6]} + {scan_shift[6], scan_shift} + 8'd64;
     if (scan_at < 8'd64) begin
       scan_from_phase = 3'd6;
       scan_from       = scan_at + {1'b0, half_ui, 1'b0};
@@ -510,44 +531,75 @@ module lane_train #(
   // Width in positions between the open edges, and the middle, where the
   // eye's height is read
   logic [6:0] edge_sum;
+  logic [5:0] width_now;
 
-  assign edge_sum = {1'b0, read_width} + {1'b0, read_down};
+  assign edge_sum  = {1'b0, result[R_WIDTH +: 6]} + {1'b0, view_search[5:0]};
+  assign width_now = view_open ? result[R_WIDTH +: 6] - view_search[5:0] + 6'd1 : 6'd0;
 
   always @(*) begin
     post_fail  = 1'b0;
+    post_trim  = result[R_TRIM_AMP +: 7];
     post_phase = scan_from_phase;
     post_copy  = mon_copy[4 * scan_from_phase +: 4];
-    post_width = read_open ? read_width - read_down + 6'd1 : 6'd0;
-    case (job)
-      J_MID:    post_code = mid_code;
-      J_PICK: begin
+    case (state)
+      S_REF_SWEEP: post_code = mid_code;
+      S_DESKEW: begin
         post_code = deskew_pick[5:0];
         post_fail = !any_pass;
       end
-      J_SCAN:   post_code = scan_from_deskew;
-      default:  post_code = read_open ? edge_sum[6:1] : read_scan;
+      S_ALIGN:     post_code = scan_from_deskew;
+      default:     post_code = view_open ? edge_sum[6:1] : result[R_SCAN_DESKEW +: 6];
     endcase
+    deskew_code = posting ? post_code : index;
   end
 
-  always_ff @(posedge clk) begin
-    if (!rst_n || start || post_last) begin
-      post_lane <= 4'd0;
-      post_bit  <= 7'd0;
-    end else if (job == J_PICK) begin
-      if (post_bit == 7'd64) begin
-        post_bit  <= 7'd0;
-        post_lane <= post_lane + 4'd1;
-      end else
-        post_bit <= post_bit + 7'd1;
-    end else if (posting)
-      post_lane <= post_lane + 4'd1;
+  // The entry of the lane at head with the new result of the state
+  always @(*) begin
+    result_next = result;
+    if (posting && view_live)
+      case (state)
+        S_MON_TRIM:
+          result_next[R_TRIM_AMP +: 7] = view_search;
+        S_REF_SWEEP:
+          if (step == 3'd0)
+            result_next[R_FLIP_LOW +: 6] = flip_now;
+          else begin
+            result_next[R_FLIP_HIGH +: 6] = flip_now;
+            result_next[R_RTRIM +: 6]     = mid_code;
+          end
+        S_DATA_TRIM:
+          result_next[R_TRIM + 7 * step[1:0] +: 7] = view_search;
+        S_DESKEW:
+          result_next[R_DESKEW +: 6] = deskew_pick[5:0];
+        S_ALIGN: begin
+          result_next[R_SCAN_DESKEW +: 6] = scan_from_deskew;
+          result_next[R_SCAN_PHASE +: 3]  = scan_from_phase;
+        end
+        S_PAD_TRIM:
+          result_next[R_TRIM_PAD +: 7] = view_search;
+        S_LEVEL:
+          result_next[R_LEVELS + 7 * step[1:0] +: 7] = view_search;
+        S_WIDTH_UP:
+          if (view_open)
+            result_next[R_WIDTH +: 6] = view_search[5:0];
+        S_WIDTH_DOWN: begin
+          result_next[R_WIDTH +: 6]       = width_now;
+          result_next[R_SCAN_DESKEW +: 6] = post_code;
+        end
+        S_EYE_UP:
+          if (view_open)
+            result_next[R_UPPER +: 7] = view_search;
+        S_EYE_DOWN:
+          if (view_open)
+            result_next[R_LOWER +: 7] = view_search;
+        default: ;
+      endcase
   end
 
   // -------------------------------------------------------------------------
   // Sequencer
   // -------------------------------------------------------------------------
 
-  logic [LANES-1:0] live;
   logic             any_live;
   logic             all_framed;
   logic             mission_ready;
@@ -564,9 +616,10 @@ module lane_train #(
   endtask
 
   task automatic enter(input logic [3:0] next);
-    state <= next;
-    step  <= 3'd0;
-    index <= 6'd0;
+    state  <= next;
+    step   <= 3'd0;
+    index  <= 6'd0;
+    refine <= 2'd0;
   endtask
 
   always_ff @(posedge clk) begin
@@ -574,7 +627,7 @@ module lane_train #(
     search_load   <= 1'b0;
     search_finish <= 1'b0;
     if (!rst_n) begin
-      job           <= J_NONE;
+      posting       <= 1'b0;
       state         <= S_IDLE;
       step          <= 3'd0;
       index         <= 6'd0;
@@ -585,29 +638,49 @@ module lane_train #(
       long_settle   <= 1'b0;
       mission_ready <= 1'b0;
     end else if (start) begin
-      job <= J_NONE;
+      posting <= 1'b0;
       enter(S_MON_TRIM);
       mission_ready <= 1'b0;
       begin_search(3'd6);
     end else if (timeout) begin
-      job   <= J_NONE;
-      state <= trained != '0 ? S_MISSION : S_IDLE;
+      posting <= 1'b0;
+      state   <= trained != '0 ? S_MISSION : S_IDLE;
       mission_ready <= 1'b0;
       measure_load  <= trained != '0;
     end else if (state != S_IDLE && !any_live) begin
-      job   <= J_NONE;
-      state <= S_IDLE;
+      posting <= 1'b0;
+      state   <= S_IDLE;
     end else if (posting) begin
 
       // Lane-serial work, then the state goes on
       if (post_last) begin
-        job <= J_NONE;
+        posting <= 1'b0;
         case (state)
-          S_REF_SWEEP: begin
-            enter(S_DATA_TRIM);
-            long_settle <= 1'b1;
+          S_MON_TRIM: begin
+            enter(S_REF_SWEEP);
+            begin_search(3'd5);
+          end
+          S_DATA_TRIM:
+            if (step != 3'd3) begin
+              step <= step + 3'd1;
+              begin_search(3'd6);
+            end else begin
+              enter(S_DESKEW);
+              measure_load <= 1'b1;
+            end
+          S_PAD_TRIM: begin
+            enter(S_LEVEL);
             begin_search(3'd6);
           end
+          S_REF_SWEEP:
+            if (step == 3'd0) begin
+              step <= 3'd1;
+              begin_search(3'd5);
+            end else begin
+              enter(S_DATA_TRIM);
+              long_settle <= 1'b1;
+              begin_search(3'd6);
+            end
           S_DESKEW: begin
             enter(S_FRAME);
             measure_load <= 1'b1;
@@ -620,9 +693,29 @@ module lane_train #(
               enter(S_PAD_TRIM);
               begin_search(3'd6);
             end
-          default: begin
+          S_LEVEL:
+            if (step != 3'd3) begin
+              step <= step + 3'd1;
+              begin_search(3'd6);
+            end else begin
+              enter(S_EYE_CENTRE);
+              measure_load <= 1'b1;
+            end
+          S_WIDTH_UP: begin
+            enter(S_WIDTH_DOWN);
+            begin_search(3'd5);
+          end
+          S_WIDTH_DOWN: begin
             enter(S_EYE_UP);
             begin_search(3'd6);
+          end
+          S_EYE_UP: begin
+            enter(S_EYE_DOWN);
+            begin_search(3'd6);
+          end
+          default: begin
+            enter(S_MISSION);
+            measure_load <= 1'b1;
           end
         endcase
       end
@@ -630,26 +723,6 @@ module lane_train #(
 
       // Next search, step or state, in the cycle after a search ends
       case (state)
-        S_MON_TRIM: begin
-          enter(S_REF_SWEEP);
-          begin_search(3'd5);
-        end
-        S_REF_SWEEP:
-          if (step == 3'd0) begin
-            step <= 3'd1;
-            begin_search(3'd5);
-          end else
-            job <= J_MID;
-        S_DATA_TRIM:
-          if (step != 3'd3) begin
-            step <= step + 3'd1;
-            begin_search(3'd6);
-          end else begin
-            enter(S_DESKEW);
-            measure_load <= 1'b1;
-          end
-        S_DESKEW:
-          job <= J_PICK;
         S_FRAME:
           if (all_framed || index == 6'd31)
             enter(S_ALIGN);
@@ -657,36 +730,12 @@ module lane_train #(
             index        <= index + 6'd1;
             measure_load <= 1'b1;
           end
-        S_PAD_TRIM: begin
-          enter(S_LEVEL);
-          begin_search(3'd6);
-        end
-        S_LEVEL:
-          if (step != 3'd3) begin
-            step <= step + 3'd1;
-            begin_search(3'd6);
-          end else begin
-            enter(S_EYE_CENTRE);
-            measure_load <= 1'b1;
-          end
         S_EYE_CENTRE: begin
           enter(S_WIDTH_UP);
           begin_search(3'd5);
         end
-        S_WIDTH_UP: begin
-          enter(S_WIDTH_DOWN);
-          begin_search(3'd5);
-        end
-        S_WIDTH_DOWN:
-          job <= J_MIDDLE;
-        S_EYE_UP: begin
-          enter(S_EYE_DOWN);
-          begin_search(3'd6);
-        end
-        default: begin
-          enter(S_MISSION);
-          measure_load  <= 1'b1;
-        end
+        default:
+          posting <= 1'b1;
       endcase
 
     end else if (measure_done) begin
@@ -723,7 +772,7 @@ module lane_train #(
             search_finish <= 1'b1;
       endcase
     end else if (state == S_ALIGN && align_done)
-      job <= J_SCAN;
+      posting <= 1'b1;
   end
 
   // -------------------------------------------------------------------------
@@ -766,6 +815,7 @@ module lane_train #(
       .state         (state),
       .step          (step),
       .search_load   (search_load),
+      .search_first  (search_first),
       .bit_now       (bit_now),
       .search_invert (search_invert),
       .refine_first  (refine == 2'd1),
@@ -777,24 +827,25 @@ module lane_train #(
       .measure_done  (measure_done),
       .preload       (preload),
       .index         (index),
+      .deskew_code   (deskew_code),
+      .run_real      (run_real),
+      .run_limit     (run_limit),
       .sub_first     (sub == 2'd0),
       .sub_last      (sub_last),
       .sub_all       (sub_all),
-      .dac_test      (dac_test),
+      .dac_searched  (dac_searched),
+      .dac_rest      (dac_rest),
       .timeout       (timeout),
-      .timeout_cause (timeout_cause),
       .abort         (abort),
       .skip_margin   (skip_margin),
       .copy_start    (mon_copy[3:0]),
       .posting       (posting),
       .post_write    (post_write[i]),
-      .post_rotate   (post_rotate[i]),
       .post_fail     (post_fail),
       .post_code     (post_code),
+      .post_trim     (post_trim),
       .post_phase    (post_phase),
-      .post_width    (post_width),
       .post_copy     (post_copy),
-      .map_bit       (lane_map_bit[i]),
       .rx_aligned    (rx_aligned[32 * i +: 32]),
       .error_any     (error_any[i]),
       .m0            (m0[i]),
@@ -807,7 +858,7 @@ module lane_train #(
       .trim          (trim[28 * i +: 28]),
       .trim_mon      (trim_mon[7 * i +: 7]),
       .rtrim         (rtrim[6 * i +: 6]),
-      .deskew        (lane_deskew[6 * i +: 6]),
+      .deskew        (deskew[6 * i +: 6]),
       .mon_deskew    (mon_deskew[6 * i +: 6]),
       .mon_phase     (mon_phase[3 * i +: 3]),
       .dac           (dac[7 * i +: 7]),
@@ -817,30 +868,22 @@ module lane_train #(
       .live          (live[i]),
       .trained       (trained[i]),
       .failed        (failed[i]),
-      .cause         (cause[3 * i +: 3]),
+      .aborted       (aborted[i]),
       .fail_state    (fail_state[4 * i +: 4]),
       .margin_done   (margin_done[i]),
       .margin_failed (margin_failed[i]),
-      .margin_cause  (margin_cause[3 * i +: 3]),
-      .trim_mon_store (trim_mon_store[7 * i +: 7]),
-      .flips         (lane_flips[12 * i +: 12]),
-      .levels        (levels[28 * i +: 28]),
-      .eye_upper     (eye_upper[7 * i +: 7]),
-      .eye_lower     (eye_lower[7 * i +: 7]),
-      .width         (lane_width[6 * i +: 6]),
-      .eye_open      (lane_eye_open[i]),
-      .search_value  (lane_search[7 * i +: 7]),
-      .scan_phase    (scan_phase[3 * i +: 3]),
-      .scan_deskew   (lane_scan_deskew[6 * i +: 6])
+      .margin_cause  (margin_cause[2 * i +: 2]),
+      .eye_open      (eye_open[i]),
+      .search_value  (search_value[7 * i +: 7]),
+      .scan_deskew   (),
+      .last_pass     (last_pass[i]),
+      .seen_fail     (seen_fail[i]),
+      .have_eye      (have_eye[i]),
+      .mark          (mark[6 * i +: 6])
     );
 
     assign lane_state[5 * i +: 5] = failed[i] ? {1'b0, S_FAILED} : live[i] ? {1'b0, state} : 5'd0;
 
   end
-
-  assign flips       = lane_flips;
-  assign deskew      = lane_deskew;
-  assign scan_deskew = lane_scan_deskew;
-  assign width       = lane_width;
 
 endmodule

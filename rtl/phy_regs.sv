@@ -45,30 +45,34 @@ module phy_regs #(
   input  logic [3:0]          train_state,
   input  logic [17:0]         state_limit,
 
-  // Lane status and results, lane i in bits [i*w +: w]
-  input  logic [LANES-1:0]    trained,
-  input  logic [LANES-1:0]    failed,
-  input  logic [LANES-1:0]    margin_done,
-  input  logic [LANES-1:0]    margin_failed,
-  input  logic [3*LANES-1:0]  cause,
-  input  logic [3*LANES-1:0]  margin_cause,
-  input  logic [4*LANES-1:0]  fail_state,
-  input  logic [28*LANES-1:0] trim,
-  input  logic [7*LANES-1:0]  trim_mon,
-  input  logic [7*LANES-1:0]  trim_mon_store,
-  input  logic [6*LANES-1:0]  rtrim,
-  input  logic [6*LANES-1:0]  deskew,
-  input  logic [5*LANES-1:0]  bitslip,
-  input  logic [LANES-1:0]    word_delay,
-  input  logic [3*LANES-1:0]  scan_phase,
-  input  logic [6*LANES-1:0]  scan_deskew,
-  input  logic [28*LANES-1:0] levels,
-  input  logic [7*LANES-1:0]  eye_upper,
-  input  logic [7*LANES-1:0]  eye_lower,
-  input  logic [6*LANES-1:0]  width,
-  input  logic [16*LANES-1:0] errors,
-  input  logic [LANES-1:0]    locked,
-  input  logic [12*LANES-1:0] flips
+  // The lane at head, read through the lane view
+  output logic                read_request,
+  output logic [3:0]          read_lane,
+  input  logic [3:0]          head,
+  input  logic                posting,
+  input  logic                view_trained,
+  input  logic                view_failed,
+  input  logic                view_aborted,
+  input  logic [3:0]          view_fail_state,
+  input  logic                view_margin_done,
+  input  logic                view_margin_failed,
+  input  logic [1:0]          view_margin_cause,
+  input  logic [27:0]         view_trim,
+  input  logic [6:0]          view_trim_mon,
+  input  logic [5:0]          view_rtrim,
+  input  logic [5:0]          view_deskew,
+  input  logic [4:0]          view_bitslip,
+  input  logic                view_word_delay,
+  input  logic [2:0]          view_mon_phase,
+  input  logic [5:0]          view_scan_deskew,
+  input  logic [15:0]         view_errors,
+  input  logic                view_locked,
+  input  logic [11:0]         ring_flips,
+  input  logic [27:0]         ring_levels,
+  input  logic [6:0]          ring_upper,
+  input  logic [6:0]          ring_lower,
+  input  logic [5:0]          ring_width,
+  input  logic [6:0]          ring_trim_mon
 );
 
   // -------------------------------------------------------------------------
@@ -93,13 +97,19 @@ module phy_regs #(
   logic [3:0] lane;
   logic [2:0] word;
 
-  assign write_now  = psel && penable && pwrite;
-  assign read_now   = psel && !penable && !pwrite;
-  assign lane_space = paddr[11:9] == 3'b001;
-  assign lane       = paddr[8:5];
-  assign word       = paddr[4:2];
-  assign pready     = 1'b1;
-  assign pslverr    = 1'b0;
+  logic       captured;
+  logic       at_lane;
+
+  assign write_now    = psel && penable && pwrite;
+  assign read_now     = psel && !pwrite && !captured && (!lane_space || at_lane);
+  assign lane_space   = paddr[11:9] == 3'b001;
+  assign lane         = paddr[8:5];
+  assign word         = paddr[4:2];
+  assign at_lane      = head == lane && !posting;
+  assign read_request = psel && !pwrite && lane_space && !captured;
+  assign read_lane    = lane;
+  assign pready       = pwrite || !lane_space || captured;
+  assign pslverr      = 1'b0;
 
   // -------------------------------------------------------------------------
   // Writes
@@ -165,46 +175,35 @@ module phy_regs #(
   // -------------------------------------------------------------------------
   // Reads, registered in the setup phase
   // -------------------------------------------------------------------------
-  // Every lane field is picked by one indexed mux on the lane number, and
-  // the differences and eye figures are formed once, after it.
+  // A lane word is read when its lane comes to head, which the result ring
+  // turns to while pready is held low. The differences and eye figures are
+  // formed once, after the lane view.
 
-  logic [2:0]  pick_cause;
-  logic [2:0]  pick_margin_cause;
-  logic [4:0]  pick_state;
-  logic [3:0]  pick_fail_state;
-  logic [27:0] pick_trim;
-  logic [6:0]  pick_mon_amp;
-  logic [6:0]  pick_mon_pad;
-  logic [5:0]  pick_rtrim;
-  logic [5:0]  pick_deskew;
-  logic [4:0]  pick_bitslip;
-  logic [2:0]  pick_scan_phase;
-  logic [5:0]  pick_scan_deskew;
-  logic [27:0] pick_levels;
-  logic [6:0]  pick_upper;
-  logic [6:0]  pick_lower;
-  logic [5:0]  pick_width;
-  logic [15:0] pick_errors;
-  logic [11:0] pick_flips;
+  logic [2:0] cause;
+  logic [2:0] margin_cause;
+  logic [4:0] lane_state;
 
-  assign pick_cause        = cause[3 * lane +: 3];
-  assign pick_margin_cause = margin_cause[3 * lane +: 3];
-  assign pick_state        = failed[lane] ? 5'd15 : lane_enable[lane] ? {1'b0, train_state} : 5'd0;
-  assign pick_fail_state   = fail_state[4 * lane +: 4];
-  assign pick_trim         = trim[28 * lane +: 28];
-  assign pick_mon_amp      = trim_mon[7 * lane +: 7];
-  assign pick_mon_pad      = trim_mon_store[7 * lane +: 7];
-  assign pick_rtrim        = rtrim[6 * lane +: 6];
-  assign pick_deskew       = deskew[6 * lane +: 6];
-  assign pick_bitslip      = bitslip[5 * lane +: 5];
-  assign pick_scan_phase   = scan_phase[3 * lane +: 3];
-  assign pick_scan_deskew  = scan_deskew[6 * lane +: 6];
-  assign pick_levels       = levels[28 * lane +: 28];
-  assign pick_upper        = eye_upper[7 * lane +: 7];
-  assign pick_lower        = eye_lower[7 * lane +: 7];
-  assign pick_width        = width[6 * lane +: 6];
-  assign pick_errors       = errors[16 * lane +: 16];
-  assign pick_flips        = flips[12 * lane +: 12];
+  always @(*) begin
+    case (view_fail_state)
+      4'd1, 4'd2, 4'd3: cause = 3'd1;
+      4'd4:             cause = 3'd2;
+      4'd5:             cause = 3'd3;
+      4'd6:             cause = 3'd4;
+      default:          cause = 3'd1;
+    endcase
+    if (view_aborted)
+      cause = 3'd5;
+    if (!view_failed)
+      cause = 3'd0;
+    case (view_margin_cause)
+      2'd1:    margin_cause = 3'd1;
+      2'd2:    margin_cause = 3'd6;
+      2'd3:    margin_cause = 3'd7;
+      default: margin_cause = 3'd0;
+    endcase
+  end
+
+  assign lane_state = view_failed ? 5'd15 : lane_enable[head] ? {1'b0, train_state} : 5'd0;
 
   // Levels are the last DAC code at which the monitor still decided 1. The
   // idle code is given as the first that decides 0, the others as their
@@ -215,41 +214,39 @@ module phy_regs #(
   logic [7:0] zeros_diff;
   logic [7:0] alt_diff;
 
-  assign idle_raw   = pick_levels[6:0];
+  assign idle_raw   = ring_levels[6:0];
   assign idle_code  = (idle_raw == 7'd127) ? 7'd127 : idle_raw + 7'd1;
-  assign ones_diff  = {1'b0, pick_levels[13:7]}  - {1'b0, idle_raw};
-  assign zeros_diff = {1'b0, pick_levels[20:14]} - {1'b0, idle_raw};
-  assign alt_diff   = {1'b0, pick_levels[27:21]} - {1'b0, idle_raw};
+  assign ones_diff  = {1'b0, ring_levels[13:7]}  - {1'b0, idle_raw};
+  assign zeros_diff = {1'b0, ring_levels[20:14]} - {1'b0, idle_raw};
+  assign alt_diff   = {1'b0, ring_levels[27:21]} - {1'b0, idle_raw};
 
   // Eye: the upper code is the first above the flat count, the lower the
   // lowest on it, so the height is their difference
   logic [6:0] upper_code;
   logic [7:0] eye_height;
-  logic [7:0] eye_width;
   logic [7:0] eye_centre;
 
-  assign upper_code = (pick_upper == 7'd127) ? 7'd127 : pick_upper + 7'd1;
-  assign eye_height = (upper_code > pick_lower) ? {1'b0, upper_code} - {1'b0, pick_lower} : 8'd0;
-  assign eye_width  = {2'd0, pick_width};
-  assign eye_centre = ({1'b0, upper_code} + {1'b0, pick_lower}) >> 1;
+  assign upper_code = (ring_upper == 7'd127) ? 7'd127 : ring_upper + 7'd1;
+  assign eye_height = (upper_code > ring_lower) ? {1'b0, upper_code} - {1'b0, ring_lower} : 8'd0;
+  assign eye_centre = ({1'b0, upper_code} + {1'b0, ring_lower}) >> 1;
 
   logic [31:0] lane_read;
   logic [31:0] read_word;
 
   always @(*) begin
     case (word)
-      3'd0: lane_read = {3'd0, 1'b0, pick_fail_state, 3'd0, pick_state, 5'd0, pick_margin_cause,
-                         1'b0, pick_cause, margin_failed[lane], margin_done[lane], failed[lane],
-                         trained[lane]};
-      3'd1: lane_read = {1'b0, pick_trim[27:21], 1'b0, pick_trim[20:14],
-                         1'b0, pick_trim[13:7], 1'b0, pick_trim[6:0]};
-      3'd2: lane_read = {10'd0, pick_rtrim, 1'b0, pick_mon_pad, 1'b0, pick_mon_amp};
-      3'd3: lane_read = {2'd0, pick_scan_deskew, 1'b0, pick_scan_phase, 3'd0, word_delay[lane],
-                         3'd0, pick_bitslip, 2'd0, pick_deskew};
+      3'd0: lane_read = {4'd0, view_fail_state, 3'd0, lane_state, 5'd0,
+                         margin_cause, 1'b0, cause, view_margin_failed, view_margin_done,
+                         view_failed, view_trained};
+      3'd1: lane_read = {1'b0, view_trim[27:21], 1'b0, view_trim[20:14],
+                         1'b0, view_trim[13:7], 1'b0, view_trim[6:0]};
+      3'd2: lane_read = {10'd0, view_rtrim, 1'b0, ring_trim_mon, 1'b0, view_trim_mon};
+      3'd3: lane_read = {2'd0, view_scan_deskew, 1'b0, view_mon_phase, 3'd0, view_word_delay,
+                         3'd0, view_bitslip, 2'd0, view_deskew};
       3'd4: lane_read = {alt_diff, zeros_diff, ones_diff, 1'b0, idle_code};
-      3'd5: lane_read = {1'b0, pick_lower, 1'b0, upper_code, eye_width, eye_height};
-      3'd6: lane_read = {locked[lane], 15'd0, pick_errors};
-      default: lane_read = {9'd0, eye_centre[6:0], 2'd0, pick_flips[11:6], 2'd0, pick_flips[5:0]};
+      3'd5: lane_read = {1'b0, ring_lower, 1'b0, upper_code, 2'd0, ring_width, eye_height};
+      3'd6: lane_read = {view_locked, 15'd0, view_errors};
+      default: lane_read = {9'd0, eye_centre[6:0], 2'd0, ring_flips[11:6], 2'd0, ring_flips[5:0]};
     endcase
   end
 
@@ -276,10 +273,14 @@ module phy_regs #(
   end
 
   always_ff @(posedge clk) begin
-    if (!rst_n)
-      prdata <= 32'd0;
-    else if (read_now)
-      prdata <= read_word;
+    if (!rst_n) begin
+      prdata   <= 32'd0;
+      captured <= 1'b0;
+    end else if (read_now) begin
+      prdata   <= read_word;
+      captured <= 1'b1;
+    end else if (!psel || (penable && pready))
+      captured <= 1'b0;
   end
 
 endmodule

@@ -117,27 +117,46 @@ module phy_top (
   logic [3:0]    train_state;
   logic [17:0]   state_limit;
 
-  // Lane results
+  // Lane status and the lane view
   logic [LANES-1:0]    lane_trained;
   logic [LANES-1:0]    lane_failed;
   logic [LANES-1:0]    lane_margin_done;
-  logic [LANES-1:0]    lane_margin_failed;
-  logic [3*LANES-1:0]  lane_cause;
-  logic [3*LANES-1:0]  lane_margin_cause;
   logic [5*LANES-1:0]  lane_state;
-  logic [4*LANES-1:0]  lane_fail_state;
-  logic [7*LANES-1:0]  lane_trim_mon_store;
   logic [5*LANES-1:0]  lane_bitslip;
   logic [LANES-1:0]    lane_word_delay;
-  logic [3*LANES-1:0]  lane_scan_phase;
-  logic [6*LANES-1:0]  lane_scan_deskew;
-  logic [28*LANES-1:0] lane_levels;
-  logic [7*LANES-1:0]  lane_eye_upper;
-  logic [7*LANES-1:0]  lane_eye_lower;
-  logic [6*LANES-1:0]  lane_width;
   logic [16*LANES-1:0] lane_errors;
   logic [LANES-1:0]    lane_locked;
-  logic [12*LANES-1:0] lane_flips;
+
+  logic        read_request;
+  logic [3:0]  read_lane;
+  logic [3:0]  head;
+  logic        posting;
+  logic        view_trained;
+  logic        view_failed;
+  logic        view_aborted;
+  logic [3:0]  view_fail_state;
+  logic        view_margin_done;
+  logic        view_margin_failed;
+  logic [1:0]  view_margin_cause;
+  logic [27:0] view_trim;
+  logic [6:0]  view_trim_mon;
+  logic [5:0]  view_rtrim;
+  logic [5:0]  view_deskew;
+  logic [4:0]  view_bitslip;
+  logic        view_word_delay;
+  logic [2:0]  view_mon_phase;
+  logic [5:0]  view_scan_deskew;
+  logic [15:0] view_errors;
+  logic        view_locked;
+  logic [11:0] ring_flips;
+  logic [27:0] ring_levels;
+  logic [6:0]  ring_upper;
+  logic [6:0]  ring_lower;
+  logic [5:0]  ring_width;
+  logic [6:0]  ring_trim_mon;
+
+  assign view_errors = lane_errors[16 * head +: 16];
+  assign view_locked = lane_locked[head];
 
   phy_regs #(.LANES (LANES)) u_regs (
     .clk            (core_clk),
@@ -173,29 +192,33 @@ module phy_top (
     .train_cycles   (train_cycles),
     .train_state    (train_state),
     .state_limit    (state_limit),
-    .trained        (lane_trained),
-    .failed         (lane_failed),
-    .margin_done    (lane_margin_done),
-    .margin_failed  (lane_margin_failed),
-    .cause          (lane_cause),
-    .margin_cause   (lane_margin_cause),
-    .fail_state     (lane_fail_state),
-    .trim           (trim),
-    .trim_mon       (trim_mon),
-    .trim_mon_store (lane_trim_mon_store),
-    .rtrim          (rtrim),
-    .deskew         (deskew),
-    .bitslip        (lane_bitslip),
-    .word_delay     (lane_word_delay),
-    .scan_phase     (lane_scan_phase),
-    .scan_deskew    (lane_scan_deskew),
-    .levels         (lane_levels),
-    .eye_upper      (lane_eye_upper),
-    .eye_lower      (lane_eye_lower),
-    .width          (lane_width),
-    .errors         (lane_errors),
-    .locked         (lane_locked),
-    .flips          (lane_flips)
+    .read_request       (read_request),
+    .read_lane          (read_lane),
+    .head               (head),
+    .posting            (posting),
+    .view_trained       (view_trained),
+    .view_failed        (view_failed),
+    .view_aborted       (view_aborted),
+    .view_fail_state    (view_fail_state),
+    .view_margin_done   (view_margin_done),
+    .view_margin_failed (view_margin_failed),
+    .view_margin_cause  (view_margin_cause),
+    .view_trim          (view_trim),
+    .view_trim_mon      (view_trim_mon),
+    .view_rtrim         (view_rtrim),
+    .view_deskew        (view_deskew),
+    .view_bitslip       (view_bitslip),
+    .view_word_delay    (view_word_delay),
+    .view_mon_phase     (view_mon_phase),
+    .view_scan_deskew   (view_scan_deskew),
+    .view_errors        (view_errors),
+    .view_locked        (view_locked),
+    .ring_flips         (ring_flips),
+    .ring_levels        (ring_levels),
+    .ring_upper         (ring_upper),
+    .ring_lower         (ring_lower),
+    .ring_width         (ring_width),
+    .ring_trim_mon      (ring_trim_mon)
   );
 
   // -------------------------------------------------------------------------
@@ -386,21 +409,34 @@ module phy_top (
     .lane_state    (lane_state),
     .trained       (lane_trained),
     .failed        (lane_failed),
-    .cause         (lane_cause),
-    .fail_state    (lane_fail_state),
     .margin_done   (lane_margin_done),
-    .margin_failed (lane_margin_failed),
-    .margin_cause  (lane_margin_cause),
-    .trim_mon_store (lane_trim_mon_store),
-    .flips         (lane_flips),
-    .levels        (lane_levels),
-    .eye_upper     (lane_eye_upper),
-    .eye_lower     (lane_eye_lower),
-    .width         (lane_width),
-    .scan_phase    (lane_scan_phase),
-    .scan_deskew   (lane_scan_deskew),
     .state         (train_state),
-    .state_limit   (state_limit)
+    .state_limit   (state_limit),
+    .read_request       (read_request),
+    .read_lane          (read_lane),
+    .head               (head),
+    .posting            (posting),
+    .view_trained       (view_trained),
+    .view_failed        (view_failed),
+    .view_aborted       (view_aborted),
+    .view_fail_state    (view_fail_state),
+    .view_margin_done   (view_margin_done),
+    .view_margin_failed (view_margin_failed),
+    .view_margin_cause  (view_margin_cause),
+    .view_trim          (view_trim),
+    .view_trim_mon      (view_trim_mon),
+    .view_rtrim         (view_rtrim),
+    .view_deskew        (view_deskew),
+    .view_bitslip       (view_bitslip),
+    .view_word_delay    (view_word_delay),
+    .view_mon_phase     (view_mon_phase),
+    .view_scan_deskew   (view_scan_deskew),
+    .ring_flips         (ring_flips),
+    .ring_levels        (ring_levels),
+    .ring_upper         (ring_upper),
+    .ring_lower         (ring_lower),
+    .ring_width         (ring_width),
+    .ring_trim_mon      (ring_trim_mon)
   );
 
   assign mon_sel = {LANES{mon_select}};
@@ -409,15 +445,14 @@ module phy_top (
   // TX core domain: pattern, marker and the shared words
   // -------------------------------------------------------------------------
 
-  logic [3:0]          pattern_sync [2];
-  logic [1:0]          select_sync [2];
-  logic [2:0]          marker_sync;
-  logic                marker_now;
-  logic                tx_prbs;
-  logic                tx_poly31;
-  logic                tx_core;
-  logic [31:0]         tx_fixed;
-  logic [32*LANES-1:0] prbs_words;
+  logic [3:0]  pattern_sync [2];
+  logic [1:0]  select_sync [2];
+  logic [2:0]  marker_sync;
+  logic        marker_now;
+  logic        tx_prbs;
+  logic        tx_poly31;
+  logic        tx_core;
+  logic [31:0] tx_fixed;
 
   always_ff @(posedge tx_clk) begin
     if (!txcore_rst_n) begin
@@ -441,25 +476,51 @@ module phy_top (
                    || (pattern_sync[1] == 4'd15 && select_sync[1][1] == 1'b0);
   assign tx_core    = pattern_sync[1] == 4'd15 && select_sync[1] == 2'd2;
 
-  // gear_tx takes the word two ckw cycles after the TX core edge, so the
-  // pattern mux needs no register of its own
-  always @(*) begin
+  always_ff @(posedge tx_clk) begin
     case (pattern_sync[1])
-      4'd3:    tx_fixed = marker_now ? MARKER_WORD : FRAME_WORD;
-      4'd4:    tx_fixed = 32'hffff0000;
-      4'd5:    tx_fixed = 32'h00ffff00;
-      4'd6:    tx_fixed = 32'hff0000ff;
-      4'd7:    tx_fixed = 32'haaaaaaaa;
-      4'd8:    tx_fixed = 32'h55555555;
-      default: tx_fixed = 32'd0;
+      4'd3:    tx_fixed <= marker_now ? MARKER_WORD : FRAME_WORD;
+      4'd4:    tx_fixed <= 32'hffff0000;
+      4'd5:    tx_fixed <= 32'h00ffff00;
+      4'd6:    tx_fixed <= 32'hff0000ff;
+      4'd7:    tx_fixed <= 32'haaaaaaaa;
+      4'd8:    tx_fixed <= 32'h55555555;
+      default: tx_fixed <= 32'd0;
     endcase
   end
 
+  // -------------------------------------------------------------------------
+  // TX bytes on ckw: the fixed word and the PRBS stream, shared by every lane
+  // -------------------------------------------------------------------------
+  // The selects and the fixed word cross at phase 3 with the core words, two
+  // ckw cycles clear of either TX core edge, and change only there.
+
+  logic                send_word_held;
+  logic                send_prbs_held;
+  logic                poly31_held;
+  logic                send_word;
+  logic                send_prbs;
+  logic [23:0]         fixed_hold;
+  logic [7:0]          fixed_byte;
+  logic [8*LANES-1:0]  prbs_bytes;
+
+  always_ff @(posedge ckw) begin
+    if (tx_phase == 2'd3) begin
+      send_word_held <= tx_core;
+      send_prbs_held <= tx_prbs;
+      poly31_held    <= tx_poly31;
+    end
+    fixed_hold <= (tx_phase == 2'd3) ? tx_fixed[31:8] : {fixed_hold[23:16], fixed_hold[23:8]};
+  end
+
+  assign send_word  = (tx_phase == 2'd3) ? tx_core : send_word_held;
+  assign send_prbs  = (tx_phase == 2'd3) ? tx_prbs : send_prbs_held;
+  assign fixed_byte = (tx_phase == 2'd3) ? tx_fixed[7:0] : fixed_hold[7:0];
+
   prbs_gen #(.LANES (LANES)) u_gen (
-    .clk        (tx_clk),
+    .ckw        (ckw),
     .rst_n      (txcore_rst_n),
-    .poly31     (tx_poly31),
-    .lane_words (prbs_words)
+    .poly31     (poly31_held),
+    .lane_bytes (prbs_bytes)
   );
 
   // -------------------------------------------------------------------------
@@ -472,17 +533,17 @@ module phy_top (
 
   for (genvar i = 0; i < LANES; i++) begin : lane
 
-    logic [31:0] tx_core_word;
     logic [31:0] previous;
 
-    assign tx_core_word = tx_core ? tx_data[32 * i +: 32]
-                        : tx_prbs ? prbs_words[32 * i +: 32] : tx_fixed;
-
     gear_tx u_gear_tx (
-      .ckw     (ckw),
-      .phase   (tx_phase),
-      .word    (tx_core_word),
-      .tx_word (tx_word[8 * i +: 8])
+      .ckw        (ckw),
+      .phase      (tx_phase),
+      .word       (tx_data[32 * i +: 32]),
+      .send_word  (send_word),
+      .send_prbs  (send_prbs),
+      .prbs_byte  (prbs_bytes[8 * i +: 8]),
+      .fixed_byte (fixed_byte),
+      .tx_word    (tx_word[8 * i +: 8])
     );
 
     gear_rx u_gear_rx (

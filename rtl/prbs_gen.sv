@@ -1,57 +1,54 @@
 // ---------------------------------------------------------------------------
-// prbs_gen.sv  shared PRBS7 and PRBS31 words, a lane every 8 bits
+// prbs_gen.sv  shared PRBS7 and PRBS31 byte stream, a lane every 8 bits
 // ---------------------------------------------------------------------------
-// Bit 0 of a word goes first on the line. Lane i takes the stream of lane 0
-// delayed by 8 i bits, so neighbours never share a phase of either sequence.
+// One byte a ckw cycle, bit 0 first on the line. Lane i takes the stream of
+// lane 0 delayed by i bytes, so neighbours never share a phase of either
+// sequence. The four newest bytes are the generator's state, and the
+// stream runs whether or not a lane sends it, so every lane starts on a
+// clean sequence.
 
 module prbs_gen #(
   parameter int LANES = 16
 ) (
-  input  logic                clk,
-  input  logic                rst_n,
-  input  logic                poly31,
-  output logic [32*LANES-1:0] lane_words
+  input  logic               ckw,
+  input  logic               rst_n,
+  input  logic               poly31,
+  output logic [8*LANES-1:0] lane_bytes
 );
 
-  localparam int HISTORY = 8 * (LANES - 1);
+  logic [8*LANES-1:0] history;
+  logic [31:0]        recent;
+  logic               stuck7;
+  logic [7:0]         next7;
+  logic [7:0]         next31;
 
-  logic [6:0]         state7;
-  logic [30:0]        state31;
-  logic [38:0]        stream7;
-  logic [62:0]        stream31;
-  logic [31:0]        word;
-  logic [HISTORY-1:0] history;
-  logic [HISTORY+31:0] window;
+  // recent[31] is the newest bit, recent[32 - k] the bit k back
+  assign recent = {history[7:0], history[15:8], history[23:16], history[31:24]};
+
+  // PRBS31 can leave seven zeros behind when the select turns to PRBS7, so
+  // a one is put in where the seven-bit state would lock up
+  assign stuck7 = recent[31:25] == 7'd0;
 
   // Recurrences out[n] = out[n-7] ^ out[n-6] and out[n-31] ^ out[n-28]
-  assign stream7[6:0]   = state7;
-  assign stream31[30:0] = state31;
-
-  for (genvar i = 0; i < 32; i++) begin : step
-    assign stream7[7 + i]   = stream7[i] ^ stream7[i + 1];
-    assign stream31[31 + i] = stream31[i] ^ stream31[i + 3];
+  for (genvar j = 0; j < 8; j++) begin : bit_of
+    assign next31[j] = recent[1 + j] ^ recent[4 + j];
+    if (j == 0)
+      assign next7[j] = recent[25] ^ recent[26] ^ stuck7;
+    else if (j < 6)
+      assign next7[j] = recent[25 + j] ^ recent[26 + j];
+    else if (j == 6)
+      assign next7[j] = recent[31] ^ next7[0];
+    else
+      assign next7[j] = next7[0] ^ next7[1];
   end
 
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
-      state7  <= 7'h7f;
-      state31 <= 31'h1d2c3b4a;
-      word    <= 32'd0;
-    end else begin
-      state7  <= stream7[38:32];
-      state31 <= stream31[62:32];
-      word    <= poly31 ? stream31[62:31] : stream7[38:7];
-    end
-  end
+  // The reset comes from the TX core domain and seeds the state alone
+  always_ff @(posedge ckw)
+    if (!rst_n)
+      history[31:0] <= '1;
+    else
+      history <= {history[8*LANES-9:0], poly31 ? next31 : next7};
 
-  // Older bits of the stream, newest on top
-  always_ff @(posedge clk)
-    history <= {word, history[HISTORY-1:32]};
-
-  assign window = {word, history};
-
-  for (genvar i = 0; i < LANES; i++) begin : lane
-    assign lane_words[32 * i +: 32] = window[HISTORY - 8 * i +: 32];
-  end
+  assign lane_bytes = history;
 
 endmodule
