@@ -50,6 +50,10 @@ module lane_datapath (
   // Received data and monitor
   input  logic [31:0] rx_aligned,
   input  logic        error_any,
+  input  logic        count_errors,
+  input  logic        clear_errors,
+  input  logic        folding,
+  output logic [4:0]  pending,
   input  logic        m0,
   input  logic        m1,
 
@@ -82,6 +86,7 @@ module lane_datapath (
   output logic        margin_failed,
   output logic [1:0]  margin_cause,
   output logic        eye_open,
+  output logic        nearer,
   output logic [6:0]  search_value,
   output logic [5:0]  scan_deskew,
   output logic        last_pass,
@@ -119,11 +124,13 @@ module lane_datapath (
   logic in_margin;
   logic on_monitor;
   logic widthing;
+  logic trimming;
 
   assign in_margin  = phase[P_PAD_TRIM] | phase[P_LEVEL] | phase[P_EYE_CENTRE] | phase[P_EYE_UP]
                     | phase[P_EYE_DOWN] | phase[P_WIDTH_UP] | phase[P_WIDTH_DOWN];
   assign on_monitor = phase[P_MON_TRIM] | in_margin;
   assign widthing   = phase[P_WIDTH_UP] | phase[P_WIDTH_DOWN];
+  assign trimming   = phase[P_MON_TRIM] | phase[P_DATA_TRIM] | phase[P_PAD_TRIM];
 
   // -------------------------------------------------------------------------
   // Monitor copy and synchroniser
@@ -192,6 +199,7 @@ module lane_datapath (
   logic       run_starts;
 
   assign search_value = search;
+  assign nearer       = nearer_up;
   assign search_sign  = phase[P_REF_SWEEP] ? search[5] : search[6];
 
   // The width search runs over deskew codes, each position on the near
@@ -209,7 +217,8 @@ module lane_datapath (
     endcase
   end
 
-  // Sum of the counts at the code and one step up against the samples
+  // Sum of the counts at the code and one step up against the samples.
+  // The step up and back is formed by the lane-serial circuit.
   assign nearer_up  = search[6] ? (high && !on_target) : !high;
   assign run_starts = phase[P_DESKEW] && measure_done && !seen_error && !last_pass && !have_eye;
 
@@ -220,10 +229,8 @@ module lane_datapath (
       search <= search_first;
     else if (run_starts)
       search[5:0] <= index;
-    else if (measure_done && refine_first)
-      search[5:0] <= search[5:0] + 6'd1;
-    else if (measure_done && refine_second && !nearer_up)
-      search[5:0] <= search[5:0] - 6'd1;
+    else if (post_write && trimming && (refine_first || !nearer_up))
+      search[5:0] <= post_code;
     else if (measure_done && bit_now != 7'd0 && sub_last)
       for (int b = 0; b < 7; b++) begin
         if (bit_now[b] && !pass)
@@ -241,6 +248,21 @@ module lane_datapath (
   always_ff @(posedge clk)
     if (measure_done)
       sub_acc <= combined;
+
+  // -------------------------------------------------------------------------
+  // Failing words since the lane last passed head
+  // -------------------------------------------------------------------------
+  // The error ring turns every cycle while errors are counted, so at most
+  // 16 failing words wait here before they are added to the lane's count.
+
+  always_ff @(posedge clk) begin
+    if (!rst_n || clear_errors)
+      pending <= 5'd0;
+    else if (folding)
+      pending <= {4'd0, count_errors && error_any};
+    else if (count_errors && error_any)
+      pending <= pending + 5'd1;
+  end
 
   // -------------------------------------------------------------------------
   // Deskew run tracker

@@ -52,6 +52,7 @@ module lane_train #(
   output logic [5*LANES-1:0]   bitslip,
   output logic [LANES-1:0]     word_delay,
   output logic                 count_errors,
+  input  logic                 clear_errors,
 
   // Lane status
   output logic [5*LANES-1:0]   lane_state,
@@ -63,8 +64,10 @@ module lane_train #(
 
   // Register reads: one lane at a time, the lane at head
   input  logic                 read_request,
+  input  logic                 error_request,
   input  logic [3:0]           read_lane,
   output logic [3:0]           head,
+  output logic [3:0]           error_head,
   output logic                 posting,
   output logic                 view_trained,
   output logic                 view_failed,
@@ -81,6 +84,7 @@ module lane_train #(
   output logic                 view_word_delay,
   output logic [2:0]           view_mon_phase,
   output logic [5:0]           view_scan_deskew,
+  output logic [15:0]          view_errors,
   output logic [11:0]          ring_flips,
   output logic [27:0]          ring_levels,
   output logic [6:0]           ring_upper,
@@ -325,12 +329,13 @@ module lane_train #(
   // The lane-serial circuit and the register reads see the live state of
   // one lane at a time, the lane at head, through one indexed mux.
 
-  localparam int VIEW = 7 + 6 + 5 + 2 + 4 + 4 + 2 + 5 + 1;
+  localparam int VIEW = 7 + 6 + 6 + 2 + 4 + 3 + 2 + 5 + 1;
 
   logic [LANES-1:0]   live;
   logic [LANES-1:0]   aborted;
   logic [LANES-1:0]   margin_failed;
   logic [LANES-1:0]   eye_open;
+  logic [LANES-1:0]   nearer;
   logic [LANES-1:0]   last_pass;
   logic [LANES-1:0]   seen_fail;
   logic [LANES-1:0]   have_eye;
@@ -338,24 +343,26 @@ module lane_train #(
   logic [2*LANES-1:0] margin_cause;
   logic [7*LANES-1:0] search_value;
   logic [6*LANES-1:0] mark;
+  logic [5*LANES-1:0] pending;
   logic [VIEW-1:0]    lane_view [LANES];
 
   logic [6:0] view_search;
   logic [5:0] view_mark;
   logic       view_live;
   logic       view_open;
+  logic       view_nearer;
   logic       view_last_pass;
   logic       view_seen_fail;
   logic       view_have_eye;
 
   for (genvar i = 0; i < LANES; i++) begin : pack
     assign lane_view[i] = {search_value[7 * i +: 7], mark[6 * i +: 6], live[i], eye_open[i],
-                           last_pass[i], seen_fail[i], have_eye[i], trained[i], failed[i],
+                           nearer[i], last_pass[i], seen_fail[i], have_eye[i], trained[i], failed[i],
                            fail_state[4 * i +: 4], aborted[i], margin_done[i], margin_failed[i],
                            margin_cause[2 * i +: 2], bitslip[5 * i +: 5], word_delay[i]};
   end
 
-  assign {view_search, view_mark, view_live, view_open, view_last_pass, view_seen_fail,
+  assign {view_search, view_mark, view_live, view_open, view_nearer, view_last_pass, view_seen_fail,
           view_have_eye, view_trained, view_failed, view_fail_state, view_aborted,
           view_margin_done, view_margin_failed, view_margin_cause, view_bitslip,
           view_word_delay} = lane_view[head];
@@ -400,12 +407,19 @@ module lane_train #(
   logic [3:0]       post_copy;
   logic [5:0]       deskew_code;
 
+  logic [LANES-1:0] folding;
+  logic             error_rotate;
+
+  assign error_rotate = count_errors || (error_request && read_lane != error_head);
+
   assign post_last = posting && post_count == 4'(LANES - 1);
   assign rotate    = posting || (read_request && read_lane != head);
 
   always @(*) begin
-    post_write       = '0;
-    post_write[head] = posting;
+    post_write          = '0;
+    post_write[head]    = posting;
+    folding             = '0;
+    folding[error_head] = error_rotate;
   end
 
   always_ff @(posedge clk) begin
@@ -437,6 +451,35 @@ module lane_train #(
       ring[LANES - 1] <= result_next;
     end
   end
+
+  // Count of failing words. A ring of its own keeps each lane's count and
+  // turns every cycle while errors are counted, and the failing words that
+  // wait in the lane are added as it passes error_head. A read of the count
+  // waits for its lane.
+  logic [15:0] error_ring [LANES];
+  logic [16:0] error_sum;
+  logic [4:0]  view_pending;
+
+  assign view_pending = pending[5 * error_head +: 5];
+  assign error_sum    = {1'b0, error_ring[0]} + {12'd0, view_pending};
+  assign view_errors  = error_sum[16] ? 16'hffff : error_sum[15:0];
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      error_head <= 4'd0;
+      for (int j = 0; j < LANES; j++)
+        error_ring[j] <= 16'd0;
+    end else if (start || clear_errors) begin
+      for (int j = 0; j < LANES; j++)
+        error_ring[j] <= 16'd0;
+    end else if (error_rotate) begin
+      error_head <= error_head + 4'd1;
+      for (int j = 0; j < LANES - 1; j++)
+        error_ring[j] <= error_ring[j + 1];
+      error_ring[LANES - 1] <= view_errors;
+    end
+  end
+
 
   assign ring_flips       = {result[R_FLIP_HIGH +: 6], result[R_FLIP_LOW +: 6]};
   assign ring_levels      = result[R_LEVELS +: 28];
@@ -536,12 +579,25 @@ module lane_train #(
   assign edge_sum  = {1'b0, result[R_WIDTH +: 6]} + {1'b0, view_search[5:0]};
   assign width_now = view_open ? result[R_WIDTH +: 6] - view_search[5:0] + 6'd1 : 6'd0;
 
+  // A trim search ends on the code before its flip. The refinement then
+  // counts there and one step further out, and the lane goes back a step
+  // where the flip lies nearer to the code before it.
+  logic [5:0] step_up;
+  logic [5:0] step_back;
+  logic [6:0] trim_found;
+
+  assign step_up    = view_search[5:0] + 6'd1;
+  assign step_back  = view_search[5:0] - 6'd1;
+  assign trim_found = {view_search[6], view_nearer ? view_search[5:0] : step_back};
+
   always @(*) begin
     post_fail  = 1'b0;
     post_trim  = result[R_TRIM_AMP +: 7];
     post_phase = scan_from_phase;
     post_copy  = mon_copy[4 * scan_from_phase +: 4];
     case (state)
+      S_MON_TRIM, S_DATA_TRIM,
+      S_PAD_TRIM:  post_code = (refine == 2'd1) ? step_up : step_back;
       S_REF_SWEEP: post_code = mid_code;
       S_DESKEW: begin
         post_code = deskew_pick[5:0];
@@ -559,7 +615,8 @@ module lane_train #(
     if (posting && view_live)
       case (state)
         S_MON_TRIM:
-          result_next[R_TRIM_AMP +: 7] = view_search;
+          if (refine == 2'd2)
+            result_next[R_TRIM_AMP +: 7] = trim_found;
         S_REF_SWEEP:
           if (step == 3'd0)
             result_next[R_FLIP_LOW +: 6] = flip_now;
@@ -568,7 +625,8 @@ module lane_train #(
             result_next[R_RTRIM +: 6]     = mid_code;
           end
         S_DATA_TRIM:
-          result_next[R_TRIM + 7 * step[1:0] +: 7] = view_search;
+          if (refine == 2'd2)
+            result_next[R_TRIM + 7 * step[1:0] +: 7] = trim_found;
         S_DESKEW:
           result_next[R_DESKEW +: 6] = deskew_pick[5:0];
         S_ALIGN: begin
@@ -576,7 +634,8 @@ module lane_train #(
           result_next[R_SCAN_PHASE +: 3]  = scan_from_phase;
         end
         S_PAD_TRIM:
-          result_next[R_TRIM_PAD +: 7] = view_search;
+          if (refine == 2'd2)
+            result_next[R_TRIM_PAD +: 7] = trim_found;
         S_LEVEL:
           result_next[R_LEVELS + 7 * step[1:0] +: 7] = view_search;
         S_WIDTH_UP:
@@ -653,7 +712,12 @@ module lane_train #(
     end else if (posting) begin
 
       // Lane-serial work, then the state goes on
-      if (post_last) begin
+      if (post_last && refine == 2'd1) begin
+        posting      <= 1'b0;
+        refine       <= 2'd2;
+        accumulate   <= 1'b1;
+        measure_load <= 1'b1;
+      end else if (post_last) begin
         posting <= 1'b0;
         case (state)
           S_MON_TRIM: begin
@@ -764,11 +828,9 @@ module lane_train #(
           end else if (refine == 2'd0 && trimming) begin
             refine       <= 2'd1;
             measure_load <= 1'b1;
-          end else if (refine == 2'd1) begin
-            refine       <= 2'd2;
-            accumulate   <= 1'b1;
-            measure_load <= 1'b1;
-          end else
+          end else if (refine == 2'd1)
+            posting <= 1'b1;
+          else
             search_finish <= 1'b1;
       endcase
     end else if (state == S_ALIGN && align_done)
@@ -848,6 +910,10 @@ module lane_train #(
       .post_copy     (post_copy),
       .rx_aligned    (rx_aligned[32 * i +: 32]),
       .error_any     (error_any[i]),
+      .count_errors  (count_errors),
+      .clear_errors  (clear_errors || start),
+      .folding       (folding[i]),
+      .pending       (pending[5 * i +: 5]),
       .m0            (m0[i]),
       .m1            (m1[i]),
       .framed        (framed[i]),
@@ -874,6 +940,7 @@ module lane_train #(
       .margin_failed (margin_failed[i]),
       .margin_cause  (margin_cause[2 * i +: 2]),
       .eye_open      (eye_open[i]),
+      .nearer        (nearer[i]),
       .search_value  (search_value[7 * i +: 7]),
       .scan_deskew   (),
       .last_pass     (last_pass[i]),

@@ -47,8 +47,10 @@ module phy_regs #(
 
   // The lane at head, read through the lane view
   output logic                read_request,
+  output logic                error_request,
   output logic [3:0]          read_lane,
   input  logic [3:0]          head,
+  input  logic [3:0]          error_head,
   input  logic                posting,
   input  logic                view_trained,
   input  logic                view_failed,
@@ -105,8 +107,9 @@ module phy_regs #(
   assign lane_space   = paddr[11:9] == 3'b001;
   assign lane         = paddr[8:5];
   assign word         = paddr[4:2];
-  assign at_lane      = head == lane && !posting;
-  assign read_request = psel && !pwrite && lane_space && !captured;
+  assign at_lane      = (word == 3'd6) ? error_head == lane : head == lane && !posting;
+  assign read_request  = psel && !pwrite && lane_space && word != 3'd6 && !captured;
+  assign error_request = psel && !pwrite && lane_space && word == 3'd6 && !captured;
   assign read_lane    = lane;
   assign pready       = pwrite || !lane_space || captured;
   assign pslverr      = 1'b0;

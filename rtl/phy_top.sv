@@ -124,12 +124,13 @@ module phy_top (
   logic [5*LANES-1:0]  lane_state;
   logic [5*LANES-1:0]  lane_bitslip;
   logic [LANES-1:0]    lane_word_delay;
-  logic [16*LANES-1:0] lane_errors;
   logic [LANES-1:0]    lane_locked;
 
   logic        read_request;
+  logic        error_request;
   logic [3:0]  read_lane;
   logic [3:0]  head;
+  logic [3:0]  error_head;
   logic        posting;
   logic        view_trained;
   logic        view_failed;
@@ -155,8 +156,7 @@ module phy_top (
   logic [5:0]  ring_width;
   logic [6:0]  ring_trim_mon;
 
-  assign view_errors = lane_errors[16 * head +: 16];
-  assign view_locked = lane_locked[head];
+  assign view_locked = lane_locked[error_head];
 
   phy_regs #(.LANES (LANES)) u_regs (
     .clk            (core_clk),
@@ -193,8 +193,10 @@ module phy_top (
     .train_state    (train_state),
     .state_limit    (state_limit),
     .read_request       (read_request),
+    .error_request      (error_request),
     .read_lane          (read_lane),
     .head               (head),
+    .error_head         (error_head),
     .posting            (posting),
     .view_trained       (view_trained),
     .view_failed        (view_failed),
@@ -406,6 +408,7 @@ module phy_top (
     .bitslip       (lane_bitslip),
     .word_delay    (lane_word_delay),
     .count_errors  (count_errors),
+    .clear_errors  (clear_errors),
     .lane_state    (lane_state),
     .trained       (lane_trained),
     .failed        (lane_failed),
@@ -413,8 +416,10 @@ module phy_top (
     .state         (train_state),
     .state_limit   (state_limit),
     .read_request       (read_request),
+    .error_request      (error_request),
     .read_lane          (read_lane),
     .head               (head),
+    .error_head         (error_head),
     .posting            (posting),
     .view_trained       (view_trained),
     .view_failed        (view_failed),
@@ -431,6 +436,7 @@ module phy_top (
     .view_word_delay    (view_word_delay),
     .view_mon_phase     (view_mon_phase),
     .view_scan_deskew   (view_scan_deskew),
+    .view_errors        (view_errors),
     .ring_flips         (ring_flips),
     .ring_levels        (ring_levels),
     .ring_upper         (ring_upper),
@@ -564,11 +570,9 @@ module phy_top (
       .poly31    (check_poly31),
       .word      (rx_aligned[32 * i +: 32]),
       .previous  (previous),
-      .count_en  (count_errors),
       .clear     (clear_errors || lane_start),
       .error_any (error_any[i]),
-      .locked    (lane_locked[i]),
-      .errors    (lane_errors[16 * i +: 16])
+      .locked    (lane_locked[i])
     );
 
   end

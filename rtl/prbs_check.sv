@@ -7,7 +7,8 @@
 // of them is always even, so the even flags alone miss no single error.
 // A 32-bit word of either sequence always holds a one, and an all-ones word
 // after another always raises flags, so a dead lane never reads as
-// error-free, and the checker locks only on two clean words in a row.
+// error-free, and the checker locks only on two clean words in a row. The
+// failing words are counted by the lane datapath and the error ring.
 
 module prbs_check (
   input  logic        clk,
@@ -15,43 +16,40 @@ module prbs_check (
   input  logic        poly31,
   input  logic [31:0] word,
   input  logic [31:0] previous,
-  input  logic        count_en,
   input  logic        clear,
   output logic        error_any,
-  output logic        locked,
-  output logic [15:0] errors
+  output logic        locked
 );
 
   logic [62:0] stream;
   logic [15:0] flags;
   logic        failing;
 
-  // Error flags of the even bits
+  // Error flags of the even bits. The flags are formed for every bit as
+  // one vector, which simulates faster, and synthesis drops the odd ones.
+  logic [31:0] every;
+
   assign stream = {word, previous[31:1]};
+  assign every  = stream[62:31] ^ (poly31 ? stream[31:0] ^ stream[34:3]
+                                          : stream[55:24] ^ stream[56:25]);
 
   for (genvar i = 0; i < 16; i++) begin : flag
-    assign flags[i] = stream[31 + 2 * i] ^ (poly31 ? stream[2 * i] ^ stream[2 * i + 3]
-                                                   : stream[24 + 2 * i] ^ stream[25 + 2 * i]);
+    assign flags[i] = every[2 * i];
   end
 
   assign failing = |flags || !(|word);
 
-  // Lock and count of failing words, which stops at 2^15
+  // Lock on two clean words in a row
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       error_any <= 1'b1;
       locked    <= 1'b0;
-      errors    <= 16'd0;
     end else begin
       error_any <= failing;
       if (clear)
         locked <= 1'b0;
       else if (!failing && !error_any)
         locked <= 1'b1;
-      if (clear)
-        errors <= 16'd0;
-      else if (count_en && failing && !errors[15])
-        errors <= errors + 16'd1;
     end
   end
 

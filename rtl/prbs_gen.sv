@@ -30,16 +30,11 @@ module prbs_gen #(
   assign stuck7 = recent[31:25] == 7'd0;
 
   // Recurrences out[n] = out[n-7] ^ out[n-6] and out[n-31] ^ out[n-28]
-  for (genvar j = 0; j < 8; j++) begin : bit_of
-    assign next31[j] = recent[1 + j] ^ recent[4 + j];
-    if (j == 0)
-      assign next7[j] = recent[25] ^ recent[26] ^ stuck7;
-    else if (j < 6)
-      assign next7[j] = recent[25 + j] ^ recent[26 + j];
-    else if (j == 6)
-      assign next7[j] = recent[31] ^ next7[0];
-    else
-      assign next7[j] = next7[0] ^ next7[1];
+  always @(*) begin
+    next31      = recent[8:1] ^ recent[11:4];
+    next7[5:0]  = recent[30:25] ^ recent[31:26] ^ {5'd0, stuck7};
+    next7[6]    = recent[31] ^ next7[0];
+    next7[7]    = next7[0] ^ next7[1];
   end
 
   // The reset comes from the TX core domain and seeds the state alone
