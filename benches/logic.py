@@ -35,8 +35,7 @@ def expected_cases():
             + list(test_logic.NOMINAL_CASES)
             + ["trim range: slicer beyond range flags lane 5 failed (trim)"]
             + list(test_logic.FAST_CASES) + list(test_logic.SKEW_CASES)
-            + ["H2: outlying slicer trims with ref midway",
-               "H5: latency raised by 8 cycles still trims right",
+            + [test_logic.OUTLYING_CASE, test_logic.LATENCY_CASE,
                "scan: monitor lead of 1.44 UI, height at the scanned phase",
                test_logic.SETTLE_CASE]
             + list(test_logic.DEAD_CASES) + [test_logic.REACH_CASE]

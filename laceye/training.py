@@ -393,13 +393,16 @@ class Bench:
             for lane in self.stuck:
                 words[lane] = 0
             dut.rx_words.value = int.from_bytes(words.tobytes(), "little")
-            dut.m0.value = sum(int(bit) << lane for lane, bit in enumerate(m0))
-            dut.m1.value = sum(int(bit) << lane for lane, bit in enumerate(m1))
+            decisions = np.zeros(2 * LANES, dtype=np.uint8)
+            decisions[:self.lanes] = m0
+            decisions[LANES:LANES + self.lanes] = m1
+            dut.monitor.value = int.from_bytes(np.packbits(decisions, bitorder="little").tobytes(),
+                                               "little")
             states = int(dut.u_phy.lane_state.value)
             if states != self._states:
                 self._note_states(states)
             if self.start_cycle is not None and self.end_cycle is None:
-                ended = int(dut.u_phy.lane_trained.value) | int(dut.u_phy.lane_failed.value)
+                ended = int(dut.lanes_ended.value)
                 if ended & self._mask == self._mask:
                     self.end_cycle = self.cycle
             if self.tx_log is not None:
@@ -479,8 +482,7 @@ class Bench:
         dut.paddr.value = 0
         dut.pwdata.value = 0
         dut.rx_words.value = 0
-        dut.m0.value = 0
-        dut.m1.value = 0
+        dut.monitor.value = 0
         dut.data_mode.value = 0
         dut.rst_n.value = 0
         await Timer(5, unit="ns")
@@ -504,12 +506,13 @@ class Bench:
 
     async def run(self, until, limit_cycles, poll=64, skip_margin=False):
         """Start training and poll STATUS until the bit in until is set."""
-        from cocotb.triggers import ClockCycles
+        from cocotb.triggers import Timer
 
         await self.write(CTRL, 1 | int(skip_margin) << 2)
         waited = 0
         while True:
-            await ClockCycles(self.dut.core_clk, poll)
+            # one timer rather than a callback every cycle while the lanes train
+            await Timer(poll * CORE_NS, unit="ns")
             waited += poll
             status = await self.read(STATUS)
             if status & until:

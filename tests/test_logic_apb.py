@@ -15,8 +15,23 @@ def _cocotb_cases():
 
     @cocotb.test()
     async def apb_registers(dut):
+        from cocotb.triggers import RisingEdge
+
         bench = training.Bench(dut, None, 0)
         await bench.reset()
+        cycles = {"count": 0}
+
+        async def count_cycles():
+            while True:
+                await RisingEdge(dut.core_clk)
+                cycles["count"] += 1
+
+        async def timed_read(address):
+            before = cycles["count"]
+            value = await bench.read(address)
+            return value, cycles["count"] - before
+
+        cocotb.start_soon(count_cycles())
         reads = {
             "lock_wait":    await bench.read(training.LOCK_WAIT),
             "counts":       await bench.read(training.COUNTS),
@@ -33,6 +48,15 @@ def _cocotb_cases():
         reads["mon_copy"] = await bench.read(training.MON_COPY)
         await bench.write(training.SCAN, 0xED3F_0816)
         reads["scan_written"] = await bench.read(training.SCAN)
+
+        # Lane words wait while the result ring turns to their lane
+        lane_word = training.LANE_BASE + 4
+        _, reads["global_cycles"] = await timed_read(training.LOCK_WAIT)
+        await bench.read(lane_word + training.LANE_STRIDE * 4)
+        _, reads["same_lane_cycles"] = await timed_read(lane_word + training.LANE_STRIDE * 4)
+        _, reads["next_lane_cycles"] = await timed_read(lane_word + training.LANE_STRIDE * 5)
+        _, reads["back_lane_cycles"] = await timed_read(lane_word + training.LANE_STRIDE * 3)
+        reads["errors"] = await bench.read(training.LANE_BASE + training.LANE_STRIDE * 11 + 24)
         Path(os.environ[RESULT_ENV]).write_text(json.dumps(reads))
 
     return apb_registers
@@ -66,6 +90,21 @@ def test_apb_reads_known_registers(tmp_path):
     # eye of a lane that has not been scanned: upper and lower code 64, height 0
     assert reads["lane_3"][5] == 0x4040_0000
     assert reads["lane_3"][7] == 0x0040_0000
+    # no failing word counted and the checker not locked on a dead line
+    assert reads["errors"] == 0
+
+
+def test_apb_lane_reads_wait_for_their_lane(tmp_path):
+    result = tmp_path / "apb.json"
+    runner = training.build(tmp_path)
+    training.simulate(runner, tmp_path, "test_logic_apb", "apb_registers",
+                      {RESULT_ENV: str(result)}, paths=[Path(__file__).parent])
+    reads = json.loads(result.read_text())
+    # setup, access and the cycle that ends it; a lane at head adds nothing
+    assert reads["global_cycles"] == reads["same_lane_cycles"]
+    # the ring turns one way: one lane on is one step, two lanes back fourteen
+    assert reads["next_lane_cycles"] == reads["same_lane_cycles"] + 1
+    assert reads["back_lane_cycles"] == reads["same_lane_cycles"] + 14
 
 
 # ---------------------------------------------------------------------------

@@ -14,15 +14,15 @@ module logic_shim (
   output logic          pready,
   output logic          pslverr,
   input  logic [511:0]  rx_words,
-  input  logic [15:0]   m0,
-  input  logic [15:0]   m1,
+  input  logic [31:0]   monitor,
   input  logic          data_mode,
   output logic          word_clk,
   output logic          core_clk,
   output logic [511:0]  tx_words,
   output logic [511:0]  rx_data,
   output logic [1039:0] codes,
-  output logic [15:0]   code_epoch
+  output logic [15:0]   code_epoch,
+  output logic [15:0]   lanes_ended
 );
 
   // Word clocks, ckw_rx 180 ps after ckw
@@ -78,9 +78,12 @@ module logic_shim (
     .mon_phase  (mon_phase),
     .dac        (dac),
     .mon_sel    (mon_sel),
-    .m0         (m0),
-    .m1         (m1)
+    .m0         (monitor[15:0]),
+    .m1         (monitor[31:16])
   );
+
+  // Lanes trained or failed, read by the bench every cycle in one access
+  assign lanes_ended = u_phy.lane_trained | u_phy.lane_failed;
 
   // Core data: the same count on every lane
   always @(posedge tx_clk)

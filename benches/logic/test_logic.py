@@ -52,15 +52,22 @@ async def train(dut, params_path, lanes, overrides=None, mismatch=True, seed=1,
     job = {"params": params_path, "lanes": lanes, "seed": seed, "mismatch": mismatch,
            "overrides": overrides, "extra_latency": extra_latency}
     parameters, model = training.build_model(job)
+    chosen = training.settings_from_parameters(parameters)
+    chosen.update(settings or {})
+    bench, fields, result = await run_training(dut, model, lanes, chosen, skip_margin, log)
+    return bench, parameters, model, fields, result
+
+
+async def run_training(dut, model, lanes, settings, skip_margin=True, log=False):
+    """Reset, configure and train lanes on a model; returns the bench, fields and result."""
     bench = training.Bench(dut, model, lanes)
     if log:
         bench.tx_log = []
         bench.state_log = []
     await bench.reset()
     cocotb.start_soon(bench.model_loop())
-    chosen = training.settings_from_parameters(parameters)
+    chosen = dict(settings)
     chosen["lane_enable"] = (1 << lanes) - 1
-    chosen.update(settings or {})
     fields = await bench.configure(chosen)
     until = training.STATUS_TRAINED if skip_margin else training.STATUS_MARGIN
     limit = fields["lock_wait"] + fields["timeout_total"] + training.MARGIN_CYCLES
@@ -68,7 +75,62 @@ async def train(dut, params_path, lanes, overrides=None, mismatch=True, seed=1,
     if skip_margin:
         await ClockCycles(dut.core_clk, 3 * fields["settle"] + 2 * fields["trim_samples"])
     result = await bench.results(fields)
-    return bench, parameters, model, fields, result
+    return bench, fields, result
+
+
+class SideBySide:
+    """Lane models of several cases on adjacent lanes of one run.
+
+    Each case keeps its own model, with its own lanes, seed, offsets and
+    latency, so every lane sees what it would see in a run of its own case.
+    """
+
+    def __init__(self, models):
+        self.models = list(models)
+        self.first = []
+        lanes = 0
+        for model in self.models:
+            self.first.append(lanes)
+            lanes += model.lanes
+        if not 0 < lanes <= training.LANES:
+            raise ValueError(f"{lanes} lanes side by side, at most {training.LANES}")
+        self.lanes = lanes
+
+    def set_codes(self, lane, codes):
+        for model, first in zip(self.models, self.first):
+            if first <= lane < first + model.lanes:
+                model.set_codes(lane - first, codes)
+                return
+        raise ValueError(f"lane {lane} lies outside the models side by side")
+
+    def step(self, tx):
+        tx = np.asarray(tx)
+        if tx.shape != (self.lanes,):
+            raise ValueError(f"tx must hold one word per lane ({self.lanes})")
+        parts = [model.step(tx[first:first + model.lanes])
+                 for model, first in zip(self.models, self.first)]
+        return tuple(np.concatenate([part[k] for part in parts]) for k in range(3))
+
+
+async def train_side_by_side(dut, jobs):
+    """Train the lanes of several cases in one run, skipping the margin scan.
+
+    The cases must need the same register settings. Returns the bench, the
+    fields, the result and, for each job, its parameters, model, first lane
+    and lanes as read.
+    """
+    built = [training.build_model(job) for job in jobs]
+    settings = training.settings_from_parameters(built[0][0])
+    for parameters, _ in built[1:]:
+        if training.settings_from_parameters(parameters) != settings:
+            raise ValueError("cases side by side need the same register settings")
+    model = SideBySide([part for _, part in built])
+    bench, fields, result = await run_training(dut, model, model.lanes, settings)
+    parts = []
+    for (parameters, part), first in zip(built, model.first):
+        parts.append({"parameters": parameters, "model": part, "first": first,
+                      "lanes": result["lanes"][first:first + part.lanes]})
+    return bench, fields, result, parts
 
 
 def trim_residuals(model, lane):
@@ -193,21 +255,25 @@ async def aligned_data(dut, bench, lanes, cycles=16):
 
 
 async def mission_errors(dut, bench, lanes, pattern, cycles=400):
-    """Failing words, lock and a toggling stream of every lane after cycles of a pattern."""
+    """Failing words, lock and a toggling stream of each lane after cycles of a pattern.
+
+    lanes is a count from lane 0 or a list of lanes.
+    """
+    lanes = list(range(lanes)) if isinstance(lanes, int) else list(lanes)
     await bench.write(training.CTRL, pattern << 4 | 1 << 2)
     await ClockCycles(dut.core_clk, 60)
     await bench.write(training.CTRL, pattern << 4 | 1 << 2 | 1 << 1)
-    seen_one = [False] * lanes
-    seen_zero = [False] * lanes
+    seen_one = {lane: False for lane in lanes}
+    seen_zero = {lane: False for lane in lanes}
     for _ in range(cycles // 4):
         await ClockCycles(dut.core_clk, 4)
         value = int(dut.rx_data.value)
-        for lane in range(lanes):
+        for lane in lanes:
             word = (value >> (32 * lane)) & 0xFFFFFFFF
             seen_one[lane] |= word != 0
             seen_zero[lane] |= word != 0xFFFFFFFF
     counts = []
-    for lane in range(lanes):
+    for lane in lanes:
         word = await bench.read(training.LANE_BASE + training.LANE_STRIDE * lane + 24)
         counts.append((word & 0xFFFF, bool(word >> 31), seen_one[lane] and seen_zero[lane]))
     return counts
@@ -231,8 +297,7 @@ async def reset_outputs(dut):
     dut.paddr.value = 0
     dut.pwdata.value = 0
     dut.rx_words.value = 0
-    dut.m0.value = 0
-    dut.m1.value = 0
+    dut.monitor.value = 0
     dut.data_mode.value = 0
     dut.rst_n.value = 0
     unknown = {}
@@ -511,55 +576,6 @@ async def deskew_skews(dut):
 
 
 # ---------------------------------------------------------------------------
-# Outlying slicer (H2)
-# ---------------------------------------------------------------------------
-
-@cocotb.test()
-async def outlying_slicer(dut):
-    case = "H2: outlying slicer trims with ref midway"
-    try:
-        # Offsets of the review's case scaled by 94.5 / 82 to this lane's trim range
-        scale = 94.5 / 82.0
-        offsets = [scale * value for value in (-40.0, -35.0, -30.0, 75.0)]
-        overrides = [{"slicer_offset_mv": offsets}, {"slicer_offset_mv": [-value for value in offsets]},
-                     None, None]
-        bench, _, model, _, result = await train(dut, PARAMS, 4, overrides=overrides)
-        lanes = result["lanes"]
-        worst = max(abs(value) for index in range(2) for value in trim_residuals(model, index))
-        trained = lanes[0]["status"] == "trained" and lanes[1]["status"] == "trained"
-        midway = all(near_model_midway(model, index, lanes[index]) for index in range(2))
-        trims = [[training.signed_trim(code) for code in lanes[index]["trim"]] for index in range(2)]
-        record(case, trained and midway and worst <= RESIDUAL_MV,
-               f"trained {trained}, midway {midway}, trims {trims}, worst residual {worst:.2f} mV")
-        bench.stop = True
-    except Exception as error:
-        fail_all([case], error)
-        raise
-
-
-# ---------------------------------------------------------------------------
-# Longer decision latency (H5)
-# ---------------------------------------------------------------------------
-
-@cocotb.test()
-async def long_latency(dut):
-    case = "H5: latency raised by 8 cycles still trims right"
-    try:
-        bench, _, model, fields, result = await train(dut, PARAMS, 4, extra_latency=8)
-        lanes = result["lanes"]
-        worst = max(abs(value) for index in range(4) for value in trim_residuals(model, index)
-                    + [monitor_residual(model, index, lanes[index]["trim_mon"], False)])
-        trained = all(lane["status"] == "trained" for lane in lanes)
-        record(case, trained and worst <= RESIDUAL_MV,
-               f"latency {model.decision_cycles}/{model.monitor_cycles} cycles, settle "
-               f"{fields['settle']}, trained {trained}, worst residual {worst:.2f} mV")
-        bench.stop = True
-    except Exception as error:
-        fail_all([case], error)
-        raise
-
-
-# ---------------------------------------------------------------------------
 # Monitor far from the data phase (slow corner's mon_phsel lead)
 # ---------------------------------------------------------------------------
 
@@ -621,24 +637,129 @@ async def settle_raised(dut):
 
 
 # ---------------------------------------------------------------------------
-# A dead lane and a wrong pattern code (G4)
+# Cases that share a run
 # ---------------------------------------------------------------------------
+# Cases with the same register settings and decision latency train side by
+# side, each on its own lane models: G6 ff with H2 and G5, and G6 tt with
+# G6 ss. H5 runs alone, because its added latency would put its lanes whole
+# words behind the others at word alignment, and so does G4, which tests
+# the mission patterns after training.
 
+OUTLYING_CASE = "H2: outlying slicer trims with ref midway"
+LATENCY_CASE = "H5: latency raised by 8 cycles still trims right"
 DEAD_CASES = ("G4: lane stuck at zero flagged by its checker",
               "G4: wrong pattern code flagged on every lane")
+REACH_CASE = "G5: reference offset beyond the reference trim's reach fails lane 1 (trim)"
+CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
+CORNER_CASES = tuple(f"G6: seeded lanes at the {corner} trim tables, residual within half a step"
+                     for corner in CORNERS)
+CORNER_LANES = 8
 STUCK_LANE = 2
+LATENCY_ADDED = 8
+
+
+def outlying_job():
+    """Offsets of the review's case scaled by 94.5 / 82 to this lane's trim range."""
+    scale = 94.5 / 82.0
+    offsets = [scale * value for value in (-40.0, -35.0, -30.0, 75.0)]
+    overrides = [{"slicer_offset_mv": offsets}, {"slicer_offset_mv": [-value for value in offsets]},
+                 None, None]
+    return {"params": PARAMS, "lanes": 4, "seed": 1, "mismatch": True, "overrides": overrides}
+
+
+def outlying_check(part):
+    model, lanes = part["model"], part["lanes"]
+    worst = max(abs(value) for index in range(2) for value in trim_residuals(model, index))
+    trained = lanes[0]["status"] == "trained" and lanes[1]["status"] == "trained"
+    midway = all(near_model_midway(model, index, lanes[index]) for index in range(2))
+    trims = [[training.signed_trim(code) for code in lanes[index]["trim"]] for index in range(2)]
+    record(OUTLYING_CASE, trained and midway and worst <= RESIDUAL_MV,
+           f"trained {trained}, midway {midway}, trims {trims}, worst residual {worst:.2f} mV")
+
+
+def latency_check(part, fields):
+    model, lanes = part["model"], part["lanes"]
+    worst = max(abs(value) for index in range(4) for value in trim_residuals(model, index)
+                + [monitor_residual(model, index, lanes[index]["trim_mon"], False)])
+    trained = all(lane["status"] == "trained" for lane in lanes)
+    record(LATENCY_CASE, trained and worst <= RESIDUAL_MV,
+           f"latency {model.decision_cycles}/{model.monitor_cycles} cycles, settle "
+           f"{fields['settle']}, trained {trained}, worst residual {worst:.2f} mV")
+
+
+def reach_job():
+    """An offset 60 mV beyond the reference trim's reach on lane 1."""
+    parameters = training.build_model({"params": PARAMS, "lanes": 1, "seed": 1,
+                                       "mismatch": False})[0]
+    reach = max(abs(parameters.ref.trim_shift_mv[0]), abs(parameters.ref.trim_shift_mv[-1]))
+    overrides = [None, {"ref_offset_mv": reach + 60.0}, None, None]
+    job = {"params": PARAMS, "lanes": 4, "seed": 1, "mismatch": True, "overrides": overrides}
+    return job, reach
+
+
+def reach_check(part, reach, result):
+    lanes = part["lanes"]
+    others = all(lanes[index]["status"] == "trained" for index in (0, 2, 3))
+    flagged = (lanes[1]["status"] == "failed" and lanes[1]["cause"] == "trim"
+               and lanes[1]["fail_state"] == "ref_sweep")
+    record(REACH_CASE, flagged and others and cycles_agree(result),
+           f"offset {reach + 60.0:.0f} mV against a reach of {reach:.0f} mV: lane 1 "
+           f"{lanes[1]['status']} cause {lanes[1]['cause']} in {lanes[1]['fail_state']}, "
+           f"others trained {others}")
+
+
+def corner_job(corner):
+    path = PARAMS_CORNERS.get(corner)
+    if not path:
+        raise FileNotFoundError(f"no parameter file for {corner}")
+    return {"params": path, "lanes": CORNER_LANES, "seed": 1, "mismatch": True}
+
+
+def corner_check(part, corner, case):
+    """Trained lanes on a corner's trim tables, every data trim within half its step plus noise."""
+    model, lanes = part["model"], part["lanes"]
+    trained = sum(lane["status"] == "trained" for lane in lanes)
+    worst = 0.0
+    over = []
+    for index, lane in enumerate(lanes):
+        if lane["status"] != "trained":
+            continue
+        residuals = trim_residuals(model, index)
+        limits = residual_limits(model, index, lane["trim"])
+        worst = max([worst] + [abs(value) for value in residuals])
+        over += [(index, k, round(value, 2), round(limit, 2))
+                 for k, (value, limit) in enumerate(zip(residuals, limits))
+                 if abs(value) > limit]
+    record(case, trained == CORNER_LANES and not over,
+           f"trained {trained} of {CORNER_LANES}, worst residual {worst:.2f} mV, "
+           f"over half a step plus {NOISE_MARGIN_MV:g} mV {over[:4]}",
+           worst_residual_mv=worst, corner=corner)
+
+
+@cocotb.test()
+async def long_latency(dut):
+    try:
+        jobs = [{"params": PARAMS, "lanes": 4, "seed": 1, "mismatch": True,
+                 "extra_latency": LATENCY_ADDED}]
+        bench, fields, _, parts = await train_side_by_side(dut, jobs)
+        latency_check(parts[0], fields)
+        bench.stop = True
+    except Exception as error:
+        fail_all([LATENCY_CASE], error)
+        raise
 
 
 @cocotb.test()
 async def dead_lane(dut):
     try:
-        bench, _, _, _, result = await train(dut, PARAMS, 4, mismatch=False)
-        trained = all(lane["status"] == "trained" for lane in result["lanes"])
+        jobs = [{"params": PARAMS, "lanes": 4, "seed": 1, "mismatch": False}]
+        bench, _, _, parts = await train_side_by_side(dut, jobs)
+        trained = all(lane["status"] == "trained" for lane in parts[0]["lanes"])
         bench.stuck = {STUCK_LANE}
         counts = await mission_errors(dut, bench, 4, 0)
         good = [count == 0 and locked and toggles for count, locked, toggles in counts]
         flagged = not good[STUCK_LANE] and counts[STUCK_LANE][0] > 0 and not counts[STUCK_LANE][1]
-        others = all(good[lane] for lane in range(4) if lane != STUCK_LANE)
+        others = all(good[index] for index in range(4) if index != STUCK_LANE)
         record(DEAD_CASES[0], trained and flagged and others,
                f"lane {STUCK_LANE} stuck: (failing words, locked, toggles) {counts}")
         bench.stuck = set()
@@ -651,72 +772,33 @@ async def dead_lane(dut):
         raise
 
 
-# ---------------------------------------------------------------------------
-# An offset beyond the reference trim's reach (G5)
-# ---------------------------------------------------------------------------
-
-REACH_CASE = "G5: reference offset beyond the reference trim's reach fails lane 1 (trim)"
-
-
 @cocotb.test()
-async def reference_reach(dut):
+async def fast_corner_outlying_and_reach(dut):
+    """G6 at ff on lanes 0 to 7, H2 on lanes 8 to 11 and G5 on lanes 12 to 15."""
+    cases = (CORNER_CASES[2], OUTLYING_CASE, REACH_CASE)
     try:
-        parameters = training.build_model({"params": PARAMS, "lanes": 1, "seed": 1,
-                                           "mismatch": False})[0]
-        reach = max(abs(parameters.ref.trim_shift_mv[0]), abs(parameters.ref.trim_shift_mv[-1]))
-        overrides = [None, {"ref_offset_mv": reach + 60.0}, None, None]
-        bench, _, _, fields, result = await train(dut, PARAMS, 4, overrides=overrides)
-        lanes = result["lanes"]
-        others = all(lanes[index]["status"] == "trained" for index in (0, 2, 3))
-        flagged = (lanes[1]["status"] == "failed" and lanes[1]["cause"] == "trim"
-                   and lanes[1]["fail_state"] == "ref_sweep")
-        record(REACH_CASE, flagged and others and cycles_agree(result),
-               f"offset {reach + 60.0:.0f} mV against a reach of {reach:.0f} mV: lane 1 "
-               f"{lanes[1]['status']} cause {lanes[1]['cause']} in {lanes[1]['fail_state']}, "
-               f"others trained {others}")
+        reach_run, reach = reach_job()
+        jobs = [corner_job(CORNERS[2]), outlying_job(), reach_run]
+        bench, _, result, parts = await train_side_by_side(dut, jobs)
+        corner_check(parts[0], CORNERS[2], CORNER_CASES[2])
+        outlying_check(parts[1])
+        reach_check(parts[2], reach, result)
         bench.stop = True
     except Exception as error:
-        fail_all([REACH_CASE], error)
+        fail_all(cases, error)
         raise
 
 
-# ---------------------------------------------------------------------------
-# Seeded lanes on every corner's trim tables (G6)
-# ---------------------------------------------------------------------------
-
-CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
-CORNER_CASES = tuple(f"G6: seeded lanes at the {corner} trim tables, residual within half a step"
-                     for corner in CORNERS)
-CORNER_LANES = 8
-
-
 @cocotb.test()
-async def corner_trims(dut):
-    for corner, case in zip(CORNERS, CORNER_CASES):
-        try:
-            path = PARAMS_CORNERS.get(corner)
-            if not path:
-                record(case, False, f"no parameter file for {corner}")
-                continue
-            bench, _, model, _, result = await train(dut, path, CORNER_LANES)
-            lanes = result["lanes"]
-            trained = sum(lane["status"] == "trained" for lane in lanes)
-            worst = 0.0
-            over = []
-            for index, lane in enumerate(lanes):
-                if lane["status"] != "trained":
-                    continue
-                residuals = trim_residuals(model, index)
-                limits = residual_limits(model, index, lane["trim"])
-                worst = max([worst] + [abs(value) for value in residuals])
-                over += [(index, k, round(value, 2), round(limit, 2))
-                         for k, (value, limit) in enumerate(zip(residuals, limits))
-                         if abs(value) > limit]
-            record(case, trained == CORNER_LANES and not over,
-                   f"trained {trained} of {CORNER_LANES}, worst residual {worst:.2f} mV, "
-                   f"over half a step plus {NOISE_MARGIN_MV:g} mV {over[:4]}",
-                   worst_residual_mv=worst, corner=corner)
-            bench.stop = True
-        except Exception as error:
-            fail_all([case], error)
-            raise
+async def typical_and_slow_corners(dut):
+    """G6 at tt on lanes 0 to 7 and at ss on lanes 8 to 15."""
+    cases = CORNER_CASES[:2]
+    try:
+        jobs = [corner_job(corner) for corner in CORNERS[:2]]
+        bench, _, _, parts = await train_side_by_side(dut, jobs)
+        for part, corner, case in zip(parts, CORNERS[:2], cases):
+            corner_check(part, corner, case)
+        bench.stop = True
+    except Exception as error:
+        fail_all(cases, error)
+        raise
