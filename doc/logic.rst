@@ -13,10 +13,12 @@ The logic of the slice is synthesisable SystemVerilog under rtl/, one module
 a file. It runs on 32-bit words at 500 MHz. One training sequencer steps all
 16 lanes together through offset trim, deskew, framing, word alignment and
 the margin scan, and each lane has a small datapath of its own: its codes,
-one count of decisions, one search register, a deskew pass map and its
-results. A lane that fails stops its own datapath and parks its driver, and
-the others go on. Every result is read through the APB registers of
-section 4.
+one count of decisions, one search register, a deskew run tracker and its
+status. Everything that needs arithmetic once a state, and every code and
+result that is read back, is formed by one lane-serial circuit and kept in
+a result ring, which turns by one lane a cycle. A lane that fails stops its
+own datapath and parks its driver, and the others go on. Every result is
+read through the APB registers of section 4.
 
 The modules are listed below.
 
@@ -27,28 +29,30 @@ The modules are listed below.
    * - Module
      - Function
    * - prbs_gen
-     - one PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) stream, 32 bits
-       a cycle, bit 0 first on the line; lane i takes it delayed by 8 i bits
+     - one PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) byte stream on
+       ckw, bit 0 first on the line; lane i takes it delayed by i bytes
    * - prbs_check
      - self-synchronising checker of either sequence on the even bits, with
-       a count of failing words and a lock flag
+       a failing-word flag and a lock flag
    * - gear_tx
-     - 32 bits on the TX core clock to 8 bits on ckw, bits 0..7 first
+     - 32 bits of tx_data on the TX core clock to 8 bits on ckw, bits 0..7
+       first, and the choice of tx_data, PRBS or fixed-pattern byte
    * - gear_rx
      - 8 bits on ckw_rx to 32 bits on the core clock, bit-slip 0..31 on the
        byte stream and a one-word delay
    * - lane_train
-     - the sequencer of section 3, the lane-serial results of section 3.5,
-       and the 16 lane datapaths
+     - the sequencer of section 3, the lane-serial circuit and result ring
+       of section 3.5, the ring of error counts, and the 16 lane datapaths
    * - lane_datapath
-     - codes, count, search register, pass map and results of one lane
+     - codes, count, search register, run tracker, failing words not yet
+       counted, and the status of one lane
    * - phy_regs
      - APB register block on the core clock (section 4)
    * - clock_buffer
      - the kit's BUFx4_ASAP7_75t_R under the fixed instance name u_cell
    * - phy_top
      - the clock dividers and resets, the shared word alignment, the TX
-       pattern words and the lanes' gearboxes and checkers
+       pattern and fixed words, and the lanes' gearboxes and checkers
 
 A lane has one data deskew code, which moves its four data slicers
 together. The four deskew lines of the lane carry it alike. One code per
@@ -61,11 +65,19 @@ The core clock is ckw_rx divided by 4 and the TX core clock is ckw divided
 by 4, each from one 2-bit counter that also sequences its gearboxes. Each
 divided clock leaves its counter through clock_buffer (u_core_clock/u_cell
 and u_tx_clock/u_cell), where the constraints define the generated clocks.
-The gearboxes move a word at count 3, two word-clock cycles away from either
-core edge, so both crossings are synchronous with two cycles of margin.
-The pattern code, the pattern select and the marker request enter the TX
-core domain through two and three flip-flops, so every lane sends the marker
-in the same TX core cycle. The monitor decision is synchronised by two
+
+Every transfer between a core domain and its word clock happens at count
+3, two word-clock cycles away from either core edge, so both crossings are
+synchronous with two cycles (1 ns) of margin on each side. On the TX side
+the tx_data word, the fixed-pattern word and the pattern selects are taken
+at count 3. The PRBS stream and the pattern mux run on ckw, and each
+lane's output byte is registered after the mux. On the RX side the
+assembled word changes at count 3 and is taken by the core clock at the
+edge after count 1, directly from register to register, so the bit-slip
+chain of section 2.1 leaves the margin of the crossing unchanged. The
+pattern code, the pattern select and the marker request enter the TX core
+domain through two and three flip-flops, so every lane sends the marker in
+the same TX core cycle. The monitor decision is synchronised by two
 flip-flops on the core clock. The bit-slip code crosses into the ckw_rx
 domain as a quasi-static code, which changes only between framing
 measurements.
@@ -78,8 +90,28 @@ LACEYE_SIM), since a register without a reset has no value in four-state
 simulation. The two reset synchronisers are set asynchronously, because
 their clocks come from the received and TX clocks, which may not run while
 rst_n is low. The lanes' oe registers are reset asynchronously too, so the
-drivers are parked whether or not a clock runs. The gearbox and PRBS history
-registers carry data alone and have no reset.
+drivers are parked whether or not a clock runs. The TX core reset also
+seeds the state of the PRBS generator on ckw, which needs a false path from
+the reset like every other reset. The gearbox and PRBS history registers
+carry data alone and have no reset.
+
+2.1 Gearboxes
+-------------
+
+gear_tx keeps the upper three bytes of the tx_data word and shifts them
+down a byte a ckw cycle, so each byte passes one 2:1 mux. The PRBS bytes
+come from one shared history of 16 bytes on ckw, lane i taking the byte i
+cycles old, and the fixed-pattern bytes from one shared register, so only
+tx_data needs a register in each lane. The generator runs at all times, so
+every lane starts on a clean sequence, and it puts a one into the PRBS7
+state where a change from PRBS31 leaves seven zeros behind.
+
+gear_rx moves the byte stream by bitslip[2:0] bits with a 3-level shifter,
+then delays it by bitslip[4:3] bytes. The slipped byte enters a 3-byte
+chain at the stage that leaves the wanted delay, so no 4:1 mux is needed.
+Four bytes are assembled into a word at count 3 on ckw_rx. The core clock
+registers the word (aligned) and keeps the word before it (previous),
+which the checker and the one-word delay use.
 
 3 Training sequence
 ===================
@@ -114,7 +146,9 @@ find the last code before it. Two more measurements then count the
 decisions at that code and one step further out into one sum, and the trim
 takes the further code when the sum says that the flip lies nearer to it
 (design review G6). The residual is then within half a step plus noise,
-where the lowest code deciding 0 left up to a whole step.
+where the lowest code deciding 0 left up to a whole step. The lane-serial
+circuit forms the step out before the second measurement and the step back
+after it (section 3.5), so no lane carries an adder for it.
 
 3.3 Steps
 ---------
@@ -147,7 +181,7 @@ lane's STATUS register.
    * - 4
      - deskew
      - PRBS7. Deskew codes 0 to 63, each passing when the checker flags no
-       error over DESKEW_CYCLES cycles, into the lane's pass map. The
+       error over DESKEW_CYCLES cycles, into the lane's run tracker. The
        centring rule (section 3.5) sets the code. No passing code fails the
        lane (deskew).
    * - 5
@@ -188,10 +222,10 @@ lane's STATUS register.
      - failed
      - Idle line. STATUS holds the cause and the state that failed.
 
-With the default settings 16 nominal lanes train in 11.8 µs (5,887 core
-cycles), of which the lane-serial deskew centring takes 1,040. A run of four
-lanes through training.py with the margin scan took 14,865 core cycles from
-reset to the end of the scan.
+With the default settings 16 nominal lanes train in 10.1 µs (5,039 core
+cycles), of which the 14 lane-serial passes take 224. A run of 16 lanes
+through training.py with the margin scan took 14,620 core cycles from reset
+to the end of the scan.
 
 3.4 Eye scan rule
 -----------------
@@ -270,16 +304,62 @@ bin.
 3.5 Lane-serial results and time-outs
 -------------------------------------
 
-The results that need arithmetic once a state are formed by one circuit in
-lane_train for one lane a cycle and written back: the reference midway
-between the two flips after ref_sweep, the deskew code from the pass map
-after deskew (65 cycles a lane), the scan start after align, and the width
-and middle after the width search. The deskew rule reads the map from code 0
-up. A passing run shorter than HALF_UI/2 codes with failing codes on both
-sides counts as failing, because a code at the edge of a crossing can pass
-one count by chance. The code is the centre of the earliest passing run
-with failing codes on both sides. Where there is none, it is the centre of
-the failing run moved by HALF_UI codes, earlier where that stays in range.
+One circuit in lane_train serves the lane at head, one lane a cycle, in a
+pass of 16 cycles that visits every lane in turn. It reads the lane's live
+state through one indexed mux (the lane view) and the lane's entry of the
+result ring, which turns by one lane each cycle of the pass, writes the
+new codes back into the lane, and puts the entry back into the ring with
+its new results. The table gives the passes, which run after the search
+or state named. A pass writes nothing for a lane that has failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 60
+
+   * - After
+     - Work of the pass
+   * - first measurement of a trim refinement
+     - search one step further out
+   * - mon_trim, each data trim, pad_trim
+     - search one step back where the flip lies nearer the code before it;
+       the trim into the ring
+   * - each reference search
+     - the flip into the ring; after the second, rtrim midway between the
+       two flips, into the lane and the ring
+   * - deskew
+     - the deskew code from the run tracker, into the lane and the ring; a
+       lane with no passing code fails (deskew)
+   * - align
+     - the scan start: mon_phase, mon_deskew and the monitor copy bits
+   * - each level read
+     - the level into the ring; after the last, the amp trim back into the
+       monitor
+   * - width up, width down
+     - the upper open position; then the width and its middle, where the
+       height is read
+   * - eye up, eye down
+     - the upper and lower codes of the eye
+
+The ring keeps every code and result that is only read back: the trims as
+trained, rtrim, the data deskew code, the scan start, the levels, the eye,
+the width and the reference flips. A lane's analog codes stay in its own
+registers, which the ring copies, and the four data trims of a lane that
+fails read as trained up to its failure.
+
+The deskew rule follows the runs of the sweep as they come. Every lane
+sweeps the same code in step, so a lane keeps only whether the last code
+passed, the start of the present passing run (in its search register), and
+one code (mark): the first failing code, until the first passing run with
+failing codes on both sides ends, when mark takes the code after it. A
+passing run shorter than HALF_UI/2 codes with failing codes on both sides
+counts as failing, because a code at the edge of a crossing can pass one
+count by chance. The code is the centre of the earliest passing run with
+failing codes on both sides. Where there is none, it is the centre of the
+failing run, from mark to the code before the passing run that ends the
+sweep (or to code 63), moved by HALF_UI codes, earlier where that stays in
+range. A sweep with no
+failing code takes code 32. The rule is mirrored by deskew_centre() in
+laceye/training.py.
 
 Every state has its own time-out, derived from its own counts: the cycles of
 one measurement (its settling count, its sample count and 6 cycles) times
@@ -330,8 +410,13 @@ shared by every lane.
 4 Registers
 ===========
 
-The registers are 32 bits wide on APB (paddr[11:0], no wait states, pslverr
-low). The global registers are given below, with their reset values.
+The registers are 32 bits wide on APB (paddr[11:0], pslverr low). Writes
+and global reads take no wait states. A lane word is read when its lane is
+at the head of the result ring: pready stays low while the ring turns to
+the lane, one cycle a lane in one direction (up to 15 cycles), and while a
+lane-serial pass runs (16 cycles). Reading the words of a lane in turn
+therefore waits only for the first. The global registers are given below,
+with their reset values.
 
 .. list-table::
    :header-rows: 1
@@ -396,8 +481,9 @@ low). The global registers are given below, with their reset values.
 Each lane has eight read-only words at 0x200 + 0x20 lane, given below.
 Trim codes are sign-magnitude as they go to the slicers (bit 6 set for a
 positive code, rtrim bit 5), and levels are signed 8-bit DAC code
-differences from the idle pad. The monitor trims read as given once the
-margin scan has ended.
+differences from the idle pad. Codes and results read as the lane-serial
+circuit put them into the result ring (section 3.5), and keep their reset
+values until then.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +503,8 @@ margin scan has ended.
      - [6:0] trim0, [14:8] trim1, [22:16] trim2, [30:24] trim3
    * - 0x08
      - MONITOR
-     - [6:0] trim_mon on the amp, [14:8] trim_mon on the pad, [21:16] rtrim
+     - [6:0] trim_mon on the amp, [14:8] trim_mon on the pad (0x40 until
+       the margin scan trims it), [21:16] rtrim
    * - 0x0C
      - DESKEW
      - [5:0] data deskew, [12:8] bit-slip, [16] word delay, [22:20]
@@ -432,7 +519,12 @@ margin scan has ended.
        upper code, [30:24] lower code
    * - 0x18
      - ERRORS
-     - [15:0] failing words (the count stops at 32,768), [31] checker locked
+     - [15:0] failing words while the mission pattern is checked (the count
+       stops at 65,535), [31] checker locked. The counts are kept in a ring
+       of their own, which turns every cycle while errors are counted and
+       otherwise on a read, so a read of ERRORS waits up to 15 cycles for
+       its lane. Each lane holds
+       the failing words of the last 16 cycles, which the read adds.
    * - 0x1C
      - FLIPS
      - [5:0] lowest and [13:8] highest slicer flip of the reference
@@ -514,6 +606,13 @@ tests/cases/trim_tables_CORNER.json, generated once by ``make trim-tables``
 (benches/logic/trim_tables.py, which calls the block runs of
 laceye/characterise.py at each corner, about 100 to 120 CPU seconds a
 corner) and committed, with a first line that names their generator.
+
+Cases that need the same register settings and decision latency share one
+run, each on its own lanes with its own model, seed and offsets: G6 at ff
+with H2 and G5, and G6 at tt with G6 at ss. A lane then sees what it would
+see in a run of its own case. H5 runs alone, because its added latency
+would put its lanes whole words behind the others at word alignment, and
+so does G4, which changes the pattern after training.
 
 The bench prints one line a case, the worst residual of each corner,
 cells = N with the Yosys command, cpu_s = N, failures = N and
@@ -614,24 +713,32 @@ Icarus 13.
    * - failures, unknown_outputs
      - 0, 0
    * - training_us of 16 nominal lanes
-     - 11.77 (TRAIN_CYCLES 5,887, the bench's own count 5,886)
+     - 10.08 (TRAIN_CYCLES 5,039, the bench's own count 5,038)
    * - worst trim residual of the 16 nominal lanes (data, monitor, pad)
-     - 1.29, 0.93 and 1.01 mV
+     - 1.59, 1.13 and 1.56 mV
    * - worst data trim residual on the trim tables, 8 seeded lanes each
-     - tt 1.85 mV, ss 1.49 mV, ff 2.02 mV
+     - tt 1.62 mV, ss 2.01 mV, ff 1.98 mV
    * - G3 trim states at SETTLE 64, 4 lanes
-     - 4,754 cycles against the old 4,000, every lane trained, worst residual
-       0.82 mV
+     - 4,930 cycles against the old 4,000, every lane trained, worst residual
+       0.93 mV
    * - cpu_s of the whole bench, Yosys included
-     - 414 (379 s of wall time with Yosys beside Icarus)
+     - 296 (255 s of wall time with Yosys beside Icarus, load average 4 to 6
+       on 8 cores)
+
+The CPU time of the bench varies by about a quarter with the load of the
+machine: two runs of the same cases on the logic before its last two
+changes (the vector checker flags and one timer while the bench polls
+STATUS) gave 357 and 322 CPU seconds. Yosys takes about 40 of them. In a
+profile of the nominal case, Icarus took about 60 % of the time, the lane
+model 24 % and the cocotb loop around it the rest.
 
 One training of 16 seeded nominal lanes with the margin scan through
-laceye/training.py took 79 CPU seconds (15,153 core cycles), against 146 for the previous logic
-measured the same way on the same machine.
+laceye/training.py took 60.5 CPU seconds (14,620 core cycles), against 79
+for the logic before this part measured the same way on the same machine.
 
 The planted fault tests/faults/trim_step.patch inverts the step of the
 successive approximation search. On a copy of the tree with the patch
-applied the bench gave failures = 27 in 93 CPU seconds. Every lane fails
+applied the bench gave failures = 27 in 96 CPU seconds. Every lane fails
 trim in mon_trim, and only the reset case passes.
 
 7 Synthesis
@@ -646,12 +753,12 @@ Liberty as a black box), which ``make synth-logic`` runs alone.
    yosys -p "read_liberty -lib $FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz;
              read_slang rtl/*.sv --top phy_top; synth -top phy_top; stat"
 
-The result is 30,876 generic cells (flattened, as the command above runs),
-against 82,845 for the previous logic with sixteen sequencers. This is
-above the 25,000 cells that design review G1 set, so the logic does not
-meet that figure yet. The table gives a run of the same command with
---keep-hierarchy added to read_slang, which keeps the modules apart and
-gives 32,471 cells in all.
+The result is 23,455 generic cells (flattened, as the command above runs),
+below the 25,000 cells that design review G1 set. The logic before this
+part had 30,876 and the logic with sixteen sequencers 82,845. The table
+gives a run of the same command with --keep-hierarchy added to read_slang,
+which keeps the modules apart and gives 24,505 cells in all, because
+nothing is shared across module boundaries.
 
 .. list-table::
    :header-rows: 1
@@ -660,44 +767,44 @@ gives 32,471 cells in all.
    * - Module
      - Copies
      - Cells each
-     - Previous logic
+     - Before this part
    * - lane_datapath (in lane_train)
      - 16
+     - 569
      - 768
-     - 3,212 (lane_train)
-   * - lane_train (sequencer and lane-serial results)
+   * - lane_train (sequencer, lane view, lane-serial circuit, result and error rings)
      - 1
+     - 5,827
      - 3,199
-     -
    * - phy_regs
      - 1
+     - 1,336
      - 5,119
-     - 10,253
    * - gear_rx
      - 16
+     - 243
      - 276
-     - 446
    * - prbs_check
      - 16
+     - 136
      - 181
-     - 601
-   * - gear_tx
+   * - gear_tx (with the pattern mux)
      - 16
-     - 92
+     - 74
      - 92
    * - prbs_gen
      - 1
+     - 163
      - 290
-     - 170 (16 copies)
-   * - phy_top (TX pattern words, alignment, control)
+   * - phy_top (TX fixed word and selects, alignment, control)
      - 1
+     - 825
      - 2,789
-     - 5,270
 
-Most of what remains is storage that every lane must keep (about 250
-flip-flops of codes, results and the pass map a lane, and 190 in its
-gearboxes and checker) and the register read mux (about 190 bits a lane
-through one 16-way mux). The next cuts in view are the read mux shared with
-the lane-serial circuit (APB wait states while it runs), the per-lane
-refinement step moved to the lane-serial circuit, and a narrower error
-count.
+About a third of the cells are flip-flops (7,700): the two rings hold
+2,224, the lane datapaths about 120 a lane, and the gearboxes and checkers
+about 190 a lane. A 16-way mux costs Yosys about 30 generic cells a bit, so
+only the 36 bits of live lane state that the lane-serial circuit and the
+registers must see pass the lane view, and every code and result that is
+only read back is kept in the result ring, where it costs one flip-flop a
+bit and a lane.
