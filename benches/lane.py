@@ -147,42 +147,28 @@ def trained_codes(result):
 
 
 def scan_codes(found):
-    """Highest and lowest DAC code inside the eye of a lane's monitor scan."""
+    """Highest and lowest open DAC code of a lane's monitor scan.
+
+    The logic gives the lowest code on the flat count as eye_lower_code and
+    the first code above it as eye_upper_code, so the open codes run from
+    lower to upper - 1 and the height is upper - lower.
+    """
     if not found.get("margin_done") or found.get("margin_failed"):
         raise LaneError(f"lane {LANE} has no monitor scan "
                         f"(margin cause: {found.get('margin_cause', 'not given')})")
     bounds = []
     for name in ("eye_upper_code", "eye_lower_code", "eye_height_codes"):
         value = found.get(name)
-        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= DAC_CODES:
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < DAC_CODES:
             raise LaneError(f"the scan gives {name} = {value!r}, not a DAC code")
         bounds.append(value)
     upper, lower, height = bounds
-    if upper >= DAC_CODES or height == 0 or upper < lower:
+    if height == 0 or upper <= lower:
         raise LaneError(f"the scan found no open code (upper {upper}, lower {lower}, "
                         f"height {height})")
-    if height != upper - lower + 1:
-        raise LaneError(f"the scan's height of {height} codes does not span codes {lower} to {upper}")
-    return upper, lower
-
-
-def scan_bounds(found):
-    """The lane's result with eye_upper_code and eye_lower_code, from the eye centre and height
-    where the result gives only those.
-
-    The logic sets the centre to (upper + lower) >> 1 and the height to
-    upper - lower + 1, and both sums share their parity, so the bounds follow
-    exactly.
-    """
-    if "eye_upper_code" in found or "eye_lower_code" in found:
-        return found
-    centre, height = found.get("eye_centre_code"), found.get("eye_height_codes")
-    if not all(isinstance(value, int) and not isinstance(value, bool) and value > 0
-               for value in (centre, height)):
-        return found
-    total = 2 * centre + (height - 1) % 2
-    return {**found, "eye_upper_code": (total + height - 1) // 2,
-            "eye_lower_code": (total - height + 1) // 2}
+    if height != upper - lower:
+        raise LaneError(f"the scan's height of {height} codes is not upper {upper} less lower {lower}")
+    return upper - 1, lower
 
 
 def eye_height_mv(levels, upper, lower):
@@ -246,7 +232,7 @@ def main():
     result = training.train(params_path, folder / "training", lanes=TRAIN_LANES,
                             seed=TRAIN_SEED, mismatch=False)
     codes = trained_codes(result)
-    found = scan_bounds(result["lanes"][LANE])
+    found = result["lanes"][LANE]
     model_mv = model_eye(found, params_path)
     trained = spice.cpu_seconds()
 

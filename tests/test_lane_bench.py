@@ -18,7 +18,7 @@ TRAINED = {"status": "trained", "cause": "none", "trim": [65, 3, 70, 64], "trim_
            "trim_mon_pad": 60, "rtrim": 36, "deskew": 46, "mon_deskew": 40, "mon_phase": 2,
            "margin_done": True, "margin_failed": False, "margin_cause": "none",
            "eye_height_codes": 60, "eye_width_codes": 25, "eye_centre_code": 63,
-           "eye_upper_code": 93, "eye_lower_code": 34}
+           "eye_upper_code": 94, "eye_lower_code": 34}
 
 
 def result(lane=TRAINED, count=16):
@@ -210,7 +210,7 @@ def test_a_lane_whose_scan_failed_fails(params_path):
 
 
 def test_a_scan_that_found_no_open_code_fails(params_path):
-    found = dict(TRAINED, eye_height_codes=0, eye_upper_code=0, eye_lower_code=0,
+    found = dict(TRAINED, eye_height_codes=0, eye_upper_code=64, eye_lower_code=64,
                  eye_centre_code=64)
     with pytest.raises(bench.LaneError, match="no open code"):
         bench.model_eye(found, params_path)
@@ -227,7 +227,7 @@ def test_a_scan_without_its_bounds_fails(params_path, name):
 @pytest.mark.parametrize("change", [
     {"eye_upper_code": -1}, {"eye_upper_code": 12.5}, {"eye_lower_code": True},
     {"eye_lower_code": "34"}, {"eye_upper_code": 34, "eye_lower_code": 93},
-    {"eye_height_codes": 61}, {"eye_upper_code": 128},
+    {"eye_height_codes": 61}, {"eye_height_codes": 59}, {"eye_upper_code": 128},
 ])
 def test_model_eye_refuses_a_garbled_scan(params_path, change):
     with pytest.raises(bench.LaneError):
@@ -239,22 +239,9 @@ def test_model_eye_refuses_a_missing_parameter_file(tmp_path):
         bench.model_eye(dict(TRAINED), tmp_path / "none.json")
 
 
-@pytest.mark.parametrize("upper, lower", [(93, 34), (94, 34), (127, 0), (64, 64), (100, 99)])
-def test_scan_bounds_follow_from_the_centre_and_height(upper, lower):
-    found = {key: value for key, value in TRAINED.items()
-             if key not in ("eye_upper_code", "eye_lower_code")}
-    found.update(eye_centre_code=(upper + lower) >> 1, eye_height_codes=upper - lower + 1)
-    bounds = bench.scan_bounds(found)
-    assert (bounds["eye_upper_code"], bounds["eye_lower_code"]) == (upper, lower)
-
-
-def test_scan_bounds_keep_the_bounds_that_the_result_gives():
-    found = dict(TRAINED, eye_centre_code=10)
-    assert bench.scan_bounds(found) == found
-
-
-def test_scan_bounds_leave_a_lane_with_no_scan_to_fail(params_path):
-    found = dict(TRAINED, eye_height_codes=0, eye_centre_code=64)
-    del found["eye_upper_code"], found["eye_lower_code"]
-    with pytest.raises(bench.LaneError):
-        bench.model_eye(bench.scan_bounds(found), params_path)
+@pytest.mark.parametrize("upper, lower, open_codes", [(94, 34, (93, 34)), (127, 0, (126, 0)),
+                                                      (65, 64, (64, 64))])
+def test_scan_codes_are_the_open_codes_below_the_upper_code(upper, lower, open_codes):
+    found = dict(TRAINED, eye_upper_code=upper, eye_lower_code=lower,
+                 eye_height_codes=upper - lower)
+    assert bench.scan_codes(found) == open_codes
