@@ -388,10 +388,10 @@ marked as estimates are hand calculations from the netlists.
      - The locked vctrl comes from open-loop runs of the delay line and a
        secant, and a closed-loop run under the full vctrl load confirms it.
        A lock outside 125 ± 3 ps fails the bench.
-     - laceye/lock.py in the lane and model benches: a lock outside
-       125 ± 3 ps fails the bench. The lane bench prints the lock figures
-       (124.50, 124.91 and 124.03 ps from the block runs and 124.4, 124.1
-       and 125.1 ps over the compared bits at tt, ss and ff, schematic). Covered.
+     - laceye/lock.py in the lane and model benches: a secant lock outside
+       125 ± 3 ps fails the bench, and the lane bench fails a lock outside
+       125 ± 3 ps over its compared bits. The lane bench prints the lock
+       figures at every corner (@@LOCK@@). Covered.
    * - L8
      - The covers of R13 and R14 named DLL figures, R14 was called covered
        while pending, several device comments disagreed with their sizes and
@@ -436,10 +436,13 @@ each finding and its cover. Figures are hand calculations.
      - The lane and model benches find the locked vctrl by a secant over
        open-loop runs and confirm it in a short closed-loop run. The lock
        from reset stays in the DLL bench.
-     - laceye/lock.py: secant over open-loop runs and a 2 ns closed-loop
-       check, about 60 CPU s a corner instead of 13 CPU minutes. The lane
-       and model benches print the lock figures, and the CI time is in the
-       README. Covered.
+     - laceye/lock.py: two open-loop runs of the delay line and a secant,
+       then at most three runs of the whole clock lane held at the found
+       vctrl on a bench capacitor, which give the far-lane phases (about
+       60 CPU s a corner instead of 13 CPU minutes). The lane deck itself
+       is the closed-loop run, and the lane bench fails a lock outside
+       125 ± 3 ps over the compared bits. The CI time is in the README.
+       Covered.
    * - H2
      - A reference trim set where the mean decision flips lands on the median
        slicer, so an outlying slicer leaves its range (1.6 % of lanes at
@@ -541,4 +544,116 @@ finding and its cover.
      - A self-biased pump whose current follows the stage current, and
        vctrl to the deskew lines through a buffer.
      - Not built yet (signoff/pending, review_c5 and crossed_clock).
-@@G_AND_M_ROWS@@
+   * - G1
+     - phy_top was 82,845 generic cells against 25,000 planned: sixteen full
+       sequencers, a 4,096-bit AND-OR read tree and a 32-bit population
+       count in every checker. The stock flow took 145 CPU minutes before
+       detailed routing on it.
+     - blocks the flow in CI
+     - One sequencer for every lane with a small datapath a lane, a result
+       ring read through one indexed lane mux, a checker that counts
+       failing words, one shared PRBS stream and TX pattern word.
+     - The logic bench prints the flat Yosys count of phy_top (cells =
+       23,455, doc/logic.rst, section 7). The flow's run time is measured
+       in the next part of the design (signoff/pending, flow_script).
+   * - G2
+     - core_clk and tx_clk came straight off divider registers, and the
+       gearbox crossings had no constraint, so the flow's tree builder lost
+       the generated clocks and timed the crossings at 500 ps.
+     - blocks the flow
+     - A clock buffer cell of the kit (BUFx4_ASAP7_75t_R) after each
+       divider, at u_core_clock/u_cell and u_tx_clock/u_cell, where the
+       generated clocks are defined; the constraints file with the flow.
+     - The buffer cells are in the RTL (rtl/clock_buffer.sv). The
+       constraints and the flow bench at slow and fast are not built yet
+       (signoff/pending, flow_script and the flow rows).
+   * - G3
+     - The monitor trim, reference sweep and data trims shared one time-out
+       of 4,000 cycles against about 3,480 of work, so a settling count
+       raised by 8 failed every lane with cause timeout.
+     - fails every lane on a setting change
+     - The reference by two binary searches, and a time-out per state
+       derived from its own counts that records the state's own cause.
+     - Logic bench case G3: SETTLE raised to 64, the trim states take 4,930
+       cycles (more than the old 4,000) and every lane trains; the trim
+       range and G5 cases assert the failed state and cause. Covered.
+   * - G4
+     - prbs_check locked on an all-zero stream and counted no errors, and
+       the pattern mux defaulted to zero, so a dead lane or a wrong pattern
+       code read as error-free.
+     - a dead lane reads as good
+     - The checker locks only on words holding both ones and zeros and
+       counts an all-zero word as failing.
+     - Logic bench cases G4 stuck lane (a lane's words forced to zero is
+       flagged and never locks) and G4 wrong pattern (every lane counts
+       failing words); the PRBS cases check that the received stream
+       toggles. Covered.
+   * - G5
+     - The reference trim was compared with flips read from the RTL's own
+       registers, training_us above 40 was set by the bench on any failed
+       lane, and the trim-range case passed by about 4 %.
+     - faults go unseen
+     - Compare with flips from the model's offsets, check training_us
+       against the bench's own cycle count, assert the failed lane's state
+       and cause, and add a case beyond the reference's reach.
+     - Logic bench cases nominal reference midway, nominal training time,
+       trim range and G5 reference reach (60 mV beyond the reference trim's
+       reach fails the lane in ref_sweep with cause trim). Covered.
+   * - G6
+     - The flip search took the lowest code at which a slicer decides 0, so
+       every residual lay between zero and a whole step above the input; a
+       seeded slicer was left at 4.22 mV at tt.
+     - degrades the residual offset
+     - Each trim takes the nearer of the two codes around its flip, from
+       the fraction of decisions at both.
+     - Logic bench cases G6 tt, ss and ff on the trim tables of each corner
+       (8 seeded lanes each): worst data residual 1.62, 2.01 and 1.98 mV
+       (model). The slicer bench trims the same way on transistors (worst
+       residual 1.475, 1.572 and 1.572 mV over 30 seeds at tt, ss and ff,
+       against 3.5 mV before). The trim steps near code zero are not made
+       smaller than the mean step.
+   * - M1
+     - The model and lane benches shared block runs through a cache that
+       left out the simulator, the device models and .spiceinit, and the
+       lane bench made runs its model lane never used. CI took 268 CPU
+       minutes.
+     - breaks sign-off honesty, CI over budget
+     - No cache. Each bench makes the block runs it needs; the lane bench
+       has no mismatch probes and no closed-loop lock check, and the
+       monitor trim table comes from a string model of nine operating
+       points.
+     - laceye/blockcache.py is removed, and each of the lane and model
+       benches runs laceye/characterise.py in its own folder. The README
+       gives each bench's CPU time at every corner and the total of the
+       clean CI run (README, section 4).
+   * - M2
+     - The single-bit pulse is cut at 20 UI with up to 3 % of its peak
+       left, the one-level is read before the step settles, and the pattern
+       tables were fitted and scored on the same PRBS7 period.
+     - the model's eye is unreliable
+     - A settled linear response of 64 to 127 UI, rising against falling
+       steps, and any pattern term scored on another pattern.
+     - Not built yet (signoff/pending, review_m2).
+   * - M3
+     - The amplifier model is a static curve behind a small-signal linear
+       block, 16 mV low at lone ones after a run of zeros.
+     - the model's eye and training at ss
+     - Fit the amplifier's dynamics on the large-signal waveform of the
+       transmitter run.
+     - Not built yet (signoff/pending, review_m3).
+   * - M4
+     - The 1e-12 margin assumes 0.3 ps rms jitter and 1.5 mV rms noise
+       with nothing behind them, and no supply-induced jitter.
+     - the stretch margin may be optimistic
+     - Jitter and noise from .noise of each stage, and a bounded
+       supply-induced term.
+     - Not built yet (signoff/pending, review_m4). The model bench prints
+       the assumed figures.
+   * - M5
+     - The model eye fell back to the folded eye when no scan ran, and it
+       converted codes with the mean DAC step.
+     - a figure from the wrong source
+     - No fallback, and the eye from the DAC table at the scan's codes.
+     - benches/lane.py fails a lane with no scan or a failed scan, and
+       takes the eye from the DAC table between the scan's lower and upper
+       codes (tests/test_lane_bench.py). Covered.
