@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # lane.py  transistor lane deck and its figures
 # ---------------------------------------------------------------------------
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,14 +26,24 @@ AGGRESSOR_EDGE    = 20e-12
 CODE_OHM          = 1000.0
 FIRST_CK0         = 100e-12
 SETTLE_BITS       = 24
-COMPARED_BITS     = 135
+COMPARED_BITS     = 127
 MARGIN_BITS       = 8
 EYE_BITS          = 127
-RX_LATENCY        = 1.2e-9
+WORD_SETTLE       = 0.6e-9
 WORD_SAMPLE_DELAY = 20e-12
 SLICER_SAMPLE_DELAY = PERIOD / 2
 SLICER_LAGS       = 12
 TIME_STEP         = 2e-12
+
+# A word leaves the 4:8 deserialiser about 0.6 ns after its last bit reaches
+# the pad (0.58 ns at tt, 0.61 ns at ss), so the run ends 0.8 ns after the
+# last margin bit, late enough for a last compared word that holds seven of
+# them.
+RX_LATENCY        = 0.8e-9
+
+# Against 2 ps the largest step of 2.5 ps moved the tt eye height by -1.7 mV,
+# 3 ps by -4.5 mV and 4 ps by -7.8 mV.
+MAX_STEP          = 2.5e-12
 RESET_OHM         = 1000.0
 DLL_RELEASE       = 15e-12
 IREF_AMPS         = 20e-6
@@ -269,7 +280,7 @@ def _supplies_and_transmit(corner, sent, header, netlist, levels, title):
         f"{'Vbench':<8s}{'vdd':<11s} 0 {vdd:g}",
         f"{'Vss':<8s}{'vss':<11s} 0 0",
         "",
-        tx.text,
+        without_breakpoints(tx.text),
     ]
     return lines, tx
 
@@ -287,10 +298,47 @@ def _neighbours(keys, stop, first_edges, vdd):
 
 
 def _transient(stop, data, vectors):
-    """Deck tail: a transient from the .ic values, written with wrdata."""
-    return [".options klu", f".tran {TIME_STEP:.4g} {stop:.6e} uic", ".control",
-            "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} {vectors}",
-            ".endc", ".end"]
+    """Deck tail: a transient from the .ic values, its probes saved alone and written with wrdata."""
+    return [".save " + _wrap(" ".join(vectors)), ".options klu",
+            f".tran {TIME_STEP:.4g} {stop:.6e} 0 {MAX_STEP:.4g} uic", ".control",
+            "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {data} " + _wrap(" ".join(vectors)), ".endc", ".end"]
+
+
+PWL_SOURCE = re.compile(r"^V(\S+) (\S+) (\S+) PWL\(([^)]*)\)$")
+
+
+def without_breakpoints(text):
+    """Bench PWL sources rewritten as B sources of the same corners.
+
+    ngspice makes every PWL corner a breakpoint and restarts the step at a
+    tenth of the last one after each. The bench's clock, data and neighbour
+    corners fall a few ps apart, so about 40 % of the lane deck's time points
+    went to those restarts. A B source of pwl(time) sets no breakpoint. Its
+    pwl extrapolates the last segment, so every source is held flat after
+    its last corner.
+    """
+    out = []
+    for statement in re.sub(r"\n\+", " ", text).splitlines():
+        found = PWL_SOURCE.match(statement)
+        if not found:
+            out.append(statement)
+            continue
+        name, plus, minus, body = found.groups()
+        words = body.split()
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"V{name}: only a PWL of numbers can lose its breakpoints") from None
+        if len(numbers) < 2 or len(numbers) % 2:
+            raise ValueError(f"V{name}: a PWL needs pairs of time and value")
+        times = numbers[0::2]
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise ValueError(f"V{name}: PWL times must rise")
+        pairs = [f"{words[index]}, {words[index + 1]}" for index in range(0, len(words), 2)]
+        pairs.append(f"{times[-1] + 1e-9:.6e}, {words[-1]}")
+        out.append(_wrap(f"B{name} {plus} {minus} V=pwl(time, {', '.join(pairs)})"))
+    return "\n".join(out)
 
 
 # clock lane nets of lock.closed_deck and their names in the lane deck
@@ -371,7 +419,7 @@ def build_deck(header, netlist, corner, codes, start, folder):
     near = tx.pad_bit0_time - FAR_LANE_DELAY[corner["process"]]
     edges = {"da": tx.pad_bit0_time - UI / 2, "db": tx.pad_bit0_time - UI / 2,
              "ca": near - UI / 2, "cb": near - UI / 2}
-    lines += _neighbours(AGGRESSOR_SEEDS, stop, edges, vdd_tx)
+    lines.append(without_breakpoints("\n".join(_neighbours(AGGRESSOR_SEEDS, stop, edges, vdd_tx))))
 
     lines += ["", "* codes, resets and reference current"]
     nets = code_nets(codes)
@@ -384,8 +432,8 @@ def build_deck(header, netlist, corner, codes, start, folder):
     # A short reset clears the detector, which then skips its first reference
     # edge as it does after any reset. vctrl barely moves in that time, while a
     # detector started armed from .ic values pumps vctrl far off lock.
-    lines.append(_step("rstb_dll", DLL_RELEASE, vdd_rx))
-    lines.append(_step("rstb_rx", FIRST_CK0 + 3 * PERIOD, vdd_rx))
+    lines.append(without_breakpoints(_step("rstb_dll", DLL_RELEASE, vdd_rx)))
+    lines.append(without_breakpoints(_step("rstb_rx", FIRST_CK0 + 3 * PERIOD, vdd_rx)))
     lines.append(f"Iref iref vss {IREF_AMPS:g}")
     lines.append(f"Riref iref vss {IREF_OHM:g}")
 
@@ -406,7 +454,7 @@ def build_deck(header, netlist, corner, codes, start, folder):
     values = [f"v({node})={value:.6g}" for node, value in held.items()]
     lines += [
         *[".ic " + " ".join(values[index:index + 4]) for index in range(0, len(values), 4)],
-        *_transient(stop, "lane.dat", _wrap(" ".join(LANE_VECTORS))),
+        *_transient(stop, "lane.dat", LANE_VECTORS),
     ]
     deck = Path(folder) / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -448,7 +496,7 @@ def run_figures(time, data, plan, lanes=LANES):
                                    f"{compared[1]} settling and compared bits")
 
     # words on the RX word clock
-    settle_time = t_start + RX_LATENCY / 2
+    settle_time = t_start + WORD_SETTLE
     edges = measure.crossings(time, data[WORD_CLOCK], vdd / 2, "rise")
     edges = edges[(edges > settle_time) & (edges + WORD_SAMPLE_DELAY < time[-1])]
     received = measure.sample_bits(time, [data[name] for name in WORD_BITS], edges,

@@ -136,6 +136,33 @@ def test_lane_deck_drives_the_codes_and_writes_every_probe(tmp_path):
         assert name in written
 
 
+def test_lane_deck_saves_its_probes_alone(tmp_path):
+    deck, _ = lane.build_deck(tmp_path / "header.spice", tmp_path / "cells.spice", CORNER,
+                              lane.make_codes(CODES), START, tmp_path)
+    text = re.sub(r"\n\+", " ", deck.read_text())
+    saved = re.search(r"^\.save (.*)$", text, re.MULTILINE)
+    assert saved and saved.group(1).split() == list(lane.LANE_VECTORS)
+
+
+def test_lane_deck_bench_sources_set_no_breakpoints(tmp_path):
+    deck, _ = lane.build_deck(tmp_path / "header.spice", tmp_path / "cells.spice", CORNER,
+                              lane.make_codes(CODES), START, tmp_path)
+    text = re.sub(r"\n\+", " ", deck.read_text())
+    assert not re.search(r"^V.*PWL\(", text, re.MULTILINE | re.IGNORECASE)
+    held = re.findall(r"^B(\S+) \S+ vss V=pwl\(time, ", text, re.MULTILINE)
+    assert set(held) == {"ck0", "ck90", "ck180", "ck270", "rstb", *[f"d{k}" for k in range(8)],
+                         "agg_da", "agg_db", "agg_ca", "agg_cb", "rstb_dll", "rstb_rx"}
+
+
+def test_lane_deck_ends_after_the_margin_bits_and_the_receiver_latency(tmp_path):
+    deck, plan = lane.build_deck(tmp_path / "header.spice", tmp_path / "cells.spice", CORNER,
+                                 lane.make_codes(CODES), START, tmp_path)
+    stop = float(re.search(r"^\.tran \S+ (\S+) ", deck.read_text(), re.MULTILINE).group(1))
+    bits = lane.SETTLE_BITS + lane.COMPARED_BITS + lane.MARGIN_BITS
+    assert stop == pytest.approx(plan["pad_bit0"] + bits * lane.UI + lane.RX_LATENCY, abs=1e-15)
+    assert plan["stop"] == pytest.approx(stop, abs=1e-15)
+
+
 def test_lane_deck_starts_the_clock_lane_at_its_operating_point(tmp_path):
     deck, _ = lane.build_deck(tmp_path / "header.spice", tmp_path / "cells.spice", CORNER,
                               lane.make_codes(CODES), START, tmp_path)
@@ -151,7 +178,9 @@ def test_lane_deck_starts_the_clock_lane_at_its_operating_point(tmp_path):
     nets = lane.code_nets(lane.make_codes(CODES))
     assert set(held) == set(started) | set(nets) | {f"c_{net}" for net in nets} | \
         {"c_oe"}
-    assert re.search(r"^\.tran \S+ \S+ uic$", text, re.MULTILINE)
+    found = re.search(r"^\.tran (\S+) (\S+) 0 (\S+) uic$", text, re.MULTILINE)
+    assert found
+    assert float(found.group(3)) == pytest.approx(lane.MAX_STEP)
     for source, node, value in (("Vtx", "vddtx", "{vdd_tx}"), ("Vrx", "vddrx", "{vdd_rx}"),
                                 ("Vtxdist", "vddtx_dist", "{vdd_tx}"),
                                 ("Vtxclk", "vddtx_clk", "{vdd_tx}"),
@@ -280,10 +309,12 @@ def test_lane_deck_resets_the_detector_briefly_at_the_start(tmp_path):
     deck, _ = lane.build_deck(tmp_path / "header.spice", tmp_path / "cells.spice", CORNER,
                               lane.make_codes(CODES), START, tmp_path)
     text = re.sub(r"\n\+", " ", deck.read_text())
-    source = re.search(r"^Vrstb_dll \S+ vss PWL\(([^)]*)\)", text, re.MULTILINE)
+    source = re.search(r"^Brstb_dll \S+ vss V=pwl\(time, ([^)]*)\)", text, re.MULTILINE)
     assert source
-    numbers = [float(word) for word in source.group(1).split()]
+    numbers = [float(word) for word in source.group(1).replace(",", " ").split()]
     times, levels = numbers[0::2], numbers[1::2]
     assert levels[0] == 0 and levels[-1] == pytest.approx(0.7)
-    assert 0 < times[-1] < 50e-12
+
+    # the release ramp, then the level held
+    assert 0 < times[-2] < 50e-12 and levels[-2] == pytest.approx(0.7)
     assert "v(rstb_dll)" not in text

@@ -29,8 +29,9 @@ REF_V  = 0.35
 # deskewed clocks 60.0, 63.3, 60.7 and 66.0 ps apart, dk0 on the bit centre
 DK_OFFSETS = (0.0, -2.5 * PS, -1.7 * PS, -3.5 * PS)
 
-# word w holds sent bits 8w + WORD_BASE .. 8w + WORD_BASE + 7, sampled at WORD0 + w * WORD
-WORD_BASE = -24
+# word w holds sent bits 8w + WORD_BASE .. 8w + WORD_BASE + 7, sampled at WORD0 + w * WORD,
+# about 0.6 ns after its last bit reaches the slicer input as in the lane deck
+WORD_BASE = -16
 WORD0     = PAD + 0.3e-9
 
 # far-lane phases from ph0, and the DLL line delay
@@ -49,8 +50,8 @@ PAD_SWING_V  = 0.170
 PAD_OFFSET_V = 0.004
 VCTRL_V  = 0.41
 
-# sent bits decided wrongly: slicer 1 at 21 (settling), 41 and 77, slicer 3 at 63, slicer 0 at 160 (margin)
-WRONG = (21, 41, 63, 77, 160)
+# sent bits decided wrongly: slicer 1 at 21 (settling), 41 and 77, slicer 3 at 63, slicer 0 at 152 (margin)
+WRONG = (21, 41, 63, 77, 152)
 
 
 # ---------------------------------------------------------------------------
@@ -173,9 +174,9 @@ def result(run_file):
 # ---------------------------------------------------------------------------
 
 def test_bits_compared_are_the_compared_bits_alone(result):
-    # words start at sent bit 8 here, and bits 8..23 are settling bits
+    # words start at sent bit 16 here, and bits 16..23 are settling bits
     assert result["bits_checked"] == lane.COMPARED_BITS
-    assert result["latency_bits"] == -8
+    assert result["latency_bits"] == -16
 
 
 def test_errors_in_settling_and_margin_bits_are_not_counted(result):
@@ -199,6 +200,13 @@ def test_word_bits_from_the_wrong_slicer_are_caught():
     # a bit from the neighbouring slicer is caught where the two sent bits differ
     assert found["slicer_map_errors"] >= 10
     assert [found[f"slicer{k}_errors"] for k in range(4)] == [0, 2, 0, 1]
+
+
+def test_a_run_cut_before_the_last_compared_word_compares_fewer_bits():
+    data = synthetic_run()
+    keep = TIME < STOP - 0.6e-9
+    found = lane.run_figures(TIME[keep], {name: value[keep] for name, value in data.items()}, PLAN)
+    assert 0 < found["bits_checked"] < lane.COMPARED_BITS
 
 
 def test_errors_counted_only_where_they_are(result):
@@ -376,5 +384,5 @@ def test_a_garbled_run_fails(change):
 def test_a_slicer_that_cannot_be_placed_reports_the_word_errors():
     data = synthetic_run()
     data[lane.SLICER_OUTPUTS[1]] = np.full(TIME.size, VDD)
-    with pytest.raises(measure.MeasureError, match="3 errors in 135 word bits"):
+    with pytest.raises(measure.MeasureError, match=f"3 errors in {lane.COMPARED_BITS} word bits"):
         lane.run_figures(TIME, data, PLAN)
