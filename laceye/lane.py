@@ -41,9 +41,10 @@ TIME_STEP         = 2e-12
 # them.
 RX_LATENCY        = 0.8e-9
 
-# Against 2 ps the largest step of 2.5 ps moved the tt eye height by -1.7 mV,
-# 3 ps by -4.5 mV and 4 ps by -7.8 mV.
-MAX_STEP          = 2.5e-12
+# Nearly every step is the largest one, so the deck's cost follows it. Against
+# 2 ps a 3 ps step moved the eye height by -4.5 mV at tt and -3.6 mV at ss,
+# and the eye edges by about 0.5 ps (1 ps steps read 2.7 mV above 2 ps at tt).
+MAX_STEP          = 3e-12
 RESET_OHM         = 1000.0
 DLL_RELEASE       = 15e-12
 IREF_AMPS         = 20e-6
@@ -313,8 +314,8 @@ def without_breakpoints(text):
 
     ngspice makes every PWL corner a breakpoint and restarts the step at a
     tenth of the last one after each. The bench's clock, data and neighbour
-    corners fall a few ps apart, so about 40 % of the lane deck's time points
-    went to those restarts. A B source of pwl(time) sets no breakpoint. Its
+    corners fall a few ps apart, so those restarts took about a third of the
+    lane deck's time points. A B source of pwl(time) sets no breakpoint. Its
     pwl extrapolates the last segment, so every source is held flat after
     its last corner.
     """
