@@ -43,7 +43,7 @@ RX_LATENCY        = 0.8e-9
 
 # Nearly every step is the largest one, so the deck's cost follows it. Against
 # 2 ps a 3 ps step moved the eye height by -4.5 mV at tt and -3.6 mV at ss,
-# and the eye edges by about 0.5 ps (1 ps steps read 2.7 mV above 2 ps at tt).
+# and the eye edges 0.7 to 1.3 ps later (1 ps steps read 2.7 mV above 2 ps at tt).
 MAX_STEP          = 3e-12
 RESET_OHM         = 1000.0
 DLL_RELEASE       = 15e-12
