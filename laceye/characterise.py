@@ -1008,11 +1008,7 @@ def dac_table(header, netlist, vdd, folder):
 def deskew_table(header, netlist, vdd, vctrl, folder):
     deskew = bench_module("deskew")
     deck = Path(folder) / "deskew.sp"
-    # a 2 ps step moves no code's delay by more than 0.2 ps (tt) at half the cost
-    text = deskew.sweep_deck(header, netlist, vdd, vctrl, "deskew.dat")
-    if "tran 1e-12 " not in text:
-        raise CharacteriseError("the deskew deck no longer holds its 1 ps transient")
-    deck.write_text(text.replace("tran 1e-12 ", "tran 2e-12 "))
+    deck.write_text(deskew.sweep_deck(header, netlist, vdd, vctrl, "deskew.dat"))
     try:
         spice.run(deck, folder)
     except spice.SimulationError as error:
