@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 
+HOLD_AFTER = 1e-9
+
 
 def bits_to_points(bits, period, low, high, edge, start=0.0):
     """Corner points of an NRZ waveform, 10-90 edge time `edge`, bit k from start + k*period."""
@@ -24,11 +26,26 @@ def bits_to_points(bits, period, low, high, edge, start=0.0):
     return points
 
 
-def points_to_source(name, plus, minus, points, series=None):
-    """A PWL voltage source, behind a series resistor when `series` (ohm) is given."""
+def points_to_source(name, plus, minus, points, series=None, breakpoints=True):
+    """A PWL voltage source, behind a series resistor when `series` (ohm) is given.
+
+    ngspice makes every PWL corner a breakpoint and restarts the time step at a
+    tenth of the last one after each. With breakpoints=False the corners go
+    into a B source of pwl(time), which sets none. That pwl extrapolates its
+    end segments, so a flat corner is added HOLD_AFTER past the last one, and
+    at t = 0 when the first corner is later.
+    """
+    times, values = _checked(name, points)
     inner = f"{name}_s" if series else plus
-    body = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
-    lines = [f"V{name} {inner} {minus} PWL({body})"]
+    if breakpoints:
+        body = " ".join(f"{time:.6e} {value:.6g}" for time, value in zip(times, values))
+        lines = [f"V{name} {inner} {minus} PWL({body})"]
+    else:
+        if times[0] > 0:
+            times, values = [0.0, *times], [values[0], *values]
+        times, values = [*times, times[-1] + HOLD_AFTER], [*values, values[-1]]
+        body = ", ".join(f"{time:.6e}, {value:.6g}" for time, value in zip(times, values))
+        lines = [f"B{name} {inner} {minus} V=pwl(time, {body})"]
     if series:
         lines.append(f"R{name} {inner} {plus} {series:g}")
     return "\n".join(_wrap(line) for line in lines)
@@ -47,6 +64,22 @@ def clock_points(period, low, high, edge, delay, stop):
         points += [(fall - full / 2, high), (fall + full / 2, low)]
         time += period
     return points
+
+
+def _checked(name, points):
+    """Times and values of a source's corners; times must start at 0 or later and rise."""
+    try:
+        pairs = [(float(time), float(value)) for time, value in points]
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: corners must be pairs of time and value") from None
+    if not pairs:
+        raise ValueError(f"{name}: a source needs at least one corner")
+    times, values = [list(column) for column in zip(*pairs)]
+    if not np.all(np.isfinite(times + values)):
+        raise ValueError(f"{name}: a corner is not finite")
+    if times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"{name}: corner times must start at 0 or later and rise")
+    return times, values
 
 
 def _wrap(line, width=100):
