@@ -49,11 +49,13 @@ def instance(tag, delay, bits, vdd):
     lines = [f"* deskew {delay * 1e12:.0f} ps"]
     for k in range(4):
         points = clock_points(PERIOD, 0.0, vdd, EDGE, phase_rise(2 * k, delay), STOP)
-        lines.append(points_to_source(f"dk{k}_{tag}", f"dk{k}_{tag}", "0", points, SOURCE_OHMS))
+        lines.append(points_to_source(f"dk{k}_{tag}", f"dk{k}_{tag}", "0", points, SOURCE_OHMS,
+                                      breakpoints=False))
         slice_bits = bits[k::4][:GROUPS]
         points = bits_to_points(slice_bits, PERIOD, 0.0, vdd, EDGE,
                                 phase_rise(2 * k, delay) + SLICER_DELAY)
-        lines.append(points_to_source(f"q{k}_{tag}", f"q{k}_{tag}", "0", points, SOURCE_OHMS))
+        lines.append(points_to_source(f"q{k}_{tag}", f"q{k}_{tag}", "0", points, SOURCE_OHMS,
+                                      breakpoints=False))
     q = " ".join(f"q{k}_{tag}" for k in range(4))
     dk = " ".join(f"dk{k}_{tag}" for k in range(4))
     w = " ".join(f"w{k}_{tag}" for k in range(4))
@@ -80,10 +82,11 @@ def build_deck(workdir, header, netlist, vdd, bits, index, delay):
     lines = [f"deser bench: deskew {delay:.0f} ps", f".include {header}", f".include {netlist}", "",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     lines.append(points_to_source("ph0", "ph0", "0",
-                                  clock_points(PERIOD, 0.0, vdd, EDGE, phase_rise(0), STOP), SOURCE_OHMS))
+                                  clock_points(PERIOD, 0.0, vdd, EDGE, phase_rise(0), STOP), SOURCE_OHMS,
+                                  breakpoints=False))
     lines.append(points_to_source("ckw", "ckw_rx", "0",
                                   clock_points(2 * PERIOD, 0.0, vdd, EDGE, phase_rise(0) + CKW_DELAY, STOP),
-                                  SOURCE_OHMS))
+                                  SOURCE_OHMS, breakpoints=False))
     lines += instance(str(index), delay * 1e-12, bits, vdd)
     vectors = " ".join(f"v({name})" for name in ["ph0", "ckw_rx"] + probes(str(index)))
     # The TSPC flops leave nodes with no DC path, and at the cold fast corner the

@@ -76,9 +76,10 @@ def code_points(bit, vdd):
 def sweep_deck(header, netlist, vdd, vctrl, waves):
     """One transient that steps the code every HOLD periods."""
     stop = measured_edge(CODES) + PERIOD / 2
-    phase = points_to_source("ph", "phs", "0",
-                             clock_points(PERIOD, 0.0, vdd, EDGE, FIRST, stop), series=100)
-    codes = "\n".join(points_to_source(f"code{bit}", f"code{bit}", "0", code_points(bit, vdd))
+    phase = points_to_source("ph", "phs", "0", clock_points(PERIOD, 0.0, vdd, EDGE, FIRST, stop),
+                             series=100, breakpoints=False)
+    codes = "\n".join(points_to_source(f"code{bit}", f"code{bit}", "0", code_points(bit, vdd),
+                                       breakpoints=False)
                       for bit in range(BITS))
     return f"""* deskew delay over every code
 .include {header}

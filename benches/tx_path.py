@@ -249,7 +249,8 @@ def main():
     sent = prbs7(SENT_BITS)
     first = transmitter_sources(sent, START, START + UI, vdd, process=process, far=True)
     stop = first.pad_bit0_time + (CHECKED_BITS + 10) * UI
-    stimulus = transmitter_sources(sent, START, stop, vdd, process=process, far=True)
+    stimulus = transmitter_sources(sent, START, stop, vdd, process=process, far=True,
+                                   breakpoints=False)
     data_file = workdir / "tx_path.dat"
     simulate(workdir, deck(header, netlist, stimulus.text, stop, data_file.name), "tx_path")
 

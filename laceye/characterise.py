@@ -361,7 +361,7 @@ def tx_deck(header, netlist, corner, idle=False):
     start = 100e-12
     stop_estimate = start + 2e-9 + bits.size * UI
     tx = transmitter_sources(bits, start, stop_estimate + PERIOD, vdd, process=corner["process"],
-                             far=True)
+                             far=True, breakpoints=False)
     stop = launch_time(tx, ONES_LAST + 1) + 6 * UI + FAR_LANE_DELAY[corner["process"]]
 
     # neighbour a sends one bit centred where the victim's bit AGGRESSOR_BIT crosses its near pad
@@ -387,7 +387,8 @@ def tx_deck(header, netlist, corner, idle=False):
         "Xterm pad vdd vss rx_term", "Xpad pad vdd vss pad_esd",
         "Xamp pad amp vdd vss rx_amp", amp_loads(slicers=False),
         "", "* neighbours, a with one bit, b at rest",
-        points_to_source("agg_a", "agg_a_in", "vss", points, series=SOURCE_OHM),
+        points_to_source("agg_a", "agg_a_in", "vss", points, series=SOURCE_OHM,
+                         breakpoints=False),
         "Vagg_b agg_b_s vss 0", f"Ragg_b agg_b_s agg_b_in {SOURCE_OHM:g}",
         *[f"X{net}_esd {net} vdd vss pad_esd" for net in ("agg_a_in", "agg_a_out", "agg_b_in", "agg_b_out")],
         "Xagg_a_term agg_a_out vdd vss rx_term", "Xagg_b_term agg_b_out vdd vss rx_term",
@@ -864,6 +865,9 @@ def sampling_deck(slicer, header, netlist, cell, vdd, step_time, monitor_load, t
     common = slicer.COMMON_MODE
     half = SAMPLE_SWING / 2
     edge = SAMPLE_EDGE / 0.8
+
+    # The input step keeps its breakpoints, so its corners fall on time points
+    # wherever the bisection moves it against the clock.
     for port, sign in (("Vp   inp 0", 1), ("Vn   inn 0", -1)):
         start, end = common - sign * half, common + sign * half
         text = text.replace(f"{port} {common}",
@@ -1032,7 +1036,8 @@ def phsel_deck(header, netlist, vdd, vctrl):
     sources = []
     for k in range(8):
         points = clock_points(PERIOD, 0.0, vdd, 15e-12, 100e-12 + k * PERIOD / 8, 0.9e-9)
-        sources.append(points_to_source(f"ph{k}", f"ph{k}", "0", points, series=100))
+        sources.append(points_to_source(f"ph{k}", f"ph{k}", "0", points, series=100,
+                                        breakpoints=False))
     return f"""* mon_phsel delay, ph0 selected
 .include {header}
 .include {netlist}

@@ -221,7 +221,8 @@ def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CL
     Closed, the pump drives vctrl from its start value under the full load,
     once the bench lets go of vctrl and vctrl_lane at HOLD.
     """
-    clock = dll.received_clock(vdd, stop, "camp", first=FIRST_EDGE, ground="vss", out_wire=False)
+    clock = dll.received_clock(vdd, stop, "camp", first=FIRST_EDGE, ground="vss", out_wire=False,
+                               breakpoints=False)
     line = [
         f"Xbuf camp ckp ckn vdd vss clk_rxbuf {_shifts(offsets, 'Xbuf')}",
         f"Xda  ckp ckn vctrl dap dan vdd vss dll_stage {_shifts(offsets, 'Xda')}",
@@ -598,7 +599,7 @@ def probe_deck(header, netlist, vdd, vctrl, parameters, data, code=DESKEW_CODE):
     """One unshifted deskew line and one line per parameter shifted by PROBE_MV, on one clock."""
     clock = points_to_source("ph", "phs", "vss",
                              clock_points(PERIOD, 0.0, vdd, dll.EDGE, FIRST_EDGE, PROBE_STOP),
-                             series=dll.SOURCE_OHM)
+                             series=dll.SOURCE_OHM, breakpoints=False)
     code_nets = " ".join(f"code{bit}" for bit in range(6))
     lines = [f"* deskew line sensitivities at code {code}", f".include {header}", f".include {netlist}",
              f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0", f"Vctrl vctrl vss {vctrl:.6f}", clock]

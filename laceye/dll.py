@@ -78,15 +78,18 @@ def lane_start_ic(prefix, vctrl_v, vdd, vctrl_nodes=None, detector="xpd"):
 # Stimulus and deck
 # ---------------------------------------------------------------------------
 
-def received_clock(vdd, stop, out, first=CK0_FIRST, ground="0", out_wire=True):
+def received_clock(vdd, stop, out, first=CK0_FIRST, ground="0", out_wire=True,
+                   breakpoints=True):
     """The clock lane amp output as received: ck0 through the clock lane driver,
     the channel with both neighbours idle, and the receive front end.
 
     ck0 rests low and rises first at `first`, so the amp output starts high as
-    in the lane deck. Internal nets carry an rc_ prefix.
+    in the lane deck. Internal nets carry an rc_ prefix. breakpoints=False
+    writes ck0 as a B source of the same corners (pwl.points_to_source).
     """
     ck0 = points_to_source("rc_ck0", "rc_ck0", ground,
-                           clock_points(PERIOD, 0.0, vdd, CK0_EDGE, first, stop), series=CK0_OHM)
+                           clock_points(PERIOD, 0.0, vdd, CK0_EDGE, first, stop), series=CK0_OHM,
+                           breakpoints=breakpoints)
     lines = [
         "* received clock",
         ck0,
@@ -137,9 +140,10 @@ def dll_deck(header, netlist, vdd, stop, start_ic=None, waves="dll_waves.txt", s
     Without start_ic the reset is released at RELEASE. With it, the reset is
     high from the start and vctrl begins at start_ic volts.
     """
-    clock = received_clock(vdd, stop, "amp")
+    clock = received_clock(vdd, stop, "amp", breakpoints=False)
     if start_ic is None:
-        reset = f"Vrst rstb 0 PWL(0 0 {RELEASE - 20e-12:.4e} 0 {RELEASE:.4e} {vdd})"
+        release = [(0.0, 0.0), (RELEASE - 20e-12, 0.0), (RELEASE, vdd)]
+        reset = points_to_source("rst", "rstb", "0", release, breakpoints=False)
         start = ""
     else:
         reset = f"Vrst rstb 0 {vdd}"

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from laceye import dll, measure, spice, waves
-from laceye.pwl import points_to_source
+from laceye.prbs import prbs7
+from laceye.pwl import bits_to_points, points_to_source
 from laceye.tx_stimulus import PERIOD, UI, transmitter_sources
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -158,7 +159,8 @@ def inverter_load(tag, node, nfin_n, nfin_p):
 
 
 def open_deck(header, netlist, vdd, vctrl, data):
-    clock = dll.received_clock(vdd, OPEN_STOP, "amp", first=OPEN_FIRST, out_wire=False)
+    clock = dll.received_clock(vdd, OPEN_STOP, "amp", first=OPEN_FIRST, out_wire=False,
+                               breakpoints=False)
     routes = "\n".join(route_start(node) for node in dll.PHASE_NODES)
     others = "\n".join(f"Cother_{node} {node} vss 0.9f" for node in ("d0n", "n4", "dap", "dan"))
     loads = "\n".join([inverter_load("d0n", "d0n", 6, 12), inverter_load("n4", "n4", 6, 12),
@@ -244,7 +246,7 @@ def open_runs(header, netlist, vdd, folder, voltages, jobs=2):
 def _step_source(name, release, vdd):
     full = 20e-12 / 0.8
     points = [(0.0, 0.0), (release - full / 2, 0.0), (release + full / 2, vdd)]
-    return points_to_source(name, name, "vss", points, series=CODE_OHM)
+    return points_to_source(name, name, "vss", points, series=CODE_OHM, breakpoints=False)
 
 
 def amp_idle(header, netlist, vdd, folder):
@@ -293,7 +295,8 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=HELD_STOP, ho
     vdd = corner["vdd"]
     first_ck0 = lane.FIRST_CK0
     tx = transmitter_sources(np.zeros(8, dtype=np.uint8), first_ck0,
-                             first_ck0 + stop + PERIOD, vdd, process=corner["process"])
+                             first_ck0 + stop + PERIOD, vdd, process=corner["process"],
+                             breakpoints=False)
     title = "held at" if hold else "started at"
     lines = [f"* clock lane {title} vctrl {vctrl:.4f} V {corner['corner']}, "
              f"amp output {camp:.4f} V on the idle pad",
@@ -311,8 +314,11 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=HELD_STOP, ho
     first_edge -= np.floor((first_edge - UI) / UI) * UI
     bits = int(np.ceil(stop / UI)) + 4
     for key in ("ca", "cb"):
-        lines.append(lane.aggressor(f"agg_{key}", f"agg_{key}_in", lane.AGGRESSOR_SEEDS[key],
-                                    bits, first_edge, vdd))
+        # lane.aggressor's neighbour, without breakpoints
+        sent = prbs7(bits, lane.AGGRESSOR_SEEDS[key])
+        points = bits_to_points(sent, UI, 0.0, vdd, lane.AGGRESSOR_EDGE, start=first_edge - UI)
+        lines.append(points_to_source(f"agg_{key}", f"agg_{key}_in", "vss", points,
+                                      series=lane.AGGRESSOR_OHM, breakpoints=False))
         lines.append(f"Xagg_{key}_near agg_{key}_in vdd vss pad_esd")
         lines.append(f"Xagg_{key}_far  agg_{key}_out vdd vss pad_esd")
         lines.append(f"Xagg_{key}_term agg_{key}_out vdd vss rx_term")

@@ -45,7 +45,7 @@ class TxStimulus(NamedTuple):
     word_cycle: float
 
 
-def clock_phase(name, node, offset, start, stop, vdd):
+def clock_phase(name, node, offset, start, stop, vdd, breakpoints=True):
     """Quarter-rate phase rising at start + offset, continued back to t = 0."""
     full = CLOCK_EDGE / 0.8
     first = start + offset
@@ -60,10 +60,12 @@ def clock_phase(name, node, offset, start, stop, vdd):
         level = vdd - level
         points.append((time + full / 2, level))
         time += PERIOD / 2
-    return points_to_source(name, node, "vss", points, series=CLOCK_SOURCE_OHM)
+    return points_to_source(name, node, "vss", points, series=CLOCK_SOURCE_OHM,
+                            breakpoints=breakpoints)
 
 
-def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=False):
+def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=False,
+                        breakpoints=True):
     """Sources for one transmitter lane.
 
     start is the first ck0 rising edge and stop the end of the run. Bit j of
@@ -71,7 +73,8 @@ def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=Fal
     pad_bit0_time + j*UI at the pad (process "tt", "ss" or "ff"). word_cycle
     is the ck0 edge on which ckw first rises at the clock input. A far lane
     (far=True) takes its clocks through tx_dist, so its words and bit times
-    follow by FAR_LANE_DELAY.
+    follow by FAR_LANE_DELAY. breakpoints=False writes B sources of the same
+    corners (pwl.points_to_source).
     """
     bits = np.asarray(bits, dtype=np.uint8).ravel()
     if bits.size == 0:
@@ -87,13 +90,14 @@ def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=Fal
 
     lines = ["* quarter-rate phases"]
     for index, name in enumerate(PHASES):
-        lines.append(clock_phase(name, name, index * UI, start, stop, vdd))
+        lines.append(clock_phase(name, name, index * UI, start, stop, vdd, breakpoints))
 
     lines.append("* word clock reset")
     release = start + RESET_RELEASE
     full = DATA_EDGE / 0.8
     reset = [(0.0, 0.0), (release - full / 2, 0.0), (release + full / 2, vdd)]
-    lines.append(points_to_source(f"{prefix}rstb", f"{prefix}rstb", "vss", reset, series=DATA_SOURCE_OHM))
+    lines.append(points_to_source(f"{prefix}rstb", f"{prefix}rstb", "vss", reset,
+                                  series=DATA_SOURCE_OHM, breakpoints=breakpoints))
 
     # word 0 is also held through the dummy cycle
     words = int(np.ceil(bits.size / 8))
@@ -108,7 +112,8 @@ def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=Fal
         change = opening + route + HALF_WORD_CHANGE[position // 4]
         points = bits_to_points(words_by_bit[:, position], WORD, 0.0, vdd, DATA_EDGE, start=change)
         node = f"{prefix}d{position}"
-        lines.append(points_to_source(node, node, "vss", points, series=DATA_SOURCE_OHM))
+        lines.append(points_to_source(node, node, "vss", points, series=DATA_SOURCE_OHM,
+                                      breakpoints=breakpoints))
 
     window = opening + route + WORD + UI / 2
     return TxStimulus(
