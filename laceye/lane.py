@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # lane.py  transistor lane deck and its figures
 # ---------------------------------------------------------------------------
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -203,11 +202,12 @@ def code_nets(codes):
     return nets
 
 
-def aggressor(name, node, seed, count, first_edge, vdd):
+def aggressor(name, node, seed, count, first_edge, vdd, breakpoints=True):
     """PRBS7 neighbour through 50 ohm with real edges, bit edges on the victim's grid."""
     bits = prbs7(count, seed)
     points = bits_to_points(bits, UI, 0.0, vdd, AGGRESSOR_EDGE, start=first_edge - UI)
-    return points_to_source(name, node, "vss", points, series=AGGRESSOR_OHM)
+    return points_to_source(name, node, "vss", points, series=AGGRESSOR_OHM,
+                            breakpoints=breakpoints)
 
 
 def supply_values(corner):
@@ -260,7 +260,7 @@ def _supplies_and_transmit(corner, sent, header, netlist, levels, title):
     values = supply_values(corner)
     first_stop = FIRST_CK0 + 20 * PERIOD + sent.size * UI
     tx = transmitter_sources(sent, FIRST_CK0, first_stop, values["vdd_tx"],
-                             process=corner["process"], far=True)
+                             process=corner["process"], far=True, breakpoints=False)
     step_at = tx.pad_bit0_time + (SETTLE_BITS + COMPARED_BITS / 2) * UI
     lines = [f"* {title} {corner['corner']}", f".include {header}", f".include {netlist}"]
     lines += [f".include {LEVELS / (level + '.sp')}" for level in levels]
@@ -281,7 +281,7 @@ def _supplies_and_transmit(corner, sent, header, netlist, levels, title):
         f"{'Vbench':<8s}{'vdd':<11s} 0 {vdd:g}",
         f"{'Vss':<8s}{'vss':<11s} 0 0",
         "",
-        without_breakpoints(tx.text),
+        tx.text,
     ]
     return lines, tx
 
@@ -291,7 +291,7 @@ def _neighbours(keys, stop, first_edges, vdd):
     bits_needed = int(np.ceil(stop / UI)) + 4
     for key in keys:
         lines.append(aggressor(f"agg_{key}", f"agg_{key}_in", AGGRESSOR_SEEDS[key],
-                               bits_needed, first_edges[key], vdd))
+                               bits_needed, first_edges[key], vdd, breakpoints=False))
         lines.append(f"Xagg_{key}_near agg_{key}_in vdd vss pad_esd")
         lines.append(f"Xagg_{key}_far  agg_{key}_out vdd vss pad_esd")
         lines.append(f"Xagg_{key}_term agg_{key}_out vdd vss rx_term")
@@ -304,42 +304,6 @@ def _transient(stop, data, vectors):
             f".tran {TIME_STEP:.4g} {stop:.6e} 0 {MAX_STEP:.4g} uic", ".control",
             "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {data} " + _wrap(" ".join(vectors)), ".endc", ".end"]
-
-
-PWL_SOURCE = re.compile(r"^V(\S+) (\S+) (\S+) PWL\(([^)]*)\)$")
-
-
-def without_breakpoints(text):
-    """Bench PWL sources rewritten as B sources of the same corners.
-
-    ngspice makes every PWL corner a breakpoint and restarts the step at a
-    tenth of the last one after each. The bench's clock, data and neighbour
-    corners fall a few ps apart, so those restarts took about a third of the
-    lane deck's time points. A B source of pwl(time) sets no breakpoint. Its
-    pwl extrapolates the last segment, so every source is held flat after
-    its last corner.
-    """
-    out = []
-    for statement in re.sub(r"\n\+", " ", text).splitlines():
-        found = PWL_SOURCE.match(statement)
-        if not found:
-            out.append(statement)
-            continue
-        name, plus, minus, body = found.groups()
-        words = body.split()
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"V{name}: only a PWL of numbers can lose its breakpoints") from None
-        if len(numbers) < 2 or len(numbers) % 2:
-            raise ValueError(f"V{name}: a PWL needs pairs of time and value")
-        times = numbers[0::2]
-        if any(later <= earlier for earlier, later in zip(times, times[1:])):
-            raise ValueError(f"V{name}: PWL times must rise")
-        pairs = [f"{words[index]}, {words[index + 1]}" for index in range(0, len(words), 2)]
-        pairs.append(f"{times[-1] + 1e-9:.6e}, {words[-1]}")
-        out.append(_wrap(f"B{name} {plus} {minus} V=pwl(time, {', '.join(pairs)})"))
-    return "\n".join(out)
 
 
 # clock lane nets of lock.closed_deck and their names in the lane deck
@@ -395,7 +359,7 @@ def clock_start(header, netlist, corner, vctrl, camp, folder):
 def _step(name, release, vdd):
     full = 20e-12 / 0.8
     points = [(0.0, 0.0), (release - full / 2, 0.0), (release + full / 2, vdd)]
-    return points_to_source(name, name, "vss", points, series=RESET_OHM)
+    return points_to_source(name, name, "vss", points, series=RESET_OHM, breakpoints=False)
 
 
 def build_deck(header, netlist, corner, codes, start, folder):
@@ -420,7 +384,7 @@ def build_deck(header, netlist, corner, codes, start, folder):
     near = tx.pad_bit0_time - FAR_LANE_DELAY[corner["process"]]
     edges = {"da": tx.pad_bit0_time - UI / 2, "db": tx.pad_bit0_time - UI / 2,
              "ca": near - UI / 2, "cb": near - UI / 2}
-    lines.append(without_breakpoints("\n".join(_neighbours(AGGRESSOR_SEEDS, stop, edges, vdd_tx))))
+    lines += _neighbours(AGGRESSOR_SEEDS, stop, edges, vdd_tx)
 
     lines += ["", "* codes, resets and reference current"]
     nets = code_nets(codes)
@@ -433,8 +397,8 @@ def build_deck(header, netlist, corner, codes, start, folder):
     # A short reset clears the detector, which then skips its first reference
     # edge as it does after any reset. vctrl barely moves in that time, while a
     # detector started armed from .ic values pumps vctrl far off lock.
-    lines.append(without_breakpoints(_step("rstb_dll", DLL_RELEASE, vdd_rx)))
-    lines.append(without_breakpoints(_step("rstb_rx", FIRST_CK0 + 3 * PERIOD, vdd_rx)))
+    lines.append(_step("rstb_dll", DLL_RELEASE, vdd_rx))
+    lines.append(_step("rstb_rx", FIRST_CK0 + 3 * PERIOD, vdd_rx))
     lines.append(f"Iref iref vss {IREF_AMPS:g}")
     lines.append(f"Riref iref vss {IREF_OHM:g}")
 

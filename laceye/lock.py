@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from laceye import dll, measure, spice, waves
-from laceye.prbs import prbs7
-from laceye.pwl import bits_to_points, points_to_source
+from laceye.pwl import points_to_source
 from laceye.tx_stimulus import PERIOD, UI, transmitter_sources
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -314,11 +313,8 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=HELD_STOP, ho
     first_edge -= np.floor((first_edge - UI) / UI) * UI
     bits = int(np.ceil(stop / UI)) + 4
     for key in ("ca", "cb"):
-        # lane.aggressor's neighbour, without breakpoints
-        sent = prbs7(bits, lane.AGGRESSOR_SEEDS[key])
-        points = bits_to_points(sent, UI, 0.0, vdd, lane.AGGRESSOR_EDGE, start=first_edge - UI)
-        lines.append(points_to_source(f"agg_{key}", f"agg_{key}_in", "vss", points,
-                                      series=lane.AGGRESSOR_OHM, breakpoints=False))
+        lines.append(lane.aggressor(f"agg_{key}", f"agg_{key}_in", lane.AGGRESSOR_SEEDS[key],
+                                    bits, first_edge, vdd, breakpoints=False))
         lines.append(f"Xagg_{key}_near agg_{key}_in vdd vss pad_esd")
         lines.append(f"Xagg_{key}_far  agg_{key}_out vdd vss pad_esd")
         lines.append(f"Xagg_{key}_term agg_{key}_out vdd vss rx_term")
