@@ -1051,3 +1051,86 @@ missed rows that it met before, so it was withdrawn.
      - Neither has settled by 12 ns, since the loop closes 0.2 of the error
        a cycle there.
      - None yet. The self-biased pump of design review C5.
+
+28 Lane deck time points
+========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane deck took about 7.5 CPU s a UI, and 42 % of its time points
+       in steady state were restarts at 0.2 to 1.6 ps.
+     - ngspice makes every corner of a PWL source a breakpoint and restarts
+       its step at a tenth of the last one after each, and the bench's
+       clock, data and neighbour corners fall a few ps apart.
+     - The bench sources are B sources of pwl(time) with the same corners,
+       held flat after the last one (laceye/pwl.py). At the same 2 ps step
+       the figures moved by at most 0.05 mV, 0.001 UI and 0.1 ps. The block
+       runs and block benches use the same writer (time points 8 to 48 %
+       fewer, CPU 0 to 30 % less).
+   * - Once the breakpoints were gone nearly every step was the largest one.
+     - The local truncation error almost never limited the step, and
+       Newton took about four iterations a point at any tolerance.
+     - A largest step of 3 ps. Against the 2 ps deck it moves the eye at tt
+       by -4.5 mV and at ss by -3.6 mV and its edges 0.7 to 1.3 ps later;
+       the 2 ps deck is itself 2.7 mV below a 1 ps run at tt. Gear
+       integration was worse (-10.7 mV at 3 ps).
+   * - The run went on 1.09 ns past the last compared word at tt.
+     - A fixed 1.2 ns tail after the last margin bit, against a word
+       latency of 0.56 to 0.64 ns.
+     - A 0.8 ns tail, which leaves at least 0.17 ns when the last compared
+       word holds seven margin bits.
+
+29 Logic cut to the flow's size
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The code bus went unknown right after training started.
+     - A target code register loaded the search register in the cycle in
+       which the search register itself was loaded.
+     - No target loads from the search register in a search-load cycle, and
+       the search register is reset.
+   * - The first single-sequencer logic was still 30,876 cells, and 44,929
+       of an earlier try were one-off arithmetic built in every lane.
+     - Arithmetic used once a state (scan start, deskew centring, midpoint,
+       eye middle), a 64-bit pass map and full result registers in every
+       lane.
+     - One lane-serial circuit for the arithmetic, a run tracker in place
+       of the pass map, and a result ring read at its head (23,455 cells).
+   * - Indexed part-selects cost more than staged multiplexers (258 against
+       186 cells for one slip).
+     - Yosys maps stream[s +: 32] to a wide shifter.
+     - The bit-slip moved onto the byte stream, with explicit stages.
+   * - The deskew pick was wrong on most lanes.
+     - The refinement flag stayed set into the deskew state, and its step
+       back corrupted the run start held in the search register.
+     - Entering a state clears the flag.
+   * - The S4 case failed on lanes 14 and 15 (not PRBS7).
+     - The shared generator fed ones while idle, so the high lanes saw ones
+       bytes after PRBS started.
+     - The generator always runs from reset, with a guard against the
+       PRBS7 state of zero.
+   * - The H5 case failed when it shared a run with G4.
+     - Eight more cycles of latency put its lanes whole words behind the
+       others at word alignment.
+     - H5 runs alone.
+   * - The logic bench took 490 CPU s.
+     - The result ring turned in mission mode, so every lane read waited
+       16 cycles.
+     - The error counts have a ring and head of their own, and the result
+       ring stands still while errors are counted.
+   * - Icarus rejected a signal named inside, named assignment patterns and
+       part-selects of struct members.
+     - inside is a SystemVerilog keyword, and Icarus 13 lacks the others.
+     - The signal was renamed, and the result entry is a flat vector with
+       offsets.
