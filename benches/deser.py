@@ -91,7 +91,7 @@ def build_deck(workdir, header, netlist, vdd, bits, index, delay):
     vectors = " ".join(f"v({name})" for name in ["ph0", "ckw_rx"] + probes(str(index)))
     # The TSPC flops leave nodes with no DC path, and at the cold fast corner the
     # operating point is singular, so the run starts from zero node voltages.
-    lines += ["", f".tran {TIME_STEP} {STOP:.4e} 0 {MAX_STEP} uic", ".control", "set wr_singlescale",
+    lines += ["", f".save {vectors}", f".tran {TIME_STEP} {STOP:.4e} 0 {MAX_STEP} uic", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7", "run",
               f"wrdata {workdir}/deser_{index}.txt {vectors}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -98,6 +98,7 @@ Xdut in vctrl code0 code1 code2 code3 code4 code5 out vdd vss deskew
 .control
 set wr_singlescale
 set wr_vecnames
+save v(in) v(out)
 tran {STEP:g} {stop:.4e}
 wrdata {waves} v(in) v(out)
 .endc

@@ -85,6 +85,7 @@ Rtd   pad  vss  {{100*rscale}}
 * A 10 Gohm shunt on every node, because the operating point of the 40
 * route repeaters and the flops failed at ff under gmin and source stepping.
 .options rshunt=1e10
+.save {" ".join(PROBES)}
 .tran 0.5p {stop:.4e} 0 {MAX_STEP}
 .control
 set wr_singlescale

@@ -404,7 +404,8 @@ def tx_deck(header, netlist, corner, idle=False):
         "* would carry the step into the measured windows.",
         ".ic v(xtx.q0)=0 v(xtx.q1)=0 v(xtx.q2)=0 v(xtx.q3)=0 v(xtx.ser)={vdd} v(xtx.drive)=0",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        *(idle_control() if idle else [f"tran {TX_STEP:.3g} {stop:.6e}", "wrdata tx.dat v(pad) v(pad_tx)"]),
+        *(idle_control() if idle else ["save v(pad) v(pad_tx)", f"tran {TX_STEP:.3g} {stop:.6e}",
+                                           "wrdata tx.dat v(pad) v(pad_tx)"]),
         ".endc", ".end", ""]
     return "\n".join(lines), tx, stop
 
@@ -417,7 +418,7 @@ def idle_control():
     point is a transient's first, because only that op holds the serialiser's
     .ic nodes, and a plain op of the flops did not converge at ss.
     """
-    return [f"tran {TX_STEP:.3g} {TX_STEP:.3g}", "let idle = v(pad)[0]",
+    return ["save v(pad)", f"tran {TX_STEP:.3g} {TX_STEP:.3g}", "let idle = v(pad)[0]",
             'echo "RESULT idle $&idle"']
 
 

@@ -281,6 +281,7 @@ def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CL
         "* needs the larger shunt and gmin to converge.",
         *dc_levels(vdd),
         ".options gminsteps=0 noopiter rshunt=1e9 gmin=1e-11",
+        f".save {nodes}",
         f".tran {TIME_STEP:.4g} {stop:.6e}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {data} {nodes}", ".endc", ".end", ""])
@@ -317,8 +318,9 @@ def line_deck(header, netlist, vdd, vctrl, offsets, data, stop=OPEN_STOP):
         dc_levels(vdd, LINE_LEVELS)
         + [".options klu gminsteps=0 noopiter rshunt=1e9 gmin=1e-11"]))
     text = text.replace(f"wrdata {data} v(d0p) v(p4)", f"wrdata {data} v(d0p) v(d0n) v(p4)")
-    if f"wrdata {data} v(d0p) v(d0n) v(p4)" not in text:
-        raise PathError("the line deck writes no d0p, d0n and p4")
+    text = text.replace("save v(d0p) v(p4)", "save v(d0p) v(d0n) v(p4)")
+    if f"wrdata {data} v(d0p) v(d0n) v(p4)" not in text or "save v(d0p) v(d0n) v(p4)" not in text:
+        raise PathError("the line deck saves and writes no d0p, d0n and p4")
     return re.sub(r"^tran (\S+) \S+$", lambda m: f"tran {m.group(1)} {stop:.4e}", text,
                   count=1, flags=re.MULTILINE)
 
@@ -612,7 +614,7 @@ def probe_deck(header, netlist, vdd, vctrl, parameters, data, code=DESKEW_CODE):
                   f"Xdsk_{tag} in_{tag} vctrl {code_nets} out_{tag} vdd vss deskew {shift}",
                   slicer_load(tag, f"out_{tag}")]
     nodes = " ".join(["v(phs)"] + [f"v(out_l{index})" for index in range(len(names))])
-    lines += [".options gminsteps=0 noopiter rshunt=1e10",
+    lines += [".options gminsteps=0 noopiter rshunt=1e10", f".save {nodes}",
               f".tran {TIME_STEP:.4g} {PROBE_STOP:.6e}", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {data} {nodes}", ".endc", ".end", ""]
     return "\n".join(lines), names

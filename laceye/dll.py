@@ -172,6 +172,7 @@ Rref iref 0 100k
 .control
 set wr_singlescale
 set wr_vecnames
+save {nodes}
 tran {step:.3e} {stop:.4e}
 wrdata {waves} {nodes}
 .endc

@@ -326,7 +326,8 @@ def clock_start(header, netlist, corner, vctrl, camp, folder):
     into ref through its decoupling.
     """
     deck, _ = lock.closed_deck(header, netlist, corner, vctrl, camp, folder)
-    text = deck.read_text()
+    # the closed deck saves only its probes, while the start needs every node
+    text = "\n".join(line for line in deck.read_text().splitlines() if not line.startswith(".save "))
     if "\n.tran" not in text:
         raise spice.SimulationError(f"{deck.name} holds no transient to replace")
 

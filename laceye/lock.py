@@ -195,6 +195,7 @@ Xbuf amp ckp ckn vdd vss clk_rxbuf
 .control
 set wr_singlescale
 set wr_vecnames
+save v(d0p) v(p4)
 tran {OPEN_STEP:.3e} {OPEN_STOP:.4e}
 wrdata {data} v(d0p) v(p4)
 .endc
@@ -338,6 +339,7 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=HELD_STOP, ho
         *start_ic(vctrl, vdd),
         "* source stepping alone, and a 10 Gohm shunt on every node for ff",
         ".options klu gminsteps=0 noopiter rshunt=1e10",
+        ".save " + " ".join(f"v({node})" for node in CLOSED_NODES),
         f".tran {CLOSED_STEP:.4g} {stop:.6e}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {name}.dat " + " ".join(f"v({node})" for node in CLOSED_NODES),
