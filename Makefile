@@ -7,13 +7,6 @@ CORNER  ?= tt_0p70v_25c
 CONFIG  := signoff/lane.toml
 SIM     := signoff sim $(CONFIG)
 
-# Benches at a time in signoff run. A command bench runs up to two ngspice
-# processes at once (the block runs, the lock and the clock path), so half the
-# cores keeps one process a core; with a bench a core the processes outnumbered
-# the cores two to one and the same dll run took 14 to 28 % more CPU time.
-CORES        := $(shell nproc)
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) > 1 ? $(CORES) / 2 : 1 )))
-
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
 .PHONY: all venv lock channel mon_dac plots lane test pytest signoff pending \
@@ -119,7 +112,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"

@@ -26,8 +26,11 @@ LATENCIES     = range(0, 9)
 
 # Largest time step. 2 ps moved the tt figures against 1 ps by 1 ps in the
 # pad sampling offset (a 1 ps search), 0.4 ps in the route delay, 0.1 ps in
-# the ckw window and 0.02 mV in the pad levels, at half the CPU time.
-MAX_STEP      = "2p"
+# the ckw window and 0.02 mV in the pad levels, at half the CPU time. With the
+# sources free of breakpoints, 3 ps moved them against 2 ps by 1 ps in the pad
+# sampling offset, 0.7 ps in the route delay, 0 in the ckw window and 0.02 mV
+# in the pad levels, for 15 % less CPU time.
+MAX_STEP      = "3p"
 LEVELS        = Path(__file__).resolve().parents[1] / "circuits" / "levels"
 ROOT_CK0      = "v(ck0)"
 FAR_CK0       = "v(fck0)"

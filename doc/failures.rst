@@ -1134,3 +1134,55 @@ missed rows that it met before, so it was withdrawn.
      - inside is a SystemVerilog keyword, and Icarus 13 lacks the others.
      - The signal was renamed, and the result entry is a flat vector with
        offsets.
+
+30 CPU time of the block runs and of CI
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A closed run of the clock path took 76.7 CPU s.
+     - ngspice kept every node and branch of the clock lane and the far lane
+       at every time point, while the bench writes a dozen vectors.
+     - Each long transient of the block runs and benches saves only the
+       vectors that it writes (.save or save before the run): 57.5 CPU s,
+       the same output. The clock_path bench at tt went from 304 to 238 CPU
+       s, dll from 92 to 71, deskew at ff from 95 to 72 and tx_path from 59
+       to 44 (one bench at a time, the figures unchanged).
+   * - The lane bench then stopped: the clock lane operating point gave no
+       vctrl_lane.
+     - The operating-point deck is the closed deck cut at its .tran line, so
+       it kept the closed deck's .save and wrote only the saved vectors.
+     - The operating-point deck drops the .save lines of the closed deck.
+   * - CI took 141.5 CPU minutes on a clean clone, about 25 % more than its
+       benches one at a time (dll at tt 94 CPU s in CI, 73 alone).
+     - Runs beside memory-bound ones take more CPU time: the dll bench took
+       69 CPU s beside seven other ngspice processes and 83 beside fifteen,
+       and signoff runs a bench a core while a command bench runs up to two
+       ngspice processes.
+     - Half as many benches as cores (``signoff run -j 4``) was tried and
+       withdrawn: 142.5 CPU minutes and 36 min 11 s of wall time, with the
+       clock_path bench 20 % dearer beside the lane decks. The work itself
+       was cut instead: the clock lane runs at a 3 ps largest step (next
+       row) and the trim_unit fault on the slicer bench.
+   * - The clock lane and line runs took most of the clock_path bench and a
+       fifth of the block runs.
+     - Without breakpoints nearly every step of these runs is the largest
+       one, 2 ps.
+     - A largest step of 3 ps for the clock_path bench's closed and line
+       runs, the lock's line and held runs and the deskew probe. Against
+       2 ps it moved every phase step, spacing and duty of a seeded closed
+       run by at most 0.05 ps at tt and 0.17 ps at ff (2 ps is itself 0.12
+       ps from 1 ps at ff), the held run's line delay at tt by 0.05 ps and
+       its phases against ck0 by 1.4 ps (later, as in the lane deck), and
+       the probe's sensitivities by 0.02 ps, for 17 to 28 % less CPU time
+       one deck alone. tx_path went to 3 ps as well (pad sampling offset 1
+       ps, route delay 0.7 ps, 15 % less CPU time). The DLL bench stays at
+       2 ps: at ff its largest phase step was 35.73, 35.53 and 35.09 ps at
+       1, 2 and 3 ps with no CPU time saved. The transmitter run and the
+       deskew sweep gained nothing at 3 ps, because the truncation error
+       sets their steps, and stay at 2 ps.

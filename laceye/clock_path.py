@@ -44,6 +44,11 @@ HOLD_EDGE    = 10e-12
 HOLD_CLEAR   = 40e-12
 HOLD_OHM     = 1.0
 TIME_STEP    = 2e-12
+# largest step of the closed runs: against 2 ps, 3 ps moved every phase step,
+# spacing and duty of a seeded run by at most 0.05 ps (0.05 %) at tt and
+# 0.17 ps at ff (2 ps itself is 0.12 ps from 1 ps there), for 27 % and 17 %
+# less CPU time; 4 ps moved them at tt by up to 0.47 ps
+MAX_STEP     = lock.MAX_STEP
 FIRST_EDGE   = 0.1e-9
 RELOCK       = 1e-12
 
@@ -282,7 +287,7 @@ def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CL
         *dc_levels(vdd),
         ".options gminsteps=0 noopiter rshunt=1e9 gmin=1e-11",
         f".save {nodes}",
-        f".tran {TIME_STEP:.4g} {stop:.6e}",
+        f".tran {TIME_STEP:.4g} {stop:.6e} 0 {MAX_STEP:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {data} {nodes}", ".endc", ".end", ""])
 
@@ -321,8 +326,12 @@ def line_deck(header, netlist, vdd, vctrl, offsets, data, stop=OPEN_STOP):
     text = text.replace("save v(d0p) v(p4)", "save v(d0p) v(d0n) v(p4)")
     if f"wrdata {data} v(d0p) v(d0n) v(p4)" not in text or "save v(d0p) v(d0n) v(p4)" not in text:
         raise PathError("the line deck saves and writes no d0p, d0n and p4")
-    return re.sub(r"^tran (\S+) \S+$", lambda m: f"tran {m.group(1)} {stop:.4e}", text,
-                  count=1, flags=re.MULTILINE)
+    text, count = re.subn(r"^tran (\S+) \S+ 0 (\S+)$",
+                          lambda m: f"tran {m.group(1)} {stop:.4e} 0 {m.group(2)}", text,
+                          count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise PathError("the line deck holds no transient to lengthen")
+    return text
 
 
 # ---------------------------------------------------------------------------
@@ -614,8 +623,10 @@ def probe_deck(header, netlist, vdd, vctrl, parameters, data, code=DESKEW_CODE):
                   f"Xdsk_{tag} in_{tag} vctrl {code_nets} out_{tag} vdd vss deskew {shift}",
                   slicer_load(tag, f"out_{tag}")]
     nodes = " ".join(["v(phs)"] + [f"v(out_l{index})" for index in range(len(names))])
+    # at a 3 ps largest step the sensitivities moved by 0.02 ps at most against
+    # 2 ps, for 18 % less CPU time
     lines += [".options gminsteps=0 noopiter rshunt=1e10", f".save {nodes}",
-              f".tran {TIME_STEP:.4g} {PROBE_STOP:.6e}", ".control", "set wr_singlescale",
+              f".tran {TIME_STEP:.4g} {PROBE_STOP:.6e} 0 {MAX_STEP:.4g}", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {data} {nodes}", ".endc", ".end", ""]
     return "\n".join(lines), names
 

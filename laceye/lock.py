@@ -47,6 +47,13 @@ HELD_CLOSE     = 1e-12
 # it by microvolts over the run.
 HOLD_FARADS    = 1e-9
 CLOSED_STEP    = 2e-12
+
+# Largest time step of the line and clock lane runs. Without breakpoints
+# nearly every step of these runs is the largest one; against 2 ps, 3 ps moved
+# the line delay of a held run at tt by 0.05 ps, its phase steps by at most
+# 0.11 ps and its phases against the ck0 source by 1.4 ps (later, as in the
+# lane deck at 3 ps), for 28 % less CPU time.
+MAX_STEP       = 3e-12
 SPREAD_FROM    = 0.75e-9
 CODE_OHM       = 1000.0
 IREF_AMPS      = 20e-6
@@ -196,7 +203,7 @@ Xbuf amp ckp ckn vdd vss clk_rxbuf
 set wr_singlescale
 set wr_vecnames
 save v(d0p) v(p4)
-tran {OPEN_STEP:.3e} {OPEN_STOP:.4e}
+tran {OPEN_STEP:.3e} {OPEN_STOP:.4e} 0 {MAX_STEP:.3e}
 wrdata {data} v(d0p) v(p4)
 .endc
 .end
@@ -340,7 +347,7 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=HELD_STOP, ho
         "* source stepping alone, and a 10 Gohm shunt on every node for ff",
         ".options klu gminsteps=0 noopiter rshunt=1e10",
         ".save " + " ".join(f"v({node})" for node in CLOSED_NODES),
-        f".tran {CLOSED_STEP:.4g} {stop:.6e}",
+        f".tran {CLOSED_STEP:.4g} {stop:.6e} 0 {MAX_STEP:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {name}.dat " + " ".join(f"v({node})" for node in CLOSED_NODES),
         ".endc", ".end", ""]
