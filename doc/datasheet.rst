@@ -21,7 +21,9 @@ lane deskews its four even phases with one 6-bit code.
 Every figure below is from a transistor-level schematic simulation in ngspice
 (ASAP7 BSIM-CMG, ideal resistors and capacitors with the corner's spread, a
 wire load on every net), unless it is marked as model. No layout exists. The
-run that made each figure is named with it.
+run that made each figure is named with it; a figure given as of ``signoff
+run signoff/lane.toml`` is from the clean-clone run of .ci/run on commit
+99d10b8 (README, section 4).
 
 2 Corners
 =========
@@ -61,17 +63,21 @@ The corners are those of signoff/lane.limits.toml.
 
 One data lane and the clock lane run as transistors over two coupled package
 channels, each with both neighbours driven by PRBS7 sources of other seeds
-through 50 ohm. The lane bench (benches/lane.py) first runs the block runs of
-the model at the corner, which find the locked vctrl by a secant over
-open-loop runs of the delay line and confirm it in a closed-loop run of the
-clock lane under the full vctrl load. A lock outside 125 ± 3 ps ends the
+through 50 ohm. The lane bench (benches/lane.py) first makes, at its own
+corner, the block runs that its model lane uses, with no mismatch probes.
+The locked vctrl comes from two open-loop runs of the delay line, a secant
+through them, and runs of the whole clock lane with vctrl held on a 1 nF
+bench capacitor, moved along the secant's slope until the line delay is
+within 1 ps of 125 ps (laceye/lock.py). A lock outside 125 ± 3 ps ends the
 bench. The RTL then trains three model lanes with no mismatch on those
 parameters, and the middle lane's codes (data and monitor trims, reference
-trim, deskew) drive the transistor lane deck. The deck starts the clock lane
-from its own operating point at the locked vctrl, sends PRBS7 words at 2 GHz
-and compares the RX deserialiser's words on ckw_rx with the bits sent, 135
-bits after 24 settling bits. The table gives the lane bench of
-``signoff run signoff/lane.toml`` (schematic, model eye marked).
+trim, deskew) drive the transistor lane deck, which is the closed loop. The
+deck starts the clock lane from its own operating point at the locked vctrl,
+sends PRBS7 words at 2 GHz and compares the RX deserialiser's words on ckw_rx
+with the bits sent, 127 bits after 24 settling bits, with a largest time
+step of 3 ps. It prints the lock that it holds over the compared bits and
+fails outside 125 ± 3 ps. The table gives the lane bench of ``signoff run
+signoff/lane.toml`` (schematic, model eye marked).
 
 .. list-table::
    :header-rows: 1
@@ -81,75 +87,79 @@ bits after 24 settling bits. The table gives the lane bench of
      - ss
      - ff
    * - Bits compared
-     - 135
-     - 135
-     - 135
+     - 127
+     - 127
+     - 127
    * - Bit errors, each data slicer
      - 0 (0, 0, 0, 0)
      - 0 (0, 0, 0, 0)
      - 0 (0, 0, 0, 0)
    * - Eye height at the slicer input (mV)
-     - 395.2
-     - 192.3
-     - 509.5
+     - 390.7
+     - 188.7
+     - 510.6
    * - Eye width at the slicer input (UI)
-     - 0.740
-     - 0.581
-     - 0.781
+     - 0.747
+     - 0.586
+     - 0.789
    * - Model monitor-scan eye height (mV, model)
-     - 402.2
-     - 255.8
-     - 423.6
+     - 399.0 (DAC reach)
+     - 255.7
+     - 420.2 (DAC reach)
    * - Model eye error (%)
-     - 1.8
-     - 33.0
-     - 16.9
+     - 2.1
+     - 35.5
+     - 17.7
    * - Energy (pJ/bit)
      - 0.449
      - 0.365
-     - 0.574
+     - 0.575
    * - DLL line delay of the block runs (ps)
-     - 124.57
-     - 124.33
-     - 124.24
+     - 124.58
+     - 124.58
+     - 124.72
    * - DLL line delay over the compared bits (ps)
-     - 125.07
-     - 125.87
-     - 124.38
+     - 125.21
+     - 125.93
+     - 124.64
    * - Phase step at the far lane, min and max (ps)
-     - 28.8, 36.1
+     - 28.8, 36.0
      - 29.6, 33.4
-     - 29.0, 37.2
+     - 28.9, 36.9
    * - Deskewed data clocks, dk0 to dk1, dk2, dk3, dk0 (ps)
-     - 60.9, 63.4, 59.8, 65.8
-     - 61.0, 64.0, 62.1, 63.0
-     - 60.8, 62.8, 59.2, 67.2
+     - 61.0, 63.4, 59.9, 65.7
+     - 61.0, 64.0, 61.9, 63.1
+     - 61.0, 62.9, 59.3, 66.8
    * - Received clock edge spread (ps peak to peak)
-     - 3.52
-     - 5.97
-     - 2.31
+     - 3.38
+     - 5.80
+     - 2.43
    * - Trained trims, monitor trim, rtrim, deskew
-     - 66 66 66 67; 3; 33; 38
-     - 65 65 64 65; 75; 32; 23
-     - 68 67 67 68; 17; 33; 42
+     - 64 64 0 0; 3; 32; 37
+     - 64 64 64 64; 75; 32; 23
+     - 0 0 0 1; 17; 32; 40
 
 With every wire load doubled at ss the lane trains on the model with doubled
-wire loads and runs on those codes with 5 errors in 135 bits (slicers 0, 1
-and 3), an eye of 68.2 mV and 0.400 UI, and a model eye 22.1 % above it
-(schematic, the stretch rows eye_width_wire2x and eye_height_wire2x).
+wire loads and runs on those codes with 3 errors in 127 bits (one on slicer
+0, two on slicer 1), an eye of 64.5 mV and 0.398 UI, and a model eye 38.3 %
+above it (schematic, the stretch rows eye_width_wire2x and
+eye_height_wire2x).
 
 Energy is the integral of the lane's TX and RX supply current over the
 compared bits plus one sixteenth of the clock lane's, the DLL's and both
 distributions', divided by the bits. The energy rose by about 7 % at tt with the fourfold
 bias currents of the DLL stages and the deskew lines (section 4.6). The
-model's eye is the RTL's monitor scan in DAC codes times the mean DAC step.
-At ss the model's eye is 33.0 % above the transistor eye, against the 20 %
+model's eye is the RTL's monitor scan, from the DAC table's levels at its
+lower and upper codes. At tt and ff the scan passes at every code from 0 to
+127, so the model's eye there is the DAC's reach, a lower bound of the model
+eye. At ss the model's eye is 35.5 % above the transistor eye, against the 20 %
 of the specification, because a lone 1 after four or more zeros reaches far
 less at the pad than the model's single-bit pulse gives (doc/failures.rst,
 sections 9, 18 and 23). The monitor trim codes are sign and magnitude
-with bit 6 high for a raised threshold, so 3 is -3 and 75 is +11. The reference trim of every trained lane sits at
-zero (code 32 or 33) since the idle level of the model is read from a run of
-its own (doc/failures.rst, section 14).
+with bit 6 high for a raised threshold, so 3 is -3, 75 is +11, and 0 and 64
+are both zero. The reference trim of every trained lane sits at zero (code
+32) since the idle level of the model is read from a run of its own
+(doc/failures.rst, section 14).
 
 .. image:: plots/eye_tt.png
 
@@ -180,23 +190,23 @@ resistive-feedback inverter, and drives the pad through an SST stage with
      - 48.8
      - 48.9
      - 0.33
-     - 526.9, 173.1
+     - 527.0, 173.1
      - 0
-     - 1.19
+     - 1.30
    * - ss
      - 62.2
      - 61.0
      - 2.04
-     - 492.1, 167.9
+     - 494.7, 167.7
      - 0
-     - 0.87
+     - 0.99
    * - ff
      - 38.0
      - 38.7
      - 1.76
      - 555.9, 180.7
      - 0
-     - 1.65
+     - 1.73
 
 The output impedance misses 50 ohm ±15 % at ss and ff (design review D3).
 
@@ -219,16 +229,16 @@ ckw_window_margin).
      - ckw setup, hold at tx_ser8to4 (ps)
      - Errors in 60 bits
    * - tt
-     - 165.6
-     - 72.8, 157.1
+     - 166.7
+     - 72.7, 157.2
      - 0
    * - ss
-     - 232.5
-     - 51.1, 171.2
+     - 233.2
+     - 51.0, 171.3
      - 0
    * - ff
-     - 120.2
-     - 86.9, 146.1
+     - 121.8
+     - 86.5, 146.3
      - 0
 
 4.2 Channel
@@ -292,7 +302,8 @@ matched device of rx_amp, rx_refgen, the four data slicers and the monitor)
 and trims each seeded lane as the logic does: the monitor first on the idle
 line at DAC code 64 (its trim moves mon_dac's string, section 4.7), then the
 reference midway between the lowest and highest data-slicer flips, then each
-data slicer. Offsets are at the slicer input and include the amplifier
+data slicer, each trim at the nearer of the two codes around its flip
+(design review G6). Offsets are at the slicer input and include the amplifier
 against its replica. The mon_slicer bench decides
 ±10 mV at both ends of the monitor's input range. The table gives both benches
 of ``signoff run signoff/lane.toml`` (schematic).
@@ -305,20 +316,20 @@ of ``signoff run signoff/lane.toml`` (schematic).
      - ss
      - ff
    * - Raw offset, worst over all five slicers (mV)
-     - 84.5
-     - 57.5
-     - 128.5
+     - 84.6
+     - 57.7
+     - 127.6
    * - Trimmed offset, worst over all five slicers (mV)
-     - 3.5
-     - 3.5
-     - 3.5
+     - 1.48
+     - 1.57
+     - 1.57
    * - Data slicers raw, trimmed (mV)
-     - 62.6, 3.5
-     - 55.2, 3.5
-     - 69.6, 3.5
+     - 62.5, 1.48
+     - 55.2, 1.57
+     - 69.2, 1.57
    * - Data slicer trim range, largest step (mV)
-     - 98.4, 3.4
-     - 117.2, 3.6
+     - 98.7, 3.4
+     - 117.3, 3.6
      - 81.9, 3.6
    * - Reference trim range, largest step (mV)
      - 160.1, 5.8
@@ -334,8 +345,8 @@ of ``signoff run signoff/lane.toml`` (schematic).
      - 151.6, 5.2
    * - Monitor idle-line offset, mean and sigma (mV); trim reach (sigma)
      - 7.6, 21.8; 6.3
-     - -26.7, 19.1; 5.8
-     - 41.6, 24.7; 4.5
+     - -26.7, 19.0; 5.8
+     - 41.6, 24.6; 4.5
    * - Slicers out of range over 30 seeds
      - 0
      - 0
@@ -348,8 +359,9 @@ of ``signoff run signoff/lane.toml`` (schematic).
 4.5 Clocking
 ------------
 
-The dll bench runs clk_rxbuf and the DLL from reset for 12 ns, and again from
-the maximum-delay end, with the charge pump whose sink follows a replica of
+The dll bench runs clk_rxbuf and the DLL from reset (for 10 ns at tt, 12 ns
+at ss and 7 ns at ff), and again for 5.5 ns from the maximum-delay end, with
+the charge pump whose sink follows a replica of
 both pump paths. The table gives the dll bench of ``signoff run
 signoff/lane.toml`` (schematic); the row with doubled wire loads is a run of
 ``signoff sim signoff/lane.toml dll --corner ss_0p665v_125c --at
@@ -366,9 +378,9 @@ cwire=0.36e-15`` on the same circuits, which CI does not repeat.
      - Lock time (ns)
    * - tt
      - 125.8
-     - 28.8, 34.0
-     - 126.7
-     - 49.6
+     - 28.8, 33.9
+     - 126.8
+     - 49.7
      - 3.9
    * - ss
      - 126.4
@@ -377,9 +389,9 @@ cwire=0.36e-15`` on the same circuits, which CI does not repeat.
      - 50.5
      - 7.4
    * - ff
-     - 124.5
-     - 29.2, 35.7 (missed)
-     - 124.5
+     - 124.6
+     - 29.2, 35.5 (missed)
+     - 124.6
      - 49.4
      - 2.1
    * - ss, every wire load doubled
@@ -398,15 +410,15 @@ number of inversions. An idle clamp defines the rest state: with no clock a
 1-fin pmos holds the first stage's output high, so ckp rests low whatever
 the mismatch, and a small charge pump driven from the coupled input holds
 the clamp off from the first rising edge on. The clamp delays that first
-edge by about 12 ps at tt and 19 ps at ss, so the lock checks run 3 ns. The
+edge by about 12 ps at tt and 19 ps at ss. The
 duty is set open loop and moves with the corner, so the longest phase step
-at ff is 35.7 ps against 34.25 ps (signoff/pending, doc/failures.rst,
+at ff is 35.5 ps against 34.25 ps (signoff/pending, doc/failures.rst,
 sections 20 and 22). The stage has drivers of 8/16 fins, keepers of 4/8, a
 foot of 9 and a head of 18 fins, so the fixed wire loads matter less, and a
 bias replica of 8/16 fins against its mismatch.
 
-The deskew bench locks the DLL at the corner first (12 ns from mid-supply) and
-then steps all 64 codes. Each line is four starved inverters under the DLL's
+The deskew bench locks the DLL at the corner first (12 ns from mid-supply, 7
+ns at ff) and then steps all 64 codes. Each line is four starved inverters under the DLL's
 vctrl with switched gate-capacitor loads, binary in the lower bits and unary
 in the upper ones, and a bias pair of 32/64 fins against its mismatch. The
 table gives the deskew bench of ``signoff run
@@ -423,20 +435,21 @@ their own locked vctrl, with a 2 ps step.
      - Largest step (ps)
      - Reversals
    * - ss
-     - 67.5
-     - 93.4
-     - 2.77
+     - 67.6
+     - 93.3
+     - 2.73
      - 0
    * - ff
-     - 48.6
+     - 48.8
      - 103.7
-     - 4.15
+     - 4.18
      - 0
 
-The deser bench sweeps the deskewed phases from 40 to 160 ps with ideal
-stand-ins and checks the words on ckw_rx. The 4:8 retiming keeps 50 ps of
-setup and hold over 34 to 177 ps (tt), 28 to 167 ps (ss) and 39 to 183 ps (ff)
-of deskew delay. The 8:1 monitor phase mux spreads by 0.87, 1.00 and 0.74 ps
+The deser bench sweeps the deskewed phases from 40 to 160 ps in steps of 10
+ps with ideal stand-ins and checks the words on ckw_rx. At ss, the corner of
+its rows, the 4:8 retiming keeps 56.7 ps of setup and 62.2 ps of hold with 0
+errors in 832 bits (rows deser_setup_margin, deser_hold_margin and
+deser_errors). The 8:1 monitor phase mux spreads by 0.87, 1.00 and 0.74 ps
 at tt, ss and ff, and one phase crosses the 400 um distribution in 148, 208
 and 107 ps with slews of 14.5, 22.4 and 9.5 ps.
 
@@ -448,9 +461,10 @@ eight phase routes and the far lane's four data deskew lines at code 32,
 with the DLL relocked for each of three fixed mismatch seeds (18 mV x
 sqrt(2/nfin) on every matched device of the clock path) and once without
 mismatch. Each closed run starts from the seed's relocked vctrl with the
-levels of the ckp-low rest state held as initial conditions, lasts 3.5 ns,
-and is measured over its last 0.75 ns; at ss vctrl still moves about 1 mV
-over that window. The table gives the bench of ``signoff run
+levels of the ckp-low rest state held as initial conditions and vctrl held
+by a bench switch for its first 0.7 ns, lasts 2.75 ns at tt and ff and 3.5
+ns at ss with a largest time step of 3 ps, and is measured over its last
+0.75 ns; at ss vctrl still moves about 1 mV over that window. The table gives the bench of ``signoff run
 signoff/lane.toml`` (schematic). Every row is missed (signoff/pending,
 design review S5, L4, L6, D4).
 
@@ -462,17 +476,17 @@ design review S5, L4, L6, D4).
      - ss
      - ff
    * - Far-lane phase steps over three seeds, min and max (ps)
-     - 20.6, 37.6
-     - 15.5, 38.9
-     - 22.2, 38.9
+     - 20.5, 37.6
+     - 15.4, 38.5
+     - 21.8, 39.0
    * - Deskewed data clock spacing over the seeds, min and max (ps)
-     - 54.2, 69.8
-     - 51.8, 72.8
-     - 51.0, 71.1
+     - 54.1, 69.6
+     - 51.7, 72.5
+     - 50.6, 71.0
    * - Spacing without mismatch, min and max (ps)
-     - 60.6, 64.6
-     - 61.4, 63.1
-     - 59.8, 65.8
+     - 60.5, 64.6
+     - 61.7, 63.4
+     - 59.7, 65.6
 
 The phase steps follow the DLL stages' mismatch, which leaves alternating
 long and short steps, and the seeds' clk_rxbuf duty, which moves by up to
@@ -527,15 +541,15 @@ the dac and aperture benches of ``signoff run signoff/lane.toml``
    * - Span below, above the trimmed zero (mV)
      - 201.1, 199.3
      - 191.0, 185.1
-     - 209.9, 210.6
+     - 209.9, 210.8
    * - Largest step (mV), reversals
      - 3.19, 0
      - 3.00, 0
      - 3.39, 0
    * - Monitor offset against the DAC, codes 0 to 127 (mV)
      - -1.1 to 0.9
-     - -1.9 to 0.5
-     - -1.6 to 0.8
+     - -2.3 to 0.4
+     - -1.6 to 0.7
    * - Monitor trim code at the idle line
      - -3
      - 12
@@ -565,14 +579,19 @@ reads at -4 codes against about +28 expected, which is not explained yet
 5 Logic
 =======
 
-The logic (rtl/, SystemVerilog) holds 16 lane sequencers with PRBS7 and
-PRBS31 generators and checkers, the 32:8 and 8:32 gearboxes with bit-slip and
-a one-word delay, the shared word alignment and an APB register block. Its
-design, training sequence, registers and lane interface are given in
-doc/logic.rst. Yosys synthesises phy_top to 82,845 generic cells
-(``make synth-logic``: ``read_slang rtl/*.sv --top phy_top; synth -top
-phy_top; stat``), about three times the 25,000 cells planned for the flow, so
-the area is listed in signoff/pending.
+The logic (rtl/, SystemVerilog) holds one training sequencer that steps all
+16 lanes together, a small datapath a lane (its codes, one decision count,
+one search register, a deskew run tracker and its status), one lane-serial
+circuit for the arithmetic with a result ring, a shared PRBS7 and PRBS31
+generator and a shared word for the fixed TX patterns, the checkers, the
+32:8 and 8:32 gearboxes with bit-slip and a one-word delay, the shared word
+alignment, a clock buffer cell after each divider (core_clk and tx_clk) and
+an APB register block read through one indexed mux. Resets are synchronous.
+Its design, training sequence, registers and lane interface are given in
+doc/logic.rst. Yosys synthesises phy_top to 23,455 generic cells
+(``make synth-logic``: ``read_liberty -lib`` of the kit's buffer cell from
+$FLOW_HOME, ``read_slang rtl/*.sv --top phy_top; synth -top phy_top;
+stat``), below the 25,000 cells of design review G1.
 
 The logic bench (benches/logic.py) runs phy_top in Icarus under cocotb with
 16 lanes of the model's hand-set nominal lane and closes every loop. The table
@@ -583,12 +602,16 @@ gives its result in ``signoff run signoff/lane.toml``.
 
    * - Figure
      - Result
-   * - Failed checks (21 cases, the failed-lane case included)
+   * - Failed checks (28 cases, the failed-lane cases included)
      - 0
    * - Unknown outputs after reset
      - 0
    * - training_us of 16 nominal lanes (model)
-     - 11.3
+     - 10.08
+   * - Worst trim residual on the trim tables of tt, ss and ff (mV, model)
+     - 1.62, 2.01, 1.98
+   * - Generic Yosys cells of phy_top
+     - 23,455
 
 6 Model
 =======
@@ -597,15 +620,20 @@ The model (laceye/model/) computes every UI of 16 lanes from the pulse,
 transition and crosstalk responses of the transistor transmitter through pads
 and channel, the amplifier's step response and static curve, the trim, DAC,
 reference and deskew tables, the DLL phases at the far lane and the latencies,
-all from block runs at the corner (laceye/characterise.py, 413 to 465 CPU s
-a corner, above the 5 CPU minutes planned, see signoff/pending). The model
-bench and the lane bench of one corner share one set of block runs, keyed by
-the netlist, the corner and the sources (laceye/blockcache.py). The four
-data clocks of each seeded lane carry the delay errors of its own deskew
-lines, from per-device sensitivities that the block runs measure. The
-monitor's trim table is the shift of mon_dac's string over the trim codes.
-Each lane draws its offsets from a fixed seed, 18 mV x
-sqrt(2/nfin) on every matched device. The model bench trains 16 seeded lanes
+all from block runs at the corner (laceye/characterise.py). Each bench makes
+the block runs that it needs at its own corner and reads nothing that another
+bench or an earlier run wrote (design review M1): the model bench's, with the
+device probes of its seeded lanes, took 175 to 192 CPU s a corner in
+the run below, against the 3 CPU minutes of architecture section 10
+(signoff/pending, block_runs_cpu). The four data clocks of each seeded lane
+carry the delay errors of its own deskew lines, from per-device
+sensitivities that the block runs measure. The monitor's trim table is the
+shift of mon_dac's string over the trim codes, from one operating point of
+the string at each of 9 trim codes and its resistor model between them. The
+model eye is the RTL's monitor scan at the DAC table's levels of its scan
+codes; a lane with no monitor scan fails the bench (design review M5). Each
+lane draws its offsets from a fixed seed, 18 mV x sqrt(2/nfin) on every
+matched device. The model bench trains 16 seeded lanes
 on the RTL and takes the timing margin at an estimated 1e-12 error rate from
 the model's bathtub at the trained codes, assuming 0.3 ps rms random jitter
 and 1.5 mV rms noise at the slicer input. The table gives the model bench of
@@ -623,13 +651,13 @@ and 1.5 mV rms noise at the slicer input. The table gives the model bench of
      - 16
      - 16
    * - training_us (from the end of the lock wait)
-     - 11.15
-     - 11.15
-     - 10.97
+     - 10.27
+     - 10.27
+     - 10.08
    * - Timing margin at 1e-12, worst lane (UI, estimate)
-     - 0.463
-     - 0.290
-     - 0.451
+     - 0.496
+     - 0.313
+     - 0.477
 
 The margin is optimistic, because the lone-pulse pad gives a flat-topped
 eye about 0.07 UI wider than the transistor eye at tt (doc/failures.rst,
@@ -677,7 +705,7 @@ each bench (schematic).
      - gain 1.85, below its 2.5 budget
      - gain 7.17
    * - slicer
-     - stops: the monitor's DAC trim table (127 operating points) did not finish within 20 minutes
+     - six rows met: trimmed 2.11 mV, ref_trim_step 4.74 mV, ref_trim_cover 4.64 sigma, mon_trim_cover 6.30 sigma (present circuits, 258 CPU s)
      - six rows met (earlier monitor)
      - ref_trim_cover 3.65 sigma, missed; mon_trim_cover 7.64 sigma
      - stops: seed 13 has no decision
@@ -731,10 +759,11 @@ mon_dac, decides within its half period at a at every trim code, and the
 dac bench meets its rows at every crossing. At cff the amplifier's clipped
 output creeps up by microvolts at the end of the drive sweep, so the dac
 bench now takes the amplifier's transfer over its falling part. At a the
-slicer bench's table of the monitor's DAC trim, 127 operating points found
-by source stepping, runs past the bench's 20-minute limit. The open cases
-stand in signoff/pending (crossed_amp_gain, crossed_clock,
-crossed_slicer_cold).
+slicer bench's table of the monitor's DAC trim, once 127 operating points
+found by source stepping, ran past the bench's 20-minute limit; it now comes
+from the string model of nine operating points (doc/failures.rst, section
+25), and the bench meets its rows there. The open cases stand in
+signoff/pending (crossed_amp_gain, crossed_clock).
 
 8 TX and RX supplies
 ====================
@@ -742,7 +771,8 @@ crossed_slicer_cold).
 The lane deck has separate TX and RX supplies (vdd_tx and vdd_rx, both at the
 corner's vdd unless set). The table gives two runs of the lane bench at tt
 with the skew or step on the transistor deck alone, the block runs and the
-training at 0.70 V (schematic, 135 bits).
+training at 0.70 V (schematic, 135 bits, on the lane deck before its sources
+lost their breakpoints; not rerun on the present deck).
 
 .. list-table::
    :header-rows: 1

@@ -30,19 +30,19 @@ the missing part stands in signoff/pending.
      - misses the eight phases
      - Lock the line to half a period against ckn (31.25 ps a stage).
      - ``make bench-dll`` (benches/dll.py): eight phases and their spacing.
-       At tt, ss and ff the line locks at 125.8, 123.9 and 125.3 ps with steps of 29.1 to 33.7 ps (schematic, dll bench, rows dll_lock_delay and dll_phase_step_min/max in signoff/lane.toml). Covered.
+       At tt, ss and ff the line locks at 125.8, 126.4 and 124.6 ps with steps of 28.8 to 35.5 ps (schematic, dll bench of the clean CI run of README section 4, rows dll_lock_delay and dll_phase_step_min/max in signoff/lane.toml; the largest step at ff misses its 34.25 ps row, signoff/pending). Covered.
    * - R2
      - Gating until both inputs have an edge pairs the first reference edge
        with the first feedback edge, which reads late forever and rails vctrl.
      - blocks the lane
      - dll_pd ignores the first reference edge after reset.
-     - benches/dll.py from reset and from the maximum-delay end. From reset the line locks within 3.9, 9.1 and 2.1 ns, and from vctrl = 0 at 126.6, 125.1 and 125.3 ps at tt, ss and ff (schematic, dll bench, 12 ns run; row dll_lock_delay_maxstart). Covered.
+     - benches/dll.py from reset and from the maximum-delay end. From reset the line locks within 3.9, 7.4 and 2.1 ns (runs of 10, 12 and 7 ns), and from vctrl = 0 at 126.8, 126.0 and 124.6 ps at tt, ss and ff (schematic, dll bench, 5.5 ns run; row dll_lock_delay_maxstart). Covered.
    * - R3
      - A 53 % duty cycle from clk_rxbuf spreads the even phases by 11 ps,
        which one shared deskew code cannot remove.
      - misses margin
      - clk_rxbuf duty cycle held to 50 ± 1 %.
-     - ``make bench-clk_rxbuf``. ckp duty 50.24, 49.29 and 50.24 % and ckn 49.70, 50.80 and 49.66 % at tt, ss and ff (schematic, clk_rxbuf bench, rows clk_rxbuf_duty and clk_rxbuf_duty_n). Covered.
+     - ``make bench-clk_rxbuf``. ckp duty 49.63, 50.51 and 49.37 % and ckn 50.27, 49.59 and 50.53 % at tt, ss and ff (schematic, clk_rxbuf bench, rows clk_rxbuf_duty and clk_rxbuf_duty_n). Covered.
    * - R4
      - Deskew from kit inverters and ideal loads would span 155 to 230 ps at
        slow, so the 4:8 slack and the monitor capture fail there.
@@ -50,7 +50,20 @@ the missing part stands in signoff/pending.
      - Deskew stages are dll_stage replicas under the DLL's vctrl with
        switched MOS-gate loads.
      - ``make bench-deskew CORNER=...`` at slow and fast, and
-       ``make bench-deser``. The deskew (four starved inverters under vctrl) spans 63.6 to 158.5 ps at ss and 43.0 to 141.7 ps at ff with steps of 3.40 and 5.03 ps and no reversal (deskew bench). The 4:8 retiming holds 50 ps over 28 to 167 ps of deskew delay at ss (deser bench, ideal deskewed phases). The logic picks the rx_monret copy from the phase select and the monitor deskew code with a table made from the block runs, and no pair leaves the picked copy within 30 ps of its capture edge at any corner (model); rx_monret itself over every phase and code pair is not run on transistors (signoff/pending, review_r4).
+       ``make bench-deser``. The deskew (four starved inverters under
+       vctrl) spans 67.6 to 160.9 ps at ss and 48.8 to 152.4 ps at ff with
+       largest steps of 2.73 and 4.18 ps and no reversal (deskew bench). The
+       deser bench at ss sweeps the deskewed phases with ideal stand-ins
+       from 40 to 160 ps in steps of 10 ps and checks every word (13 runs):
+       the 4:8 retiming keeps
+       56.7 ps of setup and 62.2 ps of hold with 0 errors in 832 bits
+       (schematic, rows deser_setup_margin, deser_hold_margin and
+       deser_errors at ss in signoff/lane.toml, at least 50 ps each). The
+       logic picks the rx_monret copy from the phase select and the monitor
+       deskew code with a table made from the block runs, and no pair leaves
+       the picked copy within 30 ps of its capture edge at any corner
+       (model); rx_monret itself over every phase and code pair is not run
+       on transistors (signoff/pending, review_r4).
    * - R5
      - Midway centring between failing edges lands on the crossing when the
        sweep cuts the eye or holds two eyes.
@@ -99,14 +112,14 @@ the missing part stands in signoff/pending.
        corners' 2.0 to 2.6 times spread of trim gain.
      - degrades margin
      - Six magnitude bits and a sign.
-     - ``make bench-slicer``: trim range and largest step. Range 98.4, 117.2 and 81.9 mV and largest step 3.4, 3.6 and 3.6 mV at tt, ss and ff (schematic). The monitor's trim, a uniform shift of mon_dac's string, reaches 144.3, 137.3 and 151.6 mV with steps of 5.1, 4.6 and 5.2 mV (L2). Covered.
+     - ``make bench-slicer``: trim range and largest step. Range 98.7, 117.3 and 81.9 mV and largest step 3.4, 3.6 and 3.6 mV at tt, ss and ff (schematic). The monitor's trim, a uniform shift of mon_dac's string, reaches 144.3, 137.3 and 151.6 mV with steps of 5.1, 4.6 and 5.2 mV (L2). Covered.
    * - R10
      - The DAC reach depends on where ref sits against vdd/2.
      - thin margin on the DAC span rows
      - The span is taken about the monitor's trimmed zero at code 64.
      - The dac bench (benches/dac.py) at every corner, the monitor trimmed
        at code 64 on the idle line first: spans 201.1 and 199.3 mV about the
-       trimmed zero at tt, 191.0 and 185.1 mV at ss and 209.9 and 210.6 mV at
+       trimmed zero at tt, 191.0 and 185.1 mV at ss and 209.9 and 210.8 mV at
        ff, largest step 3.19, 3.00 and 3.39 mV, no reversals, every flip
        found (schematic, rows dac_span_below, dac_span_above, dac_step,
        dac_monotonic and dac_flips_found). The monitor's trim moves the
@@ -120,9 +133,11 @@ the missing part stands in signoff/pending.
      - The model applies the amplifier's static transfer curve.
      - The model applies rx_amp's static curve after its linear response
        (laceye/model/amplifier.py), held by model_eye_agreement in the lane
-       bench at every corner. The model's monitor-scan eye is 3.4, 37.3 and 8.9 % from the
-       transistor eye at tt, ss and ff (lane bench): unmet at ss, where
-       the transmitter itself is not linear, and listed in signoff/pending.
+       bench at every corner. The model's monitor-scan eye is 2.1, 35.5 and
+       17.7 % from the transistor eye at tt, ss and ff (lane bench of the
+       clean CI run, 127 bits): unmet at ss, where the transmitter itself is
+       not linear, and listed in signoff/pending. At tt and ff the scan
+       passes at every DAC code, so the model eye there is the DAC's reach.
    * - R12
      - The planted trim capacitor fault could not move training_time, and CI
        was over its aim.
@@ -145,10 +160,10 @@ the missing part stands in signoff/pending.
      - Budget of 7 ps peak, taken into the model.
      - The lane bench prints clock_edge_spread_ps with both aggressors
        switching, held by the row clock_edge_spread (at most 7 ps) in
-       signoff/lane.toml at every corner: 3.52, 5.97 and 2.31 ps at tt, ss and ff
+       signoff/lane.toml at every corner: 3.38, 5.80 and 2.43 ps at tt, ss and ff
        (schematic) with the 50 ps high-pass clk_rxbuf (doc/failures.rst,
        section 15). Covered. Its duty is set open loop, so the DLL's longest
-       phase step at ff is 35.7 ps (R1, signoff/pending).
+       phase step at ff is 35.5 ps (R1, signoff/pending).
 
 2 Second review
 ===============
@@ -214,9 +229,9 @@ stands.
      - The clock_path bench (benches/clock_path.py) at every corner: three
        fixed seeds on every matched device of clk_rxbuf, the DLL, the pump,
        the routes and the deskew lines, the DLL relocked per seed. Far-lane
-       steps 20.6 to 37.6 ps at tt, 15.5 to 38.9 ps at ss and 22.2 to 38.9 ps
-       at ff, data clock spacing 54.2 to 69.8, 51.8 to 72.8 and 51.0 to
-       71.1 ps (schematic, rows clock_path_*, in signoff/pending after three
+       steps 20.5 to 37.6 ps at tt, 15.4 to 38.5 ps at ss and 21.8 to 39.0 ps
+       at ff, data clock spacing 54.1 to 69.6, 51.7 to 72.5 and 50.6 to
+       71.0 ps (schematic, rows clock_path_*, in signoff/pending after three
        recorded attempts, doc/failures.rst, section 22). clk_rxbuf's idle
        clamp gives every seed the same rest state, so the bench runs. The deskew lines'
        own errors enter the model's seeded lanes. Not met.
@@ -339,8 +354,8 @@ marked as estimates are hand calculations from the netlists.
        repeated routes, and the lane deck's data lane is the far lane.
      - tx_dist.sp carries the four TX phases and ckw to every lane on
        matched routes, and the lane deck's data lane is the far lane on both
-       sides. The tx_path bench runs the far lane: ckw setup 72.8, 51.1 and
-       86.9 ps at tx_ser8to4 and 0 errors at tt, ss and ff (schematic, rows
+       sides. The tx_path bench runs the far lane: ckw setup 72.7, 51.0 and
+       86.5 ps at tx_ser8to4 and 0 errors at tt, ss and ff (schematic, rows
        tx_far_lane_errors and ckw_window_margin). Covered.
    * - L4
      - The error-free deskew window at typical was 0.2 to 0.43 UI against a
@@ -353,10 +368,10 @@ marked as estimates are hand calculations from the netlists.
      - Partly. The lane bench prints each data slicer's errors and the spacing
        of the four deskewed data clocks at every corner (lane bench: 0 errors
        on every slicer at every corner; dk0 to dk3 spaced 61.0 to 64.0 ps at
-       ss, 59.8 to 65.8 ps at tt and 59.2 to 67.2 ps at ff, schematic). The
-       clock_path bench holds the spacing without mismatch to 62.5 ± 1.5 ps
-       (60.6 to 64.6 ps at tt, 61.4 to 63.1 at ss, 59.8 to 65.8 at ff, see
-       S5), the aperture bench
+       ss, 59.9 to 65.7 ps at tt and 59.3 to 66.8 ps at ff, schematic, 127
+       bits). The clock_path bench holds the spacing without mismatch to
+       62.5 ± 1.5 ps (60.5 to 64.6 ps at tt, 61.7 to 63.4 at ss, 59.7 to
+       65.6 at ff, see S5), the aperture bench
        holds the aperture to a quarter UI (16.3, 21.3 and 11.8 ps at tt, ss
        and ff), and the clock jitter is cut by the high-pass clk_rxbuf (R14);
        all but the jitter stand in signoff/pending. ``make lane-codes`` now writes each
@@ -386,12 +401,15 @@ marked as estimates are hand calculations from the netlists.
        off lock at slow.
      - blocks the slow lane
      - The locked vctrl comes from open-loop runs of the delay line and a
-       secant, and a closed-loop run under the full vctrl load confirms it.
-       A lock outside 125 ± 3 ps fails the bench.
+       secant, and runs of the clock lane with vctrl held confirm it; the
+       lane deck is the closed loop. A lock outside 125 ± 3 ps fails the
+       bench.
      - laceye/lock.py in the lane and model benches: a secant lock outside
        125 ± 3 ps fails the bench, and the lane bench fails a lock outside
        125 ± 3 ps over its compared bits. The lane bench prints the lock
-       figures at every corner (@@LOCK@@). Covered.
+       figures at every corner: 124.58, 124.58 and 124.72 ps from the block
+       runs and 125.21, 125.93 and 124.64 ps over the compared bits at tt,
+       ss and ff (schematic, lane bench of the clean CI run). Covered.
    * - L8
      - The covers of R13 and R14 named DLL figures, R14 was called covered
        while pending, several device comments disagreed with their sizes and
@@ -439,7 +457,7 @@ each finding and its cover. Figures are hand calculations.
      - laceye/lock.py: two open-loop runs of the delay line and a secant,
        then at most three runs of the whole clock lane held at the found
        vctrl on a bench capacitor, which give the far-lane phases (about
-       60 CPU s a corner instead of 13 CPU minutes). The lane deck itself
+       35 CPU s a corner alone at tt instead of 13 CPU minutes). The lane deck itself
        is the closed-loop run, and the lane bench fails a lock outside
        125 ± 3 ps over the compared bits. The CI time is in the README.
        Covered.
@@ -625,7 +643,9 @@ finding and its cover.
      - laceye/blockcache.py is removed, and each of the lane and model
        benches runs laceye/characterise.py in its own folder. The README
        gives each bench's CPU time at every corner and the total of the
-       clean CI run (README, section 4).
+       clean CI run: 126.4 CPU minutes and 20 min 32 s on 8 cores (README,
+       section 4). The slicer, clock_path and dac benches stay above their
+       budgets (signoff/pending, bench_cpu). Covered.
    * - M2
      - The single-bit pulse is cut at 20 UI with up to 3 % of its peak
        left, the one-level is read before the step settles, and the pattern

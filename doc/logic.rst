@@ -723,7 +723,8 @@ Icarus 13.
        0.93 mV
    * - cpu_s of the whole bench, Yosys included
      - 296 (255 s of wall time with Yosys beside Icarus, load average 4 to 6
-       on 8 cores)
+       on 8 cores); 259 in the clean-clone CI run of README section 4, with
+       every other figure of this table the same
 
 The CPU time of the bench varies by about a quarter with the load of the
 machine: two runs of the same cases on the logic before its last two

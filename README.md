@@ -33,30 +33,31 @@ The table gives every row of the specification with its figure. Figures marked
 schematic are transistor-level ngspice runs on the ASAP7 predictive models with
 no layout; figures marked model come from the bit-by-bit model of 16 lanes,
 whose parameters come from block runs at the same corner. All come from
-`signoff run signoff/lane.toml` on this tree. The lane run compares 135 PRBS7
-bits after 24 settling bits with both neighbours switching, on the codes that
-the RTL trained on the model at the same corner. A short run proves no low
+`signoff run signoff/lane.toml` on this tree (the clean-clone run of section
+4). The lane run compares 127 PRBS7 bits after 24 settling bits with both
+neighbours switching, on the codes that the RTL trained on the model at the
+same corner. A short run proves no low
 error rate. Rows not met are marked unmet, and signoff/pending gives each
 reason.
 
 | Row | Limit | tt | ss | ff | Kind | Status |
 |---|---|---|---|---|---|---|
-| prbs_errors_tt, prbs_bits_tt (lane) | 0 errors in ≥ 127 bits at tt | 0 of 135 | | | schematic | met |
-| prbs_errors, prbs_bits (lane) | 0 errors in ≥ 127 bits, every corner | 0 of 135 | 0 of 135 | 0 of 135 | schematic | met |
-| eye_height (slicer input) | ≥ 60 mV at ss | 395.2 | 192.3 | 509.5 | schematic | met |
-| eye_width (slicer input) | ≥ 0.40 UI at ss | 0.740 | 0.581 | 0.781 | schematic | met |
-| energy (DLL, clock lane and both distributions over 16) | ≤ 1.2 pJ/bit at tt | 0.449 | 0.365 | 0.574 | schematic | met |
-| slicer_offset_trimmed (30 seeds) | ≤ 12 mV | 3.5 | 3.5 | 3.5 | schematic | met |
-| slicer_offset_raw (30 seeds) | printed | 84.5 | 57.5 | 128.5 | schematic | stretch |
-| deskew_step | ≤ 4 ps at ss | | 2.77 | 4.15 (not held) | schematic | met |
-| deskew_range | ≥ 70 ps at ff | | 93.4 | 103.7 | schematic | met |
+| prbs_errors_tt, prbs_bits_tt (lane) | 0 errors in ≥ 127 bits at tt | 0 of 127 | | | schematic | met |
+| prbs_errors, prbs_bits (lane) | 0 errors in ≥ 127 bits, every corner | 0 of 127 | 0 of 127 | 0 of 127 | schematic | met |
+| eye_height (slicer input) | ≥ 60 mV at ss | 390.7 | 188.7 | 510.6 | schematic | met |
+| eye_width (slicer input) | ≥ 0.40 UI at ss | 0.747 | 0.586 | 0.789 | schematic | met |
+| energy (DLL, clock lane and both distributions over 16) | ≤ 1.2 pJ/bit at tt | 0.449 | 0.365 | 0.575 | schematic | met |
+| slicer_offset_trimmed (30 seeds) | ≤ 12 mV | 1.475 | 1.572 | 1.572 | schematic | met |
+| slicer_offset_raw (30 seeds) | printed | 84.6 | 57.7 | 127.6 | schematic | stretch |
+| deskew_step | ≤ 4 ps at ss | | 2.73 | 4.18 (not held) | schematic | met |
+| deskew_range | ≥ 70 ps at ff | | 93.3 | 103.7 | schematic | met |
 | deskew_monotonic | 0 reversals at ss and ff | | 0 | 0 | schematic | met |
-| dac_span_below, dac_span_above | ≥ 180 mV each way | 201.1, 199.3 | 191.0, 185.1 | 209.9, 210.6 | schematic | met |
+| dac_span_below, dac_span_above | ≥ 180 mV each way | 201.1, 199.3 | 191.0, 185.1 | 209.9, 210.8 | schematic | met |
 | dac_step, dac_monotonic | ≤ 4 mV, 0 reversals | 3.19, 0 | 3.00, 0 | 3.39, 0 | schematic | met |
-| model_eye_agreement | ≤ 20 % | 1.8 | 33.0 | 16.9 | model against schematic | unmet at ss: the transmitter is not linear at ss |
-| training_time | ≤ 40 µs | 11.15 | 11.15 | 10.97 | model | met |
-| margin_1e12 (stretch) | ≥ 0.25 UI | 0.463 | 0.290 | 0.451 | model estimate | met |
-| eye_width_wire2x, eye_height_wire2x (stretch) | ≥ 0.35 UI at ss | | 0.400 UI, 68.2 mV (5 errors in 135 bits) | | schematic | measured, width met |
+| model_eye_agreement | ≤ 20 % | 2.1 | 35.5 | 17.7 | model against schematic | unmet at ss: the transmitter is not linear at ss; at tt and ff the scan reaches both ends of the DAC |
+| training_time | ≤ 40 µs | 10.27 | 10.27 | 10.08 | model | met |
+| margin_1e12 (stretch) | ≥ 0.25 UI | 0.496 | 0.313 | 0.477 | model estimate | met |
+| eye_width_wire2x, eye_height_wire2x (stretch) | ≥ 0.35 UI at ss | | 0.398 UI, 64.5 mV (3 errors in 127 bits) | | schematic | measured, width met |
 | logic_failures, logic_unknown_outputs | 0, 0 | 0, 0 | | | RTL on the model | met |
 | flow slack and violations | ≥ 0 ns, 0 | | | | | unmet: flow script not built |
 
@@ -67,21 +68,25 @@ rms noise at the slicer input, because ngspice's devices are silent in a
 transient, and it is optimistic, because the model's lone-pulse pad gives a
 wider eye than the transistors (doc/failures.rst, section 23). The model's
 eye is the eye height of the RTL's monitor scan on a model lane with no
-mismatch, in DAC codes times the DAC step. At ss the model's eye is well
-above the transistor eye, because a lone 1 after four or more zeros reaches
-far less at the pad than the model's single-bit pulse gives
-(doc/failures.rst, sections 9, 18 and 23).
+mismatch, from the DAC table's levels at the scan's lower and upper codes.
+At ss the model's eye is well above the transistor eye, because a lone 1
+after four or more zeros reaches far less at the pad than the model's
+single-bit pulse gives (doc/failures.rst, sections 9, 18 and 23). At tt and
+ff the scan passes at every code from 0 to 127, so the model's eye there is
+the DAC's reach (399.0 and 420.2 mV), a lower bound of the model eye
+(signoff/pending, model_eye_agreement).
 
 The project's own configuration adds rows for the findings of the design
 review that short block benches cover (DLL, clk_rxbuf, mon_slicer,
-tx_driver, slicer, tx_path, clock_path, dac, aperture and the lane's clock
-edge spread). The far-lane DLL step at ff, the clock path with mismatch and
-the slicer aperture miss, and signoff/pending gives each reason. The crossed corners (datasheet, section 7) are run outside CI.
+tx_driver, slicer, tx_path, clock_path, dac, aperture, deser and the lane's
+clock edge spread). The DLL's largest phase step at ff, the clock path with
+mismatch and the slicer aperture miss, and signoff/pending gives each
+reason. The crossed corners (datasheet, section 7) are run outside CI.
 
 ![Eye at the data slicer input, tt](doc/plots/eye_tt.png)
 
 The eye above is the tt lane run of `signoff run signoff/lane.toml`, which
-`make lane` repeats (135 bits folded at the data slicer input, ref minus
+`make lane` repeats (127 bits folded at the data slicer input, ref minus
 amplifier output, on trained codes).
 
 ## 3 Use
@@ -95,10 +100,16 @@ Two commands do all the set-up on a fresh machine and run everything.
 
 `make bench-NAME CORNER=...` runs one bench of signoff/lane.toml at one corner,
 for example `make bench-dll CORNER=ss_0p665v_125c`. The benches are lane, model,
-logic, tx_driver, tx_path, rx_amp, mon_dac, dac, slicer, mon_slicer, aperture,
-dll, clk_rxbuf, deskew, clock_path, deser, mon_phsel and clk_dist. `make logic` runs the cocotb cases of
-the logic on the model, and `make synth-logic` synthesises phy_top with Yosys
-and prints its cell count. `make channel` writes circuits/pkg_channel.sp from
+logic, tx_driver, tx_path, rx_amp, mon_dac, dac, level_read, slicer,
+mon_slicer, aperture, dll, clk_rxbuf, deskew, clock_path, deser, mon_phsel and
+clk_dist; each command bench prints its own CPU seconds as cpu_s. `make logic`
+runs the cocotb cases of the logic on the model, and `make synth-logic`
+synthesises phy_top with Yosys and prints its generic cell count (it reads the
+kit's buffer cell from $FLOW_HOME): 23,455 cells in the run of section 4,
+below the 25,000 of design review G1, with every loop closed in the 28 cocotb
+cases. `make trim-tables` rewrites the trim
+tables of every corner that the logic bench reads from tests/cases/, from the
+block runs of laceye/characterise.py. `make channel` writes circuits/pkg_channel.sp from
 channel/gen_channel.py and `make plots` draws doc/plots/channel_loss.png.
 `make lane-codes` sweeps the deskew code on the transistor lane at tt (eight
 lane decks in parallel) and rewrites tests/cases/lane_codes_tt.txt with each
@@ -118,26 +129,48 @@ every unmet row and every part not built yet.
 ## 4 Continuous integration
 
 `.ci/run` installs make, rsync and Icarus Verilog from Debian's packages where
-they are missing, builds the Python environment under build/ and calls
-`make test`. On a fresh clone of this tree on 8 cores, with an empty HOME, it
-took 44 min 19 s (2,659 s) and ended SIGNOFF OPEN, with 871 pytest cases
-passed and the three planted faults caught. Its total CPU time was 268 CPU
-minutes (266.2 user, 1.6 system), above the aim of about 200 CPU minutes, so
-a 2-core machine needs about 134 minutes, past the 120-minute limit
-(signoff/pending, ci_cpu_time). The lane bench at each corner (and once more
-at ss with doubled wire loads) spends about 7 to 8 CPU minutes on block runs,
-2 on training and 17 to 19 on the lane deck. The model bench takes its block
-runs from the lane bench of the same corner (laceye/blockcache.py) and spends
-about 2 CPU minutes training 16 lanes. The slicer bench takes 7 to 9 CPU
-minutes a corner, the clock_path bench 6 to 8, the dac bench 5, and the dll,
-deskew, aperture and tx_path benches 1 to 4. The planted faults rerun the
-logic bench once, the model bench with its block runs at every corner and
-the dac bench at every corner, 52 CPU minutes in all. After that run the
-documents, signoff/pending, the eye plot (copied from that run) and a
-comment in the Makefile changed, and a refactor joined repeated code in
-laceye/dac.py, benches/slicer.py, laceye/characterise.py and the mon_dac
-generator (its netlist is unchanged). pytest and the dac and slicer benches
-at tt were run on the refactor; .ci/run was not run again.
+they are missing, builds the Python environment under build/, calls `make
+test` and prints its wall time and the CPU time of every process it waited
+for. On a fresh clone of commit 99d10b8 on 8 cores, with an empty HOME, it
+took 20 min 32 s (1,232 s) of wall time and 126.4 CPU minutes (125.3 user,
+1.1 system), against the 135 CPU minutes that architecture section 10 keeps
+before the flow, and ended SIGNOFF OPEN with 1,112 pytest cases passed and
+the three planted faults caught. On a 2-core machine with both cores busy
+it would need about 65 minutes. The CPU time of one bench moves by 10 to 25 % with what runs beside it
+(doc/failures.rst, section 30).
+
+The table gives the CPU seconds that each command bench printed (cpu_s) in
+that run, and the budget of architecture section 10 over all its corners.
+The lane bench's figures are block runs, training and deck; the model
+bench's block runs and training. The deck benches (tx_driver, clk_rxbuf,
+mon_slicer) print no CPU time; with the Python environment, pytest and
+signoff itself they took the remaining 2.6 CPU minutes.
+
+| Bench | tt | ss | ff | Other | Total (CPU min) | Budget (CPU min) |
+|---|---|---|---|---|---|---|
+| lane | 723 (181, 44, 495) | 701 (178, 43, 477) | 806 (202, 39, 563) | ss, doubled wires: 707 (188, 43, 473) | 49.0 | 52 |
+| model | 240 (188, 49) | 223 (175, 44) | 250 (192, 55) | | 11.9 | 16 |
+| slicer | 230 | 228 | 252 | | 11.8 | 9 |
+| clock_path | 217 | 249 | 272 | | 12.3 | 9 |
+| dac | 110 | 113 | 121 | | 5.7 | 5 |
+| dll | 65 | 68 | 65 | | 3.3 | |
+| deskew | | 104 | 98 | | 3.4 | |
+| tx_path | 37 | 31 | 44 | | 1.9 | |
+| deser | | 134 | | | 2.2 | |
+| aperture | 15 | 19 | 17 | | 0.9 | |
+| dll, deskew, tx_path, deser and aperture | | | | | 11.6 | 14 with the deck benches |
+| logic | | | | 259 (no corner) | 4.3 | 6 |
+| fault trim_unit (model bench) | 229 | 228 | 202 | | 11.0 | |
+| fault dac_unit (dac bench) | 94 | 92 | 116 | | 5.0 | |
+| fault trim_step (logic bench) | | | | 71 | 1.2 | |
+| planted faults | | | | | 17.2 | 22 |
+| deck benches, Python environment, pytest, signoff | | | | | 2.6 | 2 for the build and pytest |
+| total | | | | | 126.4 | 135 before the flow |
+
+The slicer, clock_path and dac benches are above their budgets
+(signoff/pending, bench_cpu). After that run the documents,
+signoff/pending and the eye plot (copied from that run's lane bench at tt)
+changed; .ci/run was not run again.
 
 ## 5 Documents
 
