@@ -145,7 +145,10 @@ the missing part stands in signoff/pending.
      - training_us prints the time-out for a failed lane, and CI is budgeted.
      - The trim_unit fault (tests/faults/trim_unit.patch) makes seeded
        lanes fail trim, and the model bench then prints the time-out of
-       50 us for training_us at every corner. The CI time is in the README. Covered.
+       50 us for training_us at every corner. It stays on the model bench,
+       the shortest bench whose training_time it must move, although the
+       slicer bench's rows would see the trim range too. The CI time is in
+       the README (126.4 CPU minutes, section 4). Covered.
    * - R13
      - Pull-up and pull-down impedances of 55 and 45 ohm move the data mean
        9 mV from the idle level that trim nulls.

@@ -1150,9 +1150,8 @@ missed rows that it met before, so it was withdrawn.
        at every time point, while the bench writes a dozen vectors.
      - Each long transient of the block runs and benches saves only the
        vectors that it writes (.save or save before the run): 57.5 CPU s,
-       the same output. The clock_path bench at tt went from 304 to 238 CPU
-       s, dll from 92 to 71, deskew at ff from 95 to 72 and tx_path from 59
-       to 44 (one bench at a time, the figures unchanged).
+       the same output. Over a whole clean CI run the change was within the
+       spread from run to run (140.4 CPU minutes before it, 141.5 after).
    * - The lane bench then stopped: the clock lane operating point gave no
        vctrl_lane.
      - The operating-point deck is the closed deck cut at its .tran line, so
