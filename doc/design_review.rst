@@ -146,8 +146,8 @@ the missing part stands in signoff/pending.
      - The trim_unit fault (tests/faults/trim_unit.patch) makes seeded
        lanes fail trim, and the model bench then prints the time-out of
        50 us for training_us at every corner. It stays on the model bench,
-       the shortest bench whose training_time it must move, although the
-       slicer bench's rows would see the trim range too. The CI time is in
+       the shortest bench that prints the training_time it must move. The
+       CI time is in
        the README (126.4 CPU minutes, section 4). Covered.
    * - R13
      - Pull-up and pull-down impedances of 55 and 45 ohm move the data mean
