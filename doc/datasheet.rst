@@ -23,7 +23,8 @@ Every figure below is from a transistor-level schematic simulation in ngspice
 wire load on every net), unless it is marked as model. No layout exists. The
 run that made each figure is named with it; a figure given as of ``signoff
 run signoff/lane.toml`` is from the clean-clone run of .ci/run on commit
-99d10b8 (README, section 4).
+99d10b8 (README, section 4, which also gives each bench's CPU time at every
+corner).
 
 2 Corners
 =========
