@@ -170,7 +170,11 @@ signoff itself they took the remaining 2.6 CPU minutes.
 The slicer, clock_path and dac benches are above their budgets
 (signoff/pending, bench_cpu). After that run the documents,
 signoff/pending and the eye plot (copied from that run's lane bench at tt)
-changed; .ci/run was not run again.
+changed. A second clean-clone run, of commit 0da0bbf with those changes,
+passed again in 20 min 56 s (1,256 s) with 126.0 CPU minutes (124.9 user,
+1.1 system), SIGNOFF OPEN, every figure of values.csv the same and the three
+faults caught; after it only a sentence of the datasheet and this paragraph
+changed.
 
 ## 5 Documents
 
