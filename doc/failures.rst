@@ -1145,6 +1145,11 @@ missed rows that it met before, so it was withdrawn.
    * - Failure
      - Cause
      - Fix
+   * - .ci/run exited 2 after a passing signoff run, so CI failed.
+     - Its CPU sum named an awk variable system, which is an awk builtin,
+       and set -e ended the script on awk's syntax error.
+     - The variable is called sys; the sum was checked on a times line of
+       known minutes and seconds.
    * - A closed run of the clock path took 76.7 CPU s.
      - ngspice kept every node and branch of the clock lane and the far lane
        at every time point, while the bench writes a dozen vectors.

@@ -357,10 +357,11 @@ def clock_start(header, netlist, corner, vctrl, camp, folder):
     return found
 
 
-def _step(name, release, vdd):
+def step_source(name, release, vdd, series=RESET_OHM):
+    """A reset or enable that rises with a 20 ps edge centred on `release`, no breakpoints."""
     full = 20e-12 / 0.8
     points = [(0.0, 0.0), (release - full / 2, 0.0), (release + full / 2, vdd)]
-    return points_to_source(name, name, "vss", points, series=RESET_OHM, breakpoints=False)
+    return points_to_source(name, name, "vss", points, series=series, breakpoints=False)
 
 
 def build_deck(header, netlist, corner, codes, start, folder):
@@ -398,8 +399,8 @@ def build_deck(header, netlist, corner, codes, start, folder):
     # A short reset clears the detector, which then skips its first reference
     # edge as it does after any reset. vctrl barely moves in that time, while a
     # detector started armed from .ic values pumps vctrl far off lock.
-    lines.append(_step("rstb_dll", DLL_RELEASE, vdd_rx))
-    lines.append(_step("rstb_rx", FIRST_CK0 + 3 * PERIOD, vdd_rx))
+    lines.append(step_source("rstb_dll", DLL_RELEASE, vdd_rx))
+    lines.append(step_source("rstb_rx", FIRST_CK0 + 3 * PERIOD, vdd_rx))
     lines.append(f"Iref iref vss {IREF_AMPS:g}")
     lines.append(f"Riref iref vss {IREF_OHM:g}")
 

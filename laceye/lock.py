@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from laceye import dll, measure, spice, waves
-from laceye.pwl import points_to_source
 from laceye.tx_stimulus import PERIOD, UI, transmitter_sources
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -250,12 +249,6 @@ def open_runs(header, netlist, vdd, folder, voltages, jobs=2):
 # Closed-loop clock lane deck
 # ---------------------------------------------------------------------------
 
-def _step_source(name, release, vdd):
-    full = 20e-12 / 0.8
-    points = [(0.0, 0.0), (release - full / 2, 0.0), (release + full / 2, vdd)]
-    return points_to_source(name, name, "vss", points, series=CODE_OHM, breakpoints=False)
-
-
 def amp_idle(header, netlist, vdd, folder):
     """Clock lane amp output on the idle pad, the mean of its output once the clock runs."""
     deck = Path(folder) / "amp_idle.sp"
@@ -331,7 +324,7 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=HELD_STOP, ho
         "* DLL out of reset, RX word clock reset, reference current",
         f"Vrstb_dll rstb_src vss {vdd:g}",
         f"Rrstb_dll rstb_src rstb_dll {CODE_OHM:g}",
-        _step_source("rstb_rx", first_ck0 + RX_RESET_AFTER, vdd),
+        lane.step_source("rstb_rx", first_ck0 + RX_RESET_AFTER, vdd, series=CODE_OHM),
         f"Iref iref vss {IREF_AMPS:g}",
         f"Riref iref vss {IREF_OHM:g}",
         "",

@@ -4,7 +4,6 @@
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -53,14 +52,6 @@ COMPARE_STOP  = 1.2e-9
 # ---------------------------------------------------------------------------
 # ngspice runs
 # ---------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def ngspice():
-    path = shutil.which("ngspice")
-    if path is None:
-        pytest.fail("ngspice is not on PATH, so the channel cannot be checked")
-    return path
-
-
 def run_deck(ngspice, work, name, body, vectors):
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\n")

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import importlib.util
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -128,14 +127,6 @@ def search_deck(threshold, steps, path, start):
         "flip search check", "Vline drive 0 0.35", "Rline drive pad 50", "Rload pad 0 1k",
         "Ramp pad amp 1", "Ramp2 amp 0 1k", "Vsel sel 0 0", "Rsel sel 0 1k",
         ".control", "let count = 0", body, 'echo "COUNT $&count"', ".endc", ".end", ""])
-
-
-@pytest.fixture(scope="module")
-def ngspice():
-    path = shutil.which("ngspice")
-    if not path:
-        pytest.fail("ngspice is not on PATH, so the flip search cannot be checked")
-    return path
 
 
 def run_search(ngspice, folder, threshold, steps, path, start=None):

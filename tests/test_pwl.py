@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import os
 import re
-import shutil
 import subprocess
 
 import numpy as np
@@ -83,14 +82,6 @@ def test_garbled_corners_fail(points, error, breakpoints):
 # ---------------------------------------------------------------------------
 # ngspice
 # ---------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def ngspice():
-    path = shutil.which("ngspice")
-    if path is None:
-        pytest.fail("ngspice is not on PATH, so the sources cannot be simulated")
-    return path
-
 
 def simulate(ngspice, folder, name, source):
     folder.mkdir(parents=True, exist_ok=True)

@@ -406,14 +406,6 @@ def test_the_dac_trim_deck_holds_code_64_and_reports_every_trim_code():
 # Each decision of the trim sequence is replaced by the comparison of the
 # sources' own levels with a threshold (V) that may follow the trim code.
 
-@pytest.fixture(scope="module")
-def ngspice():
-    import shutil
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH, so the trim searches cannot be checked")
-    return "ngspice"
-
-
 def test_a_composed_vector_keeps_its_negative_values(ngspice, monkeypatch, tmp_path):
     values = [-1.5, -2.5, 3.25, -0.125]
     body = lambda: slicer.composed("trial", values) + "\nlet count = length(trial)\necho \"RESULT count $&count\"\n" + \
