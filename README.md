@@ -172,8 +172,11 @@ The slicer, clock_path and dac benches are above their budgets
 signoff/pending and the eye plot (copied from that run's lane bench at tt)
 changed. A second clean-clone run, of commit 0da0bbf with those changes,
 passed again in 20 min 56 s (1,256 s) with 126.0 CPU minutes (124.9 user,
-1.1 system), SIGNOFF OPEN, every figure of values.csv the same and the three
-faults caught; after it only a sentence of the datasheet and this paragraph
+1.1 system). A third, of commit ed25842, after one ngspice fixture for the
+tests and one step-source writer for the lane and lock decks (deck text
+unchanged), passed in 22 min 14 s (1,334 s) with 129.6 CPU minutes (128.6
+user, 1.0 system). Both ended SIGNOFF OPEN with every figure of values.csv
+the same and the three faults caught; after the third only this paragraph
 changed.
 
 ## 5 Documents
