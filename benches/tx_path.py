@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from laceye.kit_cells import KitCellError
 from laceye.measure import MeasureError, crossings, sample_bits
 from laceye.prbs import prbs7
 from laceye.spice import cpu_seconds
@@ -36,9 +37,10 @@ ROOT_CK0      = "v(ck0)"
 FAR_CK0       = "v(fck0)"
 FAR_CK180     = "v(fck180)"
 FAR_CKW       = "v(fckw)"
+FIRST_CK0     = "v(nck0)"
 SELECT_MASTER = "v(xs84.sbmb)"
-PROBES        = ("v(pad)", "i(vdrv)", "i(vtx)", "i(vdist)",
-                 ROOT_CK0, FAR_CK0, FAR_CK180, FAR_CKW, SELECT_MASTER)
+PROBES        = ("v(pad)", "i(vdrv)", "i(vtx)", "i(vdist)", ROOT_CK0, FAR_CK0, FAR_CK180,
+                 FAR_CKW, FIRST_CK0, "v(npad)", SELECT_MASTER)
 
 
 # ---------------------------------------------------------------------------
@@ -52,27 +54,37 @@ def deck(header, netlist, stimulus, stop, data_file):
 .include {LEVELS / "clock_lane.sp"}
 .include {LEVELS / "tx_dist.sp"}
 
-* supplies
-Vtx   vdd  0 {{vdd}}
-Vdrv  vddo 0 {{vdd}}
-Vdist vddd 0 {{vdd}}
-Vclk  vddc 0 {{vdd}}
-Vterm vddt 0 {{vdd}}
-Vss   vss  0 0
+* supplies: far lane, its driver, distribution, clock lane, terminations,
+* first-tap lane and its driver, word register
+Vtx   vdd   0 {{vdd}}
+Vdrv  vddo  0 {{vdd}}
+Vdist vddd  0 {{vdd}}
+Vclk  vddc  0 {{vdd}}
+Vterm vddt  0 {{vdd}}
+Vtxn  vddn  0 {{vdd}}
+Vdrvn vddno 0 {{vdd}}
+Vword vddw  0 {{vdd}}
+Vss   vss   0 0
 
 {stimulus}
 * clock input: the one word clock divider, the clock lane's driver input
-* (parked, as a load on ck0) and the routes to the far lane
+* (parked, as a load on ck0) and the routes to the first and far lanes
 Xdiv  ck0 rstb ckw vddd vss clk_div2
 Xcdrv ck0 vss cpad vddc vss tx_driver
 Ccpad cpad vss {{120f*cscale}}
-Xdist ck0 ck90 ck180 ck270 ckw fck0 fck90 fck180 fck270 fckw vddd vss tx_dist
+Xdist ck0 ck90 ck180 ck270 ckw nck0 nck90 nck180 nck270 nckw
++ fck0 fck90 fck180 fck270 fckw vddd vss tx_dist
 Cw_ckw    ckw    vss {{cwire}}
 Cw_fck0   fck0   vss {{cwire}}
 Cw_fck90  fck90  vss {{cwire}}
 Cw_fck180 fck180 vss {{cwire}}
 Cw_fck270 fck270 vss {{cwire}}
 Cw_fckw   fckw   vss {{cwire}}
+Cw_nck0   nck0   vss {{cwire}}
+Cw_nck90  nck90  vss {{cwire}}
+Cw_nck180 nck180 vss {{cwire}}
+Cw_nck270 nck270 vss {{cwire}}
+Cw_nckw   nckw   vss {{cwire}}
 
 * far lane
 Xs84  d0 d1 d2 d3 d4 d5 d6 d7 fck0 fck90 fck180 fck270 fckw q0 q1 q2 q3 vdd vss tx_ser8to4
@@ -80,10 +92,26 @@ Xs41  q0 q1 q2 q3 fck0 fck90 fck180 fck270 ser vdd vss tx_ser4to1
 Xld   ser drv vdd vss tx_load
 Xdrv  drv vddo pad vddo vss tx_driver
 
-* pad and split termination
+* first-tap lane on the same words
+Xs84n d0 d1 d2 d3 d4 d5 d6 d7 nck0 nck90 nck180 nck270 nckw nq0 nq1 nq2 nq3 vddn vss
++ tx_ser8to4
+Xs41n nq0 nq1 nq2 nq3 nck0 nck90 nck180 nck270 nser vddn vss tx_ser4to1
+Xldn  nser ndrv vddn vss tx_load
+Xdrvn ndrv vddno npad vddno vss tx_driver
+
+* pads and split terminations
 Cpad  pad  vss {{{PAD_LOAD}*cscale}}
 Rtu   pad  vddt {{100*rscale}}
 Rtd   pad  vss  {{100*rscale}}
+Cnpad npad vss {{{PAD_LOAD}*cscale}}
+Rntu  npad vddt {{100*rscale}}
+Rntd  npad vss  {{100*rscale}}
+Cw_nq0  nq0  vss {{cwire}}
+Cw_nq1  nq1  vss {{cwire}}
+Cw_nq2  nq2  vss {{cwire}}
+Cw_nq3  nq3  vss {{cwire}}
+Cw_nser nser vss {{cwire}}
+Cw_ndrv ndrv vss {{cwire}}
 
 * A 10 Gohm shunt on every node, because the operating point of the 40
 * route repeaters and the flops failed at ff under gmin and source stepping.
@@ -251,10 +279,14 @@ def main():
         process = "tt"
 
     sent = prbs7(SENT_BITS)
-    first = transmitter_sources(sent, START, START + UI, vdd, process=process, far=True)
-    stop = first.pad_bit0_time + (CHECKED_BITS + 10) * UI
-    stimulus = transmitter_sources(sent, START, stop, vdd, process=process, far=True,
-                                   breakpoints=False)
+    try:
+        first = transmitter_sources(sent, START, START + UI, vdd, process=process, far=True,
+                                    register=True, supply="vddw")
+        stop = first.pad_bit0_time + (CHECKED_BITS + 10) * UI
+        stimulus = transmitter_sources(sent, START, stop, vdd, process=process, far=True,
+                                       breakpoints=False, register=True, supply="vddw")
+    except KitCellError as error:
+        sys.exit(f"tx_path: {error}")
     data_file = workdir / "tx_path.dat"
     simulate(workdir, deck(header, netlist, stimulus.text, stop, data_file.name), "tx_path")
 
@@ -273,6 +305,13 @@ def main():
                                  supplies[FAR_CK180], vdd, first_word, centres[-1])
         far_delay = route_delay(time, supplies[ROOT_CK0], supplies[FAR_CK0], vdd,
                                 first_word - FAR_LANE_DELAY[process], centres[-1] - PERIOD)
+
+        # the first-tap lane, one route delay to its tap after the clock input
+        first_delay = route_delay(time, supplies[ROOT_CK0], supplies[FIRST_CK0], vdd,
+                                  first_word - FAR_LANE_DELAY[process], centres[-1] - PERIOD)
+        first_centre = stimulus.pad_bit0_time - FAR_LANE_DELAY[process] + first_delay
+        first_shift, first_offset, first_errors = align(time, supplies["v(npad)"], sent,
+                                                        first_centre, vdd / 2)
     except MeasureError as error:
         sys.exit(f"tx_path: {error}")
 
@@ -280,6 +319,10 @@ def main():
     print(f"pad_sample_offset_ps = {offset * 1e12:.1f}")
     print(f"bits_checked = {CHECKED_BITS}")
     print(f"bit_errors = {errors}")
+    print(f"first_tap_latency_bits = {first_shift}")
+    print(f"first_tap_sample_offset_ps = {first_offset * 1e12:.1f}")
+    print(f"first_tap_bit_errors = {first_errors}")
+    print(f"word_errors = {errors + first_errors}")
     print(f"pad_high_mv = {pad_high:.2f}")
     print(f"pad_low_mv = {pad_low:.2f}")
     print(f"tx_power_mw = {power:.3f}")
@@ -288,6 +331,7 @@ def main():
     print(f"ckw_hold_ps = {hold * 1e12:.1f}")
     print(f"ckw_window_margin_ps = {min(setup, hold) * 1e12:.1f}")
     print(f"far_lane_delay_ps = {far_delay * 1e12:.1f}")
+    print(f"first_tap_delay_ps = {first_delay * 1e12:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

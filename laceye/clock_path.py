@@ -251,8 +251,8 @@ def path_deck(header, netlist, vdd, vctrl, offsets, closed, data, stop, level=CL
                    f".model hold_switch sw vt={vdd / 2:g} vh=0 ron={HOLD_OHM:g} roff=1e15"]
     else:
         control = [f"Vctrl vctrl vss {vctrl:.6f}", "Vrstb rstb vss 0"]
-    routes = [f"Xroute{k} {node} ph{k} vdd vss phase_route {_shifts(offsets, f'Xroute{k}')}"
-              for k, node in enumerate(LINE_NODES)]
+    routes = [f"Xroute{k} {node} ph{k} first{k} vdd vss phase_route "
+              f"{_shifts(offsets, f'Xroute{k}')}" for k, node in enumerate(LINE_NODES)]
     codes = [(DESKEW_CODE >> bit) & 1 for bit in range(6)]
     code_lines = []
     for bit, level_bit in enumerate(codes):

@@ -5,6 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from laceye import kit_cells
 from laceye.pwl import bits_to_points, points_to_source
 
 UI = 62.5e-12
@@ -16,6 +17,10 @@ CLOCK_SOURCE_OHM = 150.0
 DATA_SOURCE_OHM = 1000.0
 MAX_RUN = 1e-6
 PHASES = ("ck0", "ck90", "ck180", "ck270")
+
+# The logic's word register, eight kit flops on ckw at the clock input. Its
+# D inputs change midway between ckw edges, and QN drives the lane.
+REGISTER_CELL = "DFFHQNx1_ASAP7_75t_R"
 
 # clk_div2 samples rstb on the ck0 edge at start + 3 periods and raises ckw on
 # the next one. The half-word selects are not yet valid in that first word
@@ -64,8 +69,22 @@ def clock_phase(name, node, offset, start, stop, vdd, breakpoints=True):
                             breakpoints=breakpoints)
 
 
+def word_register(words_by_bit, opening, vdd, prefix, clock, supply, breakpoints):
+    """Eight kit flops on `clock` that launch word n on its edge at opening + n words."""
+    lines = ["* word register on ckw at the clock input", kit_cells.subckt(REGISTER_CELL)]
+    for position in range(8):
+        inverted = 1 - words_by_bit[:, position]
+        points = bits_to_points(inverted, WORD, 0.0, vdd, DATA_EDGE, start=opening - WORD / 2)
+        node = f"{prefix}w{position}"
+        lines.append(points_to_source(node, node, "vss", points, series=DATA_SOURCE_OHM,
+                                      breakpoints=breakpoints))
+        lines.append(f"Xword{position} {clock} {node} {prefix}d{position} {supply} vss "
+                     f"{REGISTER_CELL}")
+    return lines
+
+
 def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=False,
-                        breakpoints=True):
+                        breakpoints=True, register=False, clock="ckw", supply="vdd"):
     """Sources for one transmitter lane.
 
     start is the first ck0 rising edge and stop the end of the run. Bit j of
@@ -74,7 +93,8 @@ def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=Fal
     is the ck0 edge on which ckw first rises at the clock input. A far lane
     (far=True) takes its clocks through tx_dist, so its words and bit times
     follow by FAR_LANE_DELAY. breakpoints=False writes B sources of the same
-    corners (pwl.points_to_source).
+    corners (pwl.points_to_source). With register, the words come from
+    word_register on the node `clock`, powered from `supply`.
     """
     bits = np.asarray(bits, dtype=np.uint8).ravel()
     if bits.size == 0:
@@ -106,14 +126,18 @@ def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=Fal
     words_by_bit = padded.reshape(words, 8)
     opening = start + FIRST_WORD_CYCLE
 
-    lines.append("* data words")
     route = FAR_LANE_DELAY[process] if far else 0.0
-    for position in range(8):
-        change = opening + route + HALF_WORD_CHANGE[position // 4]
-        points = bits_to_points(words_by_bit[:, position], WORD, 0.0, vdd, DATA_EDGE, start=change)
-        node = f"{prefix}d{position}"
-        lines.append(points_to_source(node, node, "vss", points, series=DATA_SOURCE_OHM,
-                                      breakpoints=breakpoints))
+    if register:
+        lines += word_register(words_by_bit, opening, vdd, prefix, clock, supply, breakpoints)
+    else:
+        lines.append("* data words")
+        for position in range(8):
+            change = opening + route + HALF_WORD_CHANGE[position // 4]
+            points = bits_to_points(words_by_bit[:, position], WORD, 0.0, vdd, DATA_EDGE,
+                                    start=change)
+            node = f"{prefix}d{position}"
+            lines.append(points_to_source(node, node, "vss", points, series=DATA_SOURCE_OHM,
+                                          breakpoints=breakpoints))
 
     window = opening + route + WORD + UI / 2
     return TxStimulus(

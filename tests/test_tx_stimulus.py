@@ -72,3 +72,34 @@ def test_half_words_change_midway_between_their_sampling_edges_at_the_far_lane()
 def test_an_unknown_process_fails(process):
     with pytest.raises(ValueError, match="process"):
         transmitter_sources(BITS, START, STOP, 0.7, process=process, far=True)
+
+
+# ---------------------------------------------------------------------------
+# Word register
+# ---------------------------------------------------------------------------
+
+def test_the_register_launches_every_word_on_ckw_at_the_clock_input():
+    far = transmitter_sources(BITS, START, STOP, 0.7, far=True, register=True, supply="vddw")
+    near = transmitter_sources(BITS, START, STOP, 0.7, register=True, supply="vddw")
+    plain = transmitter_sources(BITS, START, STOP, 0.7, far=True)
+
+    # one register whatever the lane; only the bit times follow the route
+    assert far.text == near.text
+    assert far[1:] == plain[1:]
+    assert far.text.count(f".subckt {tx_stimulus.REGISTER_CELL} ") == 1
+    for position in range(8):
+        assert f"Xword{position} ckw w{position} d{position} vddw vss " \
+               f"{tx_stimulus.REGISTER_CELL}" in far.text
+        assert not re.search(rf"^Vd{position} ", far.text, re.MULTILINE)
+
+    # QN drives the lane, so D takes each bit inverted, changing midway
+    # between the ckw edges that launch words 0 and 1
+    for position in (0, 3, 6):
+        times, values = source_points(far.text, f"w{position}")
+        assert values[0] == pytest.approx(0.7 * (1 - BITS[position]))
+        if BITS[position] != BITS[8 + position]:
+            assert (times[1] + times[2]) / 2 == pytest.approx(far.word_cycle + WORD / 2,
+                                                               abs=1e-15)
+            assert values[2] == pytest.approx(0.7 * (1 - BITS[8 + position]))
+        else:
+            assert times.size == 1

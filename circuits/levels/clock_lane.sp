@@ -10,9 +10,10 @@
 * Every tap but the last carries one more lane's load, so the lane at the end
 * sees the other lanes on its way. That load stands for a deskew input (3n/6p
 * fins), a mon_phsel input and wire, at about 0.05 fF a gate fin. Cother is the
-* first repeater (6n/12p) of the route that runs the other way.
+* first repeater (6n/12p) of the route that runs the other way. t1, the first
+* lane's tap, is a port for the benches that run a lane there.
 
-.subckt phase_route in out vdd vss lane_load=0.8f
+.subckt phase_route in out t1 vdd vss lane_load=0.8f
 + dvt_r0_n1=0 dvt_r0_p1=0 dvt_r0_n2=0 dvt_r0_p2=0
 + dvt_r1_n1=0 dvt_r1_p1=0 dvt_r1_n2=0 dvt_r1_p2=0
 + dvt_r2_n1=0 dvt_r2_p1=0 dvt_r2_n2=0 dvt_r2_p2=0
@@ -174,15 +175,15 @@ Xdivrx  ckwi rstb_rx ckwd vdd vss clk_div2
 
 * routes to the far lane
 
-Xroute0 d0p  ph0    vdd vss phase_route
-Xroute1 p1   ph1    vdd vss phase_route
-Xroute2 p2   ph2    vdd vss phase_route
-Xroute3 p3   ph3    vdd vss phase_route
-Xroute4 p4   ph4    vdd vss phase_route
-Xroute5 n1   ph5    vdd vss phase_route
-Xroute6 n2   ph6    vdd vss phase_route
-Xroute7 n3   ph7    vdd vss phase_route
-Xroutew  ckwd ckw_rx vdd vss phase_route
+Xroute0 d0p  ph0    first0 vdd vss phase_route
+Xroute1 p1   ph1    first1 vdd vss phase_route
+Xroute2 p2   ph2    first2 vdd vss phase_route
+Xroute3 p3   ph3    first3 vdd vss phase_route
+Xroute4 p4   ph4    first4 vdd vss phase_route
+Xroute5 n1   ph5    first5 vdd vss phase_route
+Xroute6 n2   ph6    first6 vdd vss phase_route
+Xroute7 n3   ph7    first7 vdd vss phase_route
+Xroutew  ckwd ckw_rx firstw vdd vss phase_route
 
 * vctrl over 400 um of M6 to the far lane; 330 fF stands for the 15 other
 * lanes' five deskew lines (88 gate fins each, about 0.05 fF a fin)

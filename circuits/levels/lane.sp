@@ -18,7 +18,8 @@
 + vddtx vddrx vddtx_dist vddtx_clk vddrx_clk vss
 
 * TX phases and word clock from the clock input to the far lane
-Xtxd    ck0 ck90 ck180 ck270 ckw fck0 fck90 fck180 fck270 fckw vddtx_dist vss tx_dist
+Xtxd    ck0 ck90 ck180 ck270 ckw nck0 nck90 nck180 nck270 nckw
++ fck0 fck90 fck180 fck270 fckw vddtx_dist vss tx_dist
 
 * data lane, the far lane of both distributions
 Xtx     d0 d1 d2 d3 d4 d5 d6 d7 fck0 fck90 fck180 fck270 fckw oe pad_dtx vddtx vss lane_tx

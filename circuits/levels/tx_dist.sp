@@ -12,16 +12,19 @@
 * tx_ser4to1 at about 0.05 fF a fin, and wire. ck90 and ck270 (36 fins) and
 * ckw (one pass gate) carry dummy gates up to that load in every lane, so
 * the five routes stay matched. The far lane's dummies are the capacitors
-* at the end.
+* at the end. The first tap (first0 to firstw) is brought out for benches
+* that run the nearest lane too, whose serialiser then sits on that tap's
+* lumped lane load.
 
-.subckt tx_dist ck0 ck90 ck180 ck270 ckw far0 far90 far180 far270 farw vdd vss
+.subckt tx_dist ck0 ck90 ck180 ck270 ckw first0 first90 first180 first270 firstw
++ far0 far90 far180 far270 farw vdd vss
 
 * routes
-Xroute0   ck0    far0    vdd vss phase_route lane_load=2.6f
-Xroute90  ck90   far90   vdd vss phase_route lane_load=2.6f
-Xroute180 ck180  far180  vdd vss phase_route lane_load=2.6f
-Xroute270 ck270  far270  vdd vss phase_route lane_load=2.6f
-Xroutew   ckw    farw    vdd vss phase_route lane_load=2.6f
+Xroute0   ck0    far0    first0   vdd vss phase_route lane_load=2.6f
+Xroute90  ck90   far90   first90  vdd vss phase_route lane_load=2.6f
+Xroute180 ck180  far180  first180 vdd vss phase_route lane_load=2.6f
+Xroute270 ck270  far270  first270 vdd vss phase_route lane_load=2.6f
+Xroutew   ckw    farw    firstw   vdd vss phase_route lane_load=2.6f
 
 * far-lane dummies
 Cdm90     far90  vss 0.6f
