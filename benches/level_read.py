@@ -47,7 +47,7 @@ def testbench(header, netlists, settings, bits, edge, enabled):
     includes = "\n".join(f".include {path}" for path in netlists)
     stop = edge + STOP_AFTER
     tx = transmitter_sources(bits, FIRST_CK0, max(stop, FIRST_CK0 + 1e-9), vdd,
-                             process=settings["process"])
+                             process=settings["process"], supply="vtx")
     full = CLOCK_EDGE / 0.8
     clock = f"pwl(0 0 {edge - full / 2:.5e} 0 {edge + full / 2:.5e} {vdd:g})"
     gate = "l=20n nfin=10 asej=1.19e-14 adej=1.19e-14 psej=6.28e-07 pdej=6.28e-07"

@@ -14,7 +14,7 @@ from laceye.kit_cells import KitCellError
 from laceye.measure import MeasureError, crossings, sample_bits
 from laceye.prbs import prbs7
 from laceye.spice import cpu_seconds
-from laceye.tx_stimulus import FAR_LANE_DELAY, PERIOD, UI, transmitter_sources
+from laceye.tx_stimulus import FAR_LANE_DELAY, PERIOD, UI, WORD, bit_times, transmitter_sources
 from laceye.waves import WaveformError, read_wrdata
 
 START         = 100e-12
@@ -38,14 +38,24 @@ FAR_CK0       = "v(fck0)"
 FAR_CK180     = "v(fck180)"
 FAR_CKW       = "v(fckw)"
 FIRST_CK0     = "v(nck0)"
+WORD_INPUTS   = tuple(f"v(d{k})" for k in range(8))
+FAR_WORD_CK   = "v(xs84.wck)"
+FIRST_WORD_CK = "v(xs84n.wck)"
 SELECT_MASTER = "v(xs84.sbmb)"
 PROBES        = ("v(pad)", "i(vdrv)", "i(vtx)", "i(vdist)", ROOT_CK0, FAR_CK0, FAR_CK180,
-                 FAR_CKW, FIRST_CK0, "v(npad)", SELECT_MASTER)
+                 FAR_CKW, FIRST_CK0, "v(npad)", *WORD_INPUTS, FAR_WORD_CK, FIRST_WORD_CK,
+                 SELECT_MASTER)
 
 
 # ---------------------------------------------------------------------------
 # Deck and run
 # ---------------------------------------------------------------------------
+
+WORD_RANKS = [f"{rank}{bit}" for rank, bits in (("l", range(8)), ("u", range(4, 8)))
+              for bit in bits]
+WORD_RANKS_AT_ZERO = "\n".join(".ic " + " ".join(f"v({lane}.{node})=0" for node in WORD_RANKS)
+                               for lane in ("xs84", "xs84n"))
+
 
 def deck(header, netlist, stimulus, stop, data_file):
     return f"""tx_path words to pad
@@ -115,7 +125,10 @@ Cw_ndrv ndrv vss {{cwire}}
 
 * A 10 Gohm shunt on every node, because the operating point of the 40
 * route repeaters and the flops failed at ff under gmin and source stepping.
+* The word ranks start at zero too, because the op found none for them at ss
+* and -40 C.
 .options rshunt=1e10
+{WORD_RANKS_AT_ZERO}
 .save {" ".join(PROBES)}
 .tran 0.5p {stop:.4e} 0 {MAX_STEP}
 .control
@@ -241,6 +254,31 @@ def ckw_window(time, ckw, master, sample, vdd, start, stop):
     return float(min(setups)), float(min(holds))
 
 
+def word_window(time, words, clock, vdd, start, stop):
+    """Setup and hold of the word at a lane's word register, in s, the worst edge of each.
+
+    Setup runs from the last edge of any bit at the lane's inputs to the
+    rising edge of the word clock that takes the word, hold from that edge
+    to the next bit edge. Every word clock edge from start to stop counts.
+    """
+    level = vdd / 2
+    changes = np.sort(np.concatenate([crossings(time, word, level, edge)
+                                      for word in words for edge in ("rise", "fall")]))
+    takes = crossings(time, clock, level, "rise")
+    takes = takes[(takes >= start) & (takes <= stop)]
+    if takes.size < 2:
+        raise MeasureError(f"the word clock has {takes.size} rising edges in the window, "
+                           "at least 2 needed")
+    setups, holds = [], []
+    for edge in takes:
+        before, after = changes[changes < edge], changes[changes > edge]
+        if before.size == 0 or after.size == 0:
+            raise MeasureError(f"no word edge on both sides of the word clock edge at {edge:.4e} s")
+        setups.append(edge - before[-1])
+        holds.append(after[0] - edge)
+    return float(min(setups)), float(min(holds))
+
+
 def route_delay(time, root, far, vdd, start, stop):
     """Mean delay from each rising edge at the clock input to the next one at the far lane."""
     level = vdd / 2
@@ -279,12 +317,11 @@ def main():
         process = "tt"
 
     sent = prbs7(SENT_BITS)
+    _, pad_bit0_time, _ = bit_times(START, process, far=True)
+    stop = pad_bit0_time + (CHECKED_BITS + 10) * UI
     try:
-        first = transmitter_sources(sent, START, START + UI, vdd, process=process, far=True,
-                                    register=True, supply="vddw")
-        stop = first.pad_bit0_time + (CHECKED_BITS + 10) * UI
         stimulus = transmitter_sources(sent, START, stop, vdd, process=process, far=True,
-                                       breakpoints=False, register=True, supply="vddw")
+                                       breakpoints=False, supply="vddw")
     except KitCellError as error:
         sys.exit(f"tx_path: {error}")
     data_file = workdir / "tx_path.dat"
@@ -312,6 +349,13 @@ def main():
         first_centre = stimulus.pad_bit0_time - FAR_LANE_DELAY[process] + first_delay
         first_shift, first_offset, first_errors = align(time, supplies["v(npad)"], sent,
                                                         first_centre, vdd / 2)
+
+        # words 1 to 7 from the register at both lanes' word registers, each
+        # with a word launched before and after it
+        words = [supplies[name] for name in WORD_INPUTS]
+        taken = (stimulus.word_cycle + WORD, stimulus.word_cycle + (SENT_BITS // 8 - 1) * WORD)
+        word_setup, word_hold = word_window(time, words, supplies[FAR_WORD_CK], vdd, *taken)
+        first_setup, first_hold = word_window(time, words, supplies[FIRST_WORD_CK], vdd, *taken)
     except MeasureError as error:
         sys.exit(f"tx_path: {error}")
 
@@ -330,6 +374,10 @@ def main():
     print(f"ckw_setup_ps = {setup * 1e12:.1f}")
     print(f"ckw_hold_ps = {hold * 1e12:.1f}")
     print(f"ckw_window_margin_ps = {min(setup, hold) * 1e12:.1f}")
+    print(f"word_setup_ps = {word_setup * 1e12:.1f}")
+    print(f"word_hold_ps = {word_hold * 1e12:.1f}")
+    print(f"first_tap_word_setup_ps = {first_setup * 1e12:.1f}")
+    print(f"first_tap_word_hold_ps = {first_hold * 1e12:.1f}")
     print(f"far_lane_delay_ps = {far_delay * 1e12:.1f}")
     print(f"first_tap_delay_ps = {first_delay * 1e12:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -1190,3 +1190,38 @@ missed rows that it met before, so it was withdrawn.
        1, 2 and 3 ps with no CPU time saved. The transmitter run and the
        deskew sweep gained nothing at 3 ps, because the truncation error
        sets their steps, and stay at 2 ps.
+
+31 Word timing of the transmitter
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With every word launched by one register of kit flops on ckw at the
+       clock input, as phy_top launches it, the tx_path bench's first-tap
+       and far lanes sent 33, 32 and 33 wrong bits in 120 at tt, ss and ff.
+       Every bench had passed before.
+     - tx_ser8to4 had no word register. Its flops sampled the eight bits of
+       a word on eight edges over 7 UI, so a word could change only in a gap
+       of about 1 UI tied to each lane's routed phases, while the routes
+       take 17 to 28 ps to the first tap and 124 to 236 ps to the far lane.
+       The benches' source writer changed d0..d3 and d4..d7 at two times of
+       its own for each corner, which no register on ckw makes.
+     - The source writer launches every word from eight DFFHQNx1 on ckw at
+       the clock input, and tx_path runs the first-tap lane beside the far
+       lane (row tx_word_errors). tx_ser8to4 takes the whole word on a word
+       clock buffered from its half-word select (ckw retimed on the lane's
+       ck180) and the upper half again half a word later, so each half
+       changes about 2 UI clear of the edges that sample it: 0 errors at
+       both lanes at every corner and crossing.
+   * - The lane bench stopped at ff in its transmitter block run: the idle
+       deck's operating point failed (timestep too small at the initial
+       point), and tx_path's failed the same way at ss and -40 °C.
+     - The twelve new flops of tx_ser8to4 are bistable, and neither gmin
+       nor source stepping settled them there.
+     - Both decks start the word ranks at zero by .ic, as the transmitter
+       run already started the serialiser's outputs.

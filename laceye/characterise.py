@@ -402,8 +402,11 @@ def tx_deck(header, netlist, corner, idle=False):
         "",
         "* The serialiser starts sending zeros, so the line begins at its zero level.",
         "* The op would otherwise pick any flop state, and the channel's slow tail",
-        "* would carry the step into the measured windows.",
+        "* would carry the step into the measured windows. The word ranks start at",
+        "* zero too, because the op found none for them at ff.",
         ".ic v(xtx.q0)=0 v(xtx.q1)=0 v(xtx.q2)=0 v(xtx.q3)=0 v(xtx.ser)={vdd} v(xtx.drive)=0",
+        ".ic " + " ".join(f"v(xtx.xser8.{rank}{bit})=0" for rank, bits in
+                          (("l", range(8)), ("u", range(4, 8))) for bit in bits),
         ".control", "set wr_singlescale", "set wr_vecnames",
         *(idle_control() if idle else ["save v(pad) v(pad_tx)", f"tran {TX_STEP:.3g} {stop:.6e}",
                                            "wrdata tx.dat v(pad) v(pad_tx)"]),

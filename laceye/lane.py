@@ -260,7 +260,8 @@ def _supplies_and_transmit(corner, sent, header, netlist, levels, title):
     values = supply_values(corner)
     first_stop = FIRST_CK0 + 20 * PERIOD + sent.size * UI
     tx = transmitter_sources(sent, FIRST_CK0, first_stop, values["vdd_tx"],
-                             process=corner["process"], far=True, breakpoints=False)
+                             process=corner["process"], far=True, breakpoints=False,
+                             supply="vddword")
     step_at = tx.pad_bit0_time + (SETTLE_BITS + COMPARED_BITS / 2) * UI
     lines = [f"* {title} {corner['corner']}", f".include {header}", f".include {netlist}"]
     lines += [f".include {LEVELS / (level + '.sp')}" for level in levels]
@@ -272,12 +273,13 @@ def _supplies_and_transmit(corner, sent, header, netlist, levels, title):
     lines += [
         "",
         "* supplies: lane TX and RX, TX distribution, clock lane TX, clock lane RX",
-        "* with the DLL and RX distribution, bench",
+        "* with the DLL and RX distribution, word register, bench",
         _supply_source("Vtx", "vddtx", "tx", step_at, values),
         _supply_source("Vrx", "vddrx", "rx", step_at, values),
         _supply_source("Vtxdist", "vddtx_dist", "tx", step_at, values),
         _supply_source("Vtxclk", "vddtx_clk", "tx", step_at, values),
         _supply_source("Vrxclk", "vddrx_clk", "rx", step_at, values),
+        _supply_source("Vword", "vddword", "tx", step_at, values),
         f"{'Vbench':<8s}{'vdd':<11s} 0 {vdd:g}",
         f"{'Vss':<8s}{'vss':<11s} 0 0",
         "",
@@ -405,7 +407,7 @@ def build_deck(header, netlist, corner, codes, start, folder):
     lines.append(f"Riref iref vss {IREF_OHM:g}")
 
     order = ["d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "ck0", "ck90", "ck180", "ck270",
-             "rstb", "oe", "agg_da_in", "agg_da_out", "agg_db_in", "agg_db_out",
+             "rstb", "ckw", "oe", "agg_da_in", "agg_da_out", "agg_db_in", "agg_db_out",
              "agg_ca_in", "agg_ca_out", "agg_cb_in", "agg_cb_out", "iref", "rstb_dll", "rstb_rx",
              *[name for name in nets if name != "oe"],
              "rd0", "rd1", "rd2", "rd3", "rd4", "rd5", "rd6", "rd7", "m0", "m1",
@@ -415,7 +417,7 @@ def build_deck(header, netlist, corner, codes, start, folder):
     # Under uic a capacitor takes its start voltage from the .ic values, so the
     # supplies and code lines are held too, or they would step from zero.
     held = {**start["clock"], **start["reference"],
-            **{supply: vdd_tx for supply in ("vddtx", "vddtx_dist", "vddtx_clk")},
+            **{supply: vdd_tx for supply in ("vddtx", "vddtx_dist", "vddtx_clk", "vddword")},
             **{supply: vdd_rx for supply in ("vddrx", "vddrx_clk")}, "vdd": vdd,
             **{f"{prefix}{net}": level for net, level in levels.items() for prefix in ("c_", "")}}
     values = [f"v({node})={value:.6g}" for node, value in held.items()]

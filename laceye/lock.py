@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from laceye import dll, measure, spice, waves
-from laceye.tx_stimulus import PERIOD, UI, transmitter_sources
+from laceye.tx_stimulus import PERIOD, UI, bit_times, clock_sources
 
 ROOT   = Path(__file__).resolve().parent.parent
 LEVELS = ROOT / "circuits" / "levels"
@@ -294,9 +294,8 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=HELD_STOP, ho
 
     vdd = corner["vdd"]
     first_ck0 = lane.FIRST_CK0
-    tx = transmitter_sources(np.zeros(8, dtype=np.uint8), first_ck0,
-                             first_ck0 + stop + PERIOD, vdd, process=corner["process"],
-                             breakpoints=False)
+    clocks = clock_sources(first_ck0, first_ck0 + stop + PERIOD, vdd, breakpoints=False)
+    _, pad_bit0_time, _ = bit_times(first_ck0, corner["process"])
     title = "held at" if hold else "started at"
     lines = [f"* clock lane {title} vctrl {vctrl:.4f} V {corner['corner']}, "
              f"amp output {camp:.4f} V on the idle pad",
@@ -307,10 +306,10 @@ def closed_deck(header, netlist, corner, vctrl, camp, folder, stop=HELD_STOP, ho
              f"Vbench vdd  0 {vdd:g}",
              "Vss    vss  0 0",
              "",
-             tx.text,
+             clocks,
              "* neighbours"]
     # neighbours switch from the start, on the bit grid of the lane deck
-    first_edge = tx.pad_bit0_time - UI / 2
+    first_edge = pad_bit0_time - UI / 2
     first_edge -= np.floor((first_edge - UI) / UI) * UI
     bits = int(np.ceil(stop / UI)) + 4
     for key in ("ca", "cb"):

@@ -18,19 +18,16 @@ DATA_SOURCE_OHM = 1000.0
 MAX_RUN = 1e-6
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 
-# The logic's word register, eight kit flops on ckw at the clock input. Its
-# D inputs change midway between ckw edges, and QN drives the lane.
+# The logic's word register, eight kit flops on ckw at the clock input as
+# phy_top has them. Their D inputs change midway between ckw edges, and QN
+# drives every lane.
 REGISTER_CELL = "DFFHQNx1_ASAP7_75t_R"
 
 # clk_div2 samples rstb on the ck0 edge at start + 3 periods and raises ckw on
-# the next one. The half-word selects are not yet valid in that first word
-# cycle, so bit 0 is sent in the cycle after it.
+# the next one, which launches word 0. A lane sends the word launched on a
+# ckw edge from the second ck0 edge after it (one word later).
 RESET_RELEASE = 2.5 * PERIOD
 FIRST_WORD_CYCLE = 4 * PERIOD
-
-# Each half word changes midway between the edges that sample it: d0..d3 are
-# read from 2 UI before to 1 UI after a word cycle opens, d4..d7 from 2 to 5 UI.
-HALF_WORD_CHANGE = (3.5 * UI, 7.5 * UI)
 
 # Delay from the serialiser window to the bit centre at the driver input
 # (tx_load output) and at the pad into the split termination, schematic.
@@ -38,8 +35,8 @@ DRIVER_INPUT_DELAY = {"tt": 19e-12, "ss": 24e-12, "ff": 16e-12}
 PAD_DELAY = {"tt": 59e-12, "ss": 73e-12, "ff": 49e-12}
 
 # ck0 at the slice's clock input to ck0 at the far lane through tx_dist,
-# schematic. The far lane's words come from logic clocked there, so its data
-# sources and bit times move by this delay.
+# schematic. The far lane sends on its routed phases, so its bit times
+# follow by this delay.
 FAR_LANE_DELAY = {"tt": 166e-12, "ss": 233e-12, "ff": 120e-12}
 
 
@@ -69,6 +66,31 @@ def clock_phase(name, node, offset, start, stop, vdd, breakpoints=True):
                             breakpoints=breakpoints)
 
 
+def clock_sources(start, stop, vdd, prefix="", breakpoints=True):
+    """The four quarter-rate phases from start and the word clock reset."""
+    lines = ["* quarter-rate phases"]
+    for index, name in enumerate(PHASES):
+        lines.append(clock_phase(name, name, index * UI, start, stop, vdd, breakpoints))
+
+    lines.append("* word clock reset")
+    release = start + RESET_RELEASE
+    full = DATA_EDGE / 0.8
+    reset = [(0.0, 0.0), (release - full / 2, 0.0), (release + full / 2, vdd)]
+    lines.append(points_to_source(f"{prefix}rstb", f"{prefix}rstb", "vss", reset,
+                                  series=DATA_SOURCE_OHM, breakpoints=breakpoints))
+    return "\n".join(lines) + "\n"
+
+
+def bit_times(start, process="tt", far=False):
+    """Bit 0's centre at the driver input and at the pad, and the first word cycle."""
+    if process not in PAD_DELAY:
+        raise ValueError(f"unknown process {process!r}")
+    opening = start + FIRST_WORD_CYCLE
+    route = FAR_LANE_DELAY[process] if far else 0.0
+    window = opening + route + WORD + UI / 2
+    return window + DRIVER_INPUT_DELAY[process], window + PAD_DELAY[process], opening
+
+
 def word_register(words_by_bit, opening, vdd, prefix, clock, supply, breakpoints):
     """Eight kit flops on `clock` that launch word n on its edge at opening + n words."""
     lines = ["* word register on ckw at the clock input", kit_cells.subckt(REGISTER_CELL)]
@@ -84,17 +106,18 @@ def word_register(words_by_bit, opening, vdd, prefix, clock, supply, breakpoints
 
 
 def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=False,
-                        breakpoints=True, register=False, clock="ckw", supply="vdd"):
-    """Sources for one transmitter lane.
+                        breakpoints=True, clock="ckw", supply="vdd"):
+    """Phases, reset and the word register of one transmitter run.
 
-    start is the first ck0 rising edge and stop the end of the run. Bit j of
+    start is the first ck0 rising edge and stop the end of the run. The words
+    leave word_register on the node `clock` (the clk_div2 output at the
+    clock input), powered from `supply`, on lane inputs d0..d7. Bit j of
     `bits` is centred at bit0_time + j*UI at the driver input and at
     pad_bit0_time + j*UI at the pad (process "tt", "ss" or "ff"). word_cycle
     is the ck0 edge on which ckw first rises at the clock input. A far lane
-    (far=True) takes its clocks through tx_dist, so its words and bit times
-    follow by FAR_LANE_DELAY. breakpoints=False writes B sources of the same
-    corners (pwl.points_to_source). With register, the words come from
-    word_register on the node `clock`, powered from `supply`.
+    (far=True) takes its clocks through tx_dist, so its bit times follow by
+    FAR_LANE_DELAY. breakpoints=False writes B sources of the same corners
+    (pwl.points_to_source). Raises kit_cells.KitCellError without the kit.
     """
     bits = np.asarray(bits, dtype=np.uint8).ravel()
     if bits.size == 0:
@@ -105,45 +128,13 @@ def transmitter_sources(bits, start, stop, vdd, prefix="", process="tt", far=Fal
         raise ValueError("runs longer than 1 us are not supported")
     if vdd <= 0:
         raise ValueError("vdd must be positive")
-    if process not in PAD_DELAY:
-        raise ValueError(f"unknown process {process!r}")
+    bit0, pad_bit0, opening = bit_times(start, process, far)
 
-    lines = ["* quarter-rate phases"]
-    for index, name in enumerate(PHASES):
-        lines.append(clock_phase(name, name, index * UI, start, stop, vdd, breakpoints))
-
-    lines.append("* word clock reset")
-    release = start + RESET_RELEASE
-    full = DATA_EDGE / 0.8
-    reset = [(0.0, 0.0), (release - full / 2, 0.0), (release + full / 2, vdd)]
-    lines.append(points_to_source(f"{prefix}rstb", f"{prefix}rstb", "vss", reset,
-                                  series=DATA_SOURCE_OHM, breakpoints=breakpoints))
-
-    # word 0 is also held through the dummy cycle
+    # word 0 is also held before the first ckw edge
     words = int(np.ceil(bits.size / 8))
     padded = np.zeros(words * 8, dtype=np.uint8)
     padded[: bits.size] = bits
     words_by_bit = padded.reshape(words, 8)
-    opening = start + FIRST_WORD_CYCLE
-
-    route = FAR_LANE_DELAY[process] if far else 0.0
-    if register:
-        lines += word_register(words_by_bit, opening, vdd, prefix, clock, supply, breakpoints)
-    else:
-        lines.append("* data words")
-        for position in range(8):
-            change = opening + route + HALF_WORD_CHANGE[position // 4]
-            points = bits_to_points(words_by_bit[:, position], WORD, 0.0, vdd, DATA_EDGE,
-                                    start=change)
-            node = f"{prefix}d{position}"
-            lines.append(points_to_source(node, node, "vss", points, series=DATA_SOURCE_OHM,
-                                          breakpoints=breakpoints))
-
-    window = opening + route + WORD + UI / 2
-    return TxStimulus(
-        "\n".join(lines) + "\n",
-        window + DRIVER_INPUT_DELAY[process],
-        window + PAD_DELAY[process],
-        opening,
-    )
-
+    lines = [clock_sources(start, stop, vdd, prefix, breakpoints),
+             *word_register(words_by_bit, opening, vdd, prefix, clock, supply, breakpoints)]
+    return TxStimulus("\n".join(lines) + "\n", bit0, pad_bit0, opening)

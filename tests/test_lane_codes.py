@@ -150,7 +150,7 @@ def test_lane_deck_bench_sources_set_no_breakpoints(tmp_path):
     text = re.sub(r"\n\+", " ", deck.read_text())
     assert not re.search(r"^V.*PWL\(", text, re.MULTILINE | re.IGNORECASE)
     held = re.findall(r"^B(\S+) \S+ vss V=pwl\(time, ", text, re.MULTILINE)
-    assert set(held) == {"ck0", "ck90", "ck180", "ck270", "rstb", *[f"d{k}" for k in range(8)],
+    assert set(held) == {"ck0", "ck90", "ck180", "ck270", "rstb", *[f"w{k}" for k in range(8)],
                          "agg_da", "agg_db", "agg_ca", "agg_cb", "rstb_dll", "rstb_rx"}
 
 
@@ -172,6 +172,7 @@ def test_lane_deck_starts_the_clock_lane_at_its_operating_point(tmp_path):
     started = {"vctrl": "0.4", "xlane.vctrl_lane": "0.4", "xlane.xclk.camp": "0.33",
                "xlane.xclk.xpd.en": "0.7", "xlane.xrx.ref": "0.35", "xlane.xrx.xref.term": "0.36",
                "vddtx": "0.7", "vddrx": "0.7", "vddtx_dist": "0.7", "vddtx_clk": "0.7",
+               "vddword": "0.7",
                "vddrx_clk": "0.7", "vdd": "0.7", "rtrim5": "0.7", "c_rtrim5": "0.7",
                "rtrim4": "0", "dsk0": "0.7", "dsk3": "0.7", "dsk4": "0", "oe": "0.7"}
     assert {node: held[node] for node in started} == started
@@ -184,6 +185,7 @@ def test_lane_deck_starts_the_clock_lane_at_its_operating_point(tmp_path):
     for source, node, value in (("Vtx", "vddtx", "{vdd_tx}"), ("Vrx", "vddrx", "{vdd_rx}"),
                                 ("Vtxdist", "vddtx_dist", "{vdd_tx}"),
                                 ("Vtxclk", "vddtx_clk", "{vdd_tx}"),
+                                ("Vword", "vddword", "{vdd_tx}"),
                                 ("Vrxclk", "vddrx_clk", "{vdd_rx}"), ("Vbench", "vdd", "0.7")):
         assert re.search(rf"^{source} +{node} +0 {re.escape(value)}$", text, re.MULTILINE)
     for name, default in (("vdd_tx", "{vdd}"), ("vdd_rx", "{vdd}"), ("vdd_tx_step", "0"),

@@ -10,7 +10,7 @@ import pytest
 
 from laceye import characterise, clock_path, dll, lane, lock
 from laceye.prbs import prbs7
-from laceye.tx_stimulus import PERIOD, UI, transmitter_sources
+from laceye.tx_stimulus import FAR_LANE_DELAY, PERIOD, UI, transmitter_sources
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD  = 0.7
@@ -51,7 +51,7 @@ def test_transmitter_sources_keep_their_corners_and_timing_without_breakpoints()
     held = transmitter_sources(BITS, 100e-12, 3e-9, VDD, far=True, breakpoints=False)
     assert held[1:] == plain[1:]
     before, after = sources(plain.text), sources(held.text)
-    names = {"ck0", "ck90", "ck180", "ck270", "rstb", *[f"d{k}" for k in range(8)]}
+    names = {"ck0", "ck90", "ck180", "ck270", "rstb", *[f"w{k}" for k in range(8)]}
     assert set(before) == set(after) == names
     assert breakpoint_sources(held.text) == []
     for name in names:
@@ -89,7 +89,8 @@ def test_lock_decks_set_no_breakpoints(tmp_path):
     deck, _ = lock.closed_deck("h.spice", "n.spice", TT, 0.35, 0.34, tmp_path, hold=True)
     found = sources(deck.read_text())
     assert breakpoint_sources(deck.read_text()) == []
-    assert {"agg_ca", "agg_cb", "rstb_rx", "ck0", "d0"} <= set(found)
+    assert {"agg_ca", "agg_cb", "rstb_rx", "ck0", "ck270", "rstb"} <= set(found)
+    assert "Xword" not in deck.read_text()
 
 
 def test_held_clock_lane_neighbours_match_the_lane_deck(tmp_path):
@@ -98,8 +99,8 @@ def test_held_clock_lane_neighbours_match_the_lane_deck(tmp_path):
 
     # the lane deck's neighbours on the same bit grid
     tx = transmitter_sources(np.zeros(8, dtype=np.uint8), first_ck0,
-                             first_ck0 + lock.HELD_STOP + PERIOD, VDD, process="tt")
-    first_edge = tx.pad_bit0_time - UI / 2
+                             first_ck0 + lock.HELD_STOP + PERIOD, VDD, process="tt", far=True)
+    first_edge = tx.pad_bit0_time - FAR_LANE_DELAY["tt"] - UI / 2
     first_edge -= np.floor((first_edge - UI) / UI) * UI
     bits = int(np.ceil(lock.HELD_STOP / UI)) + 4
     for key in ("ca", "cb"):
@@ -142,6 +143,6 @@ def test_block_run_decks_set_no_breakpoints():
     corner = characterise.corner_settings("tt_0p70v_25c")
     text, _, _ = characterise.tx_deck("h.spice", "n.spice", corner)
     assert breakpoint_sources(text) == []
-    assert {"agg_a", "ck0", "d7", "rstb"} <= set(sources(text))
+    assert {"agg_a", "ck0", "w7", "rstb"} <= set(sources(text))
     phases = characterise.phsel_deck("h.spice", "n.spice", VDD, 0.35)
     assert breakpoint_sources(phases) == [] and len(sources(phases)) == 8

@@ -2,6 +2,7 @@
 # test_tx_path.py  pad alignment, levels and power of the tx_path bench
 # ---------------------------------------------------------------------------
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -278,3 +279,93 @@ def test_route_delay_from_the_clock_input_to_the_far_lane():
         pytest.approx(84 * PS, abs=0.05 * PS)
     with pytest.raises(MeasureError):
         tx_path.route_delay(time, root, np.zeros(time.size), VDD, PERIOD, 9 * PERIOD)
+
+
+# ---------------------------------------------------------------------------
+# Word window at a lane's word register
+# ---------------------------------------------------------------------------
+
+WORD_PERIOD = 2 * PERIOD
+
+
+def word_bits(time, changes, pattern):
+    """One bit toggling at each change time where pattern says 1, with CK_EDGE ramps."""
+    value = np.zeros(time.size)
+    level = 0.0
+    for change, toggles in zip(changes, pattern):
+        if toggles:
+            step = np.clip((time - change + CK_EDGE / 2) / CK_EDGE, 0, 1)
+            value += (VDD - 2 * level) * step
+            level = VDD - level
+    return value
+
+
+def word_run(launch, take, late=None, words=10):
+    """Words changing launch after each 500 ps boundary, taken take after it.
+
+    With late = (bit, word, delay), that bit changes delay later into that word.
+    """
+    time = np.arange(0, words * WORD_PERIOD, 0.5 * PS)
+    boundaries = np.arange(1, words) * WORD_PERIOD
+    bits = []
+    for bit in range(8):
+        changes = boundaries + launch
+        if late and late[0] == bit:
+            changes = changes.copy()
+            changes[late[1] - 1] += late[2]
+        pattern = [(bit + index) % 3 != 0 or bit == 0 for index in range(changes.size)]
+        bits.append(word_bits(time, changes, pattern))
+    clock_wave = clock(time, np.arange(words) * WORD_PERIOD + take, WORD_PERIOD / 2)
+    return time, bits, clock_wave
+
+
+@pytest.mark.parametrize("launch, take, setup, hold", [(40, 175, 135, 365), (-120, 175, 295, 205),
+                                                        (60, 300, 240, 260)])
+def test_word_window_from_the_word_edges_to_the_taking_edge(launch, take, setup, hold):
+    time, bits, clock_wave = word_run(launch * PS, take * PS)
+    found = tx_path.word_window(time, bits, clock_wave, VDD, 1.5 * WORD_PERIOD,
+                                8.5 * WORD_PERIOD)
+    assert found == pytest.approx((setup * PS, hold * PS), abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("word, delay, setup, hold", [(3, 30, 105, 365), (6, 30, 105, 365),
+                                                      (3, -60, 135, 305), (6, -60, 135, 305)])
+def test_word_window_keeps_the_latest_bit_of_the_worst_word_in_either_place(word, delay, setup,
+                                                                           hold):
+    # bit 0 changes in every word, so one late or early change sets the worst
+    time, bits, clock_wave = word_run(40 * PS, 175 * PS, late=(0, word, delay * PS))
+    found = tx_path.word_window(time, bits, clock_wave, VDD, 1.5 * WORD_PERIOD,
+                                8.5 * WORD_PERIOD)
+    assert found == pytest.approx((setup * PS, hold * PS), abs=0.05 * PS)
+
+
+def test_word_window_on_the_falling_edge_reads_differently():
+    time, bits, clock_wave = word_run(40 * PS, 175 * PS)
+    falling = VDD - clock_wave
+    found = tx_path.word_window(time, bits, falling, VDD, 1.5 * WORD_PERIOD, 8.5 * WORD_PERIOD)
+    assert found == pytest.approx((385 * PS, 115 * PS), abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("change", ["stopped clock", "still word", "nan", "window"])
+def test_word_window_refuses_a_garbled_run(change):
+    time, bits, clock_wave = word_run(40 * PS, 175 * PS)
+    start, stop = 1.5 * WORD_PERIOD, 8.5 * WORD_PERIOD
+    if change == "stopped clock":
+        clock_wave = np.zeros(time.size)
+    elif change == "still word":
+        bits = [np.zeros(time.size)] * 8
+    elif change == "nan":
+        clock_wave[3000] = np.nan
+    else:
+        start, stop = 0, 12 * WORD_PERIOD
+    with pytest.raises(MeasureError):
+        tx_path.word_window(time, bits, clock_wave, VDD, start, stop)
+
+
+def test_deck_starts_the_word_ranks_of_both_lanes_at_zero():
+    text = tx_path.deck("h.spice", "n.spice", "* sources", 5e-9, "tx_path.dat")
+    held = re.findall(r"v\(([^)]+)\)=0", "\n".join(line for line in text.splitlines()
+                                                  if line.startswith(".ic")))
+    ranks = [f"l{bit}" for bit in range(8)] + [f"u{bit}" for bit in range(4, 8)]
+    assert sorted(held) == sorted(f"{lane}.{node}" for lane in ("xs84", "xs84n") for node in ranks)
+    assert "Xs84  d0 d1 d2 d3 d4 d5 d6 d7 fck0" in text and "Xs84n d0 d1 d2 d3 d4 d5 d6 d7 nck0" in text

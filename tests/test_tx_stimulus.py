@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_tx_stimulus.py  transmitter sources of a near and a far lane
+# test_tx_stimulus.py  transmitter phases, reset and word register
 # ---------------------------------------------------------------------------
 import re
 
@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from laceye import tx_stimulus
+from laceye.kit_cells import KitCellError
 from laceye.tx_stimulus import FAR_LANE_DELAY, PAD_DELAY, UI, WORD, transmitter_sources
 
 PS    = 1e-12
@@ -25,7 +26,7 @@ def source_points(text, name):
 
 
 @pytest.mark.parametrize("process", ["tt", "ss", "ff"])
-def test_far_lane_words_and_bit_times_follow_the_route(process):
+def test_far_lane_bit_times_follow_the_route_and_its_words_do_not(process):
     near = transmitter_sources(BITS, START, STOP, 0.7, process=process)
     far = transmitter_sources(BITS, START, STOP, 0.7, process=process, far=True)
     delay = FAR_LANE_DELAY[process]
@@ -33,19 +34,8 @@ def test_far_lane_words_and_bit_times_follow_the_route(process):
     assert far.bit0_time - near.bit0_time == pytest.approx(delay, abs=1e-15)
     assert far.word_cycle == near.word_cycle
 
-    for position in (0, 5):
-        near_time, near_value = source_points(near.text, f"d{position}")
-        far_time, far_value = source_points(far.text, f"d{position}")
-        assert np.array_equal(near_value, far_value)
-        assert far_time[1:] - near_time[1:] == pytest.approx(np.full(near_time.size - 1, delay),
-                                                             abs=1e-15)
-
-
-def test_far_lane_keeps_the_phases_and_reset_at_the_clock_input():
-    near = transmitter_sources(BITS, START, STOP, 0.7)
-    far = transmitter_sources(BITS, START, STOP, 0.7, far=True)
-    for name in ("ck0", "ck90", "ck180", "ck270", "rstb"):
-        assert np.array_equal(source_points(near.text, name)[0], source_points(far.text, name)[0])
+    # every lane takes its words from the one register at the clock input
+    assert far.text == near.text
 
 
 def test_far_lane_delay_is_slowest_at_ss_and_fastest_at_ff():
@@ -55,17 +45,24 @@ def test_far_lane_delay_is_slowest_at_ss_and_fastest_at_ff():
     assert all(FAR_LANE_DELAY[process] > 2 * PAD_DELAY[process] for process in PAD_DELAY)
 
 
-def test_half_words_change_midway_between_their_sampling_edges_at_the_far_lane():
+def test_bit_zero_leaves_one_word_after_the_first_ckw_edge():
     stimulus = transmitter_sources(BITS, START, STOP, 0.7, far=True)
-    opening = stimulus.word_cycle + FAR_LANE_DELAY["tt"]
-
-    # d0 and d5 change from word 0 to word 1 one word after their first change time
-    for name, half in (("d0", 0), ("d5", 1)):
-        times, _ = source_points(stimulus.text, name)
-        change = opening + tx_stimulus.HALF_WORD_CHANGE[half] + WORD
-        assert (times[1] + times[2]) / 2 == pytest.approx(change, abs=1e-15)
+    assert stimulus.word_cycle == pytest.approx(START + tx_stimulus.FIRST_WORD_CYCLE, abs=1e-18)
     assert stimulus.bit0_time - (stimulus.word_cycle + FAR_LANE_DELAY["tt"] + WORD + UI / 2) == \
         pytest.approx(tx_stimulus.DRIVER_INPUT_DELAY["tt"], abs=1e-15)
+    assert stimulus.pad_bit0_time - stimulus.bit0_time == pytest.approx(
+        tx_stimulus.PAD_DELAY["tt"] - tx_stimulus.DRIVER_INPUT_DELAY["tt"], abs=1e-15)
+    assert tx_stimulus.bit_times(START, "tt", far=True) == (
+        stimulus.bit0_time, stimulus.pad_bit0_time, stimulus.word_cycle)
+
+
+def test_the_phases_and_reset_come_before_the_register():
+    clocks = tx_stimulus.clock_sources(START, STOP, 0.7)
+    stimulus = transmitter_sources(BITS, START, STOP, 0.7)
+    assert stimulus.text.startswith(clocks)
+    for name in ("ck0", "ck90", "ck180", "ck270", "rstb"):
+        source_points(clocks, name)
+    assert "Xword" not in clocks
 
 
 @pytest.mark.parametrize("process", ["sf", "", "TT"])
@@ -79,27 +76,29 @@ def test_an_unknown_process_fails(process):
 # ---------------------------------------------------------------------------
 
 def test_the_register_launches_every_word_on_ckw_at_the_clock_input():
-    far = transmitter_sources(BITS, START, STOP, 0.7, far=True, register=True, supply="vddw")
-    near = transmitter_sources(BITS, START, STOP, 0.7, register=True, supply="vddw")
-    plain = transmitter_sources(BITS, START, STOP, 0.7, far=True)
-
-    # one register whatever the lane; only the bit times follow the route
-    assert far.text == near.text
-    assert far[1:] == plain[1:]
-    assert far.text.count(f".subckt {tx_stimulus.REGISTER_CELL} ") == 1
+    stimulus = transmitter_sources(BITS, START, STOP, 0.7, far=True, supply="vddw")
+    assert stimulus.text.count(f".subckt {tx_stimulus.REGISTER_CELL} ") == 1
     for position in range(8):
         assert f"Xword{position} ckw w{position} d{position} vddw vss " \
-               f"{tx_stimulus.REGISTER_CELL}" in far.text
-        assert not re.search(rf"^Vd{position} ", far.text, re.MULTILINE)
+               f"{tx_stimulus.REGISTER_CELL}" in stimulus.text
+        assert not re.search(rf"^Vd{position} ", stimulus.text, re.MULTILINE)
+    other = transmitter_sources(BITS, START, STOP, 0.7, clock="ckw_in", prefix="b")
+    assert "Xword3 ckw_in bw3 bd3 vdd vss " in other.text
 
     # QN drives the lane, so D takes each bit inverted, changing midway
     # between the ckw edges that launch words 0 and 1
     for position in (0, 3, 6):
-        times, values = source_points(far.text, f"w{position}")
+        times, values = source_points(stimulus.text, f"w{position}")
         assert values[0] == pytest.approx(0.7 * (1 - BITS[position]))
         if BITS[position] != BITS[8 + position]:
-            assert (times[1] + times[2]) / 2 == pytest.approx(far.word_cycle + WORD / 2,
+            assert (times[1] + times[2]) / 2 == pytest.approx(stimulus.word_cycle + WORD / 2,
                                                                abs=1e-15)
             assert values[2] == pytest.approx(0.7 * (1 - BITS[8 + position]))
         else:
             assert times.size == 1
+
+
+def test_without_the_kit_the_writer_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(KitCellError, match="no ASAP7 cell netlist"):
+        transmitter_sources(BITS, START, STOP, 0.7)

@@ -2,7 +2,7 @@
 * lane.sp  one data lane and the clock lane over the package
 * ---------------------------------------------------------------------------
 
-.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rstb oe
+.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 rstb ckw oe
 + agg_da_in agg_da_out agg_db_in agg_db_out agg_ca_in agg_ca_out agg_cb_in agg_cb_out
 + iref rstb_dll rstb_rx
 + trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6
