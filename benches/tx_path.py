@@ -53,7 +53,8 @@ PROBES        = ("v(pad)", "i(vdrv)", "i(vtx)", "i(vdist)", ROOT_CK0, FAR_CK0, F
 
 WORD_RANKS = [f"{rank}{bit}" for rank, bits in (("l", range(8)), ("u", range(4, 8)))
               for bit in bits]
-WORD_RANKS_AT_ZERO = "\n".join(".ic " + " ".join(f"v({lane}.{node})=0" for node in WORD_RANKS)
+WORD_RANKS_AT_ZERO = "\n".join(".ic " + " ".join(f"v({lane}.{node}s)={{vdd}}"
+                                                  for node in WORD_RANKS)
                                for lane in ("xs84", "xs84n"))
 
 
@@ -125,8 +126,9 @@ Cw_ndrv ndrv vss {{cwire}}
 
 * A 10 Gohm shunt on every node, because the operating point of the 40
 * route repeaters and the flops failed at ff under gmin and source stepping.
-* The word ranks start at zero too, because the op found none for them at ss
-* and -40 C.
+* The word ranks start at zero too, set on their slave nodes, because the op
+* found none for them at ss and -40 C. Set on their outputs, the first op
+* step met a singular matrix at ff, 125 C and 0.665 V.
 .options rshunt=1e10
 {WORD_RANKS_AT_ZERO}
 .save {" ".join(PROBES)}

@@ -23,7 +23,7 @@ Every figure below is from a transistor-level schematic simulation in ngspice
 wire load on every net), unless it is marked as model. No layout exists. The
 run that made each figure is named with it; a figure given as of ``signoff
 run signoff/lane.toml`` is from the clean-clone run of .ci/run on commit
-99d10b8 (README, section 4, which also gives each bench's CPU time at every
+bb6a9c4 (README, section 4, which also gives each bench's CPU time at every
 corner).
 
 2 Corners
@@ -74,7 +74,8 @@ bench. The RTL then trains three model lanes with no mismatch on those
 parameters, and the middle lane's codes (data and monitor trims, reference
 trim, deskew) drive the transistor lane deck, which is the closed loop. The
 deck starts the clock lane from its own operating point at the locked vctrl,
-sends PRBS7 words at 2 GHz and compares the RX deserialiser's words on ckw_rx
+sends PRBS7 words at 2 GHz from a register of eight kit DFFHQNx1 flops on ckw
+at the clock input and compares the RX deserialiser's words on ckw_rx
 with the bits sent, 127 bits after 24 settling bits, with a largest time
 step of 3 ps. It prints the lock that it holds over the compared bits and
 fails outside 125 ± 3 ps. The table gives the lane bench of ``signoff run
@@ -97,8 +98,8 @@ signoff/lane.toml`` (schematic, model eye marked).
      - 0 (0, 0, 0, 0)
    * - Eye height at the slicer input (mV)
      - 390.7
-     - 188.7
-     - 510.6
+     - 188.8
+     - 510.8
    * - Eye width at the slicer input (UI)
      - 0.747
      - 0.586
@@ -112,9 +113,9 @@ signoff/lane.toml`` (schematic, model eye marked).
      - 35.5
      - 17.7
    * - Energy (pJ/bit)
-     - 0.449
-     - 0.365
-     - 0.575
+     - 0.451
+     - 0.366
+     - 0.577
    * - DLL line delay of the block runs (ps)
      - 124.58
      - 124.58
@@ -122,11 +123,11 @@ signoff/lane.toml`` (schematic, model eye marked).
    * - DLL line delay over the compared bits (ps)
      - 125.21
      - 125.93
-     - 124.64
+     - 124.67
    * - Phase step at the far lane, min and max (ps)
      - 28.8, 36.0
      - 29.6, 33.4
-     - 28.9, 36.9
+     - 28.9, 36.8
    * - Deskewed data clocks, dk0 to dk1, dk2, dk3, dk0 (ps)
      - 61.0, 63.4, 59.9, 65.7
      - 61.0, 64.0, 61.9, 63.1
@@ -134,7 +135,7 @@ signoff/lane.toml`` (schematic, model eye marked).
    * - Received clock edge spread (ps peak to peak)
      - 3.38
      - 5.80
-     - 2.43
+     - 2.48
    * - Trained trims, monitor trim, rtrim, deskew
      - 64 64 0 0; 3; 32; 37
      - 64 64 64 64; 75; 32; 23
@@ -142,7 +143,7 @@ signoff/lane.toml`` (schematic, model eye marked).
 
 With every wire load doubled at ss the lane trains on the model with doubled
 wire loads and runs on those codes with 3 errors in 127 bits (one on slicer
-0, two on slicer 1), an eye of 64.5 mV and 0.398 UI, and a model eye 38.3 %
+0, two on slicer 1), an eye of 64.7 mV and 0.399 UI, and a model eye 37.8 %
 above it (schematic, the stretch rows eye_width_wire2x and
 eye_height_wire2x).
 
@@ -170,12 +171,20 @@ are both zero. The reference trim of every trained lane sits at zero (code
 4.1 Transmitter
 ---------------
 
-The transmitter takes 8-bit words on the common ckw (ck0 divided by two in one
-clk_div2 for all lanes), retimes them into four 4 Gb/s streams, serialises
-them with one-UI pulse-gated tri-state inverters, restores the swing with a
-resistive-feedback inverter, and drives the pad through an SST stage with
-39 ohm series resistors. The table gives the tx_driver and tx_path benches
-(``make bench-tx_driver``, ``make bench-tx_path``).
+The transmitter takes 8-bit words from the logic on the common ckw (ck0
+divided by two in one clk_div2 for all lanes). Each lane first takes the whole
+word into a register on its own word clock, which is buffered from the
+half-word select of tx_ser8to4 (ckw retimed on the lane's ck180) and rises
+about 2.8 UI after the lane's ck0 edge that raises ckw. The upper half is
+taken again half a word later, so each half changes about 2 UI clear of the
+quarter-rate flops that sample it. Those flops form four 4 Gb/s streams,
+which are serialised with one-UI pulse-gated tri-state inverters, restored
+to full swing by a resistive-feedback inverter and driven onto the pad
+through an SST stage with 39 ohm series resistors. A word launched on a ckw
+edge at the clock input leaves the pad one word after that edge, plus the
+route and pad delays. The table gives the tx_driver and tx_path benches
+(``make bench-tx_driver``, ``make bench-tx_path``), with the TX power of the
+far lane.
 
 .. list-table::
    :header-rows: 1
@@ -193,21 +202,21 @@ resistive-feedback inverter, and drives the pad through an SST stage with
      - 0.33
      - 527.0, 173.1
      - 0
-     - 1.30
+     - 1.32
    * - ss
      - 62.2
      - 61.0
      - 2.04
-     - 494.7, 167.7
+     - 494.4, 167.8
      - 0
-     - 0.99
+     - 1.01
    * - ff
      - 38.0
      - 38.7
      - 1.76
      - 555.9, 180.7
      - 0
-     - 1.73
+     - 1.75
 
 The output impedance misses 50 ohm ±15 % at ss and ff (design review D3).
 
@@ -218,29 +227,45 @@ tap loaded by one lane's serialiser inputs. The clock lane's own driver sits
 at the clock input, so a lane's data leaves its pad one TX route delay after
 the forwarded clock, and its sampling phases arrive one RX route delay after
 the DLL, and the two cancel to within 10 to 17 ps. The tx_path bench runs
-the far lane through that route. The table gives it (schematic, 60 bits,
-``signoff sim signoff/lane.toml tx_path``, rows tx_far_lane_errors and
-ckw_window_margin).
+the lane at the first tap and the far lane on the same words, launched by
+eight kit DFFHQNx1 flops on ckw at the clock input, as phy_top launches
+them. The word setup and hold run from the edges of those words at the lane
+inputs to the rising edge of each lane's word clock. The table gives the
+bench (schematic, 60 bits a lane, ``signoff run signoff/lane.toml``, rows
+tx_far_lane_errors, tx_word_errors and ckw_window_margin).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Route to the far lane (ps)
-     - ckw setup, hold at tx_ser8to4 (ps)
-     - Errors in 60 bits
+     - Route to the first tap, far lane (ps)
+     - ckw setup, hold at the far lane's select (ps)
+     - Word setup, hold, first tap (ps)
+     - Word setup, hold, far lane (ps)
+     - Errors, first tap and far lane
    * - tt
-     - 166.7
-     - 72.7, 157.2
-     - 0
+     - 21.5, 168.7
+     - 69.0, 160.9
+     - 113.5, 383.7
+     - 259.6, 237.3
+     - 0, 0
    * - ss
-     - 233.2
-     - 51.0, 171.3
-     - 0
+     - 28.2, 235.8
+     - 45.9, 175.8
+     - 107.5, 387.2
+     - 314.2, 180.3
+     - 0, 0
    * - ff
-     - 121.8
-     - 86.5, 146.3
-     - 0
+     - 16.9, 123.4
+     - 83.8, 149.3
+     - 115.1, 383.3
+     - 220.3, 277.9
+     - 0, 0
+
+The logic's own words may therefore arrive up to about 107 ps later or 180
+ps earlier than those of the bench's register at ss, less the setup and
+hold time of the lane's flops, and the constraints of the logic must hold
+its launch of tx_word inside that window.
 
 4.2 Channel
 -----------
@@ -674,12 +699,12 @@ with rscale and cscale 0.8 and cwire 0.12 fF (css) and ff with 1.2 and
 0.18 fF (cff). Command benches took the crossing as ``--at`` values of
 ``signoff sim`` (one ``--at`` a parameter, since a comma makes a sweep);
 deck benches at (c) were run by hand from signoff's run.sp with the .param
-lines changed and judged by hand. The clk_rxbuf, dll, deskew, clock_path
-and dac rows, the mon_slicer cell at a and the slicer cells at a, css and
-cff were run on the circuits of this datasheet. The other cells are from the
-circuits before the monitor trim moved into mon_dac and before the idle
-clamp and the larger clock bias replicas, which the tx_driver, tx_path,
-rx_amp and deser benches do not contain. The table gives the verdict of
+lines changed and judged by hand. The clk_rxbuf, dll, deskew, clock_path,
+tx_path and dac rows, the mon_slicer cell at a and the slicer cells at a,
+css and cff were run on the circuits of this datasheet. The other cells are
+from the circuits before the monitor trim moved into mon_dac and before the
+idle clamp and the larger clock bias replicas, which the tx_driver, rx_amp
+and deser benches do not contain. The table gives the verdict of
 each bench (schematic).
 
 .. list-table::
@@ -695,11 +720,11 @@ each bench (schematic).
      - met (40.8 ohm)
      - met, imbalance 2.80 % of 3
      - met
-   * - tx_path, far lane
-     - 0 errors
-     - 0 errors
-     - 0 errors, ckw margin 57.4 ps
-     - 0 errors, ckw margin 83.3 ps
+   * - tx_path, first tap and far lane
+     - 0 errors, ckw margin 55.4 ps, word setup 110.9 ps
+     - 0 errors, ckw margin 73.0 ps, word setup 109.9 ps
+     - 0 errors, ckw margin 52.0 ps, word setup 102.5 ps
+     - 0 errors, ckw margin 80.5 ps, word setup 121.2 ps
    * - rx_amp (no row)
      - gain 3.49
      - gain 3.23

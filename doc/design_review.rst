@@ -303,6 +303,12 @@ plan had found.
        the duty cycle. The step still follows the locked stage delay.
      - deskew bench at ss and ff (step 3.4 ps at ss, range 98.8 ps at ff,
        no reversal). Covered.
+   * - D6
+     - tx_ser8to4 had no word register, so words launched by one register
+       on ckw broke every lane (33 errors in 120 bits at tt).
+     - blocks the lane
+     - Word retimed on the lane's own word clock.
+     - tx_path row tx_word_errors, both taps.
 
 4 Review of the first lane
 ==========================
@@ -357,8 +363,8 @@ marked as estimates are hand calculations from the netlists.
        repeated routes, and the lane deck's data lane is the far lane.
      - tx_dist.sp carries the four TX phases and ckw to every lane on
        matched routes, and the lane deck's data lane is the far lane on both
-       sides. The tx_path bench runs the far lane: ckw setup 72.7, 51.0 and
-       86.5 ps at tx_ser8to4 and 0 errors at tt, ss and ff (schematic, rows
+       sides. The tx_path bench runs the far lane: ckw setup 69.0, 45.9 and
+       83.9 ps at tx_ser8to4 and 0 errors at tt, ss and ff (schematic, rows
        tx_far_lane_errors and ckw_window_margin). Covered.
    * - L4
      - The error-free deskew window at typical was 0.2 to 0.43 UI against a

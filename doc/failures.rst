@@ -1224,4 +1224,8 @@ missed rows that it met before, so it was withdrawn.
      - The twelve new flops of tx_ser8to4 are bistable, and neither gmin
        nor source stepping settled them there.
      - Both decks start the word ranks at zero by .ic, as the transmitter
-       run already started the serialiser's outputs.
+       run already started the serialiser's outputs. In tx_path the .ic on
+       the rank outputs met a singular matrix in the first op step at ff,
+       125 °C and 0.665 V, which the bench counts as a failure, so tx_path
+       sets the ranks' slave nodes high instead: it then runs at every
+       corner and crossing.

@@ -364,8 +364,8 @@ def test_word_window_refuses_a_garbled_run(change):
 
 def test_deck_starts_the_word_ranks_of_both_lanes_at_zero():
     text = tx_path.deck("h.spice", "n.spice", "* sources", 5e-9, "tx_path.dat")
-    held = re.findall(r"v\(([^)]+)\)=0", "\n".join(line for line in text.splitlines()
-                                                  if line.startswith(".ic")))
-    ranks = [f"l{bit}" for bit in range(8)] + [f"u{bit}" for bit in range(4, 8)]
+    held = re.findall(r"v\(([^)]+)\)=\{vdd\}", "\n".join(line for line in text.splitlines()
+                                                        if line.startswith(".ic")))
+    ranks = [f"l{bit}s" for bit in range(8)] + [f"u{bit}s" for bit in range(4, 8)]
     assert sorted(held) == sorted(f"{lane}.{node}" for lane in ("xs84", "xs84n") for node in ranks)
     assert "Xs84  d0 d1 d2 d3 d4 d5 d6 d7 fck0" in text and "Xs84n d0 d1 d2 d3 d4 d5 d6 d7 nck0" in text
