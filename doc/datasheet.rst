@@ -23,7 +23,7 @@ Every figure below is from a transistor-level schematic simulation in ngspice
 wire load on every net), unless it is marked as model. No layout exists. The
 run that made each figure is named with it; a figure given as of ``signoff
 run signoff/lane.toml`` is from the clean-clone run of .ci/run on commit
-bb6a9c4 (README, section 4, which also gives each bench's CPU time at every
+1fc15a3 (README, section 4, which also gives each bench's CPU time at every
 corner).
 
 2 Corners

@@ -148,7 +148,7 @@ the missing part stands in signoff/pending.
        50 us for training_us at every corner. It stays on the model bench,
        the shortest bench that prints the training_time it must move. The
        CI time is in
-       the README (126.4 CPU minutes, section 4). Covered.
+       the README (75.9 CPU minutes, section 4). Covered.
    * - R13
      - Pull-up and pull-down impedances of 55 and 45 ohm move the data mean
        9 mV from the idle level that trim nulls.
@@ -652,9 +652,10 @@ finding and its cover.
      - laceye/blockcache.py is removed, and each of the lane and model
        benches runs laceye/characterise.py in its own folder. The README
        gives each bench's CPU time at every corner and the total of the
-       clean CI run: 126.4 CPU minutes and 20 min 32 s on 8 cores (README,
-       section 4). The slicer, clock_path and dac benches stay above their
-       budgets (signoff/pending, bench_cpu). Covered.
+       clean CI run: 75.9 CPU minutes and 12 min 34 s on 8 cores (README,
+       section 4). At the CPU rate of the machine of the earlier runs the
+       clock_path and dac benches would stay above their budgets
+       (signoff/pending, bench_cpu). Covered.
    * - M2
      - The single-bit pulse is cut at 20 UI with up to 3 % of its peak
        left, the one-level is read before the step settles, and the pattern

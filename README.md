@@ -132,53 +132,54 @@ every unmet row and every part not built yet.
 `.ci/run` installs make, rsync and Icarus Verilog from Debian's packages where
 they are missing, builds the Python environment under build/, calls `make
 test` and prints its wall time and the CPU time of every process it waited
-for. On a fresh clone of commit 99d10b8 on 8 cores, with an empty HOME, it
-took 20 min 32 s (1,232 s) of wall time and 126.4 CPU minutes (125.3 user,
-1.1 system), against the 135 CPU minutes that architecture section 10 keeps
-before the flow, and ended SIGNOFF OPEN with 1,112 pytest cases passed and
-the three planted faults caught. On a 2-core machine with both cores busy
-it would need about 65 minutes. The CPU time of one bench moves by 10 to 25 % with what runs beside it
-(doc/failures.rst, section 30).
+for. On a fresh clone of commit 1fc15a3 on 8 cores, with an empty HOME, it
+took 12 min 34 s (754 s) of wall time and 75.9 CPU minutes (75.1 user, 0.8
+system), against the 135 CPU minutes that architecture section 10 keeps
+before the flow, and ended SIGNOFF OPEN with 1,138 pytest cases passed and
+the three planted faults caught. A clean-clone run of bb6a9c4, before the
+word ranks of tx_path started on their slave nodes, gave every figure the
+same in 11 min 24 s and 68.6 CPU minutes. The CPU time of one bench moves
+by 10 to 25 % with what runs beside it (doc/failures.rst, section 30).
+
+This machine takes about 60 % of the CPU time of the machine of the earlier
+clean runs for the same bench (dll at tt 39.5 against 65 CPU s, the lane
+bench's block runs at tt 111 against 181), so the whole run would take
+about 125 CPU minutes there, and about 65 minutes on 2 busy cores of that
+kind. The word register of tx_ser8to4 and tx_path's second lane made the
+tx_path bench about four times dearer (15 CPU s at tt before, 60 to 68
+after, one run alone on this machine).
 
 The table gives the CPU seconds that each command bench printed (cpu_s) in
-that run, and the budget of architecture section 10 over all its corners.
-The lane bench's figures are block runs, training and deck; the model
-bench's block runs and training. The deck benches (tx_driver, clk_rxbuf,
-mon_slicer) print no CPU time; with the Python environment, pytest and
-signoff itself they took the remaining 2.6 CPU minutes.
+the run of 1fc15a3, and the budget of architecture section 10 over all its
+corners. The lane bench's figures are block runs, training and deck; the
+model bench's block runs and training. The deck benches (tx_driver,
+clk_rxbuf, mon_slicer) print no CPU time; with the Python environment,
+pytest and signoff itself they took the remaining 1.4 CPU minutes.
 
 | Bench | tt | ss | ff | Other | Total (CPU min) | Budget (CPU min) |
 |---|---|---|---|---|---|---|
-| lane | 723 (181, 44, 495) | 701 (178, 43, 477) | 806 (202, 39, 563) | ss, doubled wires: 707 (188, 43, 473) | 49.0 | 52 |
-| model | 240 (188, 49) | 223 (175, 44) | 250 (192, 55) | | 11.9 | 16 |
-| slicer | 230 | 228 | 252 | | 11.8 | 9 |
-| clock_path | 217 | 249 | 272 | | 12.3 | 9 |
-| dac | 110 | 113 | 121 | | 5.7 | 5 |
-| dll | 65 | 68 | 65 | | 3.3 | |
-| deskew | | 104 | 98 | | 3.4 | |
-| tx_path | 37 | 31 | 44 | | 1.9 | |
-| deser | | 134 | | | 2.2 | |
-| aperture | 15 | 19 | 17 | | 0.9 | |
-| dll, deskew, tx_path, deser and aperture | | | | | 11.6 | 14 with the deck benches |
-| logic | | | | 259 (no corner) | 4.3 | 6 |
-| fault trim_unit (model bench) | 229 | 228 | 202 | | 11.0 | |
-| fault dac_unit (dac bench) | 94 | 92 | 116 | | 5.0 | |
-| fault trim_step (logic bench) | | | | 71 | 1.2 | |
-| planted faults | | | | | 17.2 | 22 |
-| deck benches, Python environment, pytest, signoff | | | | | 2.6 | 2 for the build and pytest |
-| total | | | | | 126.4 | 135 before the flow |
+| lane | 457 (111, 16, 328) | 441 (102, 15, 323) | 511 (121, 15, 374) | ss, doubled wires: 441 (112, 15, 313) | 30.8 | 52 |
+| model | 171 (149, 20) | 149 (127, 21) | 167 (145, 20) | | 8.1 | 16 |
+| slicer | 97 | 96 | 104 | | 4.9 | 9 |
+| clock_path | 102 | 119 | 137 | | 6.0 | 9 |
+| dac | 58 | 64 | 71 | | 3.2 | 5 |
+| dll | 40 | 41 | 34 | | 1.9 | |
+| deskew | | 46 | 35 | | 1.4 | |
+| tx_path | 68 | 68 | 90 | | 3.8 | |
+| deser | | 76 | | | 1.3 | |
+| aperture | 10 | 10 | 11 | | 0.5 | |
+| dll, deskew, tx_path, deser and aperture | | | | | 8.9 | 14 with the deck benches |
+| logic | | | | 115 (no corner) | 1.9 | 6 |
+| fault trim_unit (model bench) | 152 | 143 | 135 | | 7.2 | |
+| fault dac_unit (dac bench) | 57 | 59 | 59 | | 2.9 | |
+| fault trim_step (logic bench) | | | | 35 | 0.6 | |
+| planted faults | | | | | 10.7 | 22 |
+| deck benches, Python environment, pytest, signoff | | | | | 1.4 | 2 for the build and pytest |
+| total | | | | | 75.9 | 135 before the flow |
 
-The slicer, clock_path and dac benches are above their budgets
-(signoff/pending, bench_cpu). After that run the documents,
-signoff/pending and the eye plot (copied from that run's lane bench at tt)
-changed. A second clean-clone run, of commit 0da0bbf with those changes,
-passed again in 20 min 56 s (1,256 s) with 126.0 CPU minutes (124.9 user,
-1.1 system). A third, of commit ed25842, after one ngspice fixture for the
-tests and one step-source writer for the lane and lock decks (deck text
-unchanged), passed in 22 min 14 s (1,334 s) with 129.6 CPU minutes (128.6
-user, 1.0 system). Both ended SIGNOFF OPEN with every figure of values.csv
-the same and the three faults caught; after the third only this paragraph
-changed.
+Every bench is within its budget on this machine; at the earlier machine's
+rate the clock_path and dac benches and the lane bench's block runs would
+not be (signoff/pending, bench_cpu and block_runs_cpu).
 
 ## 5 Documents
 
