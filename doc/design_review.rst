@@ -364,7 +364,7 @@ marked as estimates are hand calculations from the netlists.
      - tx_dist.sp carries the four TX phases and ckw to every lane on
        matched routes, and the lane deck's data lane is the far lane on both
        sides. The tx_path bench runs the far lane: ckw setup 69.0, 45.9 and
-       83.9 ps at tx_ser8to4 and 0 errors at tt, ss and ff (schematic, rows
+       83.8 ps at tx_ser8to4 and 0 errors at tt, ss and ff (schematic, rows
        tx_far_lane_errors and ckw_window_margin). Covered.
    * - L4
      - The error-free deskew window at typical was 0.2 to 0.43 UI against a

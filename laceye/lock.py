@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laceye import dll, measure, spice, waves
+from laceye import dll, kit_cells, measure, spice, waves
 from laceye.tx_stimulus import PERIOD, UI, bit_times, clock_sources
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -155,7 +155,7 @@ def route_start(node):
 def inverter_load(tag, node, nfin_n, nfin_p):
     lines = []
     for kind, rail, nfin in (("n", "vss", nfin_n), ("p", "vdd", nfin_p)):
-        area, perimeter = 1.19e-15 * nfin, 0.54e-7 * nfin + 0.88e-7
+        area, perimeter = kit_cells.junction(nfin)
         lines.append(f"Nld_{tag}{kind} ld_{tag} {node} {rail} {rail} {kind}mos_lvt l=20n "
                      f"nfin={nfin} asej={area:.4g} adej={area:.4g} "
                      f"psej={perimeter:.4g} pdej={perimeter:.4g}")
