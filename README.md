@@ -138,7 +138,10 @@ system), against the 135 CPU minutes that architecture section 10 keeps
 before the flow, and ended SIGNOFF OPEN with 1,138 pytest cases passed and
 the three planted faults caught. A clean-clone run of bb6a9c4, before the
 word ranks of tx_path started on their slave nodes, gave every figure the
-same in 11 min 24 s and 68.6 CPU minutes. The CPU time of one bench moves
+same in 11 min 24 s and 68.6 CPU minutes, and one of f728d1c (the lock
+decks' junction rule taken from kit_cells, deck text unchanged) gave them
+again in 12 min 36 s and 75.7 CPU minutes, SIGNOFF OPEN with the three
+faults caught; after it only this paragraph changed. The CPU time of one bench moves
 by 10 to 25 % with what runs beside it (doc/failures.rst, section 30).
 
 This machine takes about 60 % of the CPU time of the machine of the earlier
