@@ -1017,13 +1017,14 @@ def dac_table(header, netlist, vdd, folder):
 def deskew_table(header, netlist, vdd, vctrl, folder):
     deskew = bench_module("deskew")
     deck = Path(folder) / "deskew.sp"
-    deck.write_text(deskew.sweep_deck(header, netlist, vdd, vctrl, "deskew.dat"))
+    deck.write_text(deskew.lumped_deck(header, netlist, vdd, vctrl, "deskew.dat"))
     try:
         spice.run(deck, folder)
     except spice.SimulationError as error:
         raise CharacteriseError(f"deskew: {error}") from None
     time, columns = read_data(folder, "deskew.dat", ["v(in)", "v(out)"])
-    delays, lows = deskew.code_delays(time, columns["v(in)"], columns["v(out)"], vdd)
+    delays, lows = deskew.code_delays(time, columns["v(in)"], columns["v(out)"], vdd,
+                                      deskew.LUMPED)
     figures = deskew.figures(delays, lows)
     return {"delay_ps": [delay * 1e12 for delay in delays]}, figures
 

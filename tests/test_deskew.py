@@ -73,6 +73,27 @@ def test_a_backward_step_larger_than_any_forward_step_sets_the_step():
     assert result["reversals"] == 1
 
 
+@pytest.mark.parametrize("first, second", [((10, 1.0), (50, 3.0)), ((10, 3.0), (50, 1.0))])
+def test_smallest_step_and_its_code_in_either_order(first, second):
+    delays = linear()
+    for code, drop in (first, second):
+        for later in range(code, deskew.CODES):
+            delays[later] -= (1.5 + drop) * PS
+    result = deskew.figures(delays, [125 * PS] * deskew.CODES)
+    worst = max((first, second), key=lambda pair: pair[1])
+    assert result["step_min_ps"] == pytest.approx(-worst[1])
+    assert result["step_min_code"] == worst[0]
+
+
+def test_smallest_step_of_a_monotonic_line_is_its_least_rise():
+    delays = linear()
+    for later in range(40, deskew.CODES):
+        delays[later] -= 1.2 * PS
+    result = deskew.figures(delays, [125 * PS] * deskew.CODES)
+    assert result["step_min_ps"] == pytest.approx(0.3)
+    assert result["step_min_code"] == 40
+
+
 @pytest.mark.parametrize("lows, least, most", [((110, 130), 110, 130), ((130, 110), 110, 130)])
 def test_low_times_in_either_order(lows, least, most):
     low = [125 * PS] * deskew.CODES
@@ -96,14 +117,19 @@ def test_figures_refuse_garbled_input(delays, lows):
 # Delays from the sweep waveform
 # ---------------------------------------------------------------------------
 
-def sweep_waves(delays, drop=None, late=False):
-    """Input clock of the sweep and an output that follows each edge by the delay of its code.
+ROUTE = 180 * PS
 
-    Each code holds for the edge that it measures and the one before, or with
-    late only for the edge that it measures.
+
+def sweep_waves(delays, drop=None, late=False, sweep=None, route=ROUTE):
+    """Route output of the sweep and a line output that follows each edge by the delay of its code.
+
+    Each code holds from the source edge `lead` periods before the edge that
+    it measures, or with late only for the edge that it measures. The route
+    output lags the source by `route`.
     """
-    stop = deskew.measured_edge(deskew.CODES) + deskew.PERIOD / 2
-    time = np.arange(0.0, stop, STEP)
+    sweep = sweep or deskew.LANE
+    stop = deskew.measured_edge(deskew.CODES, sweep) + deskew.PERIOD / 2
+    time = np.arange(0.0, stop + route, STEP)
     rises = deskew.FIRST + np.arange(int((stop - deskew.FIRST) / deskew.PERIOD) + 1) * deskew.PERIOD
 
     def square(edges):
@@ -112,25 +138,35 @@ def sweep_waves(delays, drop=None, late=False):
             points_time += [edge - RAMP / 2, edge + RAMP / 2,
                             edge + deskew.PERIOD / 2 - RAMP / 2, edge + deskew.PERIOD / 2 + RAMP / 2]
             points_value += [0.0, VDD, VDD, 0.0]
-        points_time.append(stop + 1e-9)
+        points_time.append(stop + route + 1e-9)
         points_value.append(0.0)
         return np.interp(time, points_time, points_value)
 
     slot = np.round((rises - deskew.FIRST) / deskew.PERIOD).astype(int)
-    code = np.clip((slot - deskew.WARMUP + (0 if late else 1)) // deskew.HOLD, 0, deskew.CODES - 1)
-    outputs = rises + np.asarray(delays)[code]
+    ahead = 0 if late else int(np.floor(sweep.lead))
+    code = np.clip((slot - sweep.warmup + ahead) // sweep.hold, 0, deskew.CODES - 1)
+    outputs = rises + route + np.asarray(delays)[code]
     if drop is not None:
-        outputs = outputs[np.abs(outputs - delays[drop] - deskew.measured_edge(drop)) > PS]
-    return time, square(rises), square(outputs)
+        measured = deskew.measured_edge(drop, sweep) + route + delays[drop]
+        outputs = outputs[np.abs(outputs - measured) > PS]
+    return time, square(rises + route), square(outputs)
 
 
-def test_code_delays_follow_the_line():
+@pytest.mark.parametrize("sweep, route", [("LANE", ROUTE), ("LANE", 100 * PS), ("LUMPED", 15 * PS)])
+def test_code_delays_follow_the_line(sweep, route):
+    sweep = getattr(deskew, sweep)
     delays = linear(first=70.0, step=1.7)
-    time, v_in, v_out = sweep_waves(delays)
-    measured, lows = deskew.code_delays(time, v_in, v_out, VDD)
+    time, v_in, v_out = sweep_waves(delays, sweep=sweep, route=route)
+    measured, lows = deskew.code_delays(time, v_in, v_out, VDD, sweep)
     assert np.array(measured) / PS == pytest.approx(np.array(delays) / PS, abs=0.05)
 
     assert np.array(lows) / PS == pytest.approx(125, abs=0.05)
+
+
+def test_code_delays_read_on_the_wrong_sweep_fail():
+    time, v_in, v_out = sweep_waves(linear(), sweep=deskew.LUMPED, route=15 * PS)
+    with pytest.raises(spice.SimulationError):
+        deskew.code_delays(time, v_in, v_out, VDD, deskew.LANE)
 
 
 def test_code_delays_low_time_shows_a_code_set_late():
@@ -149,7 +185,13 @@ def test_code_delays_refuse_a_missing_output_edge():
 
 def test_code_delays_refuse_a_missing_input_edge():
     time, v_in, v_out = sweep_waves(linear())
-    edge = deskew.measured_edge(12)
+    edge = deskew.measured_edge(12) + ROUTE
     v_in = np.where(np.abs(time - edge) < 100 * PS, 0.0, v_in)
     with pytest.raises(spice.SimulationError, match="code 12"):
         deskew.code_delays(time, v_in, v_out, VDD)
+
+
+def test_code_delays_refuse_a_flat_input():
+    time, v_in, v_out = sweep_waves(linear())
+    with pytest.raises(spice.SimulationError, match="no input edge"):
+        deskew.code_delays(time, np.zeros_like(v_in), v_out, VDD)

@@ -120,13 +120,14 @@ def test_clock_path_decks_set_no_breakpoints_on_the_clock():
     assert sources(closed)["rc_ck0"][0] == "b" and sources(probe)["ph"][0] == "b"
 
 
-def test_deskew_sweep_sets_no_breakpoints_and_keeps_the_code_corners():
+@pytest.mark.parametrize("deck, sweep", [("lane_deck", "LANE"), ("lumped_deck", "LUMPED")])
+def test_deskew_sweeps_set_no_breakpoints_and_keep_the_code_corners(deck, sweep):
     deskew = bench("deskew")
-    text = deskew.sweep_deck("h.spice", "n.spice", VDD, 0.35, "w.txt")
+    text = getattr(deskew, deck)("h.spice", "n.spice", VDD, 0.35, "w.txt")
     found = sources(text)
     assert breakpoint_sources(text) == []
     for bit in range(deskew.BITS):
-        corners = deskew.code_points(bit, VDD)
+        corners = deskew.code_points(bit, VDD, getattr(deskew, sweep))
         _, times, values = found[f"code{bit}"]
         assert times[:-1] == pytest.approx([time for time, _ in corners], abs=1e-18)
         assert values[:-1] == pytest.approx([value for _, value in corners])
