@@ -1229,3 +1229,47 @@ missed rows that it met before, so it was withdrawn.
        125 °C and 0.665 V, which the bench counts as a failure, so tx_path
        sets the ranks' slave nodes high instead: it then runs at every
        corner and crossing.
+
+32 Deskew carry at the clock lane's lock
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The deskew line stepped back from code 31 to 32 at the vctrl where
+       the clock lane locks: -0.71 ps at ss (0.3812 V) and -2.54 ps at ff
+       (0.3208 V), the line loaded as in the lane. The deskew bench had
+       printed no reversal.
+     - The bench took vctrl from the DLL bench, whose line carries lumped
+       repeater loads and locks 62 mV lower at ss and 26 mV lower at ff,
+       where the carry step is still positive. The binary bits and unary
+       segment a loaded stages 1 and 2 and segments b and c stages 3 and
+       4, with fins tuned by hand at ss, so the segments' worth against
+       the binary bits moved with vctrl.
+     - The bench locks the whole clock lane and runs the line wired as
+       lane_rx wires Xdsk0, with row deskew_step_min. Every weight is now
+       built from one unit cell (1-fin switch, keeper and gate cap and its
+       own x net). Bit 2 and above put equal cells on all four stages, so
+       each carry into them adds exactly one cell on stage 3.
+   * - With every cell on stages 1 and 2, as 31 and 32 cells, the lumped
+       deck at ss gave 20 reversals, a range of 37.8 ps and a low time of
+       67.6 ps.
+     - Two stages cannot carry the whole range within a 125 ps half
+       period, so they saturate near the top codes.
+     - The cells are spread over all four stages (16, 16, 15 and 16).
+       A 1-fin gate cap a cell was kept, because 2 and 3 fins reversed
+       at the top codes at ss (lumped deck), and rvt switches lost the ff
+       range (65.9 ps).
+   * - The unit cells raised the code 0 delay by 18 ps at ss and 13 ps at
+       ff, and with every wire load doubled at ss the line saturates above
+       code 52 (7 reversals, low time 59 ps).
+     - Each of the 63 cells adds the perimeter of its own 1-fin switch to
+       its stage while off, and the wire of its own x net, which is most
+       of a cell's weight, doubles with the wire loads.
+     - Not fixed. The trained codes lie in the lower half at every
+       corner. signoff/pending (deskew_wire2x) holds the doubled-wire
+       case.
