@@ -66,97 +66,44 @@ Nencn      enc     nandc   vss     vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 ad
 Nencp      enc     nandc   vdd     vdd  pmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: static decode
 
 * switched loads
-* Every weight is built from one cell: a switch from the stage node to the
-* cell's own x node, a keeper holding x at vdd while off, a gate cap on x and
-* one cwire of x wiring. A weight of k cells on a stage is written as the unit
-* devices with m=k and the junction of one unit, which matches k separate cells.
-* Bit 2 and up put equal cells on all four stages, so every carry into them adds
-* exactly one cell on d3 at any vctrl. The carry into bit 1 trades the d2 cell
-* for one on d1 and one on d4, which stays positive while d1 and d4 together
-* outweigh d2.
-
-* bit 0, 1 cell on d2
-Nswb0d2    d2      code0   xb0d2   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; 1 fin: unit switch, the smallest, since every off switch adds to the code 0 delay
-Nkpb0d2    xb0d2   code0   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; 1 fin: unit keeper, holds x against the off switch
-Ncapb0d2   vdd     xb0d2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; 1 fin: unit cap, the switch channel and x wire already make most of the step
-
-* bit 1, 1 cell on d1 and d4
-Nswb1d1    d1      code1   xb1d1   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit switch, 1 cell
-Nkpb1d1    xb1d1   code1   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit keeper
-Ncapb1d1   vdd     xb1d1   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit cap
-Nswb1d4    d4      code1   xb1d4   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit switch, 1 cell
-Nkpb1d4    xb1d4   code1   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit keeper
-Ncapb1d4   vdd     xb1d4   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit cap
-
-* bit 2, 1 cell on each stage
-Nswb2d1    d1      code2   xb2d1   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit switch, 1 cell
-Nkpb2d1    xb2d1   code2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit keeper
-Ncapb2d1   vdd     xb2d1   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit cap
-Nswb2d2    d2      code2   xb2d2   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit switch, 1 cell
-Nkpb2d2    xb2d2   code2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit keeper
-Ncapb2d2   vdd     xb2d2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit cap
-Nswb2d3    d3      code2   xb2d3   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit switch, 1 cell
-Nkpb2d3    xb2d3   code2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit keeper
-Ncapb2d3   vdd     xb2d3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit cap
-Nswb2d4    d4      code2   xb2d4   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit switch, 1 cell
-Nkpb2d4    xb2d4   code2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit keeper
-Ncapb2d4   vdd     xb2d4   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07     ; unit cap
-
-* bit 3, 2 cells on each stage
-Nswb3d1    d1      code3   xb3d1   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit switch, 2 cells
-Nkpb3d1    xb3d1   code3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit keeper
-Ncapb3d1   vdd     xb3d1   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit cap
-Nswb3d2    d2      code3   xb3d2   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit switch, 2 cells
-Nkpb3d2    xb3d2   code3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit keeper
-Ncapb3d2   vdd     xb3d2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit cap
-Nswb3d3    d3      code3   xb3d3   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit switch, 2 cells
-Nkpb3d3    xb3d3   code3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit keeper
-Ncapb3d3   vdd     xb3d3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit cap
-Nswb3d4    d4      code3   xb3d4   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit switch, 2 cells
-Nkpb3d4    xb3d4   code3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit keeper
-Ncapb3d4   vdd     xb3d4   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=2 ; unit cap
-
-* unary segment a, 4 cells on each stage
-Nswuad1    d1      ena     xuad1   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpuad1    xuad1   ena     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapuad1   vdd     xuad1   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-Nswuad2    d2      ena     xuad2   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpuad2    xuad2   ena     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapuad2   vdd     xuad2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-Nswuad3    d3      ena     xuad3   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpuad3    xuad3   ena     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapuad3   vdd     xuad3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-Nswuad4    d4      ena     xuad4   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpuad4    xuad4   ena     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapuad4   vdd     xuad4   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-
-* unary segment b, 4 cells on each stage
-Nswubd1    d1      code5   xubd1   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpubd1    xubd1   code5   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapubd1   vdd     xubd1   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-Nswubd2    d2      code5   xubd2   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpubd2    xubd2   code5   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapubd2   vdd     xubd2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-Nswubd3    d3      code5   xubd3   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpubd3    xubd3   code5   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapubd3   vdd     xubd3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-Nswubd4    d4      code5   xubd4   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpubd4    xubd4   code5   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapubd4   vdd     xubd4   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-
-* unary segment c, 4 cells on each stage
-Nswucd1    d1      enc     xucd1   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpucd1    xucd1   enc     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapucd1   vdd     xucd1   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-Nswucd2    d2      enc     xucd2   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpucd2    xucd2   enc     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapucd2   vdd     xucd2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-Nswucd3    d3      enc     xucd3   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpucd3    xucd3   enc     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapucd3   vdd     xucd3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
-Nswucd4    d4      enc     xucd4   vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit switch, 4 cells
-Nkpucd4    xucd4   enc     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit keeper
-Ncapucd4   vdd     xucd4   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 m=4 ; unit cap
+* Each load is a pmos gate behind an nmos switch, held at vdd by a pmos keeper
+* while off, so no node floats at the operating point. Bit 2 and up are split
+* over an odd and an even stage, so rising and falling edges see equal loads.
+Nswb0      d2      code0   xb0     vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: bit 0 switch, which with its keeper and wire makes the whole step
+Nkpb0      xb0     code0   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Nswb1      d2      code1   xb1     vss  nmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: bit 1 switch
+Nkpb1      xb1     code1   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapb1     vdd     xb1     vdd     vdd  pmos_lvt l=20n nfin=9  asej=1.071e-14 adej=1.071e-14 psej=5.740e-07 pdej=5.740e-07 ; 9 fins: bit 1 load
+Nswb2o     d1      code2   xb2o    vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: bit 2, odd half switch
+Nkpb2o     xb2o    code2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapb2o    vdd     xb2o    vdd     vdd  pmos_lvt l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 ; 8 fins: bit 2, odd half load
+Nswb2e     d2      code2   xb2e    vss  nmos_lvt l=20n nfin=2  asej=2.380e-15 adej=2.380e-15 psej=1.960e-07 pdej=1.960e-07 ; 2 fins: bit 2, even half switch
+Nkpb2e     xb2e    code2   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapb2e    vdd     xb2e    vdd     vdd  pmos_lvt l=20n nfin=8  asej=9.520e-15 adej=9.520e-15 psej=5.200e-07 pdej=5.200e-07 ; 8 fins: bit 2, even half load
+Nswb3o     d1      code3   xb3o    vss  nmos_lvt l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: bit 3, odd half switch
+Nkpb3o     xb3o    code3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapb3o    vdd     xb3o    vdd     vdd  pmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=1.330e-06 pdej=1.330e-06 ; 23 fins: bit 3, odd half load, a little over twice bit 2 so the step at code 8 stays positive at slow
+Nswb3e     d2      code3   xb3e    vss  nmos_lvt l=20n nfin=3  asej=3.570e-15 adej=3.570e-15 psej=2.500e-07 pdej=2.500e-07 ; 3 fins: bit 3, even half switch
+Nkpb3e     xb3e    code3   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapb3e    vdd     xb3e    vdd     vdd  pmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=1.330e-06 pdej=1.330e-06 ; 23 fins: bit 3, even half load
+Nswuao     d1      ena     xuao    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment a, odd half switch
+Nkpuao     xuao    ena     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapuao    vdd     xuao    vdd     vdd  pmos_lvt l=20n nfin=52 asej=6.188e-14 adej=6.188e-14 psej=2.896e-06 pdej=2.896e-06 ; 52 fins: unary segment a, odd half load, sized so the step at code 16 stays near the binary step at slow
+Nswuae     d2      ena     xuae    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment a, even half switch
+Nkpuae     xuae    ena     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapuae    vdd     xuae    vdd     vdd  pmos_lvt l=20n nfin=52 asej=6.188e-14 adej=6.188e-14 psej=2.896e-06 pdej=2.896e-06 ; 52 fins: unary segment a, even half load
+Nswubo     d3      code5   xubo    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment b, odd half switch
+Nkpubo     xubo    code5   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapubo    vdd     xubo    vdd     vdd  pmos_lvt l=20n nfin=35 asej=4.165e-14 adej=4.165e-14 psej=1.978e-06 pdej=1.978e-06 ; 35 fins: unary segment b, odd half load, lighter than a because d3 and d4 see more delay per fin
+Nswube     d4      code5   xube    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment b, even half switch
+Nkpube     xube    code5   vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapube    vdd     xube    vdd     vdd  pmos_lvt l=20n nfin=35 asej=4.165e-14 adej=4.165e-14 psej=1.978e-06 pdej=1.978e-06 ; 35 fins: unary segment b, even half load
+Nswuco     d3      enc     xuco    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment c, odd half switch
+Nkpuco     xuco    enc     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapuco    vdd     xuco    vdd     vdd  pmos_lvt l=20n nfin=44 asej=5.236e-14 adej=5.236e-14 psej=2.464e-06 pdej=2.464e-06 ; 44 fins: unary segment c, odd half load, sized so the step at code 48 stays near the binary step at slow
+Nswuce     d4      enc     xuce    vss  nmos_lvt l=20n nfin=6  asej=7.140e-15 adej=7.140e-15 psej=4.120e-07 pdej=4.120e-07 ; 6 fins: unary segment c, even half switch
+Nkpuce     xuce    enc     vdd     vdd  pmos_lvt l=20n nfin=1  asej=1.190e-15 adej=1.190e-15 psej=1.420e-07 pdej=1.420e-07 ; 1 fin: keeper
+Ncapuce    vdd     xuce    vdd     vdd  pmos_lvt l=20n nfin=44 asej=5.236e-14 adej=5.236e-14 psej=2.464e-06 pdej=2.464e-06 ; 44 fins: unary segment c, even half load
 
 * wire load
 Cw_in        in      vss {cwire}
@@ -188,27 +135,16 @@ Cw_ena       ena     vss {cwire}
 Cw_nandc     nandc   vss {cwire}
 Cw_yc        yc      vss {cwire}
 Cw_enc       enc     vss {cwire}
-Cw_xb0d2     xb0d2   vss {cwire}
-Cw_xb1d1     xb1d1   vss {cwire}
-Cw_xb1d4     xb1d4   vss {cwire}
-Cw_xb2d1     xb2d1   vss {cwire}
-Cw_xb2d2     xb2d2   vss {cwire}
-Cw_xb2d3     xb2d3   vss {cwire}
-Cw_xb2d4     xb2d4   vss {cwire}
-Cw_xb3d1     xb3d1   vss {2*cwire}
-Cw_xb3d2     xb3d2   vss {2*cwire}
-Cw_xb3d3     xb3d3   vss {2*cwire}
-Cw_xb3d4     xb3d4   vss {2*cwire}
-Cw_xuad1     xuad1   vss {4*cwire}
-Cw_xuad2     xuad2   vss {4*cwire}
-Cw_xuad3     xuad3   vss {4*cwire}
-Cw_xuad4     xuad4   vss {4*cwire}
-Cw_xubd1     xubd1   vss {4*cwire}
-Cw_xubd2     xubd2   vss {4*cwire}
-Cw_xubd3     xubd3   vss {4*cwire}
-Cw_xubd4     xubd4   vss {4*cwire}
-Cw_xucd1     xucd1   vss {4*cwire}
-Cw_xucd2     xucd2   vss {4*cwire}
-Cw_xucd3     xucd3   vss {4*cwire}
-Cw_xucd4     xucd4   vss {4*cwire}
+Cw_xb0       xb0     vss {cwire}
+Cw_xb1       xb1     vss {cwire}
+Cw_xb2o      xb2o    vss {cwire}
+Cw_xb2e      xb2e    vss {cwire}
+Cw_xb3o      xb3o    vss {cwire}
+Cw_xb3e      xb3e    vss {cwire}
+Cw_xuao      xuao    vss {cwire}
+Cw_xuae      xuae    vss {cwire}
+Cw_xubo      xubo    vss {cwire}
+Cw_xube      xube    vss {cwire}
+Cw_xuco      xuco    vss {cwire}
+Cw_xuce      xuce    vss {cwire}
 .ends

@@ -443,33 +443,48 @@ sections 20 and 22). The stage has drivers of 8/16 fins, keepers of 4/8, a
 foot of 9 and a head of 18 fins, so the fixed wire loads matter less, and a
 bias replica of 8/16 fins against its mismatch.
 
-The deskew bench locks the DLL at the corner first (12 ns from mid-supply, 7
-ns at ff) and then steps all 64 codes. Each line is four starved inverters under the DLL's
-vctrl with switched gate-capacitor loads, binary in the lower bits and unary
-in the upper ones, and a bias pair of 32/64 fins against its mismatch. The
-table gives the deskew bench of ``signoff run
-signoff/lane.toml`` (schematic), which runs at ss and ff, the corners of its
-rows. The block runs of the model measure the same table at every corner at
-their own locked vctrl, with a 2 ps step.
+Each deskew line is four starved inverters under vctrl with switched
+gate-capacitor loads, binary in the lower bits and unary in the upper ones,
+and a bias pair of 32/64 fins against its mismatch. The binary bits and the
+first unary segment load stages 1 and 2, the other two segments stages 3
+and 4.
+
+The deskew bench finds the vctrl at which the whole clock lane, held there,
+locks at the corner, and then steps all 64 codes on a line wired as lane_rx
+wires Xdsk0. Its input comes from a kit BUFx4 over a phase_route, dk0 carries
+a rx_slicer, the input inverter of rx_deser1to4 and its wire, and vctrl
+arrives over the clock lane's vctrl route. The delay runs from the route
+output to the rising edge of dk0. The table gives the deskew bench of
+``signoff run signoff/lane.toml`` (schematic), which runs at ss and ff, the
+corners of its rows. The line steps back from code 31 to 32 at both corners,
+so deskew_monotonic and deskew_step_min are missed (signoff/pending, design
+review C3). The block runs of the model measure the lumped line at every
+corner at their own locked vctrl, with a 2 ps step.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - vctrl (V)
      - Code 0 delay (ps)
      - Range (ps)
      - Largest step (ps)
+     - Smallest step (ps)
      - Reversals
    * - ss
-     - 67.6
-     - 93.3
-     - 2.73
-     - 0
+     - 0.3812
+     - 66.66
+     - 89.08
+     - 2.15
+     - -0.71
+     - 1
    * - ff
-     - 48.8
-     - 103.7
-     - 4.18
-     - 0
+     - 0.3208
+     - 43.95
+     - 91.87
+     - 2.74
+     - -2.54
+     - 1
 
 The deser bench sweeps the deskewed phases from 40 to 160 ps in steps of 10
 ps with ideal stand-ins and checks the words on ckw_rx. At ss, the corner of
@@ -756,10 +771,10 @@ each bench (schematic).
      - stops: locks at 121.8 ps
      - stops: the lock from the maximum-delay end does not settle in 5.5 ns
    * - deskew
-     - one reversal at code 32 (-2.40 ps); step 2.40, range 86.89 ps
-     - step 8.03 ps (its row holds at ss only); range 102.21 ps
-     - stops: its DLL locks at 121.8 ps
-     - one reversal at code 32 (-0.47 ps); step 2.56, range 97.88 ps
+     - stops: the held clock lane finds no operating point (ck0)
+     - 0 reversals (0.07 ps at code 32); step 2.86, range 97.23 ps
+     - one reversal at code 32 (-0.57 ps); step 2.14, range 90.43 ps
+     - one reversal at code 32 (-3.75 ps); step 3.75, range 85.71 ps
    * - clock_path
      - six rows missed: steps 23.3 to 38.0, spacing 56.0 to 72.2 ps
      - four rows missed: steps 14.7 to 38.1, spacing 48.7 to 73.1 ps
@@ -777,10 +792,10 @@ with high passives at ff, where an amplified seeded offset leaves rx_slicer's
 inputs near 0.2 V. clk_rxbuf sets its duty cycle open loop, which misses its
 rows at a and, with the front dummies, makes the DLL lock at 121.8 ps at
 css. The DLL's pump current does not follow the loop capacitor's spread, so
-the loop is too slow at cff. The deskew line's switched-load weights follow
-the locked vctrl, which gives the reversal at code 32 at a and cff, and its
-unary segments load the later stages and the binary bits the earlier ones,
-so the step at code 32 grows at b. The monitor, with its trim now in
+the loop is too slow at cff. The deskew line's weights follow vctrl, which
+gives the reversal at code 32 at css and cff, and the deskew bench takes
+vctrl from the clock lane held at its lock, whose operating point fails at
+a, so the line has no run there. The monitor, with its trim now in
 mon_dac, decides within its half period at a at every trim code, and the
 dac bench meets its rows at every crossing. At cff the amplifier's clipped
 output creeps up by microvolts at the end of the drive sweep, so the dac

@@ -51,8 +51,9 @@ the missing part stands in signoff/pending.
        switched MOS-gate loads.
      - ``make bench-deskew CORNER=...`` at slow and fast, and
        ``make bench-deser``. The deskew (four starved inverters under
-       vctrl) spans 67.6 to 160.9 ps at ss and 48.8 to 152.4 ps at ff with
-       largest steps of 2.73 and 4.18 ps and no reversal (deskew bench). The
+       vctrl) spans 66.7 to 155.7 ps at ss and 44.0 to 135.8 ps at ff with
+       largest steps of 2.15 and 2.74 ps and one reversal at code 32 (deskew
+       bench, design review C3). The
        deser bench at ss sweeps the deskewed phases with ideal stand-ins
        from 40 to 160 ps in steps of 10 ps and checks every word (13 runs):
        the 4:8 retiming keeps
@@ -301,8 +302,8 @@ plan had found.
      - Four single-ended starved inverters under the DLL's vctrl, each one
        side of dll_stage, with loads split over odd and even nodes to hold
        the duty cycle. The step still follows the locked stage delay.
-     - deskew bench at ss and ff (step 3.4 ps at ss, range 98.8 ps at ff,
-       no reversal). Covered.
+     - deskew bench at ss and ff (step 2.15 ps at ss, range 91.9 ps at ff;
+       the reversal at code 32 is C3). Covered.
    * - D6
      - tx_ser8to4 had no word register, so words launched by one register
        on ckw broke every lane (33 errors in 120 bits at tt).
@@ -554,7 +555,10 @@ finding and its cover.
        ss and -40 °C and a step of 8.03 ps at ff, 125 °C and 0.665 V.
      - traps the deskew search at crossings
      - Every weight built from identical unit loads on the same node pair.
-     - Not built yet (signoff/pending, review_c3 and crossed_clock).
+     - Deskew bench at the clock lane's lock, ss and ff (row
+       deskew_step_min): one reversal at code 32 at both. Unit cells were
+       built and withdrawn (signoff/pending, review_c3; doc/failures.rst,
+       section 32).
    * - C4
      - Every offset is trimmed on the undriven line at the receiver's own
        vdd/2, but data arrive centred on the mean of both dies' levels: TX

@@ -1240,36 +1240,47 @@ missed rows that it met before, so it was withdrawn.
    * - Failure
      - Cause
      - Fix
-   * - The deskew line stepped back from code 31 to 32 at the vctrl where
+   * - The deskew line steps back from code 31 to 32 at the vctrl where
        the clock lane locks: -0.71 ps at ss (0.3812 V) and -2.54 ps at ff
        (0.3208 V), the line loaded as in the lane. The deskew bench had
        printed no reversal.
      - The bench took vctrl from the DLL bench, whose line carries lumped
        repeater loads and locks 62 mV lower at ss and 26 mV lower at ff,
        where the carry step is still positive. The binary bits and unary
-       segment a loaded stages 1 and 2 and segments b and c stages 3 and
-       4, with fins tuned by hand at ss, so the segments' worth against
-       the binary bits moved with vctrl.
+       segment a load stages 1 and 2 and segments b and c stages 3 and 4,
+       with fins tuned by hand at ss, so the segments' worth against the
+       binary bits moves with vctrl.
      - The bench locks the whole clock lane and runs the line wired as
-       lane_rx wires Xdsk0, with row deskew_step_min. Every weight is now
-       built from one unit cell (1-fin switch, keeper and gate cap and its
-       own x net). Bit 2 and above put equal cells on all four stages, so
-       each carry into them adds exactly one cell on stage 3.
-   * - With every cell on stages 1 and 2, as 31 and 32 cells, the lumped
-       deck at ss gave 20 reversals, a range of 37.8 ps and a low time of
-       67.6 ps.
+       lane_rx wires Xdsk0 (row deskew_step_min). The line is not mended
+       (signoff/pending, deskew_monotonic and deskew_step_min).
+   * - Unit cells (1-fin switch, keeper and gate cap, each on its own
+       node) all on stages 1 and 2, as 31 and 32 cells, gave 20 reversals,
+       a range of 37.8 ps and a low time of 67.6 ps at ss (lumped deck).
      - Two stages cannot carry the whole range within a 125 ps half
        period, so they saturate near the top codes.
-     - The cells are spread over all four stages (16, 16, 15 and 16).
-       A 1-fin gate cap a cell was kept, because 2 and 3 fins reversed
-       at the top codes at ss (lumped deck), and rvt switches lost the ff
-       range (65.9 ps).
-   * - The unit cells raised the code 0 delay by 18 ps at ss and 13 ps at
-       ff, and with every wire load doubled at ss the line saturates above
-       code 52 (7 reversals, low time 59 ps).
-     - Each of the 63 cells adds the perimeter of its own 1-fin switch to
-       its stage while off, and the wire of its own x net, which is most
-       of a cell's weight, doubles with the wire loads.
-     - Not fixed. The trained codes lie in the lower half at every
-       corner. signoff/pending (deskew_wire2x) holds the doubled-wire
-       case.
+     - Withdrawn.
+   * - The same cells spread over all four stages (bit 0 on stage 2, bit 1
+       on stages 1 and 4, bit 2 and up equal on every stage) with 2- and
+       3-fin gate caps reversed at the top codes at ss (lumped deck). With
+       1-fin caps the deskew rows held at ss and ff (step 2.07 ps at ss,
+       range 79.7 ps at ff, smallest step 0.65 and 0.82 ps) and at the
+       crossings that ran, but in the clean CI run model_eye_agreement went
+       from 35.5 to 40.9 % at ss and from 2.1 to 72.9 % at tt.
+     - Each cell adds its own switch perimeter while off, which raised the
+       code 0 delay by 18 ps at ss and 13 ps at ff and moved the trained
+       codes. At tt one model lane's scan start fell at monitor position
+       45 of phase 7. Its width search, a bisection over all 64 codes, ended
+       at codes 0 and 63, a width of 64 that its 6-bit field holds as 0,
+       and the height was read at code 31, near the eye's edge. One UI is
+       46 codes at tt, so the codes below the start also hold the previous
+       bit's eye. The line also reached 179 ps at ss,
+       where the 4:8 retiming keeps 36.2 ps of setup (deser bench swept to
+       180 ps), and with every wire load doubled at ss it saturated above
+       code 52.
+     - Withdrawn, because it worsened a listed miss by over a tenth. A
+       width search that walks out from the scan start, and unit cells
+       that share their switch drains, are the next step.
+   * - rvt switches in the spread cells cut the ff range to 65.9 ps
+       (lumped deck).
+     - The weaker switch passes less of each cell's load.
+     - Withdrawn.

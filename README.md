@@ -50,9 +50,9 @@ reason.
 | energy (DLL, clock lane and both distributions over 16) | ≤ 1.2 pJ/bit at tt | 0.451 | 0.366 | 0.577 | schematic | met |
 | slicer_offset_trimmed (30 seeds) | ≤ 12 mV | 1.475 | 1.572 | 1.572 | schematic | met |
 | slicer_offset_raw (30 seeds) | printed | 84.6 | 57.7 | 127.6 | schematic | stretch |
-| deskew_step | ≤ 4 ps at ss | | 2.73 | 4.18 (not held) | schematic | met |
-| deskew_range | ≥ 70 ps at ff | | 93.3 | 103.7 | schematic | met |
-| deskew_monotonic | 0 reversals at ss and ff | | 0 | 0 | schematic | met |
+| deskew_step | ≤ 4 ps at ss | | 2.15 | 2.74 (not held) | schematic | met |
+| deskew_range | ≥ 70 ps at ff | | 89.1 | 91.9 | schematic | met |
+| deskew_monotonic, deskew_step_min | 0 reversals and smallest step ≥ 0 ps at ss and ff | | 1, -0.71 | 1, -2.54 | schematic | unmet: the binary and unary weights load different stages, so the step at code 32 turns negative at the clock lane's lock |
 | dac_span_below, dac_span_above | ≥ 180 mV each way | 201.1, 199.3 | 191.0, 185.1 | 209.9, 210.8 | schematic | met |
 | dac_step, dac_monotonic | ≤ 4 mV, 0 reversals | 3.19, 0 | 3.00, 0 | 3.39, 0 | schematic | met |
 | model_eye_agreement | ≤ 20 % | 2.1 | 35.5 | 17.7 | model against schematic | unmet at ss: the transmitter is not linear at ss; at tt and ff the scan reaches both ends of the DAC |
