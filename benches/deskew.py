@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from laceye import dll, kit_cells, lock, spice          # noqa: E402
+from laceye import clock_path, dll, kit_cells, lock, spice  # noqa: E402
 from laceye.pwl import clock_points, points_to_source  # noqa: E402
 
 CODES    = 64
@@ -28,6 +28,7 @@ FIRST    = 0.3e-9
 STEP     = 2e-12
 DRIVER   = "BUFx4_ASAP7_75t_R"
 CODE_OHM = 1000.0
+LEVEL    = lock.LEVELS / "clock_lane.sp"
 
 # the far lane's other three data lines and its monitor line on vctrl_lane,
 # 88 gate fins each at about 0.05 fF a fin
@@ -110,6 +111,10 @@ def sources(vdd, sweep, series):
     return stop, phase, codes
 
 
+def wires(*nets):
+    return "\n".join(f"Cw_{net} {net} vss {{cwire}}" for net in nets)
+
+
 def control(stop, waves):
     return f""".control
 set wr_singlescale
@@ -132,7 +137,7 @@ def lane_deck(header, netlist, vdd, vctrl, waves):
     return f"""* deskew delay over every code in the lane's wiring
 .include {header}
 .include {netlist}
-.include {lock.LEVELS / 'clock_lane.sp'}
+.include {LEVEL}
 {kit_cells.subckt(DRIVER)}
 
 Vdd vdd 0 {vdd}
@@ -146,27 +151,18 @@ Xroute rt in first vdd vss phase_route
 
 * vctrl over the clock lane's route and the other lines' load
 Vctrl vctrl 0 {vctrl:.5f}
-Rv1 vctrl vc1   {{1186*rscale}}
-Cv1 vc1   vss   {{17.6f*cscale}}
-Rv2 vc1   vc2   {{1186*rscale}}
-Cv2 vc2   vss   {{17.6f*cscale}}
-Rv3 vc2   vc3   {{1186*rscale}}
-Cv3 vc3   vss   {{17.6f*cscale}}
-Rv4 vc3   vlane {{1186*rscale}}
-Cv4 vlane vss   {{8.8f*cscale}}
-Cvl vlane vss   330f
-Cvo vlane vss   {OTHER_LINES_F:g}
-Cvw vlane vss   {{cwire}}
+{clock_path.VCTRL_WIRING}
+Cvl vctrl_lane vss {clock_path.other_lanes_load(LEVEL.read_text())}
+Cvo vctrl_lane vss {OTHER_LINES_F:g}
+{wires("vc1", "vc2", "vc3", "vctrl_lane")}
 
 * line under test and the loads of dk0
-Xdut in vlane code0 code1 code2 code3 code4 code5 out vdd vss deskew
+Xdut in vctrl_lane code0 code1 code2 code3 code4 code5 out vdd vss deskew
 Vinp inp 0 {vdd / 2 + 0.03:.4f}
 Vinn inn 0 {vdd / 2:.4f}
 Vtrim trim 0 0
 Xslc inp inn out trim trim trim trim trim trim trim q qb vdd vss rx_slicer
-Cout out vss {{cwire}}
-Cq   q   vss {{cwire}}
-Cqb  qb  vss {{cwire}}
+{wires("out", "q", "qb")}
 
 * rx_deser1to4 loads dk0 with one 2/3-fin inverter and its wire, and the rest
 * of it hangs behind that inverter, so the inverter stands in for it at 0.6
