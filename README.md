@@ -132,57 +132,56 @@ every unmet row and every part not built yet.
 `.ci/run` installs make, rsync and Icarus Verilog from Debian's packages where
 they are missing, builds the Python environment under build/, calls `make
 test` and prints its wall time and the CPU time of every process it waited
-for. On a fresh clone of commit 1fc15a3 on 8 cores, with an empty HOME, it
-took 12 min 34 s (754 s) of wall time and 75.9 CPU minutes (75.1 user, 0.8
-system), against the 135 CPU minutes that architecture section 10 keeps
-before the flow, and ended SIGNOFF OPEN with 1,138 pytest cases passed and
-the three planted faults caught. A clean-clone run of bb6a9c4, before the
-word ranks of tx_path started on their slave nodes, gave every figure the
-same in 11 min 24 s and 68.6 CPU minutes, and one of f728d1c (the lock
-decks' junction rule taken from kit_cells, deck text unchanged) gave them
-again in 12 min 36 s and 75.7 CPU minutes, SIGNOFF OPEN with the three
-faults caught; after it only this paragraph changed. The CPU time of one bench moves
-by 10 to 25 % with what runs beside it (doc/failures.rst, section 30).
+for. On a fresh clone of commit 708f39f on 8 cores, with an empty HOME, it
+took 22 min 8 s (1,328 s) of wall time and 136.5 CPU minutes (135.6 user,
+0.9 system), against the 135 CPU minutes that architecture section 10 keeps
+before the flow, and ended SIGNOFF OPEN with 1,146 pytest cases passed and
+the three planted faults caught. The lane and model figures were the same
+as in the clean-clone run of f728d1c (12 min 36 s, 75.7 CPU minutes).
+This run's machine took about twice the CPU time of that one for the same
+bench (dll at tt 95.2 against 39.5 CPU s, the lane bench's block runs at tt
+233 against 111), and about 1.3 to 1.5 times that of the machine of the
+earlier runs (dll at tt 65 CPU s, block runs at tt 181). The CPU time of one
+bench moves by 10 to 25 % with what runs beside it (doc/failures.rst,
+section 30). On 2 busy cores of this kind the whole run would take about 70
+minutes (estimate).
 
-This machine takes about 60 % of the CPU time of the machine of the earlier
-clean runs for the same bench (dll at tt 39.5 against 65 CPU s, the lane
-bench's block runs at tt 111 against 181), so the whole run would take
-about 125 CPU minutes there, and about 65 minutes on 2 busy cores of that
-kind. The word register of tx_ser8to4 and tx_path's second lane made the
-tx_path bench about four times dearer (15 CPU s at tt before, 60 to 68
-after, one run alone on this machine).
+The deskew bench locks the whole clock lane and sweeps all 64 codes on a
+line wired as the lane wires it, which took 157 and 175 CPU s at ss and ff,
+against 46 and 35 on the machine of f728d1c for the bench of that commit,
+which took vctrl from the DLL bench.
 
 The table gives the CPU seconds that each command bench printed (cpu_s) in
-the run of 1fc15a3, and the budget of architecture section 10 over all its
+the run of 708f39f, and the budget of architecture section 10 over all its
 corners. The lane bench's figures are block runs, training and deck; the
 model bench's block runs and training. The deck benches (tx_driver,
 clk_rxbuf, mon_slicer) print no CPU time; with the Python environment,
-pytest and signoff itself they took the remaining 1.4 CPU minutes.
+pytest and signoff itself they took the remaining 2.3 CPU minutes.
 
 | Bench | tt | ss | ff | Other | Total (CPU min) | Budget (CPU min) |
 |---|---|---|---|---|---|---|
-| lane | 457 (111, 16, 328) | 441 (102, 15, 323) | 511 (121, 15, 374) | ss, doubled wires: 441 (112, 15, 313) | 30.8 | 52 |
-| model | 171 (149, 20) | 149 (127, 21) | 167 (145, 20) | | 8.1 | 16 |
-| slicer | 97 | 96 | 104 | | 4.9 | 9 |
-| clock_path | 102 | 119 | 137 | | 6.0 | 9 |
-| dac | 58 | 64 | 71 | | 3.2 | 5 |
-| dll | 40 | 41 | 34 | | 1.9 | |
-| deskew | | 46 | 35 | | 1.4 | |
-| tx_path | 68 | 68 | 90 | | 3.8 | |
-| deser | | 76 | | | 1.3 | |
-| aperture | 10 | 10 | 11 | | 0.5 | |
-| dll, deskew, tx_path, deser and aperture | | | | | 8.9 | 14 with the deck benches |
-| logic | | | | 115 (no corner) | 1.9 | 6 |
-| fault trim_unit (model bench) | 152 | 143 | 135 | | 7.2 | |
-| fault dac_unit (dac bench) | 57 | 59 | 59 | | 2.9 | |
-| fault trim_step (logic bench) | | | | 35 | 0.6 | |
-| planted faults | | | | | 10.7 | 22 |
-| deck benches, Python environment, pytest, signoff | | | | | 1.4 | 2 for the build and pytest |
-| total | | | | | 75.9 | 135 before the flow |
+| lane | 800 (233, 32, 533) | 748 (205, 32, 509) | 864 (244, 35, 583) | ss, doubled wires: 757 (214, 38, 502) | 52.8 | 52 |
+| model | 296 (242, 51) | 273 (223, 48) | 294 (238, 53) | | 14.4 | 16 |
+| slicer | 197 | 190 | 204 | | 9.9 | 9 |
+| clock_path | 203 | 232 | 250 | | 11.4 | 9 |
+| dac | 88 | 93 | 107 | | 4.8 | 5 |
+| dll | 95 | 86 | 82 | | 4.4 | |
+| deskew | | 157 | 175 | | 5.5 | |
+| tx_path | 120 | 93 | 118 | | 5.5 | |
+| deser | | 105 | | | 1.8 | |
+| aperture | 14 | 12 | 11 | | 0.6 | |
+| dll, deskew, tx_path, deser and aperture | | | | | 17.8 | 14 with the deck benches |
+| logic | | | | 289 (no corner) | 4.8 | 6 |
+| fault trim_unit (model bench) | 260 | 249 | 235 | | 12.4 | |
+| fault dac_unit (dac bench) | 88 | 94 | 107 | | 4.8 | |
+| fault trim_step (logic bench) | | | | 69 | 1.2 | |
+| planted faults | | | | | 18.4 | 22 |
+| deck benches, Python environment, pytest, signoff | | | | | 2.3 | 2 for the build and pytest |
+| total | | | | | 136.5 | 135 before the flow |
 
-Every bench is within its budget on this machine; at the earlier machine's
-rate the clock_path and dac benches and the lane bench's block runs would
-not be (signoff/pending, bench_cpu and block_runs_cpu).
+On this machine the lane, slicer and clock_path benches, the short block
+benches and the whole run are over their budgets (signoff/pending, bench_cpu
+and block_runs_cpu).
 
 ## 5 Documents
 
