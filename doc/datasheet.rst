@@ -79,7 +79,9 @@ at the clock input and compares the RX deserialiser's words on ckw_rx
 with the bits sent, 127 bits after 24 settling bits, with a largest time
 step of 3 ps. It prints the lock that it holds over the compared bits and
 fails outside 125 ± 3 ps. The table gives the lane bench of ``signoff run
-signoff/lane.toml`` (schematic, model eye marked).
+signoff/lane.toml`` (schematic, model eye marked), which ran the lane at
+tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c and not at the crossings of
+section 7.
 
 .. list-table::
    :header-rows: 1

@@ -44,7 +44,7 @@ reason.
 | Row | Limit | tt | ss | ff | Kind | Status |
 |---|---|---|---|---|---|---|
 | prbs_errors_tt, prbs_bits_tt (lane) | 0 errors in ≥ 127 bits at tt | 0 of 127 | | | schematic | met |
-| prbs_errors, prbs_bits (lane) | 0 errors in ≥ 127 bits, every corner | 0 of 127 | 0 of 127 | 0 of 127 | schematic | met |
+| prbs_errors, prbs_bits (lane) | 0 errors in ≥ 127 bits, every corner | 0 of 127 | 0 of 127 | 0 of 127 | schematic | met at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c; the lane was not run at the crossings of datasheet section 7 (signoff/pending, lane_crossings) |
 | eye_height (slicer input) | ≥ 60 mV at ss | 390.7 | 188.8 | 510.8 | schematic | met |
 | eye_width (slicer input) | ≥ 0.40 UI at ss | 0.747 | 0.586 | 0.789 | schematic | met |
 | energy (DLL, clock lane and both distributions over 16) | ≤ 1.2 pJ/bit at tt | 0.451 | 0.366 | 0.577 | schematic | met |
