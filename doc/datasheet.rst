@@ -81,7 +81,8 @@ step of 3 ps. It prints the lock that it holds over the compared bits and
 fails outside 125 ± 3 ps. The table gives the lane bench of ``signoff run
 signoff/lane.toml`` (schematic, model eye marked), which ran the lane at
 tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c and not at the crossings of
-section 7.
+section 7, with the four TX phases (ck0, ck90, ck180, ck270) from ideal
+sources with 15 ps edges through 150 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -225,10 +226,15 @@ The output impedance misses 50 ohm ±15 % at ss and ff (design review D3).
 The bench gives the four TX phases at the slice's clock input. One clk_div2
 there makes ckw, and circuits/levels/tx_dist.sp carries ck0, ck90, ck180,
 ck270 and ckw to every lane on five matched repeated routes of 400 um, each
-tap loaded by one lane's serialiser inputs. The clock lane's own driver sits
-at the clock input, so a lane's data leaves its pad one TX route delay after
-the forwarded clock, and its sampling phases arrive one RX route delay after
-the DLL, and the two cancel to within 10 to 17 ps. The tx_path bench runs
+tap loaded by one lane's serialiser inputs. At the clock input ck0 also
+drives the clock lane's clk_div2 and tx_driver, so it carries more load than
+the other three phases and lags them by an amount set by the source that
+drives the phases. The one-UI pulses of the far lane's serialiser follow, so
+the eye at ss narrows when the phases come from a weaker source than the
+lane bench's. The clock lane's own driver sits at the clock input, so a
+lane's data leaves its pad one TX route delay after the forwarded clock, and
+its sampling phases arrive one RX route delay after the DLL, and the two
+cancel to within 10 to 17 ps. The tx_path bench runs
 the lane at the first tap and the far lane on the same words, launched by
 eight kit DFFHQNx1 flops on ckw at the clock input, as phy_top launches
 them. The word setup and hold run from the edges of those words at the lane

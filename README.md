@@ -45,8 +45,8 @@ reason.
 |---|---|---|---|---|---|---|
 | prbs_errors_tt, prbs_bits_tt (lane) | 0 errors in ≥ 127 bits at tt | 0 of 127 | | | schematic | met |
 | prbs_errors, prbs_bits (lane) | 0 errors in ≥ 127 bits, every corner | 0 of 127 | 0 of 127 | 0 of 127 | schematic | met at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c; the lane was not run at the crossings of datasheet section 7 (signoff/pending, lane_crossings) |
-| eye_height (slicer input) | ≥ 60 mV at ss | 390.7 | 188.8 | 510.8 | schematic | met |
-| eye_width (slicer input) | ≥ 0.40 UI at ss | 0.747 | 0.586 | 0.789 | schematic | met |
+| eye_height (slicer input, TX phases from ideal sources with 15 ps edges through 150 ohm) | ≥ 60 mV at ss | 390.7 | 188.8 | 510.8 | schematic | met |
+| eye_width (slicer input, TX phases from ideal sources with 15 ps edges through 150 ohm) | ≥ 0.40 UI at ss | 0.747 | 0.586 | 0.789 | schematic | met |
 | energy (DLL, clock lane and both distributions over 16) | ≤ 1.2 pJ/bit at tt | 0.451 | 0.366 | 0.577 | schematic | met |
 | slicer_offset_trimmed (30 seeds) | ≤ 12 mV | 1.475 | 1.572 | 1.572 | schematic | met |
 | slicer_offset_raw (30 seeds) | printed | 84.6 | 57.7 | 127.6 | schematic | stretch |
@@ -58,7 +58,7 @@ reason.
 | model_eye_agreement | ≤ 20 % | 2.1 | 35.5 | 17.7 | model against schematic | unmet at ss: the transmitter is not linear at ss; at tt and ff the scan reaches both ends of the DAC |
 | training_time | ≤ 40 µs | 10.27 | 10.27 | 10.08 | model | met |
 | margin_1e12 (stretch) | ≥ 0.25 UI | 0.496 | 0.313 | 0.477 | model estimate | met |
-| eye_width_wire2x, eye_height_wire2x (stretch) | ≥ 0.35 UI at ss | | 0.399 UI, 64.7 mV (3 errors in 127 bits) | | schematic | measured, width met |
+| eye_width_wire2x, eye_height_wire2x (stretch, TX phases as for eye_height) | ≥ 0.35 UI at ss | | 0.399 UI, 64.7 mV (3 errors in 127 bits) | | schematic | measured, width met |
 | logic_failures, logic_unknown_outputs | 0, 0 | 0, 0 | | | RTL on the model | met |
 | flow slack and violations | ≥ 0 ns, 0 | | | | | unmet: flow script not built |
 
