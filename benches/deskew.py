@@ -25,6 +25,8 @@ BITS     = 6
 PERIOD   = 250e-12
 EDGE     = 20e-12
 FIRST    = 0.3e-9
+# On the lumped deck a 2 ps step moved the ss figures by 0.08 ps at most
+# against 1 ps (range -0.08, step -0.002) at 0.56 of the CPU time.
 STEP     = 2e-12
 DRIVER   = "BUFx4_ASAP7_75t_R"
 CODE_OHM = 1000.0
@@ -53,20 +55,18 @@ LANE = Sweep(warmup=4, hold=4, lead=2)
 # late, so an earlier change would land on an edge still in flight.
 LUMPED = Sweep(warmup=2, hold=2, lead=1.1)
 
-# one StrongARM clock (10-fin tail, four 2-fin precharge gates) and one rx_deser1to4 inverter
+# the input inverter of rx_deser1to4 on dk0 and what it drives
+DESER_INPUT = """Ndsn dsb out vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-7 pdej=1.96e-7
+Ndsp dsb out vdd vdd pmos_lvt l=20n nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-7 pdej=2.5e-7
+Cdsb dsb 0 0.3f"""
+
+# one StrongARM clock (10-fin tail, four 2-fin precharge gates) and the deserialiser input
 SLICER_LOAD = """Ntail tail out vss vss nmos_lvt l=20n nfin=10 asej=1.19e-14 adej=1.19e-14 psej=6.28e-7 pdej=6.28e-7
 Rtail vdd tail 2k
 Npre1 pre out vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-7 pdej=3.04e-7
 Npre2 pre out vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-7 pdej=3.04e-7
 Rpre pre 0 2k
-Ndsn dsb out vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-7 pdej=1.96e-7
-Ndsp dsb out vdd vdd pmos_lvt l=20n nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-7 pdej=2.5e-7
-Cdsb dsb 0 0.3f"""
-
-DESER_INPUT = """Ndsn dsb out vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-7 pdej=1.96e-7
-Ndsp dsb out vdd vdd pmos_lvt l=20n nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-7 pdej=2.5e-7
-Cdsb dsb 0 0.3f
-Cdes out vss {cwire}"""
+""" + DESER_INPUT
 
 REPEATER = """Nrp1n rp1 phs vss vss nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-7 pdej=3.04e-7
 Nrp1p rp1 phs vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-7 pdej=3.04e-7
@@ -168,6 +168,7 @@ Xslc inp inn out trim trim trim trim trim trim trim q qb vdd vss rx_slicer
 * of it hangs behind that inverter, so the inverter stands in for it at 0.6
 * of the CPU time
 {DESER_INPUT}
+Cdes out vss {{cwire}}
 
 .options klu gminsteps=0 noopiter rshunt=1e10
 {control(stop, waves)}"""
