@@ -24,6 +24,11 @@ def linear(first=60.0, step=1.5):
     return [(first + step * code) * PS for code in range(deskew.CODES)]
 
 
+def moved(delays, code, change_ps):
+    """The delays with the step into `code` changed by change_ps."""
+    return delays[:code] + [delay + change_ps * PS for delay in delays[code:]]
+
+
 # ---------------------------------------------------------------------------
 # Step, range and reversals
 # ---------------------------------------------------------------------------
@@ -45,9 +50,7 @@ def test_figures_of_a_doubled_step():
 
 @pytest.mark.parametrize("code", [1, 32, 63])
 def test_largest_step_found_anywhere(code):
-    delays = linear()
-    for later in range(code, deskew.CODES):
-        delays[later] += 4.5 * PS
+    delays = moved(linear(), code, 4.5)
     result = deskew.figures(delays, [125 * PS] * deskew.CODES)
     assert result["step_ps"] == pytest.approx(6.0)
     assert result["range_ps"] == pytest.approx(63 * 1.5 + 4.5)
@@ -57,17 +60,14 @@ def test_largest_step_found_anywhere(code):
 def test_each_backward_step_is_a_reversal(codes):
     delays = linear()
     for code in codes:
-        for later in range(code, deskew.CODES):
-            delays[later] -= 2.0 * PS
+        delays = moved(delays, code, -2.0)
     result = deskew.figures(delays, [125 * PS] * deskew.CODES)
     assert result["reversals"] == len(codes)
     assert result["step_ps"] == pytest.approx(1.5)
 
 
 def test_a_backward_step_larger_than_any_forward_step_sets_the_step():
-    delays = linear()
-    for later in range(20, deskew.CODES):
-        delays[later] -= 6.5 * PS
+    delays = moved(linear(), 20, -6.5)
     result = deskew.figures(delays, [125 * PS] * deskew.CODES)
     assert result["step_ps"] == pytest.approx(5.0)
     assert result["reversals"] == 1
@@ -77,8 +77,7 @@ def test_a_backward_step_larger_than_any_forward_step_sets_the_step():
 def test_smallest_step_and_its_code_in_either_order(first, second):
     delays = linear()
     for code, drop in (first, second):
-        for later in range(code, deskew.CODES):
-            delays[later] -= (1.5 + drop) * PS
+        delays = moved(delays, code, -(1.5 + drop))
     result = deskew.figures(delays, [125 * PS] * deskew.CODES)
     worst = max((first, second), key=lambda pair: pair[1])
     assert result["step_min_ps"] == pytest.approx(-worst[1])
@@ -86,9 +85,7 @@ def test_smallest_step_and_its_code_in_either_order(first, second):
 
 
 def test_smallest_step_of_a_monotonic_line_is_its_least_rise():
-    delays = linear()
-    for later in range(40, deskew.CODES):
-        delays[later] -= 1.2 * PS
+    delays = moved(linear(), 40, -1.2)
     result = deskew.figures(delays, [125 * PS] * deskew.CODES)
     assert result["step_min_ps"] == pytest.approx(0.3)
     assert result["step_min_code"] == 40
