@@ -144,11 +144,12 @@ bench (dll at tt 95.2 against 39.5 CPU s, the lane bench's block runs at tt
 earlier runs (dll at tt 65 CPU s, block runs at tt 181). The CPU time of one
 bench moves by 10 to 25 % with what runs beside it (doc/failures.rst,
 section 30). On 2 busy cores of this kind the whole run would take about 70
-minutes (estimate). A clean-clone run of 0350afa, whose deskew decks are
-those of 708f39f byte for byte and whose other changes are to documents,
-gave the lane, model and deskew figures the same in 21 min 50 s and 135.0
-CPU minutes, SIGNOFF OPEN with the three faults caught; after it only this
-paragraph changed.
+minutes (estimate). Clean-clone runs of 0350afa and 758d4cd, whose deskew
+decks are those of 708f39f byte for byte and whose other changes are to
+documents and tests, gave the lane, model and deskew figures the same in
+21 min 50 s and 135.0 CPU minutes, and in 19 min 24 s and 120.7 CPU
+minutes, SIGNOFF OPEN with the three faults caught; after the second only
+this paragraph changed.
 
 The deskew bench locks the whole clock lane and sweeps all 64 codes on a
 line wired as the lane wires it, which took 157 and 175 CPU s at ss and ff,
